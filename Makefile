@@ -1,0 +1,34 @@
+# Swelk: builds every cell, view and report into $(BUILD).
+#   make            the whole library (layout, DRC, LVS, XOR, extraction, Liberty, LEF, Verilog,
+#                   datasheets, the block)
+#   make test       the tests (tests/run.tcl), after the build
+#   make <step>     one step: layout drc lvs xor pex liberty lef verilog datasheet block
+#   make cell-<c>   one cell's layout, DRC and LVS
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2)
+endif
+ROOT    := $(abspath .)
+BUILD   ?= $(ROOT)/build
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+KITTECH := $(KIT)/libs.tech
+MAGICRC := $(KITTECH)/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+# One process per run folder; make -j shares the cores between runs.
+JOBS    ?= $(shell nproc)
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS   := $(shell tclsh $(ROOT)/scripts/cells.tcl)
+LOGIC   := $(shell tclsh $(ROOT)/scripts/cells.tcl logic)
+export PDK_ROOT BUILD ROOT PYTHON_EXE
+export PDK := ihp-sg13g2
+
+.PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block
+all: layout drc lvs xor pex liberty lef verilog datasheet block
+
+test: all
+	tclsh $(ROOT)/tests/run.tcl
+
+clean:
+	rm -rf $(BUILD)
+
+# Each step's rules: mk/<step>.mk.
+include $(sort $(wildcard $(ROOT)/mk/*.mk))

@@ -1,0 +1,3 @@
+* swfill_4: no devices; the rails only. Schematic written by hand (not derived from the layout).
+.SUBCKT swfill_4 VDD VSS
+.ENDS

@@ -1,0 +1,6 @@
+* swinv_1: Y = !A. Schematic written by hand (not derived from the layout).
+* Pin order: inputs, outputs, VDD, VSS.
+.SUBCKT swinv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
