@@ -1,0 +1,80 @@
+# Swelk: rules for developers
+
+Swelk is a small clocking cell library for the IHP SG13G2 open kit (under `$PDK_ROOT/ihp-sg13g2`).
+What to build is the Swelk specification (`../shared/spec/swelk-specification.md`); every item it
+asks for is a row of `../shared/spec/items.tsv`. The reference papers are in `../shared/reference/`
+(cite them by title and section, see its INDEX.md). `../shared/notes/kit-tools.md` holds facts
+about the kit's tools on this machine. Work orders are the open issues.
+
+## The field
+- The library's worth is cells that are clean in the kit's DRC and LVS, work after extraction, abut,
+  and route in a real block. Grow by more cells, drives, corners and views, not by machinery.
+- Layout is generated: Tcl that calls Magic 8.3's device generators from the kit's tech and places
+  the result on Swelk's template. No kit cell is copied or renamed.
+- Write as the field does: Magic Tcl, KLayout Python, SPICE benches, Makefiles, the kit's layer and
+  device names. The preferred language is Tcl.
+- Commit sources, small LEF and Liberty files and short reports; never GDS, waveforms or extraction
+  output.
+- Never waive a rule or loosen a check to pass. No gate is eased.
+- Test inputs the project writes itself go in tests/cases/; files taken from elsewhere in
+  tests/fixtures/.
+
+## The machine
+- Tools on PATH: magic, netgen, klayout, ngspice 45, openroad, sta, yosys, iverilog. `$PYTHON_EXE`
+  has the klayout module for the kit's `run_drc.py` and `run_lvs.py`.
+- For ngspice, copy the kit's `libs.tech/ngspice/.spiceinit` beside the deck, with
+  `set num_threads=1` added; export `PDK=ihp-sg13g2`.
+- Don't compile with -march=native.
+- Registries: ask a registry only for packages that the project imports, never for another
+  project's source or test data. What was refused is not asked for again by another name, route or
+  site.
+- Name no process or kit that isn't on this machine; a test of a wrong kit name uses `nokit`.
+- One run folder a worker, one thread a ngspice run, fixed seeds, limits by count and not by
+  seconds.
+
+## Gates
+- A check that can't run fails: a missing tool, file or report section, an unparsed line, a crash,
+  a time-out or an undecided proof is never a pass, a zero or a silent skip. Each gate has a test
+  that removes or garbles its input and must fail.
+- Every gate has a case just past its limit, for each side and kind, that must fail. For a check over
+  several corners, ports, clocks or layers, one case in which a single item fails while the rest
+  pass, once for each side of the limit.
+- Each worst, least or greatest value that is judged, reported or written to Liberty has a test on
+  unequal inputs, in both orders, that fails when min and max change places.
+- Each reported figure and each Liberty entry type is compared with an independent simulation
+  tightly enough to catch a factor of 2, a swapped edge or sense, and min for max.
+- A planted bug is a patch (tests/patches/) that a test applies to a copy, never a switch in the
+  product. Its first lines say that it is a deliberate test bug.
+- Nothing that gates CI is chosen by the commit's hash or count.
+
+## The unmet list
+Printed by every test run (scripts/unmet.tcl): each row of items.tsv without passing evidence in
+that run, each figure not yet met (build/figures.tsv), each failing case, and each finding in
+tests/findings.tsv. No release is cut while it holds a row.
+
+## Writing
+- Cite a document by title and section, never by file name or number. A limit is the
+  specification's: name its section.
+- A check that is skipped or unmet is written down plainly, with its reason.
+- Say what was run or read and what was not. A figure in the docs names the run that made it
+  (command and commit).
+- No file says that a person did what was done by a program.
+
+## Layout of the tree
+| path | what |
+|---|---|
+| tech/template.tsv, tech/corners.tsv | the two tables (specification §3, §2); nothing else repeats their numbers |
+| cells/cells.tsv | the cell list: a new cell is its folder plus one line here |
+| cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v, datasheet.md |
+| lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
+| scripts/ | the steps' drivers and the gates |
+| mk/NN_<step>.mk | each step's make rules; the Makefile includes them all |
+| liberty/, lef/ | committed Liberty and LEF |
+| platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
+| tests/run.tcl, tests/<level>/ | tests by level: 1_library, 2_drc, 3_lvs, 4_cells, 5_block |
+| tests/cases/, tests/fixtures/, tests/patches/ | own inputs, outside inputs, planted bugs |
+| build/ | everything built (never committed) |
+
+A test file calls `case NAME -items {ID ...} {BODY}` (tests/lib/testlib.tcl): BODY fails by raising
+an error. The items are rows of items.tsv; a passing case is this run's evidence for them.
+`must_fail CMD ...` runs a gate that must report a failure (non-zero exit).
