@@ -87,6 +87,10 @@ def main():
             top.insert(db.CellInstArray(c.cell_index(), t))
             x += w
     out.write(a.out)
+    # The rows as placed, bottom row first, for the tests that check the array's coverage.
+    with open(a.out + ".rows", "w") as f:
+        for r, k in rows:
+            f.write(f"{k}\t{'flipped' if k % 2 else 'upright'}\t{' '.join(r)}\n")
     print(f"compose: {a.out}: " + " | ".join(" ".join(r) for r, _ in rows))
 
 

@@ -5,7 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib tcl]
 source [file join $here lib testlib.tcl]
-namespace import swelk::test::*
+# -force: Tcl has an old built-in "case" command, replaced here by the test library's.
+namespace import -force swelk::test::*
 
 set levels [lsort [glob -nocomplain -type d -tails -directory $here {[0-9]_*}]]
 if {[llength $argv]} { set levels $argv }

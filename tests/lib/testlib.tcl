@@ -59,3 +59,40 @@ proc swelk::test::root {} { variable root; return $root }
 proc swelk::test::build {} { variable build; return $build }
 
 namespace eval swelk::test { namespace export case gate must_fail root build }
+
+# --- Damaged copies -----------------------------------------------------------------------------
+# A planted bug is a patch (tests/patches/) applied to a copy of the sources, never to the tree.
+
+# Copies the sources a cell build needs (cells, lib, scripts, tech) into DEST (made afresh).
+proc swelk::test::copy_tree {dest} {
+    file delete -force $dest
+    file mkdir $dest
+    foreach d {cells lib scripts tech} { file copy [file join [root] $d] [file join $dest $d] }
+    return $dest
+}
+
+# Applies tests/patches/NAME to the copy in DEST; the patch must say it is a deliberate test bug.
+proc swelk::test::apply_patch {dest name} {
+    set p [file join [root] tests patches $name]
+    set f [open $p r]; set head [read $f 400]; close $f
+    if {![string match -nocase "*deliberate test bug*" $head]} { error "$name does not say it is a deliberate test bug" }
+    exec patch -s -p1 -d $dest -i $p 2>@1
+}
+
+# Draws CELL from the sources in TREE with Magic into OUTDIR; returns OUTDIR/CELL.gds.
+proc swelk::test::build_layout {tree cell outdir} {
+    file delete -force $outdir
+    file mkdir $outdir
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $outdir
+    set ::env(SWELK_CELL) $cell
+    set ::env(SWELK_OUT) .
+    set err [catch {exec magic -dnull -noconsole -rcfile $rc [file join $tree scripts layout.tcl] > layout.log 2>@1} msg]
+    cd $here
+    set gds [file join $outdir $cell.gds]
+    if {$err || ![file exists $gds]} { error "layout of $cell in $tree failed: $msg" }
+    return $gds
+}
+
+namespace eval swelk::test { namespace export copy_tree apply_patch build_layout }

@@ -1,0 +1,13 @@
+* Swelk bench deck (bench/dc_supply.sp): DC current from VDD to VSS of a cell with no logic (tap,
+* fill) at the corner's VDD: a DC sweep of the supply from 0 to VDD, read at VDD. Filled in by bench/lib.tcl
+* (bench::dc_supply): fields between at-signs are replaced, nothing else.
+* cell @CELL@, corner @CORNER@, netlist @NETLIST@
+@CORNER_LINES@
+.include @NETLIST@
+Vdd vdd 0 @VDD@
+Vss vss 0 0
+Xdut @PINS@ @CELL@
+.dc Vdd 0 @VDD@ @VDD@
+.meas dc i_vdd find i(Vdd) at=@VDD@
+.meas dc i_vss find i(Vss) at=@VDD@
+.end

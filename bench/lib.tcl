@@ -1,0 +1,549 @@
+# bench/lib.tcl -- the procedures shared by Swelk's own benches and view writers: the Verilog
+# specify writer, the extracted-netlist check, the independent re-simulation bench, the DC test of
+# the tap and fill cells and the datasheet writer and checker.
+#
+# It holds its own Liberty reader, ngspice runner and measurement parser. It uses nothing of the
+# characterizer's packages (swelk::spice, swelk::liberty), so that the re-simulation bench is
+# independent of the characterizer (Swelk specification, §6.6). It reads the corner table and the
+# cell list through swelk::table only.
+#
+#   source bench/lib.tcl
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib tcl]
+package require swelk::table
+
+namespace eval bench {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+}
+
+proc bench::root {} { variable root; return $root }
+proc bench::build {} {
+    if {[info exists ::env(BUILD)] && $::env(BUILD) ne ""} { return $::env(BUILD) }
+    return [file join [root] build]
+}
+
+proc bench::readfile {path} {
+    if {![file isfile $path]} { error "no file $path" }
+    set f [open $path r]; set d [read $f]; close $f
+    return $d
+}
+proc bench::writefile {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# Command-line options: "-name value" pairs into a dict; unknown names are an error.
+proc bench::opts {argv defaults} {
+    set d $defaults
+    if {[llength $argv] % 2} { error "options come in pairs: $argv" }
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $defaults $k]} { error "unknown option -$k (known: [dict keys $defaults])" }
+        dict set d $k $v
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------------------------------------
+# The reference point (bench/reference.tsv): slew (ns) and load (pF).
+proc bench::reference {key} {
+    foreach r [swelk::table::records [file join [root] bench reference.tsv]] {
+        if {[dict get $r key] eq $key} { return [dict get $r value] }
+    }
+    error "bench/reference.tsv has no '$key'"
+}
+
+# The committed Liberty of a corner (liberty/<file of the corner table>) and the kit's, for the same
+# corner (same VDD and temperature in its name).
+proc bench::liberty_path {corner} {
+    return [file join [root] liberty [swelk::table::corner $corner liberty]]
+}
+proc bench::kit_liberty_path {corner} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set name [swelk::table::corner $corner liberty]
+    if {![regexp {^swelk_(.*)$} $name -> rest]} { error "corner $corner: Liberty name '$name' is not swelk_*" }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_$rest]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Liberty reader. A group is a list {type args attrs children}: attrs a list of {name value}
+# (simple attributes "name : value ;" and complex ones "name (a, b) ;" whose value is the list of
+# arguments). Anything it cannot read is an error: a missing ';', an unclosed group, stray text.
+namespace eval bench::lib {}
+
+proc bench::lib::read {path} {
+    return [read_text [bench::readfile $path] $path]
+}
+proc bench::lib::read_text {text path} {
+    # Comments and line continuations.
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\\\r?\n} $text { } text
+    set pos 0
+    set groups [parse_items $text pos $path 0]
+    if {[llength $groups] != 1 || [lindex $groups 0 0] ne "group"} {
+        error "$path: a Liberty file holds one top group"
+    }
+    return [lindex $groups 0 1]
+}
+
+# One cell of a large Liberty file (the kit's): its group's text cut out by brace matching and read
+# alone, with the library's unit attributes checked against the kit conventions on the way.
+proc bench::lib::read_cell {path cell} {
+    set text [bench::readfile $path]
+    foreach {re what} {
+        {time_unit\s*:\s*"1ns"} time_unit
+        {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} capacitive_load_unit
+        {leakage_power_unit\s*:\s*"1pW"} leakage_power_unit
+        {voltage_unit\s*:\s*"1V"} voltage_unit
+    } {
+        if {![regexp $re $text]} { error "$path: $what is not the kit's convention" }
+    }
+    set re [string map [list CELL $cell] {\n\s*cell\s*\(\s*"?CELL"?\s*\)\s*\{}]
+    if {![regexp -indices $re $text m]} {
+        error "$path: no cell $cell"
+    }
+    set start [expr {[lindex $m 0] + 1}]
+    set depth 0
+    set n [string length $text]
+    for {set k [lindex $m 1]} {$k < $n} {incr k} {
+        set c [string index $text $k]
+        if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} { incr depth -1; if {$depth == 0} break }
+    }
+    if {$depth != 0} { error "$path: cell $cell is not closed" }
+    set sub [string range $text $start $k]
+    return [read_text $sub "$path (cell $cell)"]
+}
+
+proc bench::lib::line_of {text pos} {
+    return [expr {[regexp -all {\n} [string range $text 0 $pos]] + 1}]
+}
+
+# Items up to the closing brace (depth > 0) or the end of the text (depth 0).
+proc bench::lib::parse_items {text posvar path depth} {
+    upvar 1 $posvar pos
+    set items {}
+    set n [string length $text]
+    while 1 {
+        while {$pos < $n && [string is space [string index $text $pos]]} { incr pos }
+        if {$pos >= $n} {
+            if {$depth > 0} { error "$path: end of file inside a group" }
+            return $items
+        }
+        if {[string index $text $pos] eq "\}"} {
+            if {$depth == 0} { error "$path:[line_of $text $pos]: '\}' without a group" }
+            incr pos
+            return $items
+        }
+        if {![regexp -start $pos -indices {\A[A-Za-z_][A-Za-z0-9_.]*} $text m]} {
+            error "$path:[line_of $text $pos]: unreadable text '[string range $text $pos [expr {$pos + 30}]]'"
+        }
+        set name [string range $text {*}$m]
+        set pos [expr {[lindex $m 1] + 1}]
+        while {$pos < $n && [string index $text $pos] in {" " "\t"}} { incr pos }
+        set c [string index $text $pos]
+        if {$c eq ":"} {
+            # Simple attribute: the value ends at ';' on the same line.
+            set e [string first ";" $text $pos]
+            set nl [string first "\n" $text $pos]
+            if {$e < 0 || ($nl >= 0 && $nl < $e)} {
+                error "$path:[line_of $text $pos]: attribute '$name' has no ';' on its line"
+            }
+            set v [string trim [string range $text [expr {$pos + 1}] [expr {$e - 1}]]]
+            if {[string index $v 0] eq "\""} { set v [string trim $v "\""] }
+            lappend items [list attr [list $name $v]]
+            set pos [expr {$e + 1}]
+        } elseif {$c eq "("} {
+            set e [string first ")" $text $pos]
+            if {$e < 0} { error "$path:[line_of $text $pos]: '(' of '$name' not closed" }
+            set args [split_args [string range $text [expr {$pos + 1}] [expr {$e - 1}]]]
+            set pos [expr {$e + 1}]
+            while {$pos < $n && [string is space [string index $text $pos]]} { incr pos }
+            set c [string index $text $pos]
+            if {$c eq "\{"} {
+                incr pos
+                set children [parse_items $text pos $path [expr {$depth + 1}]]
+                set attrs {}; set groups {}
+                foreach it $children {
+                    if {[lindex $it 0] eq "attr"} { lappend attrs [lindex $it 1] } else { lappend groups [lindex $it 1] }
+                }
+                lappend items [list group [list $name $args $attrs $groups]]
+            } elseif {$c eq ";"} {
+                incr pos
+                lappend items [list attr [list $name $args]]
+            } else {
+                error "$path:[line_of $text $pos]: '$name (...)' is followed by neither '\{' nor ';'"
+            }
+        } else {
+            error "$path:[line_of $text $pos]: '$name' is followed by neither ':' nor '('"
+        }
+    }
+}
+
+proc bench::lib::split_args {s} {
+    set out {}
+    foreach a [split $s ","] {
+        set a [string trim $a]
+        set a [string trim $a "\""]
+        lappend out [string trim $a]
+    }
+    if {$out eq {{}}} { return {} }
+    return $out
+}
+
+# Accessors.
+proc bench::lib::type {g} { return [lindex $g 0] }
+proc bench::lib::args {g} { return [lindex $g 1] }
+proc bench::lib::groups {g type {arg *}} {
+    set out {}
+    foreach c [lindex $g 3] {
+        if {[lindex $c 0] eq $type && [string match $arg [lindex $c 1 0]]} { lappend out $c }
+    }
+    return $out
+}
+proc bench::lib::group {g type {arg *}} {
+    set l [groups $g $type $arg]
+    if {[llength $l] != 1} { error "Liberty: [llength $l] groups '$type ($arg)' in '[lindex $g 0] ([lindex $g 1])', one expected" }
+    return [lindex $l 0]
+}
+proc bench::lib::attr {g name} {
+    set out {}
+    foreach a [lindex $g 2] { if {[lindex $a 0] eq $name} { lappend out [lindex $a 1] } }
+    if {[llength $out] != 1} { error "Liberty: [llength $out] attributes '$name' in '[lindex $g 0] ([lindex $g 1])', one expected" }
+    return [lindex $out 0]
+}
+proc bench::lib::has_attr {g name} {
+    foreach a [lindex $g 2] { if {[lindex $a 0] eq $name} { return 1 } }
+    return 0
+}
+proc bench::lib::cell {top name} { return [group $top cell $name] }
+proc bench::lib::pin {cell name} { return [group $cell pin $name] }
+
+# The one timing group of an output pin related to an input.
+proc bench::lib::timing {cell out in} {
+    set l {}
+    foreach t [groups [pin $cell $out] timing] {
+        if {[attr $t related_pin] eq $in} { lappend l $t }
+    }
+    if {[llength $l] != 1} { error "Liberty: [llength $l] timing groups $in->$out, one expected" }
+    return [lindex $l 0]
+}
+proc bench::lib::internal_power {cell out in} {
+    set l {}
+    foreach t [groups [pin $cell $out] internal_power] {
+        if {[attr $t related_pin] eq $in} { lappend l $t }
+    }
+    if {[llength $l] != 1} { error "Liberty: [llength $l] internal_power groups $in->$out, one expected" }
+    return [lindex $l 0]
+}
+
+# A table group: {index_1 index_2 values} with values a list of rows (index_1 by index_2).
+proc bench::lib::table {g} {
+    set i1 [numbers [attr $g index_1]]
+    set i2 [numbers [attr $g index_2]]
+    set rows {}
+    foreach r [attr $g values] { lappend rows [numbers $r] }
+    # values ("a, b", "c, d") was split on commas: regroup into rows of len(index_2).
+    set flat [concat {*}$rows]
+    if {[llength $flat] != [llength $i1] * [llength $i2]} {
+        error "Liberty: table [lindex $g 0] has [llength $flat] values for [llength $i1] x [llength $i2]"
+    }
+    set rows {}
+    for {set k 0} {$k < [llength $i1]} {incr k} {
+        lappend rows [lrange $flat [expr {$k * [llength $i2]}] [expr {($k + 1) * [llength $i2] - 1}]]
+    }
+    return [list $i1 $i2 $rows]
+}
+proc bench::lib::numbers {s} {
+    set out {}
+    foreach x [split [string map {"\"" " "} $s] ", "] {
+        if {$x eq ""} continue
+        if {![string is double -strict $x]} { error "Liberty: '$x' is not a number" }
+        lappend out $x
+    }
+    return $out
+}
+
+# Bilinear look-up, as a static timing tool does; a point outside the table is an error.
+proc bench::lib::lookup {tbl x1 x2} {
+    lassign $tbl i1 i2 rows
+    lassign [bracket $i1 $x1] a b fa
+    lassign [bracket $i2 $x2] c d fc
+    set v00 [lindex $rows $a $c]; set v01 [lindex $rows $a $d]
+    set v10 [lindex $rows $b $c]; set v11 [lindex $rows $b $d]
+    set v0 [expr {$v00 + ($v01 - $v00) * $fc}]
+    set v1 [expr {$v10 + ($v11 - $v10) * $fc}]
+    return [expr {$v0 + ($v1 - $v0) * $fa}]
+}
+proc bench::lib::bracket {idx x} {
+    set n [llength $idx]
+    for {set k 0} {$k < $n} {incr k} {
+        if {abs([lindex $idx $k] - $x) <= 1e-9 * max(1.0, abs($x))} { return [list $k $k 0.0] }
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set lo [lindex $idx $k]; set hi [lindex $idx [expr {$k + 1}]]
+        if {$x > $lo && $x < $hi} { return [list $k [expr {$k + 1}] [expr {($x - $lo) / ($hi - $lo)}]] }
+    }
+    error "Liberty: $x lies outside the index [join $idx {, }]"
+}
+
+# Is x a point of the index (so that a look-up needs no interpolation)?
+proc bench::lib::on_index {idx x} {
+    foreach v $idx { if {abs($v - $x) <= 1e-9 * max(1.0, abs($x))} { return 1 } }
+    return 0
+}
+
+# ---------------------------------------------------------------------------------------------
+# ngspice. One run folder a deck; the kit's .spiceinit beside it with one thread.
+proc bench::spiceinit {dir} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set src [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set t [readfile $src]
+    writefile [file join $dir .spiceinit] "$t\nset num_threads=1\n"
+}
+
+# Runs ngspice in batch on DIR/NAME.sp; returns the output. A non-zero exit, an error line or a
+# failed measurement is an error.
+proc bench::ngspice {dir name} {
+    spiceinit $dir
+    set ::env(PDK) ihp-sg13g2
+    set cwd [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $name.sp -o $name.log 2>@1} out]
+    cd $cwd
+    set log ""
+    if {[file exists [file join $dir $name.log]]} { set log [readfile [file join $dir $name.log]] }
+    if {$rc} { error "ngspice failed on $dir/$name.sp: $out [string range $log end-800 end]" }
+    foreach l [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $l] || [regexp -nocase {measure.*failed|failed.*measure} $l]
+            || [regexp {could not find|not found|singular matrix|Timestep too small} $l]} {
+            error "ngspice on $dir/$name.sp: $l"
+        }
+    }
+    return $log
+}
+
+# Measurement results "name = value" of a batch run's output (all names lower case).
+proc bench::measures {log} {
+    set d [dict create]
+    foreach l [split $log "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $l -> k v]} {
+            dict set d [string tolower $k] $v
+        }
+    }
+    return $d
+}
+proc bench::need {d keys where} {
+    set out {}
+    foreach k $keys {
+        if {![dict exists $d $k]} { error "$where: no measurement '$k' in the ngspice output" }
+        lappend out [dict get $d $k]
+    }
+    return $out
+}
+
+# The MOS corner lines of a deck.
+proc bench::corner_lines {corner} {
+    set mos [swelk::table::corner $corner mos]
+    set temp [swelk::table::corner $corner temp]
+    return ".lib cornerMOSlv.lib $mos\n.temp $temp\n"
+}
+
+# The pin order of a netlist's .subckt line.
+proc bench::subckt_pins {netlist cell} {
+    foreach l [split [readfile $netlist] "\n"] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $l -> pins]} { return [string trim $pins] }
+    }
+    error "$netlist: no .subckt $cell"
+}
+
+# ---------------------------------------------------------------------------------------------
+# The §10 tolerance: within 5 % or 2 ps (0.002 ns), whichever is larger, of the reference value.
+proc bench::tol_ns {ref} { return [expr {max(0.05 * abs($ref), 0.002)}] }
+proc bench::within_ns {x ref} { return [expr {abs($x - $ref) <= [tol_ns $ref]}] }
+
+# Short forms for reports.
+proc bench::ps {ns} { return [format %.2f [expr {$ns * 1000.0}]] }
+proc bench::g {x} { return [format %.6g $x] }
+proc bench::commit {} {
+    if {[catch {exec git -C [root] rev-parse --short=12 HEAD} c]} { return "unknown (no git)" }
+    if {![catch {exec git -C [root] status --porcelain --untracked-files=no} s] && $s ne ""} {
+        append c " (with uncommitted changes)"
+    }
+    return $c
+}
+
+# ---------------------------------------------------------------------------------------------
+# Decks. A deck is a template in bench/ whose @NAME@ fields are replaced; a field left over is an
+# error. PINS maps the cell's pins to the bench's nets: {A in Y out VDD vdd VSS vss}.
+proc bench::fill {template fields} {
+    set t [readfile [file join [root] bench $template]]
+    set m {}
+    dict for {k v} $fields { lappend m @$k@ $v }
+    set t [string map $m $t]
+    if {[regexp {@[A-Z0-9_]+@} $t left]} { error "bench/$template: field $left not filled" }
+    return $t
+}
+
+proc bench::pins_line {netlist cell pinmap} {
+    set out {}
+    foreach p [subckt_pins $netlist $cell] {
+        if {![dict exists $pinmap $p]} { error "$netlist: pin '$p' of $cell has no bench net" }
+        lappend out [dict get $pinmap $p]
+    }
+    if {[llength $out] != [dict size $pinmap]} {
+        error "$netlist: $cell has pins [subckt_pins $netlist $cell], the bench drives [dict keys $pinmap]"
+    }
+    return [join $out " "]
+}
+
+proc bench::common_fields {corner cell netlist pinmap} {
+    if {![file isfile $netlist]} { error "no netlist $netlist" }
+    return [dict create CELL $cell CORNER $corner NETLIST [file normalize $netlist] \
+                CORNER_LINES [corner_lines $corner] VDD [swelk::table::corner $corner vdd] \
+                PINS [pins_line $netlist $cell $pinmap]]
+}
+
+# One transient of a one-input cell at input slew SLEW (ns, 20-80 %) and load LOAD (pF).
+# Returns a dict: d_rise d_fall s_rise s_fall (ns, of the output edge), q_* (C, raw integrals of the
+# source currents), v_* (V) and the fields used.
+proc bench::tran {dir corner cell netlist in out slew load} {
+    file mkdir $dir
+    set vdd [swelk::table::corner $corner vdd]
+    set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
+    set ramp [expr {$slew / 0.6}]
+    # The hold after each edge is long enough for the output to settle at the slowest table point.
+    set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
+    set t1 0.5
+    set t2 [expr {$t1 + $ramp + $hold}]
+    set tend [expr {$t2 + $ramp + $hold}]
+    set step [expr {min($ramp / 50.0, 0.001)}]
+    dict set f T1 $t1
+    dict set f T1R [expr {$t1 + $ramp}]
+    dict set f T2 $t2
+    dict set f T2R [expr {$t2 + $ramp}]
+    dict set f TEND $tend
+    dict set f TLAST [expr {$tend - 0.01}]
+    dict set f STEP [format %.6g $step]
+    dict set f LOAD $load
+    dict set f VMID [expr {0.5 * $vdd}]
+    dict set f V20 [expr {0.2 * $vdd}]
+    dict set f V80 [expr {0.8 * $vdd}]
+    writefile [file join $dir tran.sp] [fill tran_arc.sp $f]
+    set log [ngspice $dir tran]
+    set m [measures $log]
+    set r [dict create]
+    foreach k {d_rise d_fall s_rise s_fall s_in_rise} {
+        dict set r $k [expr {[lindex [need $m $k $dir] 0] * 1e9}]
+    }
+    foreach k {q_vdd_inrise q_vdd_infall q_in_rise q_in_fall v_end_lo v_end_hi v_end_last} {
+        dict set r $k [lindex [need $m $k $dir] 0]
+    }
+    # The bench's own input must have the slew asked for.
+    if {abs([dict get $r s_in_rise] - $slew) > 0.01 * $slew} {
+        error "$dir: input slew [dict get $r s_in_rise] ns, asked for $slew ns"
+    }
+    return $r
+}
+
+# DC of a one-input cell at both input levels: v_out_inlo v_out_inhi (V), i_vdd_inlo i_vdd_inhi
+# (A, drawn from VDD, positive).
+proc bench::dc_levels {dir corner cell netlist in out} {
+    file mkdir $dir
+    set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
+    writefile [file join $dir dc.sp] [fill dc_levels.sp $f]
+    set m [measures [ngspice $dir dc]]
+    lassign [need $m {v_out_inlo v_out_inhi i_vdd_inlo i_vdd_inhi} $dir] a b c d
+    return [dict create v_out_inlo $a v_out_inhi $b i_vdd_inlo [expr {-$c}] i_vdd_inhi [expr {-$d}]]
+}
+
+# DC current of a cell with only VDD and VSS pins: i_vdd (A, drawn from VDD) and i_vss (A, into VSS).
+proc bench::dc_supply {dir corner cell netlist} {
+    file mkdir $dir
+    set f [common_fields $corner $cell $netlist [dict create VDD vdd VSS vss]]
+    writefile [file join $dir supply.sp] [fill dc_supply.sp $f]
+    set m [measures [ngspice $dir supply]]
+    lassign [need $m {i_vdd i_vss} $dir] a b
+    return [dict create i_vdd [expr {-$a}] i_vss $b]
+}
+
+# ---------------------------------------------------------------------------------------------
+# The Verilog model, measured by an iverilog run (specify delays on): for a one-input, one-output
+# cell, the output level at each input level and the delay of the output edge that each input edge
+# causes. Returns a dict: out_inlo out_inhi (0/1), d_inrise d_infall (ns), e_inrise e_infall (the
+# output's new value after each input edge). DEFINES: macros for iverilog (without -D).
+proc bench::vmeasure {dir model cell in out defines} {
+    file mkdir $dir
+    if {![file isfile $model]} { error "no model $model" }
+    set tb [string map [list @CELL@ $cell @IN@ $in @OUT@ $out] {`timescale 1ns/1fs
+module swelk_bench_tb;
+    reg a;
+    wire y;
+    realtime t0;
+    @CELL@ dut (.@IN@(a), .@OUT@(y));
+    initial begin
+        a = 1'b0;
+        #5;
+        $display("LEVEL inlo %b", y);
+        t0 = $realtime;
+        a = 1'b1;
+        @(y);
+        $display("EDGE inrise %b %0.6f", y, $realtime - t0);
+        #5;
+        $display("LEVEL inhi %b", y);
+        t0 = $realtime;
+        a = 1'b0;
+        @(y);
+        $display("EDGE infall %b %0.6f", y, $realtime - t0);
+        #5;
+        $display("LEVEL inlo2 %b", y);
+        $finish;
+    end
+endmodule
+}]
+    writefile [file join $dir tb.v] $tb
+    set args {}
+    foreach d $defines { lappend args -D$d }
+    set vvp [file join $dir tb.vvp]
+    file delete $vvp
+    if {[catch {exec iverilog -gspecify {*}$args -o $vvp [file join $dir tb.v] [file normalize $model] 2>@1} msg]} {
+        error "iverilog could not compile $model: $msg"
+    }
+    if {[catch {exec vvp -n $vvp 2>@1} log]} { error "vvp failed on $model: $log" }
+    writefile [file join $dir vvp.log] $log
+    set r [dict create]
+    foreach l [split $log "\n"] {
+        if {[regexp {^LEVEL (\w+) ([01xz])$} $l -> k v]} { dict set r out_$k $v }
+        if {[regexp {^EDGE (\w+) ([01xz]) ([0-9.]+)$} $l -> k v t]} { dict set r e_$k $v; dict set r d_$k $t }
+    }
+    foreach k {out_inlo out_inhi out_inlo2 e_inrise e_infall d_inrise d_infall} {
+        if {![dict exists $r $k]} { error "the iverilog run of $model gave no '$k' (an output that did not switch?): $log" }
+    }
+    foreach k {out_inlo out_inhi out_inlo2} {
+        if {[dict get $r $k] ni {0 1}} { error "the model's output is [dict get $r $k] ($k)" }
+    }
+    return $r
+}
+
+# The reference point of a cell in a Liberty file: {slew load} (ns, pF), the slew_point-th index_1
+# and load_point-th index_2 value of its first timing arc's cell_rise table. Every delay, transition
+# and power table of the cell must share those indices, or it is an error.
+proc bench::refpoint {libcell} {
+    set si [reference slew_point]; set li [reference load_point]
+    set idx {}
+    foreach pin [lib::groups $libcell pin] {
+        foreach t [concat [lib::groups $pin timing] [lib::groups $pin internal_power]] {
+            foreach tb {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                foreach g [lib::groups $t $tb] {
+                    lassign [lib::table $g] i1 i2
+                    if {$idx eq ""} { set idx [list $i1 $i2] } elseif {$idx ne [list $i1 $i2]} {
+                        error "Liberty: the tables of [lib::args $libcell] do not share their indices ($tb)"
+                    }
+                }
+            }
+        }
+    }
+    if {$idx eq ""} { error "Liberty: [lib::args $libcell] has no table" }
+    lassign $idx i1 i2
+    if {$si < 1 || $si > [llength $i1] || $li < 1 || $li > [llength $i2]} { error "reference point ($si, $li) outside the tables" }
+    return [list [lindex $i1 [expr {$si - 1}]] [lindex $i2 [expr {$li - 1}]]]
+}

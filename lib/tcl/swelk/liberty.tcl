@@ -1,0 +1,429 @@
+# swelk::liberty -- Swelk's Liberty: the characterizer's settings and picking rules, the writer, and
+# a strict parser that the Liberty gates share.
+#
+# Conventions (Swelk specification, §2, equal to the kit's sg13g2_stdcell Liberty): delay_model
+# table_lookup; units 1ns, 1pF, 1V, 1uA, 1pW leakage, 1kohm; delay thresholds 50 % in and out, slew
+# thresholds 20 % and 80 % with slew_derate_from_library 1; internal power in pJ (V x pF).
+package provide swelk::liberty 1.0
+package require swelk::table
+
+namespace eval swelk::liberty {
+    # Input slews of every delay and power table: the kit's seven (its TIMING_DELAY_7x7ds1), which
+    # cover the 0.0186 to 1.263 ns that the Swelk specification, §2, asks for.
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    # Loads: the smallest is the kit's 0.001 pF; the others are these fractions of the pin's
+    # max_capacitance (the kit's own spacing: 0.0234, 0.039, ... 0.3 pF for a 0.3 pF pin).
+    variable min_load 0.001
+    variable load_fractions {0.078 0.13 0.216 0.36 0.6 1.0}
+    # max_capacitance rule: the load at which the slower output transition (the greater of rise and
+    # fall, 20-80 %), driven by the smallest index slew, reaches max_cap_slew: the greatest slew that
+    # the Swelk specification, §2, asks every table to cover. A pin loaded to its max_capacitance so
+    # drives a slew that every Swelk table covers without extrapolation.
+    variable max_cap_slew 1.263
+    # The conventions every Swelk file must carry (specification §2). simple: attribute -> value;
+    # capacitive_load_unit is a complex attribute.
+    variable conventions {
+        delay_model table_lookup
+        time_unit 1ns
+        voltage_unit 1V
+        current_unit 1uA
+        leakage_power_unit 1pW
+        pulling_resistance_unit 1kohm
+        input_threshold_pct_rise 50
+        input_threshold_pct_fall 50
+        output_threshold_pct_rise 50
+        output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20
+        slew_lower_threshold_pct_fall 20
+        slew_upper_threshold_pct_rise 80
+        slew_upper_threshold_pct_fall 80
+        slew_derate_from_library 1
+    }
+    variable load_unit {1 pf}
+    # Tables of time (ns) and of other figures, by group type.
+    variable time_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable power_tables {rise_power fall_power}
+    # Simple attributes that hold a time (ns).
+    variable time_attrs {max_transition default_max_transition}
+}
+
+# ---------------------------------------------------------------------------------------------
+# Picking rules. Each one that chooses a worst, least, greatest or mean value is a procedure of its
+# own, so that the tests can give it unequal inputs in both orders.
+
+# The slower of two output transitions (the worst one for max_capacitance).
+proc swelk::liberty::worst_transition {rise fall} {
+    return [expr {$rise > $fall ? $rise : $fall}]
+}
+
+# Mean of a list (cell_leakage_power over input states; capacitance of rise and fall; a pin's
+# rise or fall capacitance over the table's points).
+proc swelk::liberty::mean {xs} {
+    if {[llength $xs] == 0} { error "swelk::liberty::mean: no values" }
+    set s 0.0
+    foreach x $xs { set s [expr {$s + $x}] }
+    return [expr {$s / [llength $xs]}]
+}
+
+# One secant step towards the load at which the worst transition reaches the target: from two
+# (load, worst transition) points, the next load. Loads are kept positive.
+proc swelk::liberty::secant_load {c0 t0 c1 t1 target} {
+    if {$t1 == $t0} { error "swelk::liberty: max_capacitance search: equal transitions at $c0 and $c1 pF" }
+    set c [expr {$c1 + ($target - $t1) * ($c1 - $c0) / ($t1 - $t0)}]
+    if {$c <= 0} { error "swelk::liberty: max_capacitance search left the positive loads ($c pF)" }
+    return $c
+}
+
+# The load index of a pin of max_capacitance MAXCAP (pF).
+proc swelk::liberty::load_index {maxcap} {
+    variable min_load
+    variable load_fractions
+    set out [list [num $min_load]]
+    foreach fr $load_fractions {
+        set c [num [expr {$fr * $maxcap}]]
+        if {$c <= [lindex $out end]} { error "swelk::liberty: max_capacitance $maxcap pF is too small for a load index" }
+        lappend out $c
+    }
+    return $out
+}
+
+# Internal energy of one output edge (pJ), from the charges (pC) drawn from VDD and sunk into VSS
+# over the edge's window, the load (pF) and the supply (V). The load's charge C V passes through one
+# supply on each edge; switching power (0.5 C V^2 an edge) is the tool's to add, so the internal
+# energy is V (q_vdd + q_vss) / 2 - C V^2 / 2. Over a rise and a fall the internal and switching
+# energies add up to the energy that VDD delivered.
+proc swelk::liberty::internal_energy {q_vdd q_vss load vdd} {
+    return [expr {$vdd * ($q_vdd + $q_vss) / 2.0 - $load * $vdd * $vdd / 2.0}]
+}
+
+# Cell width (um) from the layout's FIXED_BBOX, scaled by the row height (specification §3): the
+# boundary's height is one row; the width must be a whole number of sites.
+proc swelk::liberty::cell_width {magfile} {
+    if {![file exists $magfile]} { error "swelk::liberty: no layout $magfile" }
+    set f [open $magfile r]; set text [read $f]; close $f
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$} $text -> x0 y0 x1 y1]} {
+        error "swelk::liberty: $magfile has no FIXED_BBOX"
+    }
+    set h [swelk::table::t row_height]
+    set site [swelk::table::t site_width]
+    set w [expr {$h * ($x1 - $x0) / double($y1 - $y0)}]
+    set n [expr {round($w / $site)}]
+    if {$n < 1 || abs($w - $n * $site) > 1e-6} { error "swelk::liberty: $magfile: width $w um is not a whole number of sites" }
+    return [expr {$n * $site}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Writer.
+
+# A number as written: six significant digits, no trailing zeros.
+proc swelk::liberty::num {x} {
+    set s [format %.6g $x]
+    if {$s eq "-0"} { set s 0 }
+    return $s
+}
+
+proc swelk::liberty::qlist {xs} {
+    set out {}
+    foreach x $xs { lappend out [num $x] }
+    return "\"[join $out {, }]\""
+}
+
+proc swelk::liberty::libname {corner} {
+    return [file rootname [swelk::table::corner $corner liberty]]
+}
+
+# The library header of a corner: conventions, operating conditions, templates.
+proc swelk::liberty::header {corner} {
+    variable conventions
+    variable slews
+    variable min_load
+    variable load_fractions
+    set name [libname $corner]
+    set v [num [swelk::table::corner $corner vdd]]
+    set t [num [swelk::table::corner $corner temp]]
+    set kit_loads [list $min_load]
+    foreach fr $load_fractions { lappend kit_loads [expr {$fr * 0.3}] }
+    set L {}
+    lappend L "library ($name) \{"
+    lappend L "  comment : \"Swelk, corner $corner: [swelk::table::corner $corner mos], $v V, $t C, interconnect [swelk::table::corner $corner rc]. Written by scripts/characterize.tcl from ngspice runs of the extracted netlists.\";"
+    lappend L "  delay_model : table_lookup;"
+    lappend L "  capacitive_load_unit (1,pf);"
+    foreach k {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        lappend L "  $k : \"[dict get $conventions $k]\";"
+    }
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+               output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        lappend L "  $k : [dict get $conventions $k];"
+    }
+    lappend L "  nom_process : 1;"
+    lappend L "  nom_temperature : $t;"
+    lappend L "  nom_voltage : $v;"
+    lappend L "  voltage_map (VDD, $v);"
+    lappend L "  voltage_map (VSS, 0);"
+    lappend L "  operating_conditions ($name) \{"
+    lappend L "    process : 1;"
+    lappend L "    temperature : $t;"
+    lappend L "    voltage : $v;"
+    lappend L "  \}"
+    lappend L "  default_operating_conditions : $name;"
+    lappend L "  lu_table_template (swelk_delay_7x7) \{"
+    lappend L "    variable_1 : input_net_transition;"
+    lappend L "    variable_2 : total_output_net_capacitance;"
+    lappend L "    index_1 ([qlist $slews]);"
+    lappend L "    index_2 ([qlist $kit_loads]);"
+    lappend L "  \}"
+    lappend L "  power_lut_template (swelk_power_7x7) \{"
+    lappend L "    variable_1 : input_transition_time;"
+    lappend L "    variable_2 : total_output_net_capacitance;"
+    lappend L "    index_1 ([qlist $slews]);"
+    lappend L "    index_2 ([qlist $kit_loads]);"
+    lappend L "  \}"
+    return [join $L "\n"]
+}
+
+# One table group: TYPE (cell_rise, ...), TEMPLATE, the indices and a matrix (list of rows).
+proc swelk::liberty::table {indent type template idx1 idx2 matrix} {
+    set p [string repeat " " $indent]
+    set L {}
+    lappend L "$p$type ($template) \{"
+    lappend L "$p  index_1 ([qlist $idx1]);"
+    lappend L "$p  index_2 ([qlist $idx2]);"
+    lappend L "$p  values ( \\"
+    set rows {}
+    foreach r $matrix { lappend rows "$p    [qlist $r]" }
+    lappend L "[join $rows ", \\\n"] \\"
+    lappend L "$p  );"
+    lappend L "$p\}"
+    return [join $L "\n"]
+}
+
+proc swelk::liberty::pg_pins {indent} {
+    set p [string repeat " " $indent]
+    return [join [list \
+        "${p}pg_pin (VDD) \{" "$p  pg_type : primary_power;" "$p  voltage_name : VDD;" "$p\}" \
+        "${p}pg_pin (VSS) \{" "$p  pg_type : primary_ground;" "$p  voltage_name : VSS;" "$p\}"] "\n"]
+}
+
+# A cell with no logic (tap, fill): area, power pins and leakage only.
+proc swelk::liberty::plain_cell {name area leakage} {
+    return [join [list \
+        "  cell ($name) \{" \
+        "    area : [num $area];" \
+        "    cell_leakage_power : [num $leakage];" \
+        [pg_pins 4] \
+        "  \}"] "\n"]
+}
+
+# A single-input, single-output cell with one combinational arc. d is a dict:
+#   name area input output function sense leakage {when value ...} cap_rise cap_fall maxcap
+#   slews loads cell_rise cell_fall rise_transition fall_transition rise_power fall_power (matrices)
+proc swelk::liberty::arc_cell {d} {
+    set in [dict get $d input]
+    set out [dict get $d output]
+    set leak_values {}
+    foreach {when val} [dict get $d leakage] { lappend leak_values $val }
+    set L {}
+    lappend L "  cell ([dict get $d name]) \{"
+    lappend L "    area : [num [dict get $d area]];"
+    lappend L "    cell_leakage_power : [num [mean $leak_values]];"
+    foreach {when val} [dict get $d leakage] {
+        lappend L "    leakage_power () \{"
+        lappend L "      value : [num $val];"
+        lappend L "      when : \"$when\";"
+        lappend L "    \}"
+    }
+    lappend L [pg_pins 4]
+    set cr [dict get $d cap_rise]
+    set cf [dict get $d cap_fall]
+    lappend L "    pin ($in) \{"
+    lappend L "      direction : input;"
+    lappend L "      related_power_pin : VDD;"
+    lappend L "      related_ground_pin : VSS;"
+    lappend L "      capacitance : [num [mean [list $cr $cf]]];"
+    lappend L "      rise_capacitance : [num $cr];"
+    lappend L "      fall_capacitance : [num $cf];"
+    lappend L "    \}"
+    lappend L "    pin ($out) \{"
+    lappend L "      direction : output;"
+    lappend L "      related_power_pin : VDD;"
+    lappend L "      related_ground_pin : VSS;"
+    lappend L "      function : \"[dict get $d function]\";"
+    lappend L "      max_capacitance : [num [dict get $d maxcap]];"
+    lappend L "      timing () \{"
+    lappend L "        related_pin : \"$in\";"
+    lappend L "        timing_sense : [dict get $d sense];"
+    lappend L "        timing_type : combinational;"
+    set s [dict get $d slews]
+    set c [dict get $d loads]
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        lappend L [table 8 $t swelk_delay_7x7 $s $c [dict get $d $t]]
+    }
+    lappend L "      \}"
+    lappend L "      internal_power () \{"
+    lappend L "        related_pin : \"$in\";"
+    foreach t {rise_power fall_power} {
+        lappend L [table 8 $t swelk_power_7x7 $s $c [dict get $d $t]]
+    }
+    lappend L "      \}"
+    lappend L "    \}"
+    lappend L "  \}"
+    return [join $L "\n"]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Parser. One statement a line (continuation lines ending in a backslash are joined, /* */
+# comments removed): "NAME (ARGS) {", "}", "NAME : VALUE ;" or "NAME (ARGS) ;". Any other line,
+# an unbalanced brace or an empty file is an error that names the line.
+# A node is {g TYPE NAME CHILDREN LINE}, {s NAME VALUE LINE} or {c NAME ARGS LINE}; ARGS is the list
+# of comma-separated arguments with their quotes removed.
+
+proc swelk::liberty::parse_file {path} {
+    if {![file exists $path]} { error "no file $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    return [parse $text $path]
+}
+
+proc swelk::liberty::split_args {s} {
+    set args {}
+    set cur ""
+    set inq 0
+    foreach ch [split $s ""] {
+        if {$ch eq "\""} { set inq [expr {!$inq}]; continue }
+        if {$ch eq "," && !$inq} { lappend args [string trim $cur]; set cur ""; continue }
+        append cur $ch
+    }
+    if {$inq} { error "unbalanced quote" }
+    if {[string trim $cur] ne "" || [llength $args]} { lappend args [string trim $cur] }
+    return $args
+}
+
+proc swelk::liberty::parse {text {what input}} {
+    # Remove comments, keeping line numbers.
+    while {[set a [string first "/*" $text]] >= 0} {
+        set b [string first "*/" $text [expr {$a + 2}]]
+        if {$b < 0} { error "$what: comment not closed" }
+        set chunk [string range $text $a [expr {$b + 1}]]
+        regsub -all {[^\n]} $chunk " " blank
+        set text [string replace $text $a [expr {$b + 1}] $blank]
+    }
+    set lines [split $text "\n"]
+    set stack [list [list g ROOT "" {} 0]]
+    set n 0
+    set joined ""
+    set start 0
+    foreach raw $lines {
+        incr n
+        if {$joined eq ""} { set start $n }
+        set l [string trim $raw]
+        if {[string index $l end] eq "\\"} {
+            append joined [string range $l 0 end-1] " "
+            continue
+        }
+        append joined $l
+        set l [string trim $joined]
+        set joined ""
+        if {$l eq ""} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\(([^()]*)\)\s*\{$} $l -> type name]} {
+            lappend stack [list g $type [string trim [string trim $name] "\""] {} $start]
+        } elseif {$l eq "\}"} {
+            if {[llength $stack] < 2} { error "$what: line $start: '\}' closes no group" }
+            set node [lindex $stack end]
+            set stack [lrange $stack 0 end-1]
+            set parent [lindex $stack end]
+            lset parent 3 [concat [lindex $parent 3] [list $node]]
+            lset stack end $parent
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*([^;:{}]*?)\s*;$} $l -> name value]} {
+            if {$value eq ""} { error "$what: line $start: attribute $name has no value" }
+            if {[string index $value 0] eq "\""} {
+                if {[string index $value end] ne "\"" || [string length $value] < 2} { error "$what: line $start: unbalanced quote" }
+                set value [string range $value 1 end-1]
+            }
+            set parent [lindex $stack end]
+            lset parent 3 [concat [lindex $parent 3] [list [list s $name $value $start]]]
+            lset stack end $parent
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*\((.*)\)\s*;$} $l -> name argtext]} {
+            if {[catch {split_args $argtext} args]} { error "$what: line $start: $args" }
+            set parent [lindex $stack end]
+            lset parent 3 [concat [lindex $parent 3] [list [list c $name $args $start]]]
+            lset stack end $parent
+        } else {
+            error "$what: line $start: cannot parse '[string range $l 0 79]'"
+        }
+    }
+    if {$joined ne ""} { error "$what: line $start: file ends inside a continued line" }
+    if {[llength $stack] != 1} {
+        error "$what: file ends with [expr {[llength $stack] - 1}] group(s) open (the last from line [lindex $stack end 4])"
+    }
+    set top [lindex $stack 0 3]
+    if {[llength $top] != 1 || [lindex $top 0 0] ne "g" || [lindex $top 0 1] ne "library"} {
+        error "$what: the file is not one library group"
+    }
+    return [lindex $top 0]
+}
+
+# Flattens a tree into entries {PATH KIND NAME VALUE LINE}: PATH names the groups from the library
+# down (TYPE(NAME), with #N on repeated siblings), KIND is g, s or c.
+proc swelk::liberty::flatten {node {path ""}} {
+    set out {}
+    lassign $node kind type name children line
+    set me "$path/$type\($name\)"
+    lappend out [list $me g $type $name $line]
+    set seen [dict create]
+    foreach ch $children {
+        if {[lindex $ch 0] eq "g"} {
+            set key "[lindex $ch 1]([lindex $ch 2])"
+            dict incr seen $key
+            set k [dict get $seen $key]
+            set sub [flatten $ch $me]
+            if {$k > 1} {
+                # Mark the repeated sibling in every path below it.
+                set fixed {}
+                set from "$me/$key"
+                foreach e $sub {
+                    set p [lindex $e 0]
+                    lset e 0 "$from#$k[string range $p [string length $from] end]"
+                    lappend fixed $e
+                }
+                set sub $fixed
+            }
+            set out [concat $out $sub]
+        } else {
+            lassign $ch k n v l
+            lappend out [list $me $k $n $v $l]
+        }
+    }
+    return $out
+}
+
+# Numbers of a complex attribute's arguments (each argument a comma-separated list of numbers).
+proc swelk::liberty::numbers {args_list} {
+    set out {}
+    foreach a $args_list {
+        set row {}
+        foreach x [split $a ,] {
+            set x [string trim $x]
+            if {![string is double -strict $x]} { error "not a number: '$x'" }
+            lappend row $x
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+# Child nodes of a group of a given kind and name.
+proc swelk::liberty::children {node {kind ""} {name ""}} {
+    set out {}
+    foreach ch [lindex $node 3] {
+        if {$kind ne "" && [lindex $ch 0] ne $kind} continue
+        if {$name ne "" && [lindex $ch 1] ne $name} continue
+        lappend out $ch
+    }
+    return $out
+}
+
+# The value of a simple attribute of a group, or "" if absent.
+proc swelk::liberty::attr {node name} {
+    foreach ch [children $node s $name] { return [lindex $ch 2] }
+    return ""
+}

@@ -1,0 +1,67 @@
+# Block (Swelk specification, §7): the invchain block placed and routed by OpenROAD-flow-scripts on
+# the Swelk platform (platform/swelk), then the kit's DRC and LVS on the merged GDS and OpenSTA
+# at every core corner. Run folder: $(BUILD)/block. Every gate exits non-zero on a miss.
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set: it must point at OpenROAD-flow-scripts' flow folder)
+endif
+BLOCK        ?= invchain
+BLOCK_DIR    := $(BUILD)/block
+BLOCK_WORK   := $(BLOCK_DIR)/orfs
+BLOCK_RES    := $(BLOCK_WORK)/results/swelk/$(BLOCK)/base
+BLOCK_CONFIG := $(ROOT)/blocks/$(BLOCK)/config.mk
+# Two cores, a fixed seed (limits by count, never by time).
+BLOCK_CORES  ?= 2
+BLOCK_SEED   ?= 42
+SWELK_LIBDIR ?= $(ROOT)/liberty
+BLOCK_ENV    := HOME=$(BLOCK_DIR)/home KLAYOUT_HOME=$(BLOCK_DIR)/home/klayout XDG_RUNTIME_DIR=$(BLOCK_DIR)/home/run
+BLOCK_FLOW   := env MAKEFLAGS= MFLAGS= $(BLOCK_ENV) $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+                DESIGN_CONFIG=$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) OR_SEED=$(BLOCK_SEED)
+BLOCK_SRC    := $(BLOCK_CONFIG) $(ROOT)/blocks/$(BLOCK)/$(BLOCK).v $(ROOT)/blocks/$(BLOCK)/$(BLOCK).sdc \
+                $(wildcard $(ROOT)/platform/swelk/*) $(ROOT)/tech/template.tsv $(ROOT)/tech/corners.tsv \
+                $(ROOT)/lef/swelk.lef $(wildcard $(ROOT)/liberty/*.lib) $(GDS)
+
+.PHONY: block block-flow block-drc block-lvs block-sta
+block: $(BLOCK_DIR)/drc.pass $(BLOCK_DIR)/lvs.pass $(BLOCK_DIR)/sta.pass
+
+$(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block_platform.tcl $(ROOT)/tech/template.tsv
+	tclsh $(ROOT)/scripts/block_platform.tcl $(BLOCK_DIR)/platform
+
+# The flow, from a clean work folder, once: the results are reused by the gates and the tests.
+block-flow: $(BLOCK_DIR)/flow.done
+$(BLOCK_DIR)/flow.done: $(BLOCK_DIR)/platform/swelk_tech.lef $(BLOCK_SRC)
+	@rm -rf $(BLOCK_WORK) $(BLOCK_DIR)/home $@ && mkdir -p $(BLOCK_DIR)/home/klayout $(BLOCK_DIR)/home/run && chmod 700 $(BLOCK_DIR)/home/run
+	$(BLOCK_FLOW) finish > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed (log $(BLOCK_DIR)/flow.log)"; exit 1; }
+	@for f in 6_final.odb 6_final.v 6_final.spef 6_final.gds 6_final.sdc; do \
+	  test -s $(BLOCK_RES)/$$f || { echo "block: the flow wrote no $$f"; exit 1; }; done
+	touch $@
+
+# LVS netlist: the routed design with its fill and tap cells, on the cells' hand-written CDL.
+$(BLOCK_DIR)/$(BLOCK).cdl: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_cdl.tcl $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
+	cat $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).cdl) > $(BLOCK_DIR)/cells.cdl
+	$(BLOCK_ENV) BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_MASTERS=$(BLOCK_DIR)/cells.cdl BLOCK_CDL=$@ \
+	  openroad -no_init -no_splash -exit -threads $(BLOCK_CORES) $(ROOT)/scripts/block_cdl.tcl > $(BLOCK_DIR)/cdl.log 2>&1 \
+	  || { tail -20 $(BLOCK_DIR)/cdl.log; exit 1; }
+
+block-drc: $(BLOCK_DIR)/drc.pass
+$(BLOCK_DIR)/drc.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_drc.tcl $(ROOT)/scripts/block_drc_gate.tcl
+	@rm -f $@
+	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block_drc.tcl $(BLOCK_RES)/6_final.gds $(BLOCK) $(BLOCK_DIR)/drc $(BLOCK_CORES)
+	tclsh $(ROOT)/scripts/block_drc_gate.tcl $(BLOCK_DIR)/drc/6_final_$(BLOCK)_full.lyrdb
+	touch $@
+
+block-lvs: $(BLOCK_DIR)/lvs.pass
+$(BLOCK_DIR)/lvs.pass: $(BLOCK_DIR)/$(BLOCK).cdl $(ROOT)/scripts/block_lvs.tcl $(ROOT)/scripts/block_lvs_gate.tcl
+	@rm -f $@
+	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block_lvs.tcl $(BLOCK_RES)/6_final.gds $(BLOCK_DIR)/$(BLOCK).cdl $(BLOCK) $(BLOCK_DIR)/lvs
+	tclsh $(ROOT)/scripts/block_lvs_gate.tcl $(BLOCK_DIR)/lvs/6_final.log
+	touch $@
+
+block-sta: $(BLOCK_DIR)/sta.pass
+$(BLOCK_DIR)/sta.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_sta.tcl $(ROOT)/scripts/block_sta_gate.tcl
+	@rm -f $@ $(BLOCK_DIR)/sta.rpt
+	BLOCK_NETLIST=$(BLOCK_RES)/6_final.v BLOCK_SPEF=$(BLOCK_RES)/6_final.spef BLOCK_TOP=$(BLOCK) \
+	BLOCK_SDC=$(ROOT)/blocks/$(BLOCK)/$(BLOCK).sdc BLOCK_LIBDIR=$(SWELK_LIBDIR) BLOCK_REPORT=$(BLOCK_DIR)/sta.rpt \
+	  sta -no_init -no_splash -exit $(ROOT)/scripts/block_sta.tcl > $(BLOCK_DIR)/sta.log 2>&1 \
+	  || { tail -20 $(BLOCK_DIR)/sta.log; exit 1; }
+	tclsh $(ROOT)/scripts/block_sta_gate.tcl $(BLOCK_DIR)/sta.rpt
+	touch $@

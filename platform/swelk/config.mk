@@ -1,0 +1,59 @@
+# Swelk platform for OpenROAD-flow-scripts (Swelk specification, §3 and §7).
+# Kept in the project, outside $(FLOW_HOME); a design selects it with PLATFORM = swelk and
+# PLATFORM_DIR = $(ROOT)/platform/swelk. The project's Makefile exports ROOT, BUILD and PDK_ROOT.
+# Only the kit's tech LEF, layer map and rule files are used from the kit: no kit standard cell.
+ifeq ($(ROOT),)
+$(error swelk platform: ROOT is not set (run the flow through the project's make block))
+endif
+ifeq ($(BUILD),)
+$(error swelk platform: BUILD is not set (run the flow through the project's make block))
+endif
+ifeq ($(PDK_ROOT),)
+$(error swelk platform: PDK_ROOT is not set)
+endif
+
+export PROCESS = ihp-sg13g2
+SWELK_KIT      = $(PDK_ROOT)/ihp-sg13g2
+# Files written at build time by scripts/block_platform.tcl (they hold absolute paths and the
+# template's numbers): the kit's tech LEF plus SITE swelk_site, and the kit's .lyt.
+export SWELK_PLATFORM_BUILD ?= $(BUILD)/block/platform
+
+# Tech and cells ---------------------------------------------------------------------------
+export TECH_LEF  = $(SWELK_PLATFORM_BUILD)/swelk_tech.lef
+export SC_LEF   ?= $(ROOT)/lef/swelk.lef
+# Flow steps time the design at typ; sign-off STA reads both corners (scripts/block_sta.tcl).
+export LIB_FILES ?= $(ROOT)/liberty/$(shell tclsh $(ROOT)/scripts/block_table.tcl corner typ liberty)
+export GDS_FILES ?= $(foreach c,$(shell tclsh $(ROOT)/scripts/cells.tcl),$(BUILD)/gds/$(c).gds)
+export CDL_FILES ?= $(foreach c,$(shell tclsh $(ROOT)/scripts/cells.tcl),$(ROOT)/cells/$(c)/$(c).cdl)
+
+export TAP_CELL_NAME = $(shell tclsh $(ROOT)/scripts/cells.tcl tap)
+export FILL_CELLS    = $(shell tclsh $(ROOT)/scripts/cells.tcl fill)
+export DONT_USE_CELLS ?=
+
+# Floorplan --------------------------------------------------------------------------------
+export PLACE_SITE   = $(shell tclsh $(ROOT)/scripts/block_table.tcl t site_name)
+export TAPCELL_TCL  = $(PLATFORM_DIR)/tapcell.tcl
+export PDN_TCL      = $(PLATFORM_DIR)/pdn.tcl
+export IO_PLACER_H ?= Metal3
+export IO_PLACER_V ?= Metal2
+
+# Route ------------------------------------------------------------------------------------
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal5
+
+# Finishing --------------------------------------------------------------------------------
+export KLAYOUT_TECH_FILE = $(SWELK_PLATFORM_BUILD)/swelk.lyt
+# The kit's OpenRCX rules (its typical interconnect, Swelk specification §2) for the SPEF.
+export RCX_RULES = $(SWELK_KIT)/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
+# The kit's DRC and LVS are run by the project (scripts/block_drc.tcl, scripts/block_lvs.tcl).
+export KLAYOUT_DRC_FILE =
+export PWR_NETS_VOLTAGES ?=
+export GND_NETS_VOLTAGES ?=
+
+# Platform figures that are not the template's -------------------------------------------
+# swtap every SWELK_TAP_DISTANCE um of a row (um; the kit's rule LU.a allows 20 um to a tie).
+export SWELK_TAP_DISTANCE ?= 20
+# Metal4 and Metal5 power straps (um).
+export SWELK_STRAP_WIDTH  ?= 1.6
+export SWELK_STRAP_PITCH  ?= 20
+export SWELK_STRAP_OFFSET ?= 5
