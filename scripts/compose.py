@@ -9,6 +9,9 @@ shares with the row below (row 2 shares VDD, row 3 VSS, ...), as rows are in a p
 the cells named (a cell beside itself too) stands side by side once, a flipped row above it that
 shares its VDD rail and a flipped row below it that shares its VSS rail, each in the reverse
 order so that cells meet new neighbours across the rails.
+--promote: copies each placed cell's Metal1 labels (8/25) up to the top cell, renamed
+<label><position in the row>, except the supply labels (VDD, VSS), which keep their names; an
+LVS of the composed layout then has named top-level pins.
 Cell widths are read from each cell's prBoundary (189/4).
 """
 import argparse
@@ -41,6 +44,7 @@ def main():
     ap.add_argument("--top", required=True)
     ap.add_argument("--row", action="append", default=[])
     ap.add_argument("--pairs")
+    ap.add_argument("--promote", action="store_true")
     a = ap.parse_args()
 
     if a.pairs:
@@ -74,17 +78,26 @@ def main():
         if box.height() != height:
             sys.exit(f"compose: {name} is not one row high")
 
+    text_layer = out.layer(8, 25)
     for r, k in rows:
         x = 0
         flipped = k % 2 != 0
         # Row k spans [k*H, (k+1)*H]; a flipped row is mirrored about its own middle.
-        for name in r:
+        for pos, name in enumerate(r):
             c, w, _ = cells[name]
             if flipped:
                 t = db.Trans(db.Trans.M0, db.Vector(x, (k + 1) * height))
             else:
                 t = db.Trans(db.Trans.R0, db.Vector(x, k * height))
             top.insert(db.CellInstArray(c.cell_index(), t))
+            if a.promote:
+                for sh in c.shapes(text_layer).each():
+                    if not sh.is_text():
+                        continue
+                    txt = sh.text.transformed(t)
+                    if txt.string not in ("VDD", "VSS"):
+                        txt.string = f"{txt.string}{pos}"
+                    top.shapes(text_layer).insert(txt)
             x += w
     out.write(a.out)
     # The rows as placed, bottom row first, for the tests that check the array's coverage.

@@ -1,0 +1,107 @@
+# LVS gate (Swelk specification §6.2; limit §10: match). The runs are `make lvs`'s
+# (mk/22_lvs.mk); these cases judge them and run the LVS again on damaged copies (§9).
+namespace eval lvs_tests {
+    variable B [swelk::test::build]
+    variable R [swelk::test::root]
+    variable check [file join $R scripts lvs_check.tcl]
+    variable cells [exec tclsh [file join $R scripts cells.tcl]]
+    variable logic [exec tclsh [file join $R scripts cells.tcl] logic]
+
+    proc kit_log {c} {
+        variable B; variable logic
+        return [file join $B lvs $c kit [expr {$c in $logic ? "$c.log" : "${c}_in_context.log"}]]
+    }
+    # Runs the whole LVS of CELL from the sources in TREE (layout, kit deck, Magic extraction) in
+    # DIR, as make does; returns the arguments of scripts/lvs_check.tcl.
+    proc run_copy {tree cell dir} {
+        variable R; variable logic
+        set lay [swelk::test::build_layout $tree $cell [file join $dir layout]]
+        set sch [file join $tree cells $cell $cell.cdl]
+        if {$cell in $logic} {
+            exec tclsh [file join $R scripts kit_lvs.tcl] $lay $sch $cell [file join $dir kit] flat 2>@1
+            set log [file join $dir kit $cell.log]
+        } else {
+            set g [file join $dir gds]; file mkdir $g
+            file copy -force [file join [swelk::test::build] gds swinv_1.gds] $lay $g
+            exec tclsh [file join $tree scripts lvs_context.tcl] $cell $g [file join $dir ctx] 2>@1
+            exec tclsh [file join $R scripts kit_lvs.tcl] [file join $dir ctx ${cell}_in_context.gds] \
+                [file join $dir ctx ${cell}_in_context.cdl] ${cell}_in_context [file join $dir kit] deep 2>@1
+            set log [file join $dir kit ${cell}_in_context.log]
+        }
+        set here [pwd]; cd [file join $dir layout]
+        set ::env(SWELK_CELL) $cell
+        catch {exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+                   [file join $R scripts magic_lvs_ext.tcl] > magic.out 2>@1}
+        cd $here
+        return [list $cell $log $sch [file join $dir layout $cell.spice]]
+    }
+}
+
+foreach c $lvs_tests::cells {
+    case "LVS: $c matches its hand-written schematic[expr {$c in $lvs_tests::logic ? {} : { (in context: no devices)}}], port order as the layout's" \
+        -items [list cell.$c.lvs] [string map [list @C@ $c] {
+        gate tclsh $lvs_tests::check @C@ [lvs_tests::kit_log @C@] [file join $lvs_tests::R cells @C@ @C@.cdl] \
+            [file join $lvs_tests::B lvs @C@ magic @C@.spice]
+    }]
+}
+
+case "LVS gate: a missing log fails" {
+    must_fail tclsh $lvs_tests::check swinv_1 [file join $lvs_tests::B tests lvs no_such.log] \
+        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B lvs swinv_1 magic swinv_1.spice]
+}
+
+case "LVS gate: a log cut short (before its verdict) fails" {
+    set d [file join $lvs_tests::B tests lvs]; file mkdir $d
+    set f [open [lvs_tests::kit_log swinv_1] r]; set t [read $f]; close $f
+    set n [string first "Congratulations" $t]
+    if {$n < 0} { error "the real log has no verdict" }
+    set f [open [file join $d cut.log] w]; puts -nonewline $f [string range $t 0 $n-1]; close $f
+    must_fail tclsh $lvs_tests::check swinv_1 [file join $d cut.log] \
+        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B lvs swinv_1 magic swinv_1.spice]
+}
+
+case "LVS gate: a garbled log (verdict line damaged) fails" {
+    set d [file join $lvs_tests::B tests lvs]; file mkdir $d
+    set f [open [lvs_tests::kit_log swinv_1] r]; set t [read $f]; close $f
+    set f [open [file join $d garbled.log] w]; puts -nonewline $f [string map {"Netlists match." "Netl?sts m#tch."} $t]; close $f
+    must_fail tclsh $lvs_tests::check swinv_1 [file join $d garbled.log] \
+        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B lvs swinv_1 magic swinv_1.spice]
+}
+
+case "LVS gate: a missing layout netlist for the port order fails" {
+    must_fail tclsh $lvs_tests::check swinv_1 [lvs_tests::kit_log swinv_1] \
+        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B tests lvs no_such.spice]
+}
+
+case "LVS fault: the only contact of swinv_1's NMOS gate removed is caught" -items {fault.lvs.contact_removed} {
+    set d [file join $lvs_tests::B tests lvs contact_removed]
+    set tree [copy_tree [file join $d tree]]
+    apply_patch $tree lvs_contact_removed.patch
+    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
+    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+}
+
+case "LVS fault: an NMOS W just past the deck's tolerance (0.741 against 0.74 um) is caught by LVS alone" \
+    -items {fault.lvs.wl_past_tolerance} {
+    set d [file join $lvs_tests::B tests lvs w_past_tolerance]
+    set tree [copy_tree [file join $d tree]]
+    apply_patch $tree lvs_w_past_tolerance.patch
+    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
+    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+}
+
+case "LVS fault: A and Y swapped in swinv_1's .subckt line are caught by LVS alone" -items {fault.lvs.ports_swapped} {
+    set d [file join $lvs_tests::B tests lvs ports_swapped]
+    set tree [copy_tree [file join $d tree]]
+    apply_patch $tree lvs_ports_swapped.patch
+    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
+    if {![string match "*PORT ORDER FAIL*" $out]} { error "failed, but not on the port order: $out" }
+}
+
+case "LVS fault: swfill_2's rails shorted are caught by its in-context LVS" {
+    set d [file join $lvs_tests::B tests lvs fill_short]
+    set tree [copy_tree [file join $d tree]]
+    apply_patch $tree lvs_fill_rails_shorted.patch
+    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swfill_2 $d]]
+    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+}
