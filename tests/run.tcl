@@ -22,6 +22,16 @@ foreach level $levels {
     }
 }
 
+# Swelk specification §10: CI ends within 60 minutes. .ci/run sets SWELK_CI_START; a run outside
+# CI gives no evidence for it, and the item stays on the unmet list.
+if {[info exists env(SWELK_CI_START)]} {
+    case "CI: this run has taken at most 60 minutes so far" -items {ci.time} {
+        set s [expr {[clock seconds] - $env(SWELK_CI_START)}]
+        puts "      [expr {$s / 60}] min [expr {$s % 60}] s since .ci/run started"
+        if {$s > 3600} { error "CI has taken $s s" }
+    }
+}
+
 set pass 0; set fail 0
 set out [open [file join [swelk::test::build] test-results.tsv] w]
 foreach r $swelk::test::results {
