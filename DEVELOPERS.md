@@ -15,7 +15,7 @@ about the kit's tools on this machine. Work orders are the open issues.
   device names. The preferred language is Tcl.
 - Commit sources, small LEF and Liberty files and short reports; never GDS, waveforms or extraction
   output.
-- Never waive a rule or loosen a check to pass. No gate is eased.
+- No rule is set aside and no check loosened to pass. No gate is eased.
 - Test inputs the project writes itself go in tests/cases/; files taken from elsewhere in
   tests/fixtures/.
 
@@ -24,7 +24,8 @@ about the kit's tools on this machine. Work orders are the open issues.
   has the klayout module for the kit's `run_drc.py` and `run_lvs.py`.
 - For ngspice, copy the kit's `libs.tech/ngspice/.spiceinit` beside the deck, with
   `set num_threads=1` added; export `PDK=ihp-sg13g2`.
-- Don't compile with -march=native.
+- Don't compile for the host's own instruction set (gcc's native-architecture flag): gcc 12.2
+  miscompiles under it on some hosts.
 - Registries: ask a registry only for packages that the project imports, never for another
   project's source or test data. What was refused is not asked for again by another name, route or
   site.
