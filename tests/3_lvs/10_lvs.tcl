@@ -73,35 +73,30 @@ case "LVS gate: a missing layout netlist for the port order fails" {
         [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B tests lvs no_such.spice]
 }
 
+# Builds a damaged copy (PATCH on the sources), runs its whole LVS, and requires the gate to fail
+# on the part named by PATTERN.
+proc lvs_tests::fault {dir patch cell pattern} {
+    variable B; variable check
+    set d [file join $B tests lvs $dir]
+    set tree [swelk::test::copy_tree [file join $d tree]]
+    swelk::test::apply_patch $tree $patch
+    set out [swelk::test::must_fail tclsh $check {*}[run_copy $tree $cell $d]]
+    if {![string match $pattern $out]} { error "failed, but not on what the fault breaks: $out" }
+}
+
 case "LVS fault: the only contact of swinv_1's NMOS gate removed is caught" -items {fault.lvs.contact_removed} {
-    set d [file join $lvs_tests::B tests lvs contact_removed]
-    set tree [copy_tree [file join $d tree]]
-    apply_patch $tree lvs_contact_removed.patch
-    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
-    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+    lvs_tests::fault contact_removed lvs_contact_removed.patch swinv_1 "*don't match*"
 }
 
 case "LVS fault: an NMOS W just past the deck's tolerance (0.741 against 0.74 um) is caught by LVS alone" \
     -items {fault.lvs.wl_past_tolerance} {
-    set d [file join $lvs_tests::B tests lvs w_past_tolerance]
-    set tree [copy_tree [file join $d tree]]
-    apply_patch $tree lvs_w_past_tolerance.patch
-    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
-    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+    lvs_tests::fault w_past_tolerance lvs_w_past_tolerance.patch swinv_1 "*don't match*"
 }
 
 case "LVS fault: A and Y swapped in swinv_1's .subckt line are caught by LVS alone" -items {fault.lvs.ports_swapped} {
-    set d [file join $lvs_tests::B tests lvs ports_swapped]
-    set tree [copy_tree [file join $d tree]]
-    apply_patch $tree lvs_ports_swapped.patch
-    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swinv_1 $d]]
-    if {![string match "*PORT ORDER FAIL*" $out]} { error "failed, but not on the port order: $out" }
+    lvs_tests::fault ports_swapped lvs_ports_swapped.patch swinv_1 "*PORT ORDER FAIL*"
 }
 
 case "LVS fault: swfill_2's rails shorted are caught by its in-context LVS" {
-    set d [file join $lvs_tests::B tests lvs fill_short]
-    set tree [copy_tree [file join $d tree]]
-    apply_patch $tree lvs_fill_rails_shorted.patch
-    set out [must_fail tclsh $lvs_tests::check {*}[lvs_tests::run_copy $tree swfill_2 $d]]
-    if {![string match "*don't match*" $out]} { error "failed, but not on the kit's comparison: $out" }
+    lvs_tests::fault fill_short lvs_fill_rails_shorted.patch swfill_2 "*don't match*"
 }
