@@ -10,16 +10,21 @@
 #   settled; the load is a capacitor from the output to ground. Delays at 50 % of VDD, transitions
 #   20-80 %. Each edge's window runs from the start of its input ramp to the start of the next one
 #   (or the end); the output must have settled to within 0.5 % of VDD of its rail at the end of
-#   each window, or the run is an error. Internal energy: swelk::liberty::internal_energy on the
-#   charges drawn from VDD and sunk into VSS over the window. Input capacitance of an edge: the
+#   each window, or the run is an error. Each window's charges are taken less the static (leakage)
+#   current: the settled current of the old state up to the output's 50 % crossing, of the new
+#   state after it. Internal energy: swelk::liberty::internal_energy on the charges drawn from VDD
+#   and sunk into VSS over the window. Input capacitance of an edge: the
 #   charge the input source delivers (rise) or takes back (fall) over the window, over VDD; the
 #   pin's rise_capacitance and fall_capacitance are the means over all table points, its
 #   capacitance the mean of the two (the kit's convention).
 # - Leakage: a DC sweep of the input over its two states; the power that VDD and the input source
 #   deliver. cell_leakage_power is the mean over the states (the kit's convention).
-# - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by secant steps on the
-#   load at the smallest index slew, at most max_steps runs, to within 0.01 % of the target.
-# - Tap and fill cells: area, power pins and leakage (a DC point with VDD on) only.
+# - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by its find_maxcap:
+#   secant steps on the load at the smallest index slew, at most max_steps runs, to within 0.01 %.
+# - Tap and fill cells: area, power pins and leakage (a DC point with VDD on) only. Their extracted
+#   netlists hold capacitors only, some on a well that floats in the cell alone, so ngspice's DC
+#   matrix is singular: its transient operating point (after failed gmin and source stepping) is
+#   accepted for these decks alone (swelk::spice::run's OP_FALLBACK).
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib tcl]
 package require swelk::table
@@ -96,7 +101,15 @@ proc point {cell in out sense slew load tag} {
         }
         lappend body ".measure tran v$m FIND v($y) AT=[num $to]n"
     }
-    set names {d1 s1 d2 s2 qvdd1 qvss1 qva1 v1 qvdd2 qvss2 qva2 v2}
+    # Static currents at the start of each window and at the end, and the output's 50 % crossing.
+    foreach {m at} [list 0 $t1 1 $t2 2 $tend] {
+        foreach src {VDD VSS VA} {
+            lappend body ".measure tran i[string tolower $src]$m FIND i($src) AT=[num $at]n"
+        }
+    }
+    lappend body ".measure tran x1 WHEN v($y)=$h $o1=1" ".measure tran x2 WHEN v($y)=$h $o2=1"
+    set names {d1 s1 d2 s2 qvdd1 qvss1 qva1 v1 qvdd2 qvss2 qva2 v2 x1 x2
+               ivdd0 ivss0 iva0 ivdd1 ivss1 iva1 ivdd2 ivss2 iva2}
     set r [swelk::spice::run [file join $::build char $corner $cell] $tag \
         [swelk::spice::deck $corner "$cell $in->$out slew $slew ns load $load pF" [join $body "\n"]] $names]
     # Settled: the output at the end of each window lies within 0.5 % of VDD of its rail.
@@ -104,6 +117,17 @@ proc point {cell in out sense slew load tag} {
         set rail [expr {$oe eq "RISE" ? $V : 0.0}]
         if {abs([dict get $r v$m] - $rail) > 0.005 * $V} {
             error "$tag: output not settled at the end of window $m ([dict get $r v$m] V)"
+        }
+    }
+    # Each window's charges less the static (leakage) current: the settled current of the state
+    # before the output's 50 % crossing and of the state after it.
+    foreach {m from to} [list 1 $t1 $t2 2 $t2 $tend] {
+        set x [expr {[dict get $r x$m] * 1e9}]
+        if {$x <= $from || $x >= $to} { error "$tag: output crossing of window $m lies outside it" }
+        foreach src {vdd vss va} {
+            set before [dict get $r i$src[expr {$m - 1}]]
+            set after [dict get $r i$src$m]
+            dict set r q$src$m [expr {[dict get $r q$src$m] - ($before * ($x - $from) + $after * ($to - $x)) * 1e-9}]
         }
     }
     set res [dict create]
@@ -147,35 +171,21 @@ proc plain_leakage {cell} {
     set body [list ".include [netlist $cell]" "VDD vdd 0 $V" "VSS vss 0 0" [instance $cell] \
         ".dc VDD 0 $V $V" ".measure dc idd FIND i(VDD) AT=$V"]
     set r [swelk::spice::run [file join $::build char $corner $cell] leakage \
-        [swelk::spice::deck $corner "$cell leakage" [join $body "\n"]] {idd}]
+        [swelk::spice::deck $corner "$cell leakage" [join $body "\n"]] {idd} 1]
     return [expr {-$V * [dict get $r idd] * 1e12}]
 }
 
-proc maxcap {cell in out sense} {
-    set target $swelk::liberty::max_cap_slew
-    set slew [lindex $swelk::liberty::slews 0]
-    set c0 $swelk::liberty::min_load
-    set c1 0.1
-    set w {}
-    foreach c [list $c0 $c1] {
-        set r [point $cell $in $out $sense $slew $c "maxcap_[llength $w]"]
-        lappend w [swelk::liberty::worst_transition [dict get $r rise_transition] [dict get $r fall_transition]]
-    }
-    lassign $w w0 w1
-    for {set i 2} {$i < 2 + $::max_steps} {incr i} {
-        set c2 [swelk::liberty::secant_load $c0 $w0 $c1 $w1 $target]
-        set r [point $cell $in $out $sense $slew $c2 "maxcap_$i"]
-        set w2 [swelk::liberty::worst_transition [dict get $r rise_transition] [dict get $r fall_transition]]
-        if {abs($w2 - $target) <= 1e-4 * $target} { return $c2 }
-        lassign [list $c1 $w1 $c2 $w2] c0 w0 c1 w1
-    }
-    error "$cell: max_capacitance search did not reach $target ns within $::max_steps steps"
+# The output transitions {rise fall} at LOAD and the smallest index slew (max_capacitance search).
+proc maxcap_point {cell in out sense load} {
+    set r [point $cell $in $out $sense [lindex $swelk::liberty::slews 0] $load "maxcap_[incr ::maxcap_runs]"]
+    return [list [dict get $r rise_transition] [dict get $r fall_transition]]
 }
+set maxcap_runs 0
 
 proc arc_cell {cell} {
     global corner
     lassign [dict get $::arcs $cell] in out function sense
-    set mc [swelk::liberty::num [maxcap $cell $in $out $sense]]
+    set mc [swelk::liberty::num [swelk::liberty::find_maxcap [list maxcap_point $cell $in $out $sense] $::max_steps]]
     set slews $swelk::liberty::slews
     set loads [swelk::liberty::load_index $mc]
     set tabs [dict create]

@@ -74,6 +74,27 @@ proc swelk::liberty::secant_load {c0 t0 c1 t1 target} {
     return $c
 }
 
+# max_capacitance by the rule above. SIM is a command prefix: {*}$SIM LOAD returns the output
+# transitions {rise fall} (ns) at that load (pF) and the smallest index slew. Secant steps from
+# min_load and 0.1 pF, at most MAX_STEPS more runs, until the worst transition lies within 0.01 %
+# of max_cap_slew; no convergence is an error.
+proc swelk::liberty::find_maxcap {sim {max_steps 8}} {
+    variable max_cap_slew
+    variable min_load
+    set target $max_cap_slew
+    set c0 $min_load
+    set c1 0.1
+    set w0 [worst_transition {*}[{*}$sim $c0]]
+    set w1 [worst_transition {*}[{*}$sim $c1]]
+    for {set i 0} {$i < $max_steps} {incr i} {
+        set c2 [secant_load $c0 $w0 $c1 $w1 $target]
+        set w2 [worst_transition {*}[{*}$sim $c2]]
+        if {abs($w2 - $target) <= 1e-4 * $target} { return $c2 }
+        lassign [list $c1 $w1 $c2 $w2] c0 w0 c1 w1
+    }
+    error "swelk::liberty: max_capacitance search did not reach $target ns within $max_steps steps"
+}
+
 # The load index of a pin of max_capacitance MAXCAP (pF).
 proc swelk::liberty::load_index {maxcap} {
     variable min_load
@@ -333,12 +354,8 @@ proc swelk::liberty::parse {text {what input}} {
             set parent [lindex $stack end]
             lset parent 3 [concat [lindex $parent 3] [list $node]]
             lset stack end $parent
-        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*([^;:{}]*?)\s*;$} $l -> name value]} {
-            if {$value eq ""} { error "$what: line $start: attribute $name has no value" }
-            if {[string index $value 0] eq "\""} {
-                if {[string index $value end] ne "\"" || [string length $value] < 2} { error "$what: line $start: unbalanced quote" }
-                set value [string range $value 1 end-1]
-            }
+        } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*:\s*("[^"]*"|[^";:{}()\s]+)\s*;$} $l -> name value]} {
+            if {[string index $value 0] eq "\""} { set value [string range $value 1 end-1] }
             set parent [lindex $stack end]
             lset parent 3 [concat [lindex $parent 3] [list [list s $name $value $start]]]
             lset stack end $parent

@@ -1,10 +1,16 @@
 # swelk::spice -- ngspice decks and runs for Swelk's benches and characterizer.
 #   models CORNER              the .lib lines of a corner (model sections from tech/corners.tsv)
 #   deck CORNER TITLE BODY     a whole deck: title, models, temperature, options, BODY, .end
-#   run DIR NAME DECK NAMES    writes DIR/NAME.sp beside a copy of the kit's .spiceinit (one thread),
+#   run DIR NAME DECK NAMES ?OP_FALLBACK?
+#                              writes DIR/NAME.sp beside a copy of the kit's .spiceinit (one thread),
 #                              runs ngspice in batch and returns a dict NAME -> value of the .measure
 #                              results listed in NAMES; a missing or failed measurement is an error
-#   parse_measures LOG NAMES   the strict parser of run, on a log's text
+#   parse_measures LOG NAMES ?OP_FALLBACK?
+#                              the strict parser of run, on a log's text. With OP_FALLBACK 1 (for
+#                              netlists of capacitors only, whose floating nodes make the DC matrix
+#                              singular) the failures of ngspice's gmin and source stepping are
+#                              accepted when its transient operating point then finishes; any other
+#                              failure still is an error
 #   subckt_pins FILE CELL      the pins of the .subckt CELL line of a SPICE or CDL file
 # Needs PDK_ROOT (the folder that holds ihp-sg13g2); sets PDK=ihp-sg13g2 for ngspice.
 package provide swelk::spice 1.0
@@ -62,7 +68,7 @@ proc swelk::spice::spiceinit {dir} {
 }
 
 # Runs one deck; returns the dict of the measurements NAMES (lower case, as ngspice prints them).
-proc swelk::spice::run {dir name deck names} {
+proc swelk::spice::run {dir name deck names {op_fallback 0}} {
     variable kit
     pdk_root
     file mkdir $dir
@@ -78,17 +84,21 @@ proc swelk::spice::run {dir name deck names} {
     if {![file exists $log]} { error "swelk::spice: ngspice wrote no log for $sp: $err" }
     set f [open $log r]; set text [read $f]; close $f
     if {$rc} { error "swelk::spice: ngspice failed on $sp: $err (log $log)" }
-    if {[catch {parse_measures $text $names} res]} { error "swelk::spice: $sp: $res (log $log)" }
+    if {[catch {parse_measures $text $names $op_fallback} res]} { error "swelk::spice: $sp: $res (log $log)" }
     return $res
 }
 
 # Strict: every name must appear once as "name = number"; an ngspice error line, a failed
 # measurement or a name printed twice is an error.
-proc swelk::spice::parse_measures {text names} {
+proc swelk::spice::parse_measures {text names {op_fallback 0}} {
     set found [dict create]
+    set op_ok [regexp -line {^Note: Transient op finished successfully\s*$} $text]
     foreach line [split $text "\n"] {
         set l [string trim $line]
-        if {[regexp -nocase {^error\b} $l] || [regexp -nocase {\mfailed!?$} $l]} {
+        if {$op_fallback && $op_ok && [regexp {^Warning: (Dynamic gmin stepping|True gmin stepping|source stepping) failed$} $l]} {
+            continue
+        }
+        if {[regexp -nocase {^error\M} $l] || [regexp -nocase {\mfailed!?$} $l]} {
             error "ngspice: $l"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)} $l -> k v]} {
