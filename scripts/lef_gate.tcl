@@ -1,12 +1,13 @@
 # The LEF gate (Swelk specification, §6.5; limit "committed LEF vs regenerated: equal", §10).
 #   tclsh scripts/lef_gate.tcl ?-lef FILE? ?-ref FILE? ?-gds DIR? ?-cells LIST? ?-celllist TSV?
-#                              ?-run DIR?
+#                              ?-run DIR? ?-techlef FILE?
 # -lef       the LEF under test (default lef/swelk.lef, the committed copy)
 # -ref       the regenerated LEF (default $BUILD/lef/swelk.lef, from "make lef")
 # -gds       folder of <cell>.gds (default $BUILD/gds)
 # -cells     the cells whose MACROs are checked (default every cell of the cell list)
 # -celllist  the cell list (default cells/cells.tsv): names, kinds and their order in the LEF
 # -run       run folder for OpenROAD's script and log (default $BUILD/lef/gate)
+# -techlef   the tech LEF that OpenROAD reads first (default the kit's sg13g2_tech.lef)
 # Checks, each printed with its reason when it fails:
 #   the LEF parses (a missing, cut-short or garbled file fails); its header and SITE equal the
 #   regenerated file's, and the SITE is the template's; its MACROs are the cell list's, in order;
@@ -31,7 +32,8 @@ namespace import swelk::table::t swelk::lef::nm swelk::lef::um
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $root build]}]
 set opt [dict create -lef [file join $root lef swelk.lef] -ref [file join $build lef swelk.lef] \
              -gds [file join $build gds] -cells "" -celllist [file join $root cells cells.tsv] \
-             -run [file join $build lef gate]]
+             -run [file join $build lef gate] \
+             -techlef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
 if {[llength $argv] % 2} { puts stderr "lef_gate: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "lef_gate: unknown option $k"; exit 2 }
@@ -245,7 +247,7 @@ foreach cell $cells {
             if {$H eq ""} continue
             # The rail: rail_width wide, centred on its edge, the full width.
             set yc [expr {$pin eq "VDD" ? $H : 0}]
-            set rail [list 0 [expr {$yc - $RW / 2}] $W [expr {$yc + $RW / 2}]]
+            set rail [list 0 [expr {$yc - $RW / 2}] $bw [expr {$yc + $RW / 2}]]
             if {$rail ni $rects} {
                 fail "$cell: pin $pin holds no rail RECT [rtext $rail] (rail_width [t rail_width] centred on the [expr {$pin eq "VDD" ? "top" : "bottom"}] edge, full width)"
             }
@@ -286,7 +288,7 @@ foreach cell $cells {
 
 # --- OpenROAD reads the kit's tech LEF and this LEF ------------------------------------------
 if {$lef(-lef) ne ""} {
-    set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    set tech [file normalize [dict get $opt -techlef]]
     set run [dict get $opt -run]
     file mkdir $run
     set f [open [file join $run read_lef.tcl] w]

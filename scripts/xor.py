@@ -118,7 +118,7 @@ def main():
             total = sum(areas)
             if total == 0:
                 equal.append((name, kname))
-            if best is None or total > best[0]:
+            if best is None or total < best[0]:
                 best = (total, kname, areas)
         if best is None:
             continue

@@ -1,6 +1,7 @@
 # Originality gate (Swelk specification, §6.3): scripts/xor.py on the built cells, on layouts
 # made at test time in $BUILD/tests/xor from the kit's sg13g2_inv_1 (never committed), and on
 # missing and garbled inputs.
+package require swelk::table
 namespace eval xortest {
     variable root [swelk::test::root]
     variable build [swelk::test::build]

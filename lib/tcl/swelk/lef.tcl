@@ -43,7 +43,6 @@ proc swelk::lef::um {n} { return [format %.3f [expr {$n / 1000.0}]] }
 #   macro,NAME  dict: class {..} foreign {..} origin {x y} size {w h} symmetry {..} site S
 #            pins (list of names in order) pin,NAME (dict: direction use shape antenna
 #            ports: list of {layer {x0 y0 x1 y1}})  obs (list of {layer {x0 y0 x1 y1}})
-#            text (the macro's statements, normalised, for comparison)
 #   endlib   1 if END LIBRARY was read
 # ---------------------------------------------------------------------------------------------
 
@@ -204,12 +203,11 @@ proc swelk::lef::parse {text} {
 }
 
 proc swelk::lef::macro {sts i name} {
-    set m [dict create class "" foreign "" origin "" size "" symmetry "" site "" pins {} obs {} text {}]
+    set m [dict create class "" foreign "" origin "" size "" symmetry "" site "" pins {} obs {}]
     set n [llength $sts]
     while {1} {
         if {$i >= $n} { error "the file ends inside MACRO $name" }
         lassign [lindex $sts $i] ln st
-        if {$st ne [list END $name]} { dict lappend m text [join $st " "] }
         incr i
         switch -- [lindex $st 0] {
             END {
@@ -236,7 +234,6 @@ proc swelk::lef::macro {sts i name} {
                 while {1} {
                     if {$i >= $n} { error "the file ends inside PIN $pin" }
                     lassign [lindex $sts $i] ln2 s2
-                    if {$s2 ne [list END $pin]} { dict lappend m text [join $s2 " "] }
                     incr i
                     set k [lindex $s2 0]
                     if {$s2 eq [list END $pin]} break
@@ -247,7 +244,6 @@ proc swelk::lef::macro {sts i name} {
                         ANTENNAGATEAREA - ANTENNADIFFAREA - ANTENNAMODEL { dict lappend p antenna $s2 }
                         PORT {
                             lassign [geometry $sts $i "PIN $pin PORT"] j shapes
-                            foreach s [lrange $sts $i [expr {$j - 1}]] { dict lappend m text [join [lindex $s 1] " "] }
                             set i $j
                             dict set p ports [concat [dict get $p ports] $shapes]
                         }
@@ -259,7 +255,6 @@ proc swelk::lef::macro {sts i name} {
             }
             OBS {
                 lassign [geometry $sts $i "OBS of $name"] j shapes
-                foreach s [lrange $sts $i [expr {$j - 1}]] { dict lappend m text [join [lindex $s 1] " "] }
                 set i $j
                 dict set m obs [concat [dict get $m obs] $shapes]
             }
