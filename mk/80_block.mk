@@ -1,9 +1,6 @@
 # Block (Swelk specification, §7): the invchain block placed and routed by OpenROAD-flow-scripts on
 # the Swelk platform (platform/swelk), then the kit's DRC and LVS on the merged GDS and OpenSTA
 # at every core corner. Run folder: $(BUILD)/block. Every gate exits non-zero on a miss.
-ifndef FLOW_HOME
-$(error FLOW_HOME is not set: it must point at OpenROAD-flow-scripts' flow folder)
-endif
 BLOCK        ?= invchain
 BLOCK_DIR    := $(BUILD)/block
 BLOCK_WORK   := $(BLOCK_DIR)/orfs
@@ -13,7 +10,7 @@ BLOCK_CONFIG := $(ROOT)/blocks/$(BLOCK)/config.mk
 BLOCK_CORES  ?= 2
 BLOCK_SEED   ?= 42
 SWELK_LIBDIR ?= $(ROOT)/liberty
-BLOCK_ENV    := HOME=$(BLOCK_DIR)/home KLAYOUT_HOME=$(BLOCK_DIR)/home/klayout XDG_RUNTIME_DIR=$(BLOCK_DIR)/home/run
+BLOCK_ENV    := HOME=$(BLOCK_DIR)/flowhome KLAYOUT_HOME=$(BLOCK_DIR)/flowhome/klayout XDG_RUNTIME_DIR=$(BLOCK_DIR)/flowhome/run
 BLOCK_FLOW   := env MAKEFLAGS= MFLAGS= $(BLOCK_ENV) $(MAKE) --no-print-directory -C $(FLOW_HOME) \
                 DESIGN_CONFIG=$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) OR_SEED=$(BLOCK_SEED)
 BLOCK_SRC    := $(BLOCK_CONFIG) $(ROOT)/blocks/$(BLOCK)/$(BLOCK).v $(ROOT)/blocks/$(BLOCK)/$(BLOCK).sdc \
@@ -29,7 +26,8 @@ $(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block_platform.tcl $(ROOT)
 # The flow, from a clean work folder, once: the results are reused by the gates and the tests.
 block-flow: $(BLOCK_DIR)/flow.done
 $(BLOCK_DIR)/flow.done: $(BLOCK_DIR)/platform/swelk_tech.lef $(BLOCK_SRC)
-	@rm -rf $(BLOCK_WORK) $(BLOCK_DIR)/home $@ && mkdir -p $(BLOCK_DIR)/home/klayout $(BLOCK_DIR)/home/run && chmod 700 $(BLOCK_DIR)/home/run
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME must point at OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@rm -rf $(BLOCK_WORK) $(BLOCK_DIR)/flowhome $@ && mkdir -p $(BLOCK_DIR)/flowhome/klayout $(BLOCK_DIR)/flowhome/run && chmod 700 $(BLOCK_DIR)/flowhome/run
 	$(BLOCK_FLOW) finish > $(BLOCK_DIR)/flow.log 2>&1 || { tail -40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed (log $(BLOCK_DIR)/flow.log)"; exit 1; }
 	@for f in 6_final.odb 6_final.v 6_final.spef 6_final.gds 6_final.sdc; do \
 	  test -s $(BLOCK_RES)/$$f || { echo "block: the flow wrote no $$f"; exit 1; }; done

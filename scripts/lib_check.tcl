@@ -25,7 +25,7 @@ set known_attrs {comment delay_model capacitive_load_unit time_unit voltage_unit
     leakage_power_unit pulling_resistance_unit input_threshold_pct_rise input_threshold_pct_fall
     output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
     slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-    slew_derate_from_library nom_process nom_temperature nom_voltage voltage_map
+    slew_derate_from_library default_fanout_load nom_process nom_temperature nom_voltage voltage_map
     default_operating_conditions process temperature voltage variable_1 variable_2 index_1 index_2
     values area cell_leakage_power value when pg_type voltage_name direction related_power_pin
     related_ground_pin capacitance rise_capacitance fall_capacitance function max_capacitance

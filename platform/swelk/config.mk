@@ -19,21 +19,36 @@ SWELK_KIT      = $(PDK_ROOT)/ihp-sg13g2
 export SWELK_PLATFORM_BUILD ?= $(BUILD)/block/platform
 
 # Tech and cells ---------------------------------------------------------------------------
-export TECH_LEF  = $(SWELK_PLATFORM_BUILD)/swelk_tech.lef
-export SC_LEF   ?= $(ROOT)/lef/swelk.lef
-# Flow steps time the design at typ; sign-off STA reads both corners (scripts/block_sta.tcl).
-export LIB_FILES ?= $(ROOT)/liberty/$(shell tclsh $(ROOT)/scripts/block_table.tcl corner typ liberty)
-export GDS_FILES ?= $(foreach c,$(shell tclsh $(ROOT)/scripts/cells.tcl),$(BUILD)/gds/$(c).gds)
-export CDL_FILES ?= $(foreach c,$(shell tclsh $(ROOT)/scripts/cells.tcl),$(ROOT)/cells/$(c)/$(c).cdl)
+# Names and figures from the project's tables, read once (:=) when make reads this file.
+SWELK_CELLS    := $(shell tclsh $(ROOT)/scripts/cells.tcl)
+SWELK_TYP_LIB  := $(shell tclsh $(ROOT)/scripts/block_table.tcl corner typ liberty)
+SWELK_SITE     := $(shell tclsh $(ROOT)/scripts/block_table.tcl t site_name)
+SWELK_TAP      := $(shell tclsh $(ROOT)/scripts/cells.tcl tap)
+SWELK_FILL     := $(shell tclsh $(ROOT)/scripts/cells.tcl fill)
+ifeq ($(strip $(SWELK_CELLS)),)
+$(error swelk platform: no cells read from cells/cells.tsv)
+endif
+ifneq ($(words $(SWELK_TYP_LIB) $(SWELK_SITE) $(SWELK_TAP)),3)
+$(error swelk platform: the project's tables could not be read)
+endif
 
-export TAP_CELL_NAME = $(shell tclsh $(ROOT)/scripts/cells.tcl tap)
-export FILL_CELLS    = $(shell tclsh $(ROOT)/scripts/cells.tcl fill)
+export TECH_LEF  := $(SWELK_PLATFORM_BUILD)/swelk_tech.lef
+export SC_LEF    ?= $(ROOT)/lef/swelk.lef
+# Flow steps time the design at typ; sign-off STA reads both corners (scripts/block_sta.tcl).
+export LIB_FILES ?= $(ROOT)/liberty/$(SWELK_TYP_LIB)
+export GDS_FILES := $(foreach c,$(SWELK_CELLS),$(BUILD)/gds/$(c).gds)
+export CDL_FILES := $(foreach c,$(SWELK_CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
+
+export TAP_CELL_NAME := $(SWELK_TAP)
+export FILL_CELLS    := $(SWELK_FILL)
 export DONT_USE_CELLS ?=
 
 # Floorplan --------------------------------------------------------------------------------
-export PLACE_SITE   = $(shell tclsh $(ROOT)/scripts/block_table.tcl t site_name)
+export PLACE_SITE   := $(SWELK_SITE)
 export TAPCELL_TCL  = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL      = $(PLATFORM_DIR)/pdn.tcl
+export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/pre_resize.tcl
+export PRE_CTS_TCL    ?= $(PLATFORM_DIR)/pre_cts.tcl
 export IO_PLACER_H ?= Metal3
 export IO_PLACER_V ?= Metal2
 

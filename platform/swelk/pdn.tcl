@@ -1,6 +1,6 @@
 # Power grid of the Swelk platform: the cells' Metal1 rails (rail_width, centred on the row
-# edges, Swelk specification §3) as followpins, joined by small Metal4 and Metal5 straps that
-# also carry the block's VDD and VSS pins.
+# edges, Swelk specification §3) as followpins, joined by small Metal4 and Metal5 straps; the
+# Metal5 straps carry the block's VDD and VSS pins (labels for LVS).
 lappend auto_path [file join $::env(ROOT) lib tcl]
 package require swelk::table
 

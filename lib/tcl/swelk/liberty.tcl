@@ -177,6 +177,8 @@ proc swelk::liberty::header {corner} {
                slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
         lappend L "  $k : [dict get $conventions $k];"
     }
+    # The kit's convention: each input pin counts as one fanout load (for max_fanout checks).
+    lappend L "  default_fanout_load : 1;"
     lappend L "  nom_process : 1;"
     lappend L "  nom_temperature : $t;"
     lappend L "  nom_voltage : $v;"
