@@ -1,5 +1,5 @@
 * Swelk bench deck (bench/dc_levels.sp): DC of a one-input, one-output cell at both input levels.
-* Measured: the output level and the current drawn from VDD, with the input at VSS and at VDD.
+* Measured: the output level and the currents drawn from VDD and from the input source, with the input at VSS and at VDD.
 * Filled in by bench/lib.tcl (bench::dc_levels): fields between at-signs are replaced, nothing else.
 * cell @CELL@, corner @CORNER@, netlist @NETLIST@
 @CORNER_LINES@
@@ -13,4 +13,5 @@ Xdut @PINS@ @CELL@
 .meas dc v_out_inhi find v(out) at=@VDD@
 .meas dc i_vdd_inlo find i(Vdd) at=0
 .meas dc i_vdd_inhi find i(Vdd) at=@VDD@
+.meas dc i_in_inhi find i(Vin) at=@VDD@
 .end

@@ -361,6 +361,9 @@ proc bench::subckt_pins {netlist cell} {
 proc bench::tol_ns {ref} { return [expr {max(0.05 * abs($ref), 0.002)}] }
 proc bench::within_ns {x ref} { return [expr {abs($x - $ref) <= [tol_ns $ref]}] }
 
+# The slower of two transitions (the greater): what max_capacitance is held to.
+proc bench::slower {a b} { return [expr {$a >= $b ? $a : $b}] }
+
 # Short forms for reports.
 proc bench::ps {ns} { return [format %.2f [expr {$ns * 1000.0}]] }
 proc bench::g {x} { return [format %.6g $x] }
@@ -404,14 +407,16 @@ proc bench::common_fields {corner cell netlist pinmap} {
 }
 
 # One transient of a one-input cell at input slew SLEW (ns, 20-80 %) and load LOAD (pF).
-# Returns a dict: d_rise d_fall s_rise s_fall (ns, of the output edge), q_* (C, raw integrals of the
-# source currents), v_* (V) and the fields used.
+# Returns a dict: d_rise d_fall s_rise s_fall (ns, of the output edge), q_* (C, integrals of the
+# current into each source's positive terminal: VDD's and the input's are negative when they
+# deliver charge), v_* (V).
 proc bench::tran {dir corner cell netlist in out slew load} {
     file mkdir $dir
     set vdd [swelk::table::corner $corner vdd]
     set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
     set ramp [expr {$slew / 0.6}]
-    # The hold after each edge is long enough for the output to settle at the slowest table point.
+    # The hold after each edge: long enough for the output to settle at the slowest table point
+    # (checked below).
     set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
     set t1 0.5
     set t2 [expr {$t1 + $ramp + $hold}]
@@ -423,6 +428,8 @@ proc bench::tran {dir corner cell netlist in out slew load} {
     dict set f T2R [expr {$t2 + $ramp}]
     dict set f TEND $tend
     dict set f TLAST [expr {$tend - 0.01}]
+    dict set f TSET1 [expr {$t2 - 0.2 * $hold}]
+    dict set f TSET2 [expr {$tend - 0.01 - 0.2 * $hold}]
     dict set f STEP [format %.6g $step]
     dict set f LOAD $load
     dict set f VMID [expr {0.5 * $vdd}]
@@ -435,8 +442,15 @@ proc bench::tran {dir corner cell netlist in out slew load} {
     foreach k {d_rise d_fall s_rise s_fall s_in_rise} {
         dict set r $k [expr {[lindex [need $m $k $dir] 0] * 1e9}]
     }
-    foreach k {q_vdd_inrise q_vdd_infall q_in_rise q_in_fall v_end_lo v_end_hi v_end_last} {
+    foreach k {q_vdd_inrise q_vdd_infall q_vss_inrise q_vss_infall q_in_rise q_in_fall v_end_lo v_end_hi v_end_last v_set_hi v_set_last} {
         dict set r $k [lindex [need $m $k $dir] 0]
+    }
+    # The output has settled before each window ends: it moves by less than 0.1 % of VDD over the
+    # last fifth of the hold.
+    foreach {a b} {v_set_hi v_end_hi v_set_last v_end_last} {
+        if {abs([dict get $r $a] - [dict get $r $b]) > 0.001 * $vdd} {
+            error "$dir: the output has not settled at the end of a window ($a [dict get $r $a] V, $b [dict get $r $b] V)"
+        }
     }
     # The bench's own input must have the slew asked for.
     if {abs([dict get $r s_in_rise] - $slew) > 0.01 * $slew} {
@@ -446,14 +460,14 @@ proc bench::tran {dir corner cell netlist in out slew load} {
 }
 
 # DC of a one-input cell at both input levels: v_out_inlo v_out_inhi (V), i_vdd_inlo i_vdd_inhi
-# (A, drawn from VDD, positive).
+# (A, drawn from VDD), i_in_inhi (A, drawn from the input source held at VDD).
 proc bench::dc_levels {dir corner cell netlist in out} {
     file mkdir $dir
     set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
     writefile [file join $dir dc.sp] [fill dc_levels.sp $f]
     set m [measures [ngspice $dir dc]]
-    lassign [need $m {v_out_inlo v_out_inhi i_vdd_inlo i_vdd_inhi} $dir] a b c d
-    return [dict create v_out_inlo $a v_out_inhi $b i_vdd_inlo [expr {-$c}] i_vdd_inhi [expr {-$d}]]
+    lassign [need $m {v_out_inlo v_out_inhi i_vdd_inlo i_vdd_inhi i_in_inhi} $dir] a b c d e
+    return [dict create v_out_inlo $a v_out_inhi $b i_vdd_inlo [expr {-$c}] i_vdd_inhi [expr {-$d}] i_in_inhi [expr {-$e}]]
 }
 
 # DC current of a cell with only VDD and VSS pins: i_vdd (A, drawn from VDD) and i_vss (A, into VSS).

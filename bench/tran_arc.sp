@@ -1,7 +1,9 @@
 * Swelk bench deck (bench/tran_arc.sp): one transient of a one-input, one-output cell. The input
 * rises at t1 and falls at t2 with a linear ramp whose 20-80 % time is the Liberty input slew; the
 * output drives a grounded load. Measured: delays (50 % to 50 %), output transitions (20-80 %),
-* the charge that the supply and the input source deliver over each edge's window.
+* the charges that VDD delivers, VSS sinks and the input source delivers over each edge's window
+* (from the start of its input ramp to the start of the next one, or the end), and the output
+* near the end of each window, twice, to show that it has settled.
 * Filled in by bench/lib.tcl (bench::tran): fields between at-signs are replaced, nothing else.
 * cell @CELL@, corner @CORNER@, netlist @NETLIST@
 @CORNER_LINES@
@@ -20,9 +22,13 @@ Cl out 0 @LOAD@p
 .meas tran s_in_rise trig v(in) val=@V20@ rise=1 targ v(in) val=@V80@ rise=1
 .meas tran q_vdd_inrise integ i(Vdd) from=@T1@n to=@T2@n
 .meas tran q_vdd_infall integ i(Vdd) from=@T2@n to=@TEND@n
+.meas tran q_vss_inrise integ i(Vss) from=@T1@n to=@T2@n
+.meas tran q_vss_infall integ i(Vss) from=@T2@n to=@TEND@n
 .meas tran q_in_rise integ i(Vin) from=@T1@n to=@T2@n
 .meas tran q_in_fall integ i(Vin) from=@T2@n to=@TEND@n
 .meas tran v_end_lo find v(out) at=@T1@n
 .meas tran v_end_hi find v(out) at=@T2@n
 .meas tran v_end_last find v(out) at=@TLAST@n
+.meas tran v_set_hi find v(out) at=@TSET1@n
+.meas tran v_set_last find v(out) at=@TSET2@n
 .end
