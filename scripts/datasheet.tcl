@@ -69,7 +69,7 @@ proc main {argv} {
     lappend L "# $cell" ""
     lappend L "Swelk datasheet of $cell (Swelk specification, §4 and §5). Written by $cmd at commit $head;"
     lappend L "every figure below is read from a Liberty file named in the Runs section, and"
-    lappend L "scripts/bench_datasheet.tcl checks each one against that file. Do not edit by hand."
+    lappend L "scripts/bench_datasheet.tcl checks each one against that file. Regenerate, never edit: make datasheet-update."
     lappend L ""
     # Function and pins, from the first corner's Liberty and the hand schematic.
     set first [lindex $corners 0]
@@ -100,6 +100,14 @@ proc main {argv} {
         lappend L "datasheet gives Swelk's figures alone."
     } else {
         lappend L "Sized beside: the kit's $kit, at the same corner[expr {$kind eq "logic" ? ", input slew and load" : ""}]."
+        if {$kind eq "logic"} {
+            lappend L ""
+            lappend L "The two columns come from two characterizations. Swelk's input capacitance is the whole charge"
+            lappend L "drawn from the input over an edge, divided by VDD, averaged over the table's points (the"
+            lappend L "output's Miller charge included), and its internal energy is the supply charge less the"
+            lappend L "load's; the kit's Liberty does not say how its figures were measured. The kit's column is"
+            lappend L "therefore a reference, not a measurement under Swelk's bench."
+        }
     }
     lappend L ""
     set runs {}
