@@ -1,0 +1,48 @@
+# swtap
+
+Swelk datasheet of swtap (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet.tcl -cell swtap) at commit abc43e04bfb7 (with uncommitted changes);
+every figure below is read from a Liberty file named in the Runs section, and
+scripts/bench_datasheet.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
+
+## Function
+
+No logic: well and substrate taps only (an ntap1 strip on VDD, a ptap1 ring on VSS).
+
+## Pins
+
+| pin | direction |
+|---|---|
+| VDD | supply (power) |
+| VSS | supply (ground) |
+
+Sized beside: no kit cell. The kit has no cell of this kind (Swelk specification, §4), so this
+datasheet gives Swelk's figures alone.
+
+## Corner typ: mos_tt, 1.20 V, 25 C
+
+No input pin: no capacitance, delay, transition or internal energy figures.
+
+| figure | unit | swtap | run |
+|---|---|---|---|
+| area | um^2 | 4.8384 | [1] |
+| leakage (cell_leakage_power) | pW | 0 | [1] |
+
+## Corner slow: mos_ss, 1.08 V, 125 C
+
+No input pin: no capacitance, delay, transition or internal energy figures.
+
+| figure | unit | swtap | run |
+|---|---|---|---|
+| area | um^2 | 4.8384 | [2] |
+| leakage (cell_leakage_power) | pW | 0 | [2] |
+
+## Supply noise
+
+Not measured yet. The supply-noise study (Swelk specification, §8.4: peak supply current and
+charge per clock edge beside the kit cell) is a later issue; this datasheet holds no
+supply-noise figure, for Swelk or for the kit.
+
+## Runs
+
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/characterize.tcl typ); its last commit: 3ec27a1.
+[2] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/characterize.tcl slow); its last commit: 3ec27a1.
