@@ -1,6 +1,6 @@
 # swtap
 
-Swelk datasheet of swtap (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet.tcl -cell swtap) at commit abc43e04bfb7 (with uncommitted changes);
+Swelk datasheet of swtap (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet.tcl -cell swtap) at commit 03bf6486fd0b;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/bench_datasheet.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
