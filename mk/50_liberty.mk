@@ -10,7 +10,7 @@ LIB_DEPS := $(ROOT)/scripts/characterize.tcl $(ROOT)/lib/tcl/swelk/liberty.tcl \
             $(ROOT)/lib/tcl/swelk/spice.tcl $(ROOT)/lib/tcl/swelk/table.tcl \
             $(ROOT)/tech/corners.tsv $(ROOT)/tech/template.tsv $(ROOT)/cells/cells.tsv
 
-.PHONY: liberty-gates
+.PHONY: liberty-gates liberty-update
 liberty: $(LIB_FILES_OUT)
 
 define SWELK_LIB_RULE
@@ -27,3 +27,8 @@ liberty-gates: $(LIB_FILES_OUT)
 	  tclsh $(ROOT)/scripts/lib_sta.tcl $(ROOT)/liberty/$$f && tclsh $(ROOT)/scripts/lib_sta.tcl $(BUILD)/liberty/$$f && \
 	  tclsh $(ROOT)/scripts/lib_check.tcl $(ROOT)/liberty/$$f && tclsh $(ROOT)/scripts/lib_check.tcl $(BUILD)/liberty/$$f || exit 1; \
 	done
+
+# Copies the regenerated files over the committed ones (then review and commit them with the
+# Verilog models and datasheets, which read them).
+liberty-update: $(LIB_FILES_OUT)
+	cp $(LIB_FILES_OUT) $(ROOT)/liberty/

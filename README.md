@@ -48,6 +48,15 @@ the VDD rail. pSD is drawn as bands at fixed heights through Magic's `MASKHINTS_
 swfill_1 is one site wide, too narrow for the ring's pSD (rule pSD.k), so it is tapless and is
 checked between two swtap cells.
 
+## Changing a cell
+The committed views are regenerated and compared on every test run, so after a change:
+
+    make -j$(nproc) && make lef-update liberty-update verilog-update datasheet-update
+
+then commit the sources and the views together (Liberty, LEF, Verilog models and datasheets
+depend on each other). One test run a build folder: two runs sharing `build/` remove each other's
+run folders.
+
 ## Sign-off, as the tests run it
 - DRC: the kit's `run_drc.py --no_density` on each cell and on an array in which every ordered pair
   of cells stands side by side, with flipped rows above and below sharing the rails; the verdict
@@ -57,5 +66,19 @@ checked between two swtap cells.
   match pins by name). The kit's deck extracts no circuit from a cell without devices and Netgen
   reports such a cell "Not checked", so swtap and the fill cells are checked in context, between
   two swinv_1 (scripts/lvs_context.tcl).
+- Originality: a KLayout XOR of Activ, GatPoly and Metal1 of each cell against every cell of the
+  kit's sg13g2_stdcell finds no equal pair (build/xor/report.txt).
+- Extraction and simulation: Magic R and C extraction; ngspice on the extracted netlist at typ and
+  slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test (VDD to
+  VSS current under 1 pA: they hold no device between their rails).
+- Liberty: written by the Tcl characterizer (scripts/characterize.tcl) from ngspice runs of the
+  extracted netlists; the committed files must equal the regenerated ones within 1 % or 0.5 ps,
+  OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
+  passes in silence. An independent bench (bench/) re-simulates an arc and each entry type.
+- LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 and on a track
+  crossing with room for a Via1; SIZE equals the boundary.
+- The block (blocks/invchain): 16 swinv_1 placed and routed by OpenROAD-flow-scripts on the
+  project's platform (platform/swelk), with swtap as tap cell and the fill cells; the merged GDS
+  through the kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates.
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
   tests/patches/, each saying in its first lines that it is a deliberate test bug).
