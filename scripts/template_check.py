@@ -1,5 +1,6 @@
 """Checks built cells against the template table (Swelk specification §3), with KLayout:
-  template_check.py TEMPLATE.tsv CELLS.tsv GDSDIR
+  template_check.py TEMPLATE.tsv CELLS.tsv GDSDIR [CELL]
+(with CELL, that cell alone)
 For each cell: the prBoundary is a whole number of sites wide and one row high; the VDD and VSS
 Metal1 rails are rail_width wide, centred on the top and bottom edges, full width; NWell starts at
 nwell_edge; pSD covers the full width just above psd_edge and, but in swtap, not mid-cell just below
@@ -28,6 +29,11 @@ def main():
     rows = table(cells_path)
     head = rows[0]
     cells = [dict(zip(head, r)) for r in rows[1:]]
+    if len(sys.argv) > 4:
+        cells = [c for c in cells if c["cell"] == sys.argv[4]]
+        if not cells:
+            print(f"TEMPLATE FAIL: no cell {sys.argv[4]} in {cells_path}")
+            sys.exit(1)
     bad = []
     for c in cells:
         name = c["cell"]

@@ -33,3 +33,24 @@ case "Template: a missing GDS fails" {
     must_fail $::env(PYTHON_EXE) $template_tests::chk [file join $template_tests::R tech template.tsv] \
         [file join $template_tests::R cells cells.tsv] [file join $template_tests::B tests template no_gds]
 }
+
+# Each cell drawn by its own Tcl source in Magic on the template (Swelk specification §3, §4).
+foreach c [exec tclsh [file join $template_tests::R scripts cells.tcl]] {
+    case "Layout: $c drawn from cells/$c/layout.tcl by Magic in this run, on the template" -items [list cell.$c.layout] \
+        [string map [list @C@ $c] {
+        set log [file join $template_tests::B cells @C@ layout layout.log]
+        if {![file exists $log]} { error "no Magic log of this run's layout of @C@" }
+        set f [open $log r]; set t [read $f]; close $f
+        if {![regexp {swelk::layout: @C@: Magic drc\(full\) pre-check: (\d+) error tiles} $t -> n]} {
+            error "the layout of @C@ did not reach its end (no pre-check line in $log)"
+        }
+        if {$n != 0} { error "Magic's own DRC finds $n error tiles in @C@" }
+        gate $::env(PYTHON_EXE) $template_tests::chk [file join $template_tests::R tech template.tsv] \
+            [file join $template_tests::R cells cells.tsv] [file join $template_tests::B gds] @C@
+    }]
+}
+
+case "Layout: a cell not in the cell list fails the template check" {
+    must_fail $::env(PYTHON_EXE) $template_tests::chk [file join $template_tests::R tech template.tsv] \
+        [file join $template_tests::R cells cells.tsv] [file join $template_tests::B gds] nokit_cell
+}
