@@ -218,23 +218,17 @@ proc bench::lib::has_attr {g name} {
 proc bench::lib::cell {top name} { return [group $top cell $name] }
 proc bench::lib::pin {cell name} { return [group $cell pin $name] }
 
-# The one timing group of an output pin related to an input.
-proc bench::lib::timing {cell out in} {
+# The one group of KIND (timing, internal_power) of an output pin related to an input.
+proc bench::lib::related {kind cell out in} {
     set l {}
-    foreach t [groups [pin $cell $out] timing] {
+    foreach t [groups [pin $cell $out] $kind] {
         if {[attr $t related_pin] eq $in} { lappend l $t }
     }
-    if {[llength $l] != 1} { error "Liberty: [llength $l] timing groups $in->$out, one expected" }
+    if {[llength $l] != 1} { error "Liberty: [llength $l] $kind groups $in->$out, one expected" }
     return [lindex $l 0]
 }
-proc bench::lib::internal_power {cell out in} {
-    set l {}
-    foreach t [groups [pin $cell $out] internal_power] {
-        if {[attr $t related_pin] eq $in} { lappend l $t }
-    }
-    if {[llength $l] != 1} { error "Liberty: [llength $l] internal_power groups $in->$out, one expected" }
-    return [lindex $l 0]
-}
+proc bench::lib::timing {cell out in} { return [related timing $cell $out $in] }
+proc bench::lib::internal_power {cell out in} { return [related internal_power $cell $out $in] }
 
 # A table group: {index_1 index_2 values} with values a list of rows (index_1 by index_2).
 proc bench::lib::table {g} {
