@@ -95,13 +95,18 @@ resimtest::entry_case "fall_transition table doubled" double_transition \
 resimtest::entry_case "rise_power table doubled" double_power \
     {benchtest::scale_table rise_power 2.0} {"FAIL typ rise_power *"}
 
+# A copy of the typ Liberty with ATTR of PIN halved must fail the entry check named by PATTERN.
+proc resimtest::halved_attr {dir attr pin pattern} {
+    set edit [list apply {{attr pin sub} {
+        set v [benchtest::get_attr $attr "pin ($pin)" $sub]
+        return [benchtest::set_attr $attr [format %.6g [expr {$v / 2.0}]] "pin ($pin)" $sub]
+    }} $attr $pin]
+    set d [benchtest::libcopy resim_$dir [list [list typ [list benchtest::in_cell swinv_1 $edit]]]]
+    benchtest::fails [list $pattern] {*}[gate $dir -checks entries -corners typ -libdir $d]
+}
+
 case "independent bench: the input pin capacitance halved fails" {
-    set edit {apply {{sub} {
-        set c [benchtest::get_attr capacitance "pin (A)" $sub]
-        return [benchtest::set_attr capacitance [format %.6g [expr {$c / 2.0}]] "pin (A)" $sub]
-    }}}
-    set d [benchtest::libcopy resim_half_cap [list [list typ [list benchtest::in_cell swinv_1 $edit]]]]
-    benchtest::fails {"FAIL typ pin A capacitance*"} {*}[resimtest::gate half_cap -checks entries -corners typ -libdir $d]
+    resimtest::halved_attr half_cap capacitance A "FAIL typ pin A capacitance*"
 }
 
 # cell_leakage_power is the mean of the states: the least or the greatest written in its place fails.
@@ -143,12 +148,7 @@ case "independent bench picking: the slower transition is the greater, rise or f
     }
 }
 case "independent bench: max_capacitance halved fails" {
-    set edit {apply {{sub} {
-        set mc [benchtest::get_attr max_capacitance "pin (Y)" $sub]
-        return [benchtest::set_attr max_capacitance [format %.6g [expr {$mc / 2.0}]] "pin (Y)" $sub]
-    }}}
-    set d [benchtest::libcopy resim_maxcap_half [list [list typ [list benchtest::in_cell swinv_1 $edit]]]]
-    benchtest::fails {"FAIL typ max_capacitance*"} {*}[resimtest::gate maxcap_half -checks entries -corners typ -libdir $d]
+    resimtest::halved_attr maxcap_half max_capacitance Y "FAIL typ max_capacitance*"
 }
 
 case "independent bench: a Liberty file cut short fails" {
