@@ -16,8 +16,8 @@ PYTHON_EXE ?= python3
 # One process per run folder; make -j shares the cores between runs.
 JOBS    ?= $(shell nproc)
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := $(shell tclsh $(ROOT)/scripts/cells.tcl)
-LOGIC   := $(shell tclsh $(ROOT)/scripts/cells.tcl logic)
+CELLS   := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl)
+LOGIC   := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl logic)
 export PDK_ROOT BUILD ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 

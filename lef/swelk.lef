@@ -1,5 +1,5 @@
 # Swelk standard cells: the abstract view (Swelk specification, §5 and §6.5).
-# Written by scripts/lef.tcl from Magic's "lef write" of each cell's layout; do not edit.
+# Written by scripts/lef/write.tcl from Magic's "lef write" of each cell's layout; do not edit.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,5 +1,5 @@
 library (swelk_slow_1p08V_125C) {
-  comment : "Swelk, corner slow: mos_ss, 1.08 V, 125 C, interconnect kit_typical. Written by scripts/characterize.tcl from ngspice runs of the extracted netlists.";
+  comment : "Swelk, corner slow: mos_ss, 1.08 V, 125 C, interconnect kit_typical. Written by scripts/liberty/characterize.tcl from ngspice runs of the extracted netlists.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   time_unit : "1ns";

@@ -1,5 +1,5 @@
 library (swelk_typ_1p20V_25C) {
-  comment : "Swelk, corner typ: mos_tt, 1.2 V, 25 C, interconnect kit_typical. Written by scripts/characterize.tcl from ngspice runs of the extracted netlists.";
+  comment : "Swelk, corner typ: mos_tt, 1.2 V, 25 C, interconnect kit_typical. Written by scripts/liberty/characterize.tcl from ngspice runs of the extracted netlists.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   time_unit : "1ns";

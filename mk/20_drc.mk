@@ -1,27 +1,27 @@
 # DRC (Swelk specification §6.1): the kit's run_drc.py --no_density on each cell alone (a tapless
 # cell between two swtap), and on the abutment array of every ordered pair of cells with flipped
 # rows above and below that share its rails. One run folder a run: $(BUILD)/drc/<name>/.
-# The tools run here; the verdicts are the tests' (tests/2_drc/), through scripts/drc_gate.tcl.
-TAPLESS := $(shell tclsh $(ROOT)/scripts/cells.tcl all tapless)
+# The tools run here; the verdicts are the tests' (tests/2_drc/), through scripts/drc/gate.tcl.
+TAPLESS := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl all tapless)
 DRC_RUNS := $(CELLS) array
 
 drc: $(foreach r,$(DRC_RUNS),$(BUILD)/drc/$(r).done)
 
 # A cell with its own taps: the cell's GDS as built.
-$(BUILD)/drc/%.done: $(BUILD)/gds/%.gds $(ROOT)/scripts/kit_drc.tcl $(ROOT)/scripts/compose.py $(BUILD)/gds/swtap.gds
+$(BUILD)/drc/%.done: $(BUILD)/gds/%.gds $(ROOT)/scripts/drc/kit_drc.tcl $(ROOT)/scripts/drc/compose.py $(BUILD)/gds/swtap.gds
 	@mkdir -p $(BUILD)/drc
 	@if echo " $(TAPLESS) " | grep -q " $* "; then \
-	  $(PYTHON_EXE) $(ROOT)/scripts/compose.py --gds-dir $(BUILD)/gds --out $(BUILD)/drc/$*_between_swtap.gds \
+	  $(PYTHON_EXE) $(ROOT)/scripts/drc/compose.py --gds-dir $(BUILD)/gds --out $(BUILD)/drc/$*_between_swtap.gds \
 	    --top $*_between_swtap --row "swtap $* swtap" && \
-	  tclsh $(ROOT)/scripts/kit_drc.tcl $(BUILD)/drc/$*_between_swtap.gds $*_between_swtap $(BUILD)/drc/$*; \
+	  tclsh $(ROOT)/scripts/drc/kit_drc.tcl $(BUILD)/drc/$*_between_swtap.gds $*_between_swtap $(BUILD)/drc/$*; \
 	else \
-	  tclsh $(ROOT)/scripts/kit_drc.tcl $(BUILD)/gds/$*.gds $* $(BUILD)/drc/$*; \
+	  tclsh $(ROOT)/scripts/drc/kit_drc.tcl $(BUILD)/gds/$*.gds $* $(BUILD)/drc/$*; \
 	fi
 	@touch $@
 
-$(BUILD)/drc/array.done: $(GDS) $(ROOT)/scripts/kit_drc.tcl $(ROOT)/scripts/compose.py
+$(BUILD)/drc/array.done: $(GDS) $(ROOT)/scripts/drc/kit_drc.tcl $(ROOT)/scripts/drc/compose.py
 	@mkdir -p $(BUILD)/drc
-	$(PYTHON_EXE) $(ROOT)/scripts/compose.py --gds-dir $(BUILD)/gds --out $(BUILD)/drc/swelk_array.gds \
+	$(PYTHON_EXE) $(ROOT)/scripts/drc/compose.py --gds-dir $(BUILD)/gds --out $(BUILD)/drc/swelk_array.gds \
 	  --top swelk_array --pairs "$(CELLS)"
-	tclsh $(ROOT)/scripts/kit_drc.tcl $(BUILD)/drc/swelk_array.gds swelk_array $(BUILD)/drc/array
+	tclsh $(ROOT)/scripts/drc/kit_drc.tcl $(BUILD)/drc/swelk_array.gds swelk_array $(BUILD)/drc/array
 	@touch $@

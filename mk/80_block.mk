@@ -20,8 +20,8 @@ BLOCK_SRC    := $(BLOCK_CONFIG) $(ROOT)/blocks/$(BLOCK)/$(BLOCK).v $(ROOT)/block
 .PHONY: block block-flow block-drc block-lvs block-sta
 block: $(BLOCK_DIR)/drc.pass $(BLOCK_DIR)/lvs.pass $(BLOCK_DIR)/sta.pass
 
-$(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block_platform.tcl $(ROOT)/tech/template.tsv
-	tclsh $(ROOT)/scripts/block_platform.tcl $(BLOCK_DIR)/platform
+$(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block/platform.tcl $(ROOT)/tech/template.tsv
+	tclsh $(ROOT)/scripts/block/platform.tcl $(BLOCK_DIR)/platform
 
 # The flow, from a clean work folder, once: the results are reused by the gates and the tests.
 block-flow: $(BLOCK_DIR)/flow.done
@@ -34,32 +34,32 @@ $(BLOCK_DIR)/flow.done: $(BLOCK_DIR)/platform/swelk_tech.lef $(BLOCK_SRC)
 	touch $@
 
 # LVS netlist: the routed design with its fill and tap cells, on the cells' hand-written CDL.
-$(BLOCK_DIR)/$(BLOCK).cdl: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_cdl.tcl $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
+$(BLOCK_DIR)/$(BLOCK).cdl: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/cdl.tcl $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
 	cat $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).cdl) > $(BLOCK_DIR)/cells.cdl
 	$(BLOCK_ENV) BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_MASTERS=$(BLOCK_DIR)/cells.cdl BLOCK_CDL=$@ \
-	  openroad -no_init -no_splash -exit -threads $(BLOCK_CORES) $(ROOT)/scripts/block_cdl.tcl > $(BLOCK_DIR)/cdl.log 2>&1 \
+	  openroad -no_init -no_splash -exit -threads $(BLOCK_CORES) $(ROOT)/scripts/block/cdl.tcl > $(BLOCK_DIR)/cdl.log 2>&1 \
 	  || { tail -20 $(BLOCK_DIR)/cdl.log; exit 1; }
 
 block-drc: $(BLOCK_DIR)/drc.pass
-$(BLOCK_DIR)/drc.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_drc.tcl $(ROOT)/scripts/block_drc_gate.tcl
+$(BLOCK_DIR)/drc.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/drc.tcl $(ROOT)/scripts/block/drc_gate.tcl
 	@rm -f $@
-	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block_drc.tcl $(BLOCK_RES)/6_final.gds $(BLOCK) $(BLOCK_DIR)/drc $(BLOCK_CORES)
-	tclsh $(ROOT)/scripts/block_drc_gate.tcl $(BLOCK_DIR)/drc/6_final_$(BLOCK)_full.lyrdb
+	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block/drc.tcl $(BLOCK_RES)/6_final.gds $(BLOCK) $(BLOCK_DIR)/drc $(BLOCK_CORES)
+	tclsh $(ROOT)/scripts/block/drc_gate.tcl $(BLOCK_DIR)/drc/6_final_$(BLOCK)_full.lyrdb
 	touch $@
 
 block-lvs: $(BLOCK_DIR)/lvs.pass
-$(BLOCK_DIR)/lvs.pass: $(BLOCK_DIR)/$(BLOCK).cdl $(ROOT)/scripts/block_lvs.tcl $(ROOT)/scripts/block_lvs_gate.tcl
+$(BLOCK_DIR)/lvs.pass: $(BLOCK_DIR)/$(BLOCK).cdl $(ROOT)/scripts/block/lvs.tcl $(ROOT)/scripts/block/lvs_gate.tcl
 	@rm -f $@
-	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block_lvs.tcl $(BLOCK_RES)/6_final.gds $(BLOCK_DIR)/$(BLOCK).cdl $(BLOCK) $(BLOCK_DIR)/lvs
-	tclsh $(ROOT)/scripts/block_lvs_gate.tcl $(BLOCK_DIR)/lvs/6_final.log
+	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block/lvs.tcl $(BLOCK_RES)/6_final.gds $(BLOCK_DIR)/$(BLOCK).cdl $(BLOCK) $(BLOCK_DIR)/lvs
+	tclsh $(ROOT)/scripts/block/lvs_gate.tcl $(BLOCK_DIR)/lvs/6_final.log
 	touch $@
 
 block-sta: $(BLOCK_DIR)/sta.pass
-$(BLOCK_DIR)/sta.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block_sta.tcl $(ROOT)/scripts/block_sta_gate.tcl
+$(BLOCK_DIR)/sta.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/sta.tcl $(ROOT)/scripts/block/sta_gate.tcl
 	@rm -f $@ $(BLOCK_DIR)/sta.rpt
 	BLOCK_NETLIST=$(BLOCK_RES)/6_final.v BLOCK_SPEF=$(BLOCK_RES)/6_final.spef BLOCK_TOP=$(BLOCK) \
 	BLOCK_SDC=$(ROOT)/blocks/$(BLOCK)/$(BLOCK).sdc BLOCK_LIBDIR=$(SWELK_LIBDIR) BLOCK_REPORT=$(BLOCK_DIR)/sta.rpt \
-	  sta -no_init -no_splash -exit $(ROOT)/scripts/block_sta.tcl > $(BLOCK_DIR)/sta.log 2>&1 \
+	  sta -no_init -no_splash -exit $(ROOT)/scripts/block/sta.tcl > $(BLOCK_DIR)/sta.log 2>&1 \
 	  || { tail -20 $(BLOCK_DIR)/sta.log; exit 1; }
-	tclsh $(ROOT)/scripts/block_sta_gate.tcl $(BLOCK_DIR)/sta.rpt
+	tclsh $(ROOT)/scripts/block/sta_gate.tcl $(BLOCK_DIR)/sta.rpt
 	touch $@

@@ -42,7 +42,7 @@ foreach r $swelk::test::results {
 close $out
 
 # The unmet list reads this run's results.
-if {[catch {exec tclsh [file join $here .. scripts unmet.tcl] [file join [swelk::test::build] test-results.tsv] 2>@1} u]} {
+if {[catch {exec tclsh [file join $here lib unmet.tcl] [file join [swelk::test::build] test-results.tsv] 2>@1} u]} {
     puts $u
     puts "FAIL  the unmet list could not be made"
     incr fail

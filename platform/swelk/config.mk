@@ -14,17 +14,17 @@ endif
 
 export PROCESS = ihp-sg13g2
 SWELK_KIT      = $(PDK_ROOT)/ihp-sg13g2
-# Files written at build time by scripts/block_platform.tcl (they hold absolute paths and the
+# Files written at build time by scripts/block/platform.tcl (they hold absolute paths and the
 # template's numbers): the kit's tech LEF plus SITE swelk_site, and the kit's .lyt.
 export SWELK_PLATFORM_BUILD ?= $(BUILD)/block/platform
 
 # Tech and cells ---------------------------------------------------------------------------
 # Names and figures from the project's tables, read once (:=) when make reads this file.
-SWELK_CELLS    := $(shell tclsh $(ROOT)/scripts/cells.tcl)
-SWELK_TYP_LIB  := $(shell tclsh $(ROOT)/scripts/block_table.tcl corner typ liberty)
-SWELK_SITE     := $(shell tclsh $(ROOT)/scripts/block_table.tcl t site_name)
-SWELK_TAP      := $(shell tclsh $(ROOT)/scripts/cells.tcl tap)
-SWELK_FILL     := $(shell tclsh $(ROOT)/scripts/cells.tcl fill)
+SWELK_CELLS    := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl)
+SWELK_TYP_LIB  := $(shell tclsh $(ROOT)/scripts/block/table.tcl corner typ liberty)
+SWELK_SITE     := $(shell tclsh $(ROOT)/scripts/block/table.tcl t site_name)
+SWELK_TAP      := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl tap)
+SWELK_FILL     := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl fill)
 ifeq ($(strip $(SWELK_CELLS)),)
 $(error swelk platform: no cells read from cells/cells.tsv)
 endif
@@ -34,7 +34,7 @@ endif
 
 export TECH_LEF  := $(SWELK_PLATFORM_BUILD)/swelk_tech.lef
 export SC_LEF    ?= $(ROOT)/lef/swelk.lef
-# Flow steps time the design at typ; sign-off STA reads both corners (scripts/block_sta.tcl).
+# Flow steps time the design at typ; sign-off STA reads both corners (scripts/block/sta.tcl).
 export LIB_FILES ?= $(ROOT)/liberty/$(SWELK_TYP_LIB)
 export GDS_FILES := $(foreach c,$(SWELK_CELLS),$(BUILD)/gds/$(c).gds)
 export CDL_FILES := $(foreach c,$(SWELK_CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
@@ -60,7 +60,7 @@ export MAX_ROUTING_LAYER ?= Metal5
 export KLAYOUT_TECH_FILE = $(SWELK_PLATFORM_BUILD)/swelk.lyt
 # The kit's OpenRCX rules (its typical interconnect, Swelk specification §2) for the SPEF.
 export RCX_RULES = $(SWELK_KIT)/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
-# The kit's DRC and LVS are run by the project (scripts/block_drc.tcl, scripts/block_lvs.tcl).
+# The kit's DRC and LVS are run by the project (scripts/block/drc.tcl, scripts/block/lvs.tcl).
 export KLAYOUT_DRC_FILE =
 export PWR_NETS_VOLTAGES ?=
 export GND_NETS_VOLTAGES ?=

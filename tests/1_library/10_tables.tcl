@@ -3,7 +3,7 @@ namespace eval table_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
     variable spec [file normalize [file join $R .. shared spec swelk-specification.md]]
-    variable chk [file join $R scripts table_check.tcl]
+    variable chk [file join $R scripts tables check.tcl]
     # A copy of FILE with the line whose first field is KEY changed by `string map MAP`.
     proc damaged {file key map name} {
         variable B

@@ -3,7 +3,7 @@
 namespace eval template_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
-    variable chk [file join $R scripts template_check.py]
+    variable chk [file join $R scripts layout template_check.py]
     proc table_with {key value} {
         variable R; variable B
         set d [file join $B tests template]; file mkdir $d
@@ -35,7 +35,7 @@ case "Template: a missing GDS fails" {
 }
 
 # Each cell drawn by its own Tcl source in Magic on the template (Swelk specification §3, §4).
-foreach c [exec tclsh [file join $template_tests::R scripts cells.tcl]] {
+foreach c [exec tclsh [file join $template_tests::R scripts tables cells.tcl]] {
     case "Layout: $c drawn from cells/$c/layout.tcl by Magic in this run, on the template" -items [list cell.$c.layout] \
         [string map [list @C@ $c] {
         set log [file join $template_tests::B cells @C@ layout layout.log]

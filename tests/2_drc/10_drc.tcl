@@ -4,9 +4,9 @@
 namespace eval drc_tests {
     variable B [swelk::test::build]
     variable R [swelk::test::root]
-    variable gate [file join $R scripts drc_gate.tcl]
-    variable cells [exec tclsh [file join $R scripts cells.tcl]]
-    variable tapless [exec tclsh [file join $R scripts cells.tcl] all tapless]
+    variable gate [file join $R scripts drc gate.tcl]
+    variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
+    variable tapless [exec tclsh [file join $R scripts tables cells.tcl] all tapless]
 
     proc report {name top} {
         variable B
@@ -98,16 +98,16 @@ case "DRC fault: a Metal1 spacing cut below rule M1.b in swinv_1 is caught alone
     set tree [copy_tree [file join $d tree]]
     apply_patch $tree drc_m1_spacing_cut.patch
     set gds [build_layout $tree swinv_1 [file join $d layout]]
-    exec tclsh [file join $drc_tests::R scripts kit_drc.tcl] $gds swinv_1 [file join $d drc] 2>@1
+    exec tclsh [file join $drc_tests::R scripts drc kit_drc.tcl] $gds swinv_1 [file join $d drc] 2>@1
     set out [must_fail tclsh $drc_tests::gate [file join $d drc swinv_1_swinv_1_full.lyrdb] swinv_1]
     if {![string match "*M1.b*" $out]} { error "DRC failed, but not on M1.b: $out" }
     # The damaged swinv_1 among intact cells: one cell fails while the rest pass.
     set gd [file join $d gds]; file mkdir $gd
     foreach c $drc_tests::cells { file copy -force [file join $drc_tests::B gds $c.gds] $gd }
     file copy -force $gds $gd
-    exec $::env(PYTHON_EXE) [file join $drc_tests::R scripts compose.py] --gds-dir $gd \
+    exec $::env(PYTHON_EXE) [file join $drc_tests::R scripts drc compose.py] --gds-dir $gd \
         --out [file join $d array.gds] --top swelk_array --pairs $drc_tests::cells 2>@1
-    exec tclsh [file join $drc_tests::R scripts kit_drc.tcl] [file join $d array.gds] swelk_array [file join $d array] 2>@1
+    exec tclsh [file join $drc_tests::R scripts drc kit_drc.tcl] [file join $d array.gds] swelk_array [file join $d array] 2>@1
     set out [must_fail tclsh $drc_tests::gate [file join $d array array_swelk_array_full.lyrdb] swelk_array]
     if {![string match "*M1.b*" $out]} { error "array DRC failed, but not on M1.b: $out" }
 }

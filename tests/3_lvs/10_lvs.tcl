@@ -3,35 +3,35 @@
 namespace eval lvs_tests {
     variable B [swelk::test::build]
     variable R [swelk::test::root]
-    variable check [file join $R scripts lvs_check.tcl]
-    variable cells [exec tclsh [file join $R scripts cells.tcl]]
-    variable logic [exec tclsh [file join $R scripts cells.tcl] logic]
+    variable check [file join $R scripts lvs check.tcl]
+    variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
+    variable logic [exec tclsh [file join $R scripts tables cells.tcl] logic]
 
     proc kit_log {c} {
         variable B; variable logic
         return [file join $B lvs $c kit [expr {$c in $logic ? "$c.log" : "${c}_in_context.log"}]]
     }
     # Runs the whole LVS of CELL from the sources in TREE (layout, kit deck, Magic extraction) in
-    # DIR, as make does; returns the arguments of scripts/lvs_check.tcl.
+    # DIR, as make does; returns the arguments of scripts/lvs/check.tcl.
     proc run_copy {tree cell dir} {
         variable R; variable logic
         set lay [swelk::test::build_layout $tree $cell [file join $dir layout]]
         set sch [file join $tree cells $cell $cell.cdl]
         if {$cell in $logic} {
-            exec tclsh [file join $R scripts kit_lvs.tcl] $lay $sch $cell [file join $dir kit] flat 2>@1
+            exec tclsh [file join $R scripts lvs kit_lvs.tcl] $lay $sch $cell [file join $dir kit] flat 2>@1
             set log [file join $dir kit $cell.log]
         } else {
             set g [file join $dir gds]; file mkdir $g
             file copy -force [file join [swelk::test::build] gds swinv_1.gds] $lay $g
-            exec tclsh [file join $tree scripts lvs_context.tcl] $cell $g [file join $dir ctx] 2>@1
-            exec tclsh [file join $R scripts kit_lvs.tcl] [file join $dir ctx ${cell}_in_context.gds] \
+            exec tclsh [file join $tree scripts lvs context.tcl] $cell $g [file join $dir ctx] 2>@1
+            exec tclsh [file join $R scripts lvs kit_lvs.tcl] [file join $dir ctx ${cell}_in_context.gds] \
                 [file join $dir ctx ${cell}_in_context.cdl] ${cell}_in_context [file join $dir kit] deep 2>@1
             set log [file join $dir kit ${cell}_in_context.log]
         }
         set here [pwd]; cd [file join $dir layout]
         set ::env(SWELK_CELL) $cell
         catch {exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
-                   [file join $R scripts magic_lvs_ext.tcl] > magic.out 2>@1}
+                   [file join $R scripts lvs magic_ext.tcl] > magic.out 2>@1}
         cd $here
         return [list $cell $log $sch [file join $dir layout $cell.spice]]
     }

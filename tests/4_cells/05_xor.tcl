@@ -1,4 +1,4 @@
-# Originality gate (Swelk specification, §6.3): scripts/xor.py on the built cells, on layouts
+# Originality gate (Swelk specification, §6.3): scripts/xor/xor.py on the built cells, on layouts
 # made at test time in $BUILD/tests/xor from the kit's sg13g2_inv_1 (never committed), and on
 # missing and garbled inputs.
 package require swelk::table
@@ -16,7 +16,7 @@ proc xortest::xor {swelk cells kit} {
     variable py; variable root; variable run; variable n
     set rep [file join $run report_[incr n].txt]
     file delete $rep
-    set rc [catch {exec $py [file join $root scripts xor.py] --swelk $swelk --cells $cells \
+    set rc [catch {exec $py [file join $root scripts xor xor.py] --swelk $swelk --cells $cells \
                        --kit $kit --report $rep 2>@1} out opts]
     if {$rc && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { error "xor.py did not run: $out" }
     set text ""
@@ -66,7 +66,7 @@ case "xor: the test layouts were made" {
 }
 
 case "xor: a kit cell's three layers under a Swelk name are caught" {
-    set out [must_fail {*}[list $xortest::py [file join $xortest::root scripts xor.py] \
+    set out [must_fail {*}[list $xortest::py [file join $xortest::root scripts xor xor.py] \
         --swelk [file join $xortest::run cases copy] --cells swinv_1 --kit $xortest::kit \
         --report [file join $xortest::run copy_report.txt]]]
     if {![string match "*swinv_1 equals the kit cell sg13g2_inv_1*" $out]} { error "wrong reason: $out" }
@@ -108,38 +108,38 @@ foreach {xortest::order xortest::near xortest::far} {near_a kit_a kit_b near_b k
 case "xor: missing Swelk GDS fails" {
     set empty [file join $xortest::run empty]
     file delete -force $empty; file mkdir $empty
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk $empty \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk $empty \
                  --cells swinv_1 --kit $xortest::kit --report [file join $xortest::run r_missing.txt]]
     if {![string match "*no GDS*" $out]} { error "wrong reason: $out" }
 }
 
 case "xor: missing kit GDS fails" {
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk [file join $xortest::build gds] \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::build gds] \
                  --cells swinv_1 --kit [file join $xortest::run nokit.gds] --report [file join $xortest::run r_nokit.txt]]
     if {![string match "*no GDS*nokit.gds*" $out]} { error "wrong reason: $out" }
 }
 
 case "xor: garbled kit GDS and garbled Swelk GDS fail" {
     set g [file join $xortest::run cases garbled.gds]
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk [file join $xortest::build gds] \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::build gds] \
                  --cells swinv_1 --kit $g --report [file join $xortest::run r_garbled.txt]]
     if {![string match "*cannot read*" $out]} { error "wrong reason (kit): $out" }
     set d [file join $xortest::run garbled_swelk]
     file mkdir $d
     file copy -force $g [file join $d swinv_1.gds]
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk $d \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk $d \
                  --cells swinv_1 --kit $xortest::kit --report [file join $xortest::run r_garbled2.txt]]
     if {![string match "*cannot read*" $out]} { error "wrong reason (Swelk): $out" }
 }
 
 case "xor: a Swelk GDS with none of the three layers fails" {
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk [file join $xortest::run cases nolayers] \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::run cases nolayers] \
                  --cells swinv_1 --kit $xortest::kit --report [file join $xortest::run r_nolayers.txt]]
     if {![string match "*holds none of Activ, GatPoly, Metal1*" $out]} { error "wrong reason: $out" }
 }
 
 case "xor: a kit GDS with none of the three layers fails" {
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor.py] --swelk [file join $xortest::build gds] \
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::build gds] \
                  --cells swinv_1 --kit [file join $xortest::run cases kit_nolayers.gds] --report [file join $xortest::run r_kitnolayers.txt]]
     if {![string match "*holds no cell with a prBoundary*" $out]} { error "wrong reason: $out" }
 }

@@ -1,4 +1,4 @@
-# LEF gate (Swelk specification, §6.5; §9 "a LEF pin moved off its shape"): scripts/lef_gate.tcl
+# LEF gate (Swelk specification, §6.5; §9 "a LEF pin moved off its shape"): scripts/lef/gate.tcl
 # on the committed LEF against the regenerated one ("make lef" writes $BUILD/lef/swelk.lef) and
 # the built GDS, then on damaged copies made in $BUILD/tests/lef: LEF text edited here, GDS
 # edited by tests/cases/lef/edit_gds.py. A geometry case passes its own damaged LEF as the
@@ -19,7 +19,7 @@ file mkdir $leftest::run
 # Runs the gate with ARGS; returns {exit-status output}.
 proc leftest::gate {args} {
     variable root; variable run; variable n
-    set rc [catch {exec tclsh [file join $root scripts lef_gate.tcl] -run [file join $run gate_[incr n]] {*}$args 2>@1} out opts]
+    set rc [catch {exec tclsh [file join $root scripts lef gate.tcl] -run [file join $run gate_[incr n]] {*}$args 2>@1} out opts]
     if {$rc && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { error "the gate did not run: $out" }
     return [list $rc $out]
 }
@@ -107,7 +107,7 @@ case "lef: the whole committed LEF passes" {
 # --- §9: a pin moved off its shape ----------------------------------------------------------
 case "lef: fault: swinv_1 pin A's pad RECT moved off its shape is caught" -items {fault.lef.pin_moved} {
     set p [leftest::copy pin_moved "RECT 0.560 1.730 1.000 2.050 ;" "RECT 0.560 2.730 1.000 3.050 ;"]
-    set out [must_fail tclsh [file join $leftest::root scripts lef_gate.tcl] -lef $p -run [file join $leftest::run gate_fault]]
+    set out [must_fail tclsh [file join $leftest::root scripts lef gate.tcl] -lef $p -run [file join $leftest::run gate_fault]]
     if {![string match "*swinv_1: pin A RECT 0.560 2.730 1.000 3.050 is not on the GDS Metal1 of net A*" $out]} {
         error "not caught as off its shape: $out"
     }

@@ -33,8 +33,8 @@ proc lt::copy {corner tag} {
     return $dst
 }
 
-proc lt::compare {c r} { return [swelk::test::gate tclsh [script lib_compare.tcl] $c $r] }
-proc lt::compare_fails {c r} { return [swelk::test::must_fail tclsh [script lib_compare.tcl] $c $r] }
+proc lt::compare {c r} { return [swelk::test::gate tclsh [script liberty/compare.tcl] $c $r] }
+proc lt::compare_fails {c r} { return [swelk::test::must_fail tclsh [script liberty/compare.tcl] $c $r] }
 
 # Line number (0-based) of the Nth (1-based) line of TEXT's lines matching RE.
 proc lt::find_line {lines re {nth 1}} {
@@ -98,10 +98,10 @@ proc lt::replace_line {path re repl {nth 1}} {
     write $path [join $lines "\n"]
 }
 
-proc lt::check {args} { return [swelk::test::gate tclsh [script lib_check.tcl] {*}$args] }
-proc lt::check_fails {args} { return [swelk::test::must_fail tclsh [script lib_check.tcl] {*}$args] }
-proc lt::sta {path} { return [swelk::test::gate tclsh [script lib_sta.tcl] $path] }
-proc lt::sta_fails {path} { return [swelk::test::must_fail tclsh [script lib_sta.tcl] $path] }
+proc lt::check {args} { return [swelk::test::gate tclsh [script liberty/check.tcl] {*}$args] }
+proc lt::check_fails {args} { return [swelk::test::must_fail tclsh [script liberty/check.tcl] {*}$args] }
+proc lt::sta {path} { return [swelk::test::gate tclsh [script liberty/sta.tcl] $path] }
+proc lt::sta_fails {path} { return [swelk::test::must_fail tclsh [script liberty/sta.tcl] $path] }
 
 proc lt::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 
@@ -200,7 +200,7 @@ foreach {bad good} {typ slow slow typ} {
         foreach c [swelk::table::corners] { file copy [lt::committed $c] [file join $dir [lt::file_of $c]] }
         set p [file join $dir [lt::file_of $bad]]
         lt::set_table_value $p fall_transition 3 3 [expr {[lt::table_value $p fall_transition 3 3] * 1.05}]
-        set out [swelk::test::must_fail tclsh [lt::script lib_compare.tcl] -dirs $dir [file join $lt::build liberty]]
+        set out [swelk::test::must_fail tclsh [lt::script liberty/compare.tcl] -dirs $dir [file join $lt::build liberty]]
         lt::expect {[regexp "FAIL \[^\n\]*[lt::file_of $bad]" $out]} "the $bad file was not reported: $out"
         lt::expect {[regexp "ok \[^\n\]*[lt::file_of $good]" $out]} "the intact $good file was not passed: $out"
     }} $bad $good]
@@ -237,7 +237,7 @@ case "liberty: a missing file fails compare (either side), checker and OpenSTA" 
     lt::check_fails $none
     lt::sta_fails $none
     file mkdir [file join $lt::work missing]
-    swelk::test::must_fail tclsh [lt::script lib_compare.tcl] -dirs [file join $lt::work missing] [file join $lt::build liberty]
+    swelk::test::must_fail tclsh [lt::script liberty/compare.tcl] -dirs [file join $lt::work missing] [file join $lt::build liberty]
 }
 case "liberty: a line the parser cannot read fails compare and checker" {
     set c [lt::copy typ unparsed]
@@ -383,13 +383,13 @@ case "spice: a failed or missing measurement is an error, never a zero" {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Extraction (specification §6.4): scripts/pex.tcl fails on a missing layout and on a pin order
+# Extraction (specification §6.4): scripts/pex/extract.tcl fails on a missing layout and on a pin order
 # that differs from the hand-written schematic's. Runs in its own build folder under $BUILD.
 proc lt::pex_in {build cell} {
     set old [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
     set ::env(BUILD) $build
     set ::env(SWELK_MAGIC) "magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]"
-    set rc [catch {exec tclsh [script pex.tcl] $cell 2>@1} out]
+    set rc [catch {exec tclsh [script pex/extract.tcl] $cell 2>@1} out]
     if {$old eq ""} { unset ::env(BUILD) } else { set ::env(BUILD) $old }
     return [list $rc $out]
 }

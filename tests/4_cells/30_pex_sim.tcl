@@ -1,6 +1,6 @@
 # The extracted netlist against the Verilog model (Swelk specification, §6.4; limits of §10: delay
 # within 5 % or 2 ps, whichever is larger; logic levels within 5 % of VDD of the rail).
-# Gate: scripts/bench_pex.tcl on $BUILD/pex/<cell>/<cell>_pex.spice ("make pex") and the committed
+# Gate: scripts/pex/against_model.tcl on $BUILD/pex/<cell>/<cell>_pex.spice ("make pex") and the committed
 # model cells/<cell>/<cell>.v, at the reference point read from the committed Liberty files.
 # Damaged copies (models, netlists) are written under $BUILD/tests/bench/pex.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
@@ -40,19 +40,19 @@ proc pextest::netlist_shifted {name shift when} {
 }
 
 case "extracted swinv_1 against its Verilog model at typ: function, levels and both delays" -items {cell.swinv_1.pex_typ} {
-    set out [benchtest::passes bench_pex.tcl -cell swinv_1 -corners typ -run [file join $pextest::work typ]]
+    set out [benchtest::passes pex/against_model.tcl -cell swinv_1 -corners typ -run [file join $pextest::work typ]]
     puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|bench_pex: typ)}] "\n"]
 }
 
 case "extracted swinv_1 against its Verilog model at slow: function, levels and both delays" -items {cell.swinv_1.pex_slow} {
-    set out [benchtest::passes bench_pex.tcl -cell swinv_1 -corners slow -run [file join $pextest::work slow]]
+    set out [benchtest::passes pex/against_model.tcl -cell swinv_1 -corners slow -run [file join $pextest::work slow]]
     puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|bench_pex: slow)}] "\n"]
 }
 
 # The nominal run over both corners: the netlist's delays, from which the cases below set the
 # model's delays just past and just inside the limit.
 case "bench_pex over both corners passes on the committed model" {
-    set pextest::nominal [benchtest::passes bench_pex.tcl -cell swinv_1 -run [file join $pextest::work both]]
+    set pextest::nominal [benchtest::passes pex/against_model.tcl -cell swinv_1 -run [file join $pextest::work both]]
 }
 
 foreach corner {typ slow} {
@@ -62,13 +62,13 @@ foreach corner {typ slow} {
                 if {$pextest::nominal eq ""} { error "no nominal run" }
                 set s [benchtest::reported $pextest::nominal "PASS @C@ @E@ delay:*" netlist]
                 set m [pextest::model_with past_@C@_@E@_@S@ @C@ @E@ [benchtest::past $s @S@]]
-                benchtest::fails [list "FAIL @C@ @E@ delay:*"] bench_pex.tcl -cell swinv_1 -model $m -run [file join $pextest::work past_@C@_@E@_@S@]
+                benchtest::fails [list "FAIL @C@ @E@ delay:*"] pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work past_@C@_@E@_@S@]
             }]
             case "bench_pex: the model's $corner $edge delay just inside the limit $side the netlist's passes" [string map [list @C@ $corner @E@ $edge @S@ $side] {
                 if {$pextest::nominal eq ""} { error "no nominal run" }
                 set s [benchtest::reported $pextest::nominal "PASS @C@ @E@ delay:*" netlist]
                 set m [pextest::model_with inside_@C@_@E@_@S@ @C@ @E@ [benchtest::inside $s @S@]]
-                benchtest::passes bench_pex.tcl -cell swinv_1 -corners @C@ -model $m -run [file join $pextest::work inside_@C@_@E@_@S@]
+                benchtest::passes pex/against_model.tcl -cell swinv_1 -corners @C@ -model $m -run [file join $pextest::work inside_@C@_@E@_@S@]
             }]
         }
     }
@@ -81,12 +81,12 @@ foreach {when shift side} {high -0.051 "below VDD" high 0.051 "above VDD" low 0.
     case "bench_pex: the $when level 5.1 % of VDD $side fails at both corners" [string map [list @W@ $when @SH@ $shift @I@ $input] {
         set n [pextest::netlist_shifted level_@W@_@SH@ @SH@ @W@]
         set out [benchtest::fails {"FAIL typ level: input at @I@*" "FAIL slow level: input at @I@*" "FAIL * delay:*"} \
-                     bench_pex.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work level_@W@_@SH@]]
+                     pex/against_model.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work level_@W@_@SH@]]
     }]
 }
 case "bench_pex: the high level 4.9 % of VDD below VDD (inside the limit) passes the level check" {
     set n [pextest::netlist_shifted level_inside -0.049 high]
-    lassign [benchtest::run bench_pex.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work level_inside]] rc out
+    lassign [benchtest::run pex/against_model.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work level_inside]] rc out
     if {[llength [lsearch -all -inline -glob [split $out "\n"] "FAIL * level:*"]]} { error "a level check failed: [benchtest::fails_of $out]" }
     if {![llength [lsearch -all -inline -glob [split $out "\n"] "PASS typ level: input at VSS*"]]} { error "no level line: $out" }
 }
@@ -94,23 +94,23 @@ case "bench_pex: the high level 4.9 % of VDD below VDD (inside the limit) passes
 case "bench_pex: a model that is a buffer, not an inverter, fails" {
     set t [string map {"not (Y, A);" "buf (Y, A);"} [benchtest::readfile $pextest::model]]
     set m [benchtest::writefile [file join $pextest::work buffer.v] $t]
-    benchtest::fails ERROR bench_pex.tcl -cell swinv_1 -model $m -run [file join $pextest::work buffer]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work buffer]
 }
 
 case "bench_pex: a missing netlist fails" {
-    benchtest::fails ERROR bench_pex.tcl -cell swinv_1 -netlist [file join $pextest::work none.spice] -run [file join $pextest::work none]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -netlist [file join $pextest::work none.spice] -run [file join $pextest::work none]
 }
 
 case "bench_pex: a netlist cut short (no .ends) fails" {
     set t [benchtest::readfile $pextest::netlist]
     set t [string range $t 0 [expr {[string first ".ends" $t] - 1}]]
     set n [benchtest::writefile [file join $pextest::work cut.spice] $t]
-    benchtest::fails ERROR bench_pex.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work cut]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -netlist $n -run [file join $pextest::work cut]
 }
 
 case "bench_pex: a missing or uncompilable model fails" {
-    benchtest::fails ERROR bench_pex.tcl -cell swinv_1 -model [file join $pextest::work none.v] -run [file join $pextest::work nomodel]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model [file join $pextest::work none.v] -run [file join $pextest::work nomodel]
     set t [benchtest::readfile $pextest::model]
     set m [benchtest::writefile [file join $pextest::work garbled.v] [string range $t 0 [expr {[string length $t] / 2}]]]
-    benchtest::fails ERROR bench_pex.tcl -cell swinv_1 -model $m -run [file join $pextest::work garbled]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work garbled]
 }

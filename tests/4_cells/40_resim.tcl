@@ -1,7 +1,7 @@
 # The independent re-simulation bench (Swelk specification, §6.6; limit of §10: within 5 % or 2 ps,
 # whichever is larger) and the comparison of every Liberty entry type with its own simulation
 # (DEVELOPERS.md, Gates: tightly enough to catch a factor of 2, a swapped edge and min for max).
-# Gate: scripts/bench_resim.tcl (decks bench/*.sp, code bench/lib.tcl) on the committed Liberty and
+# Gate: scripts/bench/resim.tcl (decks bench/*.sp, code bench/lib.tcl) on the committed Liberty and
 # $BUILD/pex/swinv_1/swinv_1_pex.spice. Damaged Liberty copies go to $BUILD/tests/bench/resim_*.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
@@ -17,7 +17,7 @@ namespace eval resimtest {
 
 proc resimtest::gate {name args} {
     variable work
-    return [list bench_resim.tcl -cell swinv_1 -run [file join $work $name] {*}$args]
+    return [list bench/resim.tcl -cell swinv_1 -run [file join $work $name] {*}$args]
 }
 
 case "independent bench: swinv_1 A->Y arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty" -items {cell.swinv_1.resim} {
@@ -34,14 +34,14 @@ case "independent bench shares nothing with the characterizer: it runs with swel
     set t [benchtest::dir resim_alone]
     set R [swelk::test::root]
     foreach d {bench tech liberty} { file copy [file join $R $d] [file join $t $d] }
-    file mkdir [file join $t scripts] [file join $t lib tcl swelk] [file join $t cells]
-    file copy [file join $R scripts bench_resim.tcl] [file join $t scripts]
+    file mkdir [file join $t scripts bench] [file join $t lib tcl swelk] [file join $t cells]
+    file copy [file join $R scripts bench resim.tcl] [file join $t scripts bench]
     file copy [file join $R cells cells.tsv] [file join $t cells]
     foreach f {table.tcl pkgIndex.tcl} { file copy [file join $R lib tcl swelk $f] [file join $t lib tcl swelk] }
-    set out [exec tclsh [file join $t scripts bench_resim.tcl] -cell swinv_1 -checks arc -corners typ \
+    set out [exec tclsh [file join $t scripts bench resim.tcl] -cell swinv_1 -checks arc -corners typ \
                  -netlist [file join [swelk::test::build] pex swinv_1 swinv_1_pex.spice] -run [file join $t run] 2>@1]
     if {![string match "*all checks passed*" $out]} { error $out }
-    foreach f [concat [glob [file join $R bench *]] [list [file join $R scripts bench_resim.tcl]]] {
+    foreach f [concat [glob [file join $R bench *]] [list [file join $R scripts bench resim.tcl]]] {
         set d [benchtest::readfile $f]
         if {[regexp {package require swelk::(spice|liberty)|(source|exec)[^\n]*(spice|liberty|characterize)\.tcl} $d m]} {
             error "[file tail $f] uses the characterizer: $m"

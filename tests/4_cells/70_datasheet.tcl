@@ -1,5 +1,5 @@
 # Datasheets (Swelk specification, §4 "sized beside", §5: figures per corner, each naming the run
-# that made it). Gate: scripts/bench_datasheet.tcl: every figure of cells/<cell>/datasheet.md equals
+# that made it). Gate: scripts/datasheet/check.tcl: every figure of cells/<cell>/datasheet.md equals
 # the committed Liberty (Swelk) or the kit's Liberty (kit cell) at the stated reference point, every
 # figure is present and names a run with its command and commit; supply noise is said to be not
 # measured yet; swtap says that it has no kit cell. Only figures are compared, so a datasheet made
@@ -13,7 +13,7 @@ namespace eval dstest {
 
 foreach c [swelk::table::cellnames] {
     case "datasheet of $c: every figure equals its Liberty file and names its run" -items [list cell.$c.datasheet] [string map [list @C@ $c] {
-        set out [benchtest::passes bench_datasheet.tcl -cell @C@]
+        set out [benchtest::passes datasheet/check.tcl -cell @C@]
         puts [string trim $out]
     }]
 }
@@ -52,7 +52,7 @@ foreach {corner label col f} {
     set what [expr {$col == 2 ? "Swelk" : "kit"}]
     case "datasheet gate: the $what '$label' at $corner times $f fails, only that figure" [list apply {{corner label col f what} {
         set file [dstest::edited x_${corner}_${col}_$f $corner $label $col $f]
-        benchtest::fails [list "FAIL $corner: [expr {$col == 3 ? "kit " : ""}]$label*"] bench_datasheet.tcl -cell swinv_1 -file $file
+        benchtest::fails [list "FAIL $corner: [expr {$col == 3 ? "kit " : ""}]$label*"] datasheet/check.tcl -cell swinv_1 -file $file
     }} $corner $label $col $f $what]
 }
 
@@ -65,33 +65,33 @@ proc dstest::without {name pattern} {
 }
 
 case "datasheet gate: a figure row removed fails" {
-    benchtest::fails {"FAIL typ: figure fall_transition:A:Y is missing"} bench_datasheet.tcl -cell swinv_1 \
+    benchtest::fails {"FAIL typ: figure fall_transition:A:Y is missing"} datasheet/check.tcl -cell swinv_1 \
         -file [dstest::without no_row "| A->Y output transition, falling*"]
 }
 case "datasheet gate: the supply-noise statement removed fails" {
-    benchtest::fails {"FAIL no supply-noise section*"} bench_datasheet.tcl -cell swinv_1 -file [dstest::without no_noise "Not measured yet*"]
+    benchtest::fails {"FAIL no supply-noise section*"} datasheet/check.tcl -cell swinv_1 -file [dstest::without no_noise "Not measured yet*"]
 }
 case "datasheet gate: a run without its commit, or a row naming no listed run, fails" {
     set t [benchtest::readfile $dstest::sheet]
     set f [benchtest::writefile [file join $dstest::work nocommit.md] [regsub -line {^(\[1\] .*?); its last commit: .*$} $t {\1.}]]
-    benchtest::fails {"FAIL run \\\[1\\\] names no command or no commit*"} bench_datasheet.tcl -cell swinv_1 -file $f
+    benchtest::fails {"FAIL run \\\[1\\\] names no command or no commit*"} datasheet/check.tcl -cell swinv_1 -file $f
     set f [benchtest::writefile [file join $dstest::work norun.md] [regsub -line {^\[4\] .*$} $t ""]]
-    benchtest::fails {"FAIL slow: * names run \\\[4\\\], which the Runs section does not list"} bench_datasheet.tcl -cell swinv_1 -file $f
+    benchtest::fails {"FAIL slow: * names run \\\[4\\\], which the Runs section does not list"} datasheet/check.tcl -cell swinv_1 -file $f
 }
 case "datasheet gate: a load other than the reference point fails" {
     set t [benchtest::readfile $dstest::sheet]
     regexp {load ([0-9.]+) pF} $t -> load
     set f [benchtest::writefile [file join $dstest::work load.md] [regsub {load [0-9.]+ pF} $t "load [format %.6g [expr {$load * 1.01}]] pF"]]
-    benchtest::fails {"FAIL typ: slew * and load * are not the reference point*" "FAIL typ: *"} bench_datasheet.tcl -cell swinv_1 -file $f
+    benchtest::fails {"FAIL typ: slew * and load * are not the reference point*" "FAIL typ: *"} datasheet/check.tcl -cell swinv_1 -file $f
 }
 case "datasheet gate: swtap without its no-kit-cell statement fails" {
     set t [benchtest::readfile [file join [swelk::test::root] cells swtap datasheet.md]]
     set f [benchtest::writefile [file join $dstest::work swtap.md] [string map {"no kit cell" "no kit figure"} $t]]
-    benchtest::fails {"FAIL the cell has no kit cell and the datasheet does not say so"} bench_datasheet.tcl -cell swtap -file $f
+    benchtest::fails {"FAIL the cell has no kit cell and the datasheet does not say so"} datasheet/check.tcl -cell swtap -file $f
 }
 case "datasheet gate: a missing datasheet or Liberty file fails" {
-    benchtest::fails ERROR bench_datasheet.tcl -cell swinv_1 -file [file join $dstest::work none.md]
+    benchtest::fails ERROR datasheet/check.tcl -cell swinv_1 -file [file join $dstest::work none.md]
     set d [benchtest::libcopy datasheet_nolib {}]
     file delete [file join $d [swelk::table::corner slow liberty]]
-    benchtest::fails ERROR bench_datasheet.tcl -cell swinv_1 -libdir $d
+    benchtest::fails ERROR datasheet/check.tcl -cell swinv_1 -libdir $d
 }

@@ -36,13 +36,13 @@ namespace eval block_tests {
 }
 
 case "Block: routed invchain, kit DRC (run_drc.py --no_density) has zero errors" {
-    gate tclsh [block_tests::S block_drc_gate.tcl] [block_tests::need [file join $block_tests::D drc 6_final_invchain_full.lyrdb]]
+    gate tclsh [block_tests::S block/drc_gate.tcl] [block_tests::need [file join $block_tests::D drc 6_final_invchain_full.lyrdb]]
 }
 case "Block: routed invchain, kit LVS (deep) matches the routed netlist" {
-    gate tclsh [block_tests::S block_lvs_gate.tcl] [block_tests::need [file join $block_tests::D lvs 6_final.log]]
+    gate tclsh [block_tests::S block/lvs_gate.tcl] [block_tests::need [file join $block_tests::D lvs 6_final.log]]
 }
 case "Block: routed invchain, setup and hold slack >= 0 at typ and at slow (specification §10)" {
-    set out [gate tclsh [block_tests::S block_sta_gate.tcl] [block_tests::need [file join $block_tests::D sta.rpt]]]
+    set out [gate tclsh [block_tests::S block/sta_gate.tcl] [block_tests::need [file join $block_tests::D sta.rpt]]]
     foreach c [swelk::table::corners] { foreach s {setup hold} {
         if {![regexp "STA $c +$s +worst slack" $out]} { error "no $s result at $c: $out" }
     } }
@@ -115,7 +115,7 @@ foreach cell [swelk::table::cellnames] {
             if {$orient ni $ok} { error "$inst is $orient on a $rorient row" }
         }
         if {$n == 0} { error "no instance of $cell in the routed block" }
-        foreach {g f} {block_drc_gate.tcl {drc 6_final_invchain_full.lyrdb} block_lvs_gate.tcl {lvs 6_final.log} block_sta_gate.tcl sta.rpt} {
+        foreach {g f} {block/drc_gate.tcl {drc 6_final_invchain_full.lyrdb} block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt} {
             gate tclsh [block_tests::S $g] [block_tests::need [file join $block_tests::D {*}$f]]
         }
         puts "      $n instance(s) of $cell placed on the rows"

@@ -7,7 +7,7 @@ namespace eval sdc_tests {
     variable B [swelk::test::build]
     variable spec [file normalize [file join $R .. shared spec swelk-specification.md]]
     variable sdc [file join $R blocks invchain invchain.sdc]
-    variable chk [file join $R scripts block_sdc_check.tcl]
+    variable chk [file join $R scripts block sdc_check.tcl]
     variable T [file join $B tests block sdc]
     file mkdir $T
     # A copy of the block's SDC with the exact text FROM replaced by TO (once; an error otherwise).

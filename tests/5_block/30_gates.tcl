@@ -29,15 +29,15 @@ namespace eval gate_tests {
         }
         return [write $name [join $out "\n"]]
     }
-    proc sta {args} { return [fails_with {(?n)^STA FAIL: } tclsh [S block_sta_gate.tcl] {*}$args] }
+    proc sta {args} { return [fails_with {(?n)^STA FAIL: } tclsh [S block/sta_gate.tcl] {*}$args] }
 }
 
 # --- STA gate ---------------------------------------------------------------------------------
 case "STA gate: the hand-written passing report passes" {
-    gate tclsh [gate_tests::S block_sta_gate.tcl] $gate_tests::base
+    gate tclsh [gate_tests::S block/sta_gate.tcl] $gate_tests::base
 }
 case "STA gate: a slack of exactly 0 passes (the limit is at least 0)" {
-    gate tclsh [gate_tests::S block_sta_gate.tcl] [gate_tests::sta_with zero.rpt {{slow setup out} 0.000000 {typ hold n1} 0.000000}]
+    gate tclsh [gate_tests::S block/sta_gate.tcl] [gate_tests::sta_with zero.rpt {{slow setup out} 0.000000 {typ hold n1} 0.000000}]
 }
 # Just below 0 on each side, at one corner while the other passes.
 foreach c {typ slow} {
@@ -53,7 +53,7 @@ foreach c {typ slow} {
 # The worst (least) slack over paths, unequal inputs in both orders.
 foreach {order a b} {first 0.050000 0.200000 second 0.200000 0.050000} {
     case "STA gate: worst slack is the least of 0.05 and 0.2 ns, least $order" [list apply {{order a b} {
-        set out [gate tclsh [gate_tests::S block_sta_gate.tcl] [gate_tests::sta_with worst_$order.rpt [list {typ setup out} $a {typ setup n1} $b]]]
+        set out [gate tclsh [gate_tests::S block/sta_gate.tcl] [gate_tests::sta_with worst_$order.rpt [list {typ setup out} $a {typ setup n1} $b]]]
         if {![regexp {STA typ +setup worst slack 0.050000 ns} $out]} { error "worst setup slack at typ is not 0.05: $out" }
     }} $order $a $b]
     case "STA gate: -0.001 and 0.3 ns on one side fail, the negative one $order" [list apply {{order a b} {
@@ -65,7 +65,7 @@ foreach {order a b} {first 0.050000 0.200000 second 0.200000 0.050000} {
 # The worst over corners: the least corner is named, both orders of the corners' values.
 foreach {order ty sl} {typ_least 0.010000 0.400000 slow_least 0.400000 0.010000} {
     case "STA gate: worst over corners is the least ($order)" [list apply {{ty sl} {
-        set out [gate tclsh [gate_tests::S block_sta_gate.tcl] [gate_tests::sta_with corners_$ty.rpt [list {typ setup out} $ty {typ setup n1} 0.9 {slow setup out} $sl {slow setup n1} 0.9]]]
+        set out [gate tclsh [gate_tests::S block/sta_gate.tcl] [gate_tests::sta_with corners_$ty.rpt [list {typ setup out} $ty {typ setup n1} 0.9 {slow setup out} $sl {slow setup n1} 0.9]]]
         if {![regexp {STA PASS: worst slack 0.010000 ns} $out]} { error "worst over corners is not 0.01: $out" }
     }} $ty $sl]
 }
@@ -112,7 +112,7 @@ case "STA: the routed block under an SDC with max transition 0.01 ns fails the S
     file delete $rpt
     set envl [list BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=invchain \
         BLOCK_SDC=$p BLOCK_LIBDIR=[file join $gate_tests::R liberty] BLOCK_REPORT=$rpt]
-    gate env {*}$envl sta -no_init -no_splash -exit [gate_tests::S block_sta.tcl]
+    gate env {*}$envl sta -no_init -no_splash -exit [gate_tests::S block/sta.tcl]
     set out [gate_tests::sta $rpt]
     if {![regexp {max_slew violation} $out]} { error "not failed on max transition: $out" }
 }
@@ -120,35 +120,35 @@ case "STA: the routed block under an SDC with max transition 0.01 ns fails the S
 # --- DRC gate ---------------------------------------------------------------------------------
 namespace eval gate_tests { variable lyrdb [file join $B block drc 6_final_invchain_full.lyrdb] }
 case "DRC gate: a missing lyrdb fails" {
-    gate_tests::fails_with {(?n)^DRC FAIL: no report} tclsh [gate_tests::S block_drc_gate.tcl] [file join $gate_tests::T no_such.lyrdb]
+    gate_tests::fails_with {(?n)^DRC FAIL: no report} tclsh [gate_tests::S block/drc_gate.tcl] [file join $gate_tests::T no_such.lyrdb]
 }
 case "DRC gate: a lyrdb cut short fails" {
     set t [gate_tests::slurp $gate_tests::lyrdb]
-    gate_tests::fails_with {(?n)^DRC FAIL: } tclsh [gate_tests::S block_drc_gate.tcl] [gate_tests::write cut.lyrdb [string range $t 0 [expr {[string length $t] - 40}]]]
+    gate_tests::fails_with {(?n)^DRC FAIL: } tclsh [gate_tests::S block/drc_gate.tcl] [gate_tests::write cut.lyrdb [string range $t 0 [expr {[string length $t] - 40}]]]
 }
 case "DRC gate: one violation (just past zero) fails" {
     set t [gate_tests::slurp $gate_tests::lyrdb]
     set item "<item>\n   <tags/>\n   <category>'M1.b'</category>\n   <cell>invchain</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value>\n   </values>\n  </item>\n"
     if {[regsub {<items>\s*</items>} $t "<items>\n  $item </items>" t] != 1} { error "the block's lyrdb has items already" }
-    set out [gate_tests::fails_with {(?n)^DRC FAIL: 1 violation} tclsh [gate_tests::S block_drc_gate.tcl] [gate_tests::write one.lyrdb $t]]
+    set out [gate_tests::fails_with {(?n)^DRC FAIL: 1 violation} tclsh [gate_tests::S block/drc_gate.tcl] [gate_tests::write one.lyrdb $t]]
     if {![regexp {M1.b: 1} $out]} { error "the rule is not named: $out" }
 }
 
 # --- LVS gate ---------------------------------------------------------------------------------
 namespace eval gate_tests { variable lvslog [file join $B block lvs 6_final.log] }
 case "LVS gate: a missing log fails" {
-    gate_tests::fails_with {(?n)^LVS FAIL: no log} tclsh [gate_tests::S block_lvs_gate.tcl] [file join $gate_tests::T no_such.log]
+    gate_tests::fails_with {(?n)^LVS FAIL: no log} tclsh [gate_tests::S block/lvs_gate.tcl] [file join $gate_tests::T no_such.log]
 }
 case "LVS gate: a log cut short fails" {
     set t [gate_tests::slurp $gate_tests::lvslog]
-    gate_tests::fails_with {(?n)^LVS FAIL: .*cut short} tclsh [gate_tests::S block_lvs_gate.tcl] [gate_tests::write cut.log [string range $t 0 [expr {[string first "Congratulations" $t] - 1}]]]
+    gate_tests::fails_with {(?n)^LVS FAIL: .*cut short} tclsh [gate_tests::S block/lvs_gate.tcl] [gate_tests::write cut.log [string range $t 0 [expr {[string first "Congratulations" $t] - 1}]]]
 }
 case "LVS gate: a log that says the netlists don't match fails" {
     set t [string map {"INFO : Congratulations! Netlists match." "ERROR : Netlists don't match"} [gate_tests::slurp $gate_tests::lvslog]]
-    gate_tests::fails_with {(?n)^LVS FAIL: netlists don't match} tclsh [gate_tests::S block_lvs_gate.tcl] [gate_tests::write nomatch.log $t]
+    gate_tests::fails_with {(?n)^LVS FAIL: netlists don't match} tclsh [gate_tests::S block/lvs_gate.tcl] [gate_tests::write nomatch.log $t]
 }
 case "LVS gate: a run that ignored top-port mismatches fails" {
     set t [gate_tests::slurp $gate_tests::lvslog]
     if {[regsub {Selected IGNORE_TOP_PORTS_MISMATCH option: *\n} $t "Selected IGNORE_TOP_PORTS_MISMATCH option: true\n" t] != 1} { error "the log has no IGNORE_TOP_PORTS_MISMATCH line" }
-    gate_tests::fails_with {(?n)^LVS FAIL: } tclsh [gate_tests::S block_lvs_gate.tcl] [gate_tests::write ignore.log $t]
+    gate_tests::fails_with {(?n)^LVS FAIL: } tclsh [gate_tests::S block/lvs_gate.tcl] [gate_tests::write ignore.log $t]
 }

@@ -18,7 +18,7 @@ namespace eval derate_tests {
         file delete $rpt
         exec env BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=invchain \
             BLOCK_SDC=$p BLOCK_LIBDIR=[file join $R liberty] BLOCK_REPORT=$rpt \
-            sta -no_init -no_splash -exit [file join $R scripts block_sta.tcl] > [file join $T $name.log] 2>@1
+            sta -no_init -no_splash -exit [file join $R scripts block sta.tcl] > [file join $T $name.log] 2>@1
         set w [dict create]
         foreach l [split [slurp $rpt] "\n"] {
             set r [split $l "\t"]

@@ -88,7 +88,7 @@ proc swelk::test::build_layout {tree cell outdir} {
     cd $outdir
     set ::env(SWELK_CELL) $cell
     set ::env(SWELK_OUT) .
-    set err [catch {exec magic -dnull -noconsole -rcfile $rc [file join $tree scripts layout.tcl] > layout.log 2>@1} msg]
+    set err [catch {exec magic -dnull -noconsole -rcfile $rc [file join $tree scripts layout layout.tcl] > layout.log 2>@1} msg]
     cd $here
     set gds [file join $outdir $cell.gds]
     if {$err || ![file exists $gds]} { error "layout of $cell in $tree failed: $msg" }

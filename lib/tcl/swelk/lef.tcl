@@ -321,7 +321,7 @@ proc swelk::lef::write {cells raw} {
     set site [t site_name]
     set L {}
     lappend L "# Swelk standard cells: the abstract view (Swelk specification, §5 and §6.5)."
-    lappend L "# Written by scripts/lef.tcl from Magic's \"lef write\" of each cell's layout; do not edit."
+    lappend L "# Written by scripts/lef/write.tcl from Magic's \"lef write\" of each cell's layout; do not edit."
     lappend L "VERSION 5.7 ;"
     lappend L "BUSBITCHARS \"\[\]\" ;"
     lappend L "DIVIDERCHAR \"/\" ;"

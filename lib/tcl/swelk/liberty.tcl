@@ -166,7 +166,7 @@ proc swelk::liberty::header {corner} {
     foreach fr $load_fractions { lappend kit_loads [expr {$fr * 0.3}] }
     set L {}
     lappend L "library ($name) \{"
-    lappend L "  comment : \"Swelk, corner $corner: [swelk::table::corner $corner mos], $v V, $t C, interconnect [swelk::table::corner $corner rc]. Written by scripts/characterize.tcl from ngspice runs of the extracted netlists.\";"
+    lappend L "  comment : \"Swelk, corner $corner: [swelk::table::corner $corner mos], $v V, $t C, interconnect [swelk::table::corner $corner rc]. Written by scripts/liberty/characterize.tcl from ngspice runs of the extracted netlists.\";"
     lappend L "  delay_model : table_lookup;"
     lappend L "  capacitive_load_unit (1,pf);"
     foreach k {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {

@@ -1,0 +1,171 @@
+# Checks a cell's datasheet against the Liberty files (Swelk specification, §5: "figures per corner,
+# each naming the run that made it"; §4: "sized beside").
+#
+#   tclsh scripts/datasheet/check.tcl -cell CELL ?-file FILE? ?-libdir DIR?
+#
+# Reads the datasheet (default cells/CELL/datasheet.md) as text and, apart from its writer, reads
+# back every figure: each table row's label names its Liberty entry (area, "<pin> input
+# capacitance", "<in>-><out> ... (<table>)", "... (cell_leakage_power)"); the Swelk column must equal
+# the committed Liberty of the section's corner (liberty/, or DIR with -libdir) and the kit column
+# the kit's Liberty, both at the input slew and load that the section states, which must be the
+# Swelk reference point (bench/reference.tsv). Equal means equal to the five significant digits that
+# the datasheet prints: within half a unit of the fifth digit. Also checked: a section for every
+# corner; every figure of the cell present (area, leakage, and for a logic cell each input's
+# capacitance and each arc's four timing and two internal-energy tables); each row names runs that
+# the Runs section lists with a command and a commit; the function equals the Liberty's; the
+# supply-noise section says that it is not measured yet; a cell with no kit cell says so.
+# Only the figures are compared, so a datasheet regenerated at another commit still passes.
+# Exit 1 with the failing checks listed, 0 when all pass.
+source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
+
+proc same {printed exact} {
+    if {![string is double -strict $printed]} { return 0 }
+    if {$exact == 0} { return [expr {$printed == 0}] }
+    # Half a unit of the fifth significant digit.
+    set e [expr {floor(log10(abs($exact)))}]
+    return [expr {abs($printed - $exact) <= 0.5 * pow(10, $e - 4) * (1 + 1e-9)}]
+}
+
+# The Liberty value a row's label names, at (slew, load).
+proc value_of {lc label slew load} {
+    if {$label eq "area"} { return [bench::lib::attr $lc area] }
+    if {[regexp {^(\w+) input capacitance$} $label -> p]} { return [bench::lib::attr [bench::lib::pin $lc $p] capacitance] }
+    if {[regexp {^(\w+)->(\w+) .*\((cell_rise|cell_fall|rise_transition|fall_transition)\)$} $label -> a y t]} {
+        return [bench::lib::lookup [bench::lib::table [bench::lib::group [bench::lib::timing $lc $y $a] $t]] $slew $load]
+    }
+    if {[regexp {^(\w+)->(\w+) .*\((rise_power|fall_power)\)$} $label -> a y t]} {
+        return [bench::lib::lookup [bench::lib::table [bench::lib::group [bench::lib::internal_power $lc $y $a] $t]] $slew $load]
+    }
+    if {[regexp {^leakage.*\(cell_leakage_power\)$} $label]} { return [bench::lib::attr $lc cell_leakage_power] }
+    error "unknown figure '$label'"
+}
+
+# The keys that a complete datasheet of this Liberty cell holds.
+proc wanted {lc kind} {
+    set w {area leakage}
+    if {$kind ne "logic"} { return $w }
+    foreach pin [bench::lib::groups $lc pin] {
+        set p [lindex [bench::lib::args $pin] 0]
+        if {[bench::lib::attr $pin direction] eq "input"} { lappend w cap:$p }
+        foreach t [bench::lib::groups $pin timing] {
+            foreach tb {cell_rise cell_fall rise_transition fall_transition} { lappend w $tb:[bench::lib::attr $t related_pin]:$p }
+        }
+        foreach t [bench::lib::groups $pin internal_power] {
+            foreach tb {rise_power fall_power} { lappend w $tb:[bench::lib::attr $t related_pin]:$p }
+        }
+    }
+    return $w
+}
+proc key_of {label} {
+    if {$label eq "area"} { return area }
+    if {[regexp {^(\w+) input capacitance$} $label -> p]} { return cap:$p }
+    if {[regexp {^(\w+)->(\w+) .*\((\w+)\)$} $label -> a y t]} { return $t:$a:$y }
+    if {[regexp {^leakage.*\(cell_leakage_power\)$} $label]} { return leakage }
+    error "unknown figure '$label'"
+}
+
+proc main {argv} {
+    set o [bench::opts $argv [dict create cell "" file "" libdir ""]]
+    set cell [dict get $o cell]
+    if {$cell eq ""} { error "usage: bench_datasheet.tcl -cell CELL ?-file FILE? ?-libdir DIR?" }
+    set file [dict get $o file]
+    if {$file eq ""} { set file [file join [bench::root] cells $cell datasheet.md] }
+    set text [bench::readfile $file]
+    set kind [swelk::table::cell $cell kind]
+    set kit [swelk::table::cell $cell kit]
+    set bad {}
+    set nfig 0
+    # Sections by "## " headings.
+    set sections [dict create]
+    set cur ""
+    foreach l [split $text "\n"] {
+        if {[regexp {^## (.*)$} $l -> h]} { set cur [string trim $h]; dict set sections $cur {}; continue }
+        if {$cur ne ""} { dict lappend sections $cur $l }
+    }
+    # Runs: [n] lines with a command and a commit.
+    set runs [dict create]
+    if {![dict exists $sections Runs]} { lappend bad "no Runs section" } else {
+        foreach l [dict get $sections Runs] {
+            if {[regexp {^\[(\d+)\] (.*)$} $l -> n r]} {
+                if {![regexp {tclsh scripts/\S+\.tcl} $r] || ![regexp {commit} $r]} {
+                    lappend bad "run \[$n\] names no command or no commit: $r"
+                }
+                dict set runs $n $r
+            }
+        }
+    }
+    if {![dict exists $sections "Supply noise"] || ![regexp {Not measured yet} [join [dict get $sections "Supply noise"] " "]]} {
+        lappend bad "no supply-noise section saying that it is not measured yet"
+    }
+    if {$kit eq "none" && ![regexp {no kit cell} $text]} { lappend bad "the cell has no kit cell and the datasheet does not say so" }
+    if {$kit ne "none" && ![regexp "the kit's $kit" $text]} { lappend bad "the datasheet does not name the kit cell $kit" }
+    foreach corner [swelk::table::corners] {
+        set name [swelk::table::corner $corner liberty]
+        set lpath [file join [expr {[dict get $o libdir] ne "" ? [dict get $o libdir] : [file join [bench::root] liberty]}] $name]
+        set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+        set kc ""
+        if {$kit ne "none"} { set kc [bench::lib::read_cell [bench::kit_liberty_path $corner] $kit] }
+        set sec [lsearch -inline -glob [dict keys $sections] "Corner $corner:*"]
+        if {$sec eq ""} { lappend bad "no section for corner $corner"; continue }
+        set body [dict get $sections $sec]
+        set want "Corner $corner: [swelk::table::corner $corner mos], [swelk::table::corner $corner vdd] V, [swelk::table::corner $corner temp] C"
+        if {$sec ne $want} { lappend bad "section heading '$sec', expected '$want'" }
+        set slew ""; set load ""
+        if {$kind eq "logic"} {
+            lassign [bench::refpoint $lc] rs rl
+            if {![regexp {Input slew ([0-9.eE+-]+) ns \(20-80 %\), load ([0-9.eE+-]+) pF} [join $body " "] -> slew load]} {
+                lappend bad "$corner: the section states no input slew and load"; continue
+            }
+            if {$slew != $rs || $load != $rl} { lappend bad "$corner: slew $slew ns and load $load pF are not the reference point ($rs ns, $rl pF)" }
+        }
+        set seen {}
+        foreach l $body {
+            if {![regexp {^\|(.*)\|\s*$} $l -> row]} continue
+            set f {}
+            foreach c [split $row "|"] { lappend f [string trim $c] }
+            if {[lindex $f 0] in {figure ---} || [string match ---* [lindex $f 0]]} continue
+            set ncol [expr {$kit eq "none" ? 4 : 5}]
+            if {[llength $f] != $ncol} { lappend bad "$corner: row with [llength $f] columns, $ncol expected: $l"; continue }
+            set label [lindex $f 0]
+            if {[catch {key_of $label} key]} { lappend bad "$corner: $key"; continue }
+            lappend seen $key
+            set refs [regexp -all -inline {\[(\d+)\]} [lindex $f end]]
+            if {![llength $refs]} { lappend bad "$corner: '$label' names no run" }
+            foreach {- n} $refs { if {![dict exists $runs $n]} { lappend bad "$corner: '$label' names run \[$n\], which the Runs section does not list" } }
+            if {[catch {value_of $lc $label $slew $load} v]} { lappend bad "$corner: $label: $v"; continue }
+            incr nfig
+            if {![same [lindex $f 2] $v]} { lappend bad "$corner: $label: datasheet [lindex $f 2], Liberty [bench::g $v]" }
+            if {$kit ne "none"} {
+                if {[catch {value_of $kc $label $slew $load} kv]} { lappend bad "$corner: kit $label: $kv"; continue }
+                incr nfig
+                if {![same [lindex $f 3] $kv]} { lappend bad "$corner: kit $label: datasheet [lindex $f 3], kit Liberty [bench::g $kv]" }
+            }
+        }
+        foreach k [wanted $lc $kind] {
+            if {$k ni $seen} { lappend bad "$corner: figure $k is missing" }
+        }
+        foreach k $seen { if {[llength [lsearch -all -exact $seen $k]] > 1} { lappend bad "$corner: figure $k appears twice" } }
+    }
+    if {$kind eq "logic"} {
+        if {![dict exists $sections Function]} { lappend bad "no Function section" } else {
+            set lc [bench::lib::cell [bench::lib::read [file join [expr {[dict get $o libdir] ne "" ? [dict get $o libdir] : [file join [bench::root] liberty]}] [swelk::table::corner [lindex [swelk::table::corners] 0] liberty]]] $cell]
+            foreach pin [bench::lib::groups $lc pin] {
+                if {[bench::lib::has_attr $pin function]} {
+                    set fl "[lindex [bench::lib::args $pin] 0] = [bench::lib::attr $pin function]"
+                    if {[string first $fl [join [dict get $sections Function] " "]] < 0} { lappend bad "the function '$fl' is not stated" }
+                }
+            }
+        }
+    }
+    puts "bench_datasheet: $cell, $file: $nfig figures read"
+    if {[llength $bad]} {
+        foreach b $bad { puts "FAIL $b" }
+        exit 1
+    }
+    puts "bench_datasheet: all figures equal their Liberty files"
+}
+
+if {[catch {main $argv} err]} {
+    puts "bench_datasheet: ERROR: $err"
+    exit 1
+}

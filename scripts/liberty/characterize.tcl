@@ -1,0 +1,247 @@
+# Characterizer: writes the Liberty file of one corner (Swelk specification, §2, §5) from ngspice runs
+# of the extracted netlists $BUILD/pex/<cell>/<cell>_pex.spice (specification §6.4).
+#   tclsh scripts/liberty/characterize.tcl CORNER ?OUTFILE?
+# OUTFILE defaults to $BUILD/liberty/<the corner's Liberty file, tech/corners.tsv>. Run folder:
+# $BUILD/char/<corner>/<cell>/ (decks, logs, the kit's .spiceinit with one thread).
+#
+# Benches (all at the corner's models, supply and temperature):
+# - Timing and power, one deck a (slew, load) point: the input is a linear ramp whose 20-80 % time
+#   is the index slew (0-100 % in slew / 0.6), first rising, then falling once the output has
+#   settled; the load is a capacitor from the output to ground. Delays at 50 % of VDD, transitions
+#   20-80 %. Each edge's window runs from the start of its input ramp to the start of the next one
+#   (or the end); the output must have settled to within 0.5 % of VDD of its rail at the end of
+#   each window, or the run is an error. Each window's charges are taken less the static (leakage)
+#   current: the settled current of the old state up to the output's 50 % crossing, of the new
+#   state after it. Internal energy: swelk::liberty::internal_energy on the charges drawn from VDD
+#   and sunk into VSS over the window. Input capacitance of an edge: the
+#   charge the input source delivers (rise) or takes back (fall) over the window, over VDD; the
+#   pin's rise_capacitance and fall_capacitance are the means over all table points, its
+#   capacitance the mean of the two (the kit's convention).
+# - Leakage: a DC sweep of the input over its two states; the power that VDD and the input source
+#   deliver. cell_leakage_power is the mean over the states (the kit's convention).
+# - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by its find_maxcap:
+#   secant steps on the load at the smallest index slew, at most max_steps runs, to within 0.01 %.
+# - Tap and fill cells: area, power pins and leakage (a DC point with VDD on) only. Their extracted
+#   netlists hold capacitors only, some on a well that floats in the cell alone, so ngspice's DC
+#   matrix is singular: its transient operating point (after failed gmin and source stepping) is
+#   accepted for these decks alone (swelk::spice::run's OP_FALLBACK).
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root lib tcl]
+package require swelk::table
+package require swelk::spice
+package require swelk::liberty
+
+proc fail {msg} { puts stderr "characterize: $msg"; exit 1 }
+
+if {[llength $argv] < 1 || [llength $argv] > 2} { fail "usage: tclsh scripts/liberty/characterize.tcl CORNER ?OUTFILE?" }
+set corner [lindex $argv 0]
+if {[lsearch -exact [swelk::table::corners] $corner] < 0} { fail "no core corner '$corner' in tech/corners.tsv" }
+if {![info exists ::env(BUILD)] || $::env(BUILD) eq ""} { fail "BUILD is not set" }
+set build $::env(BUILD)
+set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $build liberty [swelk::table::corner $corner liberty]]}]
+
+# The arcs of the logic cells: input, output, function, timing sense. A logic cell of cells/cells.tsv
+# that is not here is an error, never a cell left out.
+set arcs {
+    swinv_1 {A Y "!A" negative_unate}
+}
+set max_steps 8
+
+set V [swelk::table::corner $corner vdd]
+
+proc netlist {cell} {
+    set p [file join $::build pex $cell ${cell}_pex.spice]
+    if {![file exists $p]} { fail "no extracted netlist $p (run make pex)" }
+    return $p
+}
+
+# The instance line: the extracted .subckt's pins, in its order, on lower-case nets.
+proc instance {cell} {
+    set pins [swelk::spice::subckt_pins [netlist $cell] $cell]
+    set nets {}
+    foreach p $pins { lappend nets [string tolower $p] }
+    return "X1 [join $nets { }] $cell"
+}
+
+proc num {x} { return [format %.6g $x] }
+
+# One (slew, load) point of a single-input arc. Returns a dict of the figures in Liberty units.
+proc point {cell in out sense slew load tag} {
+    global V corner
+    set a [string tolower $in]
+    set y [string tolower $out]
+    set T [expr {$slew / 0.6}]
+    set t1 0.2
+    set W [expr {2.0 + 2.0 * $T + 60.0 * $load}]
+    set t2 [expr {$t1 + $T + $W}]
+    set tend [expr {$t2 + $T + $W}]
+    set h [expr {$V / 2.0}]
+    set lo [expr {0.2 * $V}]
+    set hi [expr {0.8 * $V}]
+    # Output edges: with a negative arc the output falls on the input's rise.
+    if {$sense eq "negative_unate"} { set o1 FALL; set o2 RISE } else { set o1 RISE; set o2 FALL }
+    set body {}
+    lappend body ".include [netlist $cell]"
+    lappend body "VDD vdd 0 $V" "VSS vss 0 0"
+    lappend body "VA $a 0 PWL(0 0 [num $t1]n 0 [num [expr {$t1 + $T}]]n $V [num $t2]n $V [num [expr {$t2 + $T}]]n 0)"
+    lappend body [instance $cell]
+    lappend body "CL $y 0 [num $load]p"
+    lappend body ".tran 1p [num [expr {$tend + 0.1}]]n 0 5p"
+    foreach {m e oe} [list 1 RISE $o1 2 FALL $o2] {
+        lappend body ".measure tran d$m TRIG v($a) VAL=$h $e=1 TARG v($y) VAL=$h $oe=1"
+        if {$oe eq "RISE"} {
+            lappend body ".measure tran s$m TRIG v($y) VAL=$lo RISE=1 TARG v($y) VAL=$hi RISE=1"
+        } else {
+            lappend body ".measure tran s$m TRIG v($y) VAL=$hi FALL=1 TARG v($y) VAL=$lo FALL=1"
+        }
+    }
+    foreach {m from to} [list 1 $t1 $t2 2 $t2 $tend] {
+        foreach src {VDD VSS VA} {
+            lappend body ".measure tran q[string tolower $src]$m INTEG i($src) FROM=[num $from]n TO=[num $to]n"
+        }
+        lappend body ".measure tran v$m FIND v($y) AT=[num $to]n"
+    }
+    # Static currents at the start of each window and at the end, and the output's 50 % crossing.
+    foreach {m at} [list 0 $t1 1 $t2 2 $tend] {
+        foreach src {VDD VSS VA} {
+            lappend body ".measure tran i[string tolower $src]$m FIND i($src) AT=[num $at]n"
+        }
+    }
+    lappend body ".measure tran x1 WHEN v($y)=$h $o1=1" ".measure tran x2 WHEN v($y)=$h $o2=1"
+    set names {d1 s1 d2 s2 qvdd1 qvss1 qva1 v1 qvdd2 qvss2 qva2 v2 x1 x2
+               ivdd0 ivss0 iva0 ivdd1 ivss1 iva1 ivdd2 ivss2 iva2}
+    set r [swelk::spice::run [file join $::build char $corner $cell] $tag \
+        [swelk::spice::deck $corner "$cell $in->$out slew $slew ns load $load pF" [join $body "\n"]] $names]
+    # Settled: the output at the end of each window lies within 0.5 % of VDD of its rail.
+    foreach {m oe} [list 1 $o1 2 $o2] {
+        set rail [expr {$oe eq "RISE" ? $V : 0.0}]
+        if {abs([dict get $r v$m] - $rail) > 0.005 * $V} {
+            error "$tag: output not settled at the end of window $m ([dict get $r v$m] V)"
+        }
+    }
+    # Each window's charges less the static (leakage) current: the settled current of the state
+    # before the output's 50 % crossing and of the state after it.
+    foreach {m from to} [list 1 $t1 $t2 2 $t2 $tend] {
+        set x [expr {[dict get $r x$m] * 1e9}]
+        if {$x <= $from || $x >= $to} { error "$tag: output crossing of window $m lies outside it" }
+        foreach src {vdd vss va} {
+            set before [dict get $r i$src[expr {$m - 1}]]
+            set after [dict get $r i$src$m]
+            dict set r q$src$m [expr {[dict get $r q$src$m] - ($before * ($x - $from) + $after * ($to - $x)) * 1e-9}]
+        }
+    }
+    set res [dict create]
+    foreach {m oe} [list 1 $o1 2 $o2] {
+        set edge [expr {$oe eq "RISE" ? "rise" : "fall"}]
+        set d [expr {[dict get $r d$m] * 1e9}]
+        set s [expr {[dict get $r s$m] * 1e9}]
+        if {$d <= 0 || $s <= 0} { error "$tag: non-positive delay or transition ($d, $s ns)" }
+        dict set res cell_$edge $d
+        dict set res ${edge}_transition $s
+        set qdd [expr {-[dict get $r qvdd$m] * 1e12}]
+        set qss [expr {[dict get $r qvss$m] * 1e12}]
+        dict set res ${edge}_power [swelk::liberty::internal_energy $qdd $qss $load $V]
+    }
+    # Input charge: delivered on the input's rise (window 1), taken back on its fall (window 2).
+    dict set res cap_rise [expr {-[dict get $r qva1] * 1e12 / $V}]
+    dict set res cap_fall [expr {[dict get $r qva2] * 1e12 / $V}]
+    return $res
+}
+
+# Leakage of each input state (pW): {when value ...}.
+proc leakage {cell in out sense} {
+    global V corner
+    set a [string tolower $in]
+    set body [list ".include [netlist $cell]" "VDD vdd 0 $V" "VSS vss 0 0" "VA $a 0 0" [instance $cell] \
+        ".dc VA 0 $V $V" \
+        ".measure dc idd0 FIND i(VDD) AT=0" ".measure dc ia0 FIND i(VA) AT=0" \
+        ".measure dc idd1 FIND i(VDD) AT=$V" ".measure dc ia1 FIND i(VA) AT=$V"]
+    set r [swelk::spice::run [file join $::build char $corner $cell] leakage \
+        [swelk::spice::deck $corner "$cell leakage" [join $body "\n"]] {idd0 ia0 idd1 ia1}]
+    set p0 [expr {-$V * [dict get $r idd0] * 1e12}]
+    set p1 [expr {-$V * ([dict get $r idd1] + [dict get $r ia1]) * 1e12}]
+    if {$sense eq "negative_unate"} {
+        return [list "!$in&$out" $p0 "$in&!$out" $p1]
+    }
+    return [list "!$in&!$out" $p0 "$in&$out" $p1]
+}
+
+proc plain_leakage {cell} {
+    global V corner
+    set body [list ".include [netlist $cell]" "VDD vdd 0 $V" "VSS vss 0 0" [instance $cell] \
+        ".dc VDD 0 $V $V" ".measure dc idd FIND i(VDD) AT=$V"]
+    set r [swelk::spice::run [file join $::build char $corner $cell] leakage \
+        [swelk::spice::deck $corner "$cell leakage" [join $body "\n"]] {idd} 1]
+    return [expr {-$V * [dict get $r idd] * 1e12}]
+}
+
+# The output transitions {rise fall} at LOAD and the smallest index slew (max_capacitance search).
+proc maxcap_point {cell in out sense load} {
+    set r [point $cell $in $out $sense [lindex $swelk::liberty::slews 0] $load "maxcap_[incr ::maxcap_runs]"]
+    return [list [dict get $r rise_transition] [dict get $r fall_transition]]
+}
+set maxcap_runs 0
+
+proc arc_cell {cell} {
+    global corner
+    lassign [dict get $::arcs $cell] in out function sense
+    set mc [swelk::liberty::num [swelk::liberty::find_maxcap [list maxcap_point $cell $in $out $sense] $::max_steps]]
+    set slews $swelk::liberty::slews
+    set loads [swelk::liberty::load_index $mc]
+    set tabs [dict create]
+    set caps_r {}; set caps_f {}
+    set i 0
+    foreach s $slews {
+        set rows [dict create]
+        set j 0
+        foreach c $loads {
+            set r [point $cell $in $out $sense $s $c "p${i}_$j"]
+            foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                dict lappend rows $t [dict get $r $t]
+            }
+            lappend caps_r [dict get $r cap_rise]
+            lappend caps_f [dict get $r cap_fall]
+            incr j
+        }
+        dict for {t row} $rows { dict lappend tabs $t $row }
+        incr i
+    }
+    set d [dict create name $cell input $in output $out function $function sense $sense \
+        area [expr {[swelk::liberty::cell_width [file join $::build cells $cell layout $cell.mag]] * [swelk::table::t row_height]}] \
+        leakage [leakage $cell $in $out $sense] \
+        cap_rise [swelk::liberty::mean $caps_r] cap_fall [swelk::liberty::mean $caps_f] \
+        maxcap $mc slews $slews loads $loads]
+    foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set d $t [dict get $tabs $t]
+    }
+    return [swelk::liberty::arc_cell $d]
+}
+
+set t0 [clock milliseconds]
+set parts [list [swelk::liberty::header $corner]]
+foreach c [swelk::table::cells] {
+    set cell [dict get $c cell]
+    switch -- [dict get $c kind] {
+        logic {
+            if {![dict exists $arcs $cell]} { fail "logic cell $cell has no arc in scripts/liberty/characterize.tcl" }
+            if {[catch {arc_cell $cell} txt]} { fail "$corner: $cell: $txt" }
+        }
+        tap - fill {
+            if {[catch {
+                set area [expr {[swelk::liberty::cell_width [file join $build cells $cell layout $cell.mag]] * [swelk::table::t row_height]}]
+                swelk::liberty::plain_cell $cell $area [plain_leakage $cell]
+            } txt]} { fail "$corner: $cell: $txt" }
+        }
+        default { fail "cell $cell: unknown kind [dict get $c kind]" }
+    }
+    lappend parts $txt
+    puts "characterize: $corner: $cell done ([expr {([clock milliseconds] - $t0) / 1000}] s)"
+}
+lappend parts "\}" ""
+file mkdir [file dirname $out]
+set tmp $out.tmp
+set f [open $tmp w]
+puts -nonewline $f [join $parts "\n"]
+close $f
+file rename -force $tmp $out
+puts "characterize: $corner: wrote $out"

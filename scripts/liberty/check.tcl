@@ -1,0 +1,184 @@
+# Liberty checker: what OpenSTA reads in silence (the notes on the kit's tools: a missing ';' or an
+# unknown attribute passes without a message). Checks one Swelk Liberty file:
+# - it parses strictly (one statement a line; a missing ';', an unreadable line, an unbalanced
+#   brace or quote, a file cut short are failures);
+# - every group and attribute is a known one (the list below);
+# - units, thresholds and delay model are the kit's (Swelk specification, §2), nominal voltage and
+#   temperature and the operating conditions are the corner's (tech/corners.tsv);
+# - every table's size matches its indices (its own, or its template's); every delay and power
+#   table is at least 5 x 5 with indices rising; its template's variables are slew then load; the
+#   slew index covers 0.0186 to 1.263 ns; the load index starts at 0.001 pF or below and reaches the
+#   pin's max_capacitance, which every output pin with a timing arc states.
+#   tclsh scripts/liberty/check.tcl ?-corner CORNER? FILE
+# The corner defaults to the one whose Liberty file name (tech/corners.tsv) is FILE's name.
+# Prints each finding; exits 1 on any.
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root lib tcl]
+package require swelk::table
+package require swelk::liberty
+
+# Known groups and attributes (Liberty's, as Swelk writes them).
+set known_groups {library operating_conditions lu_table_template power_lut_template cell pg_pin pin
+    timing internal_power leakage_power cell_rise cell_fall rise_transition fall_transition
+    rise_power fall_power}
+set known_attrs {comment delay_model capacitive_load_unit time_unit voltage_unit current_unit
+    leakage_power_unit pulling_resistance_unit input_threshold_pct_rise input_threshold_pct_fall
+    output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
+    slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    slew_derate_from_library default_fanout_load nom_process nom_temperature nom_voltage voltage_map
+    default_operating_conditions process temperature voltage variable_1 variable_2 index_1 index_2
+    values area cell_leakage_power value when pg_type voltage_name direction related_power_pin
+    related_ground_pin capacitance rise_capacitance fall_capacitance function max_capacitance
+    related_pin timing_sense timing_type}
+# Specification §2: the smallest and greatest slew every table covers; the smallest load.
+set slew_lo 0.0186
+set slew_hi 1.263
+set load_lo 0.001
+set min_size 5
+
+set findings {}
+proc finding {msg} { lappend ::findings $msg }
+proc fail_now {msg} { puts "lib_check: FAIL $msg"; exit 1 }
+
+set corner ""
+if {[lindex $argv 0] eq "-corner"} {
+    set corner [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] != 1} { puts stderr "usage: tclsh scripts/liberty/check.tcl ?-corner CORNER? FILE"; exit 2 }
+set path [lindex $argv 0]
+if {$corner eq ""} {
+    foreach c [swelk::table::corners] {
+        if {[swelk::table::corner $c liberty] eq [file tail $path]} { set corner $c }
+    }
+    if {$corner eq ""} { fail_now "$path: no core corner of tech/corners.tsv has this file name (give -corner)" }
+}
+if {[catch {swelk::table::corner $corner vdd} vdd]} { fail_now "$vdd" }
+set temp [swelk::table::corner $corner temp]
+if {[catch {swelk::liberty::parse_file $path} lib]} { fail_now "$lib" }
+
+# Known names, everywhere.
+proc walk {node} {
+    foreach ch [lindex $node 3] {
+        lassign $ch kind name
+        if {$kind eq "g"} {
+            if {[lsearch -exact $::known_groups $name] < 0} { finding "line [lindex $ch 4]: unknown group '$name'" }
+            walk $ch
+        } elseif {[lsearch -exact $::known_attrs $name] < 0} {
+            finding "line [lindex $ch 3]: unknown attribute '$name'"
+        }
+    }
+}
+walk $lib
+
+# Conventions.
+foreach {k v} $swelk::liberty::conventions {
+    set got [swelk::liberty::attr $lib $k]
+    if {$got eq ""} { finding "library: no $k" } elseif {$got ne $v && !([string is double -strict $got] && [string is double -strict $v] && $got == $v)} {
+        finding "library: $k is '$got', the kit's is '$v'"
+    }
+}
+set lu [swelk::liberty::children $lib c capacitive_load_unit]
+if {[llength $lu] != 1} { finding "library: capacitive_load_unit missing or repeated" } else {
+    set a [lindex $lu 0 2]
+    if {[llength $a] != 2 || [lindex $a 0] != 1 || [string tolower [lindex $a 1]] ne "pf"} {
+        finding "library: capacitive_load_unit ([join $a ,]), the kit's is (1,pf)"
+    }
+}
+foreach {k v} [list nom_voltage $vdd nom_temperature $temp] {
+    set got [swelk::liberty::attr $lib $k]
+    if {![string is double -strict $got] || $got != $v} { finding "library: $k is '$got', corner $corner's is $v" }
+}
+set oc [swelk::liberty::children $lib g operating_conditions]
+if {[llength $oc] != 1} { finding "library: [llength $oc] operating_conditions groups, one expected" } else {
+    set o [lindex $oc 0]
+    foreach {k v} [list voltage $vdd temperature $temp] {
+        set got [swelk::liberty::attr $o $k]
+        if {![string is double -strict $got] || $got != $v} { finding "operating_conditions: $k is '$got', corner $corner's is $v" }
+    }
+    if {[swelk::liberty::attr $lib default_operating_conditions] ne [lindex $o 2]} {
+        finding "library: default_operating_conditions does not name the operating_conditions group"
+    }
+}
+
+# Templates.
+set templates [dict create]
+foreach t [concat [swelk::liberty::children $lib g lu_table_template] [swelk::liberty::children $lib g power_lut_template]] {
+    dict set templates [lindex $t 2] $t
+}
+
+proc index_of {table template which} {
+    foreach n [list $table $template] {
+        if {$n eq ""} continue
+        set c [swelk::liberty::children $n c $which]
+        if {[llength $c]} { return [lindex [swelk::liberty::numbers [lindex $c 0 2]] 0] }
+    }
+    return ""
+}
+
+proc rising {xs} {
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs [expr {$i - 1}]]} { return 0 }
+    }
+    return 1
+}
+
+set tables 0
+set table_types [concat $swelk::liberty::time_tables $swelk::liberty::power_tables]
+foreach cell [swelk::liberty::children $lib g cell] {
+    set cname [lindex $cell 2]
+    foreach pin [swelk::liberty::children $cell g pin] {
+        set where "cell $cname pin [lindex $pin 2]"
+        set mc [swelk::liberty::attr $pin max_capacitance]
+        set arcs [concat [swelk::liberty::children $pin g timing] [swelk::liberty::children $pin g internal_power]]
+        if {[llength $arcs] && ![string is double -strict $mc]} { finding "$where: no max_capacitance" }
+        foreach arc $arcs {
+            foreach tab [lindex $arc 3] {
+                if {[lindex $tab 0] ne "g"} continue
+                set type [lindex $tab 1]
+                if {[lsearch -exact $table_types $type] < 0} continue
+                set w "$where $type (line [lindex $tab 4])"
+                incr tables
+                set tname [lindex $tab 2]
+                if {![dict exists $templates $tname]} { finding "$w: no template '$tname'"; continue }
+                set tpl [dict get $templates $tname]
+                set var1 [expr {$type in $swelk::liberty::power_tables ? "input_transition_time" : "input_net_transition"}]
+                if {[swelk::liberty::attr $tpl variable_1] ne $var1 || [swelk::liberty::attr $tpl variable_2] ne "total_output_net_capacitance"} {
+                    finding "$w: template $tname's variables are not $var1, total_output_net_capacitance"
+                }
+                if {[catch {
+                    set i1 [index_of $tab $tpl index_1]
+                    set i2 [index_of $tab $tpl index_2]
+                    set vals [swelk::liberty::children $tab c values]
+                    if {[llength $vals] != 1} { error "[llength $vals] values attributes" }
+                    set m [swelk::liberty::numbers [lindex $vals 0 2]]
+                } err]} { finding "$w: $err"; continue }
+                if {![llength $i1] || ![llength $i2]} { finding "$w: no index"; continue }
+                if {[llength $m] != [llength $i1]} { finding "$w: [llength $m] rows, index_1 has [llength $i1] values" }
+                set r 0
+                foreach row $m {
+                    incr r
+                    if {[llength $row] != [llength $i2]} { finding "$w: row $r has [llength $row] values, index_2 has [llength $i2]" }
+                }
+                if {[llength $i1] < $min_size || [llength $i2] < $min_size} {
+                    finding "$w: [llength $i1] x [llength $i2], smaller than $min_size x $min_size"
+                }
+                if {![rising $i1] || ![rising $i2]} { finding "$w: an index does not rise" }
+                if {[lindex $i1 0] > $slew_lo || [lindex $i1 end] < $slew_hi} {
+                    finding "$w: slew index [lindex $i1 0]..[lindex $i1 end] ns does not cover $slew_lo..$slew_hi ns"
+                }
+                if {[lindex $i2 0] > $load_lo} { finding "$w: load index starts at [lindex $i2 0] pF, above $load_lo pF" }
+                if {[string is double -strict $mc] && [lindex $i2 end] < $mc} {
+                    finding "$w: load index ends at [lindex $i2 end] pF, below max_capacitance $mc pF"
+                }
+            }
+        }
+    }
+}
+
+if {[llength $findings]} {
+    puts "lib_check: FAIL $path: [llength $findings] finding(s)"
+    foreach f $findings { puts "  $f" }
+    exit 1
+}
+puts "lib_check: ok $path (corner $corner, $tables tables)"

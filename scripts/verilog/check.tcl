@@ -1,0 +1,90 @@
+# Checks a cell's Verilog model (Swelk specification, §5: "a Verilog model (function, with specify
+# delays taken from the Liberty file)"; §6.6: "the Verilog delays come from the Liberty file").
+#
+#   tclsh scripts/verilog/check.tcl -cell CELL ?-model FILE? ?-libdir DIR? ?-run DIR?
+#
+# 1. The model (default cells/CELL/CELL.v) equals, byte for byte, the one that
+#    scripts/verilog/specify.tcl regenerates from it and the Liberty files (liberty/, or DIR).
+# 2. iverilog compiles it at every corner (+define+SWELK_<CORNER>), with and without USE_POWER_PINS.
+# 3. For a logic cell: an iverilog run of the model (specify delays on) at each corner gives, for
+#    each output edge, the delay that the corner's Liberty holds at the reference point
+#    (cell_rise for the rising output, cell_fall for the falling one), within 0.5 fs (half the
+#    model's time precision, what writing the value to 1 fs can lose); and the output is the inverse of the input at both input levels, as the Liberty
+#    function !A of the one-input cells benched so far states.
+# Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
+source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
+
+proc main {argv} {
+    set o [bench::opts $argv [dict create cell "" model "" libdir "" run "" in A out Y]]
+    set cell [dict get $o cell]
+    if {$cell eq ""} { error "usage: bench_verilog.tcl -cell CELL ?-model FILE? ?-libdir DIR? ?-run DIR?" }
+    set model [dict get $o model]
+    if {$model eq ""} { set model [file join [bench::root] cells $cell $cell.v] }
+    if {![file isfile $model]} { error "no model $model" }
+    set run [dict get $o run]
+    if {$run eq ""} { set run [file join [bench::build] bench verilog $cell] }
+    file mkdir $run
+    set fails 0
+    # 1. Regenerated equals committed.
+    set regen [file join $run $cell.regenerated.v]
+    file delete $regen
+    set args [list -cell $cell -in $model -out $regen]
+    if {[dict get $o libdir] ne ""} { lappend args -libdir [dict get $o libdir] }
+    if {[catch {exec tclsh [file join [bench::root] scripts verilog specify.tcl] {*}$args 2>@1} msg]} {
+        error "scripts/verilog/specify.tcl failed: $msg"
+    }
+    if {[bench::readfile $regen] ne [bench::readfile $model]} {
+        incr fails
+        catch {exec diff $model $regen} d
+        puts "FAIL $cell: the model differs from the regenerated one ($regen):\n$d"
+    } else {
+        puts "PASS $cell: the model equals the one regenerated from the Liberty files"
+    }
+    # 2. Compiles at every corner.
+    foreach corner [swelk::table::corners] {
+        foreach pw {0 1} {
+            set defs [list -DSWELK_[string toupper $corner]]
+            if {$pw} { lappend defs -DUSE_POWER_PINS }
+            if {[catch {exec iverilog -gspecify {*}$defs -o [file join $run compile.vvp] $model 2>@1} msg]} {
+                incr fails
+                puts "FAIL $cell: iverilog $defs does not compile the model: $msg"
+            } else {
+                puts "PASS $cell: iverilog $defs compiles the model"
+            }
+        }
+    }
+    # 3. Measured delays equal the Liberty's.
+    if {[swelk::table::cell $cell kind] eq "logic"} {
+        set in [dict get $o in]; set out [dict get $o out]
+        foreach corner [swelk::table::corners] {
+            set lpath [bench::liberty_path $corner]
+            if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
+            set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+            lassign [bench::refpoint $lc] slew load
+            set tm [bench::lib::timing $lc $out $in]
+            set m [bench::vmeasure [file join $run $corner] $model $cell $in $out [list SWELK_[string toupper $corner]]]
+            set fn [bench::lib::attr [bench::lib::pin $lc $out] function]
+            if {[string map {" " "" "(" "" ")" ""} $fn] ne "!$in"} { error "$lpath: $cell $out = $fn; only inverters are benched so far" }
+            set okf [expr {[dict get $m out_inlo] eq "1" && [dict get $m out_inhi] eq "0" && [dict get $m out_inlo2] eq "1"}]
+            if {!$okf} { incr fails }
+            puts "[expr {$okf ? "PASS" : "FAIL"}] $corner function: $out = [dict get $m out_inlo] with $in = 0, [dict get $m out_inhi] with $in = 1; Liberty: $out = $fn"
+            foreach {tb key edge} {cell_rise d_infall 1 cell_fall d_inrise 0} {
+                set lv [bench::lib::lookup [bench::lib::table [bench::lib::group $tm $tb]] $slew $load]
+                set mv [dict get $m $key]
+                set want_edge [dict get $m [expr {$key eq "d_infall" ? "e_infall" : "e_inrise"}]]
+                # Half the model's 1 fs precision: what writing the Liberty's value to 1 fs can lose.
+                set ok [expr {abs($mv - $lv) <= 0.5e-6 + 1e-12 && $want_edge eq $edge}]
+                if {!$ok} { incr fails }
+                puts [format "%s %s %s: model %.6f ns (output to %s), Liberty %.6f ns at (%s ns, %s pF), limit 0.5 fs" \
+                          [expr {$ok ? "PASS" : "FAIL"}] $corner $tb $mv $want_edge $lv $slew $load]
+            }
+        }
+    }
+    if {$fails} { puts "bench_verilog: $fails check(s) failed"; exit 1 }
+    puts "bench_verilog: all checks passed"
+}
+
+if {[catch {main $argv} err]} {
+    puts "bench_verilog: ERROR: $err"
+    exit 1
+}

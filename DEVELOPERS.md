@@ -49,7 +49,7 @@ about the kit's tools on this machine. Work orders are the open issues.
 - Nothing that gates CI is chosen by the commit's hash or count.
 
 ## The unmet list
-Printed by every test run (scripts/unmet.tcl): each row of items.tsv without passing evidence in
+Printed by every test run (tests/lib/unmet.tcl): each row of items.tsv without passing evidence in
 that run, each figure not yet met (build/figures.tsv), each failing case, and each finding in
 tests/findings.tsv. No release is cut while it holds a row.
 
@@ -68,7 +68,7 @@ tests/findings.tsv. No release is cut while it holds a row.
 | cells/cells.tsv | the cell list: a new cell is its folder plus one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v, datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/ | the steps' drivers and the gates |
+| scripts/<step>/ | each step's driver, gate and helpers (tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, bench), matching mk/ and tests/ |
 | mk/NN_<step>.mk | each step's make rules; the Makefile includes them all |
 | liberty/, lef/ | committed Liberty and LEF |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |

@@ -32,7 +32,7 @@ list.
 | cells/cells.tsv | the cell list; a new cell is a folder and one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v (Verilog), datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/ | drivers and gates of each step |
+| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, and bench (the independent re-simulation bench; its decks and library are in bench/) |
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
@@ -65,13 +65,13 @@ run folders.
   that the schematic's `.subckt` pin order equals the layout's port order (both the deck and Netgen
   match pins by name). The kit's deck extracts no circuit from a cell without devices and Netgen
   reports such a cell "Not checked", so swtap and the fill cells are checked in context, between
-  two swinv_1 (scripts/lvs_context.tcl).
+  two swinv_1 (scripts/lvs/context.tcl).
 - Originality: a KLayout XOR of Activ, GatPoly and Metal1 of each cell against every cell of the
   kit's sg13g2_stdcell finds no equal pair (build/xor/report.txt).
 - Extraction and simulation: Magic R and C extraction; ngspice on the extracted netlist at typ and
   slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test (VDD to
   VSS current under 1 pA: they hold no device between their rails).
-- Liberty: written by the Tcl characterizer (scripts/characterize.tcl) from ngspice runs of the
+- Liberty: written by the Tcl characterizer (scripts/liberty/characterize.tcl) from ngspice runs of the
   extracted netlists; the committed files must equal the regenerated ones within 1 % or 0.5 ps,
   OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
   passes in silence. An independent bench (bench/) re-simulates an arc and each entry type.

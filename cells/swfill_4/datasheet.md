@@ -1,8 +1,8 @@
 # swfill_4
 
-Swelk datasheet of swfill_4 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet.tcl -cell swfill_4) at commit 03bf6486fd0b;
+Swelk datasheet of swfill_4 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swfill_4) at commit 03bf6486fd0b;
 every figure below is read from a Liberty file named in the Runs section, and
-scripts/bench_datasheet.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
+scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
 ## Function
 
@@ -43,7 +43,7 @@ supply-noise figure, for Swelk or for the kit.
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/characterize.tcl typ); its last commit: 3ec27a1.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_fill_4, read by make datasheet (tclsh scripts/datasheet.tcl -cell swfill_4) at commit 03bf6486fd0b.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/characterize.tcl slow); its last commit: 3ec27a1.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_fill_4, read by make datasheet (tclsh scripts/datasheet.tcl -cell swfill_4) at commit 03bf6486fd0b.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 3ec27a1.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_fill_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swfill_4) at commit 03bf6486fd0b.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 3ec27a1.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_fill_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swfill_4) at commit 03bf6486fd0b.
