@@ -13,10 +13,11 @@
 #   each window, or the run is an error. Each window's charges are taken less the static (leakage)
 #   current: the settled current of the old state up to the output's 50 % crossing, of the new
 #   state after it. Internal energy: swelk::liberty::internal_energy on the charges drawn from VDD
-#   and sunk into VSS over the window. Input capacitance of an edge: the
-#   charge the input source delivers (rise) or takes back (fall) over the window, over VDD; the
-#   pin's rise_capacitance and fall_capacitance are the means over all table points, its
-#   capacitance the mean of the two (the kit's convention).
+#   and sunk into VSS over the window. Input capacitance of an edge (Swelk specification, §6.6):
+#   swelk::liberty::input_capacitance, 2 Q / VDD, on the charge Q that the input source delivers
+#   (rise) or takes back (fall) from the start of its ramp to the input's 50 % crossing; the pin's
+#   rise_capacitance and fall_capacitance are the means over all table points, its capacitance the
+#   mean of the two (the kit's convention).
 # - Leakage: a DC sweep of the input over its two states; the power that VDD and the input source
 #   deliver. cell_leakage_power is the mean over the states (the kit's convention).
 # - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by its find_maxcap:
@@ -96,20 +97,25 @@ proc point {cell in out sense slew load tag} {
         }
     }
     foreach {m from to} [list 1 $t1 $t2 2 $t2 $tend] {
-        foreach src {VDD VSS VA} {
+        foreach src {VDD VSS} {
             lappend body ".measure tran q[string tolower $src]$m INTEG i($src) FROM=[num $from]n TO=[num $to]n"
         }
         lappend body ".measure tran v$m FIND v($y) AT=[num $to]n"
     }
     # Static currents at the start of each window and at the end, and the output's 50 % crossing.
     foreach {m at} [list 0 $t1 1 $t2 2 $tend] {
-        foreach src {VDD VSS VA} {
+        foreach src {VDD VSS} {
             lappend body ".measure tran i[string tolower $src]$m FIND i($src) AT=[num $at]n"
         }
     }
     lappend body ".measure tran x1 WHEN v($y)=$h $o1=1" ".measure tran x2 WHEN v($y)=$h $o2=1"
-    set names {d1 s1 d2 s2 qvdd1 qvss1 qva1 v1 qvdd2 qvss2 qva2 v2 x1 x2
-               ivdd0 ivss0 iva0 ivdd1 ivss1 iva1 ivdd2 ivss2 iva2}
+    # The charge the input source delivers from the start of its ramp to the input's 50 % crossing
+    # (the middle of the ramp), on each edge.
+    foreach {m from} [list 1 $t1 2 $t2] {
+        lappend body ".measure tran qh$m INTEG i(VA) FROM=[num $from]n TO=[num [expr {$from + $T / 2.0}]]n"
+    }
+    set names {d1 s1 d2 s2 qvdd1 qvss1 v1 qvdd2 qvss2 v2 x1 x2 qh1 qh2
+               ivdd0 ivss0 ivdd1 ivss1 ivdd2 ivss2}
     set r [swelk::spice::run [file join $::build char $corner $cell] $tag \
         [swelk::spice::deck $corner "$cell $in->$out slew $slew ns load $load pF" [join $body "\n"]] $names]
     # Settled: the output at the end of each window lies within 0.5 % of VDD of its rail.
@@ -124,7 +130,7 @@ proc point {cell in out sense slew load tag} {
     foreach {m from to} [list 1 $t1 $t2 2 $t2 $tend] {
         set x [expr {[dict get $r x$m] * 1e9}]
         if {$x <= $from || $x >= $to} { error "$tag: output crossing of window $m lies outside it" }
-        foreach src {vdd vss va} {
+        foreach src {vdd vss} {
             set before [dict get $r i$src[expr {$m - 1}]]
             set after [dict get $r i$src$m]
             dict set r q$src$m [expr {[dict get $r q$src$m] - ($before * ($x - $from) + $after * ($to - $x)) * 1e-9}]
@@ -142,9 +148,10 @@ proc point {cell in out sense slew load tag} {
         set qss [expr {[dict get $r qvss$m] * 1e12}]
         dict set res ${edge}_power [swelk::liberty::internal_energy $qdd $qss $load $V]
     }
-    # Input charge: delivered on the input's rise (window 1), taken back on its fall (window 2).
-    dict set res cap_rise [expr {-[dict get $r qva1] * 1e12 / $V}]
-    dict set res cap_fall [expr {[dict get $r qva2] * 1e12 / $V}]
+    # Input capacitance of each edge: from the charge delivered up to the input's 50 % crossing on
+    # its rise (window 1), taken back up to it on its fall (window 2).
+    dict set res cap_rise [swelk::liberty::input_capacitance [expr {-[dict get $r qh1] * 1e12}] $V]
+    dict set res cap_fall [swelk::liberty::input_capacitance [expr {[dict get $r qh2] * 1e12}] $V]
     return $res
 }
 

@@ -117,6 +117,16 @@ proc swelk::liberty::internal_energy {q_vdd q_vss load vdd} {
     return [expr {$vdd * ($q_vdd + $q_vss) / 2.0 - $load * $vdd * $vdd / 2.0}]
 }
 
+# Input capacitance of one input edge (pF) as a driver sees it (Swelk specification, §6.6): from
+# the charge Q (pC) that the input source delivers from the start of the input's ramp to its 50 %
+# crossing, the capacitor that needs the same charge to reach VDD / 2: 2 Q / VDD. A driver's 50 %
+# delay into the pin is set by the charge that brings the pin to VDD / 2, so this is the pin's
+# delay-equivalent capacitance to first order; the charge over the whole output swing (the Miller
+# charge that arrives after the input has crossed 50 %) is left out.
+proc swelk::liberty::input_capacitance {q vdd} {
+    return [expr {2.0 * $q / $vdd}]
+}
+
 # Cell width (um) from the layout's FIXED_BBOX, scaled by the row height (specification §3): the
 # boundary's height is one row; the width must be a whole number of sites.
 proc swelk::liberty::cell_width {magfile} {
