@@ -1,6 +1,7 @@
 # bench/lib.tcl -- the procedures shared by Swelk's own benches and view writers: the Verilog
 # specify writer, the extracted-netlist check, the independent re-simulation bench, the DC test of
-# the tap and fill cells and the datasheet writer and checker.
+# the tap and fill cells, the delay-equivalent capacitance of an input pin and the datasheet writer
+# and checker.
 #
 # It holds its own Liberty reader, ngspice runner and measurement parser. It uses nothing of the
 # characterizer's packages (swelk::spice, swelk::liberty), so that the re-simulation bench is
@@ -51,6 +52,21 @@ proc bench::reference {key} {
         if {[dict get $r key] eq $key} { return [dict get $r value] }
     }
     error "bench/reference.tsv has no '$key'"
+}
+
+# The capacitors (fF) of the delay-equivalent sweep (bench/reference.tsv, pin_cap_sweep): at least
+# two positive numbers, each greater than the one before.
+proc bench::cap_sweep {} {
+    set l [reference pin_cap_sweep]
+    if {[llength $l] < 2} { error "bench/reference.tsv: pin_cap_sweep holds fewer than two capacitors" }
+    set prev 0.0
+    foreach c $l {
+        if {![string is double -strict $c] || $c <= $prev} {
+            error "bench/reference.tsv: pin_cap_sweep '$l' is not a rising list of positive numbers"
+        }
+        set prev $c
+    }
+    return $l
 }
 
 # The committed Liberty of a corner (liberty/<file of the corner table>) and the kit's, for the same
@@ -451,6 +467,102 @@ proc bench::tran {dir corner cell netlist in out slew load} {
         error "$dir: input slew [dict get $r s_in_rise] ns, asked for $slew ns"
     }
     return $r
+}
+
+# The delay-equivalent capacitance of a one-input cell's input pin (Swelk specification, §6.6), in
+# one run of bench/pin_cap.sp: the fixed driver's 50 % delay into the pin (the cell's output
+# loaded by LOAD, pF) against its delay into each grounded capacitor of CAPS (fF), with the drivers'
+# input a linear ramp of 20-80 % time SLEW (ns). Returns a dict: d_pin_rise d_pin_fall (ns, the pin
+# rising and falling), caps (fF), d_sweep_rise d_sweep_fall (ns, one a capacitor), c_rise c_fall
+# (pF, each edge's capacitor with the pin's delay, see bench::equiv_cap). The pin and the output
+# must sit at a rail (within 1 % of VDD) before each edge and at the end, the output switching at
+# each edge, or it is an error.
+proc bench::pin_cap {dir corner cell netlist in out slew load caps} {
+    file mkdir $dir
+    if {[llength $caps] < 2} { error "pin_cap: at least two capacitors to sweep, got '$caps'" }
+    foreach c $caps { if {![string is double -strict $c] || $c <= 0} { error "pin_cap: capacitor '$c' is not a positive number (fF)" } }
+    set vdd [swelk::table::corner $corner vdd]
+    set f [common_fields $corner $cell $netlist [dict create $in pin $out out VDD vdd VSS vss]]
+    set ramp [expr {$slew / 0.6}]
+    set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
+    set t1 0.5
+    set t2 [expr {$t1 + $ramp + $hold}]
+    set tend [expr {$t2 + $ramp + $hold}]
+    # A fine step: the drivers' delays are tens of picoseconds and two capacitors of the sweep
+    # differ by a few of them.
+    set step [expr {min($ramp / 50.0, 0.001)}]
+    set lines {}; set meas {}
+    set k 0
+    foreach c $caps {
+        incr k
+        lappend lines "xs$k din s$k vdd vss swelk_bench_driver" "cs$k s$k 0 ${c}f"
+        lappend meas ".meas tran dsr_$k trig v(din) val=[expr {0.5 * $vdd}] fall=1 targ v(s$k) val=[expr {0.5 * $vdd}] rise=1" \
+            ".meas tran dsf_$k trig v(din) val=[expr {0.5 * $vdd}] rise=1 targ v(s$k) val=[expr {0.5 * $vdd}] fall=1"
+    }
+    dict set f SWEEP_LINES [join $lines "\n"]
+    dict set f SWEEP_MEAS [join $meas "\n"]
+    dict set f T1 $t1
+    dict set f T1R [expr {$t1 + $ramp}]
+    dict set f T2 $t2
+    dict set f T2R [expr {$t2 + $ramp}]
+    dict set f TEND $tend
+    dict set f TLAST [expr {$tend - 0.01}]
+    dict set f STEP [format %.6g $step]
+    dict set f LOAD $load
+    dict set f VMID [expr {0.5 * $vdd}]
+    writefile [file join $dir pin_cap.sp] [fill pin_cap.sp $f]
+    set m [measures [ngspice $dir pin_cap]]
+    set r [dict create caps $caps]
+    foreach k {d_pin_rise d_pin_fall} { dict set r $k [expr {[lindex [need $m $k $dir] 0] * 1e9}] }
+    set dr {}; set df {}
+    for {set k 1} {$k <= [llength $caps]} {incr k} {
+        lassign [need $m [list dsr_$k dsf_$k] $dir] a b
+        lappend dr [expr {$a * 1e9}]; lappend df [expr {$b * 1e9}]
+    }
+    dict set r d_sweep_rise $dr
+    dict set r d_sweep_fall $df
+    lassign [need $m {v_pin_lo v_pin_hi v_pin_end v_out_hi v_out_lo v_out_end} $dir] plo phi pend o1 o2 o3
+    foreach {what v want} [list "pin before its rise" $plo 0 "pin before its fall" $phi $vdd "pin at the end" $pend 0] {
+        if {abs($v - $want) > 0.01 * $vdd} { error "$dir: $what at $v V, not at its rail" }
+    }
+    foreach {what v} [list "before the pin's rise" $o1 "before the pin's fall" $o2 "at the end" $o3] {
+        if {abs($v) > 0.01 * $vdd && abs($v - $vdd) > 0.01 * $vdd} { error "$dir: the output $what at $v V, not at a rail" }
+    }
+    if {abs($o1 - $o2) < 0.5 * $vdd || abs($o2 - $o3) < 0.5 * $vdd} {
+        error "$dir: the output did not switch with the pin ($o1, $o2, $o3 V)"
+    }
+    dict set r c_rise [expr {[equiv_cap $caps $dr [dict get $r d_pin_rise]] * 1e-3}]
+    dict set r c_fall [expr {[equiv_cap $caps $df [dict get $r d_pin_fall]] * 1e-3}]
+    return $r
+}
+
+# The capacitor (in the unit of CAPS) whose delay is D, by linear interpolation between the two
+# neighbouring capacitors of the sweep (CAPS, with their delays DELAYS, in any order). The delays
+# must grow with the capacitor. A delay below the smallest capacitor's or above the greatest's lies
+# outside the sweep: an error, never an end value.
+proc bench::equiv_cap {caps delays d} {
+    if {[llength $caps] != [llength $delays] || [llength $caps] < 2} {
+        error "equiv_cap: [llength $caps] capacitors and [llength $delays] delays"
+    }
+    set pts [lsort -real -index 0 [lmap c $caps t $delays {list $c $t}]]
+    for {set k 1} {$k < [llength $pts]} {incr k} {
+        lassign [lindex $pts [expr {$k - 1}]] c0 t0
+        lassign [lindex $pts $k] c1 t1
+        if {!($c1 > $c0) || !($t1 > $t0)} {
+            error "equiv_cap: the delay does not grow with the capacitor ($c0: $t0, $c1: $t1)"
+        }
+    }
+    lassign [lindex $pts 0] clo tlo
+    lassign [lindex $pts end] chi thi
+    if {$d < $tlo || $d > $thi} {
+        error "equiv_cap: the delay $d lies outside the sweep ($tlo at $clo to $thi at $chi): the equivalent capacitor is outside the swept range"
+    }
+    for {set k 1} {$k < [llength $pts]} {incr k} {
+        lassign [lindex $pts [expr {$k - 1}]] c0 t0
+        lassign [lindex $pts $k] c1 t1
+        if {$d <= $t1} { return [expr {$c0 + ($c1 - $c0) * ($d - $t0) / ($t1 - $t0)}] }
+    }
+    error "equiv_cap: no interval for $d"
 }
 
 # DC of a one-input cell at both input levels: v_out_inlo v_out_inhi (V), i_vdd_inlo i_vdd_inhi
