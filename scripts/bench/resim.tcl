@@ -1,43 +1,62 @@
-# The independent re-simulation bench (Swelk specification, §6.6; limit of §10). Its decks are
+# The independent re-simulation bench (Swelk specification, §6.6; limits of §10). Its decks are
 # bench/*.sp and its measurement code bench/lib.tcl: nothing of the characterizer's packages is used.
 #
-#   tclsh scripts/bench/resim.tcl -cell CELL ?-corners {typ slow}? ?-checks {arc entries}?
+#   tclsh scripts/bench/resim.tcl -cell CELL ?-corners {typ slow}? ?-checks {arc entries pincap}?
 #                                 ?-netlist FILE? ?-libdir DIR? ?-run DIR?
 #
 # Reads the Liberty file of each corner (liberty/<file of the corner table>, or DIR/<same name>)
-# and simulates the extracted netlist (default $BUILD/pex/CELL/CELL_pex.spice) at that corner.
-#  arc:     one arc, IN->OUT, at the reference point of bench/reference.tsv: the bench's delay of
-#           each output edge lies within 5 % or 2 ps, whichever is larger, of the Liberty's
-#           cell_rise and cell_fall (Swelk specification, §10).
-#  entries: each Liberty entry type against the bench's own simulation:
-#           cell_rise, cell_fall, rise_transition, fall_transition at five table points (the table's
-#             first and last slew with its first and last load, and the reference point): 5 % or
-#             2 ps, whichever is larger;
-#           rise_power, fall_power (internal energy of the output edge, pJ) at the points of the two
-#             smallest loads: 5 %;
-#           the input pin's capacitance, rise_capacitance and fall_capacitance: 15 % of the mean of
-#             the bench's values at the five points;
-#           each leakage_power state and cell_leakage_power (the mean of the states): 5 %;
-#           max_capacitance: driven by the table's smallest slew, the slower of the output's two
-#             transitions at that load lies within 5 % of max_cap_slew (bench/reference.tsv).
-# Conventions the bench measures to, as Liberty defines them and the Swelk files state them: delays
-# 50 % to 50 %, transitions 20-80 %, input slew 20-80 %; the internal energy of an output edge is
-# VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 with the charges that VDD delivers and VSS sinks over the
-# edge's window (the switching energy C VDD^2 / 2 an edge is the timing tool's to add); an input
-# edge's capacitance is the charge its source delivers or takes back over the window over VDD;
-# leakage is the power that VDD and the input source deliver in DC.
-# Why these tolerances: 5 % is the §10 limit. A halved, doubled or swapped figure, or a minimum
-# written where the mean or the maximum belongs, moves a figure by far more than each tolerance
-# (the tests plant each of those). Internal energy is a small difference of two large charges, so
-# it is compared only at the smaller loads, where the load's share C VDD^2 / 2 does not swamp it.
-# The Liberty's pin capacitance is a mean over all 49 table points and the bench's over five, so it
-# gets 15 %, which still catches a factor of 2.
+# and simulates the extracted netlist (default $BUILD/pex/CELL/CELL_pex.spice) at that corner. The
+# reference point is the Liberty tables' point named by bench/reference.tsv (bench::refpoint).
+#  arc:     one arc, IN->OUT, at the reference point: the bench's delay of each output edge lies
+#           within 5 % or 2 ps, whichever is larger, of the Liberty's cell_rise and cell_fall (§10).
+#  entries: every Liberty entry type of the cell against the bench's own simulation (below).
+#  pincap:  the input pin's capacitance entries alone (the pin capacitance row below).
+#
+# How the bench measures each Liberty entry type, and what it holds the Liberty to:
+#  delay (cell_rise, cell_fall): bench/tran_arc.sp: the extracted netlist driven by an ideal linear
+#    ramp whose 20-80 % time is the table's input slew, its output loaded by a grounded capacitor of
+#    the table's load; 50 % of the input to 50 % of the output. Five table points: the reference
+#    point and the table's first and last slew with its first and last load. Within 5 % or 2 ps,
+#    whichever is larger (§10).
+#  transition (rise_transition, fall_transition): the same runs; the output's 20-80 % time. The same
+#    five points and limit.
+#  pin capacitance (capacitance, rise_capacitance, fall_capacitance): the delay-equivalent
+#    capacitance of §6.6, bench/pin_cap.sp. A fixed driver, an inverter of the kit's sg13_lv_nmos
+#    and sg13_lv_pmos with the sizes of the kit's sg13g2_inv_1 (0.74/0.13 um and 1.12/0.13 um),
+#    written in the deck, drives the pin; its input is a linear ramp of the reference slew (20-80 %)
+#    and the cell's output drives the reference load. Copies of the same driver, on the same input,
+#    drive the grounded capacitors of pin_cap_sweep (bench/reference.tsv: 1 to 12 fF, 0.5 fF apart)
+#    in the same run. The driver's 50 % delay (its input to the pin) is set against its delays into
+#    the capacitors, and the capacitor with the pin's delay is interpolated linearly between the two
+#    neighbours; a delay outside the sweep is an error. Pin rising (driver input falling) gives the
+#    rise equivalent, pin falling the fall equivalent. rise_capacitance is held to the rise
+#    equivalent, fall_capacitance to the fall equivalent and capacitance to their mean, each within
+#    20 % of the bench's value (§10). Each line also prints, not judged, the whole-window input
+#    charge over VDD at the reference point (the charge the ideal source of bench/tran_arc.sp
+#    delivers or takes back from the start of an edge to the start of the next): §6.6 says that
+#    charge, Miller charge included, is not the pin's capacitance.
+#  internal power (rise_power, fall_power): the delay runs; the internal energy of the output edge,
+#    VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2, with the charges that VDD delivers and VSS sinks over the
+#    edge's window (the switching energy C VDD^2 / 2 of the load is the timing tool's to add), pJ.
+#    At the five points' two smallest loads (the reference point and the table's first load).
+#    Within 5 %.
+#  leakage (leakage_power of each state, cell_leakage_power): bench/dc_levels.sp: DC at each input
+#    level; the power VDD delivers plus the power the input source delivers (the input held at VDD
+#    or VSS). cell_leakage_power is held to the mean of the states. Within 5 %.
+#  max_capacitance: bench/tran_arc.sp driven by the table's smallest slew and loaded by the
+#    Liberty's max_capacitance: the slower (greater) of the output's two transitions lies within
+#    5 % of max_cap_slew (bench/reference.tsv).
+# Why these tolerances: 5 % and 20 % are the §10 limits (the delay, transition, power and leakage
+# tolerances are the arc's 5 %). A halved, doubled or swapped figure, or a minimum written where the
+# mean or the maximum belongs, moves a figure by far more than each tolerance (the tests plant each
+# of those). Internal energy is a small difference of two large charges, so it is compared only at
+# the smaller loads, where the load's share C VDD^2 / 2 does not swamp it.
 # Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
 set timing_tables {cell_rise d_rise cell_fall d_fall rise_transition s_rise fall_transition s_fall}
 set power_tol 0.05
-set cap_tol 0.15
+set cap_tol 0.20
 set leak_tol 0.05
 set maxcap_tol 0.05
 
@@ -47,20 +66,34 @@ proc report {ok what msg} {
     puts "[expr {$ok ? "PASS" : "FAIL"}] $what: $msg"
 }
 
-proc mean {l} {
-    set s 0.0
-    foreach x $l { set s [expr {$s + $x}] }
-    return [expr {$s / [llength $l]}]
-}
-
 proc rel_ok {x ref tol} { return [expr {abs($x - $ref) <= $tol * abs($ref)}] }
+
+# The input pin's capacitance entries against its delay-equivalent capacitance (bench::pin_cap) at
+# the reference point (SLEW ns, LOAD pF). REF is the bench::tran run at that point: its whole-window
+# input charge over VDD is printed beside, not judged.
+proc pin_capacitance {corner vdd lc cell netlist in out slew load ref dir} {
+    global cap_tol
+    set pin [bench::lib::pin $lc $in]
+    set pc [bench::pin_cap $dir $corner $cell $netlist $in $out $slew $load [bench::cap_sweep]]
+    set cr [dict get $pc c_rise]; set cf [dict get $pc c_fall]
+    set qr [expr {-[dict get $ref q_in_rise] / $vdd * 1e12}]
+    set qf [expr {[dict get $ref q_in_fall] / $vdd * 1e12}]
+    foreach {attr bv qv how} [list \
+        capacitance [expr {($cr + $cf) / 2.0}] [expr {($qr + $qf) / 2.0}] "mean of the pin's rise and fall" \
+        rise_capacitance $cr $qr "pin rising, driver [bench::ps [dict get $pc d_pin_rise]] ps" \
+        fall_capacitance $cf $qf "pin falling, driver [bench::ps [dict get $pc d_pin_fall]] ps"] {
+        set lv [bench::lib::attr $pin $attr]
+        report [rel_ok $lv $bv $cap_tol] "$corner pin $in $attr" \
+            "liberty [bench::g $lv] pF, bench [bench::g $bv] pF (delay-equivalent, $how; at $slew ns, $load pF), limit +-[expr {100 * $cap_tol}] % of the bench; not judged: whole-window input charge over VDD [bench::g $qv] pF"
+    }
+}
 
 proc main {argv} {
     global fails timing_tables power_tol cap_tol leak_tol maxcap_tol
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {arc entries} \
                                   netlist "" libdir "" run "" in A out Y]]
     set cell [dict get $o cell]
-    if {$cell eq ""} { error "usage: bench_resim.tcl -cell CELL ?-corners LIST? ?-checks {arc entries}? ?-netlist FILE? ?-libdir DIR? ?-run DIR?" }
+    if {$cell eq ""} { error "usage: bench_resim.tcl -cell CELL ?-corners LIST? ?-checks {arc entries pincap}? ?-netlist FILE? ?-libdir DIR? ?-run DIR?" }
     set netlist [dict get $o netlist]
     if {$netlist eq ""} { set netlist [file join [bench::build] pex $cell ${cell}_pex.spice] }
     if {![file isfile $netlist]} { error "no netlist $netlist" }
@@ -68,7 +101,7 @@ proc main {argv} {
     if {$run eq ""} { set run [file join [bench::build] bench resim $cell] }
     set in [dict get $o in]; set out [dict get $o out]
     set checks [dict get $o checks]
-    foreach c $checks { if {$c ni {arc entries}} { error "unknown check '$c'" } }
+    foreach c $checks { if {$c ni {arc entries pincap}} { error "unknown check '$c'" } }
     if {![llength $checks] || ![llength [dict get $o corners]]} { error "no check or no corner asked for" }
     set fails 0
     foreach corner [dict get $o corners] {
@@ -107,7 +140,12 @@ proc main {argv} {
                     "liberty [bench::ps $lv] ps, bench [bench::ps $bv] ps, limit +-[bench::ps [bench::tol_ns $lv]] ps"
             }
         }
-        if {"entries" ni $checks} continue
+        set pincap [list pin_capacitance $corner $vdd $lc $cell $netlist $in $out $rslew $rload \
+                        [dict get $sims [list $rslew $rload]] [file join $run $corner pincap]]
+        if {"entries" ni $checks} {
+            if {"pincap" in $checks} { {*}$pincap }
+            continue
+        }
         # Timing tables at every point.
         foreach p $points {
             lassign $p s c
@@ -121,7 +159,6 @@ proc main {argv} {
         }
         # Internal energy at the points of the two smallest loads (the reference point and the
         # table's first load).
-        set caps_r {}; set caps_f {}
         foreach p $points {
             lassign $p s c
             set r [dict get $sims $p]
@@ -131,8 +168,6 @@ proc main {argv} {
             set cf [expr {$c * 1e-12}]
             set e(rise_power) [expr {1e12 * ($vdd * ($qdd_r + $qss_r) / 2.0 - $cf * $vdd * $vdd / 2.0)}]
             set e(fall_power) [expr {1e12 * ($vdd * ($qdd_f + $qss_f) / 2.0 - $cf * $vdd * $vdd / 2.0)}]
-            lappend caps_r [expr {-[dict get $r q_in_rise] / $vdd * 1e12}]
-            lappend caps_f [expr {[dict get $r q_in_fall] / $vdd * 1e12}]
             if {$c > [lindex $i2 1] * (1 + 1e-9)} continue
             foreach t {rise_power fall_power} {
                 set lv [bench::lib::lookup [dict get $tables $t] $s $c]
@@ -141,14 +176,7 @@ proc main {argv} {
             }
         }
         # Input capacitance.
-        set pin [bench::lib::pin $lc $in]
-        set cr [mean $caps_r]
-        set cfl [mean $caps_f]
-        foreach {attr bv} [list capacitance [expr {($cr + $cfl) / 2.0}] rise_capacitance $cr fall_capacitance $cfl] {
-            set lv [bench::lib::attr $pin $attr]
-            report [rel_ok $bv $lv $cap_tol] "$corner pin $in $attr" \
-                "liberty [bench::g $lv] pF, bench [bench::g $bv] pF (mean of [llength $points] points), limit +-[expr {100 * $cap_tol}] %"
-        }
+        {*}$pincap
         # Leakage: each state and the mean.
         set dc [bench::dc_levels [file join $run $corner dc] $corner $cell $netlist $in $out]
         set pw(lo) [expr {1e12 * $vdd * [dict get $dc i_vdd_inlo]}]
