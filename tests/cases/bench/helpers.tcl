@@ -179,3 +179,22 @@ proc benchtest::reported {out pattern what} {
     }
     error "no line '$pattern' with '$what' in the gate's output"
 }
+
+# ----------------------------------------------------------------------------------------------
+# Sets simple attributes of pin PIN of CELL in a Liberty text (VALUES: a list name value ...).
+# Unlike in_cell, a value equal to the one already written is no error: a base copy made with it
+# may equal the committed file.
+proc benchtest::set_pin_attrs {cell pin values text} {
+    lassign [cell_span $text $cell] s e
+    set sub [string range $text $s [expr {$e - 1}]]
+    foreach {name value} $values { set sub [set_attr $name $value "pin ($pin)" $sub] }
+    return "[string range $text 0 [expr {$s - 1}]]$sub[string range $text $e end]"
+}
+
+# Removes the line of the first simple attribute NAME of the span after the text AFTER.
+proc benchtest::drop_attr {name after sub} {
+    set start [string first $after $sub]
+    if {$start < 0} { error "no '$after'" }
+    if {![regexp -start $start -indices "(?n)^\\s*$name\\s*:\[^;\]*;\[^\\n\]*\\n" $sub m]} { error "no attribute $name" }
+    return "[string range $sub 0 [expr {[lindex $m 0] - 1}]][string range $sub [expr {[lindex $m 1] + 1}] end]"
+}
