@@ -102,11 +102,11 @@ proc main {argv} {
         lappend L "Sized beside: the kit's $kit, at the same corner[expr {$kind eq "logic" ? ", input slew and load" : ""}]."
         if {$kind eq "logic"} {
             lappend L ""
-            lappend L "The two columns come from two characterizations. Swelk's input capacitance is the whole charge"
-            lappend L "drawn from the input over an edge, divided by VDD, averaged over the table's points (the"
-            lappend L "output's Miller charge included), and its internal energy is the supply charge less the"
-            lappend L "load's; the kit's Liberty does not say how its figures were measured. The kit's column is"
-            lappend L "therefore a reference, not a measurement under Swelk's bench."
+            lappend L "The two columns come from two characterizations. Swelk's input capacitance is the load the"
+            lappend L "pin puts on its driver: 2 Q / VDD with Q the charge drawn from the input up to its 50 %"
+            lappend L "crossing, averaged over the table's points (README, Liberty entry types), and its internal"
+            lappend L "energy is the supply charge less the load's; the kit's Liberty does not say how its figures"
+            lappend L "were measured. The kit's column is therefore a reference, not a measurement under Swelk's bench."
         }
     }
     lappend L ""

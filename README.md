@@ -48,6 +48,41 @@ the VDD rail. pSD is drawn as bands at fixed heights through Magic's `MASKHINTS_
 swfill_1 is one site wide, too narrow for the ring's pSD (rule pSD.k), so it is tapless and is
 checked between two swtap cells.
 
+## Extraction: the doubled coupling taken out of Magic's RC netlist
+Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresist on`) counts
+every coupling capacitance twice (Magic issue #550, open; tests/findings.tsv): extresist adds each
+coupling capacitor to the substrate capacitance of both its nets, as capacitance on the nets'
+resistor nodes (the `rnode` lines of the `.res.ext`), and ext2spice keeps the coupling capacitor as
+well. In swinv_1, net A totalled 0.93 fF where a plain C-only extraction of the same layout gives
+0.57 fF. The Swelk specification, §6.4, leaves three remedies: take the doubled part out of Magic's
+RC netlist, another Magic recipe, or klayout-pex.
+
+Swelk takes the doubled part out, at its source: scripts/pex/extract.tcl runs Magic twice, and
+between the runs sets every `rnode` capacitance of the `.res.ext` to 0, so that ext2spice writes
+each net's substrate capacitance from the `.ext` (on the net's main node) and its coupling
+capacitors, once. Why this one:
+- On Magic 8.3.629 the `rnode` capacitances are the doubled part and nothing else: net by net they
+  add up to the net's coupling capacitors (swinv_1's A: 85.0 + 109.9 + 168.5 = 363.4 aF against its
+  couplings 97.9 + 265.5 aF), while the net's own substrate capacitance comes from the `.ext` node
+  line. Taking them out leaves the netlist's capacitors equal to the `.ext`'s.
+- No other Magic recipe was found that keeps the R network without the addition: in the Magic
+  source read for this (resis/ResReadExt.c, ResReadCapacitor) the addition depends only on
+  resistance extraction's signal option, and none of the options that `extresist help` and
+  `ext2spice help` list on this Magic turns it off.
+- klayout-pex is not installed here; it would come from the package registry into a Python 3.12
+  environment of about 320 MB, and its 2.5D engine gives capacitance only, not the resistors.
+
+What it changes: a net's substrate capacitance sits on its main node instead of being spread over
+its resistor nodes; in these cells the resistors between them are under 20 ohm (the bulk tie of
+swinv_1's NMOS, 1.07 kohm, carries no capacitance), so the spread is far below a picosecond. Whether
+the result keeps the layout's capacitance is a gate of its own (scripts/pex/cap_check.tcl), on
+every cell at every build and test run: each net's total (to substrate plus coupling, the RC
+netlist's subnodes joined into their net through its resistors) within 1 % of the plain C-only
+extraction that the same step writes beside it ($BUILD/pex/<cell>/plain/). The two extractions are
+not identical: with `extract do resistance` Magic extracts the substrate as a region of its own and
+finds, on swinv_1, 1.2 % more on the A-VSS capacitor than the plain extraction (net A +0.44 %, VSS
++0.58 %, in the run of `make pex` on commit 8f8b9eb).
+
 ## Changing a cell
 The committed views are regenerated and compared on every test run, so after a change:
 
@@ -68,13 +103,17 @@ run folders.
   two swinv_1 (scripts/lvs/context.tcl).
 - Originality: a KLayout XOR of Activ, GatPoly and Metal1 of each cell against every cell of the
   kit's sg13g2_stdcell finds no equal pair (build/xor/report.txt).
-- Extraction and simulation: Magic R and C extraction; ngspice on the extracted netlist at typ and
-  slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test (VDD to
-  VSS current under 1 pA: they hold no device between their rails).
+- Extraction and simulation: Magic R and C extraction with the doubled coupling taken out (below),
+  checked net by net against a plain C-only extraction of the same layout (each net's total within
+  1 %, Swelk specification §10; scripts/pex/cap_check.tcl); ngspice on the extracted netlist at
+  typ and slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test
+  (VDD to VSS current under 1 pA: they hold no device between their rails).
 - Liberty: written by the Tcl characterizer (scripts/liberty/characterize.tcl) from ngspice runs of the
   extracted netlists; the committed files must equal the regenerated ones within 1 % or 0.5 ps,
   OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
   passes in silence. An independent bench (bench/) re-simulates an arc and each entry type.
+- Liberty entry types: each is measured by the characterizer one way and checked by the
+  independent bench another (table below).
 - LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 and on a track
   crossing with room for a Via1; SIZE equals the boundary.
 - The block (blocks/invchain): 16 swinv_1 placed and routed by OpenROAD-flow-scripts on the
@@ -82,3 +121,28 @@ run folders.
   through the kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates.
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
   tests/patches/, each saying in its first lines that it is a deliberate test bug).
+
+## Liberty entry types: how they are measured and checked
+The characterizer is scripts/liberty/characterize.tcl with the packages swelk::spice and
+swelk::liberty; the independent bench is scripts/bench/resim.tcl with bench/lib.tcl and the decks
+bench/*.sp, which use nothing of the characterizer's (a test runs the bench with those packages
+absent). Both simulate the extracted netlist ($BUILD/pex/<cell>/<cell>_pex.spice) at the corner's
+models, supply and temperature. Conventions (Swelk specification, §2): delays 50 % to 50 %,
+transitions and input slews 20-80 %. The bench's limits are those of §10.
+
+| entry | characterizer | independent bench |
+|---|---|---|
+| delay (cell_rise, cell_fall) | One ngspice run a table point (7 slews x 7 loads): an ideal linear input ramp whose 20-80 % time is the index slew (0-100 % in slew / 0.6), rising, then falling once the output has settled; the load a grounded capacitor; 50 % of the input to 50 % of the output. The output must have settled to within 0.5 % of VDD of its rail at the end of each edge's window, or the run is an error. | Its own deck (bench/tran_arc.sp) at five table points (the reference point of bench/reference.tsv and the table's first and last slew with its first and last load), the Liberty looked up there: within 5 % or 2 ps, whichever is larger. |
+| transition (rise_transition, fall_transition) | The same runs: the output's 20-80 % time. | The same five runs: within 5 % or 2 ps. |
+| pin capacitance (capacitance, rise_capacitance, fall_capacitance) | The load the pin puts on its driver (§6.6): for each edge, 2 Q / VDD, Q the charge the input source delivers (rise) or takes back (fall) from the start of its ramp to the input's 50 % crossing (swelk::liberty::input_capacitance): the capacitor that needs the same charge to reach VDD / 2, which sets a driver's 50 % delay. The Miller charge that arrives after the input has crossed 50 % is left out. rise_capacitance and fall_capacitance are the means over the 49 table points; capacitance is the mean of the two. | The delay-equivalent capacitance itself (bench/pin_cap.sp): a fixed driver, an inverter of the kit's devices sized as sg13g2_inv_1 and fed a ramp of the reference slew, drives the pin (the cell's output loaded by the reference load) and, in the same run, a sweep of grounded capacitors (1 to 12 fF, 0.5 fF apart); the capacitor with the pin's 50 % delay is interpolated, pin rising and pin falling. rise_capacitance and fall_capacitance within 20 % of their edge's value, capacitance within 20 % of the mean. |
+| internal power (rise_power, fall_power) | The same runs. Each output edge has its window: from the start of the input ramp that causes it to the start of the next ramp (or the end). Over the window, the charge drawn from VDD and the charge sunk into VSS, each less the static current (the settled current of the state before the output's 50 % crossing up to it, of the new state after it). The internal energy is VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 (swelk::liberty::internal_energy): the load's charge passes through one supply on each edge, and its switching energy C VDD^2 / 2 is the timing tool's to add. | The same energy from its own runs' charges over each edge's window (no static current taken out: it is far below the switching charge at these points), at the two smallest loads of its five points (the reference point and the first load), where the load's share does not swamp the difference: within 5 %. |
+| leakage (leakage_power of each state, cell_leakage_power) | A DC sweep of the input over its two levels: the power VDD delivers plus the power the input source delivers (it counts with the input held at VDD, where the gate leaks into the input); one leakage_power group a state; cell_leakage_power the mean of the states (the kit's convention). Tap and fill cells: VDD's power at a DC point. | Its own DC deck (bench/dc_levels.sp) at both input levels, the same two powers: each state and the mean within 5 %. |
+| max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
+
+
+What the pin capacitance check cannot see: swinv_1's rise and fall equivalents differ by about
+3 %, far less than the 20 % of §10, so rise_capacitance and fall_capacitance written the wrong way
+round, or the least or greatest of the two written where their mean belongs, pass it. The bench's
+own edge sense is tested on a stand-in pin of known load that is 1.5 fF larger while rising
+(tests/cases/bench/pin_standin.spice); the Liberty's edge order of these two entries is not
+tested by an independent simulation.
