@@ -1,8 +1,17 @@
 # Characterizer: writes the Liberty file of one corner (Swelk specification, §2, §5) from ngspice runs
 # of the extracted netlists $BUILD/pex/<cell>/<cell>_pex.spice (specification §6.4).
-#   tclsh scripts/liberty/characterize.tcl CORNER ?OUTFILE?
+#   tclsh scripts/liberty/characterize.tcl ?-cell CELL? ?-netlist FILE? ?-point SLEW LOAD? CORNER ?OUTFILE?
 # OUTFILE defaults to $BUILD/liberty/<the corner's Liberty file, tech/corners.tsv>. Run folder:
 # $BUILD/char/<corner>/<cell>/ (decks, logs, the kit's .spiceinit with one thread).
+#   -cell CELL       characterize CELL alone: OUTFILE (then required) holds a library of that cell.
+#   -netlist FILE    CELL's netlist is FILE instead of $BUILD/pex/<cell>/<cell>_pex.spice (needs
+#                    -cell); its .subckt CELL pins are taken in its own order, as with the extraction.
+#   -point SLEW LOAD run the timing and power bench of CELL's arc at this one input slew (ns) and
+#                    load (pF) alone (deck point.sp in the run folder) and print its figures, one
+#                    "NAME VALUE" line each, in Liberty units; no Liberty file is written (needs
+#                    -cell, takes no OUTFILE).
+# Any ngspice run that fails, or any measurement missing from its log, fails the whole run (exit
+# 1, no file written): a table point is never left out or filled in.
 #
 # Benches (all at the corner's models, supply and temperature):
 # - Timing and power, one deck a (slew, load) point: the input is a linear ramp whose 20-80 % time
@@ -33,7 +42,27 @@ package require swelk::liberty
 
 proc fail {msg} { puts stderr "characterize: $msg"; exit 1 }
 
-if {[llength $argv] < 1 || [llength $argv] > 2} { fail "usage: tclsh scripts/liberty/characterize.tcl CORNER ?OUTFILE?" }
+set usage "usage: tclsh scripts/liberty/characterize.tcl ?-cell CELL? ?-netlist FILE? ?-point SLEW LOAD? CORNER ?OUTFILE?"
+set only ""
+set given_netlist ""
+set one_point {}
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv opt]
+    switch -- $opt {
+        -cell { set argv [lassign $argv only] }
+        -netlist { set argv [lassign $argv given_netlist] }
+        -point { set argv [lassign $argv s l]; set one_point [list $s $l] }
+        default { fail "unknown option $opt; $usage" }
+    }
+}
+if {[llength $argv] < 1 || [llength $argv] > 2} { fail $usage }
+if {$given_netlist ne "" && $only eq ""} { fail "-netlist needs -cell" }
+if {[llength $one_point] && ($only eq "" || [llength $argv] > 1)} { fail "-point needs -cell and takes no OUTFILE" }
+foreach x $one_point {
+    if {![string is double -strict $x] || $x <= 0} { fail "-point: '$x' is not a positive number" }
+}
+if {$only ne "" && ![llength $one_point] && [llength $argv] < 2} { fail "-cell needs an OUTFILE" }
+if {$given_netlist ne "" && ![file isfile $given_netlist]} { fail "no netlist $given_netlist" }
 set corner [lindex $argv 0]
 if {[lsearch -exact [swelk::table::corners] $corner] < 0} { fail "no core corner '$corner' in tech/corners.tsv" }
 if {![info exists ::env(BUILD)] || $::env(BUILD) eq ""} { fail "BUILD is not set" }
@@ -50,6 +79,7 @@ set max_steps 8
 set V [swelk::table::corner $corner vdd]
 
 proc netlist {cell} {
+    if {$cell eq $::only && $::given_netlist ne ""} { return [file normalize $::given_netlist] }
     set p [file join $::build pex $cell ${cell}_pex.spice]
     if {![file exists $p]} { fail "no extracted netlist $p (run make pex)" }
     return $p
@@ -217,9 +247,27 @@ proc arc_cell {cell} {
     return [swelk::liberty::arc_cell $d]
 }
 
+set cells {}
+foreach c [swelk::table::cells] {
+    if {$only eq "" || [dict get $c cell] eq $only} { lappend cells $c }
+}
+if {$only ne "" && ![llength $cells]} { fail "no cell $only in cells/cells.tsv" }
+
+# One point of one arc: its figures, printed.
+if {[llength $one_point]} {
+    set c [lindex $cells 0]
+    if {[dict get $c kind] ne "logic" || ![dict exists $arcs $only]} { fail "-point: $only has no arc" }
+    lassign [dict get $arcs $only] in out_pin function sense
+    lassign $one_point s l
+    if {[catch {point $only $in $out_pin $sense $s $l point} r]} { fail "$corner: $only: $r" }
+    puts "characterize: $corner: $only $in->$out_pin slew $s ns load $l pF"
+    dict for {k v} $r { puts "$k [num $v]" }
+    exit 0
+}
+
 set t0 [clock milliseconds]
 set parts [list [swelk::liberty::header $corner]]
-foreach c [swelk::table::cells] {
+foreach c $cells {
     set cell [dict get $c cell]
     switch -- [dict get $c kind] {
         logic {
