@@ -18,8 +18,11 @@
 #   is the index slew (0-100 % in slew / 0.6), first rising, then falling once the output has
 #   settled; the load is a capacitor from the output to ground. Delays at 50 % of VDD, transitions
 #   20-80 %. Each edge's window runs from the start of its input ramp to the start of the next one
-#   (or the end); the output must have settled to within 0.5 % of VDD of its rail at the end of
-#   each window, or the run is an error. Each window's charges are taken less the static (leakage)
+#   (or the end of the measurements). One step after that end the input has one more corner (a
+#   breakpoint), and the stop time after it and ngspice's minbreak come from swelk::spice::tran,
+#   which says why: without them a deck could stop with "Timestep too small". The output must have
+#   settled to within 0.5 % of VDD of its rail at the end of each window, or the run is an error.
+#   Each window's charges are taken less the static (leakage)
 #   current: the settled current of the old state up to the output's 50 % crossing, of the new
 #   state after it. Internal energy: swelk::liberty::internal_energy on the charges drawn from VDD
 #   and sunk into VSS over the window. Input capacitance of an edge: the
@@ -113,10 +116,10 @@ proc point {cell in out sense slew load tag} {
     set body {}
     lappend body ".include [netlist $cell]"
     lappend body "VDD vdd 0 $V" "VSS vss 0 0"
-    lappend body "VA $a 0 PWL(0 0 [num $t1]n 0 [num [expr {$t1 + $T}]]n $V [num $t2]n $V [num [expr {$t2 + $T}]]n 0)"
+    lappend body "VA $a 0 PWL(0 0 [num $t1]n 0 [num [expr {$t1 + $T}]]n $V [num $t2]n $V [num [expr {$t2 + $T}]]n 0 [swelk::spice::tran_corner [num $tend]]n 0)"
     lappend body [instance $cell]
     lappend body "CL $y 0 [num $load]p"
-    lappend body ".tran 1p [num [expr {$tend + 0.1}]]n 0 5p"
+    lappend body {*}[swelk::spice::tran [num $tend]]
     foreach {m e oe} [list 1 RISE $o1 2 FALL $o2] {
         lappend body ".measure tran d$m TRIG v($a) VAL=$h $e=1 TARG v($y) VAL=$h $oe=1"
         if {$oe eq "RISE"} {

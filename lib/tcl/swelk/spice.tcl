@@ -1,6 +1,10 @@
 # swelk::spice -- ngspice decks and runs for Swelk's benches and characterizer.
 #   models CORNER              the .lib lines of a corner (model sections from tech/corners.tsv)
 #   deck CORNER TITLE BODY     a whole deck: title, models, temperature, options, BODY, .end
+#   tran TLAST                 the lines of a transient whose measurements end at TLAST (ns): its
+#                              .tran line and the option that keep ngspice from steps too short to
+#                              solve; the deck's stimulus must have a corner at [tran_corner TLAST]
+#   tran_corner TLAST          that corner's time (ns)
 #   run DIR NAME DECK NAMES ?OP_FALLBACK?
 #                              writes DIR/NAME.sp beside a copy of the kit's .spiceinit (one thread),
 #                              runs ngspice in batch and returns a dict NAME -> value of the .measure
@@ -21,6 +25,13 @@ namespace eval swelk::spice {
     # The kit's ngspice corner libraries and the corner-table column that names each one's section
     # (Swelk specification, §2).
     variable libs {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib cap cornerCAP.lib}
+    # Transients (see tran): output step and largest time step (ns), the stop time's distance
+    # after the corner that follows the last measured time, in largest steps, and ngspice's
+    # minbreak (s).
+    variable tstep 0.001
+    variable tmax 0.005
+    variable tail_steps 20.5
+    variable minbreak 1e-16
 }
 
 proc swelk::spice::pdk_root {} {
@@ -53,6 +64,42 @@ proc swelk::spice::deck {corner title body} {
         ".option reltol=1e-4" \
         $body \
         ".end" ""] "\n"]
+}
+
+# The lines of a transient whose measurements end at TLAST (ns); the deck's stimulus must have one
+# more corner (a breakpoint: a PWL point that repeats the last value) at [tran_corner TLAST], one
+# largest step after TLAST, so that the time points up to TLAST, and what the measurements read
+# there, stay those of a run without it. Why: ngspice crosses a settled stretch in equal steps of
+# tmax and adds each to the time in double precision, so over thousands of steps the time drifts
+# from the sum of the steps by hundreds of ulps (2.5e-21 s over 2600 steps to 30 ns). When a
+# breakpoint or the stop time lies on that walk's grid (likely with a deck's round figures), the
+# walk arrives just short of it and ngspice takes the rest, some 1e-21 s, as a step of its own; in
+# so short a step the capacitors' companion conductances (C / step) turn the rounding of the node
+# voltages into currents above abstol, Newton's iteration does not converge, the step is cut below
+# its minimum and the run stops: "Timestep too small", no measurement. Hence:
+# - minbreak: ngspice drops a breakpoint that lies less than this ahead of the time, instead of
+#   stepping to it. 1e-16 s: above the largest drift of such a walk (half an ulp a step at most:
+#   under 2e-19 s for the 24000 steps of 5 ps to 120 ns), and far below any time a bench resolves.
+# - ngspice keeps the stop time whatever minbreak (a deck whose stop lay on the grid still stopped
+#   with minbreak set), so the stop lies tail_steps (20.5) largest steps after the corner: from
+#   that breakpoint the steps start again and reach the stop in some 25 steps, too few to drift
+#   past ngspice's own end test (a time within some 100 ulps of the stop ends the run); and if the
+#   corner was dropped (the walk arrived within minbreak of it), the stop lies half a step off the
+#   walk's grid and the last step is about tmax / 2.
+# A run that still stops is an error of swelk::spice::run, as any failed run is.
+proc swelk::spice::tran_corner {tlast} {
+    variable tmax
+    if {![string is double -strict $tlast] || $tlast <= 0} { error "swelk::spice: bad end time '$tlast'" }
+    return [format %.10g [expr {$tlast + $tmax}]]
+}
+
+proc swelk::spice::tran {tlast} {
+    variable tstep
+    variable tmax
+    variable tail_steps
+    variable minbreak
+    set stop [format %.10g [expr {[tran_corner $tlast] + $tail_steps * $tmax}]]
+    return [list ".option minbreak=$minbreak" ".tran [format %g $tstep]n ${stop}n 0 [format %g $tmax]n"]
 }
 
 # The kit's .spiceinit with one simulation thread, in DIR.
