@@ -1,0 +1,171 @@
+# The characterizer runs through (Swelk specification, §6.6): a bench whose deck stopped with
+# "Timestep too small" now measures, and an ngspice run that fails still fails the whole step.
+# Inputs: the small RC netlist written by hand, tests/cases/liberty/swinv_1_rc.spice (no extraction
+# output); the characterizer runs with BUILD set to folders of this test, so that everything it
+# writes lies under $BUILD/tests/char_robust/. Its whole-cell runs read the cell's area from the
+# build's layout ($BUILD/cells/swinv_1/layout/swinv_1.mag, make layout), copied into their folders.
+#
+# The stop, as it was: ngspice crosses a settled stretch in equal 5 ps steps, and the time, a sum of
+# thousands of them, can drift some 1e-21 s below the nominal grid; a breakpoint or stop time on that
+# grid is then reached through a step of some 1e-21 s, in which Newton's iteration does not
+# converge (swelk::spice::tran says more). At slew 1.263 ns and load 0.112208 pF the deck's stop
+# time lay on that grid.
+package require swelk::spice
+
+namespace eval cr {
+    variable work [file join [swelk::test::build] tests char_robust]
+    variable script [file join [swelk::test::root] scripts liberty characterize.tcl]
+    variable rcnet [file join [swelk::test::root] tests cases liberty swinv_1_rc.spice]
+    variable slew 1.263
+    variable load 0.112208
+}
+
+proc cr::slurp {p} { set f [open $p r]; set d [read $f]; close $f; return $d }
+proc cr::spit {p d} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $d; close $f; return $p }
+proc cr::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
+
+# A fresh folder of this test.
+proc cr::dir {name} {
+    variable work
+    set d [file join $work $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# The characterizer with BUILD=DIR (a folder of this test): its output (gate) or, for must_fail,
+# the output of the run that had to fail.
+proc cr::characterize {dir args} {
+    variable script
+    return [swelk::test::gate env BUILD=$dir tclsh $script {*}$args]
+}
+proc cr::characterize_fails {dir args} {
+    variable script
+    return [swelk::test::must_fail env BUILD=$dir tclsh $script {*}$args]
+}
+
+# A run folder for a whole-cell run: it holds the layout that the characterizer reads the cell's
+# area from (the build's own, from make layout), so that such a run could reach the writing of
+# its Liberty file.
+proc cr::cell_run {name} {
+    set d [dir $name]
+    set mag [file join [swelk::test::build] cells swinv_1 layout swinv_1.mag]
+    if {![file exists $mag]} { error "no layout $mag (run make layout)" }
+    file mkdir [file join $d cells swinv_1 layout]
+    file copy $mag [file join $d cells swinv_1 layout]
+    return $d
+}
+
+# The "NAME VALUE" lines of a -point run.
+proc cr::figures {out} {
+    set r [dict create]
+    foreach l [split $out "\n"] {
+        if {[regexp {^(\w+) (\S+)$} $l -> k v] && [string is double -strict $v]} { dict set r $k $v }
+    }
+    foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power cap_rise cap_fall} {
+        if {![dict exists $r $k]} { error "the -point run printed no $k: $out" }
+    }
+    return $r
+}
+
+# The deck DECK, that the characterizer wrote, as the characterizer wrote it before the fix of its
+# end time and breakpoints: no minbreak option, no corner of the input after the last measured
+# time, and ".tran 1p <last measured time + 0.1 ns + EXTRA ns> 0 5p". Each edit must apply once.
+proc cr::before_fix {deck extra} {
+    set n [regsub -all -line {^\.option minbreak=\S+\n} $deck {} deck]
+    if {$n != 1} { error "the deck holds $n minbreak lines" }
+    set n [regsub -all -line {^(VA \S+ 0 PWL\(.*) \S+n 0\)$} $deck {\1)} deck]
+    if {$n != 1} { error "the deck holds $n input PWL lines" }
+    if {![regexp -line {^\.measure tran v2 FIND v\(\S+\) AT=(\S+)n$} $deck -> tlast]} { error "the deck has no v2 measurement" }
+    set n [regsub -all -line {^\.tran .*$} $deck ".tran 1p [format %.6g [expr {$tlast + 0.1 + $extra}]]n 0 5p" deck]
+    if {$n != 1} { error "the deck holds $n .tran lines" }
+    return $deck
+}
+
+foreach corner {typ slow} {
+    case "characterizer $corner: the bench that stopped with 'Timestep too small' (slew 1.263 ns, load 0.112208 pF, hand-written RC netlist) runs through and measures" -items [list cell.swinv_1.lib_$corner] [list apply {{corner} {
+        set dir [cr::dir point_$corner]
+        set fig [cr::figures [cr::characterize $dir -cell swinv_1 -netlist $cr::rcnet -point $cr::slew $cr::load $corner]]
+        set deck [cr::slurp [file join $dir char $corner swinv_1 point.sp]]
+        # The case still shows the stop: the same deck with the fix taken out stops at its stop time.
+        set before [cr::before_fix $deck 0]
+        regexp -line {^\.tran 1p (\S+)n } $before -> stop
+        set bdir [cr::dir before_$corner]
+        cr::expect {[catch {swelk::spice::run $bdir before $before {d1 s1 d2 s2}} err]} \
+            "the deck before the fix ran through: the case no longer shows the stop"
+        set log [cr::slurp [file join $bdir before.log]]
+        cr::expect {[regexp {Timestep too small; time = (\S+),} $log -> t]} "the deck before the fix failed otherwise: $err"
+        cr::expect {abs($t - $stop * 1e-9) < 1e-12} "the deck before the fix stopped at $t s, not at its stop time $stop ns"
+        # The same deck before the fix, its stop time 0.3 ps later (off the steps' grid), runs
+        # through; its delays and transitions equal the characterizer's (swinv_1 is negative
+        # unate: window 1 holds the output's fall, window 2 its rise).
+        set r [swelk::spice::run [cr::dir nudged_$corner] nudged [cr::before_fix $deck 0.0003] {d1 s1 d2 s2}]
+        foreach {k m} {cell_fall d1 fall_transition s1 cell_rise d2 rise_transition s2} {
+            set want [expr {[dict get $r $m] * 1e9}]
+            set got [dict get $fig $k]
+            cr::expect {$want > 0 && abs($got - $want) <= 1e-4 * $want} "$k: the characterizer gave $got ns, the deck before the fix $want ns"
+        }
+        puts "      [join [lmap k {cell_fall cell_rise fall_transition rise_transition} {format "%s %s" $k [dict get $fig $k]}] {, }] ns"
+    }} $corner]
+}
+
+case "characterizer: a netlist that ngspice rejects (cut before .ends) fails a -point run and the whole cell: exit 1, no figures, no Liberty file" -items {cell.swinv_1.lib_typ} {
+    set dir [cr::dir garbled]
+    set lines [split [string trimright [cr::slurp $cr::rcnet] "\n"] "\n"]
+    cr::expect {[string match -nocase .ends* [lindex $lines end]]} "the hand-written netlist does not end with .ends"
+    set cut [cr::spit [file join $dir cut.spice] [join [lrange $lines 0 end-3] "\n"]\n]
+    set out [cr::characterize_fails [file join $dir point] -cell swinv_1 -netlist $cut -point $cr::slew $cr::load typ]
+    cr::expect {[string match "*ngspice failed*" $out]} "the -point run failed for another reason: $out"
+    cr::expect {![regexp -line {^cell_\w+ } $out]} "the failed -point run printed figures: $out"
+    set lib [file join $dir cell.lib]
+    set out [cr::characterize_fails [cr::cell_run garbled/cell] -cell swinv_1 -netlist $cut typ $lib]
+    cr::expect {[string match "*ngspice failed*" $out]} "the cell run failed for another reason: $out"
+    cr::expect {![file exists $lib] && ![file exists $lib.tmp]} "the failed run left a Liberty file"
+}
+
+# One table point whose ngspice run fails: the hand-written netlist with one more element that
+# ngspice cannot evaluate after 60 ns (ln of -1), which only the deck of the longest table point
+# reaches (its stop lies past 60 ns; every max_capacitance deck and every other table deck stops
+# before). The characterization must fail on that deck, write no Liberty file, and leave no point out.
+case "characterizer: one table point whose ngspice run fails fails the step (exit 1, no Liberty file), never a table point left out" -items {cell.swinv_1.lib_typ} {
+    set dir [cr::dir late_fault]
+    set text [cr::slurp $cr::rcnet]
+    set n [regsub -line {^\.ends} $text "Bfault fault 0 V = time > 60n ? ln(-1) : 0\nRfault fault 0 1k\n.ends" text]
+    cr::expect {$n == 1} "the hand-written netlist has $n .ends lines"
+    set net [cr::spit [file join $dir late_fault.spice] $text]
+    set lib [file join $dir cell.lib]
+    set out [cr::characterize_fails [cr::cell_run late_fault/run] -cell swinv_1 -netlist $net typ $lib]
+    cr::expect {![file exists $lib] && ![file exists $lib.tmp]} "the failed run left a Liberty file"
+    cr::expect {[regexp {ngspice failed on (\S+)/(p\d+_\d+)\.sp:} $out -> d tag]} "the run did not fail on a table point's deck: $out"
+    cr::expect {[string match "*out of range for ln*" [cr::slurp [file join $d $tag.log]]]} "$tag failed for another reason"
+    # Every other deck that ran stops before 60 ns and measured; the failing one stops after.
+    set late {}
+    foreach sp [glob -directory $d *.sp] {
+        regexp -line {^\.tran \S+ (\S+)n } [cr::slurp $sp] -> stop
+        set t [file rootname [file tail $sp]]
+        if {$stop > 60} { lappend late $t; continue }
+        set log [file rootname $sp].log
+        cr::expect {[file exists $log] && [regexp -line {^d2\s+=} [cr::slurp $log]]} "$t did not run through"
+    }
+    cr::expect {$late eq [list $tag]} "decks past 60 ns: {$late}, failing deck $tag"
+}
+
+case "characterizer options: -netlist with no file, -netlist without -cell, -point without -cell or with a bad number, an unknown option: each fails" {
+    set dir [cr::dir options]
+    set none [file join $dir none.spice]
+    set lib [file join $dir x.lib]
+    foreach {args msg} [list \
+            [list -cell swinv_1 -netlist $none -point 1 0.1 typ] "no netlist" \
+            [list -netlist $cr::rcnet typ $lib] "-netlist needs -cell" \
+            [list -point 1 0.1 typ] "-point needs -cell" \
+            [list -cell swinv_1 -netlist $cr::rcnet -point 1 0.1 typ $lib] "takes no OUTFILE" \
+            [list -cell swinv_1 -netlist $cr::rcnet -point 1 x typ] "not a positive number" \
+            [list -cell swinv_1 -netlist $cr::rcnet -point 1 -0.1 typ] "not a positive number" \
+            [list -cell swinv_1 -netlist $cr::rcnet typ] "-cell needs an OUTFILE" \
+            [list -cell swnone -point 1 0.1 typ] "no cell swnone" \
+            [list -cell swinv_1 -pint 1 0.1 typ] "unknown option -pint"] {
+        set out [cr::characterize_fails $dir {*}$args]
+        cr::expect {[string first $msg $out] >= 0} "[join $args { }]: failed for another reason: $out"
+    }
+    cr::expect {![file exists $lib]} "a failed run wrote a Liberty file"
+}
