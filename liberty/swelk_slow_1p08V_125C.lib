@@ -63,70 +63,70 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00474946;
-      rise_capacitance : 0.00474636;
-      fall_capacitance : 0.00475256;
+      capacitance : 0.00314306;
+      rise_capacitance : 0.00319212;
+      fall_capacitance : 0.00309399;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.200931;
+      max_capacitance : 0.201377;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.0338003, 0.0991865, 0.144611, 0.219508, 0.34476, 0.553406, 0.901081", \
-            "0.0652991, 0.133685, 0.179422, 0.254628, 0.380133, 0.588952, 0.93676", \
-            "0.085778, 0.168662, 0.214363, 0.289631, 0.415246, 0.624187, 0.972072", \
-            "0.113272, 0.234799, 0.28523, 0.360415, 0.486034, 0.695054, 1.04304", \
-            "0.147485, 0.330076, 0.406311, 0.501281, 0.628642, 0.837563, 1.18553", \
-            "0.187454, 0.456595, 0.572832, 0.717827, 0.898257, 1.12332, 1.47108", \
-            "0.230138, 0.615116, 0.789049, 1.00977, 1.28638, 1.62621, 2.0423" \
+            "0.0315807, 0.0973232, 0.14285, 0.217923, 0.343456, 0.552565, 0.901014", \
+            "0.0620963, 0.131813, 0.177657, 0.253038, 0.378828, 0.588131, 0.936694", \
+            "0.0810882, 0.166789, 0.212595, 0.28804, 0.413941, 0.623345, 0.972006", \
+            "0.106315, 0.232413, 0.283472, 0.358828, 0.48473, 0.694213, 1.04297", \
+            "0.137411, 0.326449, 0.403726, 0.499526, 0.627328, 0.83672, 1.18546", \
+            "0.173264, 0.451086, 0.568876, 0.715156, 0.896627, 1.12248, 1.47102", \
+            "0.210609, 0.606983, 0.783075, 1.00568, 1.28388, 1.62503, 2.04223" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.0244547, 0.115306, 0.180021, 0.287071, 0.46634, 0.765121, 1.26309", \
-            "0.0372891, 0.115303, 0.180023, 0.28707, 0.466342, 0.76512, 1.26309", \
-            "0.0552144, 0.121581, 0.180856, 0.287065, 0.466342, 0.76512, 1.26309", \
-            "0.084145, 0.153538, 0.20055, 0.292924, 0.466341, 0.765123, 1.26309", \
-            "0.129317, 0.231648, 0.275012, 0.344776, 0.489138, 0.766572, 1.26309", \
-            "0.199395, 0.357627, 0.421639, 0.502326, 0.613818, 0.836422, 1.27715", \
-            "0.31194, 0.552203, 0.652526, 0.775306, 0.927728, 1.12151, 1.46151" \
+            "0.0217094, 0.11267, 0.177517, 0.284818, 0.464479, 0.763923, 1.263", \
+            "0.0357448, 0.112674, 0.177513, 0.284819, 0.464478, 0.763923, 1.263", \
+            "0.052609, 0.119347, 0.178465, 0.28482, 0.464475, 0.763922, 1.263", \
+            "0.0802777, 0.15183, 0.198598, 0.290858, 0.464478, 0.763918, 1.263", \
+            "0.123346, 0.229635, 0.273523, 0.343145, 0.48752, 0.765405, 1.263", \
+            "0.190386, 0.354573, 0.419456, 0.500808, 0.612595, 0.835438, 1.27707", \
+            "0.299085, 0.547401, 0.649147, 0.773051, 0.926344, 1.1208, 1.46144" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.0312058, 0.0868178, 0.125458, 0.189184, 0.295773, 0.473339, 0.769232", \
-            "0.0627492, 0.122405, 0.161341, 0.225332, 0.332122, 0.509832, 0.805817", \
-            "0.0837771, 0.158381, 0.197268, 0.261315, 0.368191, 0.545982, 0.84203", \
-            "0.113373, 0.224262, 0.270128, 0.3341, 0.440908, 0.618719, 0.914813", \
-            "0.152818, 0.320322, 0.389905, 0.476437, 0.587642, 0.765084, 1.06101", \
-            "0.203749, 0.453294, 0.559819, 0.692328, 0.856904, 1.0595, 1.35439", \
-            "0.268392, 0.630428, 0.79126, 0.994107, 1.24729, 1.55756, 1.93667" \
+            "0.0292876, 0.0852392, 0.123966, 0.187837, 0.294664, 0.472623, 0.769175", \
+            "0.0597806, 0.120814, 0.159843, 0.223982, 0.331013, 0.509115, 0.80576", \
+            "0.0794995, 0.156789, 0.195774, 0.259965, 0.367081, 0.545266, 0.841973", \
+            "0.107017, 0.222086, 0.268572, 0.33275, 0.439799, 0.618002, 0.914756", \
+            "0.143491, 0.317011, 0.387544, 0.474839, 0.586534, 0.764368, 1.06095", \
+            "0.190382, 0.448242, 0.556195, 0.68989, 0.855421, 1.05879, 1.35433", \
+            "0.249715, 0.622879, 0.785752, 0.990355, 1.24501, 1.55648, 1.9366" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.0195441, 0.0919735, 0.143642, 0.229134, 0.372285, 0.610886, 1.00854", \
-            "0.032133, 0.0919888, 0.143654, 0.229142, 0.372291, 0.610886, 1.00854", \
-            "0.0486679, 0.0996051, 0.145352, 0.229144, 0.372294, 0.610881, 1.00854", \
-            "0.0763247, 0.133043, 0.167186, 0.237444, 0.372426, 0.610886, 1.00854", \
-            "0.120695, 0.207119, 0.24253, 0.293233, 0.400964, 0.615038, 1.00854", \
-            "0.190755, 0.327595, 0.381105, 0.447529, 0.533157, 0.695063, 1.03149", \
-            "0.303743, 0.518304, 0.603842, 0.707041, 0.833365, 0.99092, 1.23394" \
+            "0.0172501, 0.0898644, 0.141669, 0.22734, 0.370808, 0.609924, 1.00847", \
+            "0.0306757, 0.0899658, 0.141661, 0.227332, 0.370803, 0.609928, 1.00846", \
+            "0.0464829, 0.0978793, 0.143465, 0.227334, 0.370804, 0.609927, 1.00847", \
+            "0.0729949, 0.131899, 0.165715, 0.235849, 0.370959, 0.609927, 1.00846", \
+            "0.115462, 0.205438, 0.241309, 0.292066, 0.399738, 0.614131, 1.00847", \
+            "0.182573, 0.325027, 0.379291, 0.446297, 0.532318, 0.694327, 1.03142", \
+            "0.291624, 0.51417, 0.600987, 0.705162, 0.832228, 0.990365, 1.23389" \
           );
         }
       }
@@ -134,28 +134,28 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.00225486, 0.00253841, 0.0025527, 0.00257248, 0.00260367, 0.00259615, 0.00259547", \
-            "0.00203265, 0.00231454, 0.00239358, 0.00246378, 0.00252, 0.00255351, 0.00257602", \
-            "0.00203769, 0.00221849, 0.0023004, 0.00238696, 0.00245863, 0.00251396, 0.0025512", \
-            "0.00215208, 0.00217494, 0.00222798, 0.00230091, 0.00237908, 0.00245244, 0.00250831", \
-            "0.00250846, 0.00229923, 0.00228158, 0.00229171, 0.00233268, 0.00239325, 0.00245542", \
-            "0.00339162, 0.00281203, 0.00267318, 0.00255842, 0.00248138, 0.00245197, 0.00246173", \
-            "0.00541007, 0.00422088, 0.0038718, 0.00352773, 0.00321141, 0.00295274, 0.00277006" \
+            "0.00188901, 0.00219669, 0.00222598, 0.00224858, 0.00226401, 0.00227266, 0.00227746", \
+            "0.00168992, 0.00198125, 0.0020664, 0.00213775, 0.00219106, 0.00222787, 0.00225185", \
+            "0.0017062, 0.00188784, 0.00197339, 0.0020588, 0.0021324, 0.00218762, 0.00222604", \
+            "0.00183296, 0.00184809, 0.0019004, 0.0019732, 0.00205348, 0.00212602, 0.00218224", \
+            "0.00220477, 0.00197528, 0.0019556, 0.00196567, 0.00200678, 0.00206743, 0.00213001", \
+            "0.00311278, 0.00249418, 0.00235165, 0.00223432, 0.00215622, 0.00212592, 0.00213598", \
+            "0.00516694, 0.00391384, 0.00355685, 0.00320761, 0.00288829, 0.00262764, 0.00244451" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156726, 0.026121, 0.0434011, 0.0723352, 0.120559, 0.200931");
+          index_2 ("0.001, 0.0157074, 0.026179, 0.0434974, 0.0724957, 0.120826, 0.201377");
           values ( \
-            "0.00208789, 0.00234723, 0.0023759, 0.00242385, 0.00240608, 0.00244156, 0.00242217", \
-            "0.00182598, 0.00215981, 0.00224383, 0.00231569, 0.00235845, 0.00239627, 0.00241258", \
-            "0.00181961, 0.00205727, 0.00215414, 0.0022405, 0.00230711, 0.00236006, 0.0023934", \
-            "0.00193471, 0.00199626, 0.00206758, 0.00215097, 0.0022347, 0.0023041, 0.00235637", \
-            "0.00230838, 0.00211364, 0.00210751, 0.00213348, 0.00218907, 0.00225408, 0.00231392", \
-            "0.00322616, 0.00265606, 0.00251766, 0.00240692, 0.00233973, 0.00232118, 0.00233541", \
-            "0.00529411, 0.00415682, 0.00380097, 0.00344547, 0.00311946, 0.0028571, 0.00267521" \
+            "0.00184312, 0.00216263, 0.00218709, 0.00219807, 0.00221149, 0.00221913, 0.00222348", \
+            "0.0016021, 0.00194794, 0.00203373, 0.00210034, 0.00214943, 0.00218232, 0.00220297", \
+            "0.00160131, 0.0018414, 0.00193783, 0.00202599, 0.0020965, 0.00214726, 0.00218085", \
+            "0.00172874, 0.00178193, 0.00185255, 0.00193848, 0.00202305, 0.00209285, 0.00214379", \
+            "0.00211699, 0.00190247, 0.00189505, 0.00192133, 0.00197636, 0.00204192, 0.00210212", \
+            "0.00305808, 0.00245229, 0.00230947, 0.00219637, 0.00212837, 0.00210914, 0.00212325", \
+            "0.00515643, 0.00396357, 0.00359997, 0.00323939, 0.00291007, 0.00264563, 0.00246313" \
           );
         }
       }

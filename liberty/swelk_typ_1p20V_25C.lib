@@ -63,70 +63,70 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0049425;
-      rise_capacitance : 0.00493882;
-      fall_capacitance : 0.00494617;
+      capacitance : 0.00331333;
+      rise_capacitance : 0.00335709;
+      fall_capacitance : 0.00326957;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.311696;
+      max_capacitance : 0.312157;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.0239612, 0.0900242, 0.134987, 0.209186, 0.333315, 0.540125, 0.884755", \
-            "0.0482243, 0.123215, 0.16838, 0.242788, 0.367097, 0.574033, 0.918751", \
-            "0.0613106, 0.156721, 0.20184, 0.276265, 0.400639, 0.607629, 0.952402", \
-            "0.0781497, 0.215886, 0.269303, 0.343877, 0.468207, 0.675224, 1.02004", \
-            "0.0984846, 0.297331, 0.376446, 0.475307, 0.604186, 0.811119, 1.15585", \
-            "0.121015, 0.402403, 0.519451, 0.666957, 0.852224, 1.08323, 1.42797", \
-            "0.142074, 0.532108, 0.700666, 0.917935, 1.19487, 1.53997, 1.96763" \
+            "0.0224998, 0.0888342, 0.133871, 0.208177, 0.332498, 0.539611, 0.884753", \
+            "0.0454249, 0.122032, 0.167264, 0.241788, 0.36628, 0.573519, 0.918749", \
+            "0.0574384, 0.155541, 0.200727, 0.275263, 0.399805, 0.607115, 0.952401", \
+            "0.0727135, 0.214261, 0.268139, 0.342871, 0.467387, 0.67471, 1.02003", \
+            "0.090985, 0.294919, 0.374723, 0.474145, 0.603367, 0.810606, 1.15585", \
+            "0.110836, 0.398875, 0.516883, 0.665214, 0.85116, 1.08271, 1.42797", \
+            "0.12841, 0.52708, 0.696932, 0.915342, 1.19328, 1.53923, 1.96762" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.0157127, 0.109234, 0.17431, 0.281922, 0.462108, 0.762445, 1.263", \
-            "0.032935, 0.109658, 0.174291, 0.281916, 0.462114, 0.762446, 1.263", \
-            "0.0470477, 0.118934, 0.176612, 0.281905, 0.462116, 0.762444, 1.263", \
-            "0.0692271, 0.154367, 0.200379, 0.291021, 0.462226, 0.762442, 1.263", \
-            "0.10382, 0.228674, 0.27743, 0.348708, 0.491544, 0.766137, 1.263", \
-            "0.15922, 0.343178, 0.414975, 0.504989, 0.624485, 0.846846, 1.28423", \
-            "0.251864, 0.516271, 0.624486, 0.759505, 0.928276, 1.14239, 1.48691" \
+            "0.0141734, 0.107558, 0.172683, 0.280464, 0.460931, 0.761704, 1.263", \
+            "0.0313022, 0.108005, 0.172705, 0.280463, 0.460932, 0.761703, 1.263", \
+            "0.0446039, 0.117504, 0.175119, 0.280469, 0.46093, 0.761699, 1.263", \
+            "0.0657967, 0.153339, 0.199105, 0.289715, 0.461055, 0.761703, 1.263", \
+            "0.0988193, 0.227219, 0.276342, 0.347686, 0.49053, 0.765423, 1.263", \
+            "0.152209, 0.340982, 0.413423, 0.503909, 0.623704, 0.84625, 1.28423", \
+            "0.242302, 0.512994, 0.622122, 0.757919, 0.927307, 1.14192, 1.48691" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.0218368, 0.0746039, 0.110479, 0.169699, 0.268784, 0.433877, 0.709", \
-            "0.0466803, 0.10964, 0.145687, 0.205065, 0.304273, 0.469452, 0.744632", \
-            "0.0609784, 0.144845, 0.180848, 0.24023, 0.339473, 0.50469, 0.779901", \
-            "0.0805728, 0.203499, 0.250303, 0.31124, 0.410385, 0.575568, 0.850777", \
-            "0.106486, 0.286986, 0.357096, 0.444054, 0.553251, 0.718109, 0.993113", \
-            "0.139962, 0.400487, 0.505728, 0.637017, 0.800539, 1.0026, 1.27857", \
-            "0.182494, 0.550609, 0.705232, 0.901814, 1.14941, 1.45504, 1.83081" \
+            "0.0207056, 0.073655, 0.10959, 0.168898, 0.26813, 0.433467, 0.708999", \
+            "0.0441744, 0.108686, 0.144795, 0.204263, 0.303619, 0.469042, 0.74463", \
+            "0.0575282, 0.143865, 0.179958, 0.239429, 0.338819, 0.504279, 0.779899", \
+            "0.0755956, 0.202064, 0.249285, 0.310442, 0.409732, 0.575159, 0.850776", \
+            "0.0994858, 0.284841, 0.355572, 0.443029, 0.5526, 0.717699, 0.993112", \
+            "0.130248, 0.397285, 0.50343, 0.635473, 0.799604, 1.00216, 1.27857", \
+            "0.169265, 0.545962, 0.701829, 0.899482, 1.148, 1.45438, 1.83081" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.0118163, 0.0814083, 0.129885, 0.210074, 0.344359, 0.568179, 0.941212", \
-            "0.0276392, 0.082421, 0.129884, 0.210076, 0.344357, 0.56818, 0.941214", \
-            "0.0408871, 0.0931099, 0.133786, 0.210083, 0.344353, 0.568181, 0.941215", \
-            "0.0624552, 0.129672, 0.160165, 0.222996, 0.345759, 0.568178, 0.941215", \
-            "0.0967586, 0.198039, 0.235826, 0.285531, 0.382236, 0.577018, 0.941214", \
-            "0.152286, 0.306523, 0.363587, 0.433925, 0.523675, 0.670335, 0.976301", \
-            "0.245469, 0.475634, 0.564163, 0.672317, 0.80513, 0.970418, 1.20131" \
+            "0.010647, 0.080121, 0.128689, 0.208979, 0.343481, 0.567624, 0.941213", \
+            "0.0263333, 0.0812369, 0.128691, 0.208984, 0.343481, 0.567626, 0.941215", \
+            "0.0390759, 0.0921099, 0.132717, 0.209008, 0.343477, 0.567628, 0.941216", \
+            "0.0595827, 0.128839, 0.159334, 0.222091, 0.344907, 0.567627, 0.941216", \
+            "0.0924199, 0.19689, 0.235012, 0.284859, 0.381539, 0.576506, 0.941215", \
+            "0.145934, 0.304746, 0.362363, 0.433089, 0.523147, 0.669933, 0.976301", \
+            "0.236525, 0.472923, 0.562253, 0.671058, 0.804368, 0.970058, 1.20131" \
           );
         }
       }
@@ -134,28 +134,28 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.00263055, 0.00312302, 0.00318061, 0.00321011, 0.00321707, 0.00323452, 0.00323843", \
-            "0.00252532, 0.0028437, 0.00295572, 0.0030496, 0.00312086, 0.00317176, 0.00320412", \
-            "0.0026748, 0.00275939, 0.00285594, 0.00295597, 0.00305008, 0.0031206, 0.00317101", \
-            "0.00312309, 0.00283636, 0.00285069, 0.00290284, 0.00298231, 0.00306, 0.00312605", \
-            "0.0042206, 0.00334769, 0.00319794, 0.00310018, 0.00306211, 0.00307568, 0.00311436", \
-            "0.00668932, 0.0048819, 0.00444553, 0.00404397, 0.00371153, 0.00347751, 0.0033419", \
-            "0.0119778, 0.00876003, 0.0078224, 0.00686827, 0.00594631, 0.00513078, 0.00447909" \
+            "0.00217083, 0.00270689, 0.00276164, 0.00279329, 0.00281248, 0.00282431, 0.00283046", \
+            "0.00211484, 0.00243537, 0.00254805, 0.00264394, 0.00271712, 0.00276808, 0.00280169", \
+            "0.00228094, 0.00235591, 0.00245033, 0.00255347, 0.00264627, 0.00271793, 0.00276879", \
+            "0.00274963, 0.00243561, 0.00244847, 0.0025017, 0.00257924, 0.00265807, 0.00272399", \
+            "0.00387534, 0.00295129, 0.0027989, 0.00269892, 0.00266098, 0.00267331, 0.00271191", \
+            "0.00638283, 0.00449539, 0.00405175, 0.00364596, 0.00331098, 0.00307555, 0.00293981", \
+            "0.0117177, 0.00838947, 0.00743911, 0.00647643, 0.00554893, 0.00473063, 0.00407705" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243123, 0.0405205, 0.0673263, 0.112211, 0.187018, 0.311696");
+          index_2 ("0.001, 0.0243482, 0.0405804, 0.0674259, 0.112377, 0.187294, 0.312157");
           values ( \
-            "0.00238401, 0.00287122, 0.00295037, 0.00293858, 0.00298969, 0.00299674, 0.0029964", \
-            "0.00220809, 0.00263752, 0.00275525, 0.00283601, 0.00290576, 0.00294757, 0.0029737", \
-            "0.00233503, 0.00253576, 0.00264838, 0.00275429, 0.00284433, 0.00290355, 0.00294622", \
-            "0.0027568, 0.00256335, 0.00261112, 0.00269125, 0.00277879, 0.00285486, 0.00291188", \
-            "0.00382972, 0.00300406, 0.00289095, 0.00283534, 0.00283419, 0.0028677, 0.00290802", \
-            "0.00627554, 0.0044573, 0.00404276, 0.00368037, 0.0034011, 0.00321805, 0.00311631", \
-            "0.0115466, 0.00824315, 0.00729743, 0.00635919, 0.0054812, 0.00473372, 0.00415667" \
+            "0.00207599, 0.00264784, 0.00268065, 0.00269715, 0.00271483, 0.00272447, 0.00273043", \
+            "0.00194337, 0.00237796, 0.00249014, 0.00257748, 0.00264113, 0.00268413, 0.00271089", \
+            "0.00208092, 0.00227163, 0.00238718, 0.00249403, 0.0025806, 0.00264338, 0.00268604", \
+            "0.00252217, 0.00229999, 0.00234934, 0.0024298, 0.0025178, 0.00259389, 0.00265125", \
+            "0.00362428, 0.00274677, 0.00263057, 0.00257366, 0.00257287, 0.00260555, 0.00264654", \
+            "0.00611153, 0.00421074, 0.00378921, 0.00342247, 0.00314039, 0.00295663, 0.0028553", \
+            "0.0114308, 0.00801337, 0.00705455, 0.00610739, 0.00522407, 0.00447329, 0.00389498" \
           );
         }
       }
