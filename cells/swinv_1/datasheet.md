@@ -1,6 +1,6 @@
 # swinv_1
 
-Swelk datasheet of swinv_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 03bf6486fd0b;
+Swelk datasheet of swinv_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit ce3dda10775b (with uncommitted changes);
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -19,42 +19,42 @@ Y = !A (Liberty function)
 
 Sized beside: the kit's sg13g2_inv_1, at the same corner, input slew and load.
 
-The two columns come from two characterizations. Swelk's input capacitance is the whole charge
-drawn from the input over an edge, divided by VDD, averaged over the table's points (the
-output's Miller charge included), and its internal energy is the supply charge less the
-load's; the kit's Liberty does not say how its figures were measured. The kit's column is
-therefore a reference, not a measurement under Swelk's bench.
+The two columns come from two characterizations. Swelk's input capacitance is the load the
+pin puts on its driver: 2 Q / VDD with Q the charge drawn from the input up to its 50 %
+crossing, averaged over the table's points (README, Liberty entry types), and its internal
+energy is the supply charge less the load's; the kit's Liberty does not say how its figures
+were measured. The kit's column is therefore a reference, not a measurement under Swelk's bench.
 
 ## Corner typ: mos_tt, 1.20 V, 25 C
 
-Input slew 0.0966 ns (20-80 %), load 0.0243123 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+Input slew 0.0966 ns (20-80 %), load 0.0243482 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
 
 | figure | unit | swinv_1 | sg13g2_inv_1 | run |
 |---|---|---|---|---|
 | area | um^2 | 9.6768 | 5.4432 | [1] [2] |
-| A input capacitance | pF | 0.0049425 | 0.0028675 | [1] [2] |
-| A->Y delay, output rising (cell_rise) | ns | 0.12322 | 0.13001 | [1] [2] |
-| A->Y delay, output falling (cell_fall) | ns | 0.10964 | 0.12005 | [1] [2] |
-| A->Y output transition, rising (rise_transition) | ns | 0.10966 | 0.11355 | [1] [2] |
-| A->Y output transition, falling (fall_transition) | ns | 0.082421 | 0.091346 | [1] [2] |
-| A->Y internal energy, output rising (rise_power) | pJ | 0.0028437 | 0.0017153 | [1] [2] |
-| A->Y internal energy, output falling (fall_power) | pJ | 0.0026375 | 0.001756 | [1] [2] |
+| A input capacitance | pF | 0.0033133 | 0.0028675 | [1] [2] |
+| A->Y delay, output rising (cell_rise) | ns | 0.12203 | 0.13011 | [1] [2] |
+| A->Y delay, output falling (cell_fall) | ns | 0.10869 | 0.12014 | [1] [2] |
+| A->Y output transition, rising (rise_transition) | ns | 0.10801 | 0.11368 | [1] [2] |
+| A->Y output transition, falling (fall_transition) | ns | 0.081237 | 0.091441 | [1] [2] |
+| A->Y internal energy, output rising (rise_power) | pJ | 0.0024354 | 0.0017155 | [1] [2] |
+| A->Y internal energy, output falling (fall_power) | pJ | 0.002378 | 0.0017562 | [1] [2] |
 | leakage, mean of the input states (cell_leakage_power) | pW | 60.093 | 63.003 | [1] [2] |
 
 ## Corner slow: mos_ss, 1.08 V, 125 C
 
-Input slew 0.0966 ns (20-80 %), load 0.0156726 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+Input slew 0.0966 ns (20-80 %), load 0.0157074 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
 
 | figure | unit | swinv_1 | sg13g2_inv_1 | run |
 |---|---|---|---|---|
 | area | um^2 | 9.6768 | 5.4432 | [3] [4] |
-| A input capacitance | pF | 0.0047495 | 0.0027026 | [3] [4] |
-| A->Y delay, output rising (cell_rise) | ns | 0.13368 | 0.13195 | [3] [4] |
-| A->Y delay, output falling (cell_fall) | ns | 0.1224 | 0.12514 | [3] [4] |
-| A->Y output transition, rising (rise_transition) | ns | 0.1153 | 0.11645 | [3] [4] |
-| A->Y output transition, falling (fall_transition) | ns | 0.091989 | 0.097071 | [3] [4] |
-| A->Y internal energy, output rising (rise_power) | pJ | 0.0023145 | 0.0013711 | [3] [4] |
-| A->Y internal energy, output falling (fall_power) | pJ | 0.0021598 | 0.0013863 | [3] [4] |
+| A input capacitance | pF | 0.0031431 | 0.0027026 | [3] [4] |
+| A->Y delay, output rising (cell_rise) | ns | 0.13181 | 0.13213 | [3] [4] |
+| A->Y delay, output falling (cell_fall) | ns | 0.12081 | 0.12531 | [3] [4] |
+| A->Y output transition, rising (rise_transition) | ns | 0.11267 | 0.11664 | [3] [4] |
+| A->Y output transition, falling (fall_transition) | ns | 0.089966 | 0.097226 | [3] [4] |
+| A->Y internal energy, output rising (rise_power) | pJ | 0.0019812 | 0.0013716 | [3] [4] |
+| A->Y internal energy, output falling (fall_power) | pJ | 0.0019479 | 0.0013869 | [3] [4] |
 | leakage, mean of the input states (cell_leakage_power) | pW | 304.16 | 306.52 | [3] [4] |
 
 ## Supply noise
@@ -65,7 +65,7 @@ supply-noise figure, for Swelk or for the kit.
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 3ec27a1.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 03bf6486fd0b; tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 3ec27a1.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 03bf6486fd0b; tables looked up bilinearly at the Swelk reference point.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 167c1b9, with uncommitted changes.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit ce3dda10775b (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 167c1b9, with uncommitted changes.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit ce3dda10775b (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
