@@ -46,6 +46,11 @@
 #  max_capacitance: bench/tran_arc.sp driven by the table's smallest slew and loaded by the
 #    Liberty's max_capacitance: the slower (greater) of the output's two transitions lies within
 #    5 % of max_cap_slew (bench/reference.tsv).
+#  edge order (internal energy and pin capacitance): swinv_1's rise and fall values of these two
+#    entry types lie closer together (2 to 5 %) than their tolerances, so a rise and fall written
+#    the wrong way round could pass the value checks. At each point where the bench's rise and fall
+#    differ by more than 1 % of their mean, the Liberty's rise minus fall must have the same sign
+#    (a NOTE line where they do not differ so much: a swap then moves no figure by more than 1 %).
 # Why these tolerances: 5 % and 20 % are the §10 limits (the delay, transition, power and leakage
 # tolerances are the arc's 5 %). A halved, doubled or swapped figure, or a minimum written where the
 # mean or the maximum belongs, moves a figure by far more than each tolerance (the tests plant each
@@ -59,6 +64,7 @@ set power_tol 0.05
 set cap_tol 0.20
 set leak_tol 0.05
 set maxcap_tol 0.05
+set order_margin 0.01
 
 proc report {ok what msg} {
     global fails
@@ -67,6 +73,20 @@ proc report {ok what msg} {
 }
 
 proc rel_ok {x ref tol} { return [expr {abs($x - $ref) <= $tol * abs($ref)}] }
+
+# Edge order of a rise/fall pair whose two values lie closer together than the pair's tolerance
+# (internal energy and pin capacitance; see the header): where the bench's rise and fall values
+# differ by more than order_margin of their mean, the Liberty's must differ the same way round.
+# Where they do not, the line is a NOTE (a swap then moves no figure by more than order_margin).
+proc edge_order {what lr lf br bf unit} {
+    global order_margin
+    set diff "bench rise - fall [bench::g [expr {$br - $bf}]] $unit, liberty rise - fall [bench::g [expr {$lr - $lf}]] $unit"
+    if {abs($br - $bf) <= $order_margin * abs($br + $bf) / 2.0} {
+        puts "NOTE $what: not judged: the bench's rise and fall lie within [expr {100 * $order_margin}] % of each other ($diff)"
+        return
+    }
+    report [expr {($br > $bf) == ($lr > $lf)}] $what "$diff (a rise and fall written the wrong way round turn the sign)"
+}
 
 # The input pin's capacitance entries against its delay-equivalent capacitance (bench::pin_cap) at
 # the reference point (SLEW ns, LOAD pF). REF is the bench::tran run at that point: its whole-window
@@ -86,10 +106,12 @@ proc pin_capacitance {corner vdd lc cell netlist in out slew load ref dir} {
         report [rel_ok $lv $bv $cap_tol] "$corner pin $in $attr" \
             "liberty [bench::g $lv] pF, bench [bench::g $bv] pF (delay-equivalent, $how; at $slew ns, $load pF), limit +-[expr {100 * $cap_tol}] % of the bench; not judged: whole-window input charge over VDD [bench::g $qv] pF"
     }
+    edge_order "$corner edge order pin $in rise_capacitance/fall_capacitance" \
+        [bench::lib::attr $pin rise_capacitance] [bench::lib::attr $pin fall_capacitance] $cr $cf pF
 }
 
 proc main {argv} {
-    global fails timing_tables power_tol cap_tol leak_tol maxcap_tol
+    global fails timing_tables power_tol cap_tol leak_tol maxcap_tol order_margin
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {arc entries} \
                                   netlist "" libdir "" run "" in A out Y]]
     set cell [dict get $o cell]
@@ -170,10 +192,12 @@ proc main {argv} {
             set e(fall_power) [expr {1e12 * ($vdd * ($qdd_f + $qss_f) / 2.0 - $cf * $vdd * $vdd / 2.0)}]
             if {$c > [lindex $i2 1] * (1 + 1e-9)} continue
             foreach t {rise_power fall_power} {
-                set lv [bench::lib::lookup [dict get $tables $t] $s $c]
-                report [rel_ok $e($t) $lv $power_tol] "$corner $t at ($s ns, $c pF)" \
-                    "liberty [bench::g $lv] pJ, bench [bench::g $e($t)] pJ, limit +-[expr {100 * $power_tol}] %"
+                set lp($t) [bench::lib::lookup [dict get $tables $t] $s $c]
+                report [rel_ok $e($t) $lp($t) $power_tol] "$corner $t at ($s ns, $c pF)" \
+                    "liberty [bench::g $lp($t)] pJ, bench [bench::g $e($t)] pJ, limit +-[expr {100 * $power_tol}] %"
             }
+            edge_order "$corner edge order rise_power/fall_power at ($s ns, $c pF)" \
+                $lp(rise_power) $lp(fall_power) $e(rise_power) $e(fall_power) pJ
         }
         # Input capacitance.
         {*}$pincap

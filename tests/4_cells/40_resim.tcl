@@ -163,8 +163,22 @@ resimtest::entry_case "cell_rise and cell_fall tables swapped" swap_delay \
     {benchtest::swap_groups cell_rise cell_fall} {"FAIL typ cell_rise *" "FAIL typ cell_fall *"}
 resimtest::entry_case "rise_transition and fall_transition tables swapped" swap_transition \
     {benchtest::swap_groups rise_transition fall_transition} {"FAIL typ rise_transition *" "FAIL typ fall_transition *"}
+# swinv_1's rise and fall internal energies lie 2 to 5 % apart, inside the 5 % tolerance: the
+# swap must fail the edge-order check at every typ point; the value checks may fail too.
 resimtest::entry_case "rise_power and fall_power tables swapped" swap_power \
-    {benchtest::swap_groups rise_power fall_power} {"FAIL typ rise_power *" "FAIL typ fall_power *"}
+    {benchtest::swap_groups rise_power fall_power} \
+    {"FAIL typ edge order rise_power/fall_power at (0.0966 ns,*" "FAIL typ edge order rise_power/fall_power at (0.0186 ns,*"
+     "FAIL typ edge order rise_power/fall_power at (2.5074 ns,*" "?FAIL typ rise_power *" "?FAIL typ fall_power *"}
+# The pin's rise and fall capacitances lie about 3 % apart, inside the 20 % tolerance: written the
+# wrong way round they must fail the edge-order check (the copy starts from the bench's values).
+resimtest::entry_case "rise_capacitance and fall_capacitance of pin A swapped" swap_pin_cap \
+    {apply {{sub} {
+        set r [benchtest::get_attr rise_capacitance "pin (A)" $sub]
+        set f [benchtest::get_attr fall_capacitance "pin (A)" $sub]
+        if {$r == $f} { error "rise and fall capacitance are equal: $r" }
+        set sub [benchtest::set_attr rise_capacitance $f "pin (A)" $sub]
+        return [benchtest::set_attr fall_capacitance $r "pin (A)" $sub]
+    }}} {"FAIL typ edge order pin A rise_capacitance/fall_capacitance*"}
 resimtest::entry_case "cell_rise table halved" half_delay \
     {benchtest::scale_table cell_rise 0.5} {"FAIL typ cell_rise *"}
 resimtest::entry_case "fall_transition table doubled" double_transition \
@@ -197,13 +211,14 @@ foreach {corner attr side} {
 } {
     case "independent bench: the Liberty's $corner pin A $attr 21 % $side the delay-equivalent capacitance fails, only that entry" [string map [list @C@ $corner @A@ $attr @F@ [expr {$side eq "above" ? 1.21 : 0.79}] @S@ $side] {
         set d [resimtest::libcopy resim_pincap_@C@_@A@_@S@ [list [resimtest::scaled @C@ {@A@ @F@}]]]
-        benchtest::fails [list "FAIL @C@ pin A @A@: *"] {*}[resimtest::gate pincap_@C@_@A@_@S@ -checks pincap -libdir $d]
+        # Moving one edge's value by 21 % may turn the edges' order as well.
+        benchtest::fails [list "FAIL @C@ pin A @A@: *" "?FAIL @C@ edge order pin A *"] {*}[resimtest::gate pincap_@C@_@A@_@S@ -checks pincap -libdir $d]
     }]
 }
 case "independent bench: pin A's three capacitance values 19 % off the delay-equivalent capacitance, above and below, at typ and slow pass" {
     set d [resimtest::libcopy resim_pincap_inside [list \
-        [resimtest::scaled typ {capacitance 1.19 rise_capacitance 0.81 fall_capacitance 1.19}] \
-        [resimtest::scaled slow {capacitance 0.81 rise_capacitance 1.19 fall_capacitance 0.81}]]]
+        [resimtest::scaled typ {capacitance 1.19 rise_capacitance 1.19 fall_capacitance 1.19}] \
+        [resimtest::scaled slow {capacitance 0.81 rise_capacitance 0.81 fall_capacitance 0.81}]]]
     puts [join [lsearch -all -inline -glob [split [benchtest::passes {*}[resimtest::gate pincap_inside -checks pincap -libdir $d]] "\n"] "PASS*"] "\n"]
 }
 # The pin capacitance as it was written before the delay-equivalent measure: the whole charge the
@@ -221,6 +236,8 @@ case "independent bench: the whole-window input charge over VDD written as pin A
     set d [resimtest::libcopy resim_pincap_whole $edits]
     set pats {}
     foreach c {typ slow} { foreach a {capacitance rise_capacitance fall_capacitance} { lappend pats "FAIL $c pin A $a: *" } }
+    # The whole-window charge is about equal on both edges: the edge order may fail as well.
+    lappend pats "?FAIL * edge order pin A *"
     benchtest::fails $pats {*}[resimtest::gate pincap_whole -checks pincap -libdir $d]
 }
 case "independent bench: a Liberty file without pin A's fall_capacitance fails" {

@@ -39,7 +39,8 @@ proc benchtest::passes {script args} {
 }
 
 # The gate must fail. Every FAIL line must match one of PATTERNS (glob) and each pattern must match
-# at least one FAIL line; with PATTERNS "ERROR" the gate must stop with an ERROR line instead.
+# at least one FAIL line, but for a pattern written with a leading "?", which FAIL lines may match
+# and need not; with PATTERNS "ERROR" the gate must stop with an ERROR line instead.
 proc benchtest::fails {patterns script args} {
     lassign [run $script {*}$args] rc out
     if {!$rc} { error "$script passed where it must fail: [string range $out 0 400]" }
@@ -50,10 +51,11 @@ proc benchtest::fails {patterns script args} {
     }
     foreach l $lines {
         set ok 0
-        foreach p $patterns { if {[string match $p $l]} { set ok 1 } }
+        foreach p $patterns { if {[string match [string trimleft $p ?] $l]} { set ok 1 } }
         if {!$ok} { error "unexpected failure: $l" }
     }
     foreach p $patterns {
+        if {[string index $p 0] eq "?"} continue
         if {![llength [lsearch -all -inline -glob $lines $p]]} { error "no failure matches '$p': [join $lines { | }]" }
     }
     return $out
