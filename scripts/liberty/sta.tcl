@@ -1,15 +1,17 @@
 # OpenSTA read gate: OpenSTA (sta) reads one Liberty file. Fails (exit 1) on a missing file, a
 # non-zero exit, any line of its output that holds "warning" or "error", or when the library it
 # read holds no cell (OpenSTA passes some faults with a warning only and exits 0).
-#   tclsh scripts/liberty/sta.tcl FILE
+#   tclsh scripts/liberty/sta.tcl ?-run DIR? FILE
+# -run: the folder for OpenSTA's script (default $BUILD/liberty/sta); a test gives its own.
 proc fail {msg} { puts "lib_sta: FAIL $msg"; exit 1 }
-if {[llength $argv] != 1} { puts stderr "usage: tclsh scripts/liberty/sta.tcl FILE"; exit 2 }
+set dir [file join [file dirname [file normalize [info script]]] .. .. build liberty sta]
+if {[info exists ::env(BUILD)] && $::env(BUILD) ne ""} { set dir [file join $::env(BUILD) liberty sta] }
+if {[lindex $argv 0] eq "-run" && [llength $argv] == 3} { set dir [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {[llength $argv] != 1} { puts stderr "usage: tclsh scripts/liberty/sta.tcl ?-run DIR? FILE"; exit 2 }
 set lib [file normalize [lindex $argv 0]]
 if {![file exists $lib]} { fail "no file $lib" }
 if {[auto_execok sta] eq ""} { fail "OpenSTA (sta) is not on PATH" }
 
-set dir [file join [file dirname [file normalize [info script]]] .. .. build liberty sta]
-if {[info exists ::env(BUILD)] && $::env(BUILD) ne ""} { set dir [file join $::env(BUILD) liberty sta] }
 file mkdir $dir
 set f [file tempfile script [file join $dir read_XXXXXX.tcl]]
 puts $f "read_liberty {$lib}"
