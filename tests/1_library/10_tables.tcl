@@ -4,10 +4,10 @@ namespace eval table_tests {
     variable B [swelk::test::build]
     variable spec [file normalize [file join $R .. shared spec swelk-specification.md]]
     variable chk [file join $R scripts tables check.tcl]
-    # A copy of FILE with the line whose first field is KEY changed by `string map MAP`.
+    # A copy of FILE with the line whose first field is KEY changed by `string map MAP`, in the
+    # case's run folder.
     proc damaged {file key map name} {
-        variable B
-        set d [file join $B tests tables]; file mkdir $d
+        set d [swelk::test::work tables]; file mkdir $d
         set f [open $file r]; set t [read $f]; close $f
         set out {}
         foreach l [split $t "\n"] {
@@ -32,9 +32,10 @@ foreach {what key map} {
     "typ models mos_ss"                  typ  {mos_tt mos_ss}
     "slow RC not the kit's typical"      slow {kit_typical kit_worst}
 } {
-    case "Tables: a corner table with $what fails" [list must_fail tclsh $table_tests::chk $table_tests::spec \
-        [file join $table_tests::R tech template.tsv] \
-        [table_tests::damaged [file join $table_tests::R tech corners.tsv] $key $map corners.tsv]]
+    case "Tables: a corner table with $what fails" [list apply {{key map} {
+        must_fail tclsh $table_tests::chk $table_tests::spec [file join $table_tests::R tech template.tsv] \
+            [table_tests::damaged [file join $table_tests::R tech corners.tsv] $key $map corners.tsv]
+    }} $key $map]
 }
 
 foreach {what key map} {
@@ -42,14 +43,16 @@ foreach {what key map} {
     "track offset 0.20"        htrack_offset {0.21 0.20}
     "site width 0.47"          site_width    {0.48 0.47}
 } {
-    case "Tables: a template table with $what fails" [list must_fail tclsh $table_tests::chk $table_tests::spec \
-        [table_tests::damaged [file join $table_tests::R tech template.tsv] $key $map template.tsv] \
-        [file join $table_tests::R tech corners.tsv]]
+    case "Tables: a template table with $what fails" [list apply {{key map} {
+        must_fail tclsh $table_tests::chk $table_tests::spec \
+            [table_tests::damaged [file join $table_tests::R tech template.tsv] $key $map template.tsv] \
+            [file join $table_tests::R tech corners.tsv]
+    }} $key $map]
 }
 
 case "Tables: a missing corner table fails" {
     must_fail tclsh $table_tests::chk $table_tests::spec [file join $table_tests::R tech template.tsv] \
-        [file join $table_tests::B tests tables no_such.tsv]
+        [swelk::test::work tables no_such.tsv]
 }
 
 case "Tables: a corner row with a field missing (unparsed) fails" {

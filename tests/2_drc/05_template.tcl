@@ -4,9 +4,10 @@ namespace eval template_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
     variable chk [file join $R scripts layout template_check.py]
+    # A copy of the template table with KEY set to VALUE, in the case's run folder.
     proc table_with {key value} {
-        variable R; variable B
-        set d [file join $B tests template]; file mkdir $d
+        variable R
+        set d [swelk::test::work template]; file mkdir $d
         set f [open [file join $R tech template.tsv] r]; set t [read $f]; close $f
         set out [lmap l [split $t "\n"] {
             set c [split $l "\t"]
@@ -24,14 +25,15 @@ case "Template: every cell's boundary, rails, NWell and pSD edges and tap strips
 }
 
 foreach {key value} {nwell_edge 2.30 nwell_edge 2.28 psd_edge 1.67 psd_edge 1.71 rail_width 0.50 site_width 0.44} {
-    case "Template: cells checked against a table with $key $value fail" [list must_fail $::env(PYTHON_EXE) \
-        $template_tests::chk [template_tests::table_with $key $value] \
-        [file join $template_tests::R cells cells.tsv] [file join $template_tests::B gds]]
+    case "Template: cells checked against a table with $key $value fail" [list apply {{key value} {
+        must_fail $::env(PYTHON_EXE) $template_tests::chk [template_tests::table_with $key $value] \
+            [file join $template_tests::R cells cells.tsv] [file join $template_tests::B gds]
+    }} $key $value]
 }
 
 case "Template: a missing GDS fails" {
     must_fail $::env(PYTHON_EXE) $template_tests::chk [file join $template_tests::R tech template.tsv] \
-        [file join $template_tests::R cells cells.tsv] [file join $template_tests::B tests template no_gds]
+        [file join $template_tests::R cells cells.tsv] [swelk::test::work template no_gds]
 }
 
 # Each cell drawn by its own Tcl source in Magic on the template (Swelk specification §3, §4).

@@ -56,24 +56,24 @@ case "DRC: the abutment array holds every ordered pair side by side and flipped 
 }
 
 case "DRC gate: exactly one violation (just past the limit of zero) fails" {
-    set d [file join $drc_tests::B tests drc]; file mkdir $d
+    set d [swelk::test::work drc]; file mkdir $d
     set out [must_fail tclsh $drc_tests::gate [drc_tests::one_item_report [file join $d one_item.lyrdb]] swinv_1]
     if {![string match "*1 violations*M1.b*" $out]} { error "failed for another reason: $out" }
 }
 
 case "DRC gate: a missing report fails" {
-    must_fail tclsh $drc_tests::gate [file join $drc_tests::B tests drc no_such.lyrdb] swinv_1
+    must_fail tclsh $drc_tests::gate [swelk::test::work drc no_such.lyrdb] swinv_1
 }
 
 case "DRC gate: a report cut short fails" {
-    set d [file join $drc_tests::B tests drc]; file mkdir $d
+    set d [swelk::test::work drc]; file mkdir $d
     set f [open [drc_tests::report swinv_1 swinv_1] r]; set t [read $f]; close $f
     set f [open [file join $d cut.lyrdb] w]; puts -nonewline $f [string range $t 0 [expr {[string length $t] / 2}]]; close $f
     must_fail tclsh $drc_tests::gate [file join $d cut.lyrdb] swinv_1
 }
 
 case "DRC gate: a garbled report fails" {
-    set d [file join $drc_tests::B tests drc]; file mkdir $d
+    set d [swelk::test::work drc]; file mkdir $d
     set f [open [file join $d garbled.lyrdb] w]; puts $f "<report-database><items><item>"; close $f
     must_fail tclsh $drc_tests::gate [file join $d garbled.lyrdb] swinv_1
 }
@@ -83,7 +83,7 @@ case "DRC gate: a clean report of another cell does not pass for swinv_1" {
 }
 
 case "DRC gate: a report with the violations but few rule categories (a deck that did not run whole) fails" {
-    set d [file join $drc_tests::B tests drc]; file mkdir $d
+    set d [swelk::test::work drc]; file mkdir $d
     set f [open [drc_tests::report swinv_1 swinv_1] r]; set t [read $f]; close $f
     # Keep the first rule category only.
     set a [string first "<categories>" $t]; set b [string first "</category>" $t]; set e [string first "\n </categories>" $t]
@@ -94,7 +94,7 @@ case "DRC gate: a report with the violations but few rule categories (a deck tha
 }
 
 case "DRC fault: a Metal1 spacing cut below rule M1.b in swinv_1 is caught alone and in the array" -items {fault.drc.spacing_cut} {
-    set d [file join $drc_tests::B tests drc spacing_cut]
+    set d [swelk::test::work drc spacing_cut]
     set tree [copy_tree [file join $d tree]]
     apply_patch $tree drc_m1_spacing_cut.patch
     set gds [build_layout $tree swinv_1 [file join $d layout]]

@@ -46,12 +46,12 @@ foreach c $lvs_tests::cells {
 }
 
 case "LVS gate: a missing log fails" {
-    must_fail tclsh $lvs_tests::check swinv_1 [file join $lvs_tests::B tests lvs no_such.log] \
+    must_fail tclsh $lvs_tests::check swinv_1 [swelk::test::work lvs no_such.log] \
         [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B lvs swinv_1 magic swinv_1.spice]
 }
 
 case "LVS gate: a log cut short (before its verdict) fails" {
-    set d [file join $lvs_tests::B tests lvs]; file mkdir $d
+    set d [swelk::test::work lvs]; file mkdir $d
     set f [open [lvs_tests::kit_log swinv_1] r]; set t [read $f]; close $f
     set n [string first "Congratulations" $t]
     if {$n < 0} { error "the real log has no verdict" }
@@ -61,7 +61,7 @@ case "LVS gate: a log cut short (before its verdict) fails" {
 }
 
 case "LVS gate: a garbled log (verdict line damaged) fails" {
-    set d [file join $lvs_tests::B tests lvs]; file mkdir $d
+    set d [swelk::test::work lvs]; file mkdir $d
     set f [open [lvs_tests::kit_log swinv_1] r]; set t [read $f]; close $f
     set f [open [file join $d garbled.log] w]; puts -nonewline $f [string map {"Netlists match." "Netl?sts m#tch."} $t]; close $f
     must_fail tclsh $lvs_tests::check swinv_1 [file join $d garbled.log] \
@@ -70,14 +70,14 @@ case "LVS gate: a garbled log (verdict line damaged) fails" {
 
 case "LVS gate: a missing layout netlist for the port order fails" {
     must_fail tclsh $lvs_tests::check swinv_1 [lvs_tests::kit_log swinv_1] \
-        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [file join $lvs_tests::B tests lvs no_such.spice]
+        [file join $lvs_tests::R cells swinv_1 swinv_1.cdl] [swelk::test::work lvs no_such.spice]
 }
 
 # Builds a damaged copy (PATCH on the sources), runs its whole LVS, and requires the gate to fail
 # on the part named by PATTERN.
 proc lvs_tests::fault {dir patch cell pattern} {
     variable B; variable check
-    set d [file join $B tests lvs $dir]
+    set d [swelk::test::work lvs $dir]
     set tree [swelk::test::copy_tree [file join $d tree]]
     swelk::test::apply_patch $tree $patch
     set out [swelk::test::must_fail tclsh $check {*}[run_copy $tree $cell $d]]

@@ -1,14 +1,20 @@
 # Originality gate (Swelk specification, §6.3): scripts/xor/xor.py on the built cells, on layouts
-# made at test time in $BUILD/tests/xor from the kit's sg13g2_inv_1 (never committed), and on
-# missing and garbled inputs.
+# made at test time from the kit's sg13g2_inv_1 (never committed) by the case "xor: the test layouts
+# were made" in its run folder, and on missing and garbled inputs. The cases that read those
+# layouts need that case.
 package require swelk::table
 namespace eval xortest {
     variable root [swelk::test::root]
     variable build [swelk::test::build]
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
-    variable run [file join $build tests xor]
+    variable run [swelk::test::work xor]
     variable n 0
+    # Set by the case that makes the test layouts: their folder and make_cases.py's output (the
+    # planted areas).
+    variable maker "xor: the test layouts were made"
+    variable cases ""
+    variable areas ""
 }
 
 # Runs the gate; returns {exit-status report-text output}.
@@ -37,8 +43,6 @@ proc xortest::row {text cell} {
 }
 
 file mkdir $xortest::run
-set xortest::made [catch {exec $xortest::py [file join $xortest::root tests cases xor make_cases.py] \
-    $xortest::kit [file join $xortest::build gds swinv_1.gds] [file join $xortest::run cases] 2>@1} xortest::areas]
 
 foreach xortest::cell [swelk::table::cellnames] {
     case "xor: $xortest::cell equals no kit cell" -items [list cell.$xortest::cell.xor] {
@@ -61,13 +65,17 @@ case "xor: the whole library in one run, report in order" {
     if {$p != [llength $cells] * $nk} { error "pairs $p, not [llength $cells] x $nk" }
 }
 
-case "xor: the test layouts were made" {
+case $xortest::maker {
+    set xortest::cases [file join $xortest::run cases]
+    set xortest::made [catch {exec $xortest::py [file join $xortest::root tests cases xor make_cases.py] \
+        $xortest::kit [file join $xortest::build gds swinv_1.gds] $xortest::cases 2>@1} xortest::areas]
+    keep xortest::cases xortest::areas
     if {$xortest::made} { error "make_cases.py: $xortest::areas" }
 }
 
-case "xor: a kit cell's three layers under a Swelk name are caught" {
+case "xor: a kit cell's three layers under a Swelk name are caught" -needs [list $xortest::maker] {
     set out [must_fail {*}[list $xortest::py [file join $xortest::root scripts xor xor.py] \
-        --swelk [file join $xortest::run cases copy] --cells swinv_1 --kit $xortest::kit \
+        --swelk [file join $xortest::cases copy] --cells swinv_1 --kit $xortest::kit \
         --report [file join $xortest::run copy_report.txt]]]
     if {![string match "*swinv_1 equals the kit cell sg13g2_inv_1*" $out]} { error "wrong reason: $out" }
 }
@@ -76,8 +84,8 @@ case "xor: a kit cell's three layers under a Swelk name are caught" {
 # report shows that layer alone.
 foreach xortest::layer {Activ GatPoly Metal1} {
     foreach xortest::side {plus minus} {
-        case "xor: swinv_1 = sg13g2_inv_1 but for a 5 nm strip of $xortest::layer ($xortest::side) is not equal" {
-            lassign [xortest::xor [file join $xortest::run cases ${xortest::layer}_$xortest::side] swinv_1 $xortest::kit] rc text out
+        case "xor: swinv_1 = sg13g2_inv_1 but for a 5 nm strip of $xortest::layer ($xortest::side) is not equal" -needs [list $xortest::maker] {
+            lassign [xortest::xor [file join $xortest::cases ${xortest::layer}_$xortest::side] swinv_1 $xortest::kit] rc text out
             if {$rc} { error "the gate failed where one layer differs: $out" }
             set r [xortest::row $text swinv_1]
             if {[dict get $r kit] ne "sg13g2_inv_1"} { error "least XOR with [dict get $r kit], not sg13g2_inv_1: $r" }
@@ -95,8 +103,8 @@ foreach xortest::layer {Activ GatPoly Metal1} {
 
 # The least XOR area and its kit cell, in both orders: the near cell called kit_a, then kit_b.
 foreach {xortest::order xortest::near xortest::far} {near_a kit_a kit_b near_b kit_b kit_a} {
-    case "xor: the least XOR names the nearest kit cell ($xortest::near near, $xortest::far far)" {
-        lassign [xortest::xor [file join $xortest::build gds] swinv_1 [file join $xortest::run cases $xortest::order kit.gds]] rc text out
+    case "xor: the least XOR names the nearest kit cell ($xortest::near near, $xortest::far far)" -needs [list $xortest::maker] {
+        lassign [xortest::xor [file join $xortest::build gds] swinv_1 [file join $xortest::cases $xortest::order kit.gds]] rc text out
         if {$rc} { error "the gate failed: $out" }
         set r [xortest::row $text swinv_1]
         regexp {(?n)^near (\d+)$} $xortest::areas -> nm2
@@ -119,8 +127,8 @@ case "xor: missing kit GDS fails" {
     if {![string match "*no GDS*nokit.gds*" $out]} { error "wrong reason: $out" }
 }
 
-case "xor: garbled kit GDS and garbled Swelk GDS fail" {
-    set g [file join $xortest::run cases garbled.gds]
+case "xor: garbled kit GDS and garbled Swelk GDS fail" -needs [list $xortest::maker] {
+    set g [file join $xortest::cases garbled.gds]
     set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::build gds] \
                  --cells swinv_1 --kit $g --report [file join $xortest::run r_garbled.txt]]
     if {![string match "*cannot read*" $out]} { error "wrong reason (kit): $out" }
@@ -132,14 +140,14 @@ case "xor: garbled kit GDS and garbled Swelk GDS fail" {
     if {![string match "*cannot read*" $out]} { error "wrong reason (Swelk): $out" }
 }
 
-case "xor: a Swelk GDS with none of the three layers fails" {
-    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::run cases nolayers] \
+case "xor: a Swelk GDS with none of the three layers fails" -needs [list $xortest::maker] {
+    set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::cases nolayers] \
                  --cells swinv_1 --kit $xortest::kit --report [file join $xortest::run r_nolayers.txt]]
     if {![string match "*holds none of Activ, GatPoly, Metal1*" $out]} { error "wrong reason: $out" }
 }
 
-case "xor: a kit GDS with none of the three layers fails" {
+case "xor: a kit GDS with none of the three layers fails" -needs [list $xortest::maker] {
     set out [must_fail $xortest::py [file join $xortest::root scripts xor xor.py] --swelk [file join $xortest::build gds] \
-                 --cells swinv_1 --kit [file join $xortest::run cases kit_nolayers.gds] --report [file join $xortest::run r_kitnolayers.txt]]
+                 --cells swinv_1 --kit [file join $xortest::cases kit_nolayers.gds] --report [file join $xortest::run r_kitnolayers.txt]]
     if {![string match "*holds no cell with a prBoundary*" $out]} { error "wrong reason: $out" }
 }

@@ -1,6 +1,6 @@
 # LEF gate (Swelk specification, §6.5; §9 "a LEF pin moved off its shape"): scripts/lef/gate.tcl
 # on the committed LEF against the regenerated one ("make lef" writes $BUILD/lef/swelk.lef) and
-# the built GDS, then on damaged copies made in $BUILD/tests/lef: LEF text edited here, GDS
+# the built GDS, then on damaged copies made in the case's run folder: LEF text edited here, GDS
 # edited by tests/cases/lef/edit_gds.py. A geometry case passes its own damaged LEF as the
 # regenerated one, so that only the check under test can fail; its reason is then checked.
 package require swelk::table
@@ -8,7 +8,7 @@ namespace eval leftest {
     variable root [swelk::test::root]
     variable build [swelk::test::build]
     variable py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    variable run [file join $build tests lef]
+    variable run [swelk::test::work lef]
     variable committed [file join $root lef swelk.lef]
     variable regen [file join $build lef swelk.lef]
     variable n 0

@@ -1,6 +1,6 @@
 # Liberty (Swelk specification, §2, §6.6, §9, §10): the committed files against the regenerated ones,
 # OpenSTA's read and the project's checker, with their failure cases; the characterizer's picking
-# rules on unequal inputs in both orders. Damaged copies are made under $BUILD/tests/liberty/ from
+# rules on unequal inputs in both orders. Damaged copies are made in the case's run folder from
 # the committed files (liberty/) or from the small hand-written files in tests/cases/liberty/.
 # The regenerated files ($BUILD/liberty/) come from `make liberty`.
 package require swelk::table
@@ -10,7 +10,7 @@ package require swelk::liberty
 namespace eval lt {
     variable root [swelk::test::root]
     variable build [swelk::test::build]
-    variable work [file join [swelk::test::build] tests liberty]
+    variable work [swelk::test::work liberty]
     variable n 0
 }
 
@@ -100,8 +100,8 @@ proc lt::replace_line {path re repl {nth 1}} {
 
 proc lt::check {args} { return [swelk::test::gate tclsh [script liberty/check.tcl] {*}$args] }
 proc lt::check_fails {args} { return [swelk::test::must_fail tclsh [script liberty/check.tcl] {*}$args] }
-proc lt::sta {path} { return [swelk::test::gate tclsh [script liberty/sta.tcl] $path] }
-proc lt::sta_fails {path} { return [swelk::test::must_fail tclsh [script liberty/sta.tcl] $path] }
+proc lt::sta {path} { variable work; return [swelk::test::gate tclsh [script liberty/sta.tcl] -run [file join $work sta] $path] }
+proc lt::sta_fails {path} { variable work; return [swelk::test::must_fail tclsh [script liberty/sta.tcl] -run [file join $work sta] $path] }
 
 proc lt::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 
@@ -384,7 +384,7 @@ case "spice: a failed or missing measurement is an error, never a zero" {
 
 # ---------------------------------------------------------------------------------------------
 # Extraction (specification §6.4): scripts/pex/extract.tcl fails on a missing layout and on a pin order
-# that differs from the hand-written schematic's. Runs in its own build folder under $BUILD.
+# that differs from the hand-written schematic's. Runs in its own build folder, in the case's run folder.
 proc lt::pex_in {build cell} {
     set old [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : ""}]
     set ::env(BUILD) $build

@@ -2,7 +2,8 @@
 # within 5 % or 2 ps, whichever is larger; logic levels within 5 % of VDD of the rail).
 # Gate: scripts/pex/against_model.tcl on $BUILD/pex/<cell>/<cell>_pex.spice ("make pex") and the committed
 # model cells/<cell>/<cell>.v, at the reference point read from the committed Liberty files.
-# Damaged copies (models, netlists) are written under $BUILD/tests/bench/pex.
+# Damaged copies (models, netlists) are written in each case's run folder (bench/pex). The cases
+# just past and inside the limit need the nominal run's delays (its case keeps them).
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval pextest {
@@ -10,6 +11,7 @@ namespace eval pextest {
     variable model [file join [swelk::test::root] cells swinv_1 swinv_1.v]
     variable netlist [file join [swelk::test::build] pex swinv_1 swinv_1_pex.spice]
     variable nominal {}
+    variable nominal_case "bench_pex over both corners passes on the committed model"
     variable work [benchtest::dir pex]
 }
 
@@ -51,20 +53,21 @@ case "extracted swinv_1 against its Verilog model at slow: function, levels and 
 
 # The nominal run over both corners: the netlist's delays, from which the cases below set the
 # model's delays just past and just inside the limit.
-case "bench_pex over both corners passes on the committed model" {
+case $pextest::nominal_case {
     set pextest::nominal [benchtest::passes pex/against_model.tcl -cell swinv_1 -run [file join $pextest::work both]]
+    keep pextest::nominal
 }
 
 foreach corner {typ slow} {
     foreach edge {rise fall} {
         foreach side {above below} {
-            case "bench_pex: the model's $corner $edge delay 5 % or 2 ps + 0.1 ps $side the netlist's fails, only that check" [string map [list @C@ $corner @E@ $edge @S@ $side] {
+            case "bench_pex: the model's $corner $edge delay 5 % or 2 ps + 0.1 ps $side the netlist's fails, only that check" -needs [list $pextest::nominal_case] [string map [list @C@ $corner @E@ $edge @S@ $side] {
                 if {$pextest::nominal eq ""} { error "no nominal run" }
                 set s [benchtest::reported $pextest::nominal "PASS @C@ @E@ delay:*" netlist]
                 set m [pextest::model_with past_@C@_@E@_@S@ @C@ @E@ [benchtest::past $s @S@]]
                 benchtest::fails [list "FAIL @C@ @E@ delay:*"] pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work past_@C@_@E@_@S@]
             }]
-            case "bench_pex: the model's $corner $edge delay just inside the limit $side the netlist's passes" [string map [list @C@ $corner @E@ $edge @S@ $side] {
+            case "bench_pex: the model's $corner $edge delay just inside the limit $side the netlist's passes" -needs [list $pextest::nominal_case] [string map [list @C@ $corner @E@ $edge @S@ $side] {
                 if {$pextest::nominal eq ""} { error "no nominal run" }
                 set s [benchtest::reported $pextest::nominal "PASS @C@ @E@ delay:*" netlist]
                 set m [pextest::model_with inside_@C@_@E@_@S@ @C@ @E@ [benchtest::inside $s @S@]]

@@ -2,11 +2,14 @@
 # whichever is larger) and the comparison of every Liberty entry type with its own simulation
 # (DEVELOPERS.md, Gates: tightly enough to catch a factor of 2, a swapped edge and min for max).
 # Gate: scripts/bench/resim.tcl (decks bench/*.sp, code bench/lib.tcl) on the committed Liberty and
-# $BUILD/pex/swinv_1/swinv_1_pex.spice. Damaged Liberty copies go to $BUILD/tests/bench/resim_*.
+# $BUILD/pex/swinv_1/swinv_1_pex.spice. Damaged Liberty copies go to each case's run folder
+# (bench/resim_*). The cases just past and inside the limit need the arc case's bench values (it
+# keeps them).
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval resimtest {
     variable nominal {}
+    variable nominal_case "independent bench: swinv_1 A->Y arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty"
     variable work [benchtest::dir resim]
     variable si ""; variable li ""
     foreach r [swelk::table::records [file join [swelk::test::root] bench reference.tsv]] {
@@ -20,8 +23,9 @@ proc resimtest::gate {name args} {
     return [list bench/resim.tcl -cell swinv_1 -run [file join $work $name] {*}$args]
 }
 
-case "independent bench: swinv_1 A->Y arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty" -items {cell.swinv_1.resim} {
+case $resimtest::nominal_case -items {cell.swinv_1.resim} {
     set resimtest::nominal [benchtest::passes {*}[resimtest::gate arc -checks arc]]
+    keep resimtest::nominal
     puts [join [lsearch -all -inline -glob [split $resimtest::nominal "\n"] "PASS*"] "\n"]
 }
 
@@ -54,7 +58,7 @@ case "independent bench shares nothing with the characterizer: it runs with swel
 foreach corner {typ slow} {
     foreach tb {cell_rise cell_fall} {
         foreach side {above below} {
-            case "independent bench: the Liberty's $corner $tb at the reference point 5 % or 2 ps + 0.1 ps $side the bench fails, only that entry" [string map [list @C@ $corner @T@ $tb @S@ $side] {
+            case "independent bench: the Liberty's $corner $tb at the reference point 5 % or 2 ps + 0.1 ps $side the bench fails, only that entry" -needs [list $resimtest::nominal_case] [string map [list @C@ $corner @T@ $tb @S@ $side] {
                 if {$resimtest::nominal eq ""} { error "no nominal run" }
                 set b [benchtest::reported $resimtest::nominal "PASS @C@ arc A->Y @T@ *" bench]
                 set v [format %.6g [benchtest::past $b @S@]]
@@ -64,7 +68,7 @@ foreach corner {typ slow} {
         }
     }
 }
-case "independent bench: the Liberty's typ cell_rise just inside the limit on each side passes" {
+case "independent bench: the Liberty's typ cell_rise just inside the limit on each side passes" -needs [list $resimtest::nominal_case] {
     if {$resimtest::nominal eq ""} { error "no nominal run" }
     set b [benchtest::reported $resimtest::nominal "PASS typ arc A->Y cell_rise *" bench]
     foreach side {above below} {

@@ -2,7 +2,7 @@
 # file; §6.6: the Verilog delays come from the Liberty file). Gate: scripts/verilog/check.tcl: the
 # committed model equals the one scripts/verilog/specify.tcl regenerates from the committed Liberty,
 # iverilog compiles it at every corner, and for a logic cell an iverilog run measures the Liberty's
-# delays at the reference point and the function. Damaged copies go to $BUILD/tests/bench/verilog.
+# delays at the reference point and the function. Damaged copies go to each case's run folder.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval vtest {

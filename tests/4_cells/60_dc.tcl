@@ -3,7 +3,7 @@
 # Gate: scripts/pex/dc.tcl. Its limit, with its reason (stated there and printed by it): the
 # current drawn from VDD at the corner's VDD is below 1 pA, because a tap or fill cell holds no device
 # between its rails and 1 pA lies below the off current of a single minimum NMOS at either corner.
-# Damaged netlist copies (tests/cases/bench/dc_faults.tsv) go to $BUILD/tests/bench/dc.
+# Damaged netlist copies (tests/cases/bench/dc_faults.tsv) go to each case's run folder.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval dctest {

@@ -3,7 +3,7 @@
 # the committed Liberty (Swelk) or the kit's Liberty (kit cell) at the stated reference point, every
 # figure is present and names a run with its command and commit; supply noise is said to be not
 # measured yet; swtap says that it has no kit cell. Only figures are compared, so a datasheet made
-# at another commit passes. Damaged copies go to $BUILD/tests/bench/datasheet.
+# at another commit passes. Damaged copies go to each case's run folder.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval dstest {

@@ -8,7 +8,7 @@ namespace eval sdc_tests {
     variable spec [file normalize [file join $R .. shared spec swelk-specification.md]]
     variable sdc [file join $R blocks invchain invchain.sdc]
     variable chk [file join $R scripts block sdc_check.tcl]
-    variable T [file join $B tests block sdc]
+    variable T [swelk::test::work sdc]
     file mkdir $T
     # A copy of the block's SDC with the exact text FROM replaced by TO (once; an error otherwise).
     proc copy_with {from to name} {
@@ -54,8 +54,9 @@ foreach {what from to} {
     "a line cut short"                 "set_max_fanout 8 \[current_design\]" "set_max_fanout 8 \[current_des"
 } {
     incr i
-    case "Block SDC: a copy with $what fails" [list sdc_tests::fails_with {(?n)^SDC FAIL: } tclsh $sdc_tests::chk $sdc_tests::spec \
-        [sdc_tests::copy_with $from $to sdc_$i.sdc]]
+    case "Block SDC: a copy with $what fails" [list apply {{from to i} {
+        sdc_tests::fails_with {(?n)^SDC FAIL: } tclsh $sdc_tests::chk $sdc_tests::spec [sdc_tests::copy_with $from $to sdc_$i.sdc]
+    }} $from $to $i]
 }
 case "Block SDC: a missing SDC fails" [list sdc_tests::fails_with {SDC FAIL: no file} tclsh $sdc_tests::chk $sdc_tests::spec \
     [file join $sdc_tests::T no_such.sdc]]

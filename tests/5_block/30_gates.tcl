@@ -4,7 +4,7 @@
 namespace eval gate_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
-    variable T [file join $B tests block gates]
+    variable T [swelk::test::work gates]
     variable base [file join $R tests cases block sta_pass.rpt]
     file mkdir $T
     proc S {name} { variable R; return [file join $R scripts $name] }

@@ -2,10 +2,11 @@
 # derate on setup and the early derate on hold, at every corner. The block is timed three times:
 # with the SDC's derates, with none, and with each derate's distance from 1 doubled; the slack
 # change of the doubled run must be twice the first (within 2 %).
+package require swelk::table
 namespace eval derate_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
-    variable T [file join $B tests block derate]
+    variable T [swelk::test::work derate]
     file mkdir $T
     proc slurp {p} { if {![file exists $p]} { error "no $p (run make block first)" }; set f [open $p r]; set t [read $f]; close $f; return $t }
     # Times the routed block under SDC text; returns a dict "corner side" -> worst slack.

@@ -1,44 +1,111 @@
 # swelk test library: cases, expected failures, evidence for the unmet list.
 #
 # A test file (tests/<level>/*.tcl) calls
-#   case NAME ?-items {ID ...}? BODY
+#   case NAME ?-items {ID ...}? ?-needs {NAME ...}? BODY
 # BODY passes when it returns and fails when it raises an error (its message is the reason).
 # The items named are rows of the specification's items.tsv: a passing case is this run's
-# evidence for them, a failing one is their reason on the unmet list.
+# evidence for them, a failing one is their reason on the unmet list. -needs names cases of the
+# same file whose state this one reads: it runs after them, with the variables they kept, and
+# fails without running when one of them failed.
+#   keep VAR ...        (in a BODY) stores the variables' values in the case's run folder; a case
+#                       that needs this one gets them back before its body runs.
+#   work ?NAME ...?     the case's own run folder (or a path inside it); nothing else is written.
 #   must_fail SCRIPT    runs SCRIPT (a gate on a damaged or garbled input) and raises an error
 #                       unless the gate reported a failure.
 #   gate ARGS           runs a gate command (exec), returns its output, raises on non-zero exit.
+#
+# tests/run.tcl sources each test file once with mode "list", in which `case` only records the
+# case; then a worker (tests/lib/worker.tcl, one tclsh a case) sources the file again with mode
+# "one", in which only case number `only` runs, in its run folder `dir`, and the worker ends.
 namespace eval swelk::test {
     variable results {}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $root build]}]
+    variable build [file normalize [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $root build]}]]
     variable current_file ""
+    variable mode list
+    variable cases {}
+    variable count 0
+    variable only 0
+    variable want ""
+    variable dir ""
+    variable needed {}
+    variable kept {}
 }
 
 proc swelk::test::case {name args} {
-    variable results
-    variable current_file
+    variable mode; variable count; variable cases; variable current_file; variable only
+    if {![llength $args]} { error "case '$name' has no body" }
     set body [lindex $args end]
     set opts [lrange $args 0 end-1]
+    if {[llength $opts] % 2} { error "case '$name': an option without its value: $opts" }
     set items {}
-    if {[dict exists $opts -items]} { set items [dict get $opts -items] }
+    set needs {}
+    foreach {k v} $opts {
+        switch -- $k {
+            -items { set items $v }
+            -needs { set needs $v }
+            default { error "case '$name': unknown option '$k' (-items, -needs)" }
+        }
+    }
+    incr count
+    if {$mode eq "list"} {
+        lappend cases [dict create file $current_file index $count name $name items $items needs $needs]
+    } elseif {$mode eq "one" && $count == $only} {
+        run_one $name $items $body
+    }
+}
+
+# The worker's case: restores what the needed cases kept, runs BODY, writes the result and ends
+# the process (the rest of the file is not sourced).
+proc swelk::test::run_one {name items body} {
+    variable want; variable dir; variable needed; variable only
     set t0 [clock milliseconds]
-    if {[catch {uplevel #0 $body} err]} {
-        set ok 0
+    set ok 0
+    if {$name ne $want} {
+        set reason "case $only of the file is '$name' in the worker, '$want' in the runner's list"
+    } elseif {[catch {foreach d $needed { restore $d }} err]} {
+        set reason "the state of a needed case could not be read: $err"
+    } elseif {[catch {uplevel #0 $body} err]} {
         set reason [string map {"\n" " | "} $err]
     } else {
         set ok 1
         set reason ""
     }
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    lappend results [list $name $ok $reason $items $current_file]
-    if {$ok} {
-        puts [format "PASS  %-70s %6.1fs" $name $dt]
-    } else {
-        puts [format "FAIL  %-70s %6.1fs" $name $dt]
-        puts "      $reason"
-    }
+    write_atomic [file join $dir result.tcl] [list name $name ok $ok reason $reason items $items time $dt]
     flush stdout
+    exit 0
+}
+
+proc swelk::test::write_atomic {path text} {
+    set f [open $path.tmp w]; puts $f $text; close $f
+    file rename -force $path.tmp $path
+}
+
+proc swelk::test::keep {args} {
+    variable mode; variable dir; variable kept
+    if {$mode ne "one"} { error "keep: only a case's body keeps variables" }
+    foreach v $args {
+        upvar #0 $v x
+        if {![info exists x] || [array exists x]} { error "keep: $v is not a variable with a value" }
+        dict set kept [regsub {^::} $v ""] $x
+    }
+    write_atomic [file join $dir keep.tcl] $kept
+}
+
+# Sets the variables that the case run in folder D kept.
+proc swelk::test::restore {d} {
+    set p [file join $d keep.tcl]
+    if {![file exists $p]} return
+    set f [open $p r]; set kept [read $f]; close $f
+    if {[catch {dict size $kept}]} { error "$p is not a list of names and values" }
+    dict for {v x} $kept { set ::$v $x }
+}
+
+proc swelk::test::work {args} {
+    variable dir
+    if {$dir eq ""} { error "work: no run folder (cases run under tests/run.tcl)" }
+    return [file join $dir {*}$args]
 }
 
 proc swelk::test::gate {args} {
@@ -58,7 +125,7 @@ proc swelk::test::must_fail {args} {
 proc swelk::test::root {} { variable root; return $root }
 proc swelk::test::build {} { variable build; return $build }
 
-namespace eval swelk::test { namespace export case gate must_fail root build }
+namespace eval swelk::test { namespace export case keep work gate must_fail root build }
 
 # --- Damaged copies -----------------------------------------------------------------------------
 # A planted bug is a patch (tests/patches/) applied to a copy of the sources, never to the tree.

@@ -1,12 +1,12 @@
 # Helpers of the bench tests (tests/4_cells/30_pex_sim.tcl ... 70_datasheet.tcl): they run a gate and
 # judge its lines, and they make damaged copies of Liberty files, models, netlists and datasheets.
-# Every copy is written under $BUILD/tests/bench/; nothing in the tree is changed.
+# Every copy is written in the case's run folder (bench/); nothing in the tree is changed.
 package require swelk::table
 
 namespace eval benchtest {
     variable root [swelk::test::root]
     variable build [swelk::test::build]
-    variable work [file join $build tests bench]
+    variable work [swelk::test::work bench]
     variable n 0
 }
 
