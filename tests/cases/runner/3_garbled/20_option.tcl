@@ -1,0 +1,1 @@
+case "runner: a case with an unknown option" -item {runner.one} {}
