@@ -24,8 +24,11 @@ export PDK := ihp-sg13g2
 .PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block
 all: layout drc lvs xor pex liberty lef verilog datasheet block
 
+# The tests run side by side: as many at once as make's own -jN (make -j$(nproc) test), else the
+# runner's default ($SWELK_TEST_JOBS, or the number of cores).
+TEST_JOBS = $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
 test: all
-	tclsh $(ROOT)/tests/run.tcl
+	tclsh $(ROOT)/tests/run.tcl $(if $(TEST_JOBS),-j $(TEST_JOBS))
 
 clean:
 	rm -rf $(BUILD)
