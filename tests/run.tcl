@@ -59,6 +59,10 @@ proc swelk::run::options {argv} {
     if {$jobs eq "" && [catch {exec nproc} jobs]} { usage "the number of cores is unknown (nproc: $jobs); give -j N" }
     if {![string is integer -strict $jobs] || $jobs < 1} { usage "the job count must be a whole number from 1 up, not '$jobs'" }
     if {![llength $levels]} { set levels [lsort [glob -nocomplain -type d -tails -directory $tests {[0-9]_*}]] }
+    set levels [lmap l $levels { string trimright $l / }]
+    foreach l $levels {
+        if {![regexp {^[0-9]_[^/]+$} $l] || ![file isdirectory [file join $tests $l]]} { usage "no level '$l' in $tests" }
+    }
 }
 
 proc swelk::run::now {} { return [clock milliseconds] }

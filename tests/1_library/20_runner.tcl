@@ -3,7 +3,7 @@
 # by side fails the run, is printed in its place and is on the unmet list, in the same order as
 # with one job; a worker that ends without a result, or with a garbled one, is a failing case; a
 # test file that does not parse is a failing case; a case whose needed case failed fails; a wrong
-# job count stops the run.
+# job count or a level that is not there stops the run.
 namespace eval runtest {
     variable R [swelk::test::root]
     variable tree [file join $R tests cases runner]
@@ -91,10 +91,15 @@ case "Runner: a case whose needed case failed fails without running; a -needs of
     runtest::expect {[string match "*cycle*" [runtest::reason $out "runner: a case that needs the next one"]]} "cycle: $out"
 }
 
-case "Runner: a job count of 0, or one that is not a number, stops the run with an error" {
+case "Runner: a job count of 0, or one that is not a number, or a level that is not there stops the run with an error" {
     foreach j {0 x} {
         lassign [runtest::run bad_$j $j 1_mixed] rc out
         runtest::expect {$rc == 2} "-j $j: exit status $rc, not 2: $out"
         runtest::expect {[string match "*job count must be a whole number*" $out]} "-j $j: $out"
+    }
+    foreach l {9_nothing ..} {
+        lassign [runtest::run bad_level 3 $l] rc out
+        runtest::expect {$rc == 2} "level $l: exit status $rc, not 2: $out"
+        runtest::expect {[string match "*no level '$l'*" $out]} "level $l: $out"
     }
 }
