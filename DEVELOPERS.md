@@ -72,10 +72,36 @@ tests/findings.tsv. No release is cut while it holds a row.
 | mk/NN_<step>.mk | each step's make rules; the Makefile includes them all |
 | liberty/, lef/ | committed Liberty and LEF |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
-| tests/run.tcl, tests/<level>/ | tests by level: 1_library, 2_drc, 3_lvs, 4_cells, 5_block |
+| tests/run.tcl, tests/<level>/ | tests by level: 1_library, 2_drc, 3_lvs, 4_cells, 5_block; the runner and its worker (tests/lib/) |
+| tests/benchmark.tcl | build and test time per cell, projected to the library of §4 (not a test); its report tests/benchmark.md |
 | tests/cases/, tests/fixtures/, tests/patches/ | own inputs, outside inputs, planted bugs |
 | build/ | everything built (never committed) |
 
-A test file calls `case NAME -items {ID ...} {BODY}` (tests/lib/testlib.tcl): BODY fails by raising
-an error. The items are rows of items.tsv; a passing case is this run's evidence for them.
-`must_fail CMD ...` runs a gate that must report a failure (non-zero exit).
+## Tests
+A test file calls `case NAME ?-items {ID ...}? ?-needs {NAME ...}? BODY` (tests/lib/testlib.tcl):
+BODY fails by raising an error. The items are rows of items.tsv; a passing case is this run's
+evidence for them. `must_fail CMD ...` runs a gate that must report a failure (non-zero exit);
+`gate CMD ...` one that must pass.
+
+`tclsh tests/run.tcl ?-j N? ?LEVEL ...?` sources each test file once to list its cases, then runs
+every case in a worker of its own: a `tclsh` (tests/lib/worker.tcl) that sources the file again
+and runs that one case's body. Up to N workers run at once (`-j N`, else `SWELK_TEST_JOBS`, else the
+number of cores; `make -jN test` passes N). The results are printed in file order and case order,
+whatever order they end in, and each level ends with its wall time and the sum of its case times.
+For a test file this means:
+- A case writes only in its own run folder, `work` (or `work NAME ...` for a path inside it):
+  `$BUILD/tests/run/<level>/<file>/<case number>/`. Nothing goes to a fixed folder under `$BUILD`,
+  and a gate the case runs gets a run folder or report path inside it (`-run`, `--report`). The
+  worker runs in that folder, so a tool that writes beside itself writes there.
+- The top level of a file defines procedures and lists cases. It runs in the runner and again in
+  every worker, so it runs no tool and writes nothing outside `work`; a damaged copy is made in the
+  body that uses it. Work that several cases read (the XOR test layouts) is a case of its own.
+- Cases share no interpreter: each file requires the packages it uses and reads no variable that a
+  case of another file, or an earlier case of its own, set.
+- A case that reads what another case of the same file computed names it: `-needs [list NAME]`.
+  The needed case calls `keep VAR ...` (full names, e.g. `keep pextest::nominal`) to store the
+  variables in its run folder; they are set again before the dependent body runs. The dependent case
+  runs after it and fails without running ("needs the case ..., which failed") if it failed; a
+  `-needs` that names no case of the file, or cases that need each other, fail.
+- A body that ends its process (`exit`), a worker that writes no result or a garbled one, and a file
+  that cannot be sourced are failing cases, never skips.

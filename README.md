@@ -17,6 +17,13 @@ machine has them. `.ci/run` installs Debian's packages it uses (tcl, tcllib, mak
 stops with a message if a tool that no registry here serves is missing.
 
 The tests end with the unmet list and a line `N passed, N failed`; the run fails if any case fails.
+They run side by side, each case in a worker of its own and its own run folder
+(`$BUILD/tests/run/<level>/<file>/<case number>/`), as many at once as make's `-j` (or
+`tclsh tests/run.tcl -j N ?LEVEL ...?`; without either, `SWELK_TEST_JOBS` or the number of cores).
+The output keeps the file and case order, whatever order the cases end in; each level ends with its
+wall time and the sum of its case times, and `.ci/run` repeats those lines at its end.
+`tclsh tests/benchmark.tcl` measures the build and test time per cell and projects them to the
+library of §4 (its last report: tests/benchmark.md).
 
 ## What is built now
 The spine (issue "The spine"): swinv_1, swtap, swfill_1, swfill_2 and swfill_4 through every
@@ -36,7 +43,7 @@ list.
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
-| tests/ | tests by level (1_library, 2_drc, 3_lvs, 4_cells, 5_block), cases, fixtures, planted patches |
+| tests/ | tests by level (1_library, 2_drc, 3_lvs, 4_cells, 5_block), cases, fixtures, planted patches; the runner (run.tcl, lib/) and the benchmark (benchmark.tcl) |
 
 ## How the layout is made
 Each cell's `layout.tcl` runs in Magic 8.3 with the kit's magicrc. The transistors come from the
