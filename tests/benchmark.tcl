@@ -37,6 +37,7 @@ set corners [swelk::table::corners]
 set steps {}
 if {[dict get $opt -steps] ne ""} {
     foreach l [split [string trim [slurp [dict get $opt -steps]]] "\n"] {
+        if {[string index $l 0] eq "#"} continue
         if {[llength [split $l "\t"]] != 3} { fail "unparsed steps line: $l" }
         lappend steps [split $l "\t"]
     }
@@ -89,6 +90,7 @@ if {[dict get $opt -steps] ne ""} {
     step block_sta - [file join $S block sta.pass]
     file mkdir [file dirname [dict get $opt -out]]
     set f [open [file join [file dirname [dict get $opt -out]] steps.tsv] w]
+    puts $f "# build step times (s) measured by tclsh tests/benchmark.tcl at commit [exec git -C $root rev-parse --short=12 HEAD]"
     foreach s $steps { puts $f [join $s "\t"] }
     close $f
     set steps_from "measured now in $S (make -j1, one target at a time; make's own start, [format %.1f $idle] s, taken off each)"
@@ -283,12 +285,18 @@ foreach {label set} [list "now (measured cells)" $now_set "§4 with the second r
     set t8 [expr {max($tw / 8.0, max([tcl::mathfunc::max 0 {*}$tjobs], [lindex $longest 0]))}]
     set t2 [expr {max($tw / 2.0, max([tcl::mathfunc::max 0 {*}$tjobs], [lindex $longest 0]))}]
     lappend o "| $label | [expr {[llength $set] / 2}] | [mins $work] | [mins $b8] | [mins $b2] | [mins $tw] | [mins $t8] | [mins $t2] |"
-    lappend proj [list $label $s3]
+    # The same build with one characterization job a cell and corner (plus each corner's own part).
+    set s3c {}
+    foreach k $corners {
+        foreach {cell cls} $set { lappend s3c [cell_step char_$k $cls] }
+        lappend s3c [stepval char_$k -]
+    }
+    lappend proj [list $label $s3 [expr {[wall $s1 8] + [wall $s2 8] + [wall $s3c 8]}] [expr {[wall $s1 2] + [wall $s2 2] + [wall $s3c 2]}]]
 }
 lappend o ""
 foreach p $proj {
-    lassign $p label s3
-    lappend o "$label: the characterization stage is [llength $s3] jobs of [join [lmap x $s3 { mins $x }] { and }]; one job a cell and corner would let it spread over the cores."
+    lassign $p label s3 c8 c2
+    lappend o "- $label: the characterization stage is [llength $s3] jobs (one a corner) of [join [lmap x $s3 { mins $x }] { and }]. With one job a cell and corner the build wall would be [mins $c8] on 8 cores and [mins $c2] on 2."
 }
 set text [join $o "\n"]
 file mkdir [file dirname [dict get $opt -out]]
