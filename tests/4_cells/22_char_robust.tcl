@@ -2,7 +2,7 @@
 # "Timestep too small" now measures, and an ngspice run that fails still fails the whole step.
 # Inputs: the small RC netlist written by hand, tests/cases/liberty/swinv_1_rc.spice (no extraction
 # output); the characterizer runs with BUILD set to folders of this test, so that everything it
-# writes lies under $BUILD/tests/char_robust/. Its whole-cell runs read the cell's area from the
+# writes lies in the case's run folder (char_robust/). Its whole-cell runs read the cell's area from the
 # build's layout ($BUILD/cells/swinv_1/layout/swinv_1.mag, make layout), copied into their folders.
 #
 # The stop, as it was: ngspice crosses a settled stretch in equal 5 ps steps, and the time, a sum of
@@ -13,7 +13,7 @@
 package require swelk::spice
 
 namespace eval cr {
-    variable work [file join [swelk::test::build] tests char_robust]
+    variable work [swelk::test::work char_robust]
     variable script [file join [swelk::test::root] scripts liberty characterize.tcl]
     variable rcnet [file join [swelk::test::root] tests cases liberty swinv_1_rc.spice]
     variable slew 1.263

@@ -1,8 +1,8 @@
 # The RC netlist keeps the layout's capacitance (Swelk specification, §6.4; limit §10: each net's
 # total within 1 % of a plain C-only extraction of the same layout). Gate: scripts/pex/cap_check.tcl
 # on $BUILD/pex/<cell>/<cell>_pex.spice and $BUILD/pex/<cell>/plain/<cell>_c.spice ("make pex").
-# Damaged netlists are copies written under $BUILD/tests/bench/pexcap_*; Magic's former recipe is
-# run by the case that needs it, from tests/cases/pex/doubled_recipe.tcl.
+# Damaged netlists are copies written in each case's run folder (bench/pexcap_*); Magic's former
+# recipe is run by the case that needs it, from tests/cases/pex/doubled_recipe.tcl.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval captest {

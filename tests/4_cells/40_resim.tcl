@@ -3,7 +3,9 @@
 # capacitance) and the comparison of every Liberty entry type with its own simulation
 # (DEVELOPERS.md, Gates: tightly enough to catch a factor of 2, a swapped edge and min for max).
 # Gate: scripts/bench/resim.tcl (decks bench/*.sp, code bench/lib.tcl) on the committed Liberty and
-# $BUILD/pex/swinv_1/swinv_1_pex.spice. Damaged Liberty copies go to $BUILD/tests/bench/resim_*.
+# $BUILD/pex/swinv_1/swinv_1_pex.spice. Damaged Liberty copies go to each case's run folder
+# (bench/resim_*). The cases just past and inside the limit need the arc case's bench values (it
+# keeps them).
 # The copies that damage one entry type start from the committed files with pin A's three
 # capacitance values set to the bench's delay-equivalent values (resimtest::libcopy), so that the
 # planted entry is the only one that can fail whatever the committed pin capacitances are; the
@@ -13,6 +15,8 @@ source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval resimtest {
     variable nominal {}
+    variable nominal_case "independent bench: swinv_1 A->Y arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty"
+    variable pincap_case "independent bench: the delay-equivalent capacitance of swinv_1's A measured at typ and slow, rising and falling"
     # The pin capacitance run on the committed files: its output, its exit status, and what it
     # measured: corner -> attribute -> {verdict PASS|FAIL liberty pF bench pF whole pF}.
     variable pincap_out {}
@@ -75,24 +79,26 @@ proc resimtest::scaled {corner vals} {
     return [list $corner [list benchtest::set_pin_attrs swinv_1 A $out]]
 }
 
-case "independent bench: swinv_1 A->Y arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty" -items {cell.swinv_1.resim} {
+case $resimtest::nominal_case -items {cell.swinv_1.resim} {
     set resimtest::nominal [benchtest::passes {*}[resimtest::gate arc -checks arc]]
+    keep resimtest::nominal
     puts [join [lsearch -all -inline -glob [split $resimtest::nominal "\n"] "PASS*"] "\n"]
 }
 
 # The pin's delay-equivalent capacitance, measured on the committed files (whose verdict is the next
 # case's).
-case "independent bench: the delay-equivalent capacitance of swinv_1's A measured at typ and slow, rising and falling" {
+case $resimtest::pincap_case {
     lassign [benchtest::run {*}[resimtest::gate pincap -checks pincap]] resimtest::pincap_rc resimtest::pincap_out
     if {[regexp -line {^\S+: ERROR.*$} $resimtest::pincap_out e]} { error $e }
     set resimtest::eqcap [resimtest::pincaps $resimtest::pincap_out {typ slow}]
+    keep resimtest::pincap_rc resimtest::pincap_out resimtest::eqcap
     dict for {c attrs} $resimtest::eqcap {
         dict for {a r} $attrs {
             puts "      $c $a: bench [dict get $r bench] pF, liberty [dict get $r liberty] pF, whole-window charge over VDD [dict get $r whole] pF"
         }
     }
 }
-case "independent bench: swinv_1's committed pin capacitances within 20 % of the delay-equivalent capacitance at typ and slow" -items {liberty.pin_capacitance} {
+case "independent bench: swinv_1's committed pin capacitances within 20 % of the delay-equivalent capacitance at typ and slow" -items {liberty.pin_capacitance} -needs [list $resimtest::pincap_case] {
     if {$resimtest::pincap_rc eq ""} { error "no nominal pin capacitance run" }
     if {$resimtest::pincap_rc} { error "the bench failed: [benchtest::fails_of $resimtest::pincap_out]" }
 }
@@ -131,7 +137,7 @@ case "independent bench shares nothing with the characterizer: it runs with swel
 foreach corner {typ slow} {
     foreach tb {cell_rise cell_fall} {
         foreach side {above below} {
-            case "independent bench: the Liberty's $corner $tb at the reference point 5 % or 2 ps + 0.1 ps $side the bench fails, only that entry" [string map [list @C@ $corner @T@ $tb @S@ $side] {
+            case "independent bench: the Liberty's $corner $tb at the reference point 5 % or 2 ps + 0.1 ps $side the bench fails, only that entry" -needs [list $resimtest::nominal_case] [string map [list @C@ $corner @T@ $tb @S@ $side] {
                 if {$resimtest::nominal eq ""} { error "no nominal run" }
                 set b [benchtest::reported $resimtest::nominal "PASS @C@ arc A->Y @T@ *" bench]
                 set v [format %.6g [benchtest::past $b @S@]]
@@ -141,7 +147,7 @@ foreach corner {typ slow} {
         }
     }
 }
-case "independent bench: the Liberty's typ cell_rise just inside the limit on each side passes" {
+case "independent bench: the Liberty's typ cell_rise just inside the limit on each side passes" -needs [list $resimtest::nominal_case] {
     if {$resimtest::nominal eq ""} { error "no nominal run" }
     set b [benchtest::reported $resimtest::nominal "PASS typ arc A->Y cell_rise *" bench]
     foreach side {above below} {
@@ -153,7 +159,7 @@ case "independent bench: the Liberty's typ cell_rise just inside the limit on ea
 
 # Entry types, each damaged in a copy of the typ file (the bench's entries run on that corner).
 proc resimtest::entry_case {title name edit patterns} {
-    case "independent bench: $title fails" [list apply {{name edit patterns} {
+    case "independent bench: $title fails" -needs [list $resimtest::pincap_case] [list apply {{name edit patterns} {
         set d [resimtest::libcopy resim_$name [list [list typ [list benchtest::in_cell swinv_1 $edit]]]]
         benchtest::fails $patterns {*}[resimtest::gate $name -checks entries -corners typ -libdir $d]
     }} $name $edit $patterns]
@@ -196,7 +202,7 @@ proc resimtest::halved_attr {dir attr pin pattern} {
     benchtest::fails [list $pattern] {*}[gate $dir -checks entries -corners typ -libdir $d]
 }
 
-case "independent bench: the input pin capacitance halved fails" {
+case "independent bench: the input pin capacitance halved fails" -needs [list $resimtest::pincap_case] {
     resimtest::halved_attr half_cap capacitance A "FAIL typ pin A capacitance*"
 }
 
@@ -209,13 +215,13 @@ foreach {corner attr side} {
     slow rise_capacitance above typ rise_capacitance below
     typ fall_capacitance above  slow fall_capacitance below
 } {
-    case "independent bench: the Liberty's $corner pin A $attr 21 % $side the delay-equivalent capacitance fails, only that entry" [string map [list @C@ $corner @A@ $attr @F@ [expr {$side eq "above" ? 1.21 : 0.79}] @S@ $side] {
+    case "independent bench: the Liberty's $corner pin A $attr 21 % $side the delay-equivalent capacitance fails, only that entry" -needs [list $resimtest::pincap_case] [string map [list @C@ $corner @A@ $attr @F@ [expr {$side eq "above" ? 1.21 : 0.79}] @S@ $side] {
         set d [resimtest::libcopy resim_pincap_@C@_@A@_@S@ [list [resimtest::scaled @C@ {@A@ @F@}]]]
         # Moving one edge's value by 21 % may turn the edges' order as well.
         benchtest::fails [list "FAIL @C@ pin A @A@: *" "?FAIL @C@ edge order pin A *"] {*}[resimtest::gate pincap_@C@_@A@_@S@ -checks pincap -libdir $d]
     }]
 }
-case "independent bench: pin A's three capacitance values 19 % off the delay-equivalent capacitance, above and below, at typ and slow pass" {
+case "independent bench: pin A's three capacitance values 19 % off the delay-equivalent capacitance, above and below, at typ and slow pass" -needs [list $resimtest::pincap_case] {
     set d [resimtest::libcopy resim_pincap_inside [list \
         [resimtest::scaled typ {capacitance 1.19 rise_capacitance 1.19 fall_capacitance 1.19}] \
         [resimtest::scaled slow {capacitance 0.81 rise_capacitance 0.81 fall_capacitance 0.81}]]]
@@ -224,7 +230,7 @@ case "independent bench: pin A's three capacitance values 19 % off the delay-equ
 # The pin capacitance as it was written before the delay-equivalent measure: the whole charge the
 # input draws over an edge's window over VDD (Miller charge included), as the bench measures it
 # at the reference point, in place of the three values at both corners: every line fails.
-case "independent bench: the whole-window input charge over VDD written as pin A's three capacitance values at typ and slow fails" {
+case "independent bench: the whole-window input charge over VDD written as pin A's three capacitance values at typ and slow fails" -needs [list $resimtest::pincap_case] {
     set edits {}
     foreach c {typ slow} {
         set vals {}
@@ -240,7 +246,7 @@ case "independent bench: the whole-window input charge over VDD written as pin A
     lappend pats "?FAIL * edge order pin A *"
     benchtest::fails $pats {*}[resimtest::gate pincap_whole -checks pincap -libdir $d]
 }
-case "independent bench: a Liberty file without pin A's fall_capacitance fails" {
+case "independent bench: a Liberty file without pin A's fall_capacitance fails" -needs [list $resimtest::pincap_case] {
     set d [resimtest::libcopy resim_pincap_noattr [list [list slow [list benchtest::in_cell swinv_1 {benchtest::drop_attr fall_capacitance "pin (A)"}]]]]
     benchtest::fails ERROR {*}[resimtest::gate pincap_noattr -checks pincap -libdir $d]
 }
@@ -297,7 +303,7 @@ case "independent bench picking: the delay-equivalent capacitor is interpolated 
 
 # cell_leakage_power is the mean of the states: the least or the greatest written in its place fails.
 foreach which {min max} {
-    case "independent bench: cell_leakage_power written as the $which of the states (not their mean) fails" [string map [list @W@ $which] {
+    case "independent bench: cell_leakage_power written as the $which of the states (not their mean) fails" -needs [list $resimtest::pincap_case] [string map [list @W@ $which] {
         set edit {apply {{sub} {
             set vals {}
             foreach {- v} [regexp -all -inline {leakage_power \(\) \{\s*value : ([0-9.eE+-]+);} $sub] { lappend vals $v }
@@ -312,7 +318,7 @@ foreach which {min max} {
 # max_capacitance: the load at which the slower transition reaches the limit. Written from the
 # faster transition instead (min for max: about the ratio of the two transitions at the last load
 # larger), or halved, it fails.
-case "independent bench: max_capacitance from the faster output transition (min where the max belongs) fails" {
+case "independent bench: max_capacitance from the faster output transition (min where the max belongs) fails" -needs [list $resimtest::pincap_case] {
     set edit {apply {{sub} {
         set mc [benchtest::get_attr max_capacitance "pin (Y)" $sub]
         # The ratio of the two transitions at the smallest slew and the largest load of the tables.
@@ -333,7 +339,7 @@ case "independent bench picking: the slower transition is the greater, rise or f
         if {$got != $want} { error "slower $a $b gave $got, not $want" }
     }
 }
-case "independent bench: max_capacitance halved fails" {
+case "independent bench: max_capacitance halved fails" -needs [list $resimtest::pincap_case] {
     resimtest::halved_attr maxcap_half max_capacitance Y "FAIL typ max_capacitance*"
 }
 
