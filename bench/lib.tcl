@@ -385,6 +385,15 @@ proc bench::commit {} {
     return $c
 }
 
+# The stop time of a transient whose measurements end at TEND (ns), in steps of at most STEP (ns):
+# 20.5 steps later. ngspice crosses a settled stretch in equal steps, and their sum drifts in double
+# precision; a stop time on that walk's grid can then be reached through a last step of some
+# 1e-21 s, in which the run stops with "Timestep too small". Half a step off the grid, the last
+# step is about STEP / 2. The measurements are not moved.
+proc bench::stop_time {tend step} {
+    return [format %.10g [expr {$tend + 20.5 * $step}]]
+}
+
 # ---------------------------------------------------------------------------------------------
 # Decks. A deck is a template in bench/ whose @NAME@ fields are replaced; a field left over is an
 # error. PINS maps the cell's pins to the bench's nets: {A in Y out VDD vdd VSS vss}.
@@ -437,6 +446,7 @@ proc bench::tran {dir corner cell netlist in out slew load} {
     dict set f T2 $t2
     dict set f T2R [expr {$t2 + $ramp}]
     dict set f TEND $tend
+    dict set f TSTOP [bench::stop_time $tend $step]
     dict set f TLAST [expr {$tend - 0.01}]
     dict set f TSET1 [expr {$t2 - 0.2 * $hold}]
     dict set f TSET2 [expr {$tend - 0.01 - 0.2 * $hold}]
@@ -506,6 +516,7 @@ proc bench::pin_cap {dir corner cell netlist in out slew load caps} {
     dict set f T2 $t2
     dict set f T2R [expr {$t2 + $ramp}]
     dict set f TEND $tend
+    dict set f TSTOP [bench::stop_time $tend $step]
     dict set f TLAST [expr {$tend - 0.01}]
     dict set f STEP [format %.6g $step]
     dict set f LOAD $load

@@ -27,7 +27,8 @@ Cl out 0 @LOAD@p
 * The sweep.
 @SWEEP_LINES@
 .option method=gear
-.tran @STEP@n @TEND@n 0 @STEP@n
+* The run stops 20.5 steps after the last measured time (bench::stop_time in bench/lib.tcl says why).
+.tran @STEP@n @TSTOP@n 0 @STEP@n
 .meas tran d_pin_rise trig v(din) val=@VMID@ fall=1 targ v(pin) val=@VMID@ rise=1
 .meas tran d_pin_fall trig v(din) val=@VMID@ rise=1 targ v(pin) val=@VMID@ fall=1
 @SWEEP_MEAS@

@@ -14,7 +14,8 @@ Vin in 0 PWL(0 0 @T1@n 0 @T1R@n @VDD@ @T2@n @VDD@ @T2R@n 0)
 Xdut @PINS@ @CELL@
 Cl out 0 @LOAD@p
 .option method=gear
-.tran @STEP@n @TEND@n 0 @STEP@n
+* The run stops 20.5 steps after the last measured time (bench::stop_time in bench/lib.tcl says why).
+.tran @STEP@n @TSTOP@n 0 @STEP@n
 .meas tran d_fall trig v(in) val=@VMID@ rise=1 targ v(out) val=@VMID@ fall=1
 .meas tran d_rise trig v(in) val=@VMID@ fall=1 targ v(out) val=@VMID@ rise=1
 .meas tran s_fall trig v(out) val=@V80@ fall=1 targ v(out) val=@V20@ fall=1
