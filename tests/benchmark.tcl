@@ -19,6 +19,13 @@ foreach {k v} $argv {
     dict set opt $k $v
 }
 proc fail {msg} { puts stderr "benchmark: $msg"; exit 1 }
+# A path as the report shows it: relative to the project when it lies inside it.
+proc rel {p} {
+    global root
+    set p [file normalize $p]
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return $p
+}
 proc slurp {p} { if {![file readable $p]} { fail "cannot read $p" }; set f [open $p r]; set t [read $f]; close $f; return $t }
 
 # The model's stated assumptions.
@@ -93,7 +100,7 @@ if {[dict get $opt -steps] ne ""} {
     puts $f "# build step times (s) measured by tclsh tests/benchmark.tcl at commit [exec git -C $root rev-parse --short=12 HEAD]"
     foreach s $steps { puts $f [join $s "\t"] }
     close $f
-    set steps_from "measured now in $S (make -j1, one target at a time; make's own start, [format %.1f $idle] s, taken off each)"
+    set steps_from "measured now in [rel $S] (make -j1, one target at a time; make's own start, [format %.1f $idle] s, taken off each)"
 }
 proc stepval {name cell} {
     global steps
@@ -241,7 +248,7 @@ if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} { append 
 set o {}
 lappend o "# Swelk build and test time per cell, and the §4 library projected" ""
 lappend o "Made by \`tclsh tests/benchmark.tcl [join $argv { }]\` at commit $commit, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]."
-lappend o "Build steps: $steps_from. Test case times: [dict get $opt -results] ([llength $cases] cases)." ""
+lappend o "Build steps: $steps_from. Test case times: [rel [dict get $opt -results]] ([llength $cases] cases)." ""
 lappend o "## Build time per cell (s, one job each)" ""
 lappend o "| cell | [join $cellsteps { | }] | sum |" "|---|[string repeat ---| [llength $cellsteps]]---|"
 foreach c $cells {
