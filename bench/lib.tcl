@@ -425,6 +425,21 @@ proc bench::common_fields {corner cell netlist pinmap} {
                 PINS [pins_line $netlist $cell $pinmap]]
 }
 
+# The times of a two-edge transient (ns) at input slew SLEW (20-80 %) and load LOAD (pF), as deck
+# fields: the input rises from T1 to T1R and falls from T2 to T2R, each edge followed by a hold long
+# enough for the output to settle at the slowest table point (the benches check it); the
+# measurements end at TEND (TLAST just before), the run at TSTOP; STEP is the largest time step.
+proc bench::edge_times {slew load} {
+    set ramp [expr {$slew / 0.6}]
+    set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
+    set t1 0.5
+    set t2 [expr {$t1 + $ramp + $hold}]
+    set tend [expr {$t2 + $ramp + $hold}]
+    set step [expr {min($ramp / 50.0, 0.001)}]
+    return [dict create T1 $t1 T1R [expr {$t1 + $ramp}] T2 $t2 T2R [expr {$t2 + $ramp}] TEND $tend \
+                TSTOP [stop_time $tend $step] TLAST [expr {$tend - 0.01}] STEP [format %.6g $step] HOLD $hold]
+}
+
 # One transient of a one-input cell at input slew SLEW (ns, 20-80 %) and load LOAD (pF).
 # Returns a dict: d_rise d_fall s_rise s_fall (ns, of the output edge), q_* (C, integrals of the
 # current into each source's positive terminal: VDD's and the input's are negative when they
@@ -433,24 +448,11 @@ proc bench::tran {dir corner cell netlist in out slew load} {
     file mkdir $dir
     set vdd [swelk::table::corner $corner vdd]
     set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
-    set ramp [expr {$slew / 0.6}]
-    # The hold after each edge: long enough for the output to settle at the slowest table point
-    # (checked below).
-    set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
-    set t1 0.5
-    set t2 [expr {$t1 + $ramp + $hold}]
-    set tend [expr {$t2 + $ramp + $hold}]
-    set step [expr {min($ramp / 50.0, 0.001)}]
-    dict set f T1 $t1
-    dict set f T1R [expr {$t1 + $ramp}]
-    dict set f T2 $t2
-    dict set f T2R [expr {$t2 + $ramp}]
-    dict set f TEND $tend
-    dict set f TSTOP [bench::stop_time $tend $step]
-    dict set f TLAST [expr {$tend - 0.01}]
-    dict set f TSET1 [expr {$t2 - 0.2 * $hold}]
-    dict set f TSET2 [expr {$tend - 0.01 - 0.2 * $hold}]
-    dict set f STEP [format %.6g $step]
+    # The hold after each edge is checked below: the output has settled.
+    set f [dict merge $f [edge_times $slew $load]]
+    set hold [dict get $f HOLD]
+    dict set f TSET1 [expr {[dict get $f T2] - 0.2 * $hold}]
+    dict set f TSET2 [expr {[dict get $f TLAST] - 0.2 * $hold}]
     dict set f LOAD $load
     dict set f VMID [expr {0.5 * $vdd}]
     dict set f V20 [expr {0.2 * $vdd}]
@@ -493,14 +495,8 @@ proc bench::pin_cap {dir corner cell netlist in out slew load caps} {
     foreach c $caps { if {![string is double -strict $c] || $c <= 0} { error "pin_cap: capacitor '$c' is not a positive number (fF)" } }
     set vdd [swelk::table::corner $corner vdd]
     set f [common_fields $corner $cell $netlist [dict create $in pin $out out VDD vdd VSS vss]]
-    set ramp [expr {$slew / 0.6}]
-    set hold [expr {2.0 + 4.0 * $ramp + 40.0 * $load}]
-    set t1 0.5
-    set t2 [expr {$t1 + $ramp + $hold}]
-    set tend [expr {$t2 + $ramp + $hold}]
-    # A fine step: the drivers' delays are tens of picoseconds and two capacitors of the sweep
-    # differ by a few of them.
-    set step [expr {min($ramp / 50.0, 0.001)}]
+    # The step of bench::edge_times is fine: the drivers' delays are tens of picoseconds and two
+    # capacitors of the sweep differ by a few of them.
     set lines {}; set meas {}
     set k 0
     foreach c $caps {
@@ -511,14 +507,7 @@ proc bench::pin_cap {dir corner cell netlist in out slew load caps} {
     }
     dict set f SWEEP_LINES [join $lines "\n"]
     dict set f SWEEP_MEAS [join $meas "\n"]
-    dict set f T1 $t1
-    dict set f T1R [expr {$t1 + $ramp}]
-    dict set f T2 $t2
-    dict set f T2R [expr {$t2 + $ramp}]
-    dict set f TEND $tend
-    dict set f TSTOP [bench::stop_time $tend $step]
-    dict set f TLAST [expr {$tend - 0.01}]
-    dict set f STEP [format %.6g $step]
+    set f [dict merge $f [edge_times $slew $load]]
     dict set f LOAD $load
     dict set f VMID [expr {0.5 * $vdd}]
     writefile [file join $dir pin_cap.sp] [fill pin_cap.sp $f]

@@ -2,7 +2,7 @@
 # "Timestep too small" now measures, and an ngspice run that fails still fails the whole step.
 # Inputs: the small RC netlist written by hand, tests/cases/liberty/swinv_1_rc.spice (no extraction
 # output); the characterizer runs with BUILD set to folders of this test, so that everything it
-# writes lies in the case's run folder (char_robust/). Its whole-cell runs read the cell's area from the
+# writes lies in the case's run folder (bench/). Its whole-cell runs read the cell's area from the
 # build's layout ($BUILD/cells/swinv_1/layout/swinv_1.mag, make layout), copied into their folders.
 #
 # The stop, as it was: ngspice crosses a settled stretch in equal 5 ps steps, and the time, a sum of
@@ -11,27 +11,17 @@
 # converge (swelk::spice::tran says more). At slew 1.263 ns and load 0.112208 pF the deck's stop
 # time lay on that grid.
 package require swelk::spice
+source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval cr {
-    variable work [swelk::test::work char_robust]
     variable script [file join [swelk::test::root] scripts liberty characterize.tcl]
     variable rcnet [file join [swelk::test::root] tests cases liberty swinv_1_rc.spice]
     variable slew 1.263
     variable load 0.112208
 }
 
-proc cr::slurp {p} { set f [open $p r]; set d [read $f]; close $f; return $d }
-proc cr::spit {p d} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $d; close $f; return $p }
 proc cr::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 
-# A fresh folder of this test.
-proc cr::dir {name} {
-    variable work
-    set d [file join $work $name]
-    file delete -force $d
-    file mkdir $d
-    return $d
-}
 
 # The characterizer with BUILD=DIR (a folder of this test): its output (gate) or, for must_fail,
 # the output of the run that had to fail.
@@ -48,7 +38,7 @@ proc cr::characterize_fails {dir args} {
 # area from (the build's own, from make layout), so that such a run could reach the writing of
 # its Liberty file.
 proc cr::cell_run {name} {
-    set d [dir $name]
+    set d [benchtest::dir $name]
     set mag [file join [swelk::test::build] cells swinv_1 layout swinv_1.mag]
     if {![file exists $mag]} { error "no layout $mag (run make layout)" }
     file mkdir [file join $d cells swinv_1 layout]
@@ -84,22 +74,22 @@ proc cr::before_fix {deck extra} {
 
 foreach corner {typ slow} {
     case "characterizer $corner: the bench that stopped with 'Timestep too small' (slew 1.263 ns, load 0.112208 pF, hand-written RC netlist) runs through and measures" -items [list cell.swinv_1.lib_$corner] [list apply {{corner} {
-        set dir [cr::dir point_$corner]
+        set dir [benchtest::dir point_$corner]
         set fig [cr::figures [cr::characterize $dir -cell swinv_1 -netlist $cr::rcnet -point $cr::slew $cr::load $corner]]
-        set deck [cr::slurp [file join $dir char $corner swinv_1 point.sp]]
+        set deck [benchtest::readfile [file join $dir char $corner swinv_1 point.sp]]
         # The case still shows the stop: the same deck with the fix taken out stops at its stop time.
         set before [cr::before_fix $deck 0]
         regexp -line {^\.tran 1p (\S+)n } $before -> stop
-        set bdir [cr::dir before_$corner]
+        set bdir [benchtest::dir before_$corner]
         cr::expect {[catch {swelk::spice::run $bdir before $before {d1 s1 d2 s2}} err]} \
             "the deck before the fix ran through: the case no longer shows the stop"
-        set log [cr::slurp [file join $bdir before.log]]
+        set log [benchtest::readfile [file join $bdir before.log]]
         cr::expect {[regexp {Timestep too small; time = (\S+),} $log -> t]} "the deck before the fix failed otherwise: $err"
         cr::expect {abs($t - $stop * 1e-9) < 1e-12} "the deck before the fix stopped at $t s, not at its stop time $stop ns"
         # The same deck before the fix, its stop time 0.3 ps later (off the steps' grid), runs
         # through; its delays and transitions equal the characterizer's (swinv_1 is negative
         # unate: window 1 holds the output's fall, window 2 its rise).
-        set r [swelk::spice::run [cr::dir nudged_$corner] nudged [cr::before_fix $deck 0.0003] {d1 s1 d2 s2}]
+        set r [swelk::spice::run [benchtest::dir nudged_$corner] nudged [cr::before_fix $deck 0.0003] {d1 s1 d2 s2}]
         foreach {k m} {cell_fall d1 fall_transition s1 cell_rise d2 rise_transition s2} {
             set want [expr {[dict get $r $m] * 1e9}]
             set got [dict get $fig $k]
@@ -110,10 +100,10 @@ foreach corner {typ slow} {
 }
 
 case "characterizer: a netlist that ngspice rejects (cut before .ends) fails a -point run and the whole cell: exit 1, no figures, no Liberty file" -items {cell.swinv_1.lib_typ} {
-    set dir [cr::dir garbled]
-    set lines [split [string trimright [cr::slurp $cr::rcnet] "\n"] "\n"]
+    set dir [benchtest::dir garbled]
+    set lines [split [string trimright [benchtest::readfile $cr::rcnet] "\n"] "\n"]
     cr::expect {[string match -nocase .ends* [lindex $lines end]]} "the hand-written netlist does not end with .ends"
-    set cut [cr::spit [file join $dir cut.spice] [join [lrange $lines 0 end-3] "\n"]\n]
+    set cut [benchtest::writefile [file join $dir cut.spice] [join [lrange $lines 0 end-3] "\n"]\n]
     set out [cr::characterize_fails [file join $dir point] -cell swinv_1 -netlist $cut -point $cr::slew $cr::load typ]
     cr::expect {[string match "*ngspice failed*" $out]} "the -point run failed for another reason: $out"
     cr::expect {![regexp -line {^cell_\w+ } $out]} "the failed -point run printed figures: $out"
@@ -128,30 +118,30 @@ case "characterizer: a netlist that ngspice rejects (cut before .ends) fails a -
 # reaches (its stop lies past 60 ns; every max_capacitance deck and every other table deck stops
 # before). The characterization must fail on that deck, write no Liberty file, and leave no point out.
 case "characterizer: one table point whose ngspice run fails fails the step (exit 1, no Liberty file), never a table point left out" -items {cell.swinv_1.lib_typ} {
-    set dir [cr::dir late_fault]
-    set text [cr::slurp $cr::rcnet]
+    set dir [benchtest::dir late_fault]
+    set text [benchtest::readfile $cr::rcnet]
     set n [regsub -line {^\.ends} $text "Bfault fault 0 V = time > 60n ? ln(-1) : 0\nRfault fault 0 1k\n.ends" text]
     cr::expect {$n == 1} "the hand-written netlist has $n .ends lines"
-    set net [cr::spit [file join $dir late_fault.spice] $text]
+    set net [benchtest::writefile [file join $dir late_fault.spice] $text]
     set lib [file join $dir cell.lib]
     set out [cr::characterize_fails [cr::cell_run late_fault/run] -cell swinv_1 -netlist $net typ $lib]
     cr::expect {![file exists $lib] && ![file exists $lib.tmp]} "the failed run left a Liberty file"
     cr::expect {[regexp {ngspice failed on (\S+)/(p\d+_\d+)\.sp:} $out -> d tag]} "the run did not fail on a table point's deck: $out"
-    cr::expect {[string match "*out of range for ln*" [cr::slurp [file join $d $tag.log]]]} "$tag failed for another reason"
+    cr::expect {[string match "*out of range for ln*" [benchtest::readfile [file join $d $tag.log]]]} "$tag failed for another reason"
     # Every other deck that ran stops before 60 ns and measured; the failing one stops after.
     set late {}
     foreach sp [glob -directory $d *.sp] {
-        regexp -line {^\.tran \S+ (\S+)n } [cr::slurp $sp] -> stop
+        regexp -line {^\.tran \S+ (\S+)n } [benchtest::readfile $sp] -> stop
         set t [file rootname [file tail $sp]]
         if {$stop > 60} { lappend late $t; continue }
         set log [file rootname $sp].log
-        cr::expect {[file exists $log] && [regexp -line {^d2\s+=} [cr::slurp $log]]} "$t did not run through"
+        cr::expect {[file exists $log] && [regexp -line {^d2\s+=} [benchtest::readfile $log]]} "$t did not run through"
     }
     cr::expect {$late eq [list $tag]} "decks past 60 ns: {$late}, failing deck $tag"
 }
 
 case "characterizer options: -netlist with no file, -netlist without -cell, -point without -cell or with a bad number, an unknown option: each fails" {
-    set dir [cr::dir options]
+    set dir [benchtest::dir options]
     set none [file join $dir none.spice]
     set lib [file join $dir x.lib]
     foreach {args msg} [list \
