@@ -25,9 +25,29 @@ wall time and the sum of its case times, and `.ci/run` repeats those lines at it
 `tclsh tests/benchmark.tcl` measures the build and test time per cell and projects them to the
 library of §4 (its last report: tests/benchmark.md).
 
+Figures of commit 328ae16 on this 8-core machine:
+- `tclsh tests/run.tcl -j 1`: 368 cases, 448 s wall, 434 s the sum of the case times;
+  `tclsh tests/run.tcl -j 8`: the same 368 cases, 56 s wall (sum of case times 403 s), 13 % of
+  the serial sum. The longest case, the DRC fault of §9 (a Metal1 spacing cut, the kit's DRC on
+  the cell and on the array), takes 32-35 s and bounds the 2_drc level.
+- `tclsh tests/benchmark.tcl -results build/benchmark/test-results-j1.tsv` (the case times of the
+  `-j 1` run): build 3.9 min of work for today's five cells (1.7 min wall on 8 cores, 2.0 on 2) and
+  tests 7.2 min (0.9 min on 8 cores, 3.6 on 2). Projected to the 22 cells of §4 with the second
+  ring, under the model and assumptions that tests/benchmark.md states (a sequential cell's
+  characterization and simulating tests ten times swinv_1's): build 67 min of work, 32 min wall
+  on 8 cores and 36 on 2; tests 183 min of work, 23 min wall on 8 cores and 92 on 2. The 60
+  minutes of §10 would hold on 8 cores (about 55 min) and not on 2. Two things dominate: the
+  characterizer runs each corner's cells in one process (two jobs of 30 and 26 min; one job a cell
+  and corner would give 8.5 min on 8 cores), and the independent bench's cases, which each
+  re-simulate the cell.
+
 ## What is built now
 The spine (issue "The spine"): swinv_1, swtap, swfill_1, swfill_2 and swfill_4 through every
-sign-off step of the specification's §6, and a routed block (§7). The other cells of §4, the
+sign-off step of the specification's §6, and a routed block (§7). Since edition 2 of the
+specification: RC netlists that keep the layout's capacitance (§6.4, gated on every cell), input
+capacitance as a driver sees it (§6.6, checked by the independent bench's own delay-equivalent
+measurement), a characterizer that runs through decks that used to stop ngspice, and tests that
+run side by side. The other cells of §4, the
 counter block, the studies of §8 and the fast corner are not built yet; they are on the unmet
 list.
 

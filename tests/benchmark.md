@@ -1,31 +1,31 @@
 # Swelk build and test time per cell, and the §4 library projected
 
-Made by `tclsh tests/benchmark.tcl -results build/benchmark/test-results-j1.tsv` at commit f0d99073c60c, 2026-12-17.
-Build steps: measured now in /work/wt-runner/build/benchmark/build (make -j1, one target at a time; make's own start, 0.2 s, taken off each). Test case times: build/benchmark/test-results-j1.tsv (333 cases).
+Made by `tclsh tests/benchmark.tcl -results build/benchmark/test-results-j1.tsv -out build/benchmark/benchmark.md` at commit 328ae167438b, 2026-12-17.
+Build steps: measured now in build/benchmark/build (make -j1, one target at a time; make's own start, 0.2 s, taken off each). Test case times: build/benchmark/test-results-j1.tsv (368 cases).
 
 ## Build time per cell (s, one job each)
 
 | cell | layout | drc | lvs | pex | verilog | datasheet | char_typ | char_slow | sum |
 |---|---|---|---|---|---|---|---|---|---|
-| swinv_1 | 1.1 | 16.7 | 3.5 | 0.4 | 0.0 | 0.2 | 16.0 | 15.0 | 52.9 |
-| swtap | 1.0 | 18.0 | 3.6 | 0.3 | 0.0 | 0.1 | 0.0 | 1.0 | 24.1 |
-| swfill_1 | 1.1 | 17.0 | 4.2 | 0.3 | 0.1 | 0.2 | 0.0 | 0.0 | 22.8 |
-| swfill_2 | 0.8 | 13.6 | 4.7 | 0.2 | 0.0 | 0.2 | 0.0 | 0.0 | 19.6 |
-| swfill_4 | 1.0 | 12.1 | 4.5 | 0.3 | 0.1 | 0.2 | 1.0 | 0.0 | 19.2 |
+| swinv_1 | 1.0 | 13.8 | 4.2 | 1.1 | 0.1 | 0.2 | 14.0 | 12.0 | 46.5 |
+| swtap | 1.0 | 12.9 | 5.6 | 1.1 | 0.1 | 0.0 | 1.0 | 0.0 | 21.7 |
+| swfill_1 | 0.9 | 12.9 | 5.4 | 1.1 | 0.1 | 0.1 | 0.0 | 1.0 | 21.6 |
+| swfill_2 | 0.9 | 13.7 | 4.1 | 1.0 | 0.1 | 0.2 | 0.0 | 0.0 | 20.0 |
+| swfill_4 | 1.0 | 14.9 | 4.7 | 1.2 | 0.1 | 0.2 | 0.0 | 0.0 | 22.1 |
 
-Library-wide steps (s): drc_array 16.5, xor 0.4, lef 1.5, char_typ 0.1, char_slow 0.6, block_flow 39.7, block_drc 61.5, block_lvs 5.5, block_sta 0.1.
+Library-wide steps (s): drc_array 16.2, xor 0.3, lef 1.7, char_typ 0.5, char_slow 0.3, block_flow 29.9, block_drc 50.2, block_lvs 3.4, block_sta 0.1.
 
 ## Test time per cell (s, sum of case times)
 
 | cell | its evidence cases (items cell.<cell>.*) | other cases naming it |
 |---|---|---|
-| swinv_1 | 15.0 | 42.1 |
-| swtap | 1.2 | 0.1 |
-| swfill_1 | 1.2 | 0.1 |
-| swfill_2 | 1.2 | 7.7 |
-| swfill_4 | 1.3 | 0.1 |
+| swinv_1 | 50.8 | 64.0 |
+| swtap | 1.6 | 0.2 |
+| swfill_1 | 1.8 | 0.1 |
+| swfill_2 | 1.8 | 11.4 |
+| swfill_4 | 1.7 | 0.1 |
 
-Library-wide cases (gates, faults, block; those naming a cell included): 181.9 s. Longest case: 23.8 s (DRC fault: a Metal1 spacing cut below rule M1.b in swinv_1 is caught alone and in the array).
+Library-wide cases (gates, faults, block; those naming a cell included): 376.4 s. Longest case: 31.7 s (DRC fault: a Metal1 spacing cut below rule M1.b in swinv_1 is caught alone and in the array).
 
 ## Projection
 
@@ -45,8 +45,8 @@ single pool). Assumptions, stated:
 
 | library | cells | build work | build wall, 8 cores | build wall, 2 cores | test work | test wall, 8 cores | test wall, 2 cores |
 |---|---|---|---|---|---|---|---|
-| now (measured cells) | 5 | 4.4 min | 2.1 min | 2.2 min | 3.4 min | 0.4 min | 1.7 min |
-| §4 with the second ring | 22 | 80.0 min | 36.5 min | 41.1 min | 66.0 min | 8.3 min | 33.0 min |
+| now (measured cells) | 5 | 3.9 min | 1.7 min | 2.0 min | 7.2 min | 0.9 min | 3.6 min |
+| §4 with the second ring | 22 | 67.2 min | 31.8 min | 35.7 min | 183.4 min | 22.9 min | 91.7 min |
 
-- now (measured cells): the characterization stage is 2 jobs (one a corner) of 0.3 min and 0.3 min. With one job a cell and corner the build wall would be 2.1 min on 8 cores and 2.2 min on 2.
-- §4 with the second ring: the characterization stage is 2 jobs (one a corner) of 34.7 min and 32.5 min. With one job a cell and corner the build wall would be 10.3 min on 8 cores and 40.0 min on 2.
+- now (measured cells): the characterization stage is 2 jobs (one a corner) of 0.3 min and 0.2 min. With one job a cell and corner the build wall would be 1.6 min on 8 cores and 2.0 min on 2.
+- §4 with the second ring: the characterization stage is 2 jobs (one a corner) of 30.4 min and 26.0 min. With one job a cell and corner the build wall would be 8.5 min on 8 cores and 33.6 min on 2.
