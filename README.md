@@ -167,9 +167,12 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
 
 
-What the pin capacitance check cannot see: swinv_1's rise and fall equivalents differ by about
-3 %, far less than the 20 % of §10, so rise_capacitance and fall_capacitance written the wrong way
-round, or the least or greatest of the two written where their mean belongs, pass it. The bench's
-own edge sense is tested on a stand-in pin of known load that is 1.5 fF larger while rising
-(tests/cases/bench/pin_standin.spice); the Liberty's edge order of these two entries is not
-tested by an independent simulation.
+What the 20 % and 5 % limits alone cannot see: swinv_1's rise and fall pin capacitances differ by
+about 3 %, and its rise and fall internal energies by 2 to 5 %, less than their tolerances, so
+those entries written the wrong way round could pass the value checks. The bench therefore also
+checks their edge order: at each point where its own rise and fall differ by more than 1 %, the
+Liberty's rise minus fall must have the same sign (tests plant both swaps). What stays unseen: the
+least or the greatest of the two pin capacitances written where their mean (`capacitance`) belongs
+moves it by about 1.5 %, inside the 20 %; the mean itself is swelk::liberty::mean, tested on
+unequal inputs in both orders. The bench's own edge sense is tested on a stand-in pin of known
+load that is 1.5 fF larger while rising (tests/cases/bench/pin_standin.spice).
