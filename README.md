@@ -81,8 +81,8 @@ every coupling capacitance twice (Magic issue #550, open; tests/findings.tsv): e
 coupling capacitor to the substrate capacitance of both its nets, as capacitance on the nets'
 resistor nodes (the `rnode` lines of the `.res.ext`), and ext2spice keeps the coupling capacitor as
 well. In swinv_1, net A totalled 0.93 fF where a plain C-only extraction of the same layout gives
-0.57 fF. The Swelk specification, §6.4, leaves three remedies: take the doubled part out of Magic's
-RC netlist, another Magic recipe, or klayout-pex.
+0.57 fF. Three remedies were open (the Swelk specification, §6.4, allows Magic's or klayout-pex's
+parasitics): take the doubled part out of Magic's RC netlist, another Magic recipe, or klayout-pex.
 
 Swelk takes the doubled part out, at its source: scripts/pex/extract.tcl runs Magic twice, and
 between the runs sets every `rnode` capacitance of the `.res.ext` to 0, so that ext2spice writes
@@ -130,7 +130,7 @@ run folders.
   two swinv_1 (scripts/lvs/context.tcl).
 - Originality: a KLayout XOR of Activ, GatPoly and Metal1 of each cell against every cell of the
   kit's sg13g2_stdcell finds no equal pair (build/xor/report.txt).
-- Extraction and simulation: Magic R and C extraction with the doubled coupling taken out (below),
+- Extraction and simulation: Magic R and C extraction with the doubled coupling taken out (above),
   checked net by net against a plain C-only extraction of the same layout (each net's total within
   1 %, Swelk specification §10; scripts/pex/cap_check.tcl); ngspice on the extracted netlist at
   typ and slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test
