@@ -243,6 +243,24 @@ proc bench::lib::related {kind cell out in} {
     if {[llength $l] != 1} { error "Liberty: [llength $l] $kind groups $in->$out, one expected" }
     return [lindex $l 0]
 }
+# The arc pins {IN OUT} of a one-input, one-output cell group: IN and OUT where given (non-empty),
+# else its one pin of direction input and its one of direction output.
+proc bench::lib::io_pins {cell in out} {
+    set ins {}; set outs {}
+    foreach p [groups $cell pin] {
+        set d [attr $p direction]
+        if {$d eq "input"} { lappend ins [lindex [args $p] 0] } elseif {$d eq "output"} { lappend outs [lindex [args $p] 0] }
+    }
+    if {$in eq ""} {
+        if {[llength $ins] != 1} { error "cell [lindex [args $cell] 0]: [llength $ins] input pins, one expected (give -in)" }
+        set in [lindex $ins 0]
+    }
+    if {$out eq ""} {
+        if {[llength $outs] != 1} { error "cell [lindex [args $cell] 0]: [llength $outs] output pins, one expected (give -out)" }
+        set out [lindex $outs 0]
+    }
+    return [list $in $out]
+}
 proc bench::lib::timing {cell out in} { return [related timing $cell $out $in] }
 proc bench::lib::internal_power {cell out in} { return [related internal_power $cell $out $in] }
 
@@ -441,13 +459,20 @@ proc bench::edge_times {slew load} {
 }
 
 # One transient of a one-input cell at input slew SLEW (ns, 20-80 %) and load LOAD (pF).
+# SENSE: the arc's timing sense (negative_unate: the output falls on the input's rise).
 # Returns a dict: d_rise d_fall s_rise s_fall (ns, of the output edge), q_* (C, integrals of the
 # current into each source's positive terminal: VDD's and the input's are negative when they
-# deliver charge), v_* (V).
-proc bench::tran {dir corner cell netlist in out slew load} {
+# deliver charge; q_<source>_inrise/_infall by input edge, q_<source>_out_rise/_out_fall by the
+# output edge that input edge causes), v_* (V).
+proc bench::tran {dir corner cell netlist in out slew load {sense negative_unate}} {
     file mkdir $dir
     set vdd [swelk::table::corner $corner vdd]
     set f [common_fields $corner $cell $netlist [dict create $in in $out out VDD vdd VSS vss]]
+    switch -- $sense {
+        negative_unate { dict set f IN_FOR_RISE fall; dict set f IN_FOR_FALL rise }
+        positive_unate { dict set f IN_FOR_RISE rise; dict set f IN_FOR_FALL fall }
+        default { error "bench::tran: timing sense '$sense' is neither negative_unate nor positive_unate" }
+    }
     # The hold after each edge is checked below: the output has settled.
     set f [dict merge $f [edge_times $slew $load]]
     set hold [dict get $f HOLD]
@@ -466,6 +491,13 @@ proc bench::tran {dir corner cell netlist in out slew load} {
     }
     foreach k {q_vdd_inrise q_vdd_infall q_vss_inrise q_vss_infall q_in_rise q_in_fall v_end_lo v_end_hi v_end_last v_set_hi v_set_last} {
         dict set r $k [lindex [need $m $k $dir] 0]
+    }
+    # Each output edge's charges: the window of the input edge that causes it.
+    set wr [expr {$sense eq "negative_unate" ? "infall" : "inrise"}]
+    set wf [expr {$sense eq "negative_unate" ? "inrise" : "infall"}]
+    foreach s {vdd vss} {
+        dict set r q_${s}_out_rise [dict get $r q_${s}_$wr]
+        dict set r q_${s}_out_fall [dict get $r q_${s}_$wf]
     }
     # The output has settled before each window ends: it moves by less than 0.1 % of VDD over the
     # last fifth of the hold.
@@ -576,6 +608,37 @@ proc bench::dc_levels {dir corner cell netlist in out} {
     return [dict create v_out_inlo $a v_out_inhi $b i_vdd_inlo [expr {-$c}] i_vdd_inhi [expr {-$d}] i_in_inhi [expr {-$e}]]
 }
 
+# The timing sense of a one-input cell from its DC levels (a bench::dc_levels dict) at supply VDD:
+# negative_unate when the output is high with the input low and low with it high, positive_unate
+# the other way; anything else (an output not within 10 % of VDD of a rail, or the same level at
+# both inputs) is an error.
+proc bench::dc_sense {dc vdd} {
+    set lvl {}
+    foreach k {v_out_inlo v_out_inhi} {
+        set v [dict get $dc $k]
+        if {$v >= 0.9 * $vdd} { lappend lvl 1 } elseif {$v <= 0.1 * $vdd} { lappend lvl 0 } else {
+            error "dc_sense: the output at $v V ($k) is at no rail"
+        }
+    }
+    switch -- [join $lvl ""] {
+        10 { return negative_unate }
+        01 { return positive_unate }
+        default { error "dc_sense: the output does not follow the input (levels [join $lvl /])" }
+    }
+}
+
+# DC levels of a tie cell (outputs HIPIN and LOPIN) with LOAD_UA uA drawn from the high output and
+# driven into the low one (bench/tie_levels.sp): v_hi v_lo (V), i_vdd (A, drawn from VDD).
+proc bench::tie_levels {dir corner cell netlist hipin lopin load_ua} {
+    file mkdir $dir
+    set f [common_fields $corner $cell $netlist [dict create $hipin hi $lopin lo VDD vdd VSS vss]]
+    dict set f LOAD_UA $load_ua
+    writefile [file join $dir tie.sp] [fill tie_levels.sp $f]
+    set m [measures [ngspice $dir tie]]
+    lassign [need $m {v_hi v_lo i_vdd} $dir] a b c
+    return [dict create v_hi $a v_lo $b i_vdd [expr {-$c}]]
+}
+
 # DC current of a cell with only VDD and VSS pins: i_vdd (A, drawn from VDD) and i_vss (A, into VSS).
 proc bench::dc_supply {dir corner cell netlist} {
     file mkdir $dir
@@ -642,6 +705,15 @@ endmodule
         if {[dict get $r $k] ni {0 1}} { error "the model's output is [dict get $r $k] ($k)" }
     }
     return $r
+}
+
+# The output ports of module CELL in the Verilog file MODEL, in their order of declaration.
+proc bench::model_outputs {model cell} {
+    set t [readfile $model]
+    if {![regexp "module\\s+$cell\\s*\\((.*?)\\);" $t -> ports]} { error "$model: no module $cell" }
+    set out {}
+    foreach {- name} [regexp -all -inline -- {\moutput\s+(?:wire\s+)?(\w+)} $ports] { lappend out $name }
+    return $out
 }
 
 # The reference point of a cell in a Liberty file: {slew load} (ns, pF), the slew_point-th index_1

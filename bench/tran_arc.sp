@@ -1,6 +1,7 @@
 * Swelk bench deck (bench/tran_arc.sp): one transient of a one-input, one-output cell. The input
 * rises at t1 and falls at t2 with a linear ramp whose 20-80 % time is the Liberty input slew; the
-* output drives a grounded load. Measured: delays (50 % to 50 %), output transitions (20-80 %),
+* output drives a grounded load. Measured: delays (50 % to 50 %; each output edge from the input
+* edge that causes it: the other edge for a negative-unate cell, the same edge for a positive one), output transitions (20-80 %),
 * the charges that VDD delivers, VSS sinks and the input source delivers over each edge's window
 * (from the start of its input ramp to the start of the next one, or the end), and the output
 * near the end of each window, twice, to show that it has settled.
@@ -16,8 +17,8 @@ Cl out 0 @LOAD@p
 .option method=gear
 * The run stops 20.5 steps after the last measured time (bench::stop_time in bench/lib.tcl says why).
 .tran @STEP@n @TSTOP@n 0 @STEP@n
-.meas tran d_fall trig v(in) val=@VMID@ rise=1 targ v(out) val=@VMID@ fall=1
-.meas tran d_rise trig v(in) val=@VMID@ fall=1 targ v(out) val=@VMID@ rise=1
+.meas tran d_fall trig v(in) val=@VMID@ @IN_FOR_FALL@=1 targ v(out) val=@VMID@ fall=1
+.meas tran d_rise trig v(in) val=@VMID@ @IN_FOR_RISE@=1 targ v(out) val=@VMID@ rise=1
 .meas tran s_fall trig v(out) val=@V80@ fall=1 targ v(out) val=@V20@ fall=1
 .meas tran s_rise trig v(out) val=@V20@ rise=1 targ v(out) val=@V80@ rise=1
 .meas tran s_in_rise trig v(in) val=@V20@ rise=1 targ v(in) val=@V80@ rise=1

@@ -8,7 +8,7 @@ lvs: $(foreach c,$(CELLS),$(BUILD)/lvs/$(c).done)
 $(BUILD)/lvs/%.done: $(BUILD)/gds/%.gds $$(ROOT)/cells/$$*/$$*.cdl $(ROOT)/scripts/lvs/kit_lvs.tcl \
                      $(ROOT)/scripts/lvs/context.tcl $(ROOT)/scripts/lvs/magic_ext.tcl $(BUILD)/gds/swinv_1.gds
 	@rm -rf $(BUILD)/lvs/$* && mkdir -p $(BUILD)/lvs/$*/magic
-	@if echo " $(LOGIC) " | grep -q " $* "; then \
+	@if echo " $(DEVICE_CELLS) " | grep -q " $* "; then \
 	  tclsh $(ROOT)/scripts/lvs/kit_lvs.tcl $(BUILD)/gds/$*.gds $(ROOT)/cells/$*/$*.cdl $* $(BUILD)/lvs/$*/kit flat; \
 	else \
 	  tclsh $(ROOT)/scripts/lvs/context.tcl $* $(BUILD)/gds $(BUILD)/lvs/$*/ctx && \

@@ -1,5 +1,6 @@
-# Liberty (Swelk specification, §2, §5, §6.6): scripts/liberty/characterize.tcl writes each core corner's file
-# into $(BUILD)/liberty/ from ngspice runs of the extracted netlists (run folders $(BUILD)/char/<corner>).
+# Liberty (Swelk specification, §2, §5, §6.6): scripts/liberty/characterize.tcl characterizes each cell at
+# each core corner from ngspice runs of its extracted netlist (run folders $(BUILD)/char/<corner>/<cell>),
+# and scripts/liberty/merge.tcl writes each corner's file into $(BUILD)/liberty/.
 # The committed copies are liberty/<same names>; `make liberty-gates` compares them with the
 # regenerated ones and runs OpenSTA and the project's checker on both (tests/4_cells/20_liberty.tcl
 # runs the same gates with their failure cases).
@@ -13,12 +14,20 @@ LIB_DEPS := $(ROOT)/scripts/liberty/characterize.tcl $(ROOT)/lib/tcl/swelk/liber
 .PHONY: liberty-gates liberty-update
 liberty: $(LIB_FILES_OUT)
 
-define SWELK_LIB_RULE
-$(BUILD)/liberty/$(2): $(PEX) $(LIB_DEPS)
-	@mkdir -p $(BUILD)/char
-	tclsh $(ROOT)/scripts/liberty/characterize.tcl $(1) > $(BUILD)/char/$(1).log 2>&1 || { tail -5 $(BUILD)/char/$(1).log; exit 1; }
-	@tail -1 $(BUILD)/char/$(1).log
+# One job a cell and corner (characterize.tcl -cell CELL -part: the cell's group, log beside it in
+# $(BUILD)/char/parts/<corner>/), then scripts/liberty/merge.tcl joins a corner's parts.
+define SWELK_PART_RULE
+$(BUILD)/char/parts/$(1)/$(2).lib: $(BUILD)/pex/$(2)/$(2)_pex.spice $(LIB_DEPS)
+	@mkdir -p $(BUILD)/char/parts/$(1)
+	tclsh $(ROOT)/scripts/liberty/characterize.tcl -cell $(2) -part $(1) $$@ > $(BUILD)/char/parts/$(1)/$(2).log 2>&1 \
+	  || { tail -5 $(BUILD)/char/parts/$(1)/$(2).log; rm -f $$@; exit 1; }
+	@tail -1 $(BUILD)/char/parts/$(1)/$(2).log
 endef
+define SWELK_LIB_RULE
+$(BUILD)/liberty/$(2): $(foreach c,$(CELLS),$(BUILD)/char/parts/$(1)/$(c).lib) $(ROOT)/scripts/liberty/merge.tcl
+	tclsh $(ROOT)/scripts/liberty/merge.tcl $(1) $$@ $(BUILD)/char/parts/$(1)
+endef
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call SWELK_PART_RULE,$(k),$(c)))))
 $(foreach i,$(shell seq 1 2 $(words $(LIB_PAIRS))),$(eval $(call SWELK_LIB_RULE,$(word $(i),$(LIB_PAIRS)),$(word $(shell expr $(i) + 1),$(LIB_PAIRS)))))
 
 liberty-gates: $(LIB_FILES_OUT)

@@ -2,7 +2,10 @@
 # bench/*.sp and its measurement code bench/lib.tcl: nothing of the characterizer's packages is used.
 #
 #   tclsh scripts/bench/resim.tcl -cell CELL ?-corners {typ slow}? ?-checks {arc entries pincap}?
-#                                 ?-netlist FILE? ?-libdir DIR? ?-run DIR?
+#                                 ?-netlist FILE? ?-libdir DIR? ?-run DIR? ?-in PIN -out PIN?
+# The arc's pins default to the Liberty cell's one input and one output pin. Its timing sense is the
+# bench's own, from a DC run at each input level (output high with the input low: negative_unate),
+# and the Liberty's timing_sense is held to it.
 #
 # Reads the Liberty file of each corner (liberty/<file of the corner table>, or DIR/<same name>)
 # and simulates the extracted netlist (default $BUILD/pex/CELL/CELL_pex.spice) at that corner. The
@@ -113,7 +116,7 @@ proc pin_capacitance {corner vdd lc cell netlist in out slew load ref dir} {
 proc main {argv} {
     global fails timing_tables power_tol cap_tol leak_tol maxcap_tol order_margin
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {arc entries} \
-                                  netlist "" libdir "" run "" in A out Y]]
+                                  netlist "" libdir "" run "" in "" out ""]]
     set cell [dict get $o cell]
     if {$cell eq ""} { error "usage: bench_resim.tcl -cell CELL ?-corners LIST? ?-checks {arc entries pincap}? ?-netlist FILE? ?-libdir DIR? ?-run DIR?" }
     set netlist [dict get $o netlist]
@@ -132,7 +135,13 @@ proc main {argv} {
         if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
         set lib [bench::lib::read $lpath]
         set lc [bench::lib::cell $lib $cell]
+        lassign [bench::lib::io_pins $lc $in $out] in out
+        # The arc's sense, the bench's own: the output's DC level at each input level.
+        set dc [bench::dc_levels [file join $run $corner dc] $corner $cell $netlist $in $out]
+        set sense [bench::dc_sense $dc $vdd]
         set tm [bench::lib::timing $lc $out $in]
+        set ls [bench::lib::attr $tm timing_sense]
+        report [expr {$ls eq $sense}] "$corner timing_sense $in->$out" "liberty $ls, bench $sense (the output's DC level at each input level)"
         set ip [bench::lib::internal_power $lc $out $in]
         set tables [dict create]
         foreach t {cell_rise cell_fall rise_transition fall_transition} { dict set tables $t [bench::lib::table [bench::lib::group $tm $t]] }
@@ -151,7 +160,7 @@ proc main {argv} {
         }
         foreach p $points {
             lassign $p s c
-            dict set sims $p [bench::tran [file join $run $corner p[incr k]] $corner $cell $netlist $in $out $s $c]
+            dict set sims $p [bench::tran [file join $run $corner p[incr k]] $corner $cell $netlist $in $out $s $c $sense]
         }
         if {"arc" in $checks} {
             set r [dict get $sims [list $rslew $rload]]
@@ -184,9 +193,9 @@ proc main {argv} {
         foreach p $points {
             lassign $p s c
             set r [dict get $sims $p]
-            # The output rises on the input's fall (inverting arc): window of the input fall.
-            set qdd_r [expr {-[dict get $r q_vdd_infall]}]; set qss_r [dict get $r q_vss_infall]
-            set qdd_f [expr {-[dict get $r q_vdd_inrise]}]; set qss_f [dict get $r q_vss_inrise]
+            # Each output edge's window: that of the input edge that causes it (bench::tran).
+            set qdd_r [expr {-[dict get $r q_vdd_out_rise]}]; set qss_r [dict get $r q_vss_out_rise]
+            set qdd_f [expr {-[dict get $r q_vdd_out_fall]}]; set qss_f [dict get $r q_vss_out_fall]
             set cf [expr {$c * 1e-12}]
             set e(rise_power) [expr {1e12 * ($vdd * ($qdd_r + $qss_r) / 2.0 - $cf * $vdd * $vdd / 2.0)}]
             set e(fall_power) [expr {1e12 * ($vdd * ($qdd_f + $qss_f) / 2.0 - $cf * $vdd * $vdd / 2.0)}]
@@ -201,8 +210,7 @@ proc main {argv} {
         }
         # Input capacitance.
         {*}$pincap
-        # Leakage: each state and the mean.
-        set dc [bench::dc_levels [file join $run $corner dc] $corner $cell $netlist $in $out]
+        # Leakage: each state and the mean (the DC run above).
         set pw(lo) [expr {1e12 * $vdd * [dict get $dc i_vdd_inlo]}]
         set pw(hi) [expr {1e12 * $vdd * ([dict get $dc i_vdd_inhi] + [dict get $dc i_in_inhi])}]
         set states [bench::lib::groups $lc leakage_power]
@@ -223,7 +231,7 @@ proc main {argv} {
         # max_capacitance.
         set mc [bench::lib::attr [bench::lib::pin $lc $out] max_capacitance]
         set target [bench::reference max_cap_slew]
-        set r [bench::tran [file join $run $corner maxcap] $corner $cell $netlist $in $out [lindex $i1 0] $mc]
+        set r [bench::tran [file join $run $corner maxcap] $corner $cell $netlist $in $out [lindex $i1 0] $mc $sense]
         set slow [bench::slower [dict get $r s_rise] [dict get $r s_fall]]
         report [rel_ok $slow $target $maxcap_tol] "$corner max_capacitance of $out" \
             "liberty $mc pF; at it the bench's slower output transition is [bench::g $slow] ns (rise [bench::g [dict get $r s_rise]], fall [bench::g [dict get $r s_fall]]) for $target ns, limit +-[expr {100 * $maxcap_tol}] %"

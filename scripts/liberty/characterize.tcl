@@ -4,6 +4,9 @@
 # OUTFILE defaults to $BUILD/liberty/<the corner's Liberty file, tech/corners.tsv>. Run folder:
 # $BUILD/char/<corner>/<cell>/ (decks, logs, the kit's .spiceinit with one thread).
 #   -cell CELL       characterize CELL alone: OUTFILE (then required) holds a library of that cell.
+#   -part            with -cell: OUTFILE holds CELL's cell group alone, no library header (one job
+#                    a cell and corner; scripts/liberty/merge.tcl joins the parts into the corner's
+#                    file, equal to the one a run over every cell writes).
 #   -netlist FILE    CELL's netlist is FILE instead of $BUILD/pex/<cell>/<cell>_pex.spice (needs
 #                    -cell); its .subckt CELL pins are taken in its own order, as with the extraction.
 #   -point SLEW LOAD run the timing and power bench of CELL's arc at this one input slew (ns) and
@@ -34,6 +37,9 @@
 #   deliver. cell_leakage_power is the mean over the states (the kit's convention).
 # - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by its find_maxcap:
 #   secant steps on the load at the smallest index slew, at most max_steps runs, to within 0.01 %.
+# - Tie cells (swtie): area, power pins, leakage (a DC point with VDD on, the outputs open) and
+#   each output pin with its constant function ("1", "0"); no arc. Their DC levels are checked by
+#   scripts/pex/tie_levels.tcl, not here.
 # - Tap and fill cells: area, power pins and leakage (a DC point with VDD on) only. Their extracted
 #   netlists hold capacitors only, some on a well that floats in the cell alone, so ngspice's DC
 #   matrix is singular: its transient operating point (after failed gmin and source stepping) is
@@ -50,17 +56,20 @@ set usage "usage: tclsh scripts/liberty/characterize.tcl ?-cell CELL? ?-netlist 
 set only ""
 set given_netlist ""
 set one_point {}
+set part 0
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv opt]
     switch -- $opt {
         -cell { set argv [lassign $argv only] }
         -netlist { set argv [lassign $argv given_netlist] }
         -point { set argv [lassign $argv s l]; set one_point [list $s $l] }
+        -part { set part 1 }
         default { fail "unknown option $opt; $usage" }
     }
 }
 if {[llength $argv] < 1 || [llength $argv] > 2} { fail $usage }
 if {$given_netlist ne "" && $only eq ""} { fail "-netlist needs -cell" }
+if {$part && ($only eq "" || [llength $one_point])} { fail "-part needs -cell and no -point" }
 if {[llength $one_point] && ($only eq "" || [llength $argv] > 1)} { fail "-point needs -cell and takes no OUTFILE" }
 foreach x $one_point {
     if {![string is double -strict $x] || $x <= 0} { fail "-point: '$x' is not a positive number" }
@@ -77,6 +86,12 @@ set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $build libert
 # that is not here is an error, never a cell left out.
 set arcs {
     swinv_1 {A Y "!A" negative_unate}
+    swinv_4 {A Y "!A" negative_unate}
+    swbuf_4 {A X "A" positive_unate}
+}
+# The constant outputs of the tie cells: pin, Liberty function.
+set ties {
+    swtie {HI "1" LO "0"}
 }
 set max_steps 8
 
@@ -284,6 +299,13 @@ foreach c $cells {
             if {![dict exists $arcs $cell]} { fail "logic cell $cell has no arc in scripts/liberty/characterize.tcl" }
             if {[catch {arc_cell $cell} txt]} { fail "$corner: $cell: $txt" }
         }
+        tie {
+            if {![dict exists $ties $cell]} { fail "tie cell $cell has no outputs in scripts/liberty/characterize.tcl" }
+            if {[catch {
+                set area [expr {[swelk::liberty::cell_width [file join $build cells $cell layout $cell.mag]] * [swelk::table::t row_height]}]
+                swelk::liberty::tie_cell $cell $area [plain_leakage $cell] [dict get $ties $cell]
+            } txt]} { fail "$corner: $cell: $txt" }
+        }
         tap - fill {
             if {[catch {
                 set area [expr {[swelk::liberty::cell_width [file join $build cells $cell layout $cell.mag]] * [swelk::table::t row_height]}]
@@ -295,7 +317,11 @@ foreach c $cells {
     lappend parts $txt
     puts "characterize: $corner: $cell done ([expr {([clock milliseconds] - $t0) / 1000}] s)"
 }
-lappend parts "\}" ""
+if {$part} {
+    set parts [lrange $parts 1 end]
+} else {
+    lappend parts "\}" ""
+}
 file mkdir [file dirname $out]
 set tmp $out.tmp
 set f [open $tmp w]

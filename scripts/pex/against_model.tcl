@@ -13,12 +13,13 @@
 #  - delay: each output edge's delay (50 % to 50 %) of the netlist lies within 5 % or 2 ps, whichever
 #    is larger, of the model's delay for that edge as the iverilog run measures it (§10).
 # Prints one line a check; exit 1 when any check fails or cannot be made (no netlist, no model,
-# ngspice or iverilog failing), 0 when all pass. Only one-input inverting cells are benched so far;
-# any other model is an error.
+# ngspice or iverilog failing), 0 when all pass. One-input inverters and buffers are benched (the
+# model's own levels and edges say which; the arc's pins are the Liberty cell's input and output
+# unless -in and -out name them); any other model is an error. Tie cells: scripts/pex/tie_levels.tcl.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
 proc main {argv} {
-    set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] netlist "" model "" run "" libdir "" in A out Y]]
+    set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] netlist "" model "" run "" libdir "" in "" out ""]]
     set cell [dict get $o cell]
     if {$cell eq ""} { error "usage: bench_pex.tcl -cell CELL ?-corners LIST? ?-netlist FILE? ?-model FILE? ?-run DIR?" }
     set netlist [dict get $o netlist]
@@ -27,7 +28,6 @@ proc main {argv} {
     if {$model eq ""} { set model [file join [bench::root] cells $cell $cell.v] }
     set run [dict get $o run]
     if {$run eq ""} { set run [file join [bench::build] bench pex $cell] }
-    set in [dict get $o in]; set out [dict get $o out]
     if {![llength [dict get $o corners]]} { error "no corner asked for" }
     set fails 0
     puts "bench_pex: $cell, netlist $netlist, model $model"
@@ -35,15 +35,19 @@ proc main {argv} {
         set vdd [swelk::table::corner $corner vdd]
         set lpath [bench::liberty_path $corner]
         if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
-        lassign [bench::refpoint [bench::lib::cell [bench::lib::read $lpath] $cell]] slew load
+        set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+        lassign [bench::lib::io_pins $lc [dict get $o in] [dict get $o out]] in out
+        lassign [bench::refpoint $lc] slew load
         puts "bench_pex: $corner: reference point of $lpath: input slew $slew ns, load $load pF"
         set m [bench::vmeasure [file join $run $corner verilog] $model $cell $in $out [list SWELK_[string toupper $corner]]]
-        if {!([dict get $m out_inlo] eq "1" && [dict get $m out_inhi] eq "0" && [dict get $m out_inlo2] eq "1"
-              && [dict get $m e_inrise] eq "0" && [dict get $m e_infall] eq "1")} {
-            error "$corner: the model is not an inverter ([dict get $m out_inlo]/[dict get $m out_inhi]); only inverting one-input cells are benched"
+        set levels [join [list [dict get $m out_inlo] [dict get $m out_inhi] [dict get $m out_inlo2] [dict get $m e_inrise] [dict get $m e_infall]] ""]
+        switch -- $levels {
+            10101 { set sense negative_unate; set keys {rise d_rise d_infall fall d_fall d_inrise} }
+            01010 { set sense positive_unate; set keys {rise d_rise d_inrise fall d_fall d_infall} }
+            default { error "$corner: the model is neither an inverter nor a buffer (levels and edges $levels); only one-input cells of those two kinds are benched" }
         }
         set dc [bench::dc_levels [file join $run $corner spice] $corner $cell $netlist $in $out]
-        set tr [bench::tran [file join $run $corner spice] $corner $cell $netlist $in $out $slew $load]
+        set tr [bench::tran [file join $run $corner spice] $corner $cell $netlist $in $out $slew $load $sense]
         # Function: each input level, the rail the model names.
         foreach {lvl key want} [list VSS v_out_inlo [dict get $m out_inlo] VDD v_out_inhi [dict get $m out_inhi]] {
             set v [dict get $dc $key]
@@ -54,7 +58,7 @@ proc main {argv} {
                       [expr {$ok ? "PASS" : "FAIL"}] $corner $lvl $v $want $rail [expr {0.05 * $vdd}]]
         }
         # Delays: the output edge that each input edge causes.
-        foreach {edge spicekey vkey} {rise d_rise d_infall fall d_fall d_inrise} {
+        foreach {edge spicekey vkey} $keys {
             set s [dict get $tr $spicekey]
             set v [dict get $m $vkey]
             set ok [bench::within_ns $s $v]

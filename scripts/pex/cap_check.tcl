@@ -129,10 +129,11 @@ set root_of [groups [dict get $rc nodes] [dict get $rc res]]
 set members [dict create]
 dict for {n r} $root_of { dict lappend members $r $n }
 # The one exception is the substrate of a cell that no tap connects (a tapless cell): the plain
-# extraction calls it "sub" (Magic's global substrate, written "sub!" in its .ext), while the RC
-# recipe's "extract do resistance" extracts it as a region named after its position (w_..#, the
-# .ext's substrate line). The one RC net that holds no plain name then stands for "sub", provided
-# the plain netlist has a node "sub" and the RC netlist has none.
+# extraction calls it "sub" (Magic's global substrate, written "sub!" in its .ext), while an RC
+# recipe with "extract do resistance" extracted it as a region named after its position (w_..#, the
+# .ext's substrate line; scripts/pex/extract.tcl no longer sets it, and its netlists name "sub").
+# The one RC net that holds no plain name then stands for "sub", provided the plain netlist has a
+# node "sub" and the RC netlist has none.
 set rnet [dict create]
 set named [dict create]
 set unnamed {}

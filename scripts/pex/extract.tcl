@@ -5,8 +5,11 @@
 #   tclsh scripts/pex/extract.tcl CELL
 # Environment: BUILD (the build folder), SWELK_MAGIC (the Magic command line, from the Makefile).
 # The kit ships one interconnect description (typical, specification §2), so one extraction serves
-# every corner. The RC recipe is Magic's (extract do resistance, extresist, ext2spice extresist on)
-# with one remedy: the capacitance that extresist adds a second time for every coupling capacitor
+# every corner. The RC recipe is Magic's (extract, extresist, ext2spice extresist on) with two
+# departures. First, "extract do resistance" is left off: on Magic 8.3.629 it changes the nets'
+# substrate capacitance in the .ext (swinv_4's A, under Metal2 straps, by +3 %) while extresist
+# builds the same resistor network without it (same resistors, same values; README). Second, one
+# remedy: the capacitance that extresist adds a second time for every coupling capacitor
 # (Magic issue #550) is taken out of the .res.ext before ext2spice writes the netlist (see
 # remove_doubled_coupling below; the README says why this remedy). Each net's substrate capacitance
 # then sits on the net's main node, where the plain extraction puts it, with its coupling
@@ -99,7 +102,7 @@ magic_run $dir rc_extract [list \
     "extract path ." \
     "extract style ngspice()" \
     "extract do local" \
-    "extract do resistance" \
+    "extract no resistance" \
     "extract all" \
     "ext2sim labels on" \
     "ext2sim" \

@@ -12,7 +12,7 @@ package provide swelk::layout 1.0
 
 namespace eval swelk::layout {
     namespace import ::swelk::table::t
-    namespace export begin finish mos m1 rect pin vx hy psd_hint psd_column
+    namespace export begin finish mos m1 rect pin netlabel vx hy psd_hint psd_column
     variable cell ""
     variable width 0
     variable nport 0
@@ -175,6 +175,13 @@ proc swelk::layout::pin {name i k class} {
     port $name use signal
     port $name class $class
     lappend pins $name
+}
+
+# Names an inner net (a label on Metal1, not a port) on the Metal1 that the box X0 Y0 X1 Y1 lies on:
+# the extractions and LVS then call the net as the schematic does.
+proc swelk::layout::netlabel {name x0 y0 x1 y1} {
+    box values [g $x0] [g $y0] [g $x1] [g $y1]
+    label $name c m1
 }
 
 # Labels the rails as ports VDD and VSS (after the signal pins), checks the cell with Magic's

@@ -248,6 +248,18 @@ proc swelk::liberty::plain_cell {name area leakage} {
         "  \}"] "\n"]
 }
 
+# A tie cell: constant outputs, no input and no arc. PINS: {pin function ...} ("1" or "0").
+proc swelk::liberty::tie_cell {name area leakage pins} {
+    set L [list "  cell ($name) \{" "    area : [num $area];" "    cell_leakage_power : [num $leakage];" [pg_pins 4]]
+    foreach {pin fn} $pins {
+        if {$fn ni {1 0}} { error "tie cell $name: pin $pin has function '$fn', not 1 or 0" }
+        lappend L "    pin ($pin) \{" "      direction : output;" "      related_power_pin : VDD;" \
+            "      related_ground_pin : VSS;" "      function : \"$fn\";" "    \}"
+    }
+    lappend L "  \}"
+    return [join $L "\n"]
+}
+
 # A single-input, single-output cell with one combinational arc. d is a dict:
 #   name area input output function sense leakage {when value ...} cap_rise cap_fall maxcap
 #   slews loads cell_rise cell_fall rise_transition fall_transition rise_power fall_power (matrices)

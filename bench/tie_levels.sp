@@ -1,0 +1,19 @@
+* Swelk bench deck (bench/tie_levels.sp): DC levels of a tie cell's two outputs under load.
+* A current source draws @LOAD_UA@ uA from the high output into VSS and another drives @LOAD_UA@ uA
+* from VDD into the low output, each pulling its output towards the other rail.
+* Measured: both output levels and the current drawn from VDD.
+* Filled in by bench/lib.tcl (bench::tie_levels): fields between at-signs are replaced, nothing else.
+* cell @CELL@, corner @CORNER@, netlist @NETLIST@
+@CORNER_LINES@
+.include @NETLIST@
+Vdd vdd 0 @VDD@
+Vss vss 0 0
+Xdut @PINS@ @CELL@
+Ihi hi 0 @LOAD_UA@u
+Ilo vdd lo @LOAD_UA@u
+* A DC sweep of the high output's load from 0 to its value; the levels are read at its end.
+.dc Ihi 0 @LOAD_UA@u @LOAD_UA@u
+.meas dc v_hi find v(hi) at=@LOAD_UA@u
+.meas dc v_lo find v(lo) at=@LOAD_UA@u
+.meas dc i_vdd find i(Vdd) at=@LOAD_UA@u
+.end

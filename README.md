@@ -106,9 +106,14 @@ the result keeps the layout's capacitance is a gate of its own (scripts/pex/cap_
 every cell at every build and test run: each net's total (to substrate plus coupling, the RC
 netlist's subnodes joined into their net through its resistors) within 1 % of the plain C-only
 extraction that the same step writes beside it ($BUILD/pex/<cell>/plain/). The two extractions are
-not identical: with `extract do resistance` Magic extracts the substrate as a region of its own and
-finds, on swinv_1, 1.2 % more on the A-VSS capacitor than the plain extraction (net A +0.44 %, VSS
-+0.58 %, in the run of `make pex` on commit 8f8b9eb).
+identical since `extract do resistance` was left off the RC run (scripts/pex/extract.tcl). With it,
+Magic extracted the substrate as a region of its own and changed the nets' substrate capacitance in
+the `.ext` itself, before extresist: on swinv_1 the A-VSS capacitor came out 1.2 % above the plain
+extraction (net A +0.44 %, VSS +0.58 %, `make pex` on commit 8f8b9eb), and on swinv_4, whose A and
+gate straps run under Metal2, net A +1.38 % and VSS +1.63 %, past the 1 % limit. Without it,
+extresist builds the same resistor network (swinv_4: the same 52 resistors with the same values,
+terminals numbered differently), and every net's total equals the plain extraction's to the
+printed digit (`make pex`, this issue's build).
 
 ## Changing a cell
 The committed views are regenerated and compared on every test run, so after a change:
