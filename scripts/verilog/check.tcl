@@ -5,12 +5,14 @@
 #
 # 1. The model (default cells/CELL/CELL.v) equals, byte for byte, the one that
 #    scripts/verilog/specify.tcl regenerates from it and the Liberty files (liberty/, or DIR).
-# 2. iverilog compiles it at every corner (+define+SWELK_<CORNER>), with and without USE_POWER_PINS.
+# 2. iverilog compiles it at every corner (+define+SWELK_<CORNER>) and in its functional form
+#    (+define+FUNCTIONAL), with and without USE_POWER_PINS.
 # 3. For a logic cell: an iverilog run of the model (specify delays on) at each corner gives, for
 #    each output edge, the delay that the corner's Liberty holds at the reference point
 #    (cell_rise for the rising output, cell_fall for the falling one), within 0.5 fs (half the
 #    model's time precision, what writing the value to 1 fs can lose); and the output is the inverse of the input at both input levels, as the Liberty
-#    function !A of the one-input cells benched so far states.
+#    function !A of the one-input cells benched so far states. The functional form (FUNCTIONAL) gives
+#    the same levels with no delay (its output edges at the input's time).
 # Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
@@ -41,9 +43,9 @@ proc main {argv} {
         puts "PASS $cell: the model equals the one regenerated from the Liberty files"
     }
     # 2. Compiles at every corner.
-    foreach corner [swelk::table::corners] {
+    foreach corner [list {*}[swelk::table::corners] functional] {
         foreach pw {0 1} {
-            set defs [list -DSWELK_[string toupper $corner]]
+            set defs [list -D[expr {$corner eq "functional" ? "FUNCTIONAL" : "SWELK_[string toupper $corner]"}]]
             if {$pw} { lappend defs -DUSE_POWER_PINS }
             if {[catch {exec iverilog -gspecify {*}$defs -o [file join $run compile.vvp] $model 2>@1} msg]} {
                 incr fails
@@ -79,6 +81,15 @@ proc main {argv} {
                           [expr {$ok ? "PASS" : "FAIL"}] $corner $tb $mv $want_edge $lv $slew $load]
             }
         }
+        # The functional form: the same function, no delay.
+        set m [bench::vmeasure [file join $run functional] $model $cell $in $out FUNCTIONAL]
+        set ok [expr {[dict get $m out_inlo] eq "1" && [dict get $m out_inhi] eq "0" && [dict get $m out_inlo2] eq "1"
+                      && [dict get $m e_inrise] eq "0" && [dict get $m e_infall] eq "1"
+                      && [dict get $m d_inrise] == 0 && [dict get $m d_infall] == 0}]
+        if {!$ok} { incr fails }
+        puts [format "%s functional function (FUNCTIONAL): %s = %s with %s = 0, %s with %s = 1; output edges %s ns after the input's rise, %s ns after its fall (0 expected: no delay)" \
+                  [expr {$ok ? "PASS" : "FAIL"}] $out [dict get $m out_inlo] $in [dict get $m out_inhi] $in \
+                  [dict get $m d_inrise] [dict get $m d_infall]]
     }
     if {$fails} { puts "bench_verilog: $fails check(s) failed"; exit 1 }
     puts "bench_verilog: all checks passed"

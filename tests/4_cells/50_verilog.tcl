@@ -1,8 +1,10 @@
 # Verilog models (Swelk specification, §5: function, with specify delays taken from the Liberty
 # file; §6.6: the Verilog delays come from the Liberty file). Gate: scripts/verilog/check.tcl: the
 # committed model equals the one scripts/verilog/specify.tcl regenerates from the committed Liberty,
-# iverilog compiles it at every corner, and for a logic cell an iverilog run measures the Liberty's
-# delays at the reference point and the function. Damaged copies go to each case's run folder.
+# iverilog compiles it at every corner and in its functional form (FUNCTIONAL), and for a logic
+# cell an iverilog run measures the Liberty's delays at the reference point and the function, and
+# the functional form's function with no delay. Damaged copies go to each case's run folder.
+# Verilator's lint of the models: 52_verilator.tcl.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval vtest {
@@ -12,7 +14,7 @@ namespace eval vtest {
 
 foreach c [swelk::table::cellnames] {
     set items [expr {[swelk::table::cell $c kind] eq "logic" ? [list cell.$c.verilog] : {}}]
-    case "Verilog model of $c: equals the regenerated one, compiles at every corner[expr {[llength $items] ? {, measured delays equal the Liberty's} : {}}]" \
+    case "Verilog model of $c: equals the regenerated one, compiles at every corner and in its functional form[expr {[llength $items] ? {, measured delays equal the Liberty's} : {}}]" \
         -items $items [string map [list @C@ $c] {
         set out [benchtest::passes verilog/check.tcl -cell @C@ -run [file join $vtest::work @C@]]
         puts [join [lsearch -all -inline -glob [split $out "\n"] "PASS*"] "\n"]
@@ -50,7 +52,24 @@ case "Verilog gate: a Liberty whose typ cell_rise changed makes the committed mo
 
 case "Verilog gate: a model that is a buffer fails its function" {
     set m [benchtest::writefile [file join $vtest::work buf.v] [string map {"not (Y, A);" "buf (Y, A);"} [benchtest::readfile $vtest::model]]]
-    benchtest::fails {"FAIL typ function:*" "FAIL slow function:*" "FAIL * cell_rise:*" "FAIL * cell_fall:*"} verilog/check.tcl -cell swinv_1 -model $m -run [file join $vtest::work buf]
+    benchtest::fails {"FAIL typ function:*" "FAIL slow function:*" "FAIL * cell_rise:*" "FAIL * cell_fall:*" "FAIL functional function*"} verilog/check.tcl -cell swinv_1 -model $m -run [file join $vtest::work buf]
+}
+
+case "Verilog gate: a specify block that lost its FUNCTIONAL guard gives the functional form delays, and fails" {
+    set t [benchtest::readfile $vtest::model]
+    set d [string map [list "`ifndef FUNCTIONAL\n" "`ifndef FUNCTIONAL_OFF\n"] $t]
+    if {$d eq $t} { error "the model has no FUNCTIONAL guard" }
+    set m [benchtest::writefile [file join $vtest::work noguard.v] $d]
+    benchtest::fails {"FAIL swinv_1: the model differs*" "FAIL functional function*"} verilog/check.tcl -cell swinv_1 -model $m -run [file join $vtest::work noguard]
+}
+
+case "Verilog gate: a specify block written outside the generated markers fails" {
+    set t [benchtest::readfile $vtest::model]
+    set d [string map [list "    not (Y, A);\n" "    not (Y, A);\n    specify\n    endspecify\n"] $t]
+    if {$d eq $t} { error "the edit changed nothing" }
+    set m [benchtest::writefile [file join $vtest::work outside.v] $d]
+    set out [benchtest::fails ERROR verilog/check.tcl -cell swinv_1 -model $m -run [file join $vtest::work outside]]
+    if {![string match "*outside the generated markers*" $out]} { error "the gate failed for another reason: $out" }
 }
 
 case "Verilog gate: a missing model, a model without its markers, a missing or cut Liberty fail" {
@@ -71,4 +90,13 @@ case "Verilog gate: a missing model, a model without its markers, a missing or c
 case "Verilog gate: a model that iverilog cannot compile fails" {
     set m [benchtest::writefile [file join $vtest::work bad.v] [string map {"endmodule" ""} [benchtest::readfile [file join [swelk::test::root] cells swtap swtap.v]]]]
     benchtest::fails {"FAIL swtap: iverilog*"} verilog/check.tcl -cell swtap -model $m -run [file join $vtest::work bad]
+}
+
+case "Verilog gate: a functional form that iverilog cannot compile fails, the other forms compile" {
+    set t [benchtest::readfile [file join [swelk::test::root] cells swtap swtap.v]]
+    set d [string map [list "\nendmodule" "\n`ifdef FUNCTIONAL\n    not (;\n`endif\nendmodule"] $t]
+    set m [benchtest::writefile [file join $vtest::work badfunc.v] $d]
+    set out [benchtest::fails {"FAIL swtap: iverilog -DFUNCTIONAL *"} verilog/check.tcl -cell swtap -model $m -run [file join $vtest::work badfunc]]
+    set n [llength [lsearch -all -glob [split $out "\n"] "PASS swtap: iverilog -DSWELK_*"]]
+    if {$n != 2 * [llength [swelk::table::corners]]} { error "$n corner compiles passed where [expr {2 * [llength [swelk::table::corners]]}] were expected" }
 }
