@@ -12,9 +12,9 @@ blocks, where quiet supplies matter more than raw speed. What it is to be: the S
 
 Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`), `PYTHON_EXE` (a Python with KLayout's
 module, for the kit's `run_drc.py` and `run_lvs.py`) and `FLOW_HOME` (OpenROAD-flow-scripts), and
-on PATH: magic 8.3, netgen, klayout, ngspice 45, openroad, sta, yosys and iverilog, as the `chip`
-machine has them. `.ci/run` installs Debian's packages it uses (tcl, tcllib, make, patch) and
-stops with a message if a tool that no registry here serves is missing.
+on PATH: magic 8.3, netgen, klayout, ngspice 45, openroad, sta, yosys, iverilog and verilator 5, as
+the `chip` machine has them. `.ci/run` installs Debian's packages it uses (tcl, tcllib, make,
+patch) and stops with a message if a tool that no registry here serves is missing.
 
 The tests end with the unmet list and a line `N passed, N failed`; the run fails if any case fails.
 They run side by side, each case in a worker of its own and its own run folder
@@ -135,6 +135,17 @@ run folders.
   1 %, Swelk specification §10; scripts/pex/cap_check.tcl); ngspice on the extracted netlist at
   typ and slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test
   (VDD to VSS current under 1 pA: they hold no device between their rails).
+- Verilog models: one file a cell, in two forms. The timed form (no define) is the function and a
+  specify block of the Liberty's delays at the reference point (typ, or slow with `SWELK_SLOW`), for
+  simulators that read specify: `iverilog -gspecify` runs it and must measure the Liberty's delays
+  to 0.5 fs (scripts/verilog/check.tcl). The functional form (define `FUNCTIONAL`, as SkyWater's
+  libraries name it) leaves the specify block out: for Verilator and zero-delay simulation.
+  `verilator --lint-only -Wall` (Verilator 5.046, scripts/verilog/lint.tcl, every build and test
+  run) lints every functional form clean, with and without `USE_POWER_PINS`. The timed form of a
+  cell with delays cannot lint clean: Verilator does not read specify blocks and stops with
+  SPECIFYIGN on them, with or without `--timing`, so Verilator users define `FUNCTIONAL`; the lint
+  holds the timed form to that warning alone. Tap and fill models have no specify block and lint
+  clean in both forms.
 - Liberty: written by the Tcl characterizer (scripts/liberty/characterize.tcl) from ngspice runs of the
   extracted netlists; the committed files must equal the regenerated ones within 1 % or 0.5 ps,
   OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
