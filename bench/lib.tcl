@@ -716,6 +716,31 @@ proc bench::model_outputs {model cell} {
     return $out
 }
 
+# The Verilog model of a tie cell, read by an iverilog run (macro DEFINE, if any): a dict of its two
+# outputs' values (0, 1, x or z) by pin name.
+proc bench::tie_model_levels {dir model cell {define ""}} {
+    file mkdir $dir
+    if {![file isfile $model]} { error "no model $model" }
+    set pins [model_outputs $model $cell]
+    if {[llength $pins] != 2} { error "$model: $cell has outputs {$pins}, two expected" }
+    set conns {}; set shows {}
+    foreach p $pins { lappend conns ".$p\(w_$p\)"; lappend shows "        \$display(\"LEVEL $p %b\", w_$p);" }
+    set tb "`timescale 1ns/1fs\nmodule swelk_tie_tb;\n"
+    foreach p $pins { append tb "    wire w_$p;\n" }
+    append tb "    $cell dut ([join $conns {, }]);\n    initial begin\n        #1;\n[join $shows \n]\n        \$finish;\n    end\nendmodule\n"
+    writefile [file join $dir tb.v] $tb
+    set vvp [file join $dir tb.vvp]
+    set defs [expr {$define eq "" ? {} : [list -D$define]}]
+    if {[catch {exec iverilog -gspecify {*}$defs -o $vvp [file join $dir tb.v] [file normalize $model] 2>@1} msg]} { error "iverilog could not compile $model: $msg" }
+    if {[catch {exec vvp -n $vvp 2>@1} log]} { error "vvp failed on $model: $log" }
+    set r [dict create]
+    foreach l [split $log "\n"] { if {[regexp {^LEVEL (\w+) ([01xz])$} $l -> p v]} { dict set r $p $v } }
+    foreach p $pins {
+        if {![dict exists $r $p]} { error "the iverilog run of $model gave no level of $p: $log" }
+    }
+    return $r
+}
+
 # The reference point of a cell in a Liberty file: {slew load} (ns, pF), the slew_point-th index_1
 # and load_point-th index_2 value of its first timing arc's cell_rise table. Every delay, transition
 # and power table of the cell must share those indices, or it is an error.

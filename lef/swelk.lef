@@ -64,6 +64,211 @@ MACRO swinv_1
   END VSS
 END swinv_1
 
+MACRO swinv_4
+  CLASS CORE ;
+  FOREIGN swinv_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.360 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE swelk_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.360 2.605 1.520 ;
+        RECT 1.550 1.520 1.810 1.730 ;
+        RECT 1.520 1.730 1.840 2.050 ;
+        RECT 1.550 2.050 1.810 2.300 ;
+        RECT 0.815 2.300 2.605 2.460 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.070 0.550 1.330 1.150 ;
+        RECT 2.090 0.550 2.350 1.150 ;
+        RECT 1.070 2.670 1.330 2.990 ;
+        RECT 2.090 2.670 2.350 3.650 ;
+        RECT 1.040 2.990 1.360 3.310 ;
+        RECT 1.070 3.310 1.330 3.650 ;
+      LAYER Metal2 ;
+        RECT 1.100 0.700 1.300 1.850 ;
+        RECT 2.120 0.700 2.320 1.850 ;
+        RECT 1.100 1.850 2.320 2.050 ;
+        RECT 1.100 2.050 1.300 3.050 ;
+        RECT 2.120 2.050 2.320 3.050 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.560 2.670 0.820 4.800 ;
+        RECT 1.580 2.670 1.840 4.800 ;
+        RECT 2.600 2.670 2.860 4.800 ;
+        RECT 0.000 4.800 3.360 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
+        RECT 0.560 0.240 0.820 1.150 ;
+        RECT 1.580 0.240 1.840 1.150 ;
+        RECT 2.600 0.240 2.860 1.150 ;
+    END
+  END VSS
+END swinv_4
+
+MACRO swbuf_4
+  CLASS CORE ;
+  FOREIGN swbuf_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.800 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE swelk_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.3146 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.740 1.360 1.000 1.730 ;
+        RECT 0.560 1.730 1.000 2.050 ;
+        RECT 0.740 2.050 1.000 2.460 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.450 0.550 2.710 1.150 ;
+        RECT 3.470 0.550 3.730 1.150 ;
+        RECT 2.450 2.670 2.710 3.650 ;
+        RECT 3.470 2.670 3.730 2.990 ;
+        RECT 3.440 2.990 3.760 3.310 ;
+        RECT 3.470 3.310 3.730 3.650 ;
+      LAYER Metal2 ;
+        RECT 2.480 0.700 2.680 1.850 ;
+        RECT 3.500 0.700 3.700 1.850 ;
+        RECT 2.480 1.850 3.700 2.050 ;
+        RECT 2.480 2.050 2.680 3.050 ;
+        RECT 3.500 2.050 3.700 3.050 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.485 2.670 0.745 4.800 ;
+        RECT 1.940 2.670 2.200 4.800 ;
+        RECT 2.960 2.670 3.220 4.800 ;
+        RECT 3.980 2.670 4.240 4.800 ;
+        RECT 0.000 4.800 4.800 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 4.800 0.240 ;
+        RECT 0.485 0.240 0.745 1.150 ;
+        RECT 1.940 0.240 2.200 1.150 ;
+        RECT 2.960 0.240 3.220 1.150 ;
+        RECT 3.980 0.240 4.240 1.150 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.995 0.550 1.440 1.150 ;
+      RECT 1.180 1.150 1.440 1.820 ;
+      RECT 2.195 1.360 3.985 1.520 ;
+      RECT 2.510 1.520 2.770 1.820 ;
+      RECT 1.180 1.820 2.770 2.020 ;
+      RECT 1.180 2.020 1.440 2.670 ;
+      RECT 2.510 2.020 2.770 2.300 ;
+      RECT 2.195 2.300 3.985 2.460 ;
+      RECT 0.995 2.670 1.440 4.210 ;
+  END
+END swbuf_4
+
+MACRO swtie
+  CLASS CORE ;
+  FOREIGN swtie 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.360 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE swelk_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3808 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.630 1.360 1.330 1.520 ;
+        RECT 0.630 1.520 0.890 1.730 ;
+        RECT 0.560 1.730 0.890 2.050 ;
+        RECT 0.630 2.050 0.890 2.670 ;
+        RECT 0.630 2.670 1.075 3.650 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.1846 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3536 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.325 0.550 2.095 0.710 ;
+        RECT 1.325 0.710 1.770 0.920 ;
+        RECT 1.325 0.920 2.350 1.080 ;
+        RECT 1.325 1.080 1.770 1.150 ;
+        RECT 1.510 1.150 1.770 1.730 ;
+        RECT 1.510 1.730 1.840 2.050 ;
+        RECT 1.510 2.050 1.770 2.300 ;
+        RECT 1.070 2.300 1.770 2.460 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.325 2.670 1.585 4.800 ;
+        RECT 0.000 4.800 3.360 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
+        RECT 0.815 0.240 1.075 1.150 ;
+        RECT 2.345 0.240 2.605 0.710 ;
+    END
+  END VSS
+END swtie
+
 MACRO swtap
   CLASS CORE WELLTAP ;
   FOREIGN swtap 0 0 ;

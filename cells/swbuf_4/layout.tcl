@@ -45,6 +45,7 @@ set ax [vx 5]
 m1 [expr {$ax - 0.13}] $ky0 [expr {$ax + 0.13}] $jy1
 # The n1 bar, from the first stage's drain column to the second stage's gate column.
 m1 $n1x0 1.82 [expr {$ax + 0.13}] 2.02
+# n1 named as in the schematic: Magic's extresist drops the capacitors of a net without a label.
 netlabel n1 [expr {$n1x1 + 0.2}] 1.82 [expr {$n1x1 + 0.4}] 2.02
 foreach i {1 3} {
     set x [lindex $nsd $i]

@@ -20,11 +20,11 @@ module swinv_1 (
 `ifndef FUNCTIONAL
     specify
 `ifdef SWELK_SLOW
-    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0157074 pF
-    (A => Y) = (0.131813, 0.120814);
+    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0157075 pF
+    (A => Y) = (0.131807, 0.120809);
 `else
-    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0243482 pF
-    (A => Y) = (0.122032, 0.108686);
+    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0243484 pF
+    (A => Y) = (0.122029, 0.108683);
 `endif
     endspecify
 `endif

@@ -1,5 +1,6 @@
 // swtie: HI = 1, LO = 0 (Swelk specification, §4). Verilog model (Swelk specification, §5): two
-// constant outputs and no timing. Power pins only with USE_POWER_PINS.
+// constant outputs and no timing, so no specify block; the timed and functional (FUNCTIONAL) forms
+// are the same. Power pins only with USE_POWER_PINS.
 `timescale 1ns/1fs
 `celldefine
 module swtie (

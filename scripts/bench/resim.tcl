@@ -28,7 +28,7 @@
 #    and sg13_lv_pmos with the sizes of the kit's sg13g2_inv_1 (0.74/0.13 um and 1.12/0.13 um),
 #    written in the deck, drives the pin; its input is a linear ramp of the reference slew (20-80 %)
 #    and the cell's output drives the reference load. Copies of the same driver, on the same input,
-#    drive the grounded capacitors of pin_cap_sweep (bench/reference.tsv: 1 to 12 fF, 0.5 fF apart)
+#    drive the grounded capacitors of pin_cap_sweep (bench/reference.tsv: 1 to 20 fF, 0.5 fF apart)
 #    in the same run. The driver's 50 % delay (its input to the pin) is set against its delays into
 #    the capacitors, and the capacitor with the pin's delay is interpolated linearly between the two
 #    neighbours; a delay outside the sweep is an error. Pin rising (driver input falling) gives the

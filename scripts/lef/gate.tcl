@@ -13,9 +13,10 @@
 #   regenerated file's, and the SITE is the template's; its MACROs are the cell list's, in order;
 #   each checked MACRO's text equals the regenerated one; CLASS follows the cell's kind; SIZE
 #   equals the GDS prBoundary (189/4), a whole number of sites by the row height; every pin
-#   RECT lies on the GDS Metal1 (8/0) of that pin's net (the Metal1 polygon under the pin's
-#   text, 8/25) and every OBS RECT on the cell's Metal1; the LEF covers all of the cell's Metal1;
-#   the GDS texts and the LEF pins are the same names; VDD and VSS are USE POWER and GROUND with
+#   RECT lies on the GDS Metal1 (8/0) or Metal2 (10/0) of that pin's net (the Metal1 polygon
+#   under the pin's text, 8/25, and what it reaches through Via1, 19/0) and every OBS RECT on the
+#   cell's Metal1 or Metal2; the LEF covers all of the cell's Metal1 and Metal2; the LEF pins are
+#   the hand-written schematic's ports, each with its GDS text (other texts name inner nets); VDD and VSS are USE POWER and GROUND with
 #   SHAPE ABUTMENT and hold the rail RECT (rail_width wide, centred on the top and bottom edges,
 #   the full cell width); each signal pin holds a Via1 landing (Via1 width V1.a, Metal1
 #   enclosure V1.c on two opposite sides and the end-cap enclosure V1.c1 on the other two, from
@@ -143,7 +144,8 @@ if {$lef(-lef) ne ""} {
 }
 
 # --- per cell --------------------------------------------------------------------------------
-# Reads the GDS facts (scripts/lef/gds.py): dict boundary, net (label -> rects), m1 (rects).
+# Reads the GDS facts (scripts/lef/gds.py): dict boundary, net,LABEL,LAYER (rects of the net on
+# Metal1 or Metal2), labels, m1 and m2 (rects).
 proc gds_facts {cell path} {
     global env root
     if {![file exists $path]} { error "no GDS $path" }
@@ -151,20 +153,40 @@ proc gds_facts {cell path} {
     if {[catch {exec $py [file join $root scripts lef gds.py] $cell $path 2>@1} out]} {
         error "reading $path failed: $out"
     }
-    set g [dict create boundary "" net {} m1 {}]
+    set g [dict create boundary "" net {} m1 {} m2 {}]
     set ended 0
     foreach line [split $out "\n"] {
         set w [regexp -all -inline {\S+} $line]
         switch -- [lindex $w 0] {
             boundary { dict set g boundary [lrange $w 1 4] }
-            net { dict lappend g net,[lindex $w 1] [lrange $w 2 5]; dict set g labels [lindex $w 1] 1 }
+            net {
+                if {[lindex $w 2] ni {Metal1 Metal2} || [llength $w] != 7} { error "unparsed line from lef_gds.py: '$line'" }
+                dict lappend g net,[lindex $w 1],[lindex $w 2] [lrange $w 3 6]; dict set g labels [lindex $w 1] 1
+            }
             m1 { dict lappend g m1 [lrange $w 1 4] }
+            m2 { dict lappend g m2 [lrange $w 1 4] }
             end { set ended 1 }
             default { error "unparsed line from lef_gds.py: '$line'" }
         }
     }
     if {!$ended} { error "lef_gds.py's output is cut short" }
     return $g
+}
+
+# The ports of the .subckt CELL line of cells/CELL/CELL.cdl (continuation lines joined).
+proc schematic_pins {cell} {
+    global root
+    set path [file join $root cells $cell $cell.cdl]
+    if {![file readable $path]} { error "no schematic $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    regsub -all {\n\+} $t " " t
+    foreach line [split $t "\n"] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            return [lmap p [lrange $w 2 end] {if {[string first = $p] >= 0} continue; set p}]
+        }
+    }
+    error "$path has no .subckt $cell line"
 }
 
 proc rtext {r} { return "[join [lmap v $r {um $v}] { }]" }
@@ -215,26 +237,42 @@ foreach cell $cells {
     set m1 [dict get $g m1]
     set labels [expr {[dict exists $g labels] ? [lsort [dict keys [dict get $g labels]]] : {}}]
     set pins [dict get $m pins]
-    if {[lsort $pins] ne $labels} {
-        fail "$cell: LEF pins '[lsort $pins]' differ from the GDS Metal1 texts '$labels'"
+    # The LEF pins are the ports of the hand-written schematic, each with its GDS text; the GDS's
+    # other texts name inner nets (swelk::layout::netlabel), which are no pins.
+    if {[catch {schematic_pins $cell} ports]} {
+        fail "$cell: $ports"
+    } elseif {[lsort $pins] ne [lsort $ports]} {
+        fail "$cell: LEF pins '[lsort $pins]' differ from the schematic's ports '[lsort $ports]'"
+    }
+    foreach pin $pins {
+        if {$pin ni $labels} { fail "$cell: LEF pin $pin has no GDS Metal1 text (the texts are '$labels')" }
     }
     set all {}
+    set all2 {}
     foreach pin $pins {
         set p [dict get $m pin,$pin]
         set rects {}
+        set rects2 {}
         foreach s [dict get $p ports] {
             lassign $s layer r
-            if {$layer ne "Metal1"} { fail "$cell: pin $pin has a PORT on $layer, not Metal1"; continue }
-            lappend rects $r
+            switch -- $layer {
+                Metal1 { lappend rects $r }
+                Metal2 { lappend rects2 $r }
+                default { fail "$cell: pin $pin has a PORT on $layer, not Metal1 or Metal2" }
+            }
         }
         if {![llength $rects]} { fail "$cell: pin $pin has no Metal1 RECT"; continue }
         lappend all {*}$rects
-        set net [expr {[dict exists $g net,$pin] ? [dict get $g net,$pin] : {}}]
-        foreach r $rects {
-            if {![llength $net]} { fail "$cell: pin $pin: the GDS has no Metal1 under a text $pin"; break }
-            set off [swelk::lef::uncovered $net $r]
-            if {[llength $off]} {
-                fail "$cell: pin $pin RECT [rtext $r] is not on the GDS Metal1 of net $pin (off it: [rtext [lindex $off 0]] ...)"
+        lappend all2 {*}$rects2
+        # Each RECT on the GDS shapes of the pin's net, layer by layer (Metal2 reached through Via1).
+        foreach {layer lrects} [list Metal1 $rects Metal2 $rects2] {
+            set net [expr {[dict exists $g net,$pin,$layer] ? [dict get $g net,$pin,$layer] : {}}]
+            foreach r $lrects {
+                if {![llength $net]} { fail "$cell: pin $pin: the GDS has no $layer on the net of its text $pin"; break }
+                set off [swelk::lef::uncovered $net $r]
+                if {[llength $off]} {
+                    fail "$cell: pin $pin RECT [rtext $r] is not on the GDS $layer of net $pin (off it: [rtext [lindex $off 0]] ...)"
+                }
             }
         }
         set use [dict get $p use]
@@ -273,15 +311,26 @@ foreach cell $cells {
             }
         }
     }
+    set m2 [dict get $g m2]
     foreach s [dict get $m obs] {
         lassign $s layer r
-        if {$layer ne "Metal1"} { fail "$cell: OBS on $layer, not Metal1"; continue }
-        lappend all $r
-        if {![swelk::lef::covers $m1 $r]} { fail "$cell: OBS RECT [rtext $r] is not on the GDS Metal1" }
+        switch -- $layer {
+            Metal1 {
+                lappend all $r
+                if {![swelk::lef::covers $m1 $r]} { fail "$cell: OBS RECT [rtext $r] is not on the GDS Metal1" }
+            }
+            Metal2 {
+                lappend all2 $r
+                if {![swelk::lef::covers $m2 $r]} { fail "$cell: OBS RECT [rtext $r] is not on the GDS Metal2" }
+            }
+            default { fail "$cell: OBS on $layer, not Metal1 or Metal2" }
+        }
     }
-    foreach r $m1 {
-        set off [swelk::lef::uncovered $all $r]
-        if {[llength $off]} { fail "$cell: GDS Metal1 [rtext [lindex $off 0]] is in no LEF pin or OBS" }
+    foreach {layer gshapes lshapes} [list Metal1 $m1 $all Metal2 $m2 $all2] {
+        foreach r $gshapes {
+            set off [swelk::lef::uncovered $lshapes $r]
+            if {[llength $off]} { fail "$cell: GDS $layer [rtext [lindex $off 0]] is in no LEF pin or OBS" }
+        }
     }
     if {$fails == $nfail} { puts "ok   lef: $cell" }
 }

@@ -4,9 +4,12 @@
 
 Prints, in integer nm in the frame of the cell's prBoundary (its lower-left corner at 0 0):
     boundary X0 Y0 X1 Y1          the prBoundary (189/4) as found in the GDS, before the shift
-    net LABEL X0 Y0 X1 Y1         one rectangle of the Metal1 (8/0) polygon under Metal1 text
-                                  (8/25) LABEL, one line a rectangle
+    net LABEL LAYER X0 Y0 X1 Y1   one rectangle of net LABEL on LAYER (Metal1 or Metal2), one line
+                                  a rectangle: the Metal1 (8/0) polygon under Metal1 text (8/25)
+                                  LABEL and all that it reaches through Via1 (19/0), Metal2 (10/0)
+                                  and Via1 again
     m1 X0 Y0 X1 Y1                one rectangle of all of the cell's Metal1
+    m2 X0 Y0 X1 Y1                one rectangle of all of the cell's Metal2 (none if it has none)
     end
 Exits 1 with a message when the file, the cell, its prBoundary or its Metal1 is missing, or a
 polygon is not made of rectangles.
@@ -16,6 +19,8 @@ import sys
 import klayout.db as db
 
 METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
 TEXT = (8, 25)
 BOUNDARY = (189, 4)
 
@@ -32,7 +37,7 @@ def rects(region, scale):
         for part in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = part.bbox()
             if part.area() != box.area():
-                fail("a Metal1 polygon is not made of rectangles: %s" % poly)
+                fail("a polygon is not made of rectangles: %s" % poly)
             out.append(tuple(scale(v) for v in (box.left, box.bottom, box.right, box.top)))
     return sorted(out, key=lambda r: (r[1], r[0], r[3], r[2]))
 
@@ -74,6 +79,10 @@ def main():
         fail("%s: %s has no Metal1 (8/0)" % (path, name))
     shift = db.Trans(-box.left, -box.bottom)
     m1.transform(shift)
+    v1 = region(VIA1)
+    v1.transform(shift)
+    m2 = region(METAL2)
+    m2.transform(shift)
     print("boundary %d %d %d %d" % tuple(scale(v) for v in (box.left, box.bottom, box.right, box.top)))
 
     tidx = layout.find_layer(*TEXT)
@@ -87,6 +96,7 @@ def main():
                 labels.setdefault(t.string, []).append(t.trans.disp)
             it.next()
     merged = m1.merged()
+    merged2 = m2.merged()
     for label in sorted(labels):
         net = db.Region()
         for p in labels[label]:
@@ -95,10 +105,23 @@ def main():
             if hit.is_empty():
                 fail("%s: %s: text %s at (%d, %d) lies on no Metal1" % (path, name, label, p.x, p.y))
             net += hit
+        # Through Via1 to Metal2 and back, until the net grows no more.
+        net2 = db.Region()
+        while True:
+            vias = v1.interacting(net)
+            grown2 = merged2.interacting(vias)
+            grown1 = merged.interacting(v1.interacting(grown2)) + net
+            if grown1.merged().area() == net.merged().area() and grown2.merged().area() == net2.merged().area():
+                break
+            net, net2 = grown1.merged(), grown2.merged()
         for r in rects(net, scale):
-            print("net %s %d %d %d %d" % ((label,) + r))
+            print("net %s Metal1 %d %d %d %d" % ((label,) + r))
+        for r in rects(net2, scale):
+            print("net %s Metal2 %d %d %d %d" % ((label,) + r))
     for r in rects(m1, scale):
         print("m1 %d %d %d %d" % r)
+    for r in rects(m2, scale):
+        print("m2 %d %d %d %d" % r)
     print("end")
 
 

@@ -120,6 +120,11 @@ proc point {cell in out sense slew load tag} {
     set a [string tolower $in]
     set y [string tolower $out]
     set T [expr {$slew / 0.6}]
+    # The largest time step: a twentieth of the input ramp, or swelk::spice's tmax where that is
+    # less. With tmax alone (5 ps) a fast edge's supply current was under-sampled: swinv_4's
+    # fall_power at 0.0186 ns and 0.001 pF came out 7 % low against the independent bench, and
+    # within 0.1 % of a 0.5 ps run with T / 20.
+    set step [expr {min($swelk::spice::tmax, $T / 20.0)}]
     set t1 0.2
     set W [expr {2.0 + 2.0 * $T + 60.0 * $load}]
     set t2 [expr {$t1 + $T + $W}]
@@ -132,10 +137,10 @@ proc point {cell in out sense slew load tag} {
     set body {}
     lappend body ".include [netlist $cell]"
     lappend body "VDD vdd 0 $V" "VSS vss 0 0"
-    lappend body "VA $a 0 PWL(0 0 [num $t1]n 0 [num [expr {$t1 + $T}]]n $V [num $t2]n $V [num [expr {$t2 + $T}]]n 0 [swelk::spice::tran_corner [num $tend]]n 0)"
+    lappend body "VA $a 0 PWL(0 0 [num $t1]n 0 [num [expr {$t1 + $T}]]n $V [num $t2]n $V [num [expr {$t2 + $T}]]n 0 [swelk::spice::tran_corner [num $tend] $step]n 0)"
     lappend body [instance $cell]
     lappend body "CL $y 0 [num $load]p"
-    lappend body {*}[swelk::spice::tran [num $tend]]
+    lappend body {*}[swelk::spice::tran [num $tend] $step]
     foreach {m e oe} [list 1 RISE $o1 2 FALL $o2] {
         lappend body ".measure tran d$m TRIG v($a) VAL=$h $e=1 TARG v($y) VAL=$h $oe=1"
         if {$oe eq "RISE"} {

@@ -139,7 +139,16 @@ set named [dict create]
 set unnamed {}
 dict for {r ms} $members {
     set names {}
-    foreach m $ms { if {[dict exists $pnet $m]} { lappend names $m } }
+    foreach m $ms {
+        if {[dict exists $pnet $m]} {
+            lappend names $m
+        } elseif {[regexp {^(.*?)(?:\.[nt]\d+)?$} $m -> base] && [string match a_* $base] && [dict exists $pnet "$base#"]} {
+            # An unlabelled net: Magic names it after a position, "a_X_Y#" in the plain netlist
+            # and a_X_Y (with .nK/.tK subnodes) in the RC netlist.
+            lappend names "$base#"
+        }
+    }
+    set names [lsort -unique $names]
     if {[llength $names] == 0} { lappend unnamed $ms; continue }
     if {[llength $names] != 1} {
         fail "[file tail $rcpath]: the RC net of nodes {[lsort $ms]} holds [llength $names] net names of the plain extraction ([lsort $names]), one expected"

@@ -18,28 +18,6 @@
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 set load_ua 10
 
-proc model_levels {dir model cell} {
-    file mkdir $dir
-    if {![file isfile $model]} { error "no model $model" }
-    set pins [bench::model_outputs $model $cell]
-    if {[llength $pins] != 2} { error "$model: $cell has outputs {$pins}, two expected" }
-    set conns {}; set shows {}
-    foreach p $pins { lappend conns ".$p\(w_$p\)"; lappend shows "        \$display(\"LEVEL $p %b\", w_$p);" }
-    set tb "`timescale 1ns/1fs\nmodule swelk_tie_tb;\n"
-    foreach p $pins { append tb "    wire w_$p;\n" }
-    append tb "    $cell dut ([join $conns {, }]);\n    initial begin\n        #1;\n[join $shows \n]\n        \$finish;\n    end\nendmodule\n"
-    bench::writefile [file join $dir tb.v] $tb
-    set vvp [file join $dir tb.vvp]
-    if {[catch {exec iverilog -gspecify -o $vvp [file join $dir tb.v] [file normalize $model] 2>@1} msg]} { error "iverilog could not compile $model: $msg" }
-    if {[catch {exec vvp -n $vvp 2>@1} log]} { error "vvp failed on $model: $log" }
-    set r [dict create]
-    foreach l [split $log "\n"] { if {[regexp {^LEVEL (\w+) ([01xz])$} $l -> p v]} { dict set r $p $v } }
-    foreach p $pins {
-        if {![dict exists $r $p]} { error "the iverilog run of $model gave no level of $p: $log" }
-    }
-    return $r
-}
-
 proc main {argv} {
     global load_ua
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] netlist "" model "" run "" load_ua $load_ua]]
@@ -56,7 +34,7 @@ proc main {argv} {
     if {![llength [dict get $o corners]]} { error "no corner asked for" }
     set fails 0
     puts "tie_levels: $cell, netlist $netlist, model $model, load $ua uA on each output"
-    set lv [model_levels [file join $run verilog] $model $cell]
+    set lv [bench::tie_model_levels [file join $run verilog] $model $cell]
     set hi {}; set lo {}
     dict for {p v} $lv {
         if {$v eq "1"} { lappend hi $p } elseif {$v eq "0"} { lappend lo $p } else { error "the model's $p is $v, neither 1 nor 0" }

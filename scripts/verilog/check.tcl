@@ -10,14 +10,17 @@
 # 3. For a logic cell: an iverilog run of the model (specify delays on) at each corner gives, for
 #    each output edge, the delay that the corner's Liberty holds at the reference point
 #    (cell_rise for the rising output, cell_fall for the falling one), within 0.5 fs (half the
-#    model's time precision, what writing the value to 1 fs can lose); and the output is the inverse of the input at both input levels, as the Liberty
-#    function !A of the one-input cells benched so far states. The functional form (FUNCTIONAL) gives
-#    the same levels with no delay (its output edges at the input's time).
+#    model's time precision, what writing the value to 1 fs can lose); and the output at both input
+#    levels is what the Liberty function states (!IN for an inverter, IN for a buffer: the one-input
+#    cells benched so far; the pins are the Liberty cell's input and output). The functional form
+#    (FUNCTIONAL) gives the same levels with no delay (its output edges at the input's time).
+#    For a tie cell: each output of the model, timed (each corner) and functional, holds the value
+#    of its Liberty function ("1" or "0").
 # Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
 proc main {argv} {
-    set o [bench::opts $argv [dict create cell "" model "" libdir "" run "" in A out Y]]
+    set o [bench::opts $argv [dict create cell "" model "" libdir "" run "" in "" out ""]]
     set cell [dict get $o cell]
     if {$cell eq ""} { error "usage: bench_verilog.tcl -cell CELL ?-model FILE? ?-libdir DIR? ?-run DIR?" }
     set model [dict get $o model]
@@ -56,21 +59,47 @@ proc main {argv} {
         }
     }
     # 3. Measured delays equal the Liberty's.
-    if {[swelk::table::cell $cell kind] eq "logic"} {
-        set in [dict get $o in]; set out [dict get $o out]
+    set kind [swelk::table::cell $cell kind]
+    if {$kind eq "tie"} {
+        # A tie cell: each output of the model, timed and functional, holds its Liberty function.
         foreach corner [swelk::table::corners] {
             set lpath [bench::liberty_path $corner]
             if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
             set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+            foreach form [list SWELK_[string toupper $corner] FUNCTIONAL] {
+                set lv [bench::tie_model_levels [file join $run $corner $form] $model $cell $form]
+                foreach p [bench::lib::groups $lc pin] {
+                    set pin [lindex [bench::lib::args $p] 0]
+                    set fn [bench::lib::attr $p function]
+                    set got [expr {[dict exists $lv $pin] ? [dict get $lv $pin] : "absent"}]
+                    set ok [expr {$got eq $fn}]
+                    if {!$ok} { incr fails }
+                    puts "[expr {$ok ? "PASS" : "FAIL"}] $corner function ($form): $pin = $got in the model; Liberty: $pin = $fn"
+                }
+            }
+        }
+    }
+    if {$kind eq "logic"} {
+        foreach corner [swelk::table::corners] {
+            set lpath [bench::liberty_path $corner]
+            if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
+            set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+            lassign [bench::lib::io_pins $lc [dict get $o in] [dict get $o out]] in out
             lassign [bench::refpoint $lc] slew load
             set tm [bench::lib::timing $lc $out $in]
             set m [bench::vmeasure [file join $run $corner] $model $cell $in $out [list SWELK_[string toupper $corner]]]
             set fn [bench::lib::attr [bench::lib::pin $lc $out] function]
-            if {[string map {" " "" "(" "" ")" ""} $fn] ne "!$in"} { error "$lpath: $cell $out = $fn; only inverters are benched so far" }
-            set okf [expr {[dict get $m out_inlo] eq "1" && [dict get $m out_inhi] eq "0" && [dict get $m out_inlo2] eq "1"}]
+            # The levels the Liberty function names: {out with in = 0, out with in = 1}, and the
+            # input edge that makes each output edge.
+            switch -- [string map {" " "" "(" "" ")" ""} $fn] "!$in" {
+                set want {1 0}; set edges {cell_rise d_infall 1 cell_fall d_inrise 0}
+            } $in {
+                set want {0 1}; set edges {cell_rise d_inrise 1 cell_fall d_infall 0}
+            } default { error "$lpath: $cell $out = $fn; only inverters and buffers are benched" }
+            set okf [expr {[list [dict get $m out_inlo] [dict get $m out_inhi]] eq $want && [dict get $m out_inlo2] eq [lindex $want 0]}]
             if {!$okf} { incr fails }
             puts "[expr {$okf ? "PASS" : "FAIL"}] $corner function: $out = [dict get $m out_inlo] with $in = 0, [dict get $m out_inhi] with $in = 1; Liberty: $out = $fn"
-            foreach {tb key edge} {cell_rise d_infall 1 cell_fall d_inrise 0} {
+            foreach {tb key edge} $edges {
                 set lv [bench::lib::lookup [bench::lib::table [bench::lib::group $tm $tb]] $slew $load]
                 set mv [dict get $m $key]
                 set want_edge [dict get $m [expr {$key eq "d_infall" ? "e_infall" : "e_inrise"}]]
@@ -83,8 +112,9 @@ proc main {argv} {
         }
         # The functional form: the same function, no delay.
         set m [bench::vmeasure [file join $run functional] $model $cell $in $out FUNCTIONAL]
-        set ok [expr {[dict get $m out_inlo] eq "1" && [dict get $m out_inhi] eq "0" && [dict get $m out_inlo2] eq "1"
-                      && [dict get $m e_inrise] eq "0" && [dict get $m e_infall] eq "1"
+        lassign $want w0 w1
+        set ok [expr {[dict get $m out_inlo] eq $w0 && [dict get $m out_inhi] eq $w1 && [dict get $m out_inlo2] eq $w0
+                      && [dict get $m e_inrise] eq $w1 && [dict get $m e_infall] eq $w0
                       && [dict get $m d_inrise] == 0 && [dict get $m d_infall] == 0}]
         if {!$ok} { incr fails }
         puts [format "%s functional function (FUNCTIONAL): %s = %s with %s = 0, %s with %s = 1; output edges %s ns after the input's rise, %s ns after its fall (0 expected: no delay)" \

@@ -178,7 +178,9 @@ proc swelk::layout::pin {name i k class} {
 }
 
 # Names an inner net (a label on Metal1, not a port) on the Metal1 that the box X0 Y0 X1 Y1 lies on:
-# the extractions and LVS then call the net as the schematic does.
+# the extractions and LVS then call the net as the schematic does. Every inner net needs one: on
+# Magic 8.3.629 the RC netlist (extresist) leaves out every capacitor of a net without a label
+# (swbuf_4's n1: all of its 2.2 fF), which scripts/pex/cap_check.tcl catches.
 proc swelk::layout::netlabel {name x0 y0 x1 y1} {
     box values [g $x0] [g $y0] [g $x1] [g $y1]
     label $name c m1

@@ -287,12 +287,37 @@ proc swelk::lef::sorted {rects} {
     }}} $rects]
 }
 
-proc swelk::lef::metal1 {shapes} {
+proc swelk::lef::metal1 {shapes} { return [on_layer $shapes Metal1] }
+
+# The rectangles of SHAPES ({layer rect} ...) on LAYER, sorted.
+proc swelk::lef::on_layer {shapes layer} {
     set out {}
     foreach s $shapes {
-        if {[lindex $s 0] eq "Metal1"} { lappend out [lindex $s 1] }
+        if {[lindex $s 0] eq $layer} { lappend out [lindex $s 1] }
     }
     return [sorted $out]
+}
+
+# Layers the abstract keeps: Metal1 (pins, rails, the cells' wiring) and Metal2 (wiring inside the
+# x4 cells, swinv_4 and swbuf_4). Magic's GatPoly and contact layers stay out: the router does not
+# route on them, and every cell's Metal1 covers its contacts.
+namespace eval swelk::lef { variable layers {Metal1 Metal2} }
+
+# LAYER / RECT lines of SHAPES, one LAYER line a layer that has rectangles, INDENT spaces deep.
+proc swelk::lef::layer_lines {shapes indent} {
+    variable layers
+    set L {}
+    set pad [string repeat " " $indent]
+    foreach layer $layers {
+        set rs [on_layer $shapes $layer]
+        if {![llength $rs]} continue
+        lappend L "${pad}LAYER $layer ;"
+        foreach r $rs {
+            lassign $r x0 y0 x1 y1
+            lappend L "${pad}  RECT [um $x0] [um $y0] [um $x1] [um $y1] ;"
+        }
+    }
+    return $L
 }
 
 # A number as Magic wrote it, without trailing zeros (0.241800 -> 0.2418).
@@ -304,10 +329,10 @@ proc swelk::lef::trim {v} {
     return $s
 }
 
-# CLASS of a cell from its kind in the cell list.
+# CLASS of a cell from its kind in the cell list (a tie cell is CORE, as the kit's tie cells are).
 proc swelk::lef::class_of {kind} {
     switch -- $kind {
-        logic { return "CORE" }
+        logic - tie { return "CORE" }
         tap { return "CORE WELLTAP" }
         fill { return "CORE SPACER" }
         default { error "no LEF class for cell kind '$kind'" }
@@ -371,22 +396,14 @@ proc swelk::lef::write {cells raw} {
                 }
             }
             lappend L "    PORT"
-            lappend L "      LAYER Metal1 ;"
-            foreach r $rects {
-                lassign $r x0 y0 x1 y1
-                lappend L "        RECT [um $x0] [um $y0] [um $x1] [um $y1] ;"
-            }
+            lappend L {*}[layer_lines [dict get $p ports] 6]
             lappend L "    END"
             lappend L "  END $pin"
         }
-        set obs [metal1 [dict get $m obs]]
+        set obs [layer_lines [dict get $m obs] 4]
         if {[llength $obs]} {
             lappend L "  OBS"
-            lappend L "    LAYER Metal1 ;"
-            foreach r $obs {
-                lassign $r x0 y0 x1 y1
-                lappend L "      RECT [um $x0] [um $y0] [um $x1] [um $y1] ;"
-            }
+            lappend L {*}$obs
             lappend L "  END"
         }
         lappend L "END $name"

@@ -25,7 +25,8 @@ namespace eval swelk::spice {
     # The kit's ngspice corner libraries and the corner-table column that names each one's section
     # (Swelk specification, §2).
     variable libs {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib cap cornerCAP.lib}
-    # Transients (see tran): output step and largest time step (ns), the stop time's distance
+    # Transients (see tran): output step and largest time step (ns; a deck may ask for a smaller
+    # one: the characterizer takes a twentieth of its input ramp where that is less), the stop time's distance
     # after the corner that follows the last measured time, in largest steps, and ngspice's
     # minbreak (s).
     variable tstep 0.001
@@ -87,19 +88,23 @@ proc swelk::spice::deck {corner title body} {
 #   corner was dropped (the walk arrived within minbreak of it), the stop lies half a step off the
 #   walk's grid and the last step is about tmax / 2.
 # A run that still stops is an error of swelk::spice::run, as any failed run is.
-proc swelk::spice::tran_corner {tlast} {
+# STEP (ns), if given, is the deck's largest step in place of tmax (a smaller one, for fast edges).
+proc swelk::spice::tran_corner {tlast {step ""}} {
     variable tmax
+    if {$step eq ""} { set step $tmax }
     if {![string is double -strict $tlast] || $tlast <= 0} { error "swelk::spice: bad end time '$tlast'" }
-    return [format %.10g [expr {$tlast + $tmax}]]
+    if {![string is double -strict $step] || $step <= 0 || $step > $tmax} { error "swelk::spice: bad largest step '$step'" }
+    return [format %.10g [expr {$tlast + $step}]]
 }
 
-proc swelk::spice::tran {tlast} {
+proc swelk::spice::tran {tlast {step ""}} {
     variable tstep
     variable tmax
     variable tail_steps
     variable minbreak
-    set stop [format %.10g [expr {[tran_corner $tlast] + $tail_steps * $tmax}]]
-    return [list ".option minbreak=$minbreak" ".tran [format %g $tstep]n ${stop}n 0 [format %g $tmax]n"]
+    if {$step eq ""} { set step $tmax }
+    set stop [format %.10g [expr {[tran_corner $tlast $step] + $tail_steps * $step}]]
+    return [list ".option minbreak=$minbreak" ".tran [format %g [expr {min($tstep, $step)}]]n ${stop}n 0 [format %.6g $step]n"]
 }
 
 # The kit's .spiceinit with one simulation thread, in DIR.

@@ -177,7 +177,7 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 |---|---|---|
 | delay (cell_rise, cell_fall) | One ngspice run a table point (7 slews x 7 loads): an ideal linear input ramp whose 20-80 % time is the index slew (0-100 % in slew / 0.6), rising, then falling once the output has settled; the load a grounded capacitor; 50 % of the input to 50 % of the output. The output must have settled to within 0.5 % of VDD of its rail at the end of each edge's window, or the run is an error. | Its own deck (bench/tran_arc.sp) at five table points (the reference point of bench/reference.tsv and the table's first and last slew with its first and last load), the Liberty looked up there: within 5 % or 2 ps, whichever is larger. |
 | transition (rise_transition, fall_transition) | The same runs: the output's 20-80 % time. | The same five runs: within 5 % or 2 ps. |
-| pin capacitance (capacitance, rise_capacitance, fall_capacitance) | The load the pin puts on its driver (§6.6): for each edge, 2 Q / VDD, Q the charge the input source delivers (rise) or takes back (fall) from the start of its ramp to the input's 50 % crossing (swelk::liberty::input_capacitance): the capacitor that needs the same charge to reach VDD / 2, which sets a driver's 50 % delay. The Miller charge that arrives after the input has crossed 50 % is left out. rise_capacitance and fall_capacitance are the means over the 49 table points; capacitance is the mean of the two. | The delay-equivalent capacitance itself (bench/pin_cap.sp): a fixed driver, an inverter of the kit's devices sized as sg13g2_inv_1 and fed a ramp of the reference slew, drives the pin (the cell's output loaded by the reference load) and, in the same run, a sweep of grounded capacitors (1 to 12 fF, 0.5 fF apart); the capacitor with the pin's 50 % delay is interpolated, pin rising and pin falling. rise_capacitance and fall_capacitance within 20 % of their edge's value, capacitance within 20 % of the mean. |
+| pin capacitance (capacitance, rise_capacitance, fall_capacitance) | The load the pin puts on its driver (§6.6): for each edge, 2 Q / VDD, Q the charge the input source delivers (rise) or takes back (fall) from the start of its ramp to the input's 50 % crossing (swelk::liberty::input_capacitance): the capacitor that needs the same charge to reach VDD / 2, which sets a driver's 50 % delay. The Miller charge that arrives after the input has crossed 50 % is left out. rise_capacitance and fall_capacitance are the means over the 49 table points; capacitance is the mean of the two. | The delay-equivalent capacitance itself (bench/pin_cap.sp): a fixed driver, an inverter of the kit's devices sized as sg13g2_inv_1 and fed a ramp of the reference slew, drives the pin (the cell's output loaded by the reference load) and, in the same run, a sweep of grounded capacitors (1 to 20 fF, 0.5 fF apart); the capacitor with the pin's 50 % delay is interpolated, pin rising and pin falling. rise_capacitance and fall_capacitance within 20 % of their edge's value, capacitance within 20 % of the mean. |
 | internal power (rise_power, fall_power) | The same runs. Each output edge has its window: from the start of the input ramp that causes it to the start of the next ramp (or the end). Over the window, the charge drawn from VDD and the charge sunk into VSS, each less the static current (the settled current of the state before the output's 50 % crossing up to it, of the new state after it). The internal energy is VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 (swelk::liberty::internal_energy): the load's charge passes through one supply on each edge, and its switching energy C VDD^2 / 2 is the timing tool's to add. | The same energy from its own runs' charges over each edge's window (no static current taken out: it is far below the switching charge at these points), at the two smallest loads of its five points (the reference point and the first load), where the load's share does not swamp the difference: within 5 %. |
 | leakage (leakage_power of each state, cell_leakage_power) | A DC sweep of the input over its two levels: the power VDD delivers plus the power the input source delivers (it counts with the input held at VDD, where the gate leaks into the input); one leakage_power group a state; cell_leakage_power the mean of the states (the kit's convention). Tap and fill cells: VDD's power at a DC point. | Its own DC deck (bench/dc_levels.sp) at both input levels, the same two powers: each state and the mean within 5 %. |
 | max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
