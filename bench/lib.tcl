@@ -633,6 +633,8 @@ proc bench::tie_levels {dir corner cell netlist hipin lopin load_ua} {
     file mkdir $dir
     set f [common_fields $corner $cell $netlist [dict create $hipin hi $lopin lo VDD vdd VSS vss]]
     dict set f LOAD_UA $load_ua
+    dict set f LOAD [format %.6g [expr {$load_ua * 1e-6}]]
+    dict set f LOAD2 [format %.6g [expr {2 * $load_ua * 1e-6}]]
     writefile [file join $dir tie.sp] [fill tie_levels.sp $f]
     set m [measures [ngspice $dir tie]]
     lassign [need $m {v_hi v_lo i_vdd} $dir] a b c

@@ -9,11 +9,12 @@
 Vdd vdd 0 @VDD@
 Vss vss 0 0
 Xdut @PINS@ @CELL@
-Ihi hi 0 @LOAD_UA@u
-Ilo vdd lo @LOAD_UA@u
-* A DC sweep of the high output's load from 0 to its value; the levels are read at its end.
-.dc Ihi 0 @LOAD_UA@u @LOAD_UA@u
-.meas dc v_hi find v(hi) at=@LOAD_UA@u
-.meas dc v_lo find v(lo) at=@LOAD_UA@u
-.meas dc i_vdd find i(Vdd) at=@LOAD_UA@u
+Ihi hi 0 @LOAD@
+Ilo vdd lo @LOAD@
+* A DC sweep of the high output's load over 0, its value and twice it; the levels are read at its
+* value (@LOAD@ A), the middle point.
+.dc Ihi 0 @LOAD2@ @LOAD@
+.meas dc v_hi find v(hi) at=@LOAD@
+.meas dc v_lo find v(lo) at=@LOAD@
+.meas dc i_vdd find i(Vdd) at=@LOAD@
 .end

@@ -63,70 +63,70 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00313918;
-      rise_capacitance : 0.00318967;
-      fall_capacitance : 0.00308869;
+      capacitance : 0.00315157;
+      rise_capacitance : 0.00320473;
+      fall_capacitance : 0.00309841;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.201378;
+      max_capacitance : 0.201387;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.031574, 0.0973175, 0.142846, 0.217918, 0.343452, 0.552563, 0.901013", \
-            "0.0620862, 0.131807, 0.177651, 0.253033, 0.378823, 0.588113, 0.936692", \
-            "0.0810731, 0.166784, 0.212589, 0.288035, 0.413936, 0.623343, 0.972004", \
-            "0.106293, 0.232406, 0.283466, 0.358823, 0.484726, 0.694211, 1.04297", \
-            "0.137379, 0.326438, 0.403718, 0.49952, 0.627343, 0.836718, 1.18546", \
-            "0.173219, 0.451078, 0.568863, 0.715147, 0.896622, 1.12248, 1.47101", \
-            "0.210547, 0.606958, 0.783055, 1.00566, 1.28387, 1.62503, 2.04223" \
+            "0.031631, 0.0974613, 0.143003, 0.21808, 0.34362, 0.552741, 0.901209", \
+            "0.0620862, 0.13181, 0.177657, 0.253041, 0.378837, 0.588135, 0.936731", \
+            "0.0810731, 0.166787, 0.212595, 0.288044, 0.41395, 0.623365, 0.972043", \
+            "0.106293, 0.23241, 0.283471, 0.358832, 0.48474, 0.694232, 1.04301", \
+            "0.137379, 0.326444, 0.403725, 0.49953, 0.62736, 0.83674, 1.1855", \
+            "0.173219, 0.451083, 0.568875, 0.715162, 0.896639, 1.1225, 1.47105", \
+            "0.210547, 0.606971, 0.783073, 1.00568, 1.2839, 1.62506, 2.04227" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.0216995, 0.112662, 0.177509, 0.284811, 0.464473, 0.76392, 1.263", \
-            "0.0357387, 0.112666, 0.177505, 0.284811, 0.464472, 0.76392, 1.26299", \
-            "0.0526012, 0.11934, 0.178457, 0.284813, 0.464469, 0.76392, 1.26299", \
-            "0.0802658, 0.151825, 0.198591, 0.290851, 0.464472, 0.763916, 1.263", \
-            "0.123326, 0.229629, 0.273518, 0.343139, 0.48752, 0.765403, 1.26299", \
-            "0.190358, 0.354573, 0.419449, 0.500803, 0.612591, 0.835436, 1.27707", \
-            "0.299044, 0.547386, 0.649136, 0.773044, 0.926339, 1.1208, 1.46144" \
+            "0.0215361, 0.112626, 0.177504, 0.28481, 0.464485, 0.763945, 1.26305", \
+            "0.0357387, 0.112671, 0.177513, 0.284824, 0.464492, 0.763951, 1.26305", \
+            "0.0526012, 0.119344, 0.178465, 0.284825, 0.464488, 0.76395, 1.26305", \
+            "0.0802658, 0.151828, 0.198597, 0.290863, 0.464492, 0.763947, 1.26305", \
+            "0.123326, 0.229632, 0.273523, 0.343148, 0.487538, 0.765433, 1.26305", \
+            "0.190358, 0.354574, 0.419455, 0.500811, 0.612604, 0.835462, 1.27712", \
+            "0.299044, 0.547394, 0.649146, 0.773056, 0.926354, 1.12082, 1.46148" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.0292816, 0.0852344, 0.123961, 0.187832, 0.29466, 0.472622, 0.769174", \
-            "0.0597713, 0.120809, 0.159838, 0.223977, 0.331009, 0.509114, 0.805759", \
-            "0.079486, 0.156784, 0.19577, 0.259961, 0.367077, 0.545265, 0.841972", \
-            "0.106996, 0.222079, 0.268566, 0.332746, 0.439795, 0.618, 0.914754", \
-            "0.143461, 0.317001, 0.387536, 0.474834, 0.586531, 0.764367, 1.06095", \
-            "0.19034, 0.448227, 0.556183, 0.689882, 0.855416, 1.05878, 1.35433", \
-            "0.249656, 0.622856, 0.785734, 0.990342, 1.245, 1.55648, 1.9366" \
+            "0.0293555, 0.0853757, 0.124114, 0.187994, 0.294827, 0.472798, 0.769365", \
+            "0.0597713, 0.120812, 0.159843, 0.223985, 0.331021, 0.509132, 0.805792", \
+            "0.079486, 0.156787, 0.195774, 0.259968, 0.367089, 0.545283, 0.842005", \
+            "0.106996, 0.222083, 0.268571, 0.332753, 0.439807, 0.618019, 0.914788", \
+            "0.143461, 0.317006, 0.387544, 0.474843, 0.586542, 0.764385, 1.06098", \
+            "0.19034, 0.448235, 0.556194, 0.689895, 0.855432, 1.0588, 1.35436", \
+            "0.249656, 0.622868, 0.78575, 0.990363, 1.24503, 1.5565, 1.93664" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.0172417, 0.0898577, 0.141662, 0.227334, 0.370803, 0.609922, 1.00847", \
-            "0.03067, 0.0899594, 0.141655, 0.227326, 0.370798, 0.609926, 1.00846", \
-            "0.0464756, 0.097874, 0.143459, 0.227328, 0.370799, 0.609924, 1.00847", \
-            "0.0729847, 0.131895, 0.16571, 0.235844, 0.370954, 0.609925, 1.00846", \
-            "0.115446, 0.205433, 0.241305, 0.292062, 0.399734, 0.614129, 1.00847", \
-            "0.182548, 0.325019, 0.379285, 0.446293, 0.532315, 0.694325, 1.03142", \
-            "0.291586, 0.514157, 0.600978, 0.705155, 0.832224, 0.990364, 1.23389" \
+            "0.0170778, 0.089821, 0.141634, 0.227325, 0.370807, 0.609942, 1.00851", \
+            "0.03067, 0.0899628, 0.141661, 0.227336, 0.370814, 0.60995, 1.00851", \
+            "0.0464756, 0.0978768, 0.143465, 0.227338, 0.370815, 0.609949, 1.00851", \
+            "0.0729847, 0.131897, 0.165715, 0.235853, 0.37097, 0.60995, 1.00851", \
+            "0.115446, 0.205436, 0.241309, 0.292069, 0.399747, 0.614153, 1.00851", \
+            "0.182548, 0.325023, 0.379291, 0.4463, 0.532324, 0.694344, 1.03146", \
+            "0.291586, 0.514164, 0.600986, 0.705166, 0.832236, 0.990378, 1.23392" \
           );
         }
       }
@@ -134,28 +134,28 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.0018887, 0.00219515, 0.00222569, 0.00224836, 0.0022625, 0.00227216, 0.00227751", \
-            "0.00168969, 0.0019813, 0.00206619, 0.00213732, 0.00219125, 0.00222792, 0.00225127", \
-            "0.00170599, 0.00188764, 0.00197332, 0.00205874, 0.00213219, 0.00218712, 0.00222571", \
-            "0.00183278, 0.00184782, 0.00190028, 0.001973, 0.0020532, 0.00212552, 0.00218198", \
-            "0.00220464, 0.00197509, 0.00195541, 0.00196548, 0.00200658, 0.00206693, 0.00212952", \
-            "0.00311273, 0.00249402, 0.00235147, 0.0022341, 0.00215604, 0.00212596, 0.00213605", \
-            "0.00516701, 0.00391368, 0.00355668, 0.00320743, 0.00288809, 0.00262768, 0.00244451" \
+            "0.00190396, 0.00220261, 0.00223468, 0.0022568, 0.0022697, 0.00227907, 0.00228308", \
+            "0.00168969, 0.00198109, 0.00206621, 0.00213757, 0.00219098, 0.00222771, 0.0022515", \
+            "0.00170599, 0.00188767, 0.00197332, 0.00205857, 0.00213217, 0.00218746, 0.00222541", \
+            "0.00183278, 0.00184792, 0.00190029, 0.00197297, 0.00205322, 0.00212566, 0.00218214", \
+            "0.00220464, 0.00197511, 0.00195542, 0.0019655, 0.0020066, 0.00206726, 0.00212982", \
+            "0.00311273, 0.002494, 0.00235147, 0.00223414, 0.002156, 0.00212574, 0.00213621", \
+            "0.00516701, 0.00391363, 0.00355668, 0.00320737, 0.00288805, 0.00262747, 0.00244466" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0157075, 0.0261791, 0.0434976, 0.0724961, 0.120827, 0.201378");
+          index_2 ("0.001, 0.0157082, 0.0261803, 0.0434996, 0.0724993, 0.120832, 0.201387");
           values ( \
-            "0.00184157, 0.00216122, 0.00218565, 0.00219661, 0.00221007, 0.00221801, 0.00222235", \
-            "0.00160062, 0.00194647, 0.00203232, 0.00209893, 0.00214801, 0.00218066, 0.00220131", \
-            "0.00159984, 0.00183993, 0.00193642, 0.00202452, 0.00209508, 0.00214559, 0.00217918", \
-            "0.00172731, 0.00178046, 0.00185114, 0.00193701, 0.00202157, 0.00209118, 0.00214266", \
-            "0.00211562, 0.00190106, 0.00189358, 0.00191986, 0.00197488, 0.0020408, 0.00210045", \
-            "0.00305677, 0.00245089, 0.00230802, 0.00219491, 0.00212689, 0.00210748, 0.00212212", \
-            "0.00515522, 0.00396219, 0.00359858, 0.00323793, 0.00290866, 0.00264451, 0.00246201" \
+            "0.00186716, 0.00215983, 0.002188, 0.00220639, 0.00221815, 0.00222565, 0.0022298", \
+            "0.00160062, 0.0019465, 0.00203234, 0.0020989, 0.00214803, 0.00218045, 0.00220146", \
+            "0.00159984, 0.00183996, 0.00193642, 0.00202455, 0.00209505, 0.00214538, 0.00217934", \
+            "0.00172731, 0.00178049, 0.00185114, 0.00193704, 0.0020216, 0.00209151, 0.00214282", \
+            "0.00211562, 0.00190103, 0.00189359, 0.00191988, 0.00197491, 0.00204058, 0.00210061", \
+            "0.00305677, 0.00245086, 0.00230801, 0.00219487, 0.00212691, 0.00210781, 0.00212173", \
+            "0.00515522, 0.00396215, 0.00359852, 0.00323794, 0.00290861, 0.00264428, 0.00246215" \
           );
         }
       }
@@ -184,70 +184,70 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.011616;
-      rise_capacitance : 0.0118104;
-      fall_capacitance : 0.0114217;
+      capacitance : 0.011651;
+      rise_capacitance : 0.0118653;
+      fall_capacitance : 0.0114367;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.804698;
+      max_capacitance : 0.804699;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.0238658, 0.0933906, 0.138972, 0.214152, 0.339892, 0.549364, 0.898426", \
-            "0.0492525, 0.128061, 0.173924, 0.249373, 0.375331, 0.584961, 0.934131", \
-            "0.0629016, 0.163123, 0.208945, 0.284442, 0.410491, 0.620214, 0.969458", \
-            "0.0801496, 0.227821, 0.279865, 0.355297, 0.481341, 0.691122, 1.04044", \
-            "0.100533, 0.319852, 0.398621, 0.495637, 0.623983, 0.833666, 1.18295", \
-            "0.12246, 0.441497, 0.561441, 0.709506, 0.892443, 1.11936, 1.46847", \
+            "0.0238868, 0.0935348, 0.139123, 0.214306, 0.340048, 0.549524, 0.898593", \
+            "0.0492525, 0.128061, 0.173924, 0.249373, 0.375332, 0.584961, 0.934132", \
+            "0.0629016, 0.163123, 0.208945, 0.284442, 0.410492, 0.620214, 0.969459", \
+            "0.0801496, 0.227821, 0.279865, 0.355297, 0.481342, 0.691122, 1.04044", \
+            "0.100533, 0.319851, 0.398621, 0.495637, 0.623984, 0.833666, 1.18295", \
+            "0.12246, 0.441498, 0.561441, 0.709506, 0.892444, 1.11936, 1.46847", \
             "0.141914, 0.593273, 0.772247, 0.997346, 1.27766, 1.62056, 2.03932" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.0133025, 0.10904, 0.174088, 0.281733, 0.461957, 0.762347, 1.263", \
-            "0.0295303, 0.109045, 0.174086, 0.281732, 0.461955, 0.762346, 1.263", \
-            "0.0436253, 0.116592, 0.1753, 0.281735, 0.461953, 0.762345, 1.263", \
-            "0.0663357, 0.150079, 0.196311, 0.288283, 0.461961, 0.76235, 1.263", \
-            "0.101815, 0.22721, 0.271924, 0.341466, 0.485725, 0.763982, 1.263", \
-            "0.15874, 0.350482, 0.41674, 0.499191, 0.611625, 0.834762, 1.27738", \
-            "0.254688, 0.540546, 0.644377, 0.770004, 0.924756, 1.12067, 1.46237" \
+            "0.012977, 0.108995, 0.174077, 0.281717, 0.461952, 0.762344, 1.263", \
+            "0.0295303, 0.109045, 0.174086, 0.281732, 0.461957, 0.762346, 1.263", \
+            "0.0436253, 0.116593, 0.1753, 0.281735, 0.461954, 0.762345, 1.263", \
+            "0.0663357, 0.150079, 0.196311, 0.288283, 0.461962, 0.76235, 1.263", \
+            "0.101815, 0.227208, 0.271924, 0.341466, 0.485726, 0.763982, 1.263", \
+            "0.15874, 0.350482, 0.41674, 0.499191, 0.611626, 0.834762, 1.27738", \
+            "0.254688, 0.540546, 0.644377, 0.770004, 0.924757, 1.12067, 1.46237" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.0224733, 0.0819641, 0.120827, 0.184931, 0.292157, 0.470799, 0.76849", \
-            "0.0481166, 0.117655, 0.156785, 0.221125, 0.328531, 0.507297, 0.80507", \
-            "0.0629051, 0.153711, 0.192767, 0.257141, 0.36462, 0.543452, 0.841277", \
-            "0.0829378, 0.217989, 0.26544, 0.329969, 0.437355, 0.616189, 0.914044", \
-            "0.108983, 0.31107, 0.383056, 0.471553, 0.584079, 0.762529, 1.06019", \
-            "0.142077, 0.439541, 0.54959, 0.685045, 0.852074, 1.0568, 1.35344", \
-            "0.183542, 0.610271, 0.776016, 0.983106, 1.2399, 1.55326, 1.93518" \
+            "0.0225559, 0.082106, 0.120974, 0.185082, 0.292313, 0.470956, 0.768649", \
+            "0.0481166, 0.117655, 0.156785, 0.221125, 0.328531, 0.507297, 0.805071", \
+            "0.0629051, 0.153711, 0.192767, 0.257141, 0.364621, 0.543452, 0.841278", \
+            "0.0829378, 0.217989, 0.26544, 0.329969, 0.437356, 0.616189, 0.914045", \
+            "0.108983, 0.31107, 0.383056, 0.471553, 0.584081, 0.762529, 1.06019", \
+            "0.142077, 0.439541, 0.54959, 0.685045, 0.852075, 1.0568, 1.35344", \
+            "0.183542, 0.610271, 0.776016, 0.983106, 1.23991, 1.55326, 1.93518" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.0103604, 0.0872372, 0.139397, 0.22567, 0.370165, 0.610989, 1.01237", \
-            "0.0256555, 0.0875135, 0.139384, 0.225678, 0.37017, 0.610994, 1.01237", \
-            "0.0390407, 0.0961669, 0.141553, 0.225683, 0.370169, 0.610994, 1.01237", \
-            "0.0610827, 0.131082, 0.16458, 0.234717, 0.370383, 0.610994, 1.01237", \
-            "0.0964214, 0.203807, 0.240544, 0.291745, 0.399805, 0.61539, 1.01237", \
-            "0.15344, 0.321939, 0.377526, 0.445721, 0.533001, 0.69614, 1.03557", \
-            "0.249238, 0.508611, 0.597425, 0.703332, 0.832058, 0.992138, 1.23831" \
+            "0.0102231, 0.0871872, 0.139367, 0.225661, 0.370159, 0.610987, 1.01237", \
+            "0.0256555, 0.0875136, 0.139384, 0.225678, 0.370171, 0.610994, 1.01237", \
+            "0.0390407, 0.096167, 0.141553, 0.225683, 0.37017, 0.610994, 1.01237", \
+            "0.0610827, 0.131082, 0.16458, 0.234717, 0.370384, 0.610994, 1.01237", \
+            "0.0964214, 0.203807, 0.240544, 0.291745, 0.399806, 0.61539, 1.01237", \
+            "0.15344, 0.321939, 0.377526, 0.445721, 0.533002, 0.69614, 1.03557", \
+            "0.249238, 0.508611, 0.597425, 0.703332, 0.832059, 0.992138, 1.23831" \
           );
         }
       }
@@ -255,28 +255,28 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.00543536, 0.00692351, 0.00703018, 0.00710776, 0.00714893, 0.00717586, 0.00719119", \
-            "0.00507517, 0.00618557, 0.00648435, 0.00672875, 0.0069126, 0.00703687, 0.00711691", \
-            "0.00527489, 0.0058781, 0.00617357, 0.0064665, 0.00671707, 0.00690389, 0.00703221", \
-            "0.00595636, 0.00578619, 0.00595357, 0.00619519, 0.006464, 0.00670587, 0.00689299", \
-            "0.00768972, 0.00635754, 0.00624182, 0.00623994, 0.00635512, 0.00654224, 0.00674107", \
-            "0.0116861, 0.00849549, 0.0078862, 0.00737923, 0.00702651, 0.00685824, 0.00684538", \
-            "0.0203875, 0.0142534, 0.0127708, 0.0113306, 0.010016, 0.00893684, 0.00816251" \
+            "0.00547871, 0.00694806, 0.00706001, 0.00713308, 0.0071797, 0.00720467, 0.00722495", \
+            "0.00507517, 0.00618439, 0.00648435, 0.00672875, 0.00691256, 0.00703687, 0.00711687", \
+            "0.00527489, 0.00587809, 0.00617357, 0.0064665, 0.00671703, 0.00690389, 0.00703216", \
+            "0.00595636, 0.00578618, 0.00595357, 0.00619519, 0.00646396, 0.00670587, 0.00689348", \
+            "0.00768972, 0.00635753, 0.00624182, 0.00623994, 0.00635508, 0.00654224, 0.00674103", \
+            "0.0116861, 0.00849549, 0.0078862, 0.00737923, 0.00702646, 0.00685824, 0.00684533", \
+            "0.0203875, 0.0142534, 0.0127708, 0.0113306, 0.0100159, 0.00893684, 0.00816246" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0627664, 0.104611, 0.173815, 0.289691, 0.482819, 0.804698");
+          index_2 ("0.001, 0.0627665, 0.104611, 0.173815, 0.289692, 0.482819, 0.804699");
           values ( \
-            "0.00514996, 0.00670688, 0.00680945, 0.006875, 0.00691607, 0.00694094, 0.00695623", \
-            "0.00459012, 0.00597452, 0.0062869, 0.00652874, 0.00670136, 0.00681564, 0.00688835", \
-            "0.00478195, 0.00562022, 0.00596231, 0.006273, 0.00652026, 0.00669629, 0.00681404", \
-            "0.00548318, 0.00545772, 0.00569299, 0.00598649, 0.00627776, 0.00651763, 0.00669374", \
-            "0.00727863, 0.00601557, 0.00594185, 0.0059977, 0.00616413, 0.00637562, 0.00657234", \
-            "0.0113696, 0.00828894, 0.00767377, 0.00717731, 0.0068562, 0.00672466, 0.00672793", \
-            "0.0201778, 0.0144197, 0.0129108, 0.0114222, 0.0100616, 0.00895882, 0.00817761" \
+            "0.00520602, 0.00673636, 0.00683845, 0.00690451, 0.00694563, 0.00697116, 0.00698646", \
+            "0.00459012, 0.00597452, 0.0062869, 0.00652874, 0.00670132, 0.00681564, 0.00688831", \
+            "0.00478195, 0.00562021, 0.00596231, 0.006273, 0.00652022, 0.00669629, 0.006814", \
+            "0.00548318, 0.00545771, 0.00569299, 0.00598649, 0.00627772, 0.00651763, 0.00669369", \
+            "0.00727863, 0.00601557, 0.00594185, 0.0059977, 0.00616408, 0.00637562, 0.00657229", \
+            "0.0113696, 0.00828893, 0.00767377, 0.00717731, 0.00685615, 0.00672466, 0.00672789", \
+            "0.0201778, 0.0144197, 0.0129108, 0.0114222, 0.0100615, 0.00895882, 0.00817757" \
           );
         }
       }
@@ -305,70 +305,70 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00389992;
-      rise_capacitance : 0.00405155;
-      fall_capacitance : 0.00374828;
+      capacitance : 0.00391273;
+      rise_capacitance : 0.00407045;
+      fall_capacitance : 0.00375501;
     }
     pin (X) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 0.797691;
+      max_capacitance : 0.797696;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.122225, 0.206136, 0.252459, 0.327684, 0.452804, 0.660809, 1.00715", \
-            "0.156876, 0.240561, 0.286902, 0.362177, 0.487348, 0.695388, 1.04175", \
-            "0.192742, 0.276134, 0.322471, 0.397794, 0.523034, 0.731139, 1.07755", \
-            "0.261342, 0.345983, 0.392204, 0.467471, 0.592731, 0.80089, 1.14736", \
-            "0.364214, 0.460426, 0.506833, 0.581619, 0.706212, 0.913993, 1.26027", \
-            "0.509172, 0.626434, 0.67489, 0.749765, 0.873795, 1.0808, 1.42587", \
-            "0.712693, 0.860661, 0.916311, 0.994108, 1.11742, 1.32293, 1.66711" \
+            "0.12235, 0.206258, 0.252591, 0.327821, 0.452944, 0.660949, 1.00729", \
+            "0.156876, 0.240562, 0.286902, 0.362178, 0.48735, 0.695391, 1.04175", \
+            "0.192742, 0.276135, 0.322471, 0.397795, 0.523037, 0.731142, 1.07755", \
+            "0.261342, 0.345983, 0.392204, 0.467472, 0.592733, 0.800894, 1.14736", \
+            "0.364214, 0.460427, 0.506833, 0.58162, 0.706214, 0.913997, 1.26027", \
+            "0.509172, 0.626434, 0.67489, 0.749767, 0.873797, 1.08081, 1.42587", \
+            "0.712693, 0.860662, 0.916311, 0.994109, 1.11743, 1.32294, 1.66711" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.0356225, 0.122193, 0.184818, 0.290422, 0.468694, 0.766449, 1.26287", \
-            "0.035608, 0.122222, 0.18483, 0.290426, 0.468698, 0.766448, 1.26287", \
-            "0.0357367, 0.122306, 0.184853, 0.290426, 0.468698, 0.766449, 1.26287", \
-            "0.0422461, 0.123198, 0.185178, 0.290502, 0.468707, 0.766449, 1.26287", \
-            "0.0604431, 0.132846, 0.190544, 0.292742, 0.469331, 0.766474, 1.26287", \
-            "0.0890662, 0.156529, 0.207302, 0.302799, 0.474551, 0.768954, 1.26382", \
-            "0.132474, 0.202877, 0.245106, 0.328043, 0.488697, 0.776842, 1.26863" \
+            "0.0353961, 0.122161, 0.184789, 0.29041, 0.468696, 0.766447, 1.26288", \
+            "0.035608, 0.122222, 0.18483, 0.290427, 0.468701, 0.766453, 1.26288", \
+            "0.0357367, 0.122307, 0.184853, 0.290427, 0.468701, 0.766454, 1.26288", \
+            "0.0422461, 0.123199, 0.185178, 0.290503, 0.46871, 0.766454, 1.26288", \
+            "0.0604431, 0.132847, 0.190544, 0.292743, 0.469334, 0.766479, 1.26288", \
+            "0.0890662, 0.156529, 0.207302, 0.3028, 0.474554, 0.768958, 1.26383", \
+            "0.132474, 0.202877, 0.245106, 0.328044, 0.4887, 0.776847, 1.26863" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.105232, 0.18027, 0.220428, 0.284954, 0.391863, 0.569383, 0.864844", \
-            "0.139683, 0.214515, 0.25474, 0.319329, 0.426287, 0.603837, 0.899317", \
-            "0.174043, 0.248707, 0.288998, 0.353668, 0.4607, 0.638306, 0.933825", \
-            "0.232765, 0.310456, 0.35073, 0.415356, 0.522381, 0.700013, 0.995557", \
-            "0.313084, 0.400564, 0.441821, 0.506791, 0.613555, 0.790632, 1.08585", \
-            "0.413749, 0.518637, 0.562151, 0.627748, 0.73436, 0.911366, 1.20602", \
-            "0.528829, 0.660299, 0.710022, 0.779044, 0.885882, 1.06163, 1.35534" \
+            "0.105359, 0.180404, 0.220566, 0.285096, 0.392009, 0.56953, 0.864994", \
+            "0.139683, 0.214515, 0.25474, 0.31933, 0.426289, 0.60384, 0.899322", \
+            "0.174043, 0.248707, 0.288998, 0.353668, 0.460702, 0.638309, 0.933829", \
+            "0.232765, 0.310457, 0.35073, 0.415357, 0.522383, 0.700015, 0.995561", \
+            "0.313084, 0.40056, 0.441821, 0.506792, 0.613557, 0.790635, 1.08586", \
+            "0.413749, 0.518638, 0.562151, 0.627749, 0.734362, 0.911369, 1.20602", \
+            "0.528829, 0.660299, 0.710022, 0.779045, 0.885884, 1.06163, 1.35534" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.0303424, 0.102874, 0.152856, 0.237087, 0.379694, 0.618303, 1.01629", \
-            "0.0303471, 0.102907, 0.152876, 0.237097, 0.379698, 0.618302, 1.0163", \
-            "0.0307757, 0.103027, 0.152931, 0.237114, 0.3797, 0.618302, 1.0163", \
-            "0.039139, 0.105375, 0.153991, 0.237449, 0.379759, 0.618305, 1.01629", \
-            "0.0558212, 0.116249, 0.161913, 0.242081, 0.381845, 0.618907, 1.0163", \
-            "0.0831584, 0.138552, 0.178856, 0.253659, 0.389244, 0.62341, 1.01878", \
-            "0.125148, 0.181347, 0.215082, 0.279815, 0.405247, 0.632863, 1.0254" \
+            "0.0301376, 0.102825, 0.152834, 0.237085, 0.379692, 0.618299, 1.0163", \
+            "0.0303471, 0.102907, 0.152876, 0.237098, 0.3797, 0.618306, 1.0163", \
+            "0.0307757, 0.103027, 0.152931, 0.237116, 0.379703, 0.618306, 1.0163", \
+            "0.039139, 0.105376, 0.153991, 0.237451, 0.379762, 0.618309, 1.0163", \
+            "0.0558212, 0.116249, 0.161913, 0.242082, 0.381848, 0.618911, 1.01631", \
+            "0.0831584, 0.138552, 0.178856, 0.253661, 0.389247, 0.623414, 1.01879", \
+            "0.125148, 0.181347, 0.215082, 0.279816, 0.405249, 0.632866, 1.0254" \
           );
         }
       }
@@ -376,28 +376,28 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.0169826, 0.0184224, 0.0186893, 0.0188751, 0.0189971, 0.0190701, 0.0191134", \
-            "0.0166233, 0.0179096, 0.0181938, 0.0184162, 0.01857, 0.0186644, 0.0187195", \
-            "0.0164889, 0.017582, 0.0178729, 0.01813, 0.0183285, 0.0184637, 0.018548", \
-            "0.0165537, 0.0173233, 0.0176037, 0.0178819, 0.0181274, 0.0183156, 0.0184453", \
-            "0.0171573, 0.0174077, 0.0176401, 0.0179048, 0.0181703, 0.0184023, 0.0185808", \
-            "0.01887, 0.0182237, 0.018363, 0.0185662, 0.0188088, 0.0190534, 0.0192684", \
-            "0.0227749, 0.0205735, 0.0205534, 0.0206323, 0.020792, 0.0210003, 0.0212176" \
+            "0.0170023, 0.01842, 0.0186906, 0.0188797, 0.0190011, 0.0190739, 0.019117", \
+            "0.0166233, 0.0179096, 0.0181938, 0.0184162, 0.01857, 0.0186649, 0.0187198", \
+            "0.0164889, 0.017582, 0.0178729, 0.0181299, 0.0183285, 0.0184636, 0.0185483", \
+            "0.0165537, 0.0173234, 0.0176037, 0.0178818, 0.0181273, 0.0183155, 0.0184451", \
+            "0.0171573, 0.0174077, 0.0176401, 0.0179048, 0.0181702, 0.0184022, 0.0185805", \
+            "0.01887, 0.0182238, 0.018363, 0.0185661, 0.0188087, 0.0190539, 0.0192687", \
+            "0.0227749, 0.0205735, 0.0205534, 0.0206323, 0.0207919, 0.0210002, 0.0212174" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0622199, 0.1037, 0.172301, 0.287169, 0.478615, 0.797691");
+          index_2 ("0.001, 0.0622203, 0.1037, 0.172302, 0.287171, 0.478618, 0.797696");
           values ( \
-            "0.016647, 0.0183894, 0.0186114, 0.0187614, 0.0188564, 0.0189153, 0.0189505", \
-            "0.0163852, 0.0179475, 0.0182164, 0.0184091, 0.0185381, 0.0186176, 0.0186648", \
-            "0.016238, 0.0176011, 0.0179119, 0.0181612, 0.0183401, 0.0184576, 0.0185305", \
-            "0.0163028, 0.0173057, 0.0176335, 0.0179314, 0.0181708, 0.0183424, 0.0184553", \
-            "0.0168769, 0.017302, 0.0175977, 0.0179092, 0.018195, 0.0184228, 0.0185838", \
-            "0.0185236, 0.017994, 0.0181956, 0.0184611, 0.0187497, 0.019014, 0.0192255", \
-            "0.0222867, 0.0202119, 0.0202346, 0.0203723, 0.0205923, 0.0208431, 0.0210788" \
+            "0.0166782, 0.0183947, 0.0181881, 0.0187695, 0.0188644, 0.0189226, 0.0189581", \
+            "0.0163852, 0.0179465, 0.0182164, 0.0184091, 0.018538, 0.0186175, 0.0186651", \
+            "0.016238, 0.0176004, 0.0179119, 0.0181611, 0.0183391, 0.0184575, 0.0185303", \
+            "0.0163028, 0.0173057, 0.0176335, 0.0179319, 0.0181712, 0.0183421, 0.0184556", \
+            "0.0168769, 0.0173019, 0.0175977, 0.0179097, 0.0181951, 0.0184227, 0.0185859", \
+            "0.0185236, 0.017994, 0.0181956, 0.0184611, 0.0187499, 0.019014, 0.0192258", \
+            "0.0222867, 0.0202119, 0.0202346, 0.0203723, 0.0205922, 0.0208429, 0.0210785" \
           );
         }
       }

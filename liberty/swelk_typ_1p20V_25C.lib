@@ -63,70 +63,70 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00331084;
-      rise_capacitance : 0.00335464;
-      fall_capacitance : 0.00326705;
+      capacitance : 0.00332287;
+      rise_capacitance : 0.00337049;
+      fall_capacitance : 0.00327526;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
-      max_capacitance : 0.312159;
+      max_capacitance : 0.312188;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.0224957, 0.0888309, 0.133868, 0.208176, 0.332494, 0.53961, 0.884755", \
-            "0.0454159, 0.122029, 0.167261, 0.241785, 0.366276, 0.573518, 0.918751", \
-            "0.0574256, 0.155537, 0.200724, 0.27526, 0.399802, 0.607114, 0.952402", \
-            "0.072696, 0.214256, 0.268136, 0.342869, 0.467383, 0.674709, 1.02004", \
-            "0.0909614, 0.294912, 0.374718, 0.474135, 0.603364, 0.810605, 1.15585", \
-            "0.110804, 0.398864, 0.516875, 0.665209, 0.851155, 1.08271, 1.42797", \
-            "0.128367, 0.527066, 0.696921, 0.915335, 1.19327, 1.53923, 1.96763" \
+            "0.0225589, 0.0889645, 0.134012, 0.208338, 0.332668, 0.539805, 0.884981", \
+            "0.0454159, 0.122035, 0.167271, 0.241802, 0.366306, 0.573568, 0.918831", \
+            "0.0574256, 0.155544, 0.200734, 0.275277, 0.399842, 0.607164, 0.952482", \
+            "0.072696, 0.214265, 0.268146, 0.342886, 0.467414, 0.674759, 1.02012", \
+            "0.0909614, 0.294925, 0.374734, 0.47416, 0.603394, 0.810654, 1.15593", \
+            "0.110804, 0.39888, 0.516899, 0.66524, 0.851195, 1.08276, 1.42805", \
+            "0.128367, 0.527093, 0.696956, 0.91538, 1.19333, 1.5393, 1.96771" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.014168, 0.107553, 0.172679, 0.28046, 0.460926, 0.761703, 1.263", \
-            "0.031297, 0.108, 0.1727, 0.280459, 0.460926, 0.761701, 1.263", \
-            "0.0445968, 0.1175, 0.175114, 0.280465, 0.460924, 0.761698, 1.263", \
-            "0.0657861, 0.153336, 0.199102, 0.289711, 0.46105, 0.761702, 1.263", \
-            "0.0988024, 0.227215, 0.276339, 0.347679, 0.490525, 0.765422, 1.263", \
-            "0.152187, 0.340975, 0.413418, 0.503906, 0.6237, 0.846248, 1.28423", \
-            "0.242271, 0.512984, 0.622115, 0.757914, 0.927303, 1.14192, 1.48691" \
+            "0.0138154, 0.107515, 0.172687, 0.280475, 0.460961, 0.761768, 1.26312", \
+            "0.031297, 0.108009, 0.172715, 0.280484, 0.460971, 0.761774, 1.26312", \
+            "0.0445968, 0.117508, 0.175128, 0.28049, 0.460969, 0.76177, 1.26312", \
+            "0.0657861, 0.153342, 0.199113, 0.289734, 0.461093, 0.761774, 1.26312", \
+            "0.0988024, 0.227223, 0.276349, 0.3477, 0.490563, 0.765491, 1.26312", \
+            "0.152187, 0.340983, 0.413433, 0.503925, 0.623733, 0.846307, 1.28434", \
+            "0.242271, 0.513002, 0.622137, 0.757942, 0.927339, 1.14196, 1.487" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.0207021, 0.0736523, 0.109588, 0.168896, 0.268126, 0.433466, 0.709", \
-            "0.0441667, 0.108683, 0.144792, 0.204261, 0.303616, 0.469041, 0.744632", \
-            "0.0575175, 0.143862, 0.179956, 0.239426, 0.338816, 0.504279, 0.7799", \
-            "0.0755799, 0.20206, 0.249283, 0.31044, 0.409729, 0.575158, 0.850777", \
-            "0.0994639, 0.284834, 0.355568, 0.443026, 0.552596, 0.717698, 0.993113", \
-            "0.130218, 0.397276, 0.503424, 0.635468, 0.799599, 1.00216, 1.27857", \
-            "0.169223, 0.545949, 0.70182, 0.899475, 1.14799, 1.45438, 1.83081" \
+            "0.0207382, 0.0737935, 0.109736, 0.169056, 0.268301, 0.433656, 0.709216", \
+            "0.0441667, 0.108688, 0.144801, 0.204274, 0.30364, 0.46908, 0.744696", \
+            "0.0575175, 0.143868, 0.179964, 0.23944, 0.33884, 0.504318, 0.779964", \
+            "0.0755799, 0.202068, 0.249292, 0.310453, 0.409753, 0.575197, 0.850841", \
+            "0.0994639, 0.284846, 0.355582, 0.443044, 0.552621, 0.717738, 0.993177", \
+            "0.130218, 0.397293, 0.503445, 0.635495, 0.799634, 1.0022, 1.27863", \
+            "0.169223, 0.545974, 0.701851, 0.899516, 1.14804, 1.45444, 1.83088" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.0106437, 0.0801176, 0.128685, 0.208976, 0.343477, 0.567623, 0.941215", \
-            "0.0263297, 0.0812337, 0.128688, 0.208981, 0.343477, 0.567625, 0.941217", \
-            "0.0390697, 0.092107, 0.132714, 0.209005, 0.343473, 0.567627, 0.941218", \
-            "0.0595738, 0.128836, 0.159331, 0.222089, 0.344903, 0.567626, 0.941218", \
-            "0.0924063, 0.196886, 0.23501, 0.284857, 0.381536, 0.576504, 0.941217", \
-            "0.145913, 0.304741, 0.36236, 0.433087, 0.523144, 0.669932, 0.976303", \
-            "0.236497, 0.472915, 0.562248, 0.671055, 0.804364, 0.970057, 1.20131" \
+            "0.0102748, 0.0800919, 0.128661, 0.208989, 0.343496, 0.567672, 0.941299", \
+            "0.0263297, 0.0812397, 0.128699, 0.209, 0.343509, 0.567679, 0.941304", \
+            "0.0390697, 0.0921126, 0.132724, 0.209024, 0.343506, 0.567681, 0.941305", \
+            "0.0595738, 0.128841, 0.159339, 0.222105, 0.344935, 0.56768, 0.941304", \
+            "0.0924063, 0.196892, 0.235018, 0.284869, 0.381562, 0.576555, 0.941304", \
+            "0.145913, 0.304751, 0.362371, 0.433101, 0.523164, 0.669971, 0.97638", \
+            "0.236497, 0.47293, 0.562265, 0.671077, 0.804392, 0.970092, 1.20137" \
           );
         }
       }
@@ -134,28 +134,28 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.00217047, 0.00270846, 0.0027614, 0.00278948, 0.00281205, 0.00282436, 0.0028317", \
-            "0.00211457, 0.00243476, 0.00254819, 0.00264384, 0.00271729, 0.00276757, 0.00280106", \
-            "0.00228072, 0.00235562, 0.0024503, 0.00255323, 0.00264584, 0.00271792, 0.00276872", \
-            "0.00274947, 0.00243533, 0.00244819, 0.00250146, 0.00257881, 0.00265812, 0.00272461", \
-            "0.00387528, 0.00295098, 0.00279868, 0.00269867, 0.00266055, 0.00267317, 0.00271165", \
-            "0.00638289, 0.00449519, 0.00405154, 0.00364573, 0.00331055, 0.0030756, 0.00293914", \
-            "0.0117179, 0.0083893, 0.00743891, 0.00647626, 0.00554911, 0.00473008, 0.00407664" \
+            "0.00221534, 0.00272751, 0.00277512, 0.00280641, 0.00282645, 0.0028392, 0.00284647", \
+            "0.00211457, 0.00243485, 0.0025482, 0.00264389, 0.00271662, 0.00276777, 0.00280174", \
+            "0.00228072, 0.00235564, 0.00245016, 0.00255327, 0.00264587, 0.00271778, 0.00276893", \
+            "0.00274947, 0.00243535, 0.00244812, 0.00250143, 0.0025793, 0.00265813, 0.00272405", \
+            "0.00387528, 0.00295093, 0.0027986, 0.0026987, 0.00266043, 0.00267341, 0.00271196", \
+            "0.00638289, 0.00449502, 0.0040515, 0.00364566, 0.00331045, 0.00307524, 0.00293934", \
+            "0.0117179, 0.00838912, 0.00743875, 0.00647607, 0.00554886, 0.00473025, 0.0040764" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0243484, 0.0405807, 0.0674263, 0.112377, 0.187295, 0.312159");
+          index_2 ("0.001, 0.0243507, 0.0405844, 0.0674326, 0.112388, 0.187313, 0.312188");
           values ( \
-            "0.00207418, 0.00264609, 0.00267887, 0.00269512, 0.00271303, 0.00272255, 0.00272839", \
-            "0.00194157, 0.00237613, 0.00248837, 0.00257565, 0.00263993, 0.00268221, 0.00270945", \
-            "0.00207915, 0.0022698, 0.00238534, 0.00249224, 0.0025788, 0.00264206, 0.002684", \
-            "0.00252047, 0.00229823, 0.00234756, 0.00242801, 0.002516, 0.00259197, 0.00264921", \
-            "0.00362268, 0.00274501, 0.00262879, 0.00257187, 0.00257107, 0.00260363, 0.0026451", \
-            "0.00611006, 0.004209, 0.00378744, 0.00342075, 0.0031386, 0.00295531, 0.00285326", \
-            "0.0114295, 0.00801165, 0.0070528, 0.00610561, 0.00522229, 0.00447137, 0.00389294" \
+            "0.00213939, 0.00265013, 0.00268948, 0.00271478, 0.00273111, 0.00274067, 0.00274698", \
+            "0.00194157, 0.00237619, 0.00248835, 0.00257562, 0.00263981, 0.00268186, 0.00270897", \
+            "0.00207915, 0.00226983, 0.00238539, 0.00249227, 0.00257929, 0.0026417, 0.00268413", \
+            "0.00252047, 0.00229819, 0.00234755, 0.00242804, 0.00251589, 0.00259222, 0.00264933", \
+            "0.00362268, 0.00274496, 0.00262876, 0.00257183, 0.00257095, 0.00260387, 0.00264462", \
+            "0.00611006, 0.00420892, 0.00378732, 0.00342068, 0.00313845, 0.00295494, 0.00285337", \
+            "0.0114295, 0.00801147, 0.00705263, 0.00610543, 0.00522208, 0.00447155, 0.00389302" \
           );
         }
       }
@@ -184,9 +184,9 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0122925;
-      rise_capacitance : 0.0124648;
-      fall_capacitance : 0.0121203;
+      capacitance : 0.01233;
+      rise_capacitance : 0.0125226;
+      fall_capacitance : 0.0121373;
     }
     pin (Y) {
       direction : output;
@@ -202,7 +202,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.0178701, 0.0863479, 0.131333, 0.205603, 0.329872, 0.536895, 0.881918", \
+            "0.0179178, 0.0864706, 0.131471, 0.205744, 0.330005, 0.537042, 0.882063", \
             "0.0350631, 0.119679, 0.164838, 0.23928, 0.363684, 0.570827, 0.915917", \
             "0.0433429, 0.153202, 0.198335, 0.272789, 0.39724, 0.604436, 0.94957", \
             "0.0535625, 0.211132, 0.265613, 0.340418, 0.46484, 0.672036, 1.0172", \
@@ -215,7 +215,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.00920386, 0.105343, 0.170623, 0.278597, 0.459394, 0.760745, 1.263", \
+            "0.00896185, 0.105305, 0.170596, 0.278579, 0.459389, 0.760742, 1.263", \
             "0.0255252, 0.106009, 0.170606, 0.278589, 0.459398, 0.760747, 1.263", \
             "0.0365364, 0.115919, 0.17329, 0.278581, 0.459399, 0.760748, 1.263", \
             "0.0538076, 0.152208, 0.197849, 0.288263, 0.459567, 0.760746, 1.263", \
@@ -228,7 +228,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.0167968, 0.0718529, 0.107886, 0.167387, 0.266946, 0.43283, 0.709281", \
+            "0.0168787, 0.0719855, 0.108031, 0.167534, 0.267094, 0.432982, 0.709432", \
             "0.0349565, 0.106939, 0.143121, 0.20276, 0.302426, 0.468386, 0.744884", \
             "0.0447154, 0.142042, 0.178292, 0.237922, 0.33761, 0.503602, 0.780125", \
             "0.057874, 0.199476, 0.247338, 0.308897, 0.408482, 0.57443, 0.850942", \
@@ -241,7 +241,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.00745708, 0.0790196, 0.127991, 0.209079, 0.344841, 0.571113, 0.948239", \
+            "0.0068738, 0.0789548, 0.127982, 0.209062, 0.344827, 0.571104, 0.948234", \
             "0.0219306, 0.0803838, 0.127998, 0.209074, 0.344839, 0.571111, 0.948239", \
             "0.0324492, 0.0916389, 0.132361, 0.209121, 0.344836, 0.571108, 0.948239", \
             "0.0495287, 0.128516, 0.159409, 0.222584, 0.346385, 0.571111, 0.948236", \
@@ -257,7 +257,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.0063089, 0.00863805, 0.0087985, 0.00891052, 0.00899303, 0.00903695, 0.00906679", \
+            "0.00649779, 0.0086994, 0.00885638, 0.00896521, 0.0090315, 0.00907295, 0.0090995", \
             "0.0066645, 0.00772975, 0.00811058, 0.0084334, 0.00867612, 0.00884535, 0.00895395", \
             "0.00754112, 0.00749984, 0.00781195, 0.00815199, 0.00845821, 0.00869437, 0.00885799", \
             "0.00969544, 0.00790296, 0.00790126, 0.00804942, 0.0082874, 0.00853467, 0.00873945", \
@@ -270,7 +270,7 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0969439, 0.161573, 0.26846, 0.447433, 0.745722, 1.24287");
           values ( \
-            "0.00560582, 0.00830892, 0.00844977, 0.00853881, 0.00859488, 0.00862861, 0.00864781", \
+            "0.00601246, 0.0083792, 0.00851974, 0.00860948, 0.00866557, 0.00869993, 0.00872274", \
             "0.00584969, 0.00741824, 0.00781868, 0.00813077, 0.00835361, 0.00850121, 0.00859863", \
             "0.00667218, 0.00709067, 0.00748474, 0.00785576, 0.00815643, 0.00837301, 0.00851559", \
             "0.00875239, 0.00730299, 0.00743507, 0.00769, 0.0079788, 0.00823151, 0.00842077", \
@@ -305,70 +305,70 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00415278;
-      rise_capacitance : 0.00428917;
-      fall_capacitance : 0.00401639;
+      capacitance : 0.00416403;
+      rise_capacitance : 0.00430888;
+      fall_capacitance : 0.00401917;
     }
     pin (X) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "A";
-      max_capacitance : 1.23594;
+      max_capacitance : 1.23595;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.0779666, 0.156461, 0.201688, 0.275869, 0.399686, 0.605805, 0.949186", \
-            "0.112388, 0.190602, 0.235878, 0.310124, 0.433998, 0.640159, 0.983564", \
-            "0.146162, 0.224458, 0.269723, 0.343994, 0.467911, 0.674112, 1.01755", \
-            "0.198394, 0.281899, 0.326878, 0.400909, 0.524706, 0.730855, 1.07427", \
-            "0.272903, 0.366915, 0.411959, 0.485698, 0.609037, 0.8147, 1.15784", \
-            "0.3782, 0.489373, 0.535413, 0.60862, 0.731315, 0.93655, 1.279", \
-            "0.530593, 0.666109, 0.717211, 0.791568, 0.913387, 1.11758, 1.45931" \
+            "0.0780641, 0.15657, 0.201807, 0.275991, 0.399813, 0.605935, 0.94932", \
+            "0.112388, 0.190602, 0.235879, 0.310125, 0.434001, 0.640163, 0.983571", \
+            "0.146162, 0.224459, 0.269725, 0.343996, 0.467914, 0.674116, 1.01755", \
+            "0.198394, 0.281899, 0.326879, 0.40091, 0.524709, 0.730859, 1.07428", \
+            "0.272903, 0.366916, 0.411961, 0.485699, 0.60904, 0.814704, 1.15785", \
+            "0.3782, 0.489373, 0.535414, 0.608621, 0.731318, 0.936554, 1.27901", \
+            "0.530593, 0.66611, 0.717212, 0.791569, 0.91339, 1.11758, 1.45932" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.0227053, 0.112453, 0.176537, 0.283597, 0.463388, 0.763184, 1.26291", \
-            "0.0226936, 0.11247, 0.176551, 0.283605, 0.463385, 0.763186, 1.26291", \
-            "0.0251684, 0.112607, 0.176593, 0.283614, 0.463382, 0.763187, 1.26291", \
-            "0.034226, 0.11496, 0.177486, 0.283787, 0.463397, 0.763182, 1.26291", \
-            "0.0483588, 0.122842, 0.18211, 0.28608, 0.464388, 0.763482, 1.26291", \
-            "0.0697151, 0.140119, 0.193218, 0.292199, 0.467771, 0.765501, 1.264", \
-            "0.102046, 0.174502, 0.219495, 0.308351, 0.476123, 0.770345, 1.26729" \
+            "0.0223631, 0.112412, 0.176525, 0.283595, 0.463384, 0.763186, 1.26292", \
+            "0.0226936, 0.112471, 0.176553, 0.283607, 0.463389, 0.763192, 1.26292", \
+            "0.0251684, 0.112608, 0.176595, 0.283616, 0.463386, 0.763193, 1.26292", \
+            "0.034226, 0.114961, 0.177488, 0.283789, 0.463401, 0.763188, 1.26292", \
+            "0.0483588, 0.122843, 0.182112, 0.286082, 0.464392, 0.763488, 1.26292", \
+            "0.0697151, 0.14012, 0.19322, 0.292201, 0.467775, 0.765507, 1.26401", \
+            "0.102046, 0.174503, 0.219497, 0.308353, 0.476127, 0.770351, 1.2673" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.069984, 0.137166, 0.17384, 0.233508, 0.332861, 0.498121, 0.773352", \
-            "0.102952, 0.16997, 0.206719, 0.266453, 0.365854, 0.531144, 0.806393", \
-            "0.132012, 0.200138, 0.236907, 0.296667, 0.396097, 0.561411, 0.836677", \
-            "0.172662, 0.246216, 0.283302, 0.342883, 0.442105, 0.607302, 0.882503", \
-            "0.224333, 0.307322, 0.344871, 0.404671, 0.503992, 0.668822, 0.943586", \
-            "0.28434, 0.382812, 0.422097, 0.482113, 0.580824, 0.745419, 1.02019", \
-            "0.345367, 0.466494, 0.511152, 0.573902, 0.672849, 0.836757, 1.11057" \
+            "0.0700865, 0.137287, 0.173968, 0.23364, 0.332996, 0.498257, 0.77349", \
+            "0.102952, 0.169971, 0.20672, 0.266454, 0.365856, 0.531147, 0.806399", \
+            "0.132012, 0.200138, 0.236908, 0.296668, 0.396099, 0.561414, 0.836683", \
+            "0.172662, 0.246209, 0.283303, 0.342884, 0.442107, 0.607305, 0.882509", \
+            "0.224333, 0.307322, 0.344872, 0.404672, 0.503996, 0.668825, 0.943591", \
+            "0.28434, 0.382812, 0.422098, 0.482114, 0.580826, 0.745423, 1.0202", \
+            "0.345367, 0.466494, 0.511153, 0.573903, 0.672852, 0.836761, 1.11057" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.0196578, 0.0887506, 0.136366, 0.216356, 0.35117, 0.576259, 0.951536", \
-            "0.0195444, 0.0887637, 0.136405, 0.216361, 0.35116, 0.576258, 0.951533", \
-            "0.0233898, 0.0892126, 0.136574, 0.216404, 0.351171, 0.576255, 0.951535", \
-            "0.0317224, 0.0934071, 0.138925, 0.217434, 0.351365, 0.576264, 0.951536", \
-            "0.0453565, 0.102088, 0.145161, 0.221556, 0.353797, 0.577475, 0.951791", \
-            "0.0663255, 0.119841, 0.15805, 0.229517, 0.358644, 0.580954, 0.954167", \
-            "0.0985087, 0.154035, 0.186576, 0.249633, 0.370742, 0.587698, 0.958866" \
+            "0.0193162, 0.0886907, 0.136358, 0.216341, 0.35116, 0.576257, 0.951538", \
+            "0.0195444, 0.0887643, 0.136406, 0.216363, 0.351163, 0.576263, 0.95154", \
+            "0.0233898, 0.0892132, 0.136576, 0.216406, 0.351174, 0.57626, 0.951542", \
+            "0.0317224, 0.0934069, 0.138927, 0.217436, 0.351368, 0.576269, 0.951544", \
+            "0.0453565, 0.102088, 0.145163, 0.221557, 0.3538, 0.57748, 0.951799", \
+            "0.0663255, 0.119841, 0.158051, 0.229518, 0.358647, 0.580958, 0.954174", \
+            "0.0985087, 0.154035, 0.186577, 0.249635, 0.370745, 0.587702, 0.958874" \
           );
         }
       }
@@ -376,28 +376,28 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.0214114, 0.0235243, 0.0237903, 0.0239709, 0.0240823, 0.0241485, 0.0241896", \
-            "0.0209584, 0.022681, 0.0230252, 0.0232886, 0.0234685, 0.0235816, 0.0236486", \
-            "0.0210433, 0.0223276, 0.0226977, 0.0230162, 0.0232587, 0.0234243, 0.0235268", \
-            "0.0217836, 0.0223231, 0.0226738, 0.0230187, 0.0233165, 0.0235423, 0.0236991", \
-            "0.0238503, 0.0231077, 0.0233737, 0.0236889, 0.0240057, 0.0242785, 0.0244839", \
-            "0.0285063, 0.0256175, 0.0257139, 0.0259197, 0.0261903, 0.0264691, 0.0267127", \
-            "0.0380228, 0.0318182, 0.0316222, 0.0316047, 0.0317272, 0.0319338, 0.0321623" \
+            "0.0214611, 0.0235283, 0.0238058, 0.0239852, 0.024096, 0.0241618, 0.0241981", \
+            "0.0209584, 0.0226811, 0.023025, 0.0232884, 0.0234686, 0.0235815, 0.0236474", \
+            "0.0210433, 0.0223276, 0.0226974, 0.023016, 0.0232588, 0.0234242, 0.0235316", \
+            "0.0217836, 0.0223231, 0.0226736, 0.0230185, 0.0233166, 0.0235421, 0.0236979", \
+            "0.0238503, 0.0231077, 0.0233741, 0.0236887, 0.0240058, 0.024279, 0.0244887", \
+            "0.0285063, 0.0256175, 0.0257136, 0.0259201, 0.0261905, 0.0264689, 0.0267115", \
+            "0.0380228, 0.0318182, 0.0316219, 0.0316045, 0.0317273, 0.0319337, 0.0321671" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0964033, 0.160672, 0.266963, 0.444938, 0.741564, 1.23594");
+          index_2 ("0.001, 0.0964041, 0.160674, 0.266965, 0.444942, 0.74157, 1.23595");
           values ( \
-            "0.0210572, 0.0234849, 0.0237046, 0.0238483, 0.023938, 0.0239922, 0.0240257", \
-            "0.0206267, 0.0227697, 0.0230995, 0.0233325, 0.0234898, 0.0235875, 0.0236501", \
-            "0.0207343, 0.0224423, 0.022831, 0.0231349, 0.0233504, 0.0234935, 0.0235831", \
-            "0.0214909, 0.02241, 0.022822, 0.0231847, 0.0234699, 0.0236699, 0.0238027", \
-            "0.0235692, 0.0231397, 0.0235004, 0.0238746, 0.0242102, 0.0244713, 0.024655", \
-            "0.0282679, 0.0256146, 0.0258219, 0.0261238, 0.0264539, 0.0267517, 0.0269835", \
-            "0.0378911, 0.0318481, 0.0317549, 0.0318513, 0.0320718, 0.0323394, 0.0325937" \
+            "0.0210516, 0.0235016, 0.0237225, 0.0238677, 0.0239547, 0.0240108, 0.0240442", \
+            "0.0206267, 0.0227683, 0.0230993, 0.0233343, 0.0234897, 0.0235874, 0.0236457", \
+            "0.0207343, 0.0224417, 0.0228313, 0.0231341, 0.0233511, 0.0234928, 0.0235801", \
+            "0.0214909, 0.0224101, 0.0228218, 0.0231851, 0.023469, 0.0236698, 0.0238005", \
+            "0.0235692, 0.0231398, 0.0235002, 0.023875, 0.0242075, 0.0244713, 0.0246533", \
+            "0.0282679, 0.0256147, 0.0258225, 0.0261235, 0.0264543, 0.0267514, 0.0269883", \
+            "0.0378911, 0.0318481, 0.0317548, 0.0318516, 0.032072, 0.0323399, 0.0325924" \
           );
         }
       }

@@ -20,11 +20,11 @@ module swbuf_4 (
 `ifndef FUNCTIONAL
     specify
 `ifdef SWELK_SLOW
-    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0622199 pF
-    (A => X) = (0.240561, 0.214515);
+    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0622203 pF
+    (A => X) = (0.240562, 0.214515);
 `else
-    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0964033 pF
-    (A => X) = (0.190602, 0.169970);
+    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0964041 pF
+    (A => X) = (0.190602, 0.169971);
 `endif
     endspecify
 `endif

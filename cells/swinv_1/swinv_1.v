@@ -20,11 +20,11 @@ module swinv_1 (
 `ifndef FUNCTIONAL
     specify
 `ifdef SWELK_SLOW
-    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0157075 pF
-    (A => Y) = (0.131807, 0.120809);
+    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0157082 pF
+    (A => Y) = (0.131810, 0.120812);
 `else
-    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0243484 pF
-    (A => Y) = (0.122029, 0.108683);
+    // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0243507 pF
+    (A => Y) = (0.122035, 0.108688);
 `endif
     endspecify
 `endif

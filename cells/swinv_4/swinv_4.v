@@ -20,7 +20,7 @@ module swinv_4 (
 `ifndef FUNCTIONAL
     specify
 `ifdef SWELK_SLOW
-    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0627664 pF
+    // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0627665 pF
     (A => Y) = (0.128061, 0.117655);
 `else
     // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0969439 pF

@@ -59,6 +59,9 @@
 # mean or the maximum belongs, moves a figure by far more than each tolerance (the tests plant each
 # of those). Internal energy is a small difference of two large charges, so it is compared only at
 # the smaller loads, where the load's share C VDD^2 / 2 does not swamp it.
+#  tie cells (no arc; every -checks): each output's function against the bench's DC level with
+#    the outputs open (bench/tie_levels.sp, within 5 % of VDD of its rail) and cell_leakage_power
+#    against the power VDD delivers then, within 5 %.
 # Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
@@ -113,6 +116,32 @@ proc pin_capacitance {corner vdd lc cell netlist in out slew load ref dir} {
         [bench::lib::attr $pin rise_capacitance] [bench::lib::attr $pin fall_capacitance] $cr $cf pF
 }
 
+# A tie cell's Liberty entries (it has no arc): each output pin's function against the bench's DC
+# level of that pin (within 5 % of VDD of the rail the function names, §10), and
+# cell_leakage_power against the power VDD delivers with the outputs open (a load of 1 fA, bench
+# tie_levels.sp), within leak_tol.
+proc tie_entries {corner vdd lc lpath cell netlist dir} {
+    global leak_tol
+    set pins {}
+    foreach p [bench::lib::groups $lc pin] {
+        lappend pins [lindex [bench::lib::args $p] 0] [bench::lib::attr $p function]
+    }
+    if {[llength $pins] != 4 || [llength [lsearch -all -exact [dict values $pins] 1]] != 1 || [llength [lsearch -all -exact [dict values $pins] 0]] != 1} {
+        error "$lpath: $cell's pins and functions are {$pins}: one output at \"1\" and one at \"0\" expected"
+    }
+    dict for {p f} $pins { if {$f eq "1"} { set hp $p } else { set lp $p } }
+    set r [bench::tie_levels $dir $corner $cell $netlist $hp $lp 1e-9]
+    foreach {p key rail} [list $hp v_hi $vdd $lp v_lo 0.0] {
+        set v [dict get $r $key]
+        report [expr {abs($v - $rail) <= 0.05 * $vdd}] "$corner pin $p function" \
+            "liberty \"[dict get $pins $p]\", bench level [bench::g $v] V (outputs open), rail [bench::g $rail] V, limit 5 % of VDD"
+    }
+    set lv [bench::lib::attr $lc cell_leakage_power]
+    set bv [expr {1e12 * $vdd * [dict get $r i_vdd]}]
+    report [rel_ok $bv $lv $leak_tol] "$corner cell_leakage_power" \
+        "liberty [bench::g $lv] pW, bench [bench::g $bv] pW (outputs open), limit +-[expr {100 * $leak_tol}] %"
+}
+
 proc main {argv} {
     global fails timing_tables power_tol cap_tol leak_tol maxcap_tol order_margin
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {arc entries} \
@@ -135,6 +164,11 @@ proc main {argv} {
         if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
         set lib [bench::lib::read $lpath]
         set lc [bench::lib::cell $lib $cell]
+        if {[swelk::table::cell $cell kind] eq "tie"} {
+            puts "bench_resim: $cell (tie cell, no arc), $corner, $lpath, netlist $netlist"
+            tie_entries $corner $vdd $lc $lpath $cell $netlist [file join $run $corner tie]
+            continue
+        }
         lassign [bench::lib::io_pins $lc $in $out] in out
         # The arc's sense, the bench's own: the output's DC level at each input level.
         set dc [bench::dc_levels [file join $run $corner dc] $corner $cell $netlist $in $out]

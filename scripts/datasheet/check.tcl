@@ -11,7 +11,8 @@
 # Swelk reference point (bench/reference.tsv). Equal means equal to the five significant digits that
 # the datasheet prints: within half a unit of the fifth digit. Also checked: a section for every
 # corner; every figure of the cell present (area, leakage, and for a logic cell each input's
-# capacitance and each arc's four timing and two internal-energy tables); each row names runs that
+# capacitance, each arc's four timing and two internal-energy tables, and its rising minus falling
+# delay); a column for each kit cell of the cell list (swtie has two); each row names runs that
 # the Runs section lists with a command and a commit; the function equals the Liberty's; the
 # supply-noise section says that it is not measured yet; a cell with no kit cell says so.
 # Only the figures are compared, so a datasheet regenerated at another commit still passes.
@@ -33,6 +34,11 @@ proc value_of {lc label slew load} {
     if {[regexp {^(\w+)->(\w+) .*\((cell_rise|cell_fall|rise_transition|fall_transition)\)$} $label -> a y t]} {
         return [bench::lib::lookup [bench::lib::table [bench::lib::group [bench::lib::timing $lc $y $a] $t]] $slew $load]
     }
+    if {[regexp {^(\w+)->(\w+) .*\(cell_rise - cell_fall\)$} $label -> a y]} {
+        set tm [bench::lib::timing $lc $y $a]
+        return [expr {[bench::lib::lookup [bench::lib::table [bench::lib::group $tm cell_rise]] $slew $load]
+                      - [bench::lib::lookup [bench::lib::table [bench::lib::group $tm cell_fall]] $slew $load]}]
+    }
     if {[regexp {^(\w+)->(\w+) .*\((rise_power|fall_power)\)$} $label -> a y t]} {
         return [bench::lib::lookup [bench::lib::table [bench::lib::group [bench::lib::internal_power $lc $y $a] $t]] $slew $load]
     }
@@ -48,7 +54,7 @@ proc wanted {lc kind} {
         set p [lindex [bench::lib::args $pin] 0]
         if {[bench::lib::attr $pin direction] eq "input"} { lappend w cap:$p }
         foreach t [bench::lib::groups $pin timing] {
-            foreach tb {cell_rise cell_fall rise_transition fall_transition} { lappend w $tb:[bench::lib::attr $t related_pin]:$p }
+            foreach tb {cell_rise cell_fall rise_transition fall_transition skew} { lappend w $tb:[bench::lib::attr $t related_pin]:$p }
         }
         foreach t [bench::lib::groups $pin internal_power] {
             foreach tb {rise_power fall_power} { lappend w $tb:[bench::lib::attr $t related_pin]:$p }
@@ -59,6 +65,7 @@ proc wanted {lc kind} {
 proc key_of {label} {
     if {$label eq "area"} { return area }
     if {[regexp {^(\w+) input capacitance$} $label -> p]} { return cap:$p }
+    if {[regexp {^(\w+)->(\w+) .*\(cell_rise - cell_fall\)$} $label -> a y]} { return skew:$a:$y }
     if {[regexp {^(\w+)->(\w+) .*\((\w+)\)$} $label -> a y t]} { return $t:$a:$y }
     if {[regexp {^leakage.*\(cell_leakage_power\)$} $label]} { return leakage }
     error "unknown figure '$label'"
@@ -72,7 +79,8 @@ proc main {argv} {
     if {$file eq ""} { set file [file join [bench::root] cells $cell datasheet.md] }
     set text [bench::readfile $file]
     set kind [swelk::table::cell $cell kind]
-    set kit [swelk::table::cell $cell kit]
+    set kits [swelk::table::cell $cell kit]
+    if {$kits eq "none"} { set kits {} }
     set bad {}
     set nfig 0
     # Sections by "## " headings.
@@ -97,14 +105,15 @@ proc main {argv} {
     if {![dict exists $sections "Supply noise"] || ![regexp {Not measured yet} [join [dict get $sections "Supply noise"] " "]]} {
         lappend bad "no supply-noise section saying that it is not measured yet"
     }
-    if {$kit eq "none" && ![regexp {no kit cell} $text]} { lappend bad "the cell has no kit cell and the datasheet does not say so" }
-    if {$kit ne "none" && ![regexp "the kit's $kit" $text]} { lappend bad "the datasheet does not name the kit cell $kit" }
+    if {![llength $kits] && ![regexp {no kit cell} $text]} { lappend bad "the cell has no kit cell and the datasheet does not say so" }
+    foreach kit $kits {
+        if {![regexp "the kit's $kit\\M" $text]} { lappend bad "the datasheet does not name the kit cell $kit" }
+    }
     foreach corner [swelk::table::corners] {
         set name [swelk::table::corner $corner liberty]
         set lpath [file join [expr {[dict get $o libdir] ne "" ? [dict get $o libdir] : [file join [bench::root] liberty]}] $name]
         set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
-        set kc ""
-        if {$kit ne "none"} { set kc [bench::lib::read_cell [bench::kit_liberty_path $corner] $kit] }
+        set kcs [lmap kit $kits {bench::lib::read_cell [bench::kit_liberty_path $corner] $kit}]
         set sec [lsearch -inline -glob [dict keys $sections] "Corner $corner:*"]
         if {$sec eq ""} { lappend bad "no section for corner $corner"; continue }
         set body [dict get $sections $sec]
@@ -124,7 +133,7 @@ proc main {argv} {
             set f {}
             foreach c [split $row "|"] { lappend f [string trim $c] }
             if {[lindex $f 0] in {figure ---} || [string match ---* [lindex $f 0]]} continue
-            set ncol [expr {$kit eq "none" ? 4 : 5}]
+            set ncol [expr {4 + [llength $kits]}]
             if {[llength $f] != $ncol} { lappend bad "$corner: row with [llength $f] columns, $ncol expected: $l"; continue }
             set label [lindex $f 0]
             if {[catch {key_of $label} key]} { lappend bad "$corner: $key"; continue }
@@ -135,10 +144,12 @@ proc main {argv} {
             if {[catch {value_of $lc $label $slew $load} v]} { lappend bad "$corner: $label: $v"; continue }
             incr nfig
             if {![same [lindex $f 2] $v]} { lappend bad "$corner: $label: datasheet [lindex $f 2], Liberty [bench::g $v]" }
-            if {$kit ne "none"} {
-                if {[catch {value_of $kc $label $slew $load} kv]} { lappend bad "$corner: kit $label: $kv"; continue }
+            set col 3
+            foreach kit $kits kc $kcs {
+                if {[catch {value_of $kc $label $slew $load} kv]} { lappend bad "$corner: kit $kit $label: $kv"; incr col; continue }
                 incr nfig
-                if {![same [lindex $f 3] $kv]} { lappend bad "$corner: kit $label: datasheet [lindex $f 3], kit Liberty [bench::g $kv]" }
+                if {![same [lindex $f $col] $kv]} { lappend bad "$corner: kit $kit $label: datasheet [lindex $f $col], kit Liberty [bench::g $kv]" }
+                incr col
             }
         }
         foreach k [wanted $lc $kind] {
@@ -146,7 +157,7 @@ proc main {argv} {
         }
         foreach k $seen { if {[llength [lsearch -all -exact $seen $k]] > 1} { lappend bad "$corner: figure $k appears twice" } }
     }
-    if {$kind eq "logic"} {
+    if {$kind in {logic tie}} {
         if {![dict exists $sections Function]} { lappend bad "no Function section" } else {
             set lc [bench::lib::cell [bench::lib::read [file join [expr {[dict get $o libdir] ne "" ? [dict get $o libdir] : [file join [bench::root] liberty]}] [swelk::table::corner [lindex [swelk::table::corners] 0] liberty]]] $cell]
             foreach pin [bench::lib::groups $lc pin] {

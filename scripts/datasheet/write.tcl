@@ -42,6 +42,10 @@ proc figures {lc kind slew load} {
                                     rise_transition "output transition, rising" fall_transition "output transition, falling"} {
                     lappend out [list $tb:$a:$y "$a->$y $label ($tb)" ns [bench::lib::lookup [bench::lib::table [bench::lib::group $t $tb]] $slew $load]]
                 }
+                # How far apart the two delays are (what a clock tree's duty cycle sees).
+                set dr [bench::lib::lookup [bench::lib::table [bench::lib::group $t cell_rise]] $slew $load]
+                set df [bench::lib::lookup [bench::lib::table [bench::lib::group $t cell_fall]] $slew $load]
+                lappend out [list skew:$a:$y "$a->$y delay, rising minus falling (cell_rise - cell_fall)" ns [expr {$dr - $df}]]
             }
             foreach t [bench::lib::groups $pin internal_power] {
                 set a [bench::lib::attr $t related_pin]
@@ -61,7 +65,9 @@ proc main {argv} {
     set cell [dict get $o cell]
     if {$cell eq "" || [dict get $o out] eq ""} { error "usage: datasheet.tcl -cell CELL -out FILE ?-libdir DIR?" }
     set kind [swelk::table::cell $cell kind]
-    set kit [swelk::table::cell $cell kit]
+    # The kit cells it is sized beside: one, two (swtie: sg13g2_tiehi and sg13g2_tielo) or none.
+    set kits [swelk::table::cell $cell kit]
+    if {$kits eq "none"} { set kits {} }
     set corners [swelk::table::corners]
     set head [bench::commit]
     set cmd "make datasheet (tclsh scripts/datasheet/write.tcl -cell $cell)"
@@ -77,7 +83,7 @@ proc main {argv} {
     set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
     lappend L "## Function" ""
     switch -- $kind {
-        logic {
+        logic - tie {
             foreach pin [bench::lib::groups $lc pin] {
                 if {[bench::lib::has_attr $pin function]} {
                     lappend L "[lindex [bench::lib::args $pin] 0] = [bench::lib::attr $pin function] (Liberty function)"
@@ -95,11 +101,14 @@ proc main {argv} {
         if {$p in {VDD VSS}} { lappend L "| $p | supply ([expr {$p eq "VDD" ? "power" : "ground"}]) |" }
     }
     lappend L ""
-    if {$kit eq "none"} {
+    if {![llength $kits]} {
         lappend L "Sized beside: no kit cell. The kit has no cell of this kind (Swelk specification, §4), so this"
         lappend L "datasheet gives Swelk's figures alone."
     } else {
-        lappend L "Sized beside: the kit's $kit, at the same corner[expr {$kind eq "logic" ? ", input slew and load" : ""}]."
+        lappend L "Sized beside: [join [lmap k $kits {string cat "the kit's " $k}] { and }], at the same corner[expr {$kind eq "logic" ? ", input slew and load" : ""}]."
+        if {$kind eq "tie"} {
+            lappend L "The kit has one tie cell for each level; $cell holds both, so it stands beside the two."
+        }
         if {$kind eq "logic"} {
             lappend L ""
             lappend L "The two columns come from two characterizations. Swelk's input capacitance is the load the"
@@ -125,12 +134,15 @@ proc main {argv} {
             set slew ""; set load ""
         }
         set sf [figures $lc $kind $slew $load]
-        if {$kit ne "none"} {
+        set kfs {}
+        if {[llength $kits]} {
             set kpath [bench::kit_liberty_path $corner]
-            set kc [bench::lib::read_cell $kpath $kit]
-            set kf [figures $kc $kind $slew $load]
+            foreach kit $kits {
+                set kc [bench::lib::read_cell $kpath $kit]
+                lappend kfs [figures $kc $kind $slew $load]
+            }
             set rk [incr n]
-            lappend runs "\[$rk\] Kit, $corner: \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/[file tail $kpath], cell $kit, read by $cmd at commit $head[expr {$kind eq "logic" ? "; tables looked up bilinearly at the Swelk reference point" : ""}]."
+            lappend runs "\[$rk\] Kit, $corner: \$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/[file tail $kpath], [expr {[llength $kits] > 1 ? "cells" : "cell"}] [join $kits { and }], read by $cmd at commit $head[expr {$kind eq "logic" ? "; tables looked up bilinearly at the Swelk reference point" : ""}]."
         }
         lappend L "## Corner $corner: [swelk::table::corner $corner mos], [swelk::table::corner $corner vdd] V, [swelk::table::corner $corner temp] C" ""
         if {$kind eq "logic"} {
@@ -139,14 +151,19 @@ proc main {argv} {
             lappend L "No input pin: no capacitance, delay, transition or internal energy figures." ""
         }
         set area_s [bench::lib::attr $lc area]
-        if {$kit ne "none"} {
-            lappend L "| figure | unit | $cell | $kit | run |" "|---|---|---|---|---|"
-            lappend L "| area | um^2 | [fmt $area_s] | [fmt [bench::lib::attr $kc area]] | \[$rs\] \[$rk\] |"
+        if {[llength $kits]} {
+            lappend L "| figure | unit | $cell | [join $kits { | }] | run |" "|---|---|---|[string repeat ---| [llength $kits]]---|"
+            set areas [lmap kit $kits {fmt [bench::lib::attr [bench::lib::read_cell $kpath $kit] area]}]
+            lappend L "| area | um^2 | [fmt $area_s] | [join $areas { | }] | \[$rs\] \[$rk\] |"
             foreach f $sf {
                 lassign $f key label unit v
-                set k [lsearch -index 0 -inline $kf $key]
-                if {$k eq ""} { error "$kit has no figure $key" }
-                lappend L "| $label | $unit | [fmt $v] | [fmt [lindex $k 3]] | \[$rs\] \[$rk\] |"
+                set kv {}
+                foreach kit $kits kf $kfs {
+                    set k [lsearch -index 0 -inline $kf $key]
+                    if {$k eq ""} { error "$kit has no figure $key" }
+                    lappend kv [fmt [lindex $k 3]]
+                }
+                lappend L "| $label | $unit | [fmt $v] | [join $kv { | }] | \[$rs\] \[$rk\] |"
             }
         } else {
             lappend L "| figure | unit | $cell | run |" "|---|---|---|---|"

@@ -5,7 +5,8 @@ namespace eval lvs_tests {
     variable R [swelk::test::root]
     variable check [file join $R scripts lvs check.tcl]
     variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
-    variable logic [exec tclsh [file join $R scripts tables cells.tcl] logic]
+    # The cells with devices (logic and tie), which are checked alone; the others in context.
+    variable logic [concat [exec tclsh [file join $R scripts tables cells.tcl] logic] [exec tclsh [file join $R scripts tables cells.tcl] tie]]
 
     proc kit_log {c} {
         variable B; variable logic
@@ -95,6 +96,10 @@ case "LVS fault: an NMOS W just past the deck's tolerance (0.741 against 0.74 um
 
 case "LVS fault: A and Y swapped in swinv_1's .subckt line are caught by LVS alone" -items {fault.lvs.ports_swapped} {
     lvs_tests::fault ports_swapped lvs_ports_swapped.patch swinv_1 "*PORT ORDER FAIL*"
+}
+
+case "LVS fault: swbuf_4's inner node n1 cut between its stages is caught" -items {fault.lvs.inner_node_cut} {
+    lvs_tests::fault inner_node_cut inner_node_cut.patch swbuf_4 "*don't match*"
 }
 
 case "LVS fault: swfill_2's rails shorted are caught by its in-context LVS" {

@@ -46,13 +46,23 @@ proc leftest::passes {args} {
 
 proc leftest::text {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 
-# Writes a copy of the committed LEF with each OLD NEW replacement made exactly once.
+# Writes a copy of the committed LEF with each OLD NEW replacement made exactly once: where OLD is
+# once in the whole file, or else once in MACRO swinv_1 (the cell these cases damage; other cells
+# may hold the same RECT).
 proc leftest::copy {name args} {
     variable run; variable committed
     set t [text $committed]
     foreach {old new} $args {
         set i [string first $old $t]
-        if {$i < 0 || [string first $old $t [expr {$i + 1}]] >= 0} { error "'$old' is not once in the LEF" }
+        if {$i >= 0 && [string first $old $t [expr {$i + 1}]] >= 0} {
+            if {![regexp -indices "(?w)^MACRO swinv_1\n.*?^END swinv_1\n" $t span]} { error "no MACRO swinv_1" }
+            lassign $span s e
+            set i [string first $old $t $s]
+            if {$i < 0 || $i > $e || [set j [string first $old $t [expr {$i + 1}]]] >= 0 && $j <= $e} {
+                error "'$old' is not once in the LEF, nor once in MACRO swinv_1"
+            }
+        }
+        if {$i < 0} { error "'$old' is not in the LEF" }
         set t [string replace $t $i [expr {$i + [string length $old] - 1}] $new]
     }
     set p [file join $run $name.lef]

@@ -107,7 +107,11 @@ proc lt::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } 
 
 # ---------------------------------------------------------------------------------------------
 # Committed against regenerated, OpenSTA and the checker, at each corner.
-foreach {corner items} {typ {cell.swinv_1.lib_typ corner.typ} slow {cell.swinv_1.lib_slow corner.slow}} {
+# Every cell with a Liberty item (logic and tie cells) is in each corner's file, so the file's gates
+# are each one's evidence.
+foreach corner {typ slow} {
+    set items [list corner.$corner]
+    foreach c [concat [swelk::table::cellnames logic] [swelk::table::cellnames tie]] { lappend items cell.$c.lib_$corner }
     case "liberty $corner: committed file equals the regenerated one (1 % or 0.5 ps)" -items $items [list apply {{corner} {
         set out [lt::compare [lt::committed $corner] [lt::regen $corner]]
         lt::expect {[string match "*lib_compare: ok*" $out]} "compare gave no verdict: $out"

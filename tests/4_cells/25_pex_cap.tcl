@@ -34,8 +34,9 @@ namespace eval captest {
     }
     # A copy of swinv_1's RC netlist in which net A's total is FACTOR times the plain total. The
     # difference is added to the A-VSS capacitor, which moves VSS's total by as much; where that
-    # would take VSS past 0.8 % of its plain total, the Y-VSS (or else the VDD-VSS) capacitor gives
-    # the difference back, so that VSS keeps its total and Y (or VDD) moves instead. Every net but A
+    # would take VSS past 0.8 % of its plain total, the Y-VSS (or else the VDD-VSS, or else the two
+    # by halves) capacitor gives the difference back, so that VSS keeps its total and Y (or VDD, or
+    # both) moves instead. Every net but A
     # stays within 0.8 % of its plain total, or it is an error.
     proc moved {name factor} {
         set text [benchtest::readfile [rc swinv_1]]
@@ -44,9 +45,12 @@ namespace eval captest {
         lassign $tot(A) r p
         set delta [expr {$factor * $p - $r}]
         set text [set_cap $text A VSS [expr {[get_cap $text A VSS] + $delta}]]
-        foreach back {none Y VDD} {
+        foreach back {none Y VDD {Y VDD}} {
             set shift [dict create A $delta VSS $delta Y 0 VDD 0]
-            if {$back ne "none"} { dict set shift VSS 0; dict set shift $back [expr {-$delta}] }
+            if {$back ne "none"} {
+                dict set shift VSS 0
+                foreach b $back { dict set shift $b [expr {-$delta / [llength $back]}] }
+            }
             set ok 1
             foreach net {Y VDD VSS} {
                 lassign $tot($net) r p
@@ -55,7 +59,9 @@ namespace eval captest {
             if {$ok} break
         }
         if {!$ok} { error "no capacitor takes the difference back with the other nets inside 0.8 %" }
-        if {$back ne "none"} { set text [set_cap $text $back VSS [expr {[get_cap $text $back VSS] - $delta}]] }
+        if {$back ne "none"} {
+            foreach b $back { set text [set_cap $text $b VSS [expr {[get_cap $text $b VSS] - $delta / [llength $back]}]] }
+        }
         return [benchtest::writefile [file join [benchtest::dir pexcap_$name] swinv_1_pex.spice] $text]
     }
 }

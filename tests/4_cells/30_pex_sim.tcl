@@ -94,10 +94,32 @@ case "bench_pex: the high level 4.9 % of VDD below VDD (inside the limit) passes
     if {![llength [lsearch -all -inline -glob [split $out "\n"] "PASS typ level: input at VSS*"]]} { error "no level line: $out" }
 }
 
-case "bench_pex: a model that is a buffer, not an inverter, fails" {
+case "bench_pex: swinv_1's netlist against a buffer model fails its levels and delays" {
     set t [string map {"not (Y, A);" "buf (Y, A);"} [benchtest::readfile $pextest::model]]
     set m [benchtest::writefile [file join $pextest::work buffer.v] $t]
-    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work buffer]
+    benchtest::fails {"FAIL typ level:*" "FAIL slow level:*" "?FAIL * delay:*"} pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work buffer]
+}
+case "bench_pex: a model that is neither an inverter nor a buffer (a constant output) fails" {
+    set t [string map {"not (Y, A);" "assign Y = 1'b0;"} [benchtest::readfile $pextest::model]]
+    set m [benchtest::writefile [file join $pextest::work const.v] $t]
+    benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work const]
+}
+
+# The other logic cells: swinv_4 (inverter) and swbuf_4 (buffer: its output edges follow the
+# input's, a mapping of its own in the bench).
+foreach c {swinv_4 swbuf_4} {
+    foreach corner {typ slow} {
+        case "extracted $c against its Verilog model at $corner: function, levels and both delays" -items [list cell.$c.pex_$corner] [string map [list @C@ $c @K@ $corner] {
+            set out [benchtest::passes pex/against_model.tcl -cell @C@ -corners @K@ -run [file join $pextest::work @C@_@K@]]
+            puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|bench_pex: @K@)}] "\n"]
+        }]
+    }
+}
+case "bench_pex: swbuf_4's model with its rise and fall delays swapped fails both delays at both corners" {
+    set t [regsub -all -line {^(\s*\(A => X\) = \()([0-9.]+), ([0-9.]+)(\);)$} [benchtest::readfile [file join [swelk::test::root] cells swbuf_4 swbuf_4.v]] {\1\3, \2\4}]
+    set m [benchtest::writefile [file join $pextest::work buf_swapped.v] $t]
+    benchtest::fails {"FAIL typ rise delay:*" "FAIL typ fall delay:*" "FAIL slow rise delay:*" "FAIL slow fall delay:*"} \
+        pex/against_model.tcl -cell swbuf_4 -model $m -run [file join $pextest::work buf_swapped]
 }
 
 case "bench_pex: a missing netlist fails" {
@@ -116,4 +138,23 @@ case "bench_pex: a missing or uncompilable model fails" {
     set t [benchtest::readfile $pextest::model]
     set m [benchtest::writefile [file join $pextest::work garbled.v] [string range $t 0 [expr {[string length $t] / 2}]]]
     benchtest::fails ERROR pex/against_model.tcl -cell swinv_1 -model $m -run [file join $pextest::work garbled]
+}
+
+# §9: swbuf_4's inner node cut (tests/patches/inner_node_cut.patch) in a copy of its layout source,
+# drawn and extracted on its own (scripts/pex/extract.tcl with the copy's build folder): the
+# extracted netlist no longer behaves as the model says.
+case "simulation fault: swbuf_4's inner node n1 cut, its extracted copy fails against the model" -items {fault.lvs.inner_node_cut} {
+    set d [benchtest::dir inner_cut]
+    set tree [swelk::test::copy_tree [file join $d tree]]
+    swelk::test::apply_patch $tree inner_node_cut.patch
+    set b [file join $d build]
+    swelk::test::build_layout $tree swbuf_4 [file join $b cells swbuf_4 layout]
+    set magic "magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]"
+    set rc [catch {exec env BUILD=$b SWELK_MAGIC=$magic tclsh [file join $tree scripts pex extract.tcl] swbuf_4 2>@1} msg]
+    if {$rc} { error "the damaged copy did not extract: $msg" }
+    set n [file join $b pex swbuf_4 swbuf_4_pex.spice]
+    set out [benchtest::run pex/against_model.tcl -cell swbuf_4 -netlist $n -run [file join $d sim]]
+    lassign $out rc text
+    if {!$rc} { error "the cut copy passed against the model: $text" }
+    puts [join [lsearch -all -inline -regexp [split $text "\n"] {^(FAIL|\S+: ERROR)}] "\n"]
 }

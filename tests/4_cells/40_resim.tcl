@@ -273,7 +273,7 @@ case "independent bench: a stand-in pin of 3.0 fF, 4.5 fF while rising, reads 4.
         }
     }
 }
-foreach {side cpin} {below 0.5 above 14.0} {
+foreach {side cpin} {below 0.5 above 22.0} {
     case "independent bench: a pin of $cpin fF ($side the swept capacitors) is an error, not a pass" [string map [list @S@ $side @P@ $cpin] {
         set n [resimtest::standin standin_@S@ @P@ 0.001]
         set out [benchtest::fails ERROR {*}[resimtest::gate standin_@S@ -checks pincap -corners typ -netlist $n]]
@@ -355,4 +355,59 @@ case "independent bench: a missing Liberty file or netlist fails" {
     file delete [file join $d [swelk::table::corner typ liberty]]
     benchtest::fails ERROR {*}[resimtest::gate missing -checks arc -libdir $d]
     benchtest::fails ERROR {*}[resimtest::gate missing_net -checks arc -netlist [file join $resimtest::work none.spice]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# The other cells. swinv_4 and swbuf_4: the arc and every entry type, on their own pins (the
+# bench takes them from the Liberty cell) and their own timing sense (the bench's DC levels).
+foreach c {swinv_4 swbuf_4} {
+    case "independent bench: $c's arc (cell_rise, cell_fall) at typ and slow within 5 % or 2 ps of the Liberty" -items [list cell.$c.resim] [string map [list @C@ $c] {
+        set out [benchtest::passes bench/resim.tcl -cell @C@ -checks arc -run [file join $resimtest::work @C@_arc]]
+        puts [join [lsearch -all -inline -glob [split $out "\n"] "PASS*"] "\n"]
+    }]
+    case "independent bench: every Liberty entry type of $c at typ and slow against its own simulation" -items [list cell.$c.resim liberty.pin_capacitance] [string map [list @C@ $c] {
+        set out [benchtest::passes bench/resim.tcl -cell @C@ -checks entries -run [file join $resimtest::work @C@_entries]]
+        puts [join [lsearch -all -inline -glob [split $out "\n"] "PASS*"] "\n"]
+    }]
+}
+case "independent bench: swbuf_4's timing_sense written negative_unate at slow fails that check alone" {
+    set d [benchtest::libcopy resim_buf_sense [list [list slow [list benchtest::in_cell swbuf_4 [list string map {positive_unate negative_unate}]]]]]
+    benchtest::fails {"FAIL slow timing_sense A->X*"} bench/resim.tcl -cell swbuf_4 -checks arc -libdir $d -run [file join $resimtest::work buf_sense]
+}
+case "independent bench: swbuf_4's cell_rise and cell_fall tables swapped at typ fail the arc" {
+    set d [benchtest::libcopy resim_buf_swap [list [list typ [list benchtest::in_cell swbuf_4 [list benchtest::swap_groups cell_rise cell_fall]]]]]
+    benchtest::fails {"FAIL typ arc A->X cell_rise*" "FAIL typ arc A->X cell_fall*"} bench/resim.tcl -cell swbuf_4 -checks arc -libdir $d -run [file join $resimtest::work buf_swap]
+}
+
+# swtie: no arc; its functions and its leakage against the bench's DC run.
+case "independent bench: swtie's pin functions and leakage at typ and slow against its own DC simulation" -items {cell.swtie.resim} {
+    set out [benchtest::passes bench/resim.tcl -cell swtie -run [file join $resimtest::work swtie]]
+    puts [join [lsearch -all -inline -glob [split $out "\n"] "PASS*"] "\n"]
+}
+case "independent bench: swtie's HI and LO functions swapped at typ fail both function checks there alone" {
+    set d [benchtest::libcopy resim_tie_swap [list [list typ [list benchtest::in_cell swtie [list string map {{function : "1";} {function : "@";} {function : "0";} {function : "1";}}]]] \
+                                                 [list typ [list benchtest::in_cell swtie [list string map {{function : "@";} {function : "0";}}]]]]]
+    benchtest::fails {"FAIL typ pin HI function*" "FAIL typ pin LO function*"} bench/resim.tcl -cell swtie -libdir $d -run [file join $resimtest::work tie_swap]
+}
+# The check holds the bench's value to 5 % of the Liberty's: a Liberty value L fails once
+# |bench - L| > 0.05 L, i.e. above bench / 0.95 or below bench / 1.05. Just past: 0.1 % beyond
+# those; just inside: 0.1 % short of them (from the committed value, which equals the bench's to
+# its printed digits).
+foreach {corner f side} {typ 1.05368 "just past, above" typ 0.95143 "just past, below" slow 1.05368 "just past, above" slow 0.95143 "just past, below"} {
+    case "independent bench: swtie's cell_leakage_power $side the limit at $corner (committed x $f) fails that check alone" [string map [list @C@ $corner @F@ $f] {
+        set d [benchtest::libcopy resim_tie_leak_@C@_@F@ [list [list @C@ [list benchtest::in_cell swtie [list apply {{f sub} {
+            if {![regexp {cell_leakage_power : ([0-9.eE+-]+);} $sub -> v]} { error "no cell_leakage_power" }
+            return [string map [list "cell_leakage_power : $v;" "cell_leakage_power : [format %.6g [expr {$v * $f}]];"] $sub]
+        }} @F@]]]]]
+        benchtest::fails {"FAIL @C@ cell_leakage_power*"} bench/resim.tcl -cell swtie -libdir $d -run [file join $resimtest::work tie_leak_@C@_@F@]
+    }]
+}
+foreach {corner f side} {typ 1.05158 above typ 0.95333 below} {
+    case "independent bench: swtie's cell_leakage_power just inside the limit, $side, at $corner (committed x $f) passes" [string map [list @C@ $corner @F@ $f] {
+        set d [benchtest::libcopy resim_tie_leakin_@C@_@F@ [list [list @C@ [list benchtest::in_cell swtie [list apply {{f sub} {
+            if {![regexp {cell_leakage_power : ([0-9.eE+-]+);} $sub -> v]} { error "no cell_leakage_power" }
+            return [string map [list "cell_leakage_power : $v;" "cell_leakage_power : [format %.6g [expr {$v * $f}]];"] $sub]
+        }} @F@]]]]]
+        benchtest::passes bench/resim.tcl -cell swtie -libdir $d -run [file join $resimtest::work tie_leakin_@C@_@F@]
+    }]
 }

@@ -13,8 +13,8 @@ namespace eval vtest {
 }
 
 foreach c [swelk::table::cellnames] {
-    set items [expr {[swelk::table::cell $c kind] eq "logic" ? [list cell.$c.verilog] : {}}]
-    case "Verilog model of $c: equals the regenerated one, compiles at every corner and in its functional form[expr {[llength $items] ? {, measured delays equal the Liberty's} : {}}]" \
+    set items [expr {[swelk::table::cell $c kind] in {logic tie} ? [list cell.$c.verilog] : {}}]
+    case "Verilog model of $c: equals the regenerated one, compiles at every corner and in its functional form[expr {[llength $items] ? {, function (and delays) equal the Liberty's} : {}}]" \
         -items $items [string map [list @C@ $c] {
         set out [benchtest::passes verilog/check.tcl -cell @C@ -run [file join $vtest::work @C@]]
         puts [join [lsearch -all -inline -glob [split $out "\n"] "PASS*"] "\n"]

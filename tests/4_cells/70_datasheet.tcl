@@ -52,7 +52,7 @@ foreach {corner label col f} {
     set what [expr {$col == 2 ? "Swelk" : "kit"}]
     case "datasheet gate: the $what '$label' at $corner times $f fails, only that figure" [list apply {{corner label col f what} {
         set file [dstest::edited x_${corner}_${col}_$f $corner $label $col $f]
-        benchtest::fails [list "FAIL $corner: [expr {$col == 3 ? "kit " : ""}]$label*"] datasheet/check.tcl -cell swinv_1 -file $file
+        benchtest::fails [list "FAIL $corner: [expr {$col == 3 ? "kit sg13g2_inv_1 " : ""}]$label*"] datasheet/check.tcl -cell swinv_1 -file $file
     }} $corner $label $col $f $what]
 }
 

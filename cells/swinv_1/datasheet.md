@@ -1,6 +1,6 @@
 # swinv_1
 
-Swelk datasheet of swinv_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 1d7e91c3eae3;
+Swelk datasheet of swinv_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 67379ae5d0da (with uncommitted changes);
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -27,34 +27,36 @@ were measured. The kit's column is therefore a reference, not a measurement unde
 
 ## Corner typ: mos_tt, 1.20 V, 25 C
 
-Input slew 0.0966 ns (20-80 %), load 0.0243482 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+Input slew 0.0966 ns (20-80 %), load 0.0243507 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
 
 | figure | unit | swinv_1 | sg13g2_inv_1 | run |
 |---|---|---|---|---|
 | area | um^2 | 9.6768 | 5.4432 | [1] [2] |
-| A input capacitance | pF | 0.0033133 | 0.0028675 | [1] [2] |
-| A->Y delay, output rising (cell_rise) | ns | 0.12203 | 0.13011 | [1] [2] |
+| A input capacitance | pF | 0.0033229 | 0.0028675 | [1] [2] |
+| A->Y delay, output rising (cell_rise) | ns | 0.12204 | 0.13012 | [1] [2] |
 | A->Y delay, output falling (cell_fall) | ns | 0.10869 | 0.12014 | [1] [2] |
-| A->Y output transition, rising (rise_transition) | ns | 0.10801 | 0.11368 | [1] [2] |
-| A->Y output transition, falling (fall_transition) | ns | 0.081237 | 0.091441 | [1] [2] |
-| A->Y internal energy, output rising (rise_power) | pJ | 0.0024354 | 0.0017155 | [1] [2] |
-| A->Y internal energy, output falling (fall_power) | pJ | 0.002378 | 0.0017562 | [1] [2] |
+| A->Y output transition, rising (rise_transition) | ns | 0.10801 | 0.11369 | [1] [2] |
+| A->Y output transition, falling (fall_transition) | ns | 0.08124 | 0.091448 | [1] [2] |
+| A->Y delay, rising minus falling (cell_rise - cell_fall) | ns | 0.013347 | 0.0099758 | [1] [2] |
+| A->Y internal energy, output rising (rise_power) | pJ | 0.0024349 | 0.0017155 | [1] [2] |
+| A->Y internal energy, output falling (fall_power) | pJ | 0.0023762 | 0.0017562 | [1] [2] |
 | leakage, mean of the input states (cell_leakage_power) | pW | 60.093 | 63.003 | [1] [2] |
 
 ## Corner slow: mos_ss, 1.08 V, 125 C
 
-Input slew 0.0966 ns (20-80 %), load 0.0157074 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+Input slew 0.0966 ns (20-80 %), load 0.0157082 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
 
 | figure | unit | swinv_1 | sg13g2_inv_1 | run |
 |---|---|---|---|---|
 | area | um^2 | 9.6768 | 5.4432 | [3] [4] |
-| A input capacitance | pF | 0.0031431 | 0.0027026 | [3] [4] |
+| A input capacitance | pF | 0.0031516 | 0.0027026 | [3] [4] |
 | A->Y delay, output rising (cell_rise) | ns | 0.13181 | 0.13213 | [3] [4] |
 | A->Y delay, output falling (cell_fall) | ns | 0.12081 | 0.12531 | [3] [4] |
 | A->Y output transition, rising (rise_transition) | ns | 0.11267 | 0.11664 | [3] [4] |
-| A->Y output transition, falling (fall_transition) | ns | 0.089966 | 0.097226 | [3] [4] |
-| A->Y internal energy, output rising (rise_power) | pJ | 0.0019812 | 0.0013716 | [3] [4] |
-| A->Y internal energy, output falling (fall_power) | pJ | 0.0019479 | 0.0013869 | [3] [4] |
+| A->Y output transition, falling (fall_transition) | ns | 0.089963 | 0.09723 | [3] [4] |
+| A->Y delay, rising minus falling (cell_rise - cell_fall) | ns | 0.010998 | 0.0068195 | [3] [4] |
+| A->Y internal energy, output rising (rise_power) | pJ | 0.0019811 | 0.0013716 | [3] [4] |
+| A->Y internal energy, output falling (fall_power) | pJ | 0.0019465 | 0.0013869 | [3] [4] |
 | leakage, mean of the input states (cell_leakage_power) | pW | 304.16 | 306.52 | [3] [4] |
 
 ## Supply noise
@@ -65,7 +67,7 @@ supply-noise figure, for Swelk or for the kit.
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: e9c9629.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 1d7e91c3eae3; tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: e9c9629.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 1d7e91c3eae3; tables looked up bilinearly at the Swelk reference point.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 67379ae, with uncommitted changes.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 67379ae, with uncommitted changes.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_inv_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swinv_1) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.

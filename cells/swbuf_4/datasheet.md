@@ -1,0 +1,73 @@
+# swbuf_4
+
+Swelk datasheet of swbuf_4 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes);
+every figure below is read from a Liberty file named in the Runs section, and
+scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
+
+## Function
+
+X = A (Liberty function)
+
+## Pins
+
+| pin | direction |
+|---|---|
+| A | input |
+| X | output |
+| VDD | supply (power) |
+| VSS | supply (ground) |
+
+Sized beside: the kit's sg13g2_buf_4, at the same corner, input slew and load.
+
+The two columns come from two characterizations. Swelk's input capacitance is the load the
+pin puts on its driver: 2 Q / VDD with Q the charge drawn from the input up to its 50 %
+crossing, averaged over the table's points (README, Liberty entry types), and its internal
+energy is the supply charge less the load's; the kit's Liberty does not say how its figures
+were measured. The kit's column is therefore a reference, not a measurement under Swelk's bench.
+
+## Corner typ: mos_tt, 1.20 V, 25 C
+
+Input slew 0.0966 ns (20-80 %), load 0.0964041 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+
+| figure | unit | swbuf_4 | sg13g2_buf_4 | run |
+|---|---|---|---|---|
+| area | um^2 | 24.192 | 14.515 | [1] [2] |
+| A input capacitance | pF | 0.004164 | 0.0037021 | [1] [2] |
+| A->X delay, output rising (cell_rise) | ns | 0.1906 | 0.19132 | [1] [2] |
+| A->X delay, output falling (cell_fall) | ns | 0.16997 | 0.16665 | [1] [2] |
+| A->X output transition, rising (rise_transition) | ns | 0.11247 | 0.11026 | [1] [2] |
+| A->X output transition, falling (fall_transition) | ns | 0.088764 | 0.086404 | [1] [2] |
+| A->X delay, rising minus falling (cell_rise - cell_fall) | ns | 0.020631 | 0.024669 | [1] [2] |
+| A->X internal energy, output rising (rise_power) | pJ | 0.022681 | 0.018925 | [1] [2] |
+| A->X internal energy, output falling (fall_power) | pJ | 0.022768 | 0.019388 | [1] [2] |
+| leakage, mean of the input states (cell_leakage_power) | pW | 317.08 | 337.35 | [1] [2] |
+
+## Corner slow: mos_ss, 1.08 V, 125 C
+
+Input slew 0.0966 ns (20-80 %), load 0.0622203 pF: the reference point of bench/reference.tsv, a point of the Swelk tables.
+
+| figure | unit | swbuf_4 | sg13g2_buf_4 | run |
+|---|---|---|---|---|
+| area | um^2 | 24.192 | 14.515 | [3] [4] |
+| A input capacitance | pF | 0.0039127 | 0.0034637 | [3] [4] |
+| A->X delay, output rising (cell_rise) | ns | 0.24056 | 0.23285 | [3] [4] |
+| A->X delay, output falling (cell_fall) | ns | 0.21452 | 0.20256 | [3] [4] |
+| A->X output transition, rising (rise_transition) | ns | 0.12222 | 0.12031 | [3] [4] |
+| A->X output transition, falling (fall_transition) | ns | 0.10291 | 0.099275 | [3] [4] |
+| A->X delay, rising minus falling (cell_rise - cell_fall) | ns | 0.026047 | 0.030286 | [3] [4] |
+| A->X internal energy, output rising (rise_power) | pJ | 0.01791 | 0.014588 | [3] [4] |
+| A->X internal energy, output falling (fall_power) | pJ | 0.017947 | 0.015025 | [3] [4] |
+| leakage, mean of the input states (cell_leakage_power) | pW | 1636 | 1653.2 | [3] [4] |
+
+## Supply noise
+
+Not measured yet. The supply-noise study (Swelk specification, §8.4: peak supply current and
+charge per clock edge beside the kit cell) is a later issue; this datasheet holds no
+supply-noise figure, for Swelk or for the kit.
+
+## Runs
+
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 67379ae, with uncommitted changes.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 67379ae, with uncommitted changes.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
