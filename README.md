@@ -36,20 +36,40 @@ Figures of commit 328ae16 on this 8-core machine:
   ring, under the model and assumptions that tests/benchmark.md states (a sequential cell's
   characterization and simulating tests ten times swinv_1's): build 67 min of work, 32 min wall
   on 8 cores and 36 on 2; tests 183 min of work, 23 min wall on 8 cores and 92 on 2. The 60
-  minutes of §10 would hold on 8 cores (about 55 min) and not on 2. Two things dominate: the
-  characterizer runs each corner's cells in one process (two jobs of 30 and 26 min; one job a cell
+  minutes of §10 would hold on 8 cores (about 55 min) and not on 2. Two things dominated: the
+  characterizer ran each corner's cells in one process (two jobs of 30 and 26 min; one job a cell
   and corner would give 8.5 min on 8 cores), and the independent bench's cases, which each
-  re-simulate the cell.
+  re-simulate the cell. Since then (issue of item 1) the characterizer runs one job a cell and
+  corner (`characterize.tcl -cell CELL -part`, joined by scripts/liberty/merge.tcl into a file
+  byte for byte equal to the one-process run's: compared with `cmp` on both corners' files of the
+  eight cells before the step size changed); these figures have not been measured again.
 
 ## What is built now
-The spine (issue "The spine"): swinv_1, swtap, swfill_1, swfill_2 and swfill_4 through every
-sign-off step of the specification's §6, and a routed block (§7). Since edition 2 of the
-specification: RC netlists that keep the layout's capacitance (§6.4, gated on every cell), input
-capacitance as a driver sees it (§6.6, checked by the independent bench's own delay-equivalent
-measurement), a characterizer that runs through decks that used to stop ngspice, and tests that
-run side by side. The other cells of §4, the
-counter block, the studies of §8 and the fast corner are not built yet; they are on the unmet
-list.
+Item 1 of §4: swinv_1, swinv_4, swbuf_4 (the clock-tree buffer), swtie, swtap, swfill_1, swfill_2
+and swfill_4, each through every sign-off step of the specification's §6, and a routed block (§7).
+Since edition 2 of the specification: RC netlists that keep the layout's capacitance (§6.4, gated
+on every cell), input capacitance as a driver sees it (§6.6, checked by the independent bench's own
+delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
+and tests that run side by side. The latches and the other cells of §4, the counter block, the
+studies of §8 and the fast corner are not built yet; they are on the unmet list.
+
+The cells of item 1, beside their kit cells (sizes from the hand-written schematics; figures in each
+cell's datasheet, which names its runs):
+- swinv_4: Y = !A, four fingers a device, 2.96 um NMOS and 4.48 um PMOS in all, as sg13g2_inv_4;
+  7 sites.
+- swbuf_4: X = A, two stages: 0.74 / 1.68 um, then swinv_4's devices, the widths of sg13g2_buf_4
+  (its first-stage PMOS is one finger of 1.68 um where the kit's has two of 0.84); 10 sites. Its
+  datasheet gives how far apart its rise and fall delays are at the reference point, beside the
+  kit cell's (the row "delay, rising minus falling").
+- swtie: HI = 1 and LO = 0 in one cell, beside sg13g2_tiehi and sg13g2_tielo. No gate is tied to a
+  rail: MP0 pulls HI to VDD with its gate on LO, MN0 pulls LO to VSS with its gate on HI, and a
+  diode-connected MN1 on LO sets the pair's state at power-up (it is off once LO is low). Its DC
+  levels after extraction are checked at typ and slow with 10 uA drawn from HI and 10 uA driven
+  into LO (scripts/pex/tie_levels.tcl): a tie output drives gate inputs only, at most 8 of them
+  under the §7 max fanout, each drawing no DC current but gate leakage of picoamperes, so 10 uA is
+  a margin of more than a thousand. With it, HI sits 17 mV below VDD at typ and 26 mV at slow, LO
+  10 and 16 mV above VSS, against the 60 and 54 mV of §10 (`tclsh scripts/pex/tie_levels.tcl -cell
+  swtie`, build of this issue's commit a3d9c02).
 
 ## The tree
 | path | what |
@@ -74,6 +94,15 @@ and `ntap1` taps, so Swelk paints them from the template table with Magic's plai
 the VDD rail. pSD is drawn as bands at fixed heights through Magic's `MASKHINTS_PSD` property.
 swfill_1 is one site wide, too narrow for the ring's pSD (rule pSD.k), so it is tapless and is
 checked between two swtap cells.
+
+The ptap1 ring's top strip runs between each cell's NMOS and PMOS, so no gate poly crosses from one
+to the other: gates are joined in Metal1. In a device of several fingers the Metal1 strap over its
+gate contacts closes the drain columns in, so the x4 cells (swinv_4, swbuf_4) join their drains in
+Metal2: a vertical strap on each drain column through Via1 and a bar between the straps. The LEF
+carries that Metal2 as part of the output pin, and the LEF gate follows each pin's net from its
+Metal1 through Via1 and Metal2. Every inner net is named by a label (swelk::layout::netlabel;
+swbuf_4's n1): on Magic 8.3.629 the RC extraction leaves out every capacitor of a net without one
+(swbuf_4's n1 lost all of its 2.2 fF), which the capacitance gate catches.
 
 ## Extraction: the doubled coupling taken out of Magic's RC netlist
 Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresist on`) counts
@@ -138,8 +167,10 @@ run folders.
 - Extraction and simulation: Magic R and C extraction with the doubled coupling taken out (above),
   checked net by net against a plain C-only extraction of the same layout (each net's total within
   1 %, Swelk specification §10; scripts/pex/cap_check.tcl); ngspice on the extracted netlist at
-  typ and slow against the Verilog model's delays (5 % or 2 ps); tap and fill cells get a DC test
-  (VDD to VSS current under 1 pA: they hold no device between their rails).
+  typ and slow against the Verilog model's function and delays (5 % or 2 ps; inverters and
+  buffers, scripts/pex/against_model.tcl); swtie's levels in DC under load (above,
+  scripts/pex/tie_levels.tcl); tap and fill cells get a DC test (VDD to VSS current under 1 pA:
+  they hold no device between their rails).
 - Verilog models: one file a cell, in two forms. The timed form (no define) is the function and a
   specify block of the Liberty's delays at the reference point (typ, or slow with `SWELK_SLOW`), for
   simulators that read specify: `iverilog -gspecify` runs it and must measure the Liberty's delays
@@ -157,13 +188,17 @@ run folders.
   passes in silence. An independent bench (bench/) re-simulates an arc and each entry type.
 - Liberty entry types: each is measured by the characterizer one way and checked by the
   independent bench another (table below).
-- LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 and on a track
-  crossing with room for a Via1; SIZE equals the boundary.
+- LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 (and Metal2) and
+  on a track crossing with room for a Via1; the pins are the schematic's ports; SIZE equals the
+  boundary.
 - The block (blocks/invchain): 16 swinv_1 placed and routed by OpenROAD-flow-scripts on the
   project's platform (platform/swelk), with swtap as tap cell and the fill cells; the merged GDS
   through the kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates.
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
-  tests/patches/, each saying in its first lines that it is a deliberate test bug).
+  tests/patches/, each saying in its first lines that it is a deliberate test bug). swbuf_4's inner
+  node n1 cut between its stages is caught by its LVS and, on its own extracted copy, by the
+  simulation against the model. Two inputs of an asymmetric cell swapped waits for the first
+  cell with two inputs (swtspcn_1).
 
 ## Liberty entry types: how they are measured and checked
 The characterizer is scripts/liberty/characterize.tcl with the packages swelk::spice and
@@ -182,6 +217,18 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | leakage (leakage_power of each state, cell_leakage_power) | A DC sweep of the input over its two levels: the power VDD delivers plus the power the input source delivers (it counts with the input held at VDD, where the gate leaks into the input); one leakage_power group a state; cell_leakage_power the mean of the states (the kit's convention). Tap and fill cells: VDD's power at a DC point. | Its own DC deck (bench/dc_levels.sp) at both input levels, the same two powers: each state and the mean within 5 %. |
 | max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
 
+
+The characterizer's largest time step is a twentieth of the input ramp, or 5 ps where that is
+less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
+fall_power at 0.0186 ns and 0.001 pF 7 % below its own value, and a run with the smaller step came
+within 0.1 % of one at 0.5 ps (`characterize.tcl -cell swinv_4 -point 0.0186 0.001 typ`, with the
+step set by hand to 5, 1.55, 1 and 0.5 ps).
+
+Buffers (swbuf_4) are benched as inverters are, with each output edge taken from the input edge
+that causes it (the same edge for a positive-unate arc); the bench finds the arc's sense itself from
+its DC levels and holds the Liberty's timing_sense to it. Tie cells (swtie) have no arc: the
+characterizer writes area, leakage (DC, outputs open) and each output's function ("1", "0"); the
+bench checks each function against its own DC level of that pin and the leakage within 5 %.
 
 What the 20 % and 5 % limits alone cannot see: swinv_1's rise and fall pin capacitances differ by
 about 3 %, and its rise and fall internal energies by 2 to 5 %, less than their tolerances, so
