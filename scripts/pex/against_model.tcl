@@ -47,7 +47,6 @@ proc main {argv} {
             default { error "$corner: the model is neither an inverter nor a buffer (levels and edges $levels); only one-input cells of those two kinds are benched" }
         }
         set dc [bench::dc_levels [file join $run $corner spice] $corner $cell $netlist $in $out]
-        set tr [bench::tran [file join $run $corner spice] $corner $cell $netlist $in $out $slew $load $sense]
         # Function: each input level, the rail the model names.
         foreach {lvl key want} [list VSS v_out_inlo [dict get $m out_inlo] VDD v_out_inhi [dict get $m out_inhi]] {
             set v [dict get $dc $key]
@@ -57,7 +56,14 @@ proc main {argv} {
             puts [format "%s %s level: input at %s, netlist output %.4f V, model %s, rail %.3f V, limit 5 %% of VDD = %.4f V" \
                       [expr {$ok ? "PASS" : "FAIL"}] $corner $lvl $v $want $rail [expr {0.05 * $vdd}]]
         }
-        # Delays: the output edge that each input edge causes.
+        # Delays: the output edge that each input edge causes. A transient whose output does not
+        # make both edges measures no delay: both delay checks fail, with ngspice's message.
+        if {[catch {bench::tran [file join $run $corner spice] $corner $cell $netlist $in $out $slew $load $sense} tr]} {
+            incr fails 2
+            puts "FAIL $corner rise delay: no delay measured ($tr)"
+            puts "FAIL $corner fall delay: no delay measured"
+            continue
+        }
         foreach {edge spicekey vkey} $keys {
             set s [dict get $tr $spicekey]
             set v [dict get $m $vkey]

@@ -145,3 +145,21 @@ case "pex: a missing RC or plain netlist fails the capacitance gate" {
     benchtest::fails ERROR {*}[captest::gate [file join $d none.spice] swinv_1]
     benchtest::fails ERROR {*}[captest::gate [captest::rc swinv_1] swinv_1 [file join $d none.spice]]
 }
+
+# swbuf_4 without the label of its inner node n1 (tests/patches/n1_label_removed.patch, a copy of the
+# sources drawn and extracted on its own): the RC netlist loses the net's capacitors (README, how the
+# layout is made), and the gate fails on n1 and on the nets it couples to.
+case "pex: swbuf_4 drawn without the label of its inner node fails the capacitance gate" {
+    set d [benchtest::dir pexcap_nolabel]
+    set tree [swelk::test::copy_tree [file join $d tree]]
+    swelk::test::apply_patch $tree n1_label_removed.patch
+    set b [file join $d build]
+    swelk::test::build_layout $tree swbuf_4 [file join $b cells swbuf_4 layout]
+    set magic "magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]"
+    if {[catch {exec env BUILD=$b SWELK_MAGIC=$magic tclsh [file join $tree scripts pex extract.tcl] swbuf_4 2>@1} msg]} {
+        error "the copy did not extract: $msg"
+    }
+    set out [swelk::test::must_fail tclsh [file join $captest::R scripts pex cap_check.tcl] \
+                 [file join $b pex swbuf_4 swbuf_4_pex.spice] [file join $b pex swbuf_4 plain swbuf_4_c.spice] swbuf_4]
+    if {![regexp {FAIL swbuf_4 net a_\d+_\d+#: RC 0 fF} $out]} { error "failed, but not on the unlabelled net: $out" }
+}

@@ -153,8 +153,6 @@ case "simulation fault: swbuf_4's inner node n1 cut, its extracted copy fails ag
     set rc [catch {exec env BUILD=$b SWELK_MAGIC=$magic tclsh [file join $tree scripts pex extract.tcl] swbuf_4 2>@1} msg]
     if {$rc} { error "the damaged copy did not extract: $msg" }
     set n [file join $b pex swbuf_4 swbuf_4_pex.spice]
-    set out [benchtest::run pex/against_model.tcl -cell swbuf_4 -netlist $n -run [file join $d sim]]
-    lassign $out rc text
-    if {!$rc} { error "the cut copy passed against the model: $text" }
-    puts [join [lsearch -all -inline -regexp [split $text "\n"] {^(FAIL|\S+: ERROR)}] "\n"]
+    set text [benchtest::fails {"FAIL typ *" "FAIL slow *"} pex/against_model.tcl -cell swbuf_4 -netlist $n -run [file join $d sim]]
+    puts [join [lsearch -all -inline -regexp [split $text "\n"] {^FAIL}] "\n"]
 }
