@@ -42,13 +42,30 @@ export CDL_FILES := $(foreach c,$(SWELK_CELLS),$(ROOT)/cells/$(c)/$(c).cdl)
 export TAP_CELL_NAME := $(SWELK_TAP)
 export FILL_CELLS    := $(SWELK_FILL)
 export DONT_USE_CELLS ?=
+# The flow's own steps use the library's cells (Swelk specification, §4): swbuf_4, the clock-tree
+# buffer, is the buffer that synthesis, repair_design, repair_timing and port buffering insert and the
+# clock tree's buffer; swtie's HI and LO replace every constant 1 and 0 of the netlist (Yosys's
+# hilomap) and are split one a load by repair_tie_fanout. Sizing picks among the logic cells of the
+# Liberty file (swinv_1, swinv_4).
+SWELK_TIE      := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl tie)
+ifneq ($(SWELK_TIE),swtie)
+$(error swelk platform: the cell list's tie cell is '$(SWELK_TIE)', not swtie)
+endif
+export MIN_BUF_CELL_AND_PORTS = swbuf_4 A X
+export TIEHI_CELL_AND_PORT    = swtie HI
+export TIELO_CELL_AND_PORT    = swtie LO
+export CTS_BUF_LIST          ?= swbuf_4
+# Synthesis (Yosys, ABC): the driver of the inputs and the load of the outputs ABC assumes (fF).
+export ABC_DRIVER_CELL = swbuf_4
+export ABC_LOAD_IN_FF  = 5
 
 # Floorplan --------------------------------------------------------------------------------
 export PLACE_SITE   := $(SWELK_SITE)
 export TAPCELL_TCL  = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL      = $(PLATFORM_DIR)/pdn.tcl
-export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/pre_resize.tcl
-export PRE_CTS_TCL    ?= $(PLATFORM_DIR)/pre_cts.tcl
+# CTS: OpenROAD's clock_tree_synthesis, with the limits its buffer characterization needs when the
+# Liberty states no max_transition (cts_limits.tcl; not a stand-in).
+export PRE_CTS_TCL  = $(PLATFORM_DIR)/cts_limits.tcl
 export IO_PLACER_H ?= Metal3
 export IO_PLACER_V ?= Metal2
 
