@@ -1,7 +1,8 @@
-# Block (Swelk specification, §7): the invchain block placed and routed by OpenROAD-flow-scripts on
-# the Swelk platform (platform/swelk), then the kit's DRC and LVS on the merged GDS and OpenSTA
-# at every core corner. Run folder: $(BUILD)/block. Every gate exits non-zero on a miss.
-BLOCK        ?= invchain
+# Block (Swelk specification, §7): the rowcells block (every row cell of the list) placed, repaired
+# and routed by OpenROAD-flow-scripts on the Swelk platform (platform/swelk), then the kit's DRC and
+# LVS on the merged GDS, OpenSTA at every core corner and the core utilisation from the flow's final
+# report. Run folder: $(BUILD)/block. Every gate exits non-zero on a miss.
+BLOCK        ?= rowcells
 BLOCK_DIR    := $(BUILD)/block
 BLOCK_WORK   := $(BLOCK_DIR)/orfs
 BLOCK_RES    := $(BLOCK_WORK)/results/swelk/$(BLOCK)/base
@@ -17,8 +18,8 @@ BLOCK_SRC    := $(BLOCK_CONFIG) $(ROOT)/blocks/$(BLOCK)/$(BLOCK).v $(ROOT)/block
                 $(wildcard $(ROOT)/platform/swelk/*) $(ROOT)/tech/template.tsv $(ROOT)/tech/corners.tsv \
                 $(ROOT)/lef/swelk.lef $(wildcard $(ROOT)/liberty/*.lib) $(GDS)
 
-.PHONY: block block-flow block-drc block-lvs block-sta
-block: $(BLOCK_DIR)/drc.pass $(BLOCK_DIR)/lvs.pass $(BLOCK_DIR)/sta.pass
+.PHONY: block block-flow block-drc block-lvs block-sta block-util
+block: $(BLOCK_DIR)/drc.pass $(BLOCK_DIR)/lvs.pass $(BLOCK_DIR)/sta.pass $(BLOCK_DIR)/util.pass
 
 $(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block/platform.tcl $(ROOT)/tech/template.tsv
 	tclsh $(ROOT)/scripts/block/platform.tcl $(BLOCK_DIR)/platform
@@ -62,4 +63,11 @@ $(BLOCK_DIR)/sta.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/sta.tcl $(RO
 	  sta -no_init -no_splash -exit $(ROOT)/scripts/block/sta.tcl > $(BLOCK_DIR)/sta.log 2>&1 \
 	  || { tail -20 $(BLOCK_DIR)/sta.log; exit 1; }
 	tclsh $(ROOT)/scripts/block/sta_gate.tcl $(BLOCK_DIR)/sta.rpt
+	touch $@
+
+# Core utilisation (the issue's part "The block uses them": at least 60 %), from the flow's final metrics.
+block-util: $(BLOCK_DIR)/util.pass
+$(BLOCK_DIR)/util.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/util_gate.tcl
+	@rm -f $@
+	tclsh $(ROOT)/scripts/block/util_gate.tcl $(BLOCK_WORK)/logs/swelk/$(BLOCK)/base/6_report.json
 	touch $@

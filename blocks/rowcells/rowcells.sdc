@@ -1,5 +1,5 @@
-# invchain constraints: the Swelk specification's §7 values, one SDC for every corner.
-# clk is virtual: the chain has no register; the ports are timed against it.
+# rowcells constraints: the Swelk specification's §7 values, one SDC for every corner.
+# clk is virtual: the block has no register (no sequential cell exists yet); the ports are timed against it.
 create_clock -name clk -period 2.0
 set_clock_uncertainty -setup 0.05 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
