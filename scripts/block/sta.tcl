@@ -3,12 +3,14 @@
 # every corner, the SPEF that OpenRCX wrote from the routed design with the kit's typical rules (the
 # corner table's rc column: every corner pairs with kit typical RC, specification §2).
 # Run by sta with BLOCK_NETLIST, BLOCK_SPEF, BLOCK_TOP, BLOCK_SDC, BLOCK_LIBDIR, BLOCK_REPORT set.
+# BLOCK_SPEF "none" times a netlist without parasitics (the block as written, before the flow): its
+# report then counts every driver as unannotated, so that the gate never passes it.
 # Writes BLOCK_REPORT (read by scripts/block/sta_gate.tcl) and prints the worst paths.
 # Report lines (tab-separated):
 #   corner  NAME  liberty FILE  rc RC  spef FILE
 #   path    CORNER setup|hold  STARTPOINT  ENDPOINT  SLACK_NS
 #   limit   CORNER max_slew|max_capacitance|max_fanout|fanout_pins  VIOLATIONS
-#   annotation  UNANNOTATED_DRIVERS  PARTIAL_DRIVERS
+#   annotation  UNANNOTATED_DRIVERS  PARTIAL_DRIVERS   (drivers on a net without parasitics)
 #   end
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. lib tcl]
 package require swelk::table
@@ -16,7 +18,8 @@ package require swelk::table
 foreach v {BLOCK_NETLIST BLOCK_SPEF BLOCK_TOP BLOCK_SDC BLOCK_LIBDIR BLOCK_REPORT} {
   if { ![info exists ::env($v)] } { puts stderr "block_sta: $v is not set"; exit 1 }
 }
-foreach f [list $::env(BLOCK_NETLIST) $::env(BLOCK_SPEF) $::env(BLOCK_SDC)] {
+set spef [expr { $::env(BLOCK_SPEF) eq "none" ? {} : $::env(BLOCK_SPEF) }]
+foreach f [list $::env(BLOCK_NETLIST) {*}$spef $::env(BLOCK_SDC)] {
   if { ![file readable $f] } { puts stderr "block_sta: no file $f"; exit 1 }
 }
 set corners [swelk::table::corners]
@@ -49,21 +52,39 @@ foreach c $corners {
   if { ![file readable $lib] } { puts stderr "block_sta: no Liberty file $lib"; exit 1 }
   read_liberty -corner $c $lib
   lappend lines [join [list corner $c liberty [file tail $lib] rc [swelk::table::corner $c rc] \
-    spef [file tail $::env(BLOCK_SPEF)]] "\t"]
+    spef [expr { $spef eq "" ? "none" : [file tail $spef] }]] "\t"]
 }
 read_verilog $::env(BLOCK_NETLIST)
 link_design $::env(BLOCK_TOP)
 read_sdc $::env(BLOCK_SDC)
 foreach c $corners {
-  read_spef -corner $c $::env(BLOCK_SPEF)
+  if { $spef ne "" } { read_spef -corner $c $spef }
 }
 
+# Drivers without parasitics. An output pin that is connected to no net (a swtie's unused HI or LO)
+# drives no wire and has none to annotate: it is listed in the report's comments and not counted.
+# Every other unannotated or partially annotated driver is counted.
 sta::redirect_string_begin
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 set ann [sta::redirect_string_end]
-if { ![regexp {Found (\d+) unannotated drivers} $ann - unann]
-     || ![regexp {Found (\d+) partially unannotated drivers} $ann - part] } {
+if { ![regexp {(?s)Found (\d+) unannotated drivers\.\n(.*)Found (\d+) partially unannotated drivers\.\n(.*)$} \
+        $ann - n_unann unann_list part part_list] } {
   puts stderr "block_sta: cannot read the parasitic annotation report: $ann"; exit 1
+}
+set unann_pins [lmap l [split [string trim $unann_list] "\n"] { string trim $l }]
+set part_pins [lmap l [split [string trim $part_list] "\n"] { string trim $l }]
+if { [llength $unann_pins] != $n_unann || [llength $part_pins] != $part } {
+  puts stderr "block_sta: the parasitic annotation report lists other drivers than it counts: $ann"; exit 1
+}
+set unann 0
+set unconnected {}
+foreach name $unann_pins {
+  set pin [get_pins -quiet $name]
+  if { [llength $pin] == 1 && [$pin net] eq "NULL" } {
+    lappend unconnected $name
+  } else {
+    incr unann
+  }
 }
 lappend lines [join [list annotation $unann $part] "\t"]
 
@@ -94,6 +115,7 @@ foreach c $corners {
 lappend lines end
 set f [open $::env(BLOCK_REPORT) w]
 puts $f "# Swelk block STA report: design $::env(BLOCK_TOP), OpenSTA, corners $corners"
+puts $f "# output pins on no net, without parasitics and not counted: [expr {[llength $unconnected] ? [join $unconnected { }] : {none}}]"
 puts $f [join $lines "\n"]
 close $f
 puts "block_sta: wrote $::env(BLOCK_REPORT)"
