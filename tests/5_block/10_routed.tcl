@@ -1,11 +1,12 @@
-# The routed block (Swelk specification, §7): its gates re-judged on the reports of this build's one
-# flow run (make block writes them under build/block; nothing is re-run here), the Swelk site and
-# tracks in OpenROAD (§3), and every cell of the list that stands in the routed result.
+# The routed block, rowcells (Swelk specification, §7): its gates re-judged on the reports of this
+# build's one flow run (make block writes them under build/block; nothing is re-run here), the Swelk
+# site and tracks in OpenROAD (§3), and every cell of the list that stands in the routed result.
 namespace eval block_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
     variable D [file join $B block]
-    variable res [file join $D orfs results swelk invchain base]
+    variable block rowcells
+    variable res [file join $D orfs results swelk $block base]
     lappend ::auto_path [file join $R lib tcl]
     package require swelk::table
     proc S {name} { variable R; return [file join $R scripts $name] }
@@ -33,15 +34,43 @@ namespace eval block_tests {
         }
         return [dict create units $units rows $rows tracks $tracks cells $cells]
     }
+    # The routed netlist (6_final.v, logic and tie cells only): instance -> {master {pin net ...}},
+    # and under the key "" the nets of the output ports.
+    proc verilog {} {
+        variable res
+        set t [slurp [file join $res 6_final.v]]
+        if {![regexp {endmodule\s*$} $t]} { error "6_final.v is cut short" }
+        set outs {}
+        foreach {- hi lo name} [regexp -all -inline -line {^ output (?:\[(\d+):(\d+)\] )?(\S+);} $t] {
+            if {$hi eq ""} { lappend outs $name; continue }
+            for {set i $lo} {$i <= $hi} {incr i} { lappend outs "$name\[$i\]" }
+        }
+        if {![llength $outs]} { error "6_final.v declares no output port" }
+        set insts [dict create "" $outs]
+        foreach {- master inst body} [regexp -all -inline {\n (\w+) (\\?\S+) ?\(([^;]*)\);} $t] {
+            set pins {}
+            foreach {- pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $body] { lappend pins $pin [string trim $net] }
+            dict set insts [string trimleft $inst \\] [list $master $pins]
+        }
+        return $insts
+    }
+    # The LVS netlist (<block>.cdl, every cell with its fill and tap cells): instance -> master.
+    proc cdl {} {
+        variable D; variable block
+        set t [slurp [file join $D $block.cdl]]
+        set insts [dict create]
+        foreach {- inst master} [regexp -all -inline -line {^X(\S+)\s.*\s(\S+)\s*$} $t] { dict set insts $inst $master }
+        return $insts
+    }
 }
 
-case "Block: routed invchain, kit DRC (run_drc.py --no_density) has zero errors" {
-    gate tclsh [block_tests::S block/drc_gate.tcl] [block_tests::need [file join $block_tests::D drc 6_final_invchain_full.lyrdb]]
+case "Block: routed rowcells, kit DRC (run_drc.py --no_density) has zero errors" {
+    gate tclsh [block_tests::S block/drc_gate.tcl] [block_tests::need [file join $block_tests::D drc 6_final_${block_tests::block}_full.lyrdb]]
 }
-case "Block: routed invchain, kit LVS (deep) matches the routed netlist" {
+case "Block: routed rowcells, kit LVS (deep) matches the routed netlist" {
     gate tclsh [block_tests::S block/lvs_gate.tcl] [block_tests::need [file join $block_tests::D lvs 6_final.log]]
 }
-case "Block: routed invchain, setup and hold slack >= 0 at typ and at slow (specification §10)" {
+case "Block: routed rowcells, setup and hold slack >= 0 at typ and at slow (specification §10)" {
     set out [gate tclsh [block_tests::S block/sta_gate.tcl] [block_tests::need [file join $block_tests::D sta.rpt]]]
     foreach c [swelk::table::corners] { foreach s {setup hold} {
         if {![regexp "STA $c +$s +worst slack" $out]} { error "no $s result at $c: $out" }
@@ -49,7 +78,7 @@ case "Block: routed invchain, setup and hold slack >= 0 at typ and at slow (spec
     puts "      [join [split $out \n] "\n      "]"
 }
 case "Block: the SPEF comes from OpenRCX with the kit's typical rules" {
-    set log [block_tests::slurp [file join $block_tests::D orfs logs swelk invchain base 6_report.log]]
+    set log [block_tests::slurp [file join $block_tests::D orfs logs swelk $block_tests::block base 6_report.log]]
     set rules [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech librelane openrcx IHP_rcx_patterns.rules]
     if {[string first "Reading extraction model file $rules" $log] < 0} { error "6_report.log does not show OpenRCX reading $rules" }
     if {![regexp {RCX-0045\] Extract (\d+) nets} $log - n] || $n == 0} { error "OpenRCX extracted no net" }
@@ -96,9 +125,11 @@ case "Block: OpenROAD rows on SITE swelk_site and tracks on the template grid" -
 }
 
 # Every cell of the list that stands in the routed block: its instances are placed on a row, on the
-# site grid, in the row's orientation (or its mirror), and the routed block's gates pass.
+# site grid, in the row's orientation (or its mirror); each is in the LVS netlist as the same cell,
+# and a logic or tie cell's instance is in the routed netlist (6_final.v) with an output on a net
+# that something reads; and the routed block's gates pass.
 foreach cell [swelk::table::cellnames] {
-    case "Block: $cell placed and routed in invchain" -items [list cell.$cell.routed] [list apply {{cell} {
+    case "Block: $cell placed and routed in rowcells" -items [list cell.$cell.routed] [list apply {{cell} {
         set d [block_tests::def]
         set rows [dict create]
         foreach r [dict get $d rows] { lassign $r name site x y orient n; dict set rows $y [list $x $orient $n] }
@@ -115,10 +146,30 @@ foreach cell [swelk::table::cellnames] {
             if {$orient ni $ok} { error "$inst is $orient on a $rorient row" }
         }
         if {$n == 0} { error "no instance of $cell in the routed block" }
-        foreach {g f} {block/drc_gate.tcl {drc 6_final_invchain_full.lyrdb} block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt} {
+        # The same instances in the LVS netlist and, for a cell with outputs, the routed netlist.
+        set cdl [block_tests::cdl]
+        set kind [swelk::table::cell $cell kind]
+        set v [expr {$kind in {logic tie} ? [block_tests::verilog] : {}}]
+        # Nets read by an instance input or that are output ports.
+        set read {}
+        dict for {i mp} $v { if {$i ne ""} { foreach {pin net} [lindex $mp 1] { if {$pin eq "A"} { lappend read $net } } } }
+        if {[dict size $v]} { lappend read {*}[dict get $v ""] }
+        foreach c [dict get $d cells] {
+            lassign $c inst master
+            if {$master ne $cell} continue
+            if {![dict exists $cdl $inst] || [dict get $cdl $inst] ne $cell} { error "$inst is not a $cell in the LVS netlist" }
+            if {$kind ni {logic tie}} continue
+            if {![dict exists $v $inst] || [lindex [dict get $v $inst] 0] ne $cell} { error "$inst is not a $cell in the routed netlist" }
+            set used 0
+            foreach {pin net} [lindex [dict get $v $inst] 1] {
+                if {$pin ne "A" && $net in $read} { set used 1 }
+            }
+            if {!$used} { error "$inst ($cell) drives nothing in the routed netlist" }
+        }
+        foreach {g f} [list block/drc_gate.tcl [list drc 6_final_${block_tests::block}_full.lyrdb] block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt] {
             gate tclsh [block_tests::S $g] [block_tests::need [file join $block_tests::D {*}$f]]
         }
-        puts "      $n instance(s) of $cell placed on the rows"
+        puts "      $n instance(s) of $cell placed on the rows, in the LVS netlist[expr {$kind in {logic tie} ? { and in the routed netlist, driving a load} : {}}]"
     }} $cell]
 }
 
@@ -131,8 +182,8 @@ case "Block: every instance of the routed block is a cell of the Swelk cell list
     }
     if {$n == 0} { error "the routed DEF has no instance" }
     # The LVS netlist's subcircuits are the cells' own, hand-written.
-    set cdl [block_tests::slurp [file join $block_tests::D invchain.cdl]]
+    set cdl [block_tests::slurp [file join $block_tests::D $block_tests::block.cdl]]
     foreach {- s} [regexp -all -inline -line -nocase {^\.SUBCKT\s+(\S+)} $cdl] {
-        if {$s ni $names && $s ne "invchain"} { error "the LVS netlist defines $s, not a Swelk cell" }
+        if {$s ni $names && $s ne $block_tests::block} { error "the LVS netlist defines $s, not a Swelk cell" }
     }
 }

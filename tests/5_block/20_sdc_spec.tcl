@@ -6,7 +6,7 @@ namespace eval sdc_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
     variable spec [file normalize [file join $R .. shared spec swelk-specification.md]]
-    variable sdc [file join $R blocks invchain invchain.sdc]
+    variable sdc [file join $R blocks rowcells rowcells.sdc]
     variable chk [file join $R scripts block sdc_check.tcl]
     variable T [swelk::test::work sdc]
     file mkdir $T

@@ -104,21 +104,62 @@ case "STA gate: a driver without parasitics fails" {
 
 # --- STA script: a limit tightened in the SDC is caught on the routed block --------------------
 case "STA: the routed block under an SDC with max transition 0.01 ns fails the STA gate" {
-    set res [file join $gate_tests::B block orfs results swelk invchain base]
-    set sdc [gate_tests::slurp [file join $gate_tests::R blocks invchain invchain.sdc]]
+    set res [file join $gate_tests::B block orfs results swelk rowcells base]
+    set sdc [gate_tests::slurp [file join $gate_tests::R blocks rowcells rowcells.sdc]]
     if {[regsub {set_max_transition [0-9.]+} $sdc {set_max_transition 0.01} sdc] != 1} { error "no max transition in the SDC" }
     set p [gate_tests::write tight.sdc $sdc]
     set rpt [file join $gate_tests::T tight_sta.rpt]
     file delete $rpt
-    set envl [list BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=invchain \
+    set envl [list BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=rowcells \
         BLOCK_SDC=$p BLOCK_LIBDIR=[file join $gate_tests::R liberty] BLOCK_REPORT=$rpt]
     gate env {*}$envl sta -no_init -no_splash -exit [gate_tests::S block/sta.tcl]
     set out [gate_tests::sta $rpt]
     if {![regexp {max_slew violation} $out]} { error "not failed on max transition: $out" }
 }
 
+# --- STA script: drivers without parasitics --------------------------------------------------
+# The routed block's SPEF with the parasitics of net hub (driven by c3/Y) taken out: that driver is
+# counted, while the tie cells' outputs on no net are listed and not counted.
+namespace eval gate_tests {
+    proc sta_spef {name spef} {
+        variable R; variable B; variable T
+        set res [file join $B block orfs results swelk rowcells base]
+        set rpt [file join $T $name.rpt]
+        file delete $rpt
+        exec env BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=$spef BLOCK_TOP=rowcells \
+            BLOCK_SDC=[file join $R blocks rowcells rowcells.sdc] BLOCK_LIBDIR=[file join $R liberty] BLOCK_REPORT=$rpt \
+            sta -no_init -no_splash -exit [S block/sta.tcl] > [file join $T $name.log] 2>@1
+        return $rpt
+    }
+}
+case "STA: the routed block with net hub's parasitics taken out of the SPEF fails the STA gate" {
+    set spef [gate_tests::slurp [file join $gate_tests::B block orfs results swelk rowcells base 6_final.spef]]
+    if {![regexp {(?n)^(\*\d+) hub$} $spef - id]} { error "no net hub in the SPEF's name map" }
+    set i [string first "\n*D_NET $id " $spef]
+    set j [expr {$i < 0 ? -1 : [string first "\n*END\n" $spef $i]}]
+    if {$j < 0} { error "no D_NET $id in the SPEF" }
+    set spef [string replace $spef $i [expr {$j + 5}] ""]
+    set rpt [gate_tests::sta_spef no_hub [gate_tests::write no_hub.spef $spef]]
+    set out [gate_tests::sta $rpt]
+    if {![regexp {drivers without parasitics \(unannotated, partial\): 1 0} $out]} { error "not failed on the one driver: $out" }
+}
+case "STA: the tie cells' outputs on no net are the only drivers left uncounted, and are listed" {
+    set t [gate_tests::slurp [file join $gate_tests::B block sta.rpt]]
+    if {![regexp {(?n)^# output pins on no net, without parasitics and not counted: (.*)$} $t - pins]} { error "sta.rpt does not list them" }
+    # The routed netlist's swtie instances, each with one of HI and LO on a net: the other is the pin.
+    set v [gate_tests::slurp [file join $gate_tests::B block orfs results swelk rowcells base 6_final.v]]
+    set want {}
+    foreach {- inst port} [regexp -all -inline {(?n)^ swtie (\S+) \(\.(HI|LO)\([^()]*\)\);$} $v] {
+        lappend want $inst/[expr {$port eq "HI" ? "LO" : "HI"}]
+    }
+    if {![llength $want]} { error "no swtie with one output in the routed netlist" }
+    if {[lsort $pins] ne [lsort $want]} { error "uncounted: $pins; the swtie outputs on no net: $want" }
+    if {![regexp {(?n)^annotation\t0\t0$} $t]} { error "sta.rpt counts drivers without parasitics" }
+    puts "      uncounted (on no net): $pins"
+}
+
 # --- DRC gate ---------------------------------------------------------------------------------
-namespace eval gate_tests { variable lyrdb [file join $B block drc 6_final_invchain_full.lyrdb] }
+namespace eval gate_tests { variable lyrdb [file join $B block drc 6_final_rowcells_full.lyrdb] }
 case "DRC gate: a missing lyrdb fails" {
     gate_tests::fails_with {(?n)^DRC FAIL: no report} tclsh [gate_tests::S block/drc_gate.tcl] [file join $gate_tests::T no_such.lyrdb]
 }
@@ -128,7 +169,7 @@ case "DRC gate: a lyrdb cut short fails" {
 }
 case "DRC gate: one violation (just past zero) fails" {
     set t [gate_tests::slurp $gate_tests::lyrdb]
-    set item "<item>\n   <tags/>\n   <category>'M1.b'</category>\n   <cell>invchain</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value>\n   </values>\n  </item>\n"
+    set item "<item>\n   <tags/>\n   <category>'M1.b'</category>\n   <cell>rowcells</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value>\n   </values>\n  </item>\n"
     if {[regsub {<items>\s*</items>} $t "<items>\n  $item </items>" t] != 1} { error "the block's lyrdb has items already" }
     set out [gate_tests::fails_with {(?n)^DRC FAIL: 1 violation} tclsh [gate_tests::S block/drc_gate.tcl] [gate_tests::write one.lyrdb $t]]
     if {![regexp {M1.b: 1} $out]} { error "the rule is not named: $out" }

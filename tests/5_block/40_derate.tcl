@@ -12,12 +12,12 @@ namespace eval derate_tests {
     # Times the routed block under SDC text; returns a dict "corner side" -> worst slack.
     proc timed {name sdc} {
         variable R; variable B; variable T
-        set res [file join $B block orfs results swelk invchain base]
+        set res [file join $B block orfs results swelk rowcells base]
         set p [file join $T $name.sdc]
         set f [open $p w]; puts -nonewline $f $sdc; close $f
         set rpt [file join $T $name.rpt]
         file delete $rpt
-        exec env BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=invchain \
+        exec env BLOCK_NETLIST=[file join $res 6_final.v] BLOCK_SPEF=[file join $res 6_final.spef] BLOCK_TOP=rowcells \
             BLOCK_SDC=$p BLOCK_LIBDIR=[file join $R liberty] BLOCK_REPORT=$rpt \
             sta -no_init -no_splash -exit [file join $R scripts block sta.tcl] > [file join $T $name.log] 2>@1
         set w [dict create]
@@ -32,7 +32,7 @@ namespace eval derate_tests {
 }
 
 case "Block STA: the derates are applied, late on setup and early on hold, at every corner" {
-    set sdc [derate_tests::slurp [file join $derate_tests::R blocks invchain invchain.sdc]]
+    set sdc [derate_tests::slurp [file join $derate_tests::R blocks rowcells rowcells.sdc]]
     set none [regsub -all -line {^\s*set_timing_derate\s.*$} $sdc ""]
     set doubled {}
     foreach l [split $sdc "\n"] {
