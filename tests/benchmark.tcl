@@ -33,7 +33,7 @@ set A(seq_devices)  6.0   ;# a sequential cell's device-dependent build work, in
 set A(mux_devices)  3.0   ;# the same for the two muxes
 set A(seq_char)    10.0   ;# a sequential cell's characterization and simulation work per corner, in swinv_1's
 set A(mux_char)     3.0   ;# the same for the muxes (three arcs against one)
-set A(block)        1.0   ;# the §7 counter block's flow, DRC, LVS and STA, in units of the measured invchain's
+set A(block)        1.0   ;# the §7 counter block's flow, DRC, LVS and STA, in units of the measured block (rowcells)
 
 set cells [exec tclsh [file join $root scripts tables cells.tcl]]
 set logic [exec tclsh [file join $root scripts tables cells.tcl] logic]
@@ -273,7 +273,7 @@ lappend o "  setup_hold), $A(mux_devices) for a mux, 1 for the other logic cells
 lappend o "- Characterization and the simulating test kinds (pex, resim, lib, and setup_hold and dynamic_hold, which are"
 lappend o "  costed as swinv_1's resim cases) cost swinv_1's times $A(seq_char) for a sequential cell, $A(mux_char) for a mux."
 lappend o "- The array DRC grows with the ordered pairs above a single fill cell's run; XOR and LEF with the cells; the §7"
-lappend o "  counter block costs $A(block) x the measured invchain. The block's flow runs on 2 cores (BLOCK_CORES) but counts"
+lappend o "  counter block costs $A(block) x the measured block (rowcells). The block's flow runs on 2 cores (BLOCK_CORES) but counts"
 lappend o "  as one job here. Library-wide test cases stay as measured; §8 studies, §8.4 noise and §9 patch cases of the new"
 lappend o "  cells are not counted (no measure yet)."
 lappend o ""

@@ -191,14 +191,80 @@ run folders.
 - LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 (and Metal2) and
   on a track crossing with room for a Via1; the pins are the schematic's ports; SIZE equals the
   boundary.
-- The block (blocks/invchain): 16 swinv_1 placed and routed by OpenROAD-flow-scripts on the
-  project's platform (platform/swelk), with swtap as tap cell and the fill cells; the merged GDS
-  through the kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates.
+- The block (blocks/rowcells, section below): every row cell, placed, repaired and routed by
+  OpenROAD-flow-scripts on the project's platform (platform/swelk); the merged GDS through the
+  kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates; the core
+  utilisation from the flow's report.
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
   tests/patches/, each saying in its first lines that it is a deliberate test bug). swbuf_4's inner
   node n1 cut between its stages is caught by its LVS and, on its own extracted copy, by the
   simulation against the model. Two inputs of an asymmetric cell swapped waits for the first
   cell with two inputs (swtspcn_1).
+
+## The routed block: rowcells
+blocks/rowcells/rowcells.v is a structural netlist that, once through the flow, holds every row cell
+of the list; every instance reaches an output port (the flow's floorplan step removes logic that
+reaches none). `make block` runs OpenROAD-flow-scripts on it (mk/80_block.mk, 2 cores, seed 42),
+then the gates. Figures of this section: `make -j3` from an empty build/ and `tclsh tests/run.tcl
+-j 3`, on commit 8b07a25.
+
+| cell | routed | where from |
+|---|---|---|
+| swinv_1 | 18 | written: a chain c0-c3 from port in to net hub, the 12 loads of hub (l0-l11), k0 and k1 |
+| swinv_4 | 12 | written: d0-d11, each from an l<i> to out[i] |
+| swbuf_4 | 14 | the flow: 13 port buffers (in and out[0]-out[11]) and 1 from the repair of hub |
+| swtie | 2 | the flow: k0's input (1'b1 as written) on a HI, k1's (1'b0) on a LO |
+| swtap | 18 | the flow's tap cell step (platform/swelk/tapcell.tcl) |
+| swfill_1, swfill_2, swfill_4 | 14, 12, 37 | the flow's fill step |
+
+How the flow's steps run, each OpenROAD's or Yosys's own (no stand-in: tests/5_block/50_flow.tcl
+checks the platform and the block folders for a procedure, rename or alias of repair_design,
+clock_tree_synthesis and their helpers, and the flow's logs for both commands run):
+- Synthesis: the flow's Yosys script reads the netlist with the Liberty cells as boxes, so the
+  written instances stay and ABC has nothing to map; hilomap turns the constants into swtie outputs
+  (TIEHI_CELL_AND_PORT swtie HI, TIELO_CELL_AND_PORT swtie LO), and the floorplan step's
+  repair_tie_fanout gives each load a swtie of its own (RSZ-0042). A netlist that skips synthesis
+  (SYNTH_NETLIST_FILES, as invchain did) would keep its constants: OpenROAD links them to nets of
+  its own (one_ and zero_, typed power and ground) that no tie cell drives, where §4 asks for the
+  constants through swtie's gates and no gate tied to a rail.
+- Repair: as written, net hub (c3/Y) has 12 loads, past §7's max fanout of 8: OpenSTA on the written
+  netlist reports it at typ and slow. The flow's resizer finds it during timing-driven global
+  placement ("[INFO RSZ-0035] Found 1 fanout violations.", "[INFO RSZ-0038] Inserted 2 buffers in 1
+  nets."; its rebuffering keeps one): hub drives 4 of the inverters and a swbuf_4 the other 8. The
+  resize step's repair_design then finds nothing left, and no cell was resized (at typ no slew,
+  capacitance or setup violation was left for sizing to fix). Port buffering puts a swbuf_4 on
+  in and on each out[i] (zero and one carry constants and get none). swbuf_4 is the buffer of
+  synthesis, repair, port buffering and CTS (MIN_BUF_CELL_AND_PORTS, CTS_BUF_LIST).
+- CTS: OpenROAD's clock_tree_synthesis, unchanged, with swbuf_4. Left alone on the Swelk Liberty it
+  stops at once: "[INFO CTS-0049] Characterization buffer is swbuf_4." then "[ERROR CTS-0107] No
+  max slew found for cell swbuf_4." Its buffer characterization takes its slew limit from the
+  Liberty's default_max_transition or the buffer's max_transition, and the Swelk Liberty files
+  state neither. platform/swelk/cts_limits.tcl (PRE_CTS_TCL) gives it, while the Liberty states no
+  max_transition, §7's max transition (0.3 ns) and swbuf_4's max_capacitance from the Liberty
+  (configure_cts_characterization); the step then runs through: "[WARNING CTS-0083] No clock nets
+  have been found.", "[INFO CTS-0008] TritonCTS found 0 clock nets.", "[WARNING CTS-0082] No valid
+  clock nets in the design." The clock is virtual until a latch gives it sinks, so no tree is
+  built yet. (Without a buffer in the library the same step stopped with RSZ-0110.)
+- Flow settings: the block's config keeps only SKIP_ANTENNA_REPAIR (the library has no antenna
+  diode cell). The settings that stood in for a missing buffer or tie cell are gone
+  (SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS,
+  REMOVE_ABC_BUFFERS, the synthesis skip, and timing- and routability-driven placement turned off),
+  so those steps run with the flow's defaults.
+- Core utilisation: 65.04 %, 837.04 um2 of cells (tap cells included, fill cells left out) over
+  1287.01 um2 of core, from the flow's final metrics (6_report.json); the routed DEF's cells by
+  their LEF sizes over its rows give the same figure. The gate (scripts/block/util_gate.tcl) asks
+  for at least 60 %. CORE_UTILIZATION is 30 because the floorplan sizes the core from the
+  synthesized netlist (450 um2), before the tap cells, the port buffers and repair add 387 um2.
+- Gates: the kit's DRC, 0 errors; LVS, the netlists match (the LVS netlist is write_cdl's, with the
+  fill and tap cells, on the cells' hand-written CDL, swtie's included); OpenSTA with the routed
+  SPEF, worst slack at typ 0.539 ns setup and 1.160 ns hold, at slow 0.173 ns setup and 1.406 ns
+  hold, and no max transition, max capacitance or max fanout broken at either corner. The flow
+  times the block at typ only; slow is judged at sign-off. A swtie output that drives nothing is on
+  no net and has no parasitics: the STA report lists those (k0_2/LO, k1_1/HI) and counts every
+  other driver without parasitics against the gate.
+- Time: the flow 39 s, the kit's DRC 54 s, LVS 6 s (2 cores each, beside the characterization in
+  the same `make -j3`, which took 4 min 19 s in all); the 98 cases of tests/5_block 7 s wall on 3
+  jobs.
 
 ## Liberty entry types: how they are measured and checked
 The characterizer is scripts/liberty/characterize.tcl with the packages swelk::spice and
