@@ -55,7 +55,8 @@ export MIN_BUF_CELL_AND_PORTS = swbuf_4 A X
 export TIEHI_CELL_AND_PORT    = swtie HI
 export TIELO_CELL_AND_PORT    = swtie LO
 export CTS_BUF_LIST          ?= swbuf_4
-# Synthesis (Yosys, ABC): the driver of the inputs and the load of the outputs ABC assumes (fF).
+# Synthesis (Yosys, ABC): the driver of the inputs and the load of the outputs ABC assumes (fF; §7's
+# output load is 5 fF).
 export ABC_DRIVER_CELL = swbuf_4
 export ABC_LOAD_IN_FF  = 5
 
