@@ -17,6 +17,7 @@ library (swelk_slow_1p08V_125C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_fanout_load : 1;
+  default_max_transition : 1.263;
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 1.08;

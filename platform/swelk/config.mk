@@ -64,9 +64,8 @@ export ABC_LOAD_IN_FF  = 5
 export PLACE_SITE   := $(SWELK_SITE)
 export TAPCELL_TCL  = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL      = $(PLATFORM_DIR)/pdn.tcl
-# CTS: OpenROAD's clock_tree_synthesis, with the limits its buffer characterization needs when the
-# Liberty states no max_transition (cts_limits.tcl; not a stand-in).
-export PRE_CTS_TCL  = $(PLATFORM_DIR)/cts_limits.tcl
+# CTS: OpenROAD's clock_tree_synthesis, no hook; its buffer characterization reads the slew limit
+# from the Liberty's default_max_transition.
 export IO_PLACER_H ?= Metal3
 export IO_PLACER_V ?= Metal2
 

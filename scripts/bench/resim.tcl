@@ -265,6 +265,10 @@ proc main {argv} {
         # max_capacitance.
         set mc [bench::lib::attr [bench::lib::pin $lc $out] max_capacitance]
         set target [bench::reference max_cap_slew]
+        # The library's slew limit is the transition the bench holds max_capacitance to.
+        set dmt [bench::lib::attr $lib default_max_transition]
+        report [expr {[string is double -strict $dmt] && abs($dmt - $target) <= 1e-9}] "$corner default_max_transition" \
+            "liberty '$dmt' ns, the bench's max_cap_slew $target ns (bench/reference.tsv)"
         set r [bench::tran [file join $run $corner maxcap] $corner $cell $netlist $in $out [lindex $i1 0] $mc $sense]
         set slow [bench::slower [dict get $r s_rise] [dict get $r s_fall]]
         report [rel_ok $slow $target $maxcap_tol] "$corner max_capacitance of $out" \

@@ -25,7 +25,7 @@ set known_attrs {comment delay_model capacitive_load_unit time_unit voltage_unit
     leakage_power_unit pulling_resistance_unit input_threshold_pct_rise input_threshold_pct_fall
     output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
     slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-    slew_derate_from_library default_fanout_load nom_process nom_temperature nom_voltage voltage_map
+    slew_derate_from_library default_fanout_load default_max_transition nom_process nom_temperature nom_voltage voltage_map
     default_operating_conditions process temperature voltage variable_1 variable_2 index_1 index_2
     values area cell_leakage_power value when pg_type voltage_name direction related_power_pin
     related_ground_pin capacitance rise_capacitance fall_capacitance function max_capacitance
@@ -95,6 +95,13 @@ if {[llength $oc] != 1} { finding "library: [llength $oc] operating_conditions g
     foreach {k v} [list voltage $vdd temperature $temp] {
         set got [swelk::liberty::attr $o $k]
         if {![string is double -strict $got] || $got != $v} { finding "operating_conditions: $k is '$got', corner $corner's is $v" }
+    }
+    # The slew limit: the greatest slew that every table covers (§2), the max_capacitance rule's.
+    set dmt [swelk::liberty::attr $lib default_max_transition]
+    if {$dmt eq ""} {
+        finding "library: no default_max_transition"
+    } elseif {![string is double -strict $dmt] || abs($dmt - $slew_hi) > 1e-9} {
+        finding "library: default_max_transition '$dmt', not the $slew_hi ns that every table covers (§2)"
     }
     if {[swelk::liberty::attr $lib default_operating_conditions] ne [lindex $o 2]} {
         finding "library: default_operating_conditions does not name the operating_conditions group"

@@ -417,3 +417,24 @@ case "pex: a missing layout fails, and ports A and Y swapped in the layout fail 
     lassign [lt::pex_in $b swinv_1] rc out
     lt::expect {$rc != 0 && [string match "*differs from the schematic*" $out]} "ports swapped: rc $rc: $out"
 }
+
+# default_max_transition: the greatest slew every table covers (§2), 1.263 ns; the checker holds
+# each file to it (OpenROAD's CTS reads it to characterize its buffer).
+case "liberty checker: default_max_transition missing fails" {
+    set c [lt::copy slow no_dmt]
+    set t [lt::slurp $c]
+    if {[regsub {(?n)^\s*default_max_transition : [^;]*;\n} $t "" t] != 1} { error "no default_max_transition line" }
+    lt::write $c $t
+    set out [lt::check_fails $c]
+    lt::expect {[string match "*no default_max_transition*" $out]} "failed for another reason: $out"
+}
+foreach {v side} {1.2631 above 1.2629 below} {
+    case "liberty checker: default_max_transition $v ($side 1.263 ns) fails" [list apply {{v} {
+        set c [lt::copy typ dmt_$v]
+        set t [lt::slurp $c]
+        if {[regsub {(?n)^(\s*default_max_transition : )[^;]*;} $t "\\1$v;" t] != 1} { error "no default_max_transition line" }
+        lt::write $c $t
+        set out [lt::check_fails $c]
+        lt::expect {[string match "*default_max_transition '$v'*" $out]} "failed for another reason: $out"
+    }} $v]
+}

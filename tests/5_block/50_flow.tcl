@@ -158,48 +158,8 @@ case "CTS: the flow ran clock_tree_synthesis with swbuf_4; the clock is virtual,
         if {![regexp $re $log]} { error "4_1_cts.log has no '$re'" }
     }
     if {[regexp {ERROR} $log]} { error "4_1_cts.log holds an error" }
-    if {![regexp {(?n)^swelk: .*states no max_transition.*$} $log note]} { error "4_1_cts.log does not say how the characterization got its limits" }
-    puts "      $note"
+    if {[regexp {configure_cts_characterization|swelk: } $log]} { error "4_1_cts.log shows a hook of the platform's around CTS" }
 }
-# The CTS hook (platform/swelk/cts_limits.tcl) in OpenROAD on a Liberty copy: it configures the
-# characterization only when the Liberty states no max_transition, and stops on a buffer without a
-# max_capacitance.
-namespace eval flow_tests {
-    proc hook {name libtext} {
-        variable R; variable T
-        set lib [write $name.lib $libtext]
-        set s [write $name.tcl "source [file join $R platform swelk cts_limits.tcl]\nputs HOOK_DONE\n"]
-        return [list env LIB_FILES=$lib CTS_BUF_LIST=swbuf_4 openroad -no_init -no_splash -exit $s]
-    }
-}
-case "CTS hook: the Liberty without max_transition gets §7's 0.3 ns and swbuf_4's max_capacitance" {
-    set t [flow_tests::slurp $flow_tests::lib]
-    set out [gate {*}[flow_tests::hook plain $t]]
-    if {![regexp {with max slew 0.3 ns \(specification §7\) and max capacitance ([0-9.]+) pF} $out - cap] || ![regexp HOOK_DONE $out]} { error "not configured: $out" }
-    # The Liberty's swbuf_4 output max_capacitance, read line by line from its cell group.
-    set want ""; set in 0
-    foreach line [split $t "\n"] {
-        if {[regexp {^  cell \((\S+)\)} $line - c]} { set in [expr {$c eq "swbuf_4"}] }
-        if {$in && [regexp {^\s*max_capacitance : ([0-9.]+);} $line - want]} break
-    }
-    if {$want eq "" || $cap != $want} { error "max capacitance $cap, the Liberty's swbuf_4 has '$want'" }
-}
-case "CTS hook: a Liberty that states default_max_transition is left to CTS" {
-    set t [flow_tests::slurp $flow_tests::lib]
-    if {[regsub {(?n)^(  default_fanout_load : [^;]*;)$} $t "\\1\n  default_max_transition : 2.5074;" t] != 1} { error "no default_fanout_load line to add after" }
-    set out [gate {*}[flow_tests::hook stated $t]]
-    if {![regexp {states a max_transition; CTS characterizes with the Liberty's limits} $out]} { error "the hook configured CTS anyway: $out" }
-}
-case "CTS hook: a Liberty whose swbuf_4 has no max_capacitance stops the step" {
-    set t [flow_tests::slurp $flow_tests::lib]
-    if {![regexp -indices {cell \(swbuf_4\)} $t at]} { error "no swbuf_4 in the Liberty" }
-    set head [string range $t 0 [lindex $at 1]]
-    set tail [string range $t [expr {[lindex $at 1] + 1}] end]
-    if {[regsub {\n\s*max_capacitance : [^;]*;} $tail "" tail] != 1} { error "no max_capacitance after swbuf_4" }
-    set out [must_fail {*}[flow_tests::hook nocap $head$tail]]
-    if {![regexp {no max_capacitance in pF for swbuf_4} $out] || [regexp HOOK_DONE $out]} { error "not stopped on the missing max_capacitance: $out" }
-}
-
 # --- Utilisation ------------------------------------------------------------------------------
 case "Utilisation: the routed block's core utilisation is at least 60 % (flow's report), equal to the DEF's" {
     set out [gate tclsh [flow_tests::S util_gate.tcl] [flow_tests::need [file join $flow_tests::logs 6_report.json]]]
@@ -275,9 +235,9 @@ case "Stand-ins: the two former stand-ins restored (patch) fail, both named" {
         if {![regexp $re $out]} { error "not named: $re in $out" }
     }
 }
-case "Stand-ins: one namespaced stand-in in the CTS hook alone (patch) fails" {
+case "Stand-ins: one namespaced stand-in in the PDN script alone (patch) fails" {
     set d [flow_tests::planted namespaced block_standin_namespaced.patch]
-    set out [flow_tests::fails_with {(?n)^STANDIN FAIL: cts_limits.tcl:\d+ defines repair_design_helper \(a stand-in\)$} \
+    set out [flow_tests::fails_with {(?n)^STANDIN FAIL: pdn.tcl:\d+ defines repair_design_helper \(a stand-in\)$} \
         {*}[flow_tests::standin [file join $d platform swelk] [file join $d blocks rowcells]]]
 }
 case "Stand-ins: a hook named outside the platform and block folders (patch) fails" {

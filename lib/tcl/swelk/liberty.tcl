@@ -189,6 +189,11 @@ proc swelk::liberty::header {corner} {
     }
     # The kit's convention: each input pin counts as one fanout load (for max_fanout checks).
     lappend L "  default_fanout_load : 1;"
+    # The slew limit of every pin: max_cap_slew, the output transition at which max_capacitance is
+    # set, the greatest slew that §2 asks every table to cover (OpenROAD's CTS reads it to
+    # characterize its buffer, and stops without one: CTS-0107).
+    variable max_cap_slew
+    lappend L "  default_max_transition : [num $max_cap_slew];"
     lappend L "  nom_process : 1;"
     lappend L "  nom_temperature : $t;"
     lappend L "  nom_voltage : $v;"

@@ -17,6 +17,7 @@ library (swelk_case_4x5) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 1.263;
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;

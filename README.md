@@ -235,13 +235,13 @@ clock_tree_synthesis and their helpers, and the flow's logs for both commands ru
   capacitance or setup violation was left for sizing to fix). Port buffering puts a swbuf_4 on
   in and on each out[i] (zero and one carry constants and get none). swbuf_4 is the buffer of
   synthesis, repair, port buffering and CTS (MIN_BUF_CELL_AND_PORTS, CTS_BUF_LIST).
-- CTS: OpenROAD's clock_tree_synthesis, unchanged, with swbuf_4. Left alone on the Swelk Liberty it
-  stops at once: "[INFO CTS-0049] Characterization buffer is swbuf_4." then "[ERROR CTS-0107] No
-  max slew found for cell swbuf_4." Its buffer characterization takes its slew limit from the
-  Liberty's default_max_transition or the buffer's max_transition, and the Swelk Liberty files
-  state neither. platform/swelk/cts_limits.tcl (PRE_CTS_TCL) gives it, while the Liberty states no
-  max_transition, §7's max transition (0.3 ns) and swbuf_4's max_capacitance from the Liberty
-  (configure_cts_characterization); the step then runs through: "[WARNING CTS-0083] No clock nets
+- CTS: OpenROAD's clock_tree_synthesis, unchanged and with no hook, with swbuf_4. On a Liberty
+  without a slew limit it stopped at once: "[INFO CTS-0049] Characterization buffer is swbuf_4."
+  then "[ERROR CTS-0107] No max slew found for cell swbuf_4." (its buffer characterization takes
+  the limit from the Liberty's default_max_transition or the buffer's max_transition). The Swelk
+  Liberty files now state default_max_transition, 1.263 ns: the greatest slew that §2 asks every
+  table to cover and the output transition at which max_capacitance is set (the project's Liberty
+  checker holds it to that). The step then runs through: "[WARNING CTS-0083] No clock nets
   have been found.", "[INFO CTS-0008] TritonCTS found 0 clock nets.", "[WARNING CTS-0082] No valid
   clock nets in the design." The clock is virtual until a latch gives it sinks, so no tree is
   built yet. (Without a buffer in the library the same step stopped with RSZ-0110.)
