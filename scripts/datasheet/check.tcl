@@ -1,7 +1,7 @@
 # Checks a cell's datasheet against the Liberty files (Swelk specification, §5: "figures per corner,
 # each naming the run that made it"; §4: "sized beside").
 #
-#   tclsh scripts/datasheet/check.tcl -cell CELL ?-file FILE? ?-libdir DIR?
+#   tclsh scripts/datasheet/check.tcl -cell CELL ?-file FILE? ?-libdir DIR? ?-noise FILE?
 #
 # Reads the datasheet (default cells/CELL/datasheet.md) as text and, apart from its writer, reads
 # back every figure: each table row's label names its Liberty entry (area, "<pin> input
@@ -12,8 +12,14 @@
 # the datasheet prints: within half a unit of the fifth digit. Also checked: a section for every
 # corner; every figure of the cell present (area, leakage, and for a logic cell each input's
 # capacitance and each arc's four timing and two internal-energy tables); each row names runs that
-# the Runs section lists with a command and a commit; the function equals the Liberty's; the
-# supply-noise section says that it is not measured yet; a cell with no kit cell says so.
+# the Runs section lists with a command and a commit; the function equals the Liberty's; a cell with
+# no kit cell says so. Supply noise (§8.4, §4): for a cell with a row in cells/noise.tsv, the
+# section's four figures (peak current and charge drawn from VDD, input rising and falling) of the
+# cell, of the kit cell that the table names and their ratios equal those of the supply-noise report
+# (reports/noise.md, or FILE with -noise) as it prints them, each present once, the report's
+# corner, input edge and load lines stated, and the rows' run names the report, its command and the
+# commit that the report names; for any other cell the section says that it is not measured and
+# holds no figure. The report is read here on its own (not with the writer's reader).
 # Only the figures are compared, so a datasheet regenerated at another commit still passes.
 # Exit 1 with the failing checks listed, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
@@ -64,8 +70,86 @@ proc key_of {label} {
     error "unknown figure '$label'"
 }
 
+# The supply-noise section (lines BODY) of CELL's datasheet against the report PATH; RUNS: run
+# number -> text. Returns the list of failures.
+proc noise_section {cell body runs path} {
+    set kit ""
+    foreach r [swelk::table::records [file join [bench::root] cells noise.tsv]] {
+        if {[dict get $r cell] eq $cell} { set kit [dict get $r kit] }
+    }
+    set text [join $body "\n"]
+    set rows [regexp -all -inline -line {^\|.*\|\s*$} $text]
+    if {$kit eq ""} {
+        set bad {}
+        if {![regexp "Not measured: .* has no row for $cell\\M" [join $body " "]]} {
+            lappend bad "supply noise: cells/noise.tsv has no row for $cell and the section does not say that it is not measured"
+        }
+        if {[llength $rows]} { lappend bad "supply noise: $cell has no row in cells/noise.tsv, yet its section holds a table" }
+        return $bad
+    }
+    set rep [bench::readfile $path]
+    if {![regexp {Made by make noise \(tclsh scripts/noise/noise\.tcl\) at commit ([0-9a-f]{7,40})} $rep -> commit]} {
+        return [list "supply noise: $path names no command and commit"]
+    }
+    set fig [dict create]; set rat [dict create]
+    foreach {- n e pk q} [regexp -all -inline -line {^\| (\S+) \| (rising|falling) \| (\S+) \| (\S+) \|$} $rep] {
+        dict set fig $n $e [list $pk $q]
+    }
+    foreach {- n k e pk q} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| (rising|falling) \| (\S+) \| (\S+) \|$} $rep] {
+        dict set rat $n/$k $e [list $pk $q]
+    }
+    set bad {}
+    foreach l [regexp -all -inline -line {^- (?:corner|input edge|load): .*$} $rep] {
+        if {[lsearch -exact $body $l] < 0} { lappend bad "supply noise: the report's condition '$l' is not stated" }
+    }
+    if {![regexp "(?n)^\\| figure \\| unit \\| $cell \\| $kit \\| Swelk / kit \\| run \\|$" $text]} {
+        lappend bad "supply noise: no table of $cell beside $kit"
+    }
+    if {![regexp {Not judged} $text]} { lappend bad "supply noise: the section does not say that the ratios are not judged" }
+    set seen {}
+    foreach l $rows {
+        set c [lmap x [split [string trim [string trim $l] |] |] {string trim $x}]
+        if {[lindex $c 0] eq "figure" || [string match ---* [lindex $c 0]]} continue
+        if {[llength $c] != 6} { lappend bad "supply noise: row with [llength $c] columns, 6 expected: $l"; continue }
+        lassign $c label unit sv kv ratio ref
+        if {![regexp {^(peak current|charge) drawn from VDD, input (rising|falling)$} $label -> what e]} {
+            lappend bad "supply noise: unknown figure '$label'"; continue
+        }
+        lappend seen $label
+        set k [expr {$what eq "peak current" ? 0 : 1}]
+        if {$unit ne [lindex {uA fC} $k]} { lappend bad "supply noise: $label in $unit, not [lindex {uA fC} $k]" }
+        foreach {who n v} [list $cell $cell $sv "kit $kit" $kit $kv] {
+            if {![dict exists $fig $n $e]} { lappend bad "supply noise: the report has no figures of $n, input $e"; continue }
+            set r [lindex [dict get $fig $n $e] $k]
+            if {![string is double -strict $v] || ![string is double -strict $r] || $v != $r} {
+                lappend bad "supply noise: $who $label: datasheet $v, report $r"
+            }
+        }
+        if {![dict exists $rat $cell/$kit $e]} { lappend bad "supply noise: the report has no ratio of $cell to $kit, input $e" } else {
+            set r [lindex [dict get $rat $cell/$kit $e] $k]
+            if {![string is double -strict $ratio] || ![string is double -strict $r] || $ratio != $r} {
+                lappend bad "supply noise: ratio $label: datasheet $ratio, report $r"
+            }
+        }
+        if {![regexp {^\[(\d+)\]$} $ref -> rn] || ![dict exists $runs $rn]} {
+            lappend bad "supply noise: '$label' names no listed run ($ref)"
+        } elseif {![regexp "tclsh scripts/noise/noise\\.tcl\\) at commit $commit\\M" [dict get $runs $rn]]
+                  || [string first [file tail $path] [dict get $runs $rn]] < 0} {
+            lappend bad "supply noise: run \[$rn\] of '$label' does not name the report [file tail $path], its command and its commit $commit"
+        }
+    }
+    foreach e {rising falling} {
+        foreach what {"peak current" charge} {
+            set label "$what drawn from VDD, input $e"
+            set n [llength [lsearch -all -exact $seen $label]]
+            if {$n != 1} { lappend bad "supply noise: figure '$label' appears $n times" }
+        }
+    }
+    return $bad
+}
+
 proc main {argv} {
-    set o [bench::opts $argv [dict create cell "" file "" libdir ""]]
+    set o [bench::opts $argv [dict create cell "" file "" libdir "" noise ""]]
     set cell [dict get $o cell]
     if {$cell eq ""} { error "usage: bench_datasheet.tcl -cell CELL ?-file FILE? ?-libdir DIR?" }
     set file [dict get $o file]
@@ -94,8 +178,11 @@ proc main {argv} {
             }
         }
     }
-    if {![dict exists $sections "Supply noise"] || ![regexp {Not measured yet} [join [dict get $sections "Supply noise"] " "]]} {
-        lappend bad "no supply-noise section saying that it is not measured yet"
+    if {![dict exists $sections "Supply noise"]} {
+        lappend bad "no supply-noise section"
+    } else {
+        set npath [expr {[dict get $o noise] ne "" ? [dict get $o noise] : [file join [bench::root] reports noise.md]}]
+        foreach b [noise_section $cell [dict get $sections "Supply noise"] $runs $npath] { lappend bad $b }
     }
     if {$kit eq "none" && ![regexp {no kit cell} $text]} { lappend bad "the cell has no kit cell and the datasheet does not say so" }
     if {$kit ne "none" && ![regexp "the kit's $kit" $text]} { lappend bad "the datasheet does not name the kit cell $kit" }

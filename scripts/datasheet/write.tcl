@@ -2,17 +2,56 @@
 # at each corner the input capacitance, delays, transitions, internal energy and leakage of the
 # Swelk cell beside those of the kit cell it is sized beside, at the same corner, slew and load.
 #
-#   tclsh scripts/datasheet/write.tcl -cell CELL -out FILE ?-libdir DIR?
+#   tclsh scripts/datasheet/write.tcl -cell CELL -out FILE ?-libdir DIR? ?-noise FILE?
 #
 # Swelk figures: the committed Liberty files (liberty/<file of the corner table>, or DIR/<same name>
 # with -libdir). Kit figures: the kit's Liberty of the same corner name under $PDK_ROOT, looked up
 # bilinearly at the Swelk reference point (bench/reference.tsv), as a timing tool would. Each figure
-# names its run: the command that made it and the commit. Supply noise (§8.4) is not measured yet,
-# and the datasheet says so. scripts/datasheet/check.tcl checks a datasheet against the Liberty files.
+# names its run: the command that made it and the commit. Supply noise (§8.4, §4): the figures of
+# the committed supply-noise report (reports/noise.md, or FILE with -noise) for a cell that has a
+# row in cells/noise.tsv, beside its kit cell's; for any other cell the datasheet says that it is
+# not measured, and why. scripts/datasheet/check.tcl checks a datasheet against the Liberty files
+# and the report.
 # Exit 1 with a message on any error.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
 
 proc fmt {x} { return [format %.5g $x] }
+
+# The supply-noise report's figures of CELL and of the kit cell that cells/noise.tsv sizes it beside:
+# a dict with kit, commit (the commit that made the report), conditions (its corner, input edge and
+# load lines), rows (a list of {label unit swelk kit ratio}, the figures as the report prints them);
+# "" when the table has no row for CELL. A cell of the table missing from the report is an error.
+proc noise_figures {cell path} {
+    set row ""
+    foreach r [swelk::table::records [file join [bench::root] cells noise.tsv]] {
+        if {[dict get $r cell] eq $cell} { set row $r }
+    }
+    if {$row eq ""} { return "" }
+    set kit [dict get $row kit]
+    set sec ""; set head ""; set conds {}; set fig [dict create]; set rat [dict create]
+    foreach l [split [bench::readfile $path] "\n"] {
+        if {[regexp {^## (.*)$} $l -> sec]} continue
+        if {$sec eq ""} { append head "$l "; continue }
+        if {$sec eq "Conditions" && [regexp {^- (corner|input edge|load): } $l]} { lappend conds $l; continue }
+        if {![regexp {^\|(.*)\|\s*$} $l -> cols]} continue
+        set c [lmap x [split $cols |] {string trim $x}]
+        if {$sec eq "Figures" && [llength $c] == 4} { dict set fig [lindex $c 0] [lindex $c 1] [lrange $c 2 3] }
+        if {$sec eq "Swelk beside kit" && [llength $c] == 5} { dict set rat [lindex $c 0]/[lindex $c 1] [lindex $c 2] [lrange $c 3 4] }
+    }
+    if {![regexp {at commit ([0-9a-f]{7,40})} $head -> commit]} { error "$path names no commit" }
+    if {[llength $conds] != 3} { error "$path: [llength $conds] of its corner, input edge and load lines" }
+    set rows {}
+    foreach e {rising falling} {
+        foreach n [list $cell $kit] {
+            if {![dict exists $fig $n $e]} { error "$path has no figures of $n, input $e (make noise-update)" }
+        }
+        if {![dict exists $rat $cell/$kit $e]} { error "$path has no ratio of $cell to $kit, input $e (make noise-update)" }
+        foreach k {0 1} label [list "peak current drawn from VDD, input $e" "charge drawn from VDD, input $e"] unit {uA fC} {
+            lappend rows [list $label $unit [lindex [dict get $fig $cell $e] $k] [lindex [dict get $fig $kit $e] $k] [lindex [dict get $rat $cell/$kit $e] $k]]
+        }
+    }
+    return [dict create kit $kit commit $commit conditions $conds rows $rows]
+}
 
 # Git facts for the run notes.
 proc lib_commit {path} {
@@ -57,9 +96,9 @@ proc figures {lc kind slew load} {
 }
 
 proc main {argv} {
-    set o [bench::opts $argv [dict create cell "" out "" libdir ""]]
+    set o [bench::opts $argv [dict create cell "" out "" libdir "" noise ""]]
     set cell [dict get $o cell]
-    if {$cell eq "" || [dict get $o out] eq ""} { error "usage: datasheet.tcl -cell CELL -out FILE ?-libdir DIR?" }
+    if {$cell eq "" || [dict get $o out] eq ""} { error "usage: datasheet.tcl -cell CELL -out FILE ?-libdir DIR? ?-noise FILE?" }
     set kind [swelk::table::cell $cell kind]
     set kit [swelk::table::cell $cell kit]
     set corners [swelk::table::corners]
@@ -159,9 +198,32 @@ proc main {argv} {
         lappend L ""
     }
     lappend L "## Supply noise" ""
-    lappend L "Not measured yet. The supply-noise study (Swelk specification, §8.4: peak supply current and"
-    lappend L "charge per clock edge beside the kit cell) is a later issue; this datasheet holds no"
-    lappend L "supply-noise figure, for Swelk or for the kit."
+    set npath [expr {[dict get $o noise] ne "" ? [dict get $o noise] : [file join [bench::root] reports noise.md]}]
+    set nshown [expr {[dict get $o noise] ne "" ? $npath : "reports/noise.md"}]
+    set nf [noise_figures $cell $npath]
+    if {$nf eq ""} {
+        lappend L "Not measured: cells/noise.tsv, the table of the supply-noise bench (Swelk specification, §8.4:"
+        lappend L "peak current and charge drawn from VDD per input edge, beside the kit cell; reports/noise.md),"
+        lappend L "has no row for $cell[expr {$kind eq "logic" ? "" : ", which has no input"}]. This datasheet holds no supply-noise figure."
+    } else {
+        set rn [incr n]
+        set nkit [dict get $nf kit]
+        lappend runs "\[$rn\] Supply noise, typ: $nshown, made by make noise (tclsh scripts/noise/noise.tcl) at commit [dict get $nf commit]; its last commit: [lib_commit $npath]."
+        lappend L "Peak current and charge drawn from VDD on each input edge (Swelk specification, §8.4; §4), $cell"
+        lappend L "beside the kit's $nkit, both from their extracted netlists, from the supply-noise report \[$rn\]"
+        lappend L "(not from a Liberty file), whose independent bench (scripts/noise/check.tcl) checks every figure."
+        lappend L "The report states the window of each edge and that leakage is not taken out. Its conditions:" ""
+        foreach c [dict get $nf conditions] { lappend L $c }
+        lappend L ""
+        lappend L "| figure | unit | $cell | $nkit | Swelk / kit | run |" "|---|---|---|---|---|---|"
+        foreach r [dict get $nf rows] {
+            lassign $r label unit sv kv ratio
+            lappend L "| $label | $unit | $sv | $kv | $ratio | \[$rn\] |"
+        }
+        lappend L ""
+        lappend L "Not judged: §8.4's targets (peak ratio at most 0.75, charge ratio at most 1.0) are the latches'"
+        lappend L "and clock gates' items; an inverter's or buffer's ratios are reported without a verdict."
+    }
     lappend L "" "## Runs" ""
     foreach r $runs { lappend L $r }
     lappend L ""
