@@ -5,7 +5,7 @@
 # the committed ones.
 DATASHEET_DEPS := $(ROOT)/scripts/datasheet/write.tcl $(ROOT)/scripts/datasheet/check.tcl $(ROOT)/bench/lib.tcl \
                   $(ROOT)/bench/reference.tsv $(ROOT)/tech/corners.tsv $(ROOT)/cells/cells.tsv \
-                  $(wildcard $(ROOT)/liberty/*.lib)
+                  $(wildcard $(ROOT)/liberty/*.lib) $(ROOT)/reports/noise.md $(ROOT)/cells/noise.tsv
 DATASHEET := $(foreach c,$(CELLS),$(BUILD)/datasheet/$(c).md)
 
 .PHONY: datasheet-update

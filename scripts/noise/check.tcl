@@ -31,8 +31,9 @@
 #    edges, and its ratio rows; the kit cell is one that cells/cells.tsv names for the cell; no
 #    other cell and no row twice;
 #  - each figure (peak in uA, charge in fC, each input edge) within tol (below) of this bench's;
-#  - each ratio equals the report's own figures' quotient (to its 4 printed digits) and lies within
-#    2 tol of this bench's ratio.
+#  - each ratio equals the quotient of the report's own figures (to its 4 printed digits: within
+#    half a unit of the fourth digit); the figures themselves are held to this bench, so the ratio
+#    is too (this bench's ratio is printed beside, not judged).
 # The tolerance: 1 % of this bench's figure. The two benches agree to 0.1 % or better on these
 # cells (their steps, measurement and timing differ); a factor of 2 or a mean current over a window
 # in place of the peak (20 to 100 times smaller) moves a figure far past it, and so does a swapped
@@ -320,8 +321,8 @@ proc nc::main {argv} {
                 } else {
                     set own "none"; set cons 0
                 }
-                report [expr {$cons && abs($r - $mb) <= 2 * $tol * abs($mb)}] "$cell/$kit input $w $what ratio" \
-                    "report [bench::g $r], the report's figures' quotient [expr {$own eq "none" ? "none" : [format %.4g $own]}] (to 4 digits), bench [format %.4g $mb] (limit [expr {200 * $tol}] %)"
+                report $cons "$cell/$kit input $w $what ratio" \
+                    "report [bench::g $r], the quotient of the report's figures [expr {$own eq "none" ? "none" : [format %.4g $own]}] (limit: equal to its 4 printed digits); not judged: bench [format %.4g $mb]"
             }
         }
     }

@@ -1,8 +1,9 @@
 # Datasheets (Swelk specification, §4 "sized beside", §5: figures per corner, each naming the run
 # that made it). Gate: scripts/datasheet/check.tcl: every figure of cells/<cell>/datasheet.md equals
 # the committed Liberty (Swelk) or the kit's Liberty (kit cell) at the stated reference point, every
-# figure is present and names a run with its command and commit; supply noise is said to be not
-# measured yet; swtap says that it has no kit cell. Only figures are compared, so a datasheet made
+# figure is present and names a run with its command and commit; a cell without supply-noise
+# figures says that they are not measured (the figures themselves: tests/4_cells/80_noise.tcl);
+# swtap says that it has no kit cell. Only figures are compared, so a datasheet made
 # at another commit passes. Damaged copies go to each case's run folder.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
@@ -68,8 +69,12 @@ case "datasheet gate: a figure row removed fails" {
     benchtest::fails {"FAIL typ: figure fall_transition:A:Y is missing"} datasheet/check.tcl -cell swinv_1 \
         -file [dstest::without no_row "| A->Y output transition, falling*"]
 }
-case "datasheet gate: the supply-noise statement removed fails" {
-    benchtest::fails {"FAIL no supply-noise section*"} datasheet/check.tcl -cell swinv_1 -file [dstest::without no_noise "Not measured yet*"]
+case "datasheet gate: swtap's statement that its supply noise is not measured, removed, fails" {
+    set lines [split [benchtest::readfile [file join [swelk::test::root] cells swtap datasheet.md]] "\n"]
+    set k [lsearch -glob $lines "Not measured:*"]
+    if {$k < 0} { error "swtap's datasheet has no 'Not measured:' line" }
+    set f [benchtest::writefile [file join $dstest::work swtap_noise.md] [join [lreplace $lines $k $k] "\n"]]
+    benchtest::fails {"FAIL supply noise: cells/noise.tsv has no row for swtap and the section does not say that it is not measured"} datasheet/check.tcl -cell swtap -file $f
 }
 case "datasheet gate: a run without its commit, or a row naming no listed run, fails" {
     set t [benchtest::readfile $dstest::sheet]
