@@ -50,8 +50,10 @@ and swfill_4, each through every sign-off step of the specification's §6, and a
 Since edition 2 of the specification: RC netlists that keep the layout's capacitance (§6.4, gated
 on every cell), input capacitance as a driver sees it (§6.6, checked by the independent bench's own
 delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
-and tests that run side by side. The latches and the other cells of §4, the counter block, the
-studies of §8 and the fast corner are not built yet; they are on the unmet list.
+and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
+buffer beside their kit cells (below, "Supply noise"). The latches and the other cells of §4, the
+counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
+list.
 
 The cells of item 1, beside their kit cells (sizes from the hand-written schematics; figures in each
 cell's datasheet, which names its runs):
@@ -77,11 +79,13 @@ cell's datasheet, which names its runs):
 | tech/template.tsv | the template (specification §3): row, site, rails, tracks, NWell and pSD edges, the ptap1 ring and ntap1 strip |
 | tech/corners.tsv | the corners (§2): model sections, VDD, temperature, RC, Liberty file names |
 | cells/cells.tsv | the cell list; a new cell is a folder and one line here |
+| cells/noise.tsv | the supply-noise bench's table (§8.4): each cell with the kit cell it is measured beside and the bench's input and output pin; a new cell is one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v (Verilog), datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, and bench (the independent re-simulation bench; its decks and library are in bench/) |
+| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), and bench (the independent re-simulation bench; its decks and library are in bench/) |
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
+| reports/ | committed short reports: noise.md, the supply-noise figures (§8.4) |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
 | tests/ | tests by level (1_library, 2_drc, 3_lvs, 4_cells, 5_block), cases, fixtures, planted patches; the runner (run.tcl, lib/) and the benchmark (benchmark.tcl) |
 
@@ -147,7 +151,7 @@ printed digit (`make pex`, this issue's build).
 ## Changing a cell
 The committed views are regenerated and compared on every test run, so after a change:
 
-    make -j$(nproc) && make lef-update liberty-update verilog-update datasheet-update
+    make -j$(nproc) && make lef-update liberty-update verilog-update noise-update datasheet-update
 
 then commit the sources and the views together (Liberty, LEF, Verilog models and datasheets
 depend on each other). One test run a build folder: two runs sharing `build/` remove each other's
