@@ -243,3 +243,42 @@ least or the greatest of the two pin capacitances written where their mean (`cap
 moves it by about 1.5 %, inside the 20 %; the mean itself is swelk::liberty::mean, tested on
 unequal inputs in both orders. The bench's own edge sense is tested on a stand-in pin of known
 load that is 1.5 fF larger while rising (tests/cases/bench/pin_standin.spice).
+
+## Supply noise (§8.4): the bench and its independent check
+scripts/noise/noise.tcl measures each cell of cells/noise.tsv (swinv_1, swinv_4, swbuf_4) beside the
+kit cell it is sized beside (§4: sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_4), both from extracted
+netlists. The kit cells are extracted from the kit's GDS by the same step as Swelk's cells
+(scripts/pex/extract.tcl with `-gds`, `-cdl` and `-dir`: the kit's CDL gives the pin order; the
+doubled coupling taken out; the capacitance gate), into `$BUILD/pex_kit/<kit cell>/`, for measurement
+only: nothing of the kit's layout enters the tree. The kit's cells carry no labels on their inner
+nets, and Magic's RC netlist drops every capacitor of an unlabelled net (tests/findings.tsv), so the
+import labels each such net (sg13g2_buf_4's inner node). The conditions are §8.4's: typ, a grounded
+0.005 pF load, a 0.05 ns input edge read as the 20-80 % slew of §2's convention (the one in which
+the block's 0.05 ns clock transition, §7, reaches a cell). The edge is a raised cosine (0.122 ns
+0-100 %), not the characterizer's linear ramp: at a ramp's corners the current through the input's
+capacitance to VDD starts and stops at once, and an inverter's greatest current drawn on its rising
+input was that jump, whose sampled height depended on the time step (swinv_4 with a linear ramp at
+commit 7589606: 43.68 uA by `tclsh scripts/noise/noise.tcl`, 41.28 uA by its check; 41.1 to 42.5 uA
+by the check with its step set by hand to 0.05 to 0.2 ps, trial runs not kept). For each input
+edge, rising and falling: the peak current drawn from VDD (the greatest current out of the supply
+into the cell) and the charge drawn from VDD over the edge's window, from the start of its edge to
+the start of the next (2 ns); leakage is not taken out (the settled current over a whole window is
+under 0.01 % of every charge). The ratios Swelk / kit are written beside; §8.4's targets (0.75 and
+1.0) are items of the latches and clock gates, so these are reported, not judged. The report is
+reports/noise.md (`make noise`, then `make noise-update`), and each logic cell's datasheet shows its
+figures beside the kit cell's, checked against the report by scripts/datasheet/check.tcl.
+
+The independent check, scripts/noise/check.tcl, re-measures every figure of the committed report with
+nothing of the first bench (it runs with swelk::spice absent): its own deck and input expression,
+the current through a 0 V source in series with the cell's VDD pin, the raw time points written by
+wrdata with the peak and a trapezoid integral computed in Tcl (the first bench: .measure MIN and
+INTEG of the supply's current), other edge times with 3 ns windows, steps of 0.5 ps instead of 1 ps,
+and the pins from the Liberty files instead of the table. Each figure must lie within 1 % of its
+own, and each ratio must equal the quotient of the report's figures. In the run of `make noise` at
+commit 08dc5be the two benches agreed within 0.08 % (swinv_4's rising-input peak; the rest within
+0.05 %). tests/4_cells/80_noise.tcl plants, in copies of the report, a doubled and a halved figure,
+swbuf_4's rising and falling figures swapped (its two charges lie 2.8 % apart), the mean current
+over a window where a peak belongs, one figure 1.05 % off the check's value on each side (0.95 %
+passes), a ratio one printed digit off each way, a missing, garbled or incomplete report and a
+missing netlist; it also runs the capacitance gate on each kit extraction and shows the gate
+failing a kit cell imported without its labels (tests/patches/pex_kit_unlabelled.patch).

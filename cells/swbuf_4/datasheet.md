@@ -1,6 +1,6 @@
 # swbuf_4
 
-Swelk datasheet of swbuf_4 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes);
+Swelk datasheet of swbuf_4 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit ce7bc7666459;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -61,13 +61,29 @@ Input slew 0.0966 ns (20-80 %), load 0.0622203 pF: the reference point of bench/
 
 ## Supply noise
 
-Not measured yet. The supply-noise study (Swelk specification, §8.4: peak supply current and
-charge per clock edge beside the kit cell) is a later issue; this datasheet holds no
-supply-noise figure, for Swelk or for the kit.
+Peak current and charge drawn from VDD on each input edge (Swelk specification, §8.4; §4), swbuf_4
+beside the kit's sg13g2_buf_4, both from their extracted netlists, from the supply-noise report [5]
+(not from a Liberty file), whose independent bench (scripts/noise/check.tcl) checks every figure.
+The report states the window of each edge and that leakage is not taken out. Its conditions:
+
+- corner: typ (mos_tt, 1.20 V, 25 C)
+- input edge: 0.05 ns (20-80 %): the Swelk specification's slew convention (§2), in which the block's 0.05 ns clock transition (§7) reaches a cell; a raised cosine, VDD (1 - cos(pi t / L)) / 2 over L = 0.12205 ns (0-100 %), smooth where a linear ramp's corners would make the supply current jump
+- load: 0.005 pF, a grounded capacitor on the output
+
+| figure | unit | swbuf_4 | sg13g2_buf_4 | Swelk / kit | run |
+|---|---|---|---|---|---|
+| peak current drawn from VDD, input rising | uA | 353.44 | 351.86 | 1.004 | [5] |
+| charge drawn from VDD, input rising | fC | 20.347 | 19.31 | 1.054 | [5] |
+| peak current drawn from VDD, input falling | uA | 231.39 | 236.22 | 0.9796 | [5] |
+| charge drawn from VDD, input falling | fC | 20.924 | 20.507 | 1.02 | [5] |
+
+Not judged: §8.4's targets (peak ratio at most 0.75, charge ratio at most 1.0) are the latches'
+and clock gates' items; an inverter's or buffer's ratios are reported without a verdict.
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 67379ae, with uncommitted changes.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 67379ae, with uncommitted changes.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit 67379ae5d0da (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: a3d9c02.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit ce7bc7666459; tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: a3d9c02.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_buf_4, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swbuf_4) at commit ce7bc7666459; tables looked up bilinearly at the Swelk reference point.
+[5] Supply noise, typ: reports/noise.md, made by make noise (tclsh scripts/noise/noise.tcl) at commit 08dc5be6a871; its last commit: ce7bc76.
