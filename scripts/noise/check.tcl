@@ -18,8 +18,7 @@
 #  - its own timing: edges at 1 ns (rising) and 4 ns (falling), each edge's window from the start
 #    of its ramp to the start of the next ramp or the end, 3 ns (the report's windows are 2 ns; the
 #    extra nanosecond adds the settled current for 1 ns, which the report states to be below 0.01 %
-#    of any charge), Gear integration with steps of at most 0.5 ps (the first bench: ngspice's
-#    default, 1 ps).
+#    of any charge), steps of at most 0.5 ps (the first bench: 1 ps).
 # The conditions are §8.4's, held here on their own: typ (tech/corners.tsv), a 0.05 ns input edge
 # (20-80 %), a 0.005 pF load. The edge has the report's shape, a raised cosine, here written
 # VDD sin^2(pi/2 (t - t0) / T) with T from its own 20-80 % formula (the report's: (1 - cos) / 2),

@@ -20,9 +20,10 @@
 # input's capacitance to VDD starts and stops at once, so the supply current jumps there, and on an
 # inverter's rising input the greatest current drawn from VDD was that jump, whose sampled height
 # depended on the time steps (swinv_4: 41.1 to 43.7 uA between runs of 0.05 to 1 ps steps, 6 %
-# apart). The raised cosine has no corner; its peaks agree to 0.1 % between step sizes and benches.
+# apart; README). The raised cosine has no corner; its peaks agree to 0.1 % between step sizes and
+# benches. Integration: Gear (ngspice's trapezoidal rule rang, step to step, in the supply current).
 # Figures, for each input edge (rising, falling), over the edge's window (from the start of its
-# ramp to the start of the next ramp, or the end: 2 ns each):
+# edge to the start of the next edge, or the end: 2 ns each):
 #  - peak current drawn from VDD: the greatest current out of the VDD source into the cell
 #    (.measure MIN of the source's current, which ngspice counts into its positive terminal), uA;
 #  - charge drawn from VDD: the integral of that current over the window (.measure INTEG), fC.
@@ -31,8 +32,8 @@
 #    it would take of a window's charge if it flowed for the whole window.
 # Checks that make a run an error: the input's measured 20-80 % times differ from 0.05 ns by more
 # than 1 %; the output is not within 1 % of VDD of a rail before the first edge and at each
-# window's end, or does not change rail with each edge; the VDD current at a window's end is above
-# 0.1 % of the window's peak (not settled).
+# window's end, or does not change rail with each edge; the VDD current 20 ps before a window's end
+# (the next edge starts at its end) is above 0.1 % of the window's peak (not settled).
 # The ratios Swelk / kit of each figure are written beside. §8.4's targets (peak at most 0.75,
 # charge at most 1.0) are items of the latches and clock gates (noise.<cell>.peak, .charge); the
 # inverters and buffers here are reported, not judged, and the report says so.
