@@ -1,5 +1,6 @@
 # Swelk test runner. Runs the test files level by level (OpenRAM's order: library, DRC, LVS,
-# cells, block), prints the unmet list (specification §13), and ends with "N passed, N failed".
+# cells, block), gathers the figures the cases recorded into $BUILD/figures.tsv, prints the unmet
+# list (specification §13), and ends with "N passed, N failed".
 #   tclsh tests/run.tcl ?-j N? ?-dir DIR? ?LEVEL ...?
 #     LEVEL    a folder name under tests/ (or DIR), e.g. 2_drc; all of them by default
 #     -j N     cases run side by side (default: $SWELK_TEST_JOBS, else the number of cores)
@@ -307,6 +308,20 @@ proc swelk::run::main {argv} {
         lassign $r name ok reason items file t
         if {$ok} { incr pass } else { incr fail }
         puts $out [join [list $name [expr {$ok ? "pass" : "fail"}] $items $reason $file $t] "\t"]
+    }
+    close $out
+
+    # The figures that this run's cases recorded (swelk::test::figure), in the order of the cases:
+    # $BUILD/figures.tsv is written afresh, so no row of an earlier run stays on the unmet list.
+    variable C; variable entries
+    set out [open [file join [swelk::test::build] figures.tsv] w]
+    puts $out "# id\tvalue\tlimit\tmet\tnote: the figures that the cases of this run recorded (tests/run.tcl)"
+    foreach e $entries {
+        lassign $e kind id
+        if {$kind ne "case"} continue
+        set p [file join [dict get $C($id) dir] figures.tsv]
+        if {![file exists $p]} continue
+        set h [open $p r]; puts -nonewline $out [read $h]; close $h
     }
     close $out
 

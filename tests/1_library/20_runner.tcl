@@ -3,7 +3,8 @@
 # by side fails the run, is printed in its place and is on the unmet list, in the same order as
 # with one job; a worker that ends without a result, or with a garbled one, is a failing case; a
 # test file that does not parse is a failing case; a case whose needed case failed fails; a wrong
-# job count or a level that is not there stops the run.
+# job count or a level that is not there stops the run; the figures that cases record reach
+# $BUILD/figures.tsv afresh each run, and the unmet list prints the missed ones.
 namespace eval runtest {
     variable R [swelk::test::root]
     variable tree [file join $R tests cases runner]
@@ -102,4 +103,20 @@ case "Runner: a job count of 0, or one that is not a number, or a level that is 
         runtest::expect {$rc == 2} "level $l: exit status $rc, not 2: $out"
         runtest::expect {[string match "*no level '$l'*" $out]} "level $l: $out"
     }
+}
+
+case "Runner: figures recorded by cases reach BUILD/figures.tsv afresh each run; the unmet list prints the missed one, not the met one; a garbled figure fails its case" {
+    # A stale row of an earlier run, which must not survive this one.
+    file mkdir [swelk::test::work figures]
+    set f [open [swelk::test::work figures figures.tsv] w]; puts $f "runner.fig.stale\t9\t1\t0\tstale"; close $f
+    lassign [runtest::run figures 3 5_figures] rc out
+    runtest::expect {$rc == 1} "exit status $rc, not 1 (the garbled figure's case fails): $out"
+    runtest::expect {[runtest::last $out] eq "2 passed, 1 failed"} "last line '[runtest::last $out]'"
+    runtest::expect {[string match "*tab or a line break*" [runtest::reason $out "runner: a case that records a figure with a tab in its note fails"]]} "garbled: $out"
+    set f [open [swelk::test::work figures figures.tsv] r]; set t [read $f]; close $f
+    set rows [lsearch -all -inline -not -glob [split [string trim $t] "\n"] "#*"]
+    runtest::expect {$rows eq [list "runner.fig.met\t0.5\t0.75\t1\tmet: 0.5 of at most 0.75" "runner.fig.missed\t0.8\t0.75\t0\tmissed: 0.8 above 0.75"]} "figures.tsv holds: $t"
+    runtest::expect {[regexp -line {^figure\trunner\.fig\.missed\t0\.8\tlimit 0\.75\tmissed: 0\.8 above 0\.75$} $out]} "the unmet list does not print the missed figure: $out"
+    runtest::expect {![regexp {runner\.fig\.(met|stale)} [regsub -all {PASS  [^\n]*} $out ""]]} "the unmet list prints the met or the stale figure: $out"
+    runtest::expect {[regexp -line {^== Unmet list .*, 1 figures, 1 failing cases} $out]} "the unmet list's counts: $out"
 }

@@ -13,6 +13,15 @@
 #   must_fail SCRIPT    runs SCRIPT (a gate on a damaged or garbled input) and raises an error
 #                       unless the gate reported a failure.
 #   gate ARGS           runs a gate command (exec), returns its output, raises on non-zero exit.
+#   figure ID VALUE LIMIT MET NOTE
+#                       (in a BODY) records a figure of this run (the unmet list's "figure not
+#                       yet met", specification §13): a row of the case's run folder's figures.tsv,
+#                       which the runner gathers into $BUILD/figures.tsv after the run. MET is 1 when
+#                       the figure meets its limit, 0 when not; the unmet list prints the rows with 0.
+#                       A figure whose target is missed is recorded, and the case that records it
+#                       passes: the miss is on the unmet list without failing the run. Evidence for
+#                       the item (a passing case that names it) stays for a case that checks the met
+#                       target.
 #
 # tests/run.tcl sources each test file once with mode "list", in which `case` only records the
 # case; then a worker (tests/lib/worker.tcl, one tclsh a case) sources the file again with mode
@@ -108,6 +117,19 @@ proc swelk::test::work {args} {
     return [file join $dir {*}$args]
 }
 
+proc swelk::test::figure {id value limit met note} {
+    variable mode
+    if {$mode ne "one"} { error "figure: only a case's body records figures" }
+    if {![regexp {^[A-Za-z0-9_.]+$} $id]} { error "figure: id '$id' is not an item-like name" }
+    foreach {k v} [list value $value limit $limit note $note] {
+        if {[string trim $v] eq "" || [regexp {[\t\n\r]} $v]} { error "figure $id: $k '$v' is empty or holds a tab or a line break" }
+    }
+    if {$met ni {0 1}} { error "figure $id: met is '$met', not 0 or 1" }
+    set f [open [work figures.tsv] a]
+    puts $f [join [list $id $value $limit $met $note] "\t"]
+    close $f
+}
+
 proc swelk::test::gate {args} {
     return [exec {*}$args 2>@1]
 }
@@ -125,7 +147,7 @@ proc swelk::test::must_fail {args} {
 proc swelk::test::root {} { variable root; return $root }
 proc swelk::test::build {} { variable build; return $build }
 
-namespace eval swelk::test { namespace export case keep work gate must_fail root build }
+namespace eval swelk::test { namespace export case keep work gate must_fail root build figure }
 
 # --- Damaged copies -----------------------------------------------------------------------------
 # A planted bug is a patch (tests/patches/) applied to a copy of the sources, never to the tree.
