@@ -20,7 +20,11 @@
 # (reports/noise.md, or FILE with -noise) as it prints them, each present once, the report's
 # corner, input edge and load lines stated, and the rows' run names the report, its command and the
 # commit that the report names; for any other cell the section says that it is not measured and
-# holds no figure. The report is read here on its own (not with the writer's reader).
+# holds no figure. A latch (kind latch) has sixteen figures instead (peak current and charge, clock
+# rising and falling, in each of the report's four cycles), its clock edge, latch pins, cycles and
+# windows lines stated as well, and one line a target (noise.<cell>.peak, .charge) that gives the
+# report's greatest ratio, where it lies, the limit and the verdict, in place of "Not judged".
+# The report is read here on its own (not with the writer's reader).
 # Only the figures are compared, so a datasheet regenerated at another commit still passes.
 # Exit 1 with the failing checks listed, 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
@@ -105,34 +109,66 @@ proc noise_section {cell body runs path} {
     foreach {- n k e pk q} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| (rising|falling) \| (\S+) \| (\S+) \|$} $rep] {
         dict set rat $n/$k $e [list $pk $q]
     }
+    # A latch's rows: per clock edge and cycle ("rising, steady at 1"), and its Targets rows.
+    set latch [expr {[swelk::table::cell $cell kind] eq "latch"}]
+    set cycles {"switches 0 to 1" "steady at 1" "switches 1 to 0" "steady at 0"}
+    set tgt [dict create]
+    foreach {- n e q pk ch} [regexp -all -inline -line {^\| (\S+) \| (rising|falling) \| ([a-z01 ]+) \| (\S+) \| (\S+) \|$} $rep] {
+        dict set fig $n "$e, $q" [list $pk $ch]
+    }
+    foreach {- n k e q pk ch} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| (rising|falling) \| ([a-z01 ]+) \| (\S+) \| (\S+) \|$} $rep] {
+        dict set rat $n/$k "$e, $q" [list $pk $ch]
+    }
+    foreach {- it g at lim v} [regexp -all -inline -line {^\| (noise\.\S+) \| \S+ \| \S+ \| (\S+) \| ([^|]+?) \| (\S+) \| (met|missed) \|$} $rep] {
+        dict set tgt $it [list $g $at $lim $v]
+    }
     set bad {}
-    foreach l [regexp -all -inline -line {^- (?:corner|input edge|load): .*$} $rep] {
+    set condre [expr {$latch ? {^- (?:corner|input edge|load|clock edge|latch pins|latch cycles|latch windows): .*$} : {^- (?:corner|input edge|load): .*$}}]
+    foreach l [regexp -all -inline -line $condre $rep] {
         if {[lsearch -exact $body $l] < 0} { lappend bad "supply noise: the report's condition '$l' is not stated" }
     }
     if {![regexp "(?n)^\\| figure \\| unit \\| $cell \\| $kit \\| Swelk / kit \\| run \\|$" $text]} {
         lappend bad "supply noise: no table of $cell beside $kit"
     }
-    if {![regexp {Not judged} $text]} { lappend bad "supply noise: the section does not say that the ratios are not judged" }
+    if {$latch} {
+        foreach w {peak charge} {
+            set it noise.$cell.$w
+            if {![dict exists $tgt $it]} { lappend bad "supply noise: the report has no Targets row of $it"; continue }
+            lassign [dict get $tgt $it] g at lim v
+            set want "- Target $it: greatest ratio $g at clock $at, limit $lim: $v."
+            set n [llength [lsearch -all -exact $body $want]]
+            if {$n != 1} { lappend bad "supply noise: the target line '$want' appears $n times" }
+            if {[llength [lsearch -all -glob $body "- Target $it:*"]] != 1} { lappend bad "supply noise: the section has not one target line of $it" }
+        }
+    } elseif {![regexp {Not judged} $text]} { lappend bad "supply noise: the section does not say that the ratios are not judged" }
     set seen {}
     foreach l $rows {
         set c [lmap x [split [string trim [string trim $l] |] |] {string trim $x}]
         if {[lindex $c 0] eq "figure" || [string match ---* [lindex $c 0]]} continue
         if {[llength $c] != 6} { lappend bad "supply noise: row with [llength $c] columns, 6 expected: $l"; continue }
         lassign $c label unit sv kv ratio ref
-        if {![regexp {^(peak current|charge) drawn from VDD, input (rising|falling)$} $label -> what e]} {
+        if {$latch} {
+            if {![regexp {^(peak current|charge) drawn from VDD, clock (rising|falling), (.*)$} $label -> what e q] || $q ni $cycles} {
+                lappend bad "supply noise: unknown figure '$label'"; continue
+            }
+            set e "$e, $q"
+            set in "clock"
+        } elseif {![regexp {^(peak current|charge) drawn from VDD, input (rising|falling)$} $label -> what e]} {
             lappend bad "supply noise: unknown figure '$label'"; continue
+        } else {
+            set in "input"
         }
         lappend seen $label
         set k [expr {$what eq "peak current" ? 0 : 1}]
         if {$unit ne [lindex {uA fC} $k]} { lappend bad "supply noise: $label in $unit, not [lindex {uA fC} $k]" }
         foreach {who n v} [list $cell $cell $sv "kit $kit" $kit $kv] {
-            if {![dict exists $fig $n $e]} { lappend bad "supply noise: the report has no figures of $n, input $e"; continue }
+            if {![dict exists $fig $n $e]} { lappend bad "supply noise: the report has no figures of $n, $in $e"; continue }
             set r [lindex [dict get $fig $n $e] $k]
             if {![string is double -strict $v] || ![string is double -strict $r] || $v != $r} {
                 lappend bad "supply noise: $who $label: datasheet $v, report $r"
             }
         }
-        if {![dict exists $rat $cell/$kit $e]} { lappend bad "supply noise: the report has no ratio of $cell to $kit, input $e" } else {
+        if {![dict exists $rat $cell/$kit $e]} { lappend bad "supply noise: the report has no ratio of $cell to $kit, $in $e" } else {
             set r [lindex [dict get $rat $cell/$kit $e] $k]
             if {![string is double -strict $ratio] || ![string is double -strict $r] || $ratio != $r} {
                 lappend bad "supply noise: ratio $label: datasheet $ratio, report $r"
@@ -146,10 +182,12 @@ proc noise_section {cell body runs path} {
         }
     }
     foreach e {rising falling} {
-        foreach what {"peak current" charge} {
-            set label "$what drawn from VDD, input $e"
-            set n [llength [lsearch -all -exact $seen $label]]
-            if {$n != 1} { lappend bad "supply noise: figure '$label' appears $n times" }
+        foreach q [expr {$latch ? $cycles : {{}}}] {
+            foreach what {"peak current" charge} {
+                set label [expr {$latch ? "$what drawn from VDD, clock $e, $q" : "$what drawn from VDD, input $e"}]
+                set n [llength [lsearch -all -exact $seen $label]]
+                if {$n != 1} { lappend bad "supply noise: figure '$label' appears $n times" }
+            }
         }
     }
     return $bad

@@ -9,7 +9,8 @@
 # bilinearly at the Swelk reference point (bench/reference.tsv), as a timing tool would. Each figure
 # names its run: the command that made it and the commit. Supply noise (§8.4, §4): the figures of
 # the committed supply-noise report (reports/noise.md, or FILE with -noise) for a cell that has a
-# row in cells/noise.tsv, beside its kit cell's; for any other cell the datasheet says that it is
+# row in cells/noise.tsv, beside its kit cell's (a latch's per clock edge and cycle, with the
+# report's verdicts on its two targets); for any other cell the datasheet says that it is
 # not measured, and why. scripts/datasheet/check.tcl checks a datasheet against the Liberty files
 # and the report.
 # Exit 1 with a message on any error.
@@ -40,6 +41,7 @@ proc noise_figures {cell path} {
     }
     if {![regexp {at commit ([0-9a-f]{7,40})} $head -> commit]} { error "$path names no commit" }
     if {[llength $conds] != 3} { error "$path: [llength $conds] of its corner, input edge and load lines" }
+    if {[swelk::table::cell $cell kind] eq "latch"} { return [noise_latch $cell $kit $path $commit $conds] }
     set rows {}
     foreach e {rising falling} {
         foreach n [list $cell $kit] {
@@ -51,6 +53,43 @@ proc noise_figures {cell path} {
         }
     }
     return [dict create kit $kit commit $commit conditions $conds rows $rows]
+}
+
+# A latch's supply-noise figures (per clock edge and cycle, and its two targets) from the report
+# PATH: the dict of noise_figures, with latch 1, the latch's conditions lines added to conditions,
+# and targets (a list of {item greatest at limit verdict}).
+proc noise_latch {cell kit path commit conds} {
+    set cycles {"switches 0 to 1" "steady at 1" "switches 1 to 0" "steady at 0"}
+    set sec ""; set fig [dict create]; set rat [dict create]; set tgt [dict create]
+    foreach l [split [bench::readfile $path] "\n"] {
+        if {[regexp {^## (.*)$} $l -> sec]} continue
+        if {$sec eq "Conditions" && [regexp {^- (clock edge|latch pins|latch cycles|latch windows): } $l]} { lappend conds $l; continue }
+        if {![regexp {^\|(.*)\|\s*$} $l -> cols]} continue
+        set c [lmap x [split $cols |] {string trim $x}]
+        if {$sec eq "Latch figures" && [llength $c] == 5} { dict set fig [lindex $c 0] [lindex $c 1],[lindex $c 2] [lrange $c 3 4] }
+        if {$sec eq "Latches beside kit" && [llength $c] == 6} { dict set rat [lindex $c 0]/[lindex $c 1] [lindex $c 2],[lindex $c 3] [lrange $c 4 5] }
+        if {$sec eq "Targets" && [llength $c] == 7} { dict set tgt [lindex $c 0] [list [lindex $c 3] [lindex $c 4] [lindex $c 5] [lindex $c 6]] }
+    }
+    if {[llength $conds] != 7} { error "$path: [expr {[llength $conds] - 3}] of its clock edge, latch pins, latch cycles and latch windows lines" }
+    set rows {}
+    foreach e {rising falling} {
+        foreach q $cycles {
+            foreach n [list $cell $kit] {
+                if {![dict exists $fig $n $e,$q]} { error "$path has no figures of $n, clock $e, $q (make noise-update)" }
+            }
+            if {![dict exists $rat $cell/$kit $e,$q]} { error "$path has no ratio of $cell to $kit, clock $e, $q (make noise-update)" }
+            foreach k {0 1} label [list "peak current drawn from VDD, clock $e, $q" "charge drawn from VDD, clock $e, $q"] unit {uA fC} {
+                lappend rows [list $label $unit [lindex [dict get $fig $cell $e,$q] $k] [lindex [dict get $fig $kit $e,$q] $k] [lindex [dict get $rat $cell/$kit $e,$q] $k]]
+            }
+        }
+    }
+    set targets {}
+    foreach w {peak charge} {
+        set item noise.$cell.$w
+        if {![dict exists $tgt $item]} { error "$path has no Targets row of $item (make noise-update)" }
+        lappend targets [list $item {*}[dict get $tgt $item]]
+    }
+    return [dict create kit $kit commit $commit conditions $conds rows $rows latch 1 targets $targets]
 }
 
 # Git facts for the run notes.
@@ -226,7 +265,8 @@ proc main {argv} {
         set rn [incr n]
         set nkit [dict get $nf kit]
         lappend runs "\[$rn\] Supply noise, typ: $nshown, made by make noise (tclsh scripts/noise/noise.tcl) at commit [dict get $nf commit]; its last commit: [lib_commit $npath]."
-        lappend L "Peak current and charge drawn from VDD on each input edge (Swelk specification, §8.4; §4), $cell"
+        set latch [dict exists $nf latch]
+        lappend L "Peak current and charge drawn from VDD on each [expr {$latch ? "clock edge, in four clock cycles" : "input edge"}] (Swelk specification, §8.4; §4), $cell"
         lappend L "beside the kit's $nkit, both from their extracted netlists, from the supply-noise report \[$rn\]"
         lappend L "(not from a Liberty file), whose independent bench (scripts/noise/check.tcl) checks every figure."
         lappend L "The report states the window of each edge and that leakage is not taken out. Its conditions:" ""
@@ -238,8 +278,17 @@ proc main {argv} {
             lappend L "| $label | $unit | $sv | $kv | $ratio | \[$rn\] |"
         }
         lappend L ""
-        lappend L "Not judged: §8.4's targets (peak ratio at most 0.75, charge ratio at most 1.0) are the latches'"
-        lappend L "and clock gates' items; an inverter's or buffer's ratios are reported without a verdict."
+        if {$latch} {
+            lappend L "Judged (§8.4, §10: Swelk / kit at most 0.75 for the peak current, 1.0 for the charge), on the"
+            lappend L "greatest of the eight ratios of each kind, as the report \[$rn\] judges them:" ""
+            foreach t [dict get $nf targets] {
+                lassign $t item g at lim v
+                lappend L "- Target $item: greatest ratio $g at clock $at, limit $lim: $v."
+            }
+        } else {
+            lappend L "Not judged: §8.4's targets (peak ratio at most 0.75, charge ratio at most 1.0) are the latches'"
+            lappend L "and clock gates' items; an inverter's or buffer's ratios are reported without a verdict."
+        }
     }
     lappend L "" "## Runs" ""
     foreach r $runs { lappend L $r }
