@@ -6,7 +6,11 @@
 # $(BUILD)/noise/run/<cell>), and the independent check scripts/noise/check.tcl re-measures each of
 # its figures (run folders $(BUILD)/noise/check/<cell>) before the report is kept. The committed
 # report is reports/noise.md: `make noise-update` copies the built one over it (then commit it with
-# the datasheets, which read it); tests/4_cells/80_noise.tcl checks the committed one.
+# the datasheets, which read it); tests/4_cells/80_noise.tcl checks the committed one. Logic cells are
+# measured per input edge, latches (kind latch: swtspcn_1 beside sg13g2_dlhq_1) per clock edge in four
+# clock cycles, with §10's targets judged in the report. Before a cell's layout exists it can be
+# measured on a stand-in netlist by hand (noise.tcl and check.tcl -netlist CELL=FILE); the report
+# then says so, and the check run here (without the option) fails it until make noise-update.
 KITREF := $(KIT)/libs.ref/sg13g2_stdcell
 KIT_GDS := $(KITREF)/gds/sg13g2_stdcell.gds
 KIT_CDL := $(KITREF)/cdl/sg13g2_stdcell.cdl
