@@ -51,7 +51,10 @@ about the kit's tools on this machine. Work orders are the open issues.
 ## The unmet list
 Printed by every test run (tests/lib/unmet.tcl): each row of items.tsv without passing evidence in
 that run, each figure not yet met (build/figures.tsv), each failing case, and each finding in
-tests/findings.tsv. No release is cut while it holds a row.
+tests/findings.tsv. No release is cut while it holds a row. A case records a figure of the run with
+`figure ID VALUE LIMIT MET NOTE` (MET 1 or 0; the runner gathers the rows of every case into
+build/figures.tsv, afresh each run): a target that a figure misses is listed with its figure and
+does not fail the run, and the case that names its item exists and passes only when it is met.
 
 ## Writing
 - Cite a document by title and section, never by file name or number. A limit is the

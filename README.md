@@ -51,7 +51,9 @@ Since edition 2 of the specification: RC netlists that keep the layout's capacit
 on every cell), input capacitance as a driver sees it (§6.6, checked by the independent bench's own
 delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
 and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
-buffer beside their kit cells (below, "Supply noise"). The latches and the other cells of §4, the
+buffer beside their kit cells, and the latch swtspcn_1 beside sg13g2_dlhq_1 (below, "Supply noise";
+swtspcn_1's layout is not in this tree yet: its figures are from a stand-in netlist until it is).
+The latches and the other cells of §4, the
 counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
 list.
 
@@ -79,7 +81,7 @@ cell's datasheet, which names its runs):
 | tech/template.tsv | the template (specification §3): row, site, rails, tracks, NWell and pSD edges, the ptap1 ring and ntap1 strip |
 | tech/corners.tsv | the corners (§2): model sections, VDD, temperature, RC, Liberty file names |
 | cells/cells.tsv | the cell list; a new cell is a folder and one line here |
-| cells/noise.tsv | the supply-noise bench's table (§8.4): each cell with the kit cell it is measured beside and the bench's input and output pin; a new cell is one line here |
+| cells/noise.tsv | the supply-noise bench's table (§8.4): each cell with the kit cell it is measured beside, the bench's input and output pins and the kit cell's pins that take the same signals; a new cell is one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v (Verilog), datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
 | scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), and bench (the independent re-simulation bench; its decks and library are in bench/) |
@@ -311,8 +313,9 @@ unequal inputs in both orders. The bench's own edge sense is tested on a stand-i
 load that is 1.5 fF larger while rising (tests/cases/bench/pin_standin.spice).
 
 ## Supply noise (§8.4): the bench and its independent check
-scripts/noise/noise.tcl measures each cell of cells/noise.tsv (swinv_1, swinv_4, swbuf_4) beside the
-kit cell it is sized beside (§4: sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_4), both from extracted
+scripts/noise/noise.tcl measures each cell of cells/noise.tsv (swinv_1, swinv_4, swbuf_4, and the
+latch swtspcn_1, below) beside the kit cell it is sized beside (§4: sg13g2_inv_1, sg13g2_inv_4,
+sg13g2_buf_4, sg13g2_dlhq_1), both from extracted
 netlists. The kit cells are extracted from the kit's GDS by the same step as Swelk's cells
 (scripts/pex/extract.tcl with `-gds`, `-cdl` and `-dir`: the kit's CDL gives the pin order; the
 doubled coupling taken out; the capacitance gate), into `$BUILD/pex_kit/<kit cell>/`, for measurement
@@ -330,7 +333,7 @@ edge, rising and falling: the peak current drawn from VDD (the greatest current 
 into the cell) and the charge drawn from VDD over the edge's window, from the start of its edge to
 the start of the next (2 ns); leakage is not taken out (the settled current over a whole window is
 under 0.01 % of every charge). The ratios Swelk / kit are written beside; §8.4's targets (0.75 and
-1.0) are items of the latches and clock gates, so these are reported, not judged. The report is
+1.0) are items of the latches and clock gates, so the logic cells' are reported, not judged. The report is
 reports/noise.md (`make noise`, then `make noise-update`), and each logic cell's datasheet shows its
 figures beside the kit cell's, checked against the report by scripts/datasheet/check.tcl.
 
@@ -348,3 +351,102 @@ over a window where a peak belongs, one figure 1.05 % off the check's value on e
 passes), a ratio one printed digit off each way, a missing, garbled or incomplete report and a
 missing netlist; it also runs the capacitance gate on each kit extraction and shows the gate
 failing a kit cell imported without its labels (tests/patches/pex_kit_unlabelled.patch).
+
+### Latches: swtspcn_1 beside sg13g2_dlhq_1
+A latch (kind `latch` in cells/cells.tsv) is measured per clock edge. Its row of cells/noise.tsv
+names its clock pin first, then its data pins, and the kit cell's pins that take the same signals:
+swtspcn_1's CLK A B are sg13g2_dlhq_1's GATE D D. The kit latch has one data pin, so its GATE takes
+CLK and its D takes both A and B, which the bench drives together with one waveform (A & B is then
+the data). Conditions as above (typ, 0.005 pF on Q, every edge 0.05 ns 20-80 %, raised cosine), both
+cells from extracted netlists (sg13g2_dlhq_1 from the kit's GDS by `make pex-kit`, 14 nets within 1 %
+of the plain extraction).
+
+Which edge switches Q: both cells pass data while the clock is high (the kit's latch is
+transparent, swtspcn_1's logic unit evaluates) and hold while it is low, so in both Q changes only on
+a rising clock edge; the falling edge closes the cycle and changes Q in neither. A cycle is a rising
+clock edge and the falling edge 2 ns later; the clock then stays low 4 ns, and every data edge lies
+in that low phase, 2 ns after the falling edge and 2 ns before the next rising one, outside every
+window. The data is thus settled before the opening edge, which swtspcn_1 needs: its logic unit is
+precharged, so a falling A & B is not followed once node x has fallen (while CLK = 1 only a rising
+A & B is). The run: a first cycle with the data at 0 sets Q to 0 and is not measured; then
+- 'switches 0 to 1': A & B (D) rises in the low phase, Q is 0; the rising edge makes Q 1;
+- 'steady at 1': A & B stays 1, Q is 1 and stays 1;
+- 'switches 1 to 0': A & B falls in the low phase, Q is 1; the rising edge makes Q 0;
+- 'steady at 0': A & B stays 0, Q stays 0.
+Each clock edge's window is 2 ns from the start of its edge (a rising edge's to the falling edge, a
+falling edge's to the next data slot); a falling edge's row is that of the cycle it closes. Both data
+values are measured for Q switching and Q steady because the figures depend on them: with A & B = 1
+swtspcn_1's logic unit discharges x on every rising edge and is precharged on every falling edge,
+with A & B = 0 it does neither. So each cell has sixteen figures: peak current and charge, clock
+rising and falling, four cycles. A charge may be negative: on swtspcn_1's rising edge in 'steady at
+0' charge flows back into the supply (the clock couples the precharged node x above VDD).
+
+Targets (§8.4, §10): for each latch the report's Targets section takes the greatest of its eight
+ratios Swelk / kit of each kind and judges it against the limit (peak current at most 0.75, charge at
+most 1.0), and lists the items missed (§8.4: "the cells that miss a target are printed"). The test
+run records both as figures (build/figures.tsv, below): a missed target is a row of the unmet list
+with its figure, and does not fail the run; a met target also has a case that names its item
+(noise.swtspcn_1.peak, noise.swtspcn_1.charge) and passes only when the committed report's verdict
+is met, so the item leaves the unmet list only then.
+
+Figures now (typ; run `tclsh scripts/noise/noise.tcl -netlist swtspcn_1=swtspcn_1_stand_in.sp` at
+commit 90808d8, reports/noise.md): swtspcn_1 on the stand-in netlist of its hand-written schematic
+(its transistors only, no parasitics: its layout is drawn elsewhere and not in this tree yet), the
+kit cell extracted. The report says so in a "- stand-in:" line, and `make noise` (whose check runs
+without -netlist) fails such a report until `make noise-update` measures the extracted netlist.
+
+| clock edge | cycle | swtspcn_1 peak (uA) | dlhq_1 peak (uA) | ratio | swtspcn_1 charge (fC) | dlhq_1 charge (fC) | ratio |
+|---|---|---|---|---|---|---|---|
+| rising | switches 0 to 1 | 164.39 | 202.65 | 0.8112 | 22.569 | 27.263 | 0.8278 |
+| rising | steady at 1 | 110.75 | 148.58 | 0.7454 | 7.0693 | 8.1691 | 0.8654 |
+| rising | switches 1 to 0 | 99.413 | 139.28 | 0.7138 | 9.2968 | 22.829 | 0.4072 |
+| rising | steady at 0 | 0.86086 | 134.87 | 0.006383 | -0.47591 | 7.3152 | -0.06506 |
+| falling | switches 0 to 1 | 67.189 | 106.2 | 0.6327 | 7.5316 | 10.876 | 0.6925 |
+| falling | steady at 1 | 67.189 | 105.34 | 0.6378 | 7.5319 | 10.66 | 0.7066 |
+| falling | switches 1 to 0 | 13.406 | 111.2 | 0.1206 | 0.89365 | 12.396 | 0.07209 |
+| falling | steady at 0 | 6.1467 | 111.02 | 0.05537 | 0.53423 | 11.541 | 0.04629 |
+
+On the stand-in the peak target is missed: 0.8112 on the rising edge that switches Q from 0 to 1,
+where both cells charge the 5 fF load through output inverters of the same widths (1.12 / 0.74 um);
+the charge target is met, at most 0.8654 (rising, steady at 1). These are not §8.4's figures:
+extraction adds the layout's capacitance to both the currents and the charges. Nothing of the
+design was changed for the targets.
+
+The independent check measures latches with a bench of its own as for the logic cells (series
+ammeter, wrdata samples, peak and trapezoid integral in Tcl, sin^2 edges, 0.5 ps steps), with the
+pins from the Liberty files (the latch group's enable is the clock, the other inputs the data:
+GATE, D for the kit; CLK, A and B for swtspcn_1) and its own timing: the clock rises at 1 ns and every
+7 ns (high 2 ns, low 5 ns), the data 2 ns before a rising edge; windows 2 ns as the report's (the
+settled current of a latch, up to 0.11 fC over a window, is a share of the smallest charges). Its
+limit is 1 % of its own figure, or 0.05 uA / 0.02 fC where that is larger: the smallest figures (about
+1 uA and -0.5 fC) differ between the benches by their integration more than 1 % of so small a value,
+and the floors stay under a quarter of them. It also finds the greatest ratio and the verdict of
+each target on its own and holds the Targets section and the Missed list to them. On the stand-in
+report above (commit 90808d8, `tclsh scripts/noise/check.tcl -netlist swtspcn_1=... -libdir DIR`,
+DIR a copy of the built typ Liberty with swtspcn_1's pins and latch group added, as swtspcn_1 has no
+Liberty in this tree yet) every figure passed: within 0.03 % but for swtspcn_1's rising edge in
+'steady at 1' (-0.29 % peak, -0.32 % charge) and in 'steady at 0' (+1.9 % of 0.86 uA, 0.016 uA,
+inside the floor; +0.72 % charge). The 'steady at 1' difference is the check's longer low phase: with
+the first bench's clock low 5 ns instead of 4 (a trial run, not kept) its figures are 111.03 uA and
+7.0911 fC, within 0.04 % of the check's: swtspcn_1's precharged logic unit is still settling after 4
+ns low. Option -cells of the check measures only some rows (the tests' planted faults use it);
+-netlist CELL=FILE as for the first bench.
+
+tests/4_cells/80_noise.tcl plants, for the latch: a figure doubled, one halved and the mean current
+over a window written for a peak (each fails alone); rising and falling clock edges swapped, and Q
+switching and Q steady swapped, on all of swtspcn_1's rows (every figure whose two values lie more
+than 2 % apart in the check's own run must fail: 16 and 12 of 16 on the stand-in; swtspcn_1's falling
+edges after 'switches 0 to 1' and in 'steady at 1' close the same state and are equal); four figures
+just past the tolerance (two where 1 % governs, two where the floor does, one each way: fail) and
+just inside it (pass); a row removed; the Targets section with the least ratio for the greatest, a
+turned verdict and a wrong Missed list; a stand-in stated but not given to the check, given but not
+stated (both fail), and both (passes); a latch row with the kit's pins turned round (the first bench
+fails on Q's levels), without a kit pin for each pin, and a tie cell's row; a missing latch section
+and garbled latch rows. Both benches' judgements are tested on unequal inputs in both orders, just
+past 0.75 (missed), at it and just under (met), at 1.0 and past it, and with one of eight ratios past
+the limit. The latch's datasheet section (scripts/datasheet/write.tcl and check.tcl: sixteen figures
+and a line a target) is checked with a figure one digit off, a turned verdict and a row removed.
+What was run: these tests passed (`49 passed, 0 failed`) on a copy of this tree in which the stand-in
+stood as swtspcn_1's extracted netlist and its pins were added to the Liberty files, with the report
+and datasheets made there; in this tree they cannot pass until swtspcn_1's layout, extraction and
+Liberty land (the check has no extracted netlist and no Liberty cell of swtspcn_1).
