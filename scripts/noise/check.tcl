@@ -51,7 +51,7 @@
 # Q to 0; then the data rises, and the four cycles of the report follow, "switches 0 to 1" (clock
 # rising at 8 ns), "steady at 1" (15 ns), the data falls, "switches 1 to 0" (22 ns), "steady at 0"
 # (29 ns). Each clock edge's window is 2 ns from the start of its edge, as long as the report's:
-# the settled current of a latch adds some 0.03 to 0.1 fC over a window, a share of the smallest
+# the settled current of a latch adds up to about 0.1 fC over a window, a share of the smallest
 # charges (a steady-at-0 cycle's) that a longer window would move past the tolerance. The clock's
 # and the data's 20-80 % times are measured on the samples, Q is held to the rail each cycle sets.
 # What is checked besides, for latches:
@@ -64,8 +64,9 @@
 #  - a "- stand-in:" line (a cell measured on another netlist than its extracted one) names the cell
 #    and file given to this check's own -netlist CELL=FILE, and there is none without it.
 # The floors: 0.05 uA and 0.02 fC. A latch's smallest figures (swtspcn_1's steady-at-0 cycles: about
-# 1 uA and -0.5 fC) differ between two benches by their integration more than 1 % of so small a
-# value; the floors stay below a quarter of those figures, so a factor of 2 still fails.
+# 1 uA and -0.5 fC) differ between the two benches (their timing, steps and integration differ) by
+# more than 1 % of so small a value (0.016 uA, 1.9 %, on the stand-in); the floors stay below a
+# quarter of those figures, so a factor of 2 still fails.
 # Prints one line a check; exit 1 when any check fails or cannot be made (a missing or garbled
 # report, a missing netlist, ngspice failing), 0 when all pass.
 source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
