@@ -6,7 +6,8 @@
 #                                 ?-netlist CELL=FILE? ?-cells {CELL ...}?
 # -cells measures and compares only the rows of those Swelk cells of cells/noise.tsv (with their kit
 # cells): a quicker check of a report edited in those rows (the tests' planted faults); the last
-# line then names the rows. The report's form, conditions and cells are checked whole either way.
+# line then names the rows. The report's form, conditions and cells are checked whole either way,
+# but for its stand-in lines, of which only those of the cells checked are read.
 #
 # Reads the report (default reports/noise.md, the committed one) and re-measures every figure of it
 # by a bench of its own that shares no step with scripts/noise/noise.tcl: it uses nothing of
@@ -506,6 +507,10 @@ proc nc::main {argv} {
         set standin [list $scell $sfile]
     }
     set stated [lsearch -all -inline -glob [dict get $rep conditions] "- stand-in: *"]
+    # With -cells, the stand-in lines of those cells only.
+    if {[llength [dict get $o cells]]} {
+        set stated [lmap l $stated {expr {[lindex [split [string range $l 12 end] " "] 0] in [dict get $o cells] ? $l : [continue]}}]
+    }
     if {$standin eq ""} {
         report [expr {![llength $stated]}] "report: netlists" [expr {[llength $stated] ? "measured on a stand-in, not on the extracted netlist: [string range [lindex $stated 0] 2 end] (make noise-update)" : "every cell measured on its extracted netlist"}]
     } else {

@@ -21,9 +21,8 @@ namespace eval noisetest {
     variable B [swelk::test::build]
     variable report [file join [swelk::test::root] reports noise.md]
     variable sheet [file join [swelk::test::root] cells swinv_1 datasheet.md]
-    variable nominal_case "noise: every figure of the committed report within 1 % of the independent bench"
-    # The nominal run's bench values: name -> rise|fall -> peak|charge -> value (uA, fC).
-    variable bench {}
+    # The nominal runs' bench values, one variable a row of cells/noise.tsv (bench_<cell>): name ->
+    # rise|fall (logic) or "<edge>,<cycle>" (latch) -> peak|charge -> value (uA, fC).
     variable kits {}
     variable gds [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
     variable cdl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
@@ -43,6 +42,15 @@ proc noisetest::magic {} {
 proc noisetest::gate {name file args} {
     return [list noise/check.tcl -report $file -run [swelk::test::work check_$name] {*}$args]
 }
+# The nominal case of the row of cells/noise.tsv that measures CELL, and the bench values it kept.
+proc noisetest::nominal {cell} {
+    set row [row_of $cell]
+    foreach r [swelk::table::records [file join $noisetest::R cells noise.tsv]] {
+        if {[dict get $r cell] eq $row} { set kit [dict get $r kit] }
+    }
+    return "noise: the rows of $row and $kit in the committed report within the limits of the independent bench"
+}
+proc noisetest::bench_of {cell} { return [set ::noisetest::bench_[row_of $cell]] }
 # The Swelk cell of cells/noise.tsv whose row measures CELL (a Swelk or a kit cell).
 proc noisetest::row_of {cell} {
     variable R
@@ -192,12 +200,17 @@ case "pex: extracting a cell that the kit's GDS does not hold fails" {
 }
 
 # --- The independent check of the committed report ------------------------------------------------
-case $noisetest::nominal_case {
-    set out [benchtest::passes {*}[noisetest::gate nominal $noisetest::report]]
-    set noisetest::bench [noisetest::bench_values $out]
-    if {[dict size $noisetest::bench] < 2} { error "no bench values in: $out" }
-    keep noisetest::bench
-    puts [join [lsearch -all -inline -regexp [split $out "\n"] {^PASS (\S+ input|\S+ clock|target|targets)}] "\n"]
+# One nominal case a row of cells/noise.tsv: the committed report's rows of that cell and its kit
+# cell against the independent bench (-cells); the whole report is checked at once below (the
+# check alone) and by make noise.
+foreach noisetest::r [swelk::table::records [file join $noisetest::R cells noise.tsv]] {
+    case [noisetest::nominal [dict get $noisetest::r cell]] [string map [list @C@ [dict get $noisetest::r cell]] {
+        set out [benchtest::passes {*}[noisetest::gate nominal $noisetest::report -cells @C@]]
+        set noisetest::bench_@C@ [noisetest::bench_values $out]
+        if {[dict size $noisetest::bench_@C@] != 2} { error "bench values of [dict size $noisetest::bench_@C@] cells, not 2, in: $out" }
+        keep noisetest::bench_@C@
+        puts [join [lsearch -all -inline -regexp [split $out "\n"] {^PASS (\S+ input|\S+ clock|target|targets)}] "\n"]
+    }]
 }
 
 # Gross faults, one a copy: the figure's own line must fail; the ratio rows built on the old figure
@@ -207,7 +220,7 @@ foreach {what cell edge col how} {
     "sg13g2_buf_4's falling-input charge halved" sg13g2_buf_4 falling 1 half
     "swinv_4's falling-input peak replaced by the mean current over its window (charge / 2 ns)" swinv_4 falling 0 mean
 } {
-    case "noise check: $what fails, only that figure" -needs [list $noisetest::nominal_case] [string map [list @C@ $cell @E@ $edge @K@ $col @H@ $how] {
+    case "noise check: $what fails, only that figure" -needs [list [noisetest::nominal $cell]] [string map [list @C@ $cell @E@ $edge @K@ $col @H@ $how] {
         set t [noisetest::committed]
         set v [noisetest::fig $t @C@ @E@ @K@]
         switch @H@ {
@@ -224,7 +237,7 @@ foreach {what cell edge col how} {
     }]
 }
 
-case "noise check: swbuf_4's rising and falling figures swapped (its charges lie 3 % apart) fails on all four" -needs [list $noisetest::nominal_case] {
+case "noise check: swbuf_4's rising and falling figures swapped (its charges lie 3 % apart) fails on all four" -needs [list [noisetest::nominal swbuf_4]] {
     set t [noisetest::committed]
     foreach k {0 1} {
         set r [noisetest::fig $t swbuf_4 rising $k]; set f [noisetest::fig $t swbuf_4 falling $k]
@@ -246,8 +259,8 @@ foreach {cell edge col factor verdict} {
     sg13g2_inv_4 rising 1 0.9905 passes
 } {
     set what [lindex {peak charge} $col]
-    case "noise check: $cell's input-$edge $what at $factor x the bench's value $verdict, the other figures passing" -needs [list $noisetest::nominal_case] [string map [list @C@ $cell @E@ $edge @K@ $col @F@ $factor @V@ $verdict @W@ $what] {
-        set b [dict get $noisetest::bench @C@ [expr {"@E@" eq "rising" ? "rise" : "fall"}] @W@]
+    case "noise check: $cell's input-$edge $what at $factor x the bench's value $verdict, the other figures passing" -needs [list [noisetest::nominal $cell]] [string map [list @C@ $cell @E@ $edge @K@ $col @F@ $factor @V@ $verdict @W@ $what] {
+        set b [dict get [noisetest::bench_of @C@] @C@ [expr {"@E@" eq "rising" ? "rise" : "fall"}] @W@]
         set t [noisetest::fix_ratios [noisetest::set_fig [noisetest::committed] @C@ @E@ @K@ [expr {@F@ * $b}]]]
         set f [noisetest::copy f@F@ $t]
         if {"@V@" eq "fails"} {
@@ -260,7 +273,7 @@ foreach {cell edge col factor verdict} {
 }
 
 foreach {d} {+1 -1} {
-    case "noise check: a ratio $d in its last printed digit fails, only that ratio" -needs [list $noisetest::nominal_case] [string map [list @D@ $d] {
+    case "noise check: a ratio $d in its last printed digit fails, only that ratio" -needs [list [noisetest::nominal swinv_4]] [string map [list @D@ $d] {
         set t [noisetest::committed]
         set re {(?n)^(\| swinv_4 \| sg13g2_inv_4 \| falling \| )(\S+)( \| \S+ \|)$}
         if {![regexp $re $t -> - r]} { error "no ratio row swinv_4 falling" }
@@ -271,26 +284,26 @@ foreach {d} {+1 -1} {
     }]
 }
 
-case "noise check: a report without swinv_4's figures fails, naming them" -needs [list $noisetest::nominal_case] {
+case "noise check: a report without swinv_4's figures fails, naming them" -needs [list [noisetest::nominal swinv_4]] {
     set t [regsub -all -line {^\| swinv_4 \| (rising|falling) \|.*$\n} [noisetest::committed] ""]
     set f [noisetest::copy nocell $t]
     benchtest::fails {"FAIL swinv_4 input rising: no figures*" "FAIL swinv_4 input falling: no figures*" "FAIL swinv_4/sg13g2_inv_4 input * ratio:*"} {*}[noisetest::gate nocell $f -cells swinv_4]
 }
 
-case "noise check: a report whose stated input edge is not §8.4's 0.05 ns fails" -needs [list $noisetest::nominal_case] {
+case "noise check: a report whose stated input edge is not §8.4's 0.05 ns fails" -needs [list [noisetest::nominal swinv_1]] {
     set t [noisetest::committed]
     set f [noisetest::copy edge [string map {"- input edge: 0.05 ns (20-80 %)" "- input edge: 0.05 ns (0-100 %)"} $t]]
     if {[benchtest::readfile $f] eq $t} { error "the edit changed nothing" }
     benchtest::fails {"FAIL report: input edge:*"} {*}[noisetest::gate edge $f -cells swinv_1]
 }
 
-case "noise check: a report that names no commit fails" -needs [list $noisetest::nominal_case] {
+case "noise check: a report that names no commit fails" -needs [list [noisetest::nominal swinv_1]] {
     set t [noisetest::committed]
     set f [noisetest::copy nocommit [regsub {at commit [0-9a-f]+} $t "at commit (none)"]]
     benchtest::fails {"FAIL report: run:*"} {*}[noisetest::gate nocommit $f -cells swinv_1]
 }
 
-case "noise check: a report with a cell that cells/noise.tsv does not name fails" -needs [list $noisetest::nominal_case] {
+case "noise check: a report with a cell that cells/noise.tsv does not name fails" -needs [list [noisetest::nominal swinv_1]] {
     set t [noisetest::committed]
     set t [regsub -line {^(\| swinv_1 \| rising \|.*)$} $t "\\1\n| swinv_9 | rising | 1 | 1 |"]
     set f [noisetest::copy extra $t]
@@ -334,7 +347,7 @@ case "noise check: a missing netlist fails" {
     if {![string match "*no netlist*" $out]} { error "failed for another reason: $out" }
 }
 
-case "noise check shares nothing with the first bench: it runs with swelk::spice and scripts/noise/noise.tcl absent" -needs [list $noisetest::nominal_case] {
+case "noise check of the whole committed report (every row) shares nothing with the first bench: it runs with swelk::spice and scripts/noise/noise.tcl absent" {
     set t [benchtest::dir alone]
     set R $noisetest::R
     foreach d {bench tech liberty reports} { file copy [file join $R $d] [file join $t $d] }
@@ -361,7 +374,7 @@ foreach {what who edge label col how} {
     "clock-falling 'steady at 0' charge halved" 1 falling "steady at 0" 1 half
     "clock-rising 'steady at 1' peak replaced by the mean current over its window (charge / window)" 0 rising "steady at 1" 0 mean
 } {
-    case "noise check, latch: [lindex [noisetest::latch] $who]'s $what fails, only that figure" -needs [list $noisetest::nominal_case] [string map [list @W@ $who @E@ $edge @L@ $label @K@ $col @H@ $how] {
+    case "noise check, latch: [lindex [noisetest::latch] $who]'s $what fails, only that figure" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] [string map [list @W@ $who @E@ $edge @L@ $label @K@ $col @H@ $how] {
         lassign [noisetest::latch] cell kit
         set c [expr {@W@ == 0 ? $cell : $kit}]
         set t [noisetest::committed]
@@ -390,7 +403,7 @@ foreach {what swap} {
     "rising and falling clock edges swapped" edges
     "Q switching and Q steady swapped (each 'switches' cycle with the 'steady' cycle at its new level, both edges)" cycles
 } {
-    case "noise check, latch: [lindex [noisetest::latch] 0]'s $what fails on every figure that differs" -needs [list $noisetest::nominal_case] [string map [list @S@ $swap] {
+    case "noise check, latch: [lindex [noisetest::latch] 0]'s $what fails on every figure that differs" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] [string map [list @S@ $swap] {
         lassign [noisetest::latch] cell kit
         set t [noisetest::committed]
         set pairs {}
@@ -408,7 +421,7 @@ foreach {what swap} {
             foreach k {0 1} w {peak charge} fl {0.05 0.02} {
                 set a [noisetest::lfig $t $cell $ea $qa $k]; set b [noisetest::lfig $t $cell $eb $qb $k]
                 set t [noisetest::set_lfig [noisetest::set_lfig $t $cell $ea $qa $k $b] $cell $eb $qb $k $a]
-                set ba [dict get $noisetest::bench $cell "$ea,$qa" $w]; set bb [dict get $noisetest::bench $cell "$eb,$qb" $w]
+                set ba [dict get [noisetest::bench_of $cell] $cell "$ea,$qa" $w]; set bb [dict get [noisetest::bench_of $cell] $cell "$eb,$qb" $w]
                 if {abs($ba - $bb) > max(0.02 * max(abs($ba), abs($bb)), 2 * $fl)} {
                     lappend must "FAIL $cell clock $ea, $qa, $w:*" "FAIL $cell clock $eb, $qb, $w:*"
                 }
@@ -426,9 +439,9 @@ foreach {what swap} {
 # larger) on each side: four figures in one copy, two where 1 % governs, two where the floor does
 # (the latch's smallest peak and smallest charge); each must fail, the rest pass. Just inside it
 # (0.95 of the tolerance) the same four pass. Ratios and Targets recomputed from the figures.
-case "noise check, latch: four figures just past the tolerance (1 % or the floor, each side) fail, just inside pass" -needs [list $noisetest::nominal_case] {
+case "noise check, latch: four figures just past the tolerance (1 % or the floor, each side) fail, just inside pass" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] {
     lassign [noisetest::latch] cell kit
-    set b $noisetest::bench
+    set b [noisetest::bench_of $cell]
     # The smallest peak and charge of the cell, where the floor must govern.
     set small {}
     foreach k {0 1} w {peak charge} fl {0.05 0.02} {
@@ -467,7 +480,7 @@ case "noise check, latch: four figures just past the tolerance (1 % or the floor
     }
 }
 
-case "noise check, latch: a latch row missing from the report fails, naming it" -needs [list $noisetest::nominal_case] {
+case "noise check, latch: a latch row missing from the report fails, naming it" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] {
     lassign [noisetest::latch] cell kit
     set t [regsub -line "^\\| $cell \\| falling \\| steady at 0 \\|.*\$\n" [noisetest::committed] ""]
     set f [noisetest::copy norow $t]
@@ -477,7 +490,7 @@ case "noise check, latch: a latch row missing from the report fails, naming it" 
 
 # The Targets section: the least ratio written for the greatest (peak), the verdict turned (charge)
 # and the Missed list changed (an item added or taken out), each a line of its own that must fail.
-case "noise check, latch: Targets with the least ratio for the greatest, a turned verdict and a wrong Missed list fails on each" -needs [list $noisetest::nominal_case] {
+case "noise check, latch: Targets with the least ratio for the greatest, a turned verdict and a wrong Missed list fails on each" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] {
     lassign [noisetest::latch] cell kit
     set t [noisetest::committed]
     # The least of the eight peak ratios and where it lies.
@@ -507,7 +520,7 @@ case "noise check, latch: Targets with the least ratio for the greatest, a turne
 
 # A report measured on a stand-in netlist: stated and not given to the check, or given and not
 # stated, fails; stated and given passes.
-case "noise check, latch: a stand-in netlist stated by the report but not given to the check, or given but not stated, fails; both passes" -needs [list $noisetest::nominal_case] {
+case "noise check, latch: a stand-in netlist stated by the report but not given to the check, or given but not stated, fails; both passes" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] {
     lassign [noisetest::latch] cell kit
     set t [noisetest::committed]
     set net [file join $noisetest::B pex $cell ${cell}_pex.spice]
@@ -572,7 +585,7 @@ proc noisetest::target_row {item} {
     return [list $c $k $g $at $lim $v]
 }
 
-case "noise targets: each latch's greatest peak and charge ratios recorded as figures (met or missed) for the unmet list" -needs [list $noisetest::nominal_case] {
+case "noise targets: each latch's greatest peak and charge ratios recorded as figures (met or missed) for the unmet list" -needs [list [noisetest::nominal [lindex [noisetest::latch] 0]]] {
     foreach p $noisetest::latches {
         lassign $p cell kit
         foreach w {peak charge} {
@@ -587,7 +600,7 @@ case "noise targets: each latch's greatest peak and charge ratios recorded as fi
 dict for {noisetest::it noisetest::tr} $noisetest::targets {
     if {[lindex $noisetest::tr 3] ne "met"} continue
     regexp {^noise\.(\S+)\.(peak|charge)$} $noisetest::it -> noisetest::c noisetest::w
-    case "$noisetest::it: $noisetest::c's $noisetest::w per clock edge at most [lindex $noisetest::tr 2] x its kit cell's (§8.4, §10), each of its eight ratios" -items [list $noisetest::it] -needs [list $noisetest::nominal_case] [string map [list @I@ $noisetest::it] {
+    case "$noisetest::it: $noisetest::c's $noisetest::w per clock edge at most [lindex $noisetest::tr 2] x its kit cell's (§8.4, §10), each of its eight ratios" -items [list $noisetest::it] -needs [list [noisetest::nominal $noisetest::c]] [string map [list @I@ $noisetest::it] {
         lassign [noisetest::target_row @I@] c k g at lim v
         if {$v ne "met" || $g > $lim} { error "@I@: greatest ratio $g at $at, limit $lim: $v" }
         puts "@I@: greatest ratio $g ($at), limit $lim: met"

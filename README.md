@@ -446,7 +446,16 @@ and garbled latch rows. Both benches' judgements are tested on unequal inputs in
 past 0.75 (missed), at it and just under (met), at 1.0 and past it, and with one of eight ratios past
 the limit. The latch's datasheet section (scripts/datasheet/write.tcl and check.tcl: sixteen figures
 and a line a target) is checked with a figure one digit off, a turned verdict and a row removed.
-What was run: these tests passed (`49 passed, 0 failed`) on a copy of this tree in which the stand-in
-stood as swtspcn_1's extracted netlist and its pins were added to the Liberty files, with the report
-and datasheets made there; in this tree they cannot pass until swtspcn_1's layout, extraction and
-Liberty land (the check has no extracted netlist and no Liberty cell of swtspcn_1).
+The committed report is checked one row of cells/noise.tsv at a time (a nominal case a row, with
+-cells, whose bench values that row's planted cases use) and whole (the case that runs the check
+alone), so a latch whose netlist or Liberty is missing fails its own cases, not the logic cells'.
+What was run, at commit 83542d3 with the per-row cases added (uncommitted then, committed next):
+tests/4_cells/80_noise.tcl alone (`tclsh tests/run.tcl -dir DIR -j 1`, DIR holding only that file)
+gave `37 passed, 15 failed` in this tree: the 15 are the latch's cases, which cannot pass until
+swtspcn_1's layout, extraction, Liberty and datasheet land and `make noise-update` measures it (its
+nominal case fails on the stand-in line and the cases that need it with it; the first bench's latch
+gates find no extracted netlist; the datasheet case no datasheet). On a copy of the tree in which the
+stand-in stood as swtspcn_1's extracted netlist, its pins and latch group were added to both Liberty
+files, and the report and the four datasheets were made there, the same file gave `52 passed, 0
+failed` (465 s of case time on one job), with the unmet list holding noise.swtspcn_1.peak and its
+figure (0.8112, limit 0.75) and not noise.swtspcn_1.charge.
