@@ -449,7 +449,7 @@ and a line a target) is checked with a figure one digit off, a turned verdict an
 The committed report is checked one row of cells/noise.tsv at a time (a nominal case a row, with
 -cells, whose bench values that row's planted cases use) and whole (the case that runs the check
 alone), so a latch whose netlist or Liberty is missing fails its own cases, not the logic cells'.
-What was run, at commit 83542d3 with the per-row cases added (uncommitted then, committed next):
+What was run, with the check and tests of commit f08a1e2 (on its tree before it was committed):
 tests/4_cells/80_noise.tcl alone (`tclsh tests/run.tcl -dir DIR -j 1`, DIR holding only that file)
 gave `37 passed, 15 failed` in this tree: the 15 are the latch's cases, which cannot pass until
 swtspcn_1's layout, extraction, Liberty and datasheet land and `make noise-update` measures it (its
