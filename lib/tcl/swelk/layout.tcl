@@ -112,20 +112,37 @@ proc swelk::layout::psd_column {x0 x1} {
 }
 
 # Places one kit-generated MOS device: KIND n or p, channel centred at XC, width W per finger,
-# NF fingers. NMOS Activ starts at nmos_y0 with its gate contacts above it; PMOS Activ starts at
-# pmos_y0 with its gate contacts below it. Returns a dict:
+# NF fingers. NMOS gate contacts are above the channel, PMOS gate contacts below it. The channel
+# starts at nmos_y0 (PMOS: pmos_y0) unless option -y0 Y moves it (the NMOS may sit higher, e.g. to
+# leave room for a poly bar under it; the template's y0 stays the default). A device narrower than
+# a contact with its Activ enclosure (W < 0.30) gets the generator's dog-bone Activ: heads around
+# the source/drain contacts that reach (0.30 - W) / 2 past the channel on each side and stand
+# 0.03 further out, which moves the contact columns and the gate contact with them. The gate
+# contacts of several fingers are joined by a Metal1 strap unless option -strap 0 leaves them apart
+# (a series stack whose fingers have gates of their own). Returns a dict:
 #   sd      x centres of the source/drain Metal1 columns (nf+1 of them, left to right)
 #   sd_y    {y0 y1} of those columns
 #   gate    {x0 y0 x1 y1} of the Metal1 joining the gate contacts
 #   gates   x centres of the gates
-#   activ   {x0 y0 x1 y1}
-proc swelk::layout::mos {kind xc w {nf 1} {l 0.13}} {
+#   activ   {x0 y0 x1 y1} (the bounding box, heads included)
+#   y0 y1   the channel's bottom and top
+proc swelk::layout::mos {kind xc w {nf 1} {l 0.13} args} {
     if {$kind eq "n"} {
         set dev sg13_lv_nmos; set y0 [t nmos_y0]; set wmax [t nmos_wmax]; set tc 1; set bc 0
     } else {
         set dev sg13_lv_pmos; set y0 [t pmos_y0]; set wmax [t pmos_wmax]; set tc 0; set bc 1
     }
+    set strap 1
+    foreach {k v} $args {
+        switch -- $k {
+            -y0 { set y0 $v }
+            -strap { set strap $v }
+            default { error "swelk::layout::mos: unknown option $k" }
+        }
+    }
     if {$w > $wmax + 1e-9} { error "swelk::layout: $dev w=$w is wider than the template's $wmax" }
+    # Dog-bone overhang of a narrow device (0 from W = 0.30 up).
+    set ext [expr {$w < 0.30 - 1e-9 ? (0.30 - $w) / 2.0 : 0.0}]
     set name [magic::gencell_makecell sg13g2::$dev w $w l $l nf $nf m 1 \
                   viasrc 0 viadrn 0 viagate 0 doports 0 topc $tc botc $bc guard 0]
     # Place once to learn where the generator put its Activ, then place it where it belongs.
@@ -135,31 +152,37 @@ proc swelk::layout::mos {kind xc w {nf 1} {l 0.13}} {
     lassign [box values] bx0 by0 bx1 by1
     delete
     set cx [expr {($bx0 + $bx1) / 2.0}]
-    # The generator's bounding box runs from the gate's end cap (0.18 past Activ) or its contact
-    # head (0.37 past Activ) at the bottom.
-    set ay0 [expr {$by0 + ($kind eq "n" ? 0.18 : 0.37)}]
+    # The generator's bounding box runs from the gate's end cap (0.18 past the channel) or its
+    # contact head (0.37 past the channel, and past the dog-bone overhang) at the bottom.
+    set ay0 [expr {$by0 + ($kind eq "n" ? 0.18 : 0.37 + $ext)}]
     set inst [getcell $name child 0 0 parent [g [expr {$xc - $cx}]] [g [expr {$y0 - $ay0}]]]
     select cell $inst
     flatten -doinplace $inst
     select clear
     # (the generated subcell stays in memory: deleting it makes a later "drc check" crash)
 
-    set p [expr {$l + 0.38}]
+    set p [expr {$l + ($ext > 0 ? 0.44 : 0.38)}]
     set sd {}
     for {set i 0} {$i <= $nf} {incr i} { lappend sd [expr {$xc + ($i - $nf / 2.0) * $p}] }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} { lappend gates [expr {$xc + ($i + 0.5 - $nf / 2.0) * $p}] }
     set y1 [expr {$y0 + $w}]
     if {$kind eq "n"} {
-        set gy0 [expr {$y1 + 0.14}]; set gy1 [expr {$y1 + 0.30}]
+        set gy0 [expr {$y1 + $ext + 0.14}]; set gy1 [expr {$y1 + $ext + 0.30}]
     } else {
-        set gy0 [expr {$y0 - 0.30}]; set gy1 [expr {$y0 - 0.14}]
+        set gy0 [expr {$y0 - $ext - 0.30}]; set gy1 [expr {$y0 - $ext - 0.14}]
     }
     set gate [list [expr {[lindex $gates 0] - 0.13}] $gy0 [expr {[lindex $gates end] + 0.13}] $gy1]
-    if {$nf > 1} { m1 {*}$gate }
-    return [dict create sd $sd sd_y [list [expr {$y0 + 0.07}] [expr {$y1 - 0.07}]] \
-                gate $gate gates $gates \
-                activ [list [expr {$xc - $nf * $p / 2.0 - 0.15}] $y0 [expr {$xc + $nf * $p / 2.0 + 0.15}] $y1]]
+    if {$nf > 1 && $strap} { m1 {*}$gate }
+    if {$ext > 0} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        set sdy [list [expr {$yc - 0.08}] [expr {$yc + 0.08}]]
+    } else {
+        set sdy [list [expr {$y0 + 0.07}] [expr {$y1 - 0.07}]]
+    }
+    return [dict create sd $sd sd_y $sdy gate $gate gates $gates y0 $y0 y1 $y1 \
+                activ [list [expr {$xc - $nf * $p / 2.0 - 0.15}] [expr {$y0 - $ext}] \
+                           [expr {$xc + $nf * $p / 2.0 + 0.15}] [expr {$y1 + $ext}]]]
 }
 
 # A signal pin: a Metal1 pad pin_size square centred on the crossing of vertical track I and
