@@ -18,8 +18,9 @@ JOBS    ?= $(shell nproc)
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS   := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl)
 LOGIC   := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl logic)
-# Cells with devices (logic and tie): LVS alone, flat; the others in context (mk/22_lvs.mk).
-DEVICE_CELLS := $(LOGIC) $(shell tclsh $(ROOT)/scripts/tables/cells.tcl tie)
+# Cells with devices (logic, latch and tie): LVS alone, flat; the others in context (mk/22_lvs.mk).
+DEVICE_CELLS := $(LOGIC) $(shell tclsh $(ROOT)/scripts/tables/cells.tcl latch) \
+                $(shell tclsh $(ROOT)/scripts/tables/cells.tcl tie)
 export PDK_ROOT BUILD ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 

@@ -269,6 +269,136 @@ MACRO swtie
   END VSS
 END swtie
 
+MACRO swtspcn_1
+  CLASS CORE ;
+  FOREIGN swtspcn_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 8.160 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE swelk_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.835 1.360 3.140 1.520 ;
+        RECT 3.855 1.360 4.115 1.730 ;
+        RECT 2.980 1.520 3.140 1.770 ;
+        RECT 3.855 1.730 4.240 1.770 ;
+        RECT 2.980 1.770 4.240 1.930 ;
+        RECT 2.980 1.930 3.140 2.300 ;
+        RECT 3.920 1.930 4.240 2.050 ;
+        RECT 2.930 2.300 3.190 2.460 ;
+    END
+  END CLK
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.815 1.360 2.075 1.730 ;
+        RECT 1.520 1.730 2.075 2.050 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.325 1.360 2.585 1.730 ;
+        RECT 2.325 1.730 2.800 2.050 ;
+    END
+  END B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.385 0.550 7.730 1.150 ;
+        RECT 7.570 1.150 7.730 1.730 ;
+        RECT 7.280 1.730 7.730 2.050 ;
+        RECT 7.570 2.050 7.730 2.670 ;
+        RECT 7.385 2.670 7.730 3.650 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.350 0.475 0.740 0.635 ;
+        RECT 0.350 0.635 0.585 4.800 ;
+        RECT 3.185 2.670 3.445 4.800 ;
+        RECT 3.695 2.670 3.955 4.800 ;
+        RECT 4.760 2.670 5.020 4.800 ;
+        RECT 5.825 2.670 6.085 4.800 ;
+        RECT 6.875 2.670 7.135 4.800 ;
+        RECT 0.000 4.800 8.160 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 8.160 0.240 ;
+        RECT 3.090 0.240 3.350 1.150 ;
+        RECT 4.760 0.240 5.020 0.710 ;
+        RECT 5.795 0.240 6.055 0.675 ;
+        RECT 6.875 0.240 7.135 1.150 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.960 0.420 1.375 0.665 ;
+      RECT 2.055 0.420 2.345 0.700 ;
+      RECT 6.365 0.515 6.680 0.675 ;
+      RECT 1.560 0.550 1.820 0.845 ;
+      RECT 2.580 0.550 2.840 1.150 ;
+      RECT 3.600 0.550 3.860 1.150 ;
+      RECT 4.110 0.550 4.370 0.920 ;
+      RECT 5.270 0.550 5.615 0.710 ;
+      RECT 6.520 0.675 6.680 1.505 ;
+      RECT 2.070 0.700 2.330 1.150 ;
+      RECT 5.455 0.710 5.615 0.885 ;
+      RECT 0.765 0.845 1.820 1.005 ;
+      RECT 5.455 0.885 6.340 1.045 ;
+      RECT 4.110 0.920 5.275 1.150 ;
+      RECT 1.100 1.005 1.340 2.230 ;
+      RECT 1.560 1.005 1.820 1.150 ;
+      RECT 5.455 1.045 5.615 2.670 ;
+      RECT 6.080 1.045 6.340 2.460 ;
+      RECT 4.420 1.150 4.580 2.670 ;
+      RECT 5.015 1.150 5.275 2.460 ;
+      RECT 3.320 1.330 3.675 1.590 ;
+      RECT 6.940 1.360 7.390 1.520 ;
+      RECT 6.520 1.505 6.730 1.795 ;
+      RECT 6.940 1.520 7.100 2.300 ;
+      RECT 6.520 1.795 6.680 2.670 ;
+      RECT 1.100 2.230 2.750 2.390 ;
+      RECT 3.830 2.265 4.230 2.490 ;
+      RECT 6.940 2.300 7.390 2.460 ;
+      RECT 2.535 2.390 2.750 2.670 ;
+      RECT 2.535 2.670 2.935 2.700 ;
+      RECT 4.205 2.670 4.580 2.830 ;
+      RECT 5.270 2.670 5.615 2.950 ;
+      RECT 6.335 2.670 6.680 2.830 ;
+      RECT 2.590 2.700 2.935 2.950 ;
+      RECT 4.205 2.830 4.465 3.370 ;
+    LAYER Metal2 ;
+      RECT 1.030 0.460 2.350 0.660 ;
+      RECT 3.375 1.295 3.575 2.280 ;
+      RECT 4.995 1.550 6.775 1.750 ;
+      RECT 2.490 2.280 4.230 2.650 ;
+  END
+END swtspcn_1
+
 MACRO swtap
   CLASS CORE WELLTAP ;
   FOREIGN swtap 0 0 ;

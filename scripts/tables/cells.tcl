@@ -1,5 +1,5 @@
 # Prints the names of the cells in cells/cells.tsv (optionally of one kind), one a line.
-#   tclsh scripts/tables/cells.tcl ?logic|tap|fill|all? ?tapless|taps?
+#   tclsh scripts/tables/cells.tcl ?logic|latch|tie|tap|fill|all? ?tapless|taps?
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. lib tcl]
 package require swelk::table
 set kind [expr {[llength $argv] ? [lindex $argv 0] : "all"}]

@@ -5,8 +5,8 @@ namespace eval lvs_tests {
     variable R [swelk::test::root]
     variable check [file join $R scripts lvs check.tcl]
     variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
-    # The cells with devices (logic and tie), which are checked alone; the others in context.
-    variable logic [concat [exec tclsh [file join $R scripts tables cells.tcl] logic] [exec tclsh [file join $R scripts tables cells.tcl] tie]]
+    # The cells with devices (logic, latch and tie), which are checked alone; the others in context.
+    variable logic [concat {*}[lmap k {logic latch tie} {exec tclsh [file join $R scripts tables cells.tcl] $k}]]
 
     proc kit_log {c} {
         variable B; variable logic

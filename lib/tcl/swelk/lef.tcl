@@ -329,10 +329,11 @@ proc swelk::lef::trim {v} {
     return $s
 }
 
-# CLASS of a cell from its kind in the cell list (a tie cell is CORE, as the kit's tie cells are).
+# CLASS of a cell from its kind in the cell list (a tie cell is CORE, as the kit's tie cells are;
+# a latch is CORE, as the kit's sg13g2_dlhq_1 is).
 proc swelk::lef::class_of {kind} {
     switch -- $kind {
-        logic - tie { return "CORE" }
+        logic - latch - tie { return "CORE" }
         tap { return "CORE WELLTAP" }
         fill { return "CORE SPACER" }
         default { error "no LEF class for cell kind '$kind'" }

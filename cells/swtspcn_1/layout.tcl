@@ -1,0 +1,168 @@
+# swtspcn_1 layout: the clock-high-evaluate TSPC dynamic latch of cells/swtspcn_1/swtspcn_1.cdl,
+# 17 sites. Its 14 devices come from the kit's Magic generators, at the schematic's W and L.
+#
+# NMOS row, left to right:
+#   MN3 (0.15/0.13): drain VDD on its left column, source m on its right, gate x.
+#   The stack MN0, MN1, MN2, MN5, MN4 (0.74/0.13, five fingers in one Activ, gates kept apart):
+#     columns x, m, f, VSS, n2, qi; gates A, B, CLK, x, CLK.
+#   MN6 (0.30/0.13): VSS, gate qi, drain qb.   MN7 (0.15/0.13): VSS, gate qb, drain qi.
+#   MN8 (0.74/0.13): VSS, gate qb, drain Q.
+# PMOS row: MP0 (x, gate CLK, VDD), MP1 (VDD, gate x, qi), MP2 (VDD, gate qi, qb),
+#   MP3 (VDD, gate qb, qi), MP4 (VDD, gate qb, Q).
+#
+# The ptap1 ring's top strip runs between the rows, so every gate is joined in Metal1, across the
+# channel between the NMOS and the PMOS gate contacts. Where one layer cannot carry the nets in a
+# plane, three short Metal2 straps (each through two or three Via1) and one poly bar do:
+#   - m, the stack's second column, lies between the gate contacts of A and B and reaches MN3's
+#     source only through Metal2, low in the NMOS row (J1);
+#   - CLK joins its two stack gates over the gate of MN5 (x), whose contact reaches x through
+#     Metal2: up to MP1's gate and across to MP0's drain (J2);
+#   - the keeper's cross-coupling: MN7/MP3's drain qi reaches MN6/MP2's gate qi over qb (J3);
+#   - MN7's gate (qb) joins MN8's gate under the row by a GatPoly bar below both Activs (MN7 sits
+#     0.04 higher than the template's NMOS line for the bar's spacing to its Activ, rule Gat.d).
+# MN3's drain takes VDD from a Metal1 column down the cell's left side.
+namespace import swelk::layout::*
+set T swelk::table::t
+
+# Via1 painted 0.20 square at (X, Y): the kit's cut (0.19) with Magic's 0.005 border.
+proc via1_at {x y} { rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] }
+proc m2 {x0 y0 x1 y1} { rect m2 $x0 $y0 $x1 $y1 }
+
+begin swtspcn_1 17
+set rh [expr {[$T row_height] - [$T rail_width] / 2.0}]
+
+# --- NMOS row -------------------------------------------------------------------------------
+set n3 [mos n 0.895 0.15]
+set nc [mos n 2.965 0.74 5 0.13 -strap 0]
+set n6 [mos n 5.145 0.30]
+set n7 [mos n 6.21 0.15 1 0.13 -y0 0.52]
+set n8 [mos n 7.26 0.74]
+lassign [dict get $n3 sd] n3vdd n3m
+lassign [dict get $nc sd] cx cm cf cvss cn2 cqi
+lassign [dict get $nc gates] gA gB gC2 gX5 gC4
+lassign [dict get $n6 sd] n6vss n6qb
+lassign [dict get $n7 sd] n7vss n7qi
+lassign [dict get $n8 sd] n8vss n8q
+lassign [dict get $n3 sd_y] n3y0 n3y1
+lassign [dict get $nc sd_y] cy0 cy1
+lassign [dict get $n6 sd_y] n6y0 n6y1
+lassign [dict get $n7 sd_y] n7y0 n7y1
+lassign [dict get $n8 sd_y] n8y0 n8y1
+# Sources to VSS.
+foreach {x y} [list $cvss $cy0 $n6vss $n6y0 $n7vss $n7y0 $n8vss $n8y0] {
+    m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $y
+}
+
+# --- PMOS row -------------------------------------------------------------------------------
+set p0 [mos p 3.06 0.42]
+set p1 [mos p 4.08 0.84]
+set p2 [mos p 5.145 0.42]
+set p3 [mos p 6.21 0.30]
+set p4 [mos p 7.26 1.12]
+lassign [dict get $p0 sd] p0x p0vdd
+lassign [dict get $p1 sd] p1vdd p1qi
+lassign [dict get $p2 sd] p2vdd p2qb
+lassign [dict get $p3 sd] p3vdd p3qi
+lassign [dict get $p4 sd] p4vdd p4q
+foreach p [list $p0 $p1 $p2 $p3 $p4] x [list $p0vdd $p1vdd $p2vdd $p3vdd $p4vdd] {
+    m1 [expr {$x - 0.13}] [lindex [dict get $p sd_y] 1] [expr {$x + 0.13}] $rh
+}
+
+# --- VDD down to MN3's drain, along the left side --------------------------------------------
+m1 0.35 $n3y0 [expr {$n3vdd + 0.13}] $n3y1
+m1 0.35 $n3y0 0.585 $rh
+
+# --- x ----------------------------------------------------------------------------------------
+# MN3's gate contact joined to the stack's x column, a column up the left and a bar over the A and
+# B pins to MP0's drain.
+m1 0.765 0.845 [expr {$cx + 0.13}] 1.005
+m1 1.10 0.845 1.34 2.39
+m1 1.10 2.23 2.75 2.39
+m1 2.59 2.23 2.75 2.95
+netlabel x 1.10 2.23 1.34 2.39
+
+# --- m: Metal2 from MN3's source to the stack's second column (J1) ---------------------------
+m1 0.96 0.42 1.375 0.665
+m1 [expr {$cm - 0.145}] 0.42 [expr {$cm + 0.145}] 0.70
+via1_at $n3m 0.56
+via1_at $cm 0.56
+m2 [expr {$n3m - 0.15}] 0.46 [expr {$cm + 0.15}] 0.66
+netlabel m [expr {$cm - 0.13}] 0.80 [expr {$cm + 0.13}] 1.0
+netlabel f [expr {$cf - 0.13}] 0.80 [expr {$cf + 0.13}] 1.0
+netlabel n2 [expr {$cn2 - 0.13}] 0.80 [expr {$cn2 + 0.13}] 1.0
+
+# --- A and B: stubs from their gate contacts up to the pins ----------------------------------
+m1 [expr {$gA - 0.13}] 1.36 [expr {$gA + 0.13}] 2.05
+m1 [expr {$gB - 0.13}] 1.36 [expr {$gB + 0.13}] 2.05
+
+# --- CLK: both stack gates, a bar over MN5's gate contact, up to MP0's gate -----------------
+lassign [dict get $p0 gate] p0g0 p0g1 p0g2 p0g3
+m1 2.98 1.36 3.14 $p0g1
+m1 2.98 1.77 [expr {$gC4 + 0.13}] 1.93
+m1 [expr {$gC4 - 0.13}] 1.36 [expr {$gC4 + 0.13}] 1.93
+
+# --- x at MN5's gate and MP1's gate: Metal2 (J2) ---------------------------------------------
+m1 3.32 1.33 3.675 1.59
+via1_at $gX5 1.44
+lassign [dict get $p1 gate] p1g0 p1g1 p1g2 p1g3
+set gX1 [lindex [dict get $p1 gates] 0]
+m1 [expr {$gX1 - 0.25}] 2.265 [expr {$gX1 + 0.15}] 2.49
+via1_at $gX1 2.38
+m1 2.535 2.23 2.745 2.70
+via1_at 2.64 2.55
+m2 2.49 2.28 [expr {$gX1 + 0.15}] 2.65
+m2 [expr {$gX5 - 0.10}] 1.295 [expr {$gX5 + 0.10}] 2.28
+
+# --- qi ---------------------------------------------------------------------------------------
+# The stack's qi column and MP1's drain joined by one column right of the CLK pin; MN6's gate
+# contact on it; MN6/MP2's gate column.
+m1 [expr {$cqi - 0.13}] 0.92 5.275 1.15
+m1 4.42 0.92 4.58 [expr {[lindex [dict get $p1 sd_y] 0] + 0.03}]
+m1 [expr {$p1qi - 0.13}] [lindex [dict get $p1 sd_y] 0] 4.58 [expr {[lindex [dict get $p1 sd_y] 0] + 0.16}]
+lassign [dict get $n6 gate] n6g0 n6g1 n6g2 n6g3
+lassign [dict get $p2 gate] p2g0 p2g1 p2g2 p2g3
+m1 $n6g0 $n6g1 $n6g2 $p2g3
+netlabel qi 4.42 1.6 4.58 1.8
+# MN7/MP3's drain column.
+m1 6.52 $n7y0 6.68 [lindex [dict get $p3 sd_y] 1]
+m1 [expr {$n7qi - 0.13}] $n7y0 6.68 $n7y1
+m1 [expr {$p3qi - 0.13}] [lindex [dict get $p3 sd_y] 0] 6.68 [lindex [dict get $p3 sd_y] 1]
+# ... joined to MN6/MP2's gate column over the qb columns (J3).
+m1 6.52 1.505 6.73 1.795
+via1_at 6.625 1.65
+via1_at [expr {($n6g0 + $n6g2) / 2.0}] 1.65
+m2 [expr {($n6g0 + $n6g2) / 2.0 - 0.15}] 1.55 6.775 1.75
+
+# --- qb ---------------------------------------------------------------------------------------
+# MN6/MP2's drain column, joined low to MN7's gate contact; MN7/MP3's gate column.
+m1 5.455 $n6y0 5.615 [lindex [dict get $p2 sd_y] 1]
+m1 [expr {$n6qb - 0.13}] $n6y0 5.615 $n6y1
+m1 [expr {$p2qb - 0.13}] [lindex [dict get $p2 sd_y] 0] 5.615 [lindex [dict get $p2 sd_y] 1]
+lassign [dict get $n7 gate] n7g0 n7g1 n7g2 n7g3
+lassign [dict get $p3 gate] p3g0 p3g1 p3g2 p3g3
+m1 5.455 $n7g1 $n7g2 $n7g3
+m1 $n7g0 $n7g1 $n7g2 $p3g3
+netlabel qb 5.455 1.6 5.615 1.8
+# MN7's gate and MN8's gate joined by GatPoly under both Activs.
+set g7 [lindex [dict get $n7 gates] 0]
+set g8 [lindex [dict get $n8 gates] 0]
+rect poly [expr {$g7 - 0.065}] 0.22 [expr {$g8 + 0.065}] 0.37
+# MN8/MP4's gate column, left of the Q pin.
+lassign [dict get $n8 gate] n8g0 n8g1 n8g2 n8g3
+lassign [dict get $p4 gate] p4g0 p4g1 p4g2 p4g3
+m1 6.94 $n8g1 $n8g0 $n8g3
+m1 6.94 $n8g1 7.10 $p4g3
+m1 6.94 $p4g1 $p4g0 $p4g3
+
+# --- Q ----------------------------------------------------------------------------------------
+set qx [expr {$g8 + 0.31}]
+m1 $qx [lindex [dict get $n8 sd_y] 0] [expr {$qx + 0.16}] [lindex [dict get $p4 sd_y] 1]
+m1 [expr {$n8q - 0.13}] $n8y0 [expr {$qx + 0.16}] $n8y1
+m1 [expr {$p4q - 0.13}] [lindex [dict get $p4 sd_y] 0] [expr {$qx + 0.16}] [lindex [dict get $p4 sd_y] 1]
+
+# --- pins, in the .subckt order ----------------------------------------------------------------
+pin CLK 8 4 input
+pin A 3 4 input
+pin B 5 4 input
+pin Q 15 4 output
+finish $::env(SWELK_OUT)
