@@ -102,6 +102,11 @@ case "LVS fault: swbuf_4's inner node n1 cut between its stages is caught" -item
     lvs_tests::fault inner_node_cut inner_node_cut.patch swbuf_4 "*don't match*"
 }
 
+case "LVS fault: swtspcn_1's inputs A and B swapped in its layout (A on the lower device of the stack) are caught" \
+    -items {fault.lvs.inputs_swapped} {
+    lvs_tests::fault inputs_swapped lvs_inputs_swapped.patch swtspcn_1 "*don't match*"
+}
+
 case "LVS fault: swfill_2's rails shorted are caught by its in-context LVS" {
     lvs_tests::fault fill_short lvs_fill_rails_shorted.patch swfill_2 "*don't match*"
 }

@@ -229,6 +229,20 @@ case "lef: a wrong CLASS for the cell's kind fails" {
     leftest::fails_with {"*swtap: CLASS 'CORE', its kind tap needs 'CORE WELLTAP'*"} -lef $p -ref $p -cells swtap
 }
 
+case "lef: a latch (swtspcn_1) written with a tap's CLASS fails" {
+    set p [leftest::copy class_latch "MACRO swtspcn_1\n  CLASS CORE ;" "MACRO swtspcn_1\n  CLASS CORE WELLTAP ;"]
+    leftest::fails_with {"*swtspcn_1: CLASS 'CORE WELLTAP', its kind latch needs 'CORE'*"} -lef $p -ref $p -cells swtspcn_1
+}
+
+case "lef: a cell of a kind that has no LEF class fails" {
+    set f [open [file join $leftest::root cells cells.tsv] r]; set t [read $f]; close $f
+    set n [regsub -line {^(swtspcn_1\t)latch\t} $t "\\1nokind\t" t]
+    if {$n != 1} { error "no line of swtspcn_1 of kind latch in the cell list" }
+    set list [file join $leftest::run nokind_cells.tsv]
+    set f [open $list w]; puts -nonewline $f $t; close $f
+    leftest::fails_with {"*swtspcn_1: no LEF class for cell kind 'nokind'*"} -celllist $list -cells swtspcn_1
+}
+
 case "lef: MACROs out of the cell list's order fail" {
     set a [leftest::macro swfill_2]; set b [leftest::macro swfill_4]
     set p [leftest::copy order "$a\n$b" "$b\n$a"]
