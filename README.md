@@ -51,9 +51,11 @@ Since edition 2 of the specification: RC netlists that keep the layout's capacit
 on every cell), input capacitance as a driver sees it (§6.6, checked by the independent bench's own
 delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
 and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
-buffer beside their kit cells (below, "Supply noise"). The latches and the other cells of §4, the
-counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
-list.
+buffer beside their kit cells (below, "Supply noise"). Of item 2, swtspcn_1 is drawn and passes
+the physical gates (DRC alone and in the abutment array, LVS, XOR, extraction with the capacitance
+gate, LEF); its Liberty, Verilog model, datasheet and noise figures are not built yet. The other
+latches and the other cells of §4, the counter block, the other studies of §8 and the fast corner
+are not built yet; they are on the unmet list.
 
 The cells of item 1, beside their kit cells (sizes from the hand-written schematics; figures in each
 cell's datasheet, which names its runs):
@@ -107,6 +109,22 @@ carries that Metal2 as part of the output pin, and the LEF gate follows each pin
 Metal1 through Via1 and Metal2. Every inner net is named by a label (swelk::layout::netlabel;
 swbuf_4's n1): on Magic 8.3.629 the RC extraction leaves out every capacitor of a net without one
 (swbuf_4's n1 lost all of its 2.2 fF), which the capacitance gate catches.
+
+swtspcn_1 (item 2 of §4, kind `latch`) is 17 sites wide. Its schematic has NMOS of three widths
+(0.74, 0.30 and 0.15 um), and two devices of different widths cannot share a contact column: the
+narrower one's gate would stand 0.04 um from the wider one's Activ, where rule Gat.d asks 0.07. So
+its NMOS row is five Activ islands: MN3; one stack of five fingers with their gates kept apart
+(`mos ... -strap 0`: MN0, MN1, MN2, MN5, MN4, columns x, m, f, VSS, n2, qi, gates A, B, CLK, x,
+CLK); MN6; MN7; MN8. With Act.b (0.21 um) between the islands and the ptap1 ring's pSD margin
+(0.46 um from each side, rule pSD.d) they need 7.97 um, more than 16 sites (7.68 um). The 0.15 um
+devices are the generator's dog-bone, whose contact columns and gate contact `mos` returns where
+the generator draws them. One layer of Metal1 cannot carry the cell's nets in a plane, so three
+Metal2 straps through Via1 carry the crossings, all inner nets (LEF OBS): m from MN3's source to the
+stack's second column, which lies between the gate contacts of A and B; x from MN5's gate contact,
+under the Metal1 bar that joins the stack's two CLK gates, to MP1's gate and MP0's drain; and the
+keeper's qi from MN7/MP3's drain to MN6/MP2's gate, over the qb columns. MN7's gate joins MN8's by
+a GatPoly bar under both Activs (MN7 sits 0.04 um above the template's NMOS line, for the bar's
+Gat.d spacing to its Activ). MN3's drain takes VDD from a Metal1 column down the left side.
 
 ## Extraction: the doubled coupling taken out of Magic's RC netlist
 Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresist on`) counts
@@ -202,8 +220,9 @@ run folders.
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
   tests/patches/, each saying in its first lines that it is a deliberate test bug). swbuf_4's inner
   node n1 cut between its stages is caught by its LVS and, on its own extracted copy, by the
-  simulation against the model. Two inputs of an asymmetric cell swapped waits for the first
-  cell with two inputs (swtspcn_1).
+  simulation against the model. swtspcn_1's inputs A and B swapped in its layout (A on the lower
+  device of its stack) are caught by its LVS (tests/patches/lvs_inputs_swapped.patch); the
+  simulation half of that fault waits for swtspcn_1's simulating tests.
 
 ## The routed block: rowcells
 blocks/rowcells/rowcells.v is a structural netlist that, once through the flow, holds every row cell
