@@ -5,8 +5,8 @@ namespace eval lvs_tests {
     variable R [swelk::test::root]
     variable check [file join $R scripts lvs check.tcl]
     variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
-    # The cells with devices (logic and tie), which are checked alone; the others in context.
-    variable logic [concat [exec tclsh [file join $R scripts tables cells.tcl] logic] [exec tclsh [file join $R scripts tables cells.tcl] tie]]
+    # The cells with devices (logic, latch and tie), which are checked alone; the others in context.
+    variable logic [concat {*}[lmap k {logic latch tie} {exec tclsh [file join $R scripts tables cells.tcl] $k}]]
 
     proc kit_log {c} {
         variable B; variable logic
@@ -100,6 +100,11 @@ case "LVS fault: A and Y swapped in swinv_1's .subckt line are caught by LVS alo
 
 case "LVS fault: swbuf_4's inner node n1 cut between its stages is caught" -items {fault.lvs.inner_node_cut} {
     lvs_tests::fault inner_node_cut inner_node_cut.patch swbuf_4 "*don't match*"
+}
+
+case "LVS fault: swtspcn_1's inputs A and B swapped in its layout (A on the lower device of the stack) are caught" \
+    -items {fault.lvs.inputs_swapped} {
+    lvs_tests::fault inputs_swapped lvs_inputs_swapped.patch swtspcn_1 "*don't match*"
 }
 
 case "LVS fault: swfill_2's rails shorted are caught by its in-context LVS" {
