@@ -1,10 +1,10 @@
 # rowcells constraints: the Swelk specification's §7 values, one SDC for every corner.
-# clk is virtual: the block has no register (no sequential cell exists yet); the ports are timed against it.
-create_clock -name clk -period 2.0
+# clk is the clock port: it clocks the swtspcn_1 latches (p0, p2 on clk, p1, p3 on its inverse).
+create_clock -name clk -period 2.0 [get_ports clk]
 set_clock_uncertainty -setup 0.05 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.05 [get_clocks clk]
-set_input_delay 0.4 -clock clk [all_inputs]
+set_input_delay 0.4 -clock clk [all_inputs -no_clocks]
 set_output_delay 0.4 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 set_max_transition 0.3 [current_design]

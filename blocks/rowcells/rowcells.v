@@ -8,9 +8,17 @@
 //  - k0 and k1 have an input tied to a constant (1'b1, 1'b0); Yosys's hilomap in the flow's
 //    synthesis turns each into an output of a swtie (HI, LO). Their outputs are the ports zero
 //    and one;
+//  - a clock port clk and a two-phase chain of swtspcn_1 latches from port d to port q: p0 and p2
+//    on clk, p1 and p3 on clkb, clk inverted by a swinv_1 (ci), so that no data races through two
+//    latches open at once; each latch's B input is the port en. OpenROAD's clock_tree_synthesis
+//    builds the tree of clk with swbuf_4;
 //  - swtap (tap cells) and the fill cells are the flow's (platform/swelk).
 // Every instance reaches an output port: the floorplan step removes logic that reaches none.
-module rowcells (in, out, zero, one);
+module rowcells (clk, d, en, in, q, out, zero, one);
+  input clk;
+  input d;
+  input en;
+  output q;
   input in;
   output [11:0] out;
   output zero;
@@ -46,6 +54,13 @@ module rowcells (in, out, zero, one);
   swinv_4 d9 (.A(m[9]), .Y(out[9]));
   swinv_4 d10 (.A(m[10]), .Y(out[10]));
   swinv_4 d11 (.A(m[11]), .Y(out[11]));
+  wire clkb;
+  wire [2:0] s;
+  swinv_1 ci (.A(clk), .Y(clkb));
+  swtspcn_1 p0 (.CLK(clk), .A(d), .B(en), .Q(s[0]));
+  swtspcn_1 p1 (.CLK(clkb), .A(s[0]), .B(en), .Q(s[1]));
+  swtspcn_1 p2 (.CLK(clk), .A(s[1]), .B(en), .Q(s[2]));
+  swtspcn_1 p3 (.CLK(clkb), .A(s[2]), .B(en), .Q(q));
   swinv_1 k0 (.A(1'b1), .Y(zero));
   swinv_1 k1 (.A(1'b0), .Y(one));
 endmodule

@@ -75,13 +75,20 @@ proc opts {argl flags valued} {
 }
 proc num {v} { if {![string is double -strict $v]} { error "'$v' is not a number" }; return $v }
 sdc alias get_clocks   apply {{args} { return "clock:[lindex $args end]" }}
-sdc alias all_inputs   apply {{args} { return "all_inputs" }}
+sdc alias all_inputs   apply {{args} {
+    if {$args eq "-no_clocks"} { return "all_inputs_no_clocks" }
+    if {[llength $args]} { error "all_inputs $args: only -no_clocks is read here" }
+    return "all_inputs"
+}}
+sdc alias get_ports    apply {{args} { if {[llength $args] != 1} { error "get_ports takes one name here" }; return "port:[lindex $args 0]" }}
 sdc alias all_outputs  apply {{args} { return "all_outputs" }}
 sdc alias current_design apply {{args} { return "design" }}
 sdc alias create_clock apply {{args} {
     lassign [opts $args {} {-name -period -waveform}] o pos
-    if {[llength $pos]} { error "create_clock on a source ($pos): the clock must be virtual" }
-    rec clock [list [dict get $o -name] [num [dict get $o -period]]]
+    if {[llength $pos] > 1 || ([llength $pos] && ![string match port:* [lindex $pos 0]])} {
+        error "create_clock on '$pos': the clock is virtual or on one port"
+    }
+    rec clock [list [dict get $o -name] [num [dict get $o -period]] [lindex $pos 0]]
 }}
 sdc alias set_clock_uncertainty apply {{args} {
     lassign [opts $args {-setup -hold} {}] o pos
@@ -121,8 +128,10 @@ proc same {what have want} {
         lappend problems "$what is '$have', the specification's §7 says $want"
     }
 }
-lassign [one clock] name period
+lassign [one clock] name period source
 if {$name ne $clkname} { lappend problems "clock is '$name', the specification's §7 names '$clkname'" }
+# A clock on a port is the port of its name (the block's clock input); a virtual one has no source.
+if {$source ne "" && $source ne "port:$clkname"} { lappend problems "clock $clkname is on $source, not on the port $clkname" }
 same "clock period" $period [dict get $want period]
 foreach s {setup hold} {
     lassign [one uncertainty_$s] t v
@@ -133,7 +142,12 @@ lassign [one clock_transition] t v
 if {$t ne "clock:$clkname"} { lappend problems "clock transition is not on clock $clkname" }
 same "clock source transition" $v [dict get $want clock_transition]
 lassign [one input_delay] c t v
-if {$c ne $clkname || $t ne "all_inputs"} { lappend problems "input delay is not on all inputs against $clkname" }
+# §7: "input delay (all inputs but clocks)": with the clock on a port, all_inputs -no_clocks; with a
+# virtual clock every input is a data input.
+set want_in [expr {$source ne "" ? "all_inputs_no_clocks" : "all_inputs"}]
+if {$c ne $clkname || ($t ne $want_in && $t ne "all_inputs_no_clocks")} {
+    lappend problems "input delay is not on all inputs but clocks against $clkname ($t)"
+}
 same "input delay" $v [dict get $want input_delay]
 lassign [one output_delay] c t v
 if {$c ne $clkname || $t ne "all_outputs"} { lappend problems "output delay is not on all outputs against $clkname" }

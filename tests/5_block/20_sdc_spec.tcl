@@ -49,7 +49,8 @@ foreach {what from to} {
     "early net derate 0.951"           "-early 0.95 -net_delay"           "-early 0.951 -net_delay"
     "a net derate left out"            "set_timing_derate -early 0.95 -net_delay" ""
     "hold uncertainty left out"        "set_clock_uncertainty -hold 0.05 \[get_clocks clk\]" ""
-    "a clock on a port (not virtual)"  "-period 2.0"                      "-period 2.0 \[get_ports in\]"
+    "the clock on another port"        "\[get_ports clk\]"                "\[get_ports in\]"
+    "input delay on the clock port too" "\[all_inputs -no_clocks\]"      "\[all_inputs\]"
     "an unknown command"               "set_load 0.005"                   "set_lod 0.005"
     "a line cut short"                 "set_max_fanout 8 \[current_design\]" "set_max_fanout 8 \[current_des"
 } {
