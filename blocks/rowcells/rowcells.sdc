@@ -4,6 +4,8 @@ create_clock -name clk -period 2.0 [get_ports clk]
 set_clock_uncertainty -setup 0.05 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.05 [get_clocks clk]
+# The tree is timed propagated after CTS: the clock source transition is the clock port's.
+set_input_transition 0.05 [get_ports clk]
 set_input_delay 0.4 -clock clk [all_inputs -no_clocks]
 set_output_delay 0.4 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]

@@ -100,6 +100,7 @@ sdc alias set_clock_uncertainty apply {{args} {
     foreach s $sides { rec uncertainty_$s [list $target [num $v]] }
 }}
 sdc alias set_clock_transition apply {{args} { lassign [opts $args {-rise -fall -min -max} {}] o pos; rec clock_transition [list [lindex $pos 1] [num [lindex $pos 0]]] }}
+sdc alias set_input_transition apply {{args} { lassign [opts $args {-rise -fall -min -max} {}] o pos; rec input_transition [list [lindex $pos 1] [num [lindex $pos 0]]] }}
 sdc alias set_input_delay  apply {{args} { lassign [opts $args {} {-clock}] o pos; rec input_delay  [list [dict get $o -clock] [lindex $pos 1] [num [lindex $pos 0]]] }}
 sdc alias set_output_delay apply {{args} { lassign [opts $args {} {-clock}] o pos; rec output_delay [list [dict get $o -clock] [lindex $pos 1] [num [lindex $pos 0]]] }}
 sdc alias set_load           apply {{args} { lassign [opts $args {} {}] o pos; rec load [list [lindex $pos 1] [num [lindex $pos 0]]] }}
@@ -141,6 +142,15 @@ foreach s {setup hold} {
 lassign [one clock_transition] t v
 if {$t ne "clock:$clkname"} { lappend problems "clock transition is not on clock $clkname" }
 same "clock source transition" $v [dict get $want clock_transition]
+# A clock on a port: its tree is built and timed propagated, where the source transition is the
+# port's input transition; it must be §7's too.
+if {$source ne ""} {
+    lassign [one input_transition] t v
+    if {$t ne $source} { lappend problems "the clock source transition is not set on $source (set_input_transition)" }
+    same "clock port input transition" $v [dict get $want clock_transition]
+} elseif {[dict exists $got input_transition]} {
+    lappend problems "an input transition is set, but the clock is virtual"
+}
 lassign [one input_delay] c t v
 # §7: "input delay (all inputs but clocks)": with the clock on a port, all_inputs -no_clocks; with a
 # virtual clock every input is a data input.

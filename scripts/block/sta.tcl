@@ -57,6 +57,8 @@ foreach c $corners {
 read_verilog $::env(BLOCK_NETLIST)
 link_design $::env(BLOCK_TOP)
 read_sdc $::env(BLOCK_SDC)
+# After CTS and routing the clock tree is there: time it propagated (its real delays and skew).
+if { $spef ne "" } { set_propagated_clock [all_clocks] }
 foreach c $corners {
   if { $spef ne "" } { read_spef -corner $c $spef }
 }

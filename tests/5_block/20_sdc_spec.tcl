@@ -51,6 +51,8 @@ foreach {what from to} {
     "hold uncertainty left out"        "set_clock_uncertainty -hold 0.05 \[get_clocks clk\]" ""
     "the clock on another port"        "\[get_ports clk\]"                "\[get_ports in\]"
     "input delay on the clock port too" "\[all_inputs -no_clocks\]"      "\[all_inputs\]"
+    "clock port input transition 0.051" "set_input_transition 0.05"       "set_input_transition 0.051"
+    "clock port input transition left out" "set_input_transition 0.05 \[get_ports clk\]" ""
     "an unknown command"               "set_load 0.005"                   "set_lod 0.005"
     "a line cut short"                 "set_max_fanout 8 \[current_design\]" "set_max_fanout 8 \[current_des"
 } {
