@@ -16,8 +16,17 @@
 #    (FUNCTIONAL) gives the same levels with no delay (its output edges at the input's time).
 #    For a tie cell: each output of the model, timed (each corner) and functional, holds the value
 #    of its Liberty function ("1" or "0").
+#    For a latch (bench/latch.tcl reads its Liberty group): the sequence of bench/latch.tcl (each step
+#    one input edge at the reference slew's 50 % time) run on the model at each corner: the output at
+#    the end of every step is the step's level (what the circuit does: at the opening edge Q = A & B,
+#    while the clock is 1 a rising A & B is followed and a falling one is not, while it is 0 Q
+#    holds), and each output edge that a step causes comes the Liberty's delay after the step's
+#    edge, within 0.5 fs: cell_rise and cell_fall of the clock's arc, cell_rise of each data pin's.
+#    The data pins' cell_fall is written to the model but no input edge uses it (a falling A & B
+#    while the clock is 1 does not make Q fall). The functional form: the same levels, each output
+#    edge at its input edge's time. The timing checks: scripts/verilog/latch_checks.tcl.
 # Prints one line a check; exit 1 when any check fails or cannot be made, 0 when all pass.
-source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. bench latch.tcl]
 
 proc main {argv} {
     set o [bench::opts $argv [dict create cell "" model "" libdir "" run "" in "" out ""]]
@@ -75,6 +84,54 @@ proc main {argv} {
                     set ok [expr {$got eq $fn}]
                     if {!$ok} { incr fails }
                     puts "[expr {$ok ? "PASS" : "FAIL"}] $corner function ($form): $pin = $got in the model; Liberty: $pin = $fn"
+                }
+            }
+        }
+    }
+    if {$kind eq "latch"} {
+        set want [lmap st [bench::latch::steps] {lindex $st 2}]
+        foreach corner [swelk::table::corners] {
+            set lpath [bench::liberty_path $corner]
+            if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
+            set lc [bench::lib::cell [bench::lib::read $lpath] $cell]
+            lassign [bench::refpoint $lc] slew load
+            set clk [dict get [bench::latch::pins $lc] clk]
+            foreach form [list SWELK_[string toupper $corner] FUNCTIONAL] {
+                if {$form eq "FUNCTIONAL" && $corner ne [lindex [swelk::table::corners] 0]} continue
+                set shown [expr {$form eq "FUNCTIONAL" ? "functional" : $corner}]
+                set r [bench::latch::vrun [file join $run $shown] $model $cell $lc $slew $load [list $form]]
+                set got [dict get $r level]
+                set bad {}
+                set k 0
+                foreach g $got w $want st [bench::latch::steps] {
+                    incr k
+                    if {$g ne $w} { lappend bad "step $k ([lindex $st 5]): $g" }
+                }
+                if {[llength $bad]} { incr fails }
+                puts "[expr {[llength $bad] ? "FAIL" : "PASS"}] $shown function: the output at the end of each of the [llength $want] steps is [join $got {}] ([join $want {}] expected)[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+                set k 0
+                foreach st [bench::latch::steps] {
+                    lassign $st role lvl q from edge
+                    if {$from ne ""} {
+                        set name [bench::latch::arc_name $lc $k]
+                        set pin [dict get [bench::latch::rolemap $lc] $from]
+                        set tb [expr {$edge eq "rise" ? "cell_rise" : "cell_fall"}]
+                        set lv [expr {$form eq "FUNCTIONAL" ? 0.0 : [bench::latch::delay $lc $pin $tb $slew $load]}]
+                        if {[catch {bench::latch::vdelay $r $k $q} mv]} {
+                            incr fails
+                            puts "FAIL $shown $name (step [expr {$k + 1}]): $mv"
+                        } else {
+                            set ok [expr {abs($mv - $lv) <= 0.5e-6 + 1e-12}]
+                            if {!$ok} { incr fails }
+                            if {$form eq "FUNCTIONAL"} {
+                                puts [format "%s %s %s (step %d): the output edge %.6f ns after the input's (0 expected: no delay)" [expr {$ok ? "PASS" : "FAIL"}] $shown $name [expr {$k + 1}] [expr {$mv == 0 ? 0.0 : $mv}]]
+                            } else {
+                                puts [format "%s %s %s (step %d): model %.6f ns, Liberty %s %.6f ns at (%s ns, %s pF), limit 0.5 fs" \
+                                          [expr {$ok ? "PASS" : "FAIL"}] $shown $name [expr {$k + 1}] $mv $tb $lv $slew $load]
+                            }
+                        }
+                    }
+                    incr k
                 }
             }
         }

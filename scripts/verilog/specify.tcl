@@ -14,9 +14,143 @@
 # first corner's delays are the default; each other corner's are chosen by defining SWELK_<CORNER>
 # (for example +define+SWELK_SLOW).
 # The Liberty files are liberty/<file of the corner table> (or DIR/<same name> with -libdir).
-# A cell of a kind other than logic (tap, fill) has no specify section: its model holds no markers.
+# A cell of a kind other than logic and latch (tie, tap, fill) has no specify section: its model
+# holds no markers.
+# A latch (kind latch; bench/latch.tcl reads its Liberty group): between the markers, inside
+# `ifndef FUNCTIONAL, each corner's figures as specparams (the first corner's by default, another's
+# with SWELK_<CORNER>), from that corner's Liberty at the reference point: tpd_<in>_<out>_<rise|fall>,
+# the cell_rise and cell_fall of each delay arc (the clock's rising_edge arc and each data pin's) at
+# (input slew, load); tsu_<pin>_<edge> and th_<pin>_<edge> (setup_falling, hold_falling),
+# tsur_<pin>_<edge> and thr_<pin>_<edge> (setup_rising, hold_rising, where the Liberty has them),
+# the rise_constraint (edge rise) and fall_constraint (edge fall) tables at (input slew, input slew):
+# the constrained and the related pin both at the reference slew; tw_<clock>_high and _low, the
+# clock's min_pulse_width_high and _low. Then the task swelk_timing_checks, which makes the same
+# checks as code, and the specify block: the path delays, $setuphold (or $setup, $hold) of each data
+# edge against its clock edge with the notifier, conditioned on the other data pin being 1 (only then
+# does a data edge change A & B), and $width of the clock high and low. The model's own always block
+# calls the task and declares the regs notifier and violated. iverilog (13.0) does not run specify
+# timing checks (it prints "Timing checks are not supported"), which is why the checks are also code.
 # Exit 1 with a message on any error (missing file, marker, table, arc or point).
-source [file join [file dirname [file normalize [info script]]] .. .. bench lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. bench latch.tcl]
+
+# The specparams of a latch's Liberty group LC at one corner (a list of lines), and the checks it
+# holds: a list of {pin type edge} (type setup_falling, hold_falling, setup_rising, hold_rising).
+proc latch_params {lc} {
+    lassign [bench::refpoint $lc] slew load
+    set p [bench::latch::pins $lc]
+    set out [dict get $p out]
+    set clk [dict get $p clk]
+    set delays {}
+    foreach from [bench::latch::delay_arcs $lc] {
+        set v {}
+        foreach tb {cell_rise cell_fall} { lappend v [format %.6f [bench::latch::delay $lc $from $tb $slew $load]] }
+        set path [expr {$from eq $clk ? "(posedge $clk => ($out +: [dict get $p expr]))" : "($from => $out)"}]
+        lappend delays "        $path = ([join $v {, }]);"
+    }
+    set lines {}
+    set checks {}
+    foreach d [dict get $p data] {
+        set c [bench::latch::constraints $lc $d $slew]
+        foreach {tt pre} {setup_falling tsu hold_falling th setup_rising tsur hold_rising thr} {
+            if {![dict exists $c $tt]} continue
+            foreach {e v} [dict get $c $tt] {
+                lappend lines "    specparam ${pre}_${d}_$e = [format %.6f $v];"
+                lappend checks [list $d $tt $e]
+            }
+        }
+    }
+    lassign [bench::latch::pulse_widths $lc] hi lo
+    lappend lines "    specparam tw_${clk}_high = [format %.6f $hi];" "    specparam tw_${clk}_low = [format %.6f $lo];"
+    return [list $lines $delays $checks $slew $load]
+}
+
+# The corner-independent part of a latch's generated text: the timing-check task and the specify
+# block, for the pins P (bench::latch::pins) and the checks CHECKS (as latch_params returns them);
+# DELAYS (lines) is the path delays' corner chain, written first in the specify block.
+proc latch_code {p checks delays} {
+    set clk [dict get $p clk]
+    set out [dict get $p out]
+    set data [dict get $p data]
+    set has [dict create]
+    foreach c $checks { dict set has [join $c ,] 1 }
+    # Each check pair: {pin edge clockedge setup-param hold-param}, hold or setup "" when absent.
+    set pairs {}
+    foreach d $data {
+        foreach e {rise fall} {
+            foreach {st ht ce sp hp} {setup_falling hold_falling fall tsu th setup_rising hold_rising rise tsur thr} {
+                set s [dict exists $has $d,$st,$e]
+                set h [dict exists $has $d,$ht,$e]
+                if {$s || $h} { lappend pairs [list $d $e $ce [expr {$s ? "${sp}_${d}_$e" : ""}] [expr {$h ? "${hp}_${d}_$e" : ""}]] }
+            }
+        }
+    }
+    set other [dict create [lindex $data 0] [lindex $data 1] [lindex $data 1] [lindex $data 0]]
+    set L {}
+    lappend L "    // The timing checks as code, those of the specify block below with the same limits: iverilog"
+    lappend L "    // (13.0) does not run specify timing checks. The model's always block calls this task at every"
+    lappend L "    // change of $clk, [join $data {, }] and makes the output unknown when it returns 1 (a violation). A data"
+    lappend L "    // edge counts when it changes [dict get $p expr] (the other data pin is 1). The window (t - setup,"
+    lappend L "    // t + hold) around a clock edge at t, either limit negative or not, is checked at both ends."
+    set vars [list ${clk}_rise ${clk}_fall]
+    foreach d $data { lappend vars ${d}_rise ${d}_fall }
+    foreach v $vars { lappend L "    realtime swelk_t_$v;" }
+    foreach s [list $clk {*}$data] { lappend L "    reg swelk_$s;" }
+    lappend L "    reg swelk_init;"
+    lappend L "    task swelk_timing_checks;" "        output v;" "        begin" "            v = 1'b0;"
+    lappend L "            if (swelk_init !== 1'b1) begin" "                swelk_init = 1'b1;"
+    foreach v $vars { lappend L "                swelk_t_$v = -1.0e9;" }
+    lappend L "            end"
+    lappend L "            if ($clk !== swelk_$clk) begin"
+    foreach ce {rise fall} from {0 1} to {1 0} wother {fall rise} wname {low high} {
+        lappend L "                if (swelk_$clk === 1'b$from && $clk === 1'b$to) begin"
+        lappend L "                    if (\$realtime - swelk_t_${clk}_$wother < tw_${clk}_$wname) v = 1'b1;"
+        foreach pr $pairs {
+            lassign $pr d e pce sp hp
+            if {$pce ne $ce} continue
+            set cond {}
+            if {$sp ne ""} { lappend cond "swelk_t_${d}_$e - \$realtime > -$sp" }
+            if {$hp ne ""} { lappend cond "swelk_t_${d}_$e - \$realtime < $hp" }
+            lappend L "                    if ([join $cond { && }]) v = 1'b1;"
+        }
+        lappend L "                    swelk_t_${clk}_$ce = \$realtime;" "                end"
+    }
+    lappend L "                swelk_$clk = $clk;" "            end"
+    foreach d $data {
+        set o [dict get $other $d]
+        lappend L "            if ($d !== swelk_$d) begin"
+        foreach e {rise fall} from {0 1} to {1 0} {
+            lappend L "                if ($o === 1'b1 && swelk_$d === 1'b$from && $d === 1'b$to) begin"
+            lappend L "                    swelk_t_${d}_$e = \$realtime;"
+            foreach pr $pairs {
+                lassign $pr pd pe ce sp hp
+                if {$pd ne $d || $pe ne $e || $hp eq ""} continue
+                set cond {}
+                if {$sp ne ""} { lappend cond "\$realtime - swelk_t_${clk}_$ce > -$sp" }
+                lappend cond "\$realtime - swelk_t_${clk}_$ce < $hp"
+                lappend L "                    if ([join $cond { && }]) v = 1'b1;"
+            }
+            lappend L "                end"
+        }
+        lappend L "                swelk_$d = $d;" "            end"
+    }
+    lappend L "        end" "    endtask"
+    lappend L "    specify" {*}$delays
+    foreach pr $pairs {
+        lassign $pr d e ce sp hp
+        set dev "[expr {$e eq "rise" ? "posedge" : "negedge"}] $d &&& [dict get $other $d]"
+        set cev "[expr {$ce eq "rise" ? "posedge" : "negedge"}] $clk"
+        if {$sp ne "" && $hp ne ""} {
+            lappend L "        \$setuphold($cev, $dev, $sp, $hp, notifier);"
+        } elseif {$sp ne ""} {
+            lappend L "        \$setup($dev, $cev, $sp, notifier);"
+        } else {
+            lappend L "        \$hold($cev, $dev, $hp, notifier);"
+        }
+    }
+    lappend L "        \$width(posedge $clk, tw_${clk}_high, 0, notifier);" "        \$width(negedge $clk, tw_${clk}_low, 0, notifier);"
+    lappend L "    endspecify"
+    return $L
+}
 
 proc main {argv} {
     set o [bench::opts $argv [dict create cell "" out "" in "" libdir ""]]
@@ -40,7 +174,7 @@ proc main {argv} {
         }
         incr k
     }
-    if {$kind ne "logic"} {
+    if {$kind ni {logic latch}} {
         if {[llength $b] || [llength $e]} { error "$in: a $kind cell's model has no specify section, but markers were found" }
         bench::writefile [dict get $o out] $text
         return
@@ -51,6 +185,8 @@ proc main {argv} {
     set corners [swelk::table::corners]
     set gen {}
     set first 1
+    set lcheck ""
+    set dgen {}
     foreach corner $corners {
         set name [swelk::table::corner $corner liberty]
         if {[dict get $o libdir] ne ""} {
@@ -62,6 +198,24 @@ proc main {argv} {
         }
         set lib [bench::lib::read $path]
         set c [bench::lib::cell $lib $cell]
+        if {$kind eq "latch"} {
+            lassign [latch_params $c] plines dlines checks slew load
+            set p [bench::latch::pins $c]
+            if {$lcheck ne "" && [list $p $checks] ne $lcheck} { error "$path: $cell has other pins or checks than at the first corner" }
+            set lcheck [list $p $checks]
+            set head "    // $corner: $shown, constraints (rise_constraint, fall_constraint) at input slew $slew ns on both pins; min_pulse_width_high and _low"
+            set dhead "        // $corner: $shown, cell_rise and cell_fall at input slew $slew ns, load $load pF"
+            set else "`[expr {[llength $gen] ? "elsif" : "ifdef"}] SWELK_[string toupper $corner]"
+            if {$first} {
+                set default [list $head {*}$plines]
+                set ddefault [list $dhead {*}$dlines]
+            } else {
+                lappend gen $else $head {*}$plines
+                lappend dgen $else $dhead {*}$dlines
+            }
+            set first 0
+            continue
+        }
         lassign [bench::refpoint $c] slew load
         set arcs {}
         foreach pin [bench::lib::groups $c pin] {
@@ -96,7 +250,12 @@ proc main {argv} {
     } else {
         set gen $default
     }
-    set gen [list "`ifndef FUNCTIONAL" "    specify" {*}$gen "    endspecify" "`endif"]
+    if {$kind eq "latch"} {
+        set dgen [expr {[llength $dgen] ? [list {*}$dgen "`else" {*}$ddefault "`endif"] : $ddefault}]
+        set gen [list "`ifndef FUNCTIONAL" {*}$gen {*}[latch_code {*}$lcheck $dgen] "`endif"]
+    } else {
+        set gen [list "`ifndef FUNCTIONAL" "    specify" {*}$gen "    endspecify" "`endif"]
+    }
     set out [list {*}[lrange $lines 0 $b] {*}$gen {*}[lrange $lines $e end]]
     bench::writefile [dict get $o out] [join $out "\n"]
 }

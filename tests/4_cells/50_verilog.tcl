@@ -3,8 +3,9 @@
 # committed model equals the one scripts/verilog/specify.tcl regenerates from the committed Liberty,
 # iverilog compiles it at every corner and in its functional form (FUNCTIONAL), and for a logic
 # cell an iverilog run measures the Liberty's delays at the reference point and the function, and
-# the functional form's function with no delay. Damaged copies go to each case's run folder.
-# Verilator's lint of the models: 52_verilator.tcl.
+# the functional form's function with no delay; for a latch, the function and delays of the
+# sequence of bench/latch.tcl. Damaged copies go to each case's run folder.
+# Verilator's lint of the models: 52_verilator.tcl; a latch's timing checks: 54_latch_model.tcl.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval vtest {
@@ -13,7 +14,7 @@ namespace eval vtest {
 }
 
 foreach c [swelk::table::cellnames] {
-    set items [expr {[swelk::table::cell $c kind] in {logic tie} ? [list cell.$c.verilog] : {}}]
+    set items [expr {[swelk::table::cell $c kind] in {logic tie latch} ? [list cell.$c.verilog] : {}}]
     case "Verilog model of $c: equals the regenerated one, compiles at every corner and in its functional form[expr {[llength $items] ? {, function (and delays) equal the Liberty's} : {}}]" \
         -items $items [string map [list @C@ $c] {
         set out [benchtest::passes verilog/check.tcl -cell @C@ -run [file join $vtest::work @C@]]
