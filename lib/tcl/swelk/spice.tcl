@@ -5,16 +5,21 @@
 #                              .tran line and the option that keep ngspice from steps too short to
 #                              solve; the deck's stimulus must have a corner at [tran_corner TLAST]
 #   tran_corner TLAST          that corner's time (ns)
-#   run DIR NAME DECK NAMES ?OP_FALLBACK?
+#   run DIR NAME DECK NAMES ?OP_FALLBACK? ?OPTIONAL?
 #                              writes DIR/NAME.sp beside a copy of the kit's .spiceinit (one thread),
 #                              runs ngspice in batch and returns a dict NAME -> value of the .measure
 #                              results listed in NAMES; a missing or failed measurement is an error
-#   parse_measures LOG NAMES ?OP_FALLBACK?
+#   parse_measures LOG NAMES ?OP_FALLBACK? ?OPTIONAL?
 #                              the strict parser of run, on a log's text. With OP_FALLBACK 1 (for
 #                              netlists of capacitors only, whose floating nodes make the DC matrix
 #                              singular) the failures of ngspice's gmin and source stepping are
 #                              accepted when its transient operating point then finishes; any other
-#                              failure still is an error
+#                              failure still is an error. OPTIONAL: measurements that may fail
+#                              (a crossing that a failing run of a search never makes: the
+#                              characterizer's constraint searches); ngspice's two lines for such
+#                              a failure ("Error: measure NAME ...", ".measure ... NAME ...
+#                              failed!") are accepted and NAME is left out of the result; any other
+#                              failure, and a NAME of NAMES missing, still is an error
 #   subckt_pins FILE CELL      the pins of the .subckt CELL line of a SPICE or CDL file
 # Needs PDK_ROOT (the folder that holds ihp-sg13g2); sets PDK=ihp-sg13g2 for ngspice.
 package provide swelk::spice 1.0
@@ -120,7 +125,7 @@ proc swelk::spice::spiceinit {dir} {
 }
 
 # Runs one deck; returns the dict of the measurements NAMES (lower case, as ngspice prints them).
-proc swelk::spice::run {dir name deck names {op_fallback 0}} {
+proc swelk::spice::run {dir name deck names {op_fallback 0} {optional {}}} {
     variable kit
     pdk_root
     file mkdir $dir
@@ -136,13 +141,13 @@ proc swelk::spice::run {dir name deck names {op_fallback 0}} {
     if {![file exists $log]} { error "swelk::spice: ngspice wrote no log for $sp: $err" }
     set f [open $log r]; set text [read $f]; close $f
     if {$rc} { error "swelk::spice: ngspice failed on $sp: $err (log $log)" }
-    if {[catch {parse_measures $text $names $op_fallback} res]} { error "swelk::spice: $sp: $res (log $log)" }
+    if {[catch {parse_measures $text $names $op_fallback $optional} res]} { error "swelk::spice: $sp: $res (log $log)" }
     return $res
 }
 
 # Strict: every name must appear once as "name = number"; an ngspice error line, a failed
 # measurement or a name printed twice is an error.
-proc swelk::spice::parse_measures {text names {op_fallback 0}} {
+proc swelk::spice::parse_measures {text names {op_fallback 0} {optional {}}} {
     set found [dict create]
     set op_ok [regexp -line {^Note: Transient op finished successfully\s*$} $text]
     foreach line [split $text "\n"] {
@@ -150,12 +155,16 @@ proc swelk::spice::parse_measures {text names {op_fallback 0}} {
         if {$op_fallback && $op_ok && [regexp {^Warning: (Dynamic gmin stepping|True gmin stepping|source stepping) failed$} $l]} {
             continue
         }
+        if {([regexp -nocase {^error: measure\s+(\S+)\s} $l -> k] || [regexp -nocase {^\.measure\s+\S+\s+(\S+)\s.*\sfailed!$} $l -> k])
+            && [lsearch -exact $optional [string tolower $k]] >= 0} {
+            continue
+        }
         if {[regexp -nocase {^error\M} $l] || [regexp -nocase {\mfailed!?$} $l]} {
             error "ngspice: $l"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)} $l -> k v]} {
             set k [string tolower $k]
-            if {[lsearch -exact $names $k] < 0} continue
+            if {[lsearch -exact $names $k] < 0 && [lsearch -exact $optional $k] < 0} continue
             if {[dict exists $found $k]} { error "measurement $k printed twice" }
             if {![string is double -strict $v]} { error "measurement $k is not a number: '$v'" }
             dict set found $k [expr {double($v)}]
@@ -165,6 +174,9 @@ proc swelk::spice::parse_measures {text names {op_fallback 0}} {
     foreach k $names {
         if {![dict exists $found $k]} { error "measurement $k missing from the log" }
         dict set out $k [dict get $found $k]
+    }
+    foreach k $optional {
+        if {[dict exists $found $k]} { dict set out $k [dict get $found $k] }
     }
     return $out
 }
