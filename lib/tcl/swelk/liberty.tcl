@@ -43,8 +43,24 @@ namespace eval swelk::liberty {
     # Tables of time (ns) and of other figures, by group type.
     variable time_tables {cell_rise cell_fall rise_transition fall_transition}
     variable power_tables {rise_power fall_power}
+    # Constraint tables (ns) of the sequential cells' setup and hold arcs, and the timing types that
+    # hold them.
+    variable constraint_tables {rise_constraint fall_constraint}
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling}
     # Simple attributes that hold a time (ns).
-    variable time_attrs {max_transition default_max_transition}
+    variable time_attrs {max_transition default_max_transition min_pulse_width_high min_pulse_width_low}
+    # Constraint tables' index (Swelk specification, §2: at least 3 x 3): the constrained (data)
+    # pin's slew and the related (clock) pin's slew, the first, middle and last slews of §2's range
+    # (0.0186 to 1.263 ns), each a value of the delay tables' slew index.
+    variable constraint_slews {0.0186 0.3294 1.263}
+    # The searches of the constraints and pulse widths (swelk::liberty::boundary): resolution (ns).
+    variable search_resolution 0.001
+    # The clock slews at which the minimum pulse widths are searched: the two smallest of the slew
+    # index (0.0966 ns is the reference point's, bench/reference.tsv; the block's clock source
+    # transition, 0.05 ns, lies between them). A pulse is measured 50 % to 50 %; with slower edges
+    # the clock stays above the devices' threshold for longer at the same 50 % width, so the
+    # widths needed there are smaller (README, "Liberty entry types").
+    variable pulse_slews {0.0186 0.0966}
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -63,6 +79,47 @@ proc swelk::liberty::mean {xs} {
     set s 0.0
     foreach x $xs { set s [expr {$s + $x}] }
     return [expr {$s / [llength $xs]}]
+}
+
+# The greatest of a list: the minimum pulse width written to Liberty is the greatest of the
+# shortest passing pulses over the output edges and clock slews searched (a pulse of that width
+# comes out right in every one of them).
+proc swelk::liberty::greatest {xs} {
+    if {[llength $xs] == 0} { error "swelk::liberty::greatest: no values" }
+    set m [lindex $xs 0]
+    foreach x [lrange $xs 1 end] { if {$x > $m} { set m $x } }
+    return $m
+}
+
+# The search of a constraint or a pulse width: the value closest to the boundary between failing
+# and passing, on the passing side. TEST is a command prefix: {*}$TEST X returns 1 when the
+# circuit comes out right at X, else 0. PASS is a value expected to pass, FAIL one expected to fail
+# (on either side of PASS): each is tried first, and a bracket end that does not come out as
+# expected is moved away from the other by twice the bracket's width (so the bracket triples),
+# at most MAX_MOVES times, or the search is an error (no boundary is ever assumed). Then bisection until the bracket is no wider
+# than RESOLUTION; the passing end is returned. Passing is taken to be monotonic in X (one boundary
+# in the bracket). For a setup or hold time X is the data edge's distance before or after the clock
+# edge (larger passes); for a pulse width X is the width (wider passes).
+proc swelk::liberty::boundary {test pass fail resolution {max_moves 6}} {
+    if {$resolution <= 0} { error "swelk::liberty::boundary: resolution $resolution is not positive" }
+    if {$pass == $fail} { error "swelk::liberty::boundary: the bracket's ends are equal ($pass)" }
+    set moves 0
+    while {![{*}$test $pass]} {
+        if {[incr moves] > $max_moves} { error "swelk::liberty::boundary: no passing value found (last tried $pass)" }
+        set w [expr {2.0 * ($pass - $fail)}]
+        lassign [list [expr {$pass + $w}] $pass] pass fail
+    }
+    set moves 0
+    while {[{*}$test $fail]} {
+        if {[incr moves] > $max_moves} { error "swelk::liberty::boundary: no failing value found (last tried $fail)" }
+        set w [expr {2.0 * ($fail - $pass)}]
+        lassign [list $fail [expr {$fail + $w}]] pass fail
+    }
+    while {abs($pass - $fail) > $resolution} {
+        set mid [expr {($pass + $fail) / 2.0}]
+        if {[{*}$test $mid]} { set pass $mid } else { set fail $mid }
+    }
+    return $pass
 }
 
 # One secant step towards the load at which the worst transition reaches the target: from two
@@ -217,6 +274,19 @@ proc swelk::liberty::header {corner} {
     lappend L "    index_1 ([qlist $slews]);"
     lappend L "    index_2 ([qlist $kit_loads]);"
     lappend L "  \}"
+    # The sequential cells' setup and hold tables, and the power of a clock edge that changes no
+    # output (by the clock's slew alone).
+    variable constraint_slews
+    lappend L "  lu_table_template (swelk_constraint_3x3) \{"
+    lappend L "    variable_1 : constrained_pin_transition;"
+    lappend L "    variable_2 : related_pin_transition;"
+    lappend L "    index_1 ([qlist $constraint_slews]);"
+    lappend L "    index_2 ([qlist $constraint_slews]);"
+    lappend L "  \}"
+    lappend L "  power_lut_template (swelk_passive_power_7) \{"
+    lappend L "    variable_1 : input_transition_time;"
+    lappend L "    index_1 ([qlist $slews]);"
+    lappend L "  \}"
     return [join $L "\n"]
 }
 
@@ -316,6 +386,103 @@ proc swelk::liberty::arc_cell {d} {
         lappend L [table 8 $t swelk_power_7x7 $s $c [dict get $d $t]]
     }
     lappend L "      \}"
+    lappend L "    \}"
+    lappend L "  \}"
+    return [join $L "\n"]
+}
+
+# A one-dimensional table group (a clock pin's power by its slew): TYPE, TEMPLATE, index, values.
+proc swelk::liberty::table1 {indent type template idx1 row} {
+    set p [string repeat " " $indent]
+    return [join [list "$p$type ($template) \{" "$p  index_1 ([qlist $idx1]);" "$p  values ([qlist $row]);" "$p\}"] "\n"]
+}
+
+# An input pin's head: direction, power pins, capacitances {rise fall}.
+proc swelk::liberty::input_pin_head {pin caps} {
+    lassign $caps cr cf
+    return [list "    pin ($pin) \{" "      direction : input;" "      related_power_pin : VDD;" \
+        "      related_ground_pin : VSS;" "      capacitance : [num [mean [list $cr $cf]]];" \
+        "      rise_capacitance : [num $cr];" "      fall_capacitance : [num $cf];"]
+}
+
+# A latch of Liberty's latch group (a clock-high-evaluate dynamic latch: swtspcn_1). d is a dict:
+#   name area leakage {when value ...} clock (pin) data (pins) output (pin) data_in (expression)
+#   caps {pin {rise fall} ...} mpw_high mpw_low clock_power {rise ROW fall ROW} (by the slew index)
+#   constraints {pin {timing_type table_type matrix ...} ...} (by constraint_slews, data x clock)
+#   maxcap slews loads
+#   clock_arc {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}: Q's edges
+#     from the clock's rising edge (matrices)
+#   data_arcs {pin {cell_rise M rise_transition M rise_power M} ...}: Q's rise from each data pin
+#     while the latch is transparent (matrices); the tables a data arc does not hold are left out
+#     (the precharged logic unit: Q cannot fall from a data pin while the clock is high).
+proc swelk::liberty::latch_cell {d} {
+    variable slews
+    variable constraint_slews
+    set clk [dict get $d clock]
+    set out [dict get $d output]
+    set leak_values {}
+    foreach {when val} [dict get $d leakage] { lappend leak_values $val }
+    set L {}
+    lappend L "  cell ([dict get $d name]) \{"
+    lappend L "    area : [num [dict get $d area]];"
+    lappend L "    cell_leakage_power : [num [mean $leak_values]];"
+    foreach {when val} [dict get $d leakage] {
+        lappend L "    leakage_power () \{" "      value : [num $val];" "      when : \"$when\";" "    \}"
+    }
+    lappend L [pg_pins 4]
+    lappend L "    latch (IQ,IQN) \{" "      enable : \"$clk\";" "      data_in : \"[dict get $d data_in]\";" "    \}"
+    # The clock pin.
+    lappend L {*}[input_pin_head $clk [dict get $d caps $clk]]
+    lappend L "      clock : true;"
+    lappend L "      min_pulse_width_high : [num [dict get $d mpw_high]];"
+    lappend L "      min_pulse_width_low : [num [dict get $d mpw_low]];"
+    lappend L "      internal_power () \{"
+    foreach t {rise_power fall_power} {
+        lappend L [table1 8 $t swelk_passive_power_7 $slews [dict get $d clock_power [lindex [split $t _] 0]]]
+    }
+    lappend L "      \}"
+    lappend L "    \}"
+    # The data pins and their constraints against the clock.
+    foreach pin [dict get $d data] {
+        lappend L {*}[input_pin_head $pin [dict get $d caps $pin]]
+        foreach {type tab m} [dict get $d constraints $pin] {
+            lappend L "      timing () \{" "        related_pin : \"$clk\";" "        timing_type : $type;"
+            lappend L [table 8 $tab swelk_constraint_3x3 $constraint_slews $constraint_slews $m]
+            lappend L "      \}"
+        }
+        lappend L "    \}"
+    }
+    # The output.
+    set s [dict get $d slews]
+    set c [dict get $d loads]
+    lappend L "    pin ($out) \{"
+    lappend L "      direction : output;"
+    lappend L "      related_power_pin : VDD;"
+    lappend L "      related_ground_pin : VSS;"
+    lappend L "      function : \"IQ\";"
+    lappend L "      max_capacitance : [num [dict get $d maxcap]];"
+    lappend L "      timing () \{" "        related_pin : \"$clk\";" "        timing_sense : non_unate;" "        timing_type : rising_edge;"
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        lappend L [table 8 $t swelk_delay_7x7 $s $c [dict get $d clock_arc $t]]
+    }
+    lappend L "      \}"
+    foreach pin [dict get $d data] {
+        lappend L "      timing () \{" "        related_pin : \"$pin\";" "        timing_sense : positive_unate;" "        timing_type : combinational;"
+        foreach t {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict exists $d data_arcs $pin $t]} { lappend L [table 8 $t swelk_delay_7x7 $s $c [dict get $d data_arcs $pin $t]] }
+        }
+        lappend L "      \}"
+    }
+    lappend L "      internal_power () \{" "        related_pin : \"$clk\";"
+    foreach t {rise_power fall_power} { lappend L [table 8 $t swelk_power_7x7 $s $c [dict get $d clock_arc $t]] }
+    lappend L "      \}"
+    foreach pin [dict get $d data] {
+        lappend L "      internal_power () \{" "        related_pin : \"$pin\";"
+        foreach t {rise_power fall_power} {
+            if {[dict exists $d data_arcs $pin $t]} { lappend L [table 8 $t swelk_power_7x7 $s $c [dict get $d data_arcs $pin $t]] }
+        }
+        lappend L "      \}"
+    }
     lappend L "    \}"
     lappend L "  \}"
     return [join $L "\n"]
