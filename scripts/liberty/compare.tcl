@@ -1,6 +1,8 @@
 # Liberty compare gate (Swelk specification, §6.6; limit §10): every figure of the committed file lies
 # within 1 % of the regenerated one, a time within 1 % or 0.0005 ns (0.5 ps); the structure (groups and
 # their names, attributes and their order, index values, table sizes) and every word are identical.
+# Times: the delay, transition and constraint (setup, hold) tables and the time attributes of
+# swelk::liberty (max_transition, default_max_transition, min_pulse_width_high and _low).
 #   tclsh scripts/liberty/compare.tcl COMMITTED REGENERATED
 #   tclsh scripts/liberty/compare.tcl -dirs COMMITTED_DIR REGENERATED_DIR
 #                                 (each core corner's file of tech/corners.tsv, in both folders)
@@ -48,7 +50,7 @@ proc compare {cfile rfile} {
             break
         }
         set gtype [lindex [split [lindex [split $cp /] end] (] 0]
-        set is_time_table [expr {[lsearch -exact $swelk::liberty::time_tables $gtype] >= 0}]
+        set is_time_table [expr {[lsearch -exact [concat $swelk::liberty::time_tables $swelk::liberty::constraint_tables] $gtype] >= 0}]
         switch -- $ck {
             g {
                 if {$cv ne $rv} { lappend diffs "group $cn: name '$cv' against '$rv' ($where)" }
