@@ -7,7 +7,7 @@
 LIB_PAIRS := $(shell tclsh $(ROOT)/scripts/liberty/corners.tcl)
 LIB_CORNERS := $(foreach i,$(shell seq 1 2 $(words $(LIB_PAIRS))),$(word $(i),$(LIB_PAIRS)))
 LIB_FILES_OUT := $(foreach i,$(shell seq 2 2 $(words $(LIB_PAIRS))),$(BUILD)/liberty/$(word $(i),$(LIB_PAIRS)))
-LIB_DEPS := $(ROOT)/scripts/liberty/characterize.tcl $(ROOT)/lib/tcl/swelk/liberty.tcl \
+LIB_DEPS := $(ROOT)/scripts/liberty/characterize.tcl $(ROOT)/scripts/liberty/latch.tcl $(ROOT)/lib/tcl/swelk/liberty.tcl \
             $(ROOT)/lib/tcl/swelk/spice.tcl $(ROOT)/lib/tcl/swelk/table.tcl \
             $(ROOT)/tech/corners.tsv $(ROOT)/tech/template.tsv $(ROOT)/cells/cells.tsv
 

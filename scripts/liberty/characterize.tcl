@@ -12,7 +12,8 @@
 #   -point SLEW LOAD run the timing and power bench of CELL's arc at this one input slew (ns) and
 #                    load (pF) alone (deck point.sp in the run folder) and print its figures, one
 #                    "NAME VALUE" line each, in Liberty units; no Liberty file is written (needs
-#                    -cell, takes no OUTFILE).
+#                    -cell, takes no OUTFILE). For a latch, the clock arc's and each data pin's
+#                    runs (decks point_<pin>.sp), each figure named <pin>_<figure>.
 # Any ngspice run that fails, or any measurement missing from its log, fails the whole run (exit
 # 1, no file written): a table point is never left out or filled in.
 #
@@ -37,6 +38,10 @@
 #   deliver. cell_leakage_power is the mean over the states (the kit's convention).
 # - max_capacitance: swelk::liberty's rule (see max_cap_slew there), found by its find_maxcap:
 #   secant steps on the load at the smallest index slew, at most max_steps runs, to within 0.01 %.
+# - Latches (kind latch: swtspcn_1): the latch group, the clock arc, the data pins' arcs while
+#   transparent, setup and hold tables, minimum pulse widths, the clock's power without an output
+#   edge and leakage of every state, by the benches of scripts/liberty/latch.tcl (its header). Its
+#   max_capacitance is found as for the logic cells, on the clock arc's output edges.
 # - Tie cells (swtie): area, power pins, leakage (a DC point with VDD on, the outputs open) and
 #   each output pin with its constant function ("1", "0"); no arc. Their DC levels are checked by
 #   scripts/pex/tie_levels.tcl, not here.
@@ -113,6 +118,9 @@ proc instance {cell} {
 }
 
 proc num {x} { return [format %.6g $x] }
+
+# The latches' benches (kind latch).
+source [file join $root scripts liberty latch.tcl]
 
 # One (slew, load) point of a single-input arc. Returns a dict of the figures in Liberty units.
 proc point {cell in out sense slew load tag} {
@@ -286,6 +294,14 @@ if {$only ne "" && ![llength $cells]} { fail "no cell $only in cells/cells.tsv" 
 # One point of one arc: its figures, printed.
 if {[llength $one_point]} {
     set c [lindex $cells 0]
+    if {[dict get $c kind] eq "latch"} {
+        if {![dict exists $latch::cells $only]} { fail "-point: latch $only is not described in scripts/liberty/latch.tcl" }
+        lassign $one_point s l
+        if {[catch {latch::point $only $s $l} r]} { fail "$corner: $only: $r" }
+        puts "characterize: $corner: $only, every arc, slew $s ns load $l pF"
+        dict for {k v} $r { puts "$k [num $v]" }
+        exit 0
+    }
     if {[dict get $c kind] ne "logic" || ![dict exists $arcs $only]} { fail "-point: $only has no arc" }
     lassign [dict get $arcs $only] in out_pin function sense
     lassign $one_point s l
@@ -303,6 +319,10 @@ foreach c $cells {
         logic {
             if {![dict exists $arcs $cell]} { fail "logic cell $cell has no arc in scripts/liberty/characterize.tcl" }
             if {[catch {arc_cell $cell} txt]} { fail "$corner: $cell: $txt" }
+        }
+        latch {
+            if {![dict exists $latch::cells $cell]} { fail "latch $cell is not described in scripts/liberty/latch.tcl" }
+            if {[catch {latch::cell $cell} txt]} { fail "$corner: $cell: $txt" }
         }
         tie {
             if {![dict exists $ties $cell]} { fail "tie cell $cell has no outputs in scripts/liberty/characterize.tcl" }
