@@ -107,11 +107,11 @@ proc lt::expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } 
 
 # ---------------------------------------------------------------------------------------------
 # Committed against regenerated, OpenSTA and the checker, at each corner.
-# Every cell with a Liberty item (logic and tie cells) is in each corner's file, so the file's gates
-# are each one's evidence.
+# Every cell with a Liberty item (logic, latch and tie cells) is in each corner's file, so the
+# file's gates are each one's evidence.
 foreach corner {typ slow} {
     set items [list corner.$corner]
-    foreach c [concat [swelk::table::cellnames logic] [swelk::table::cellnames tie]] { lappend items cell.$c.lib_$corner }
+    foreach c [concat [swelk::table::cellnames logic] [swelk::table::cellnames latch] [swelk::table::cellnames tie]] { lappend items cell.$c.lib_$corner }
     case "liberty $corner: committed file equals the regenerated one (1 % or 0.5 ps)" -items $items [list apply {{corner} {
         set out [lt::compare [lt::committed $corner] [lt::regen $corner]]
         lt::expect {[string match "*lib_compare: ok*" $out]} "compare gave no verdict: $out"
@@ -216,7 +216,8 @@ case "liberty: a structural change fails the compare gate (attribute removed, in
     lt::replace_line $c {^\s*fall_capacitance : } {}
     lt::compare_fails $c [lt::regen typ]
     set c [lt::copy typ struct_index]
-    lt::replace_line $c {^\s*index_2 \(} [list {          index_2 ("0.001, 0.0243, 0.0405, 0.0673, 0.112, 0.187, 0.3117");}] 3
+    # The templates' index_2 lines come first (delay, power, constraint); the fourth is cell_rise's own.
+    lt::replace_line $c {^\s*index_2 \(} [list {          index_2 ("0.001, 0.0243, 0.0405, 0.0673, 0.112, 0.187, 0.3117");}] 4
     lt::compare_fails $c [lt::regen typ]
     set c [lt::copy typ struct_word]
     lt::set_attr_value $c timing_sense positive_unate
@@ -295,13 +296,14 @@ case "liberty checker: a table of 4 x 5 fails, 5 x 5 passes (hand-written cases)
     lt::expect {[string match "*4 x 5, smaller than 5 x 5*" $out]} "failed for another reason: $out"
 }
 case "liberty checker: a slew index from 0.0187 ns, or up to 1.262 ns only, fails" {
-    # The template's index lines come first (delay, then power); the third is cell_rise's own.
+    # The templates' index_1 lines come first (delay, power, constraint, a pin's power by its slew);
+    # the fifth is cell_rise's own.
     set c [lt::copy typ slew_lo]
-    lt::replace_line $c {^\s*index_1 \(} [list {          index_1 ("0.0187, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");}] 3
+    lt::replace_line $c {^\s*index_1 \(} [list {          index_1 ("0.0187, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");}] 5
     set out [lt::check_fails $c]
     lt::expect {[string match "*does not cover*" $out]} "failed for another reason: $out"
     set c [lt::copy typ slew_hi]
-    lt::replace_line $c {^\s*index_1 \(} [list {          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.261, 1.262");}] 3
+    lt::replace_line $c {^\s*index_1 \(} [list {          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.261, 1.262");}] 5
     set out [lt::check_fails $c]
     lt::expect {[string match "*does not cover*" $out]} "failed for another reason: $out"
 }
@@ -313,7 +315,7 @@ case "liberty checker: a load index short of max_capacitance, or from above 0.00
     lt::expect {[string match "*below max_capacitance*" $out]} "failed for another reason: $out"
     set c [lt::copy typ load_lo]
     set lines [split [lt::slurp $c] "\n"]
-    set i [lt::find_line $lines {^\s*index_2 \(} 3]
+    set i [lt::find_line $lines {^\s*index_2 \(} 4]
     regsub {"0.001,} [lindex $lines $i] {"0.0011,} l
     lset lines $i $l
     lt::write $c [join $lines "\n"]
@@ -437,4 +439,310 @@ foreach {v side} {1.2631 above 1.2629 below} {
         set out [lt::check_fails $c]
         lt::expect {[string match "*default_max_transition '$v'*" $out]} "failed for another reason: $out"
     }} $v]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Latches (kind latch: swtspcn_1). Until the committed files hold a latch, the gates' new rules are
+# tested on tests/cases/liberty/swtspcn_1_standin_typ.lib: the characterizer's own file of
+# swtspcn_1 at typ from the stand-in netlist of its schematic (its header says so), and on damaged
+# copies of it made in each case's run folder.
+proc lt::latch_file {} { variable root; return [file join $root tests cases liberty swtspcn_1_standin_typ.lib] }
+proc lt::latch_copy {tag} {
+    variable work
+    set dir [file join $work latch_$tag]
+    file delete -force $dir
+    file mkdir $dir
+    set dst [file join $dir [file_of typ]]
+    file copy [latch_file] $dst
+    return $dst
+}
+# The lines of the Nth table group TYPE: {first last} line numbers (0-based), its "{" to its "}".
+proc lt::group_span {lines re {nth 1}} {
+    set i [find_line $lines $re $nth]
+    set depth 0
+    for {set k $i} {$k < [llength $lines]} {incr k} {
+        set l [lindex $lines $k]
+        incr depth [regexp -all {\{} $l]
+        incr depth -[regexp -all {\}} $l]
+        if {$depth == 0} { return [list $i $k] }
+    }
+    error "group at line $i does not close"
+}
+# Removes the Nth group whose first line matches RE.
+proc lt::remove_group {path re {nth 1}} {
+    set lines [split [slurp $path] "\n"]
+    lassign [group_span $lines $re $nth] a b
+    write $path [join [lreplace $lines $a $b] "\n"]
+}
+# Rewrites the Nth TYPE table of PATH with indices I1, I2 and the rows M (lists of numbers).
+proc lt::set_table {path type i1 i2 m {nth 1}} {
+    set lines [split [slurp $path] "\n"]
+    lassign [group_span $lines "^\\s*$type \\(" $nth] a b
+    regexp {^(\s*)} [lindex $lines $a] -> ind
+    set new [list [lindex $lines $a] "$ind  index_1 (\"[join $i1 {, }]\");" "$ind  index_2 (\"[join $i2 {, }]\");" "$ind  values ( \\"]
+    set rows {}
+    foreach r $m { lappend rows "$ind    \"[join $r {, }]\"" }
+    lappend new "[join $rows ", \\\n"] \\" "$ind  );" "$ind\}"
+    write $path [join [lreplace $lines $a $b {*}[split [join $new "\n"] "\n"]] "\n"]
+}
+proc lt::latch_check_fails {path what} {
+    set out [check_fails -corner typ $path]
+    expect {[string match "*$what*" $out]} "the checker failed for another reason than '$what': $out"
+}
+
+case "liberty latch: the stand-in file of swtspcn_1 passes the checker and OpenSTA reads it without warning" {
+    lt::check -corner typ [lt::latch_file]
+    lt::sta [lt::latch_file]
+    set t [lt::slurp [lt::latch_file]]
+    foreach want {{latch (IQ,IQN)} {timing_type : setup_falling;} {timing_type : hold_falling;} {timing_type : setup_rising;}
+                  {timing_type : hold_rising;} {timing_type : rising_edge;} {min_pulse_width_high : } {min_pulse_width_low : }
+                  {lu_table_template (swelk_constraint_3x3)} {clock : true;}} {
+        lt::expect {[string first $want $t] >= 0} "the stand-in file holds no '$want'"
+    }
+}
+
+# The checker's rules of sequential cells, each with a damaged copy that must fail.
+case "liberty checker: a constraint table of 2 x 3 or 3 x 2 fails, 3 x 3 passes" {
+    set c [lt::latch_copy c3x3]
+    lt::set_table $c rise_constraint {0.0186 0.3294 1.263} {0.0186 0.3294 1.263} {{0.1 0.2 0.3} {0.2 0.3 0.4} {0.3 0.4 0.5}}
+    lt::check -corner typ $c
+    set c [lt::latch_copy c2x3]
+    lt::set_table $c rise_constraint {0.0186 1.263} {0.0186 0.3294 1.263} {{0.1 0.2 0.3} {0.3 0.4 0.5}}
+    lt::latch_check_fails $c "2 x 3, smaller than 3 x 3"
+    set c [lt::latch_copy c3x2]
+    lt::set_table $c fall_constraint {0.0186 0.3294 1.263} {0.0186 1.263} {{0.1 0.3} {0.2 0.4} {0.3 0.5}} 2
+    lt::latch_check_fails $c "3 x 2, smaller than 3 x 3"
+    set c [lt::latch_copy crow]
+    lt::set_table $c rise_constraint {0.0186 0.3294 1.263} {0.0186 0.3294 1.263} {{0.1 0.2 0.3} {0.2 0.3} {0.3 0.4 0.5}}
+    lt::latch_check_fails $c "row 2 has 2 values, index_2 has 3"
+}
+foreach {name re repl what} {
+    "constraint template's variables swapped"
+        {^\s*variable_1 : constrained_pin_transition;} {    variable_1 : related_pin_transition;} "not constrained_pin_transition, related_pin_transition"
+    "latch enable on a data pin"
+        {^\s*enable : "CLK";} {      enable : "A";} "names A, which is not a clock pin"
+    "latch data_in naming a pin the cell lacks"
+        {^\s*data_in : } {      data_in : "(A&C)";} "names C, which is not an input pin"
+    "latch data_in naming the clock"
+        {^\s*data_in : } {      data_in : "(A&CLK)";} "names the clock pin CLK"
+    "latch group without enable"
+        {^\s*enable : "CLK";} {} "no enable"
+    "clock pin's clock attribute false"
+        {^\s*clock : true;} {      clock : false;} "clock 'false', not true"
+    "min_pulse_width_high of 0"
+        {^\s*min_pulse_width_high : } {      min_pulse_width_high : 0;} "min_pulse_width_high '0' is not a positive time"
+    "min_pulse_width_low negative"
+        {^\s*min_pulse_width_low : } {      min_pulse_width_low : -0.01;} "min_pulse_width_low '-0.01' is not a positive time"
+    "min_pulse_width_high missing"
+        {^\s*min_pulse_width_high : } {} "clock pin without min_pulse_width_high"
+    "setup arc related to a data pin"
+        {^\s*related_pin : "CLK";} {        related_pin : "B";} "related to 'B', which is not a clock pin"
+    "timing arc related to a pin the cell lacks"
+        {^\s*related_pin : "CLK";} {        related_pin : "D";} "related_pin 'D' is no pin of the cell"
+    "input pin with a combinational arc"
+        {^\s*timing_type : setup_falling;} {        timing_type : combinational;} "is not a setup or hold type"
+    "output function naming no pin or latch name"
+        {^\s*function : "IQ";} {      function : "IQX";} "names IQX, which no pin or latch group"
+} {
+    case "liberty checker: $name fails" [list apply {{re repl what} {
+        set c [lt::latch_copy [string map {" " _} [string range $what 0 20]]]
+        lt::replace_line $c $re [expr {$repl eq "" ? {} : [list $repl]}]
+        lt::latch_check_fails $c $what
+    }} $re $repl $what]
+}
+case "liberty checker: a rising_edge arc related to a data pin fails" {
+    set c [lt::latch_copy rising_edge]
+    set lines [split [lt::slurp $c] "\n"]
+    set i [lt::find_line $lines {^\s*timing_type : rising_edge;}]
+    lt::expect {[string match {*related_pin : "CLK";*} [lindex $lines [expr {$i - 2}]]]} "the rising_edge arc's related_pin is not two lines above"
+    lset lines [expr {$i - 2}] {        related_pin : "A";}
+    lt::write $c [join $lines "\n"]
+    lt::latch_check_fails $c "timing_type rising_edge related to 'A', which is not a clock pin"
+}
+case "liberty checker: a latch group with one name fails" {
+    set c [lt::latch_copy latch_one_name]
+    lt::replace_line $c {^\s*latch \(IQ,IQN\) \{} [list "    latch (IQ) \{"]
+    lt::latch_check_fails $c "names 'IQ', not two"
+}
+case "liberty checker: a missing latch group fails" {
+    set c [lt::latch_copy nolatch]
+    lt::remove_group $c {^\s*latch \(}
+    lt::latch_check_fails $c "no latch group"
+}
+case "liberty checker: a data pin without a hold arc, or without a setup arc, fails" {
+    set c [lt::latch_copy nohold]
+    foreach tt {hold_falling hold_rising} {
+        set lines [split [lt::slurp $c] "\n"]
+        set i [lt::find_line $lines "^\\s*timing_type : $tt;" 2]
+        # The timing group that holds it starts two lines above (timing, related_pin, timing_type).
+        lt::expect {[string match {*timing () \{*} [lindex $lines [expr {$i - 2}]]]} "no timing group two lines above $tt"
+        lassign [lt::group_span $lines {^\s*timing \(\) \{} [llength [lsearch -all -regexp [lrange $lines 0 [expr {$i - 2}]] {^\s*timing \(\) \{}]]] a b
+        lt::write $c [join [lreplace $lines $a $b] "\n"]
+    }
+    lt::latch_check_fails $c "cell swtspcn_1 pin B: no hold arc against a clock pin"
+    set c [lt::latch_copy nosetup]
+    foreach tt {setup_falling setup_rising} {
+        set lines [split [lt::slurp $c] "\n"]
+        set i [lt::find_line $lines "^\\s*timing_type : $tt;" 1]
+        lassign [lt::group_span $lines {^\s*timing \(\) \{} [llength [lsearch -all -regexp [lrange $lines 0 [expr {$i - 2}]] {^\s*timing \(\) \{}]]] a b
+        lt::write $c [join [lreplace $lines $a $b] "\n"]
+    }
+    lt::latch_check_fails $c "cell swtspcn_1 pin A: no setup arc against a clock pin"
+}
+case "liberty checker: a setup arc without a constraint table, and a delay table in a setup arc, fail" {
+    set c [lt::latch_copy notable]
+    lt::remove_group $c {^\s*rise_constraint \(}
+    lt::latch_check_fails $c "setup_falling holds no constraint table"
+    set c [lt::latch_copy delay_in_setup]
+    lt::replace_line $c {^\s*rise_constraint \(swelk_constraint_3x3\) \{} [list "        cell_rise (swelk_constraint_3x3) \{"]
+    lt::latch_check_fails $c "a cell_rise table in a timing group of type 'setup_falling'"
+}
+case "liberty checker: the clock pin's power table by its slew: 4 values, a second index or a load variable fail" {
+    set c [lt::latch_copy power4]
+    set lines [split [lt::slurp $c] "\n"]
+    set i [lt::find_line $lines {^\s*rise_power \(swelk_passive_power_7\) \{}]
+    lset lines [expr {$i + 1}] {          index_1 ("0.0186, 0.0966, 0.174, 1.263");}
+    lset lines [expr {$i + 2}] {          values ("0.001, 0.002, 0.003, 0.004");}
+    lt::write $c [join $lines "\n"]
+    lt::latch_check_fails $c "4 values, fewer than 5"
+    set c [lt::latch_copy power_idx2]
+    lt::replace_line $c {^\s*rise_power \(swelk_passive_power_7\) \{} [list "        rise_power (swelk_passive_power_7) \{" {          index_2 ("0.001, 0.002, 0.003, 0.004, 0.005");}]
+    lt::latch_check_fails $c "an input pin's power table with an index_2"
+    set c [lt::latch_copy power_var]
+    set lines [split [lt::slurp $c] "\n"]
+    set i [lt::find_line $lines {^\s*power_lut_template \(swelk_passive_power_7\) \{}]
+    lset lines [expr {$i + 1}] {    variable_1 : total_output_net_capacitance;}
+    lt::write $c [join $lines "\n"]
+    lt::latch_check_fails $c "variables are not input_transition_time alone"
+}
+case "liberty checker: min_pulse_width on a data pin fails" {
+    set c [lt::latch_copy mpw_data]
+    set lines [split [lt::slurp $c] "\n"]
+    set i [lt::find_line $lines {^\s*pin \(A\) \{}]
+    lt::write $c [join [linsert $lines [expr {$i + 1}] {      min_pulse_width_high : 0.1;}] "\n"]
+    lt::latch_check_fails $c "min_pulse_width_high on a pin that is not a clock pin"
+}
+
+# The compare gate on the new tables and attributes (constraint tables and pulse widths are times:
+# 1 % or 0.5 ps).
+case "liberty compare: a setup table value halved fails; the same file passes" {
+    set c [lt::latch_copy halved]
+    lt::compare $c [lt::latch_file]
+    set v [lt::table_value $c rise_constraint 2 2]
+    lt::expect {abs($v) > 0.002} "setup_falling\[2,2\] = $v ns, too close to 0 for the test"
+    lt::set_table_value $c rise_constraint 2 2 [expr {$v / 2.0}]
+    set out [lt::compare_fails $c [lt::latch_file]]
+    lt::expect {[string match "*rise_constraint*values\\\[2,2\\\]*" $out]} "the gate failed for another reason: $out"
+}
+foreach {what f verdict} {min_pulse_width_high 1.011 fail min_pulse_width_high 0.989 fail min_pulse_width_high 1.009 pass
+                          min_pulse_width_low 0.991 pass min_pulse_width_low 1.011 fail} {
+    case "liberty compare: $what at [format %.1f [expr {($f - 1) * 100}]] % [expr {$verdict eq "fail" ? "fails" : "passes"}]" [list apply {{what f verdict} {
+        set c [lt::latch_copy "${what}_$f"]
+        set v [lt::attr_value $c $what]
+        lt::expect {0.01 * $v > 0.0005} "$what = $v ns: its 1 % is not above 0.5 ps"
+        lt::set_attr_value $c $what [format %.9g [expr {$v * $f}]]
+        if {$verdict eq "fail"} { lt::compare_fails $c [lt::latch_file] } else { lt::compare $c [lt::latch_file] }
+    }} $what $f $verdict]
+}
+foreach {dt verdict} {0.0006 fail -0.0006 fail 0.0004 pass -0.0004 pass} {
+    case "liberty compare: a short setup_rising constraint [expr {$dt > 0 ? "+" : ""}][expr {$dt * 1000}] ps off [expr {$verdict eq "fail" ? "fails" : "passes"}]" [list apply {{dt verdict} {
+        set c [lt::latch_copy "setup_abs_$dt"]
+        # Pin A's setup_rising table: the first fall_constraint; its fast-edges point is short.
+        set v [lt::table_value $c fall_constraint 1 1]
+        lt::expect {0.01 * abs($v) < 0.0005} "setup_rising\[1,1\] = $v ns: its 1 % is not below 0.5 ps"
+        lt::set_table_value $c fall_constraint 1 1 [expr {$v + $dt}]
+        if {$verdict eq "fail"} { lt::compare_fails $c [lt::latch_file] } else { lt::compare $c [lt::latch_file] }
+    }} $dt $verdict]
+}
+foreach {f verdict} {1.011 fail 0.989 fail 1.009 pass 0.991 pass} {
+    case "liberty compare: a long hold constraint at [format %.1f [expr {($f - 1) * 100}]] % [expr {$verdict eq "fail" ? "fails" : "passes"}]" [list apply {{f verdict} {
+        set c [lt::latch_copy "hold_$f"]
+        # The hold_falling table of pin A: the second rise_constraint; its last point (slow data and
+        # clock edges) is the largest in magnitude.
+        set v [lt::table_value $c rise_constraint 3 3 2]
+        lt::expect {0.01 * abs($v) > 0.0005} "hold\[3,3\] = $v ns: its 1 % is not above 0.5 ps"
+        lt::set_table_value $c rise_constraint 3 3 [expr {$v * $f}] 2
+        if {$verdict eq "fail"} { lt::compare_fails $c [lt::latch_file] } else { lt::compare $c [lt::latch_file] }
+    }} $f $verdict]
+}
+
+# Picking rules of the latches, on unequal inputs in both orders.
+case "liberty picking: the minimum pulse width is the greatest of the searched widths, in any order" {
+    foreach xs {{0.1 0.2} {0.2 0.1} {0.15 0.3 0.2} {0.3 0.2 0.15} {0.2 0.15 0.3}} {
+        set g [swelk::liberty::greatest $xs]
+        set want [lindex [lsort -real $xs] end]
+        lt::expect {$g == $want} "greatest of {$xs} is $g, not $want"
+    }
+    lt::expect {[catch {swelk::liberty::greatest {}}]} "greatest of no values did not fail"
+}
+case "liberty picking: the search returns the passing side of the boundary, passing above or below" {
+    set r $swelk::liberty::search_resolution
+    # Passing above 0.1372 (a setup or hold, or a pulse width) and passing below it.
+    set up [swelk::liberty::boundary {apply {{x} {expr {$x >= 0.1372}}}} 1.0 -1.0 $r]
+    lt::expect {$up >= 0.1372 && $up - 0.1372 <= $r} "passing above 0.1372: $up"
+    set down [swelk::liberty::boundary {apply {{x} {expr {$x <= 0.1372}}}} -1.0 1.0 $r]
+    lt::expect {$down <= 0.1372 && 0.1372 - $down <= $r} "passing below 0.1372: $down"
+    # The bracket moves when its ends do not come out as expected: a boundary past either end.
+    set far [swelk::liberty::boundary {apply {{x} {expr {$x >= 2.5}}}} 0.2 0.1 $r]
+    lt::expect {$far >= 2.5 && $far - 2.5 <= $r} "boundary past the passing end: $far"
+    set low [swelk::liberty::boundary {apply {{x} {expr {$x >= -0.7}}}} 0.2 0.1 $r]
+    lt::expect {$low >= -0.7 && $low + 0.7 <= $r} "boundary past the failing end: $low"
+    # Nothing passes, or everything does: an error, never a value.
+    lt::expect {[catch {swelk::liberty::boundary {apply {{x} {expr {0}}}} 0.2 0.1 $r}]} "a search where nothing passes returned a value"
+    lt::expect {[catch {swelk::liberty::boundary {apply {{x} {expr {1}}}} 0.2 0.1 $r}]} "a search where everything passes returned a value"
+}
+case "liberty latch writer: each figure lands on its own edge, pin and level" {
+    set m {{1 2 3 4 5} {1 2 3 4 5} {1 2 3 4 5} {1 2 3 4 5} {1 2 3 4 5}}
+    set c3 {{0.1 0.2 0.3} {0.1 0.2 0.3} {0.1 0.2 0.3}}
+    set d [dict create name x area 1 leakage {CLK&A&B&Q 10 !CLK&!A&!B&!Q 30} clock CLK data {A B} output Q \
+        data_in "(A&B)" caps {CLK {0.003 0.004} A {0.001 0.0012} B {0.0015 0.0011}} mpw_high 0.15 mpw_low 0.12 \
+        clock_power {rise {1 1 1 1 1 1 1} fall {2 2 2 2 2 2 2}} maxcap 0.5 slews {0.0186 0.1 0.3 0.7 1.263} loads {0.001 0.1 0.2 0.3 0.5}]
+    dict set d constraints [dict create A [list setup_falling rise_constraint $c3 hold_falling rise_constraint $c3 \
+        setup_rising fall_constraint $c3 hold_rising fall_constraint $c3] B [list setup_falling rise_constraint $c3 \
+        hold_falling rise_constraint $c3 setup_rising fall_constraint $c3 hold_rising fall_constraint $c3]]
+    set arc [dict create]
+    foreach {t k} {cell_rise 1 cell_fall 2 rise_transition 3 fall_transition 4 rise_power 5 fall_power 6} {
+        dict set arc $t [lrepeat 5 [lrepeat 5 $k]]
+    }
+    dict set d clock_arc $arc
+    dict set d data_arcs [dict create A [dict create cell_rise [lrepeat 5 [lrepeat 5 7]] rise_transition [lrepeat 5 [lrepeat 5 8]] rise_power [lrepeat 5 [lrepeat 5 9]]] \
+        B [dict create cell_rise [lrepeat 5 [lrepeat 5 17]] rise_transition [lrepeat 5 [lrepeat 5 18]] rise_power [lrepeat 5 [lrepeat 5 19]]]]
+    set lib [swelk::liberty::parse "library (x) \{\n[swelk::liberty::latch_cell $d]\n\}\n"]
+    set cell [lindex [swelk::liberty::children $lib g cell] 0]
+    lt::expect {[swelk::liberty::attr $cell cell_leakage_power] == 20} "cell_leakage_power of 10 and 30 is not 20"
+    set pins [dict create]
+    foreach p [swelk::liberty::children $cell g pin] { dict set pins [lindex $p 2] $p }
+    set clk [dict get $pins CLK]
+    foreach {k v} {min_pulse_width_high 0.15 min_pulse_width_low 0.12 rise_capacitance 0.003 fall_capacitance 0.004 capacitance 0.0035} {
+        lt::expect {[swelk::liberty::attr $clk $k] == $v} "CLK $k is [swelk::liberty::attr $clk $k], not $v"
+    }
+    foreach {p cr cf} {A 0.001 0.0012 B 0.0015 0.0011} {
+        lt::expect {[swelk::liberty::attr [dict get $pins $p] rise_capacitance] == $cr && [swelk::liberty::attr [dict get $pins $p] fall_capacitance] == $cf} "pin $p's capacitances are swapped or moved"
+    }
+    set ip [lindex [swelk::liberty::children $clk g internal_power] 0]
+    foreach {t v} {rise_power 1 fall_power 2} {
+        set row [lindex [swelk::liberty::numbers [lindex [swelk::liberty::children [lindex [swelk::liberty::children $ip g $t] 0] c values] 0 2]] 0]
+        lt::expect {[lindex $row 0] == $v} "CLK's $t is [lindex $row 0], not $v"
+    }
+    set q [dict get $pins Q]
+    foreach arc [swelk::liberty::children $q g timing] {
+        set rp [swelk::liberty::attr $arc related_pin]
+        set want [dict get {CLK {cell_rise 1 cell_fall 2 rise_transition 3 fall_transition 4} A {cell_rise 7 rise_transition 8} B {cell_rise 17 rise_transition 18}} $rp]
+        set have {}
+        foreach g [swelk::liberty::children $arc g] {
+            lappend have [lindex $g 1] [lindex [swelk::liberty::numbers [lindex [swelk::liberty::children $g c values] 0 2]] 0 0]
+        }
+        lt::expect {[lsort -stride 2 $have] eq [lsort -stride 2 $want]} "Q's arc from $rp holds {$have}, not {$want}"
+        set tt [expr {$rp eq "CLK" ? "rising_edge non_unate" : "combinational positive_unate"}]
+        lt::expect {"[swelk::liberty::attr $arc timing_type] [swelk::liberty::attr $arc timing_sense]" eq $tt} "Q's arc from $rp is not $tt"
+    }
+}
+case "spice: an optional measurement that fails is left out, a required one still fails" {
+    set log "qend                =  1.200000e+00\nError: measure  dq  trig(TARG) : out of interval\n .measure tran dq trig v(a) val=0.6 rise=1 targ v(q) val=1.08 rise=last failed!\n"
+    set r [swelk::spice::parse_measures $log {qend} 0 {dq}]
+    lt::expect {[dict get $r qend] == 1.2 && ![dict exists $r dq]} "parsed $r"
+    lt::expect {[catch {swelk::spice::parse_measures $log {qend dq}}]} "a failed required measurement passed"
+    lt::expect {[catch {swelk::spice::parse_measures "Error: measure  dx  when : out of interval\n$log" {qend} 0 {dq}}]} "a failed measurement that is not optional passed"
+    set r [swelk::spice::parse_measures "qend = 1.2\ndq = 2.5e-10\n" {qend} 0 {dq}]
+    lt::expect {[dict get $r dq] == 2.5e-10} "an optional measurement that ran was not read: $r"
 }

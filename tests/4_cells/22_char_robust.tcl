@@ -58,6 +58,15 @@ proc cr::figures {out} {
     return $r
 }
 
+# Every "NAME VALUE" line of a -point run.
+proc cr::figures_of {out} {
+    set r [dict create]
+    foreach l [split $out "\n"] {
+        if {[regexp {^(\w+) (\S+)$} $l -> k v] && [string is double -strict $v]} { dict set r $k $v }
+    }
+    return $r
+}
+
 # The deck DECK, that the characterizer wrote, as the characterizer wrote it before the fix of its
 # end time and breakpoints: no minbreak option, no corner of the input after the last measured
 # time, and ".tran 1p <last measured time + 0.1 ns + EXTRA ns> 0 5p". Each edit must apply once.
@@ -158,4 +167,30 @@ case "characterizer options: -netlist with no file, -netlist without -cell, -poi
         cr::expect {[string first $msg $out] >= 0} "[join $args { }]: failed for another reason: $out"
     }
     cr::expect {![file exists $lib]} "a failed run wrote a Liberty file"
+}
+
+# The latch benches (scripts/liberty/latch.tcl) on the stand-in netlist of swtspcn_1's schematic
+# (tests/cases/liberty/swtspcn_1_stand_in.sp): one -point run of every arc measures; the same
+# netlist with a PMOS that pulls node x up while A is low (tests/patches/latch_x_pullup.patch), so
+# that Q follows a falling A with the clock high, stops the characterizer: the Liberty's data arcs
+# hold no fall because the circuit has none, and the bench holds the circuit to that.
+namespace eval cr { variable latchnet [file join [swelk::test::root] tests cases liberty swtspcn_1_stand_in.sp] }
+case "characterizer, latch: a -point run on the stand-in of swtspcn_1 measures every arc; with Q following a falling A (planted) it fails" {
+    set dir [benchtest::dir latch_point]
+    set fig [cr::figures_of [cr::characterize $dir -cell swtspcn_1 -netlist $cr::latchnet -point 0.0966 0.005 typ]]
+    foreach k {CLK_cell_rise CLK_cell_fall CLK_rise_transition CLK_fall_transition CLK_rise_power CLK_fall_power
+               CLK_cap_rise CLK_cap_fall A_cell_rise A_rise_transition A_rise_power A_cap_rise A_cap_fall
+               B_cell_rise B_rise_transition B_rise_power B_cap_rise B_cap_fall} {
+        cr::expect {[dict exists $fig $k] && [dict get $fig $k] > 0} "no positive $k: $fig"
+    }
+    foreach k {A_cell_fall B_cell_fall A_fall_transition B_fall_transition} {
+        cr::expect {![dict exists $fig $k]} "the -point run printed $k, an edge the circuit does not make"
+    }
+    set tree [file join $dir planted]
+    file mkdir [file join $tree tests cases liberty]
+    file copy $cr::latchnet [file join $tree tests cases liberty]
+    swelk::test::apply_patch $tree latch_x_pullup.patch
+    set out [cr::characterize_fails [file join $dir planted_run] -cell swtspcn_1 \
+        -netlist [file join $tree tests cases liberty swtspcn_1_stand_in.sp] -point 0.0966 0.005 typ]
+    cr::expect {[string match "*Q fell to * after A fell with the clock high*" $out]} "the planted run failed for another reason: $out"
 }
