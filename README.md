@@ -286,7 +286,29 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | internal power (rise_power, fall_power) | The same runs. Each output edge has its window: from the start of the input ramp that causes it to the start of the next ramp (or the end). Over the window, the charge drawn from VDD and the charge sunk into VSS, each less the static current (the settled current of the state before the output's 50 % crossing up to it, of the new state after it). The internal energy is VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 (swelk::liberty::internal_energy): the load's charge passes through one supply on each edge, and its switching energy C VDD^2 / 2 is the timing tool's to add. | The same energy from its own runs' charges over each edge's window (no static current taken out: it is far below the switching charge at these points), at the two smallest loads of its five points (the reference point and the first load), where the load's share does not swamp the difference: within 5 %. |
 | leakage (leakage_power of each state, cell_leakage_power) | A DC sweep of the input over its two levels: the power VDD delivers plus the power the input source delivers (it counts with the input held at VDD, where the gate leaks into the input); one leakage_power group a state; cell_leakage_power the mean of the states (the kit's convention). Tap and fill cells: VDD's power at a DC point. | Its own DC deck (bench/dc_levels.sp) at both input levels, the same two powers: each state and the mean within 5 %. |
 | max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
+| latch (latch group, Q's function "IQ"), latches only (swtspcn_1) | Written from the latch's row in scripts/liberty/latch.tcl: enable the clock pin, data_in the function it evaluates while the clock is high ("(A&B)"). The runs below hold the circuit to the one thing this form does not say: a data pin that falls while the clock is high is not followed (node x is precharged and can only fall); a data arc's run in which Q moves more than 0.5 % of VDD after its pin fell with the clock high is an error. | Not written yet (issue 7's independent bench, scripts/bench/). |
+| clock arc (rising_edge, non_unate: cell_rise, cell_fall, rise_transition, fall_transition), latches | One run a table point (7 slews x 7 loads, loads from max_capacitance as below): the clock rises with the data high (Q set to 1) and falls; the data all fall; the clock's ramp of the index slew: Q falls; the clock falls, the data rise, the clock's next ramp: Q rises. Data and the first clock edges are ramps of the smallest index slew, 0.5 to 1 ns from the clock's ramps. 50 % of the clock to 50 % of Q, Q's 20-80 %; Q settled within 0.5 % of VDD at the end of each window, or the run is an error. | Not written yet. |
+| data arcs while transparent (combinational, positive_unate: cell_rise and rise_transition only), latches | One run a pin and table point: the clock high (its rise set Q to 0 with the pin low), the other data pins high, the pin's ramp of the index slew: Q rises. No fall tables: with the clock high Q cannot fall from a data pin (above); the same run lets the pin fall and holds Q at VDD to 1 ns after. Q falls only on the clock's rise (the clock arc), and a falling A & B is timed by the opening edge's constraints below. | Not written yet. |
+| internal power of a latch (Q's groups related to the clock: rise_power, fall_power; to a data pin: rise_power only) | The clock arc's and data arcs' runs, as for the logic cells (each window from the start of the causing ramp to the start of the next one, static current taken out, swelk::liberty::internal_energy). | Not written yet. |
+| clock power without an output edge (the clock pin's internal_power: rise_power, fall_power by the clock's slew alone) | One run a slew (the 7 of the index), the smallest index load: a clock rise and the fall after it with the data low (Q stays 0, node x stays high), and with the data high (Q stays 1; x falls on the rise, is precharged on the fall); each window from its clock ramp's start to the next edge's, Q within 10 % of VDD of its rail throughout; internal_energy with no load; rise_power the mean of the two rises, fall_power of the two falls (swelk::liberty::mean). | Not written yet. |
+| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | Not written yet. |
+| min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). | Not written yet. |
+| leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | Where every node is driven (the clock low, or high with A & B), the DC operating point, the keeper's level set by .nodeset on its node qi (the netlist must hold that node). With the clock high and A & B low, node x keeps its precharge by its charge alone and a DC point does not hold it: those three states are entered as the circuit enters them (a precharge, the data set, the clock's rise) in one transient, the power the mean over the last 1 ns of 5 ns. The power VDD and the inputs held at VDD deliver. | Not written yet. |
+| pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | Not written yet. |
 
+
+The latch's runs (scripts/liberty/latch.tcl) keep these conventions with two differences, both for
+its floating node x. They integrate with Gear's method: with the trapezoidal rule the supply
+currents of swtspcn_1 rang from one time step to the next (+/- 385 nA at typ, with x floating near
+0 V and the clock and A & B high), so a static current read at one time point, as the power's
+leakage correction reads it, was off by that much. And their windows are 2 ns + 2 ramps + 20 ns/pF
+(the logic cells': 60 ns/pF), the settle checks holding each one. A corner of swtspcn_1 takes
+about 9 minutes on one core, two thirds of it the constraint searches (some 740 ngspice runs of
+the 970): 519 s at typ and 518 s at slow for its stand-in netlist (the schematic's devices, no
+parasitics; no layout yet), in `make -j2 -o $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice liberty` with
+that netlist copied to the extraction's path, at commit 7638096 (14.0 min for the whole step, both
+corners of every cell on 2 jobs, on the shared 8-core machine). The extracted netlist's parasitics
+will lengthen each run (swbuf_4 takes 8 times swinv_1's time with 5 times its devices).
 
 The characterizer's largest time step is a twentieth of the input ramp, or 5 ps where that is
 less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
