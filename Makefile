@@ -1,8 +1,9 @@
 # Swelk: builds every cell, view and report into $(BUILD).
 #   make            the whole library (layout, DRC, LVS, XOR, extraction, Liberty, LEF, Verilog,
-#                   datasheets, the block) and the supply-noise report
+#                   datasheets, the block), the supply-noise and the dynamic-hold reports
 #   make test       the tests (tests/run.tcl), after the build
 #   make <step>     one step: layout drc lvs xor pex liberty lef verilog datasheet block noise
+#                   dynamic-hold
 #   make cell-<c>   one cell's layout, DRC and LVS
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2)
@@ -23,8 +24,8 @@ DEVICE_CELLS := $(LOGIC) $(shell tclsh $(ROOT)/scripts/tables/cells.tcl tie)
 export PDK_ROOT BUILD ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 
-.PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block noise
-all: layout drc lvs xor pex liberty lef verilog datasheet block noise
+.PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold
+all: layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold
 
 # The tests run side by side: as many at once as make's own -jN (make -j$(nproc) test), else the
 # runner's default ($SWELK_TEST_JOBS, or the number of cores).
