@@ -226,9 +226,10 @@ proc dh::main {argv} {
     set L {}
     lappend L "# Dynamic hold of $cell" ""
     lappend L "Swelk specification, §5: a dynamic latch states the longest hold time of its dynamic nodes at"
-    lappend L "the slow corner. Made by make dynamic-hold ($cmd) at commit [commit]. Regenerate, never"
-    lappend L "edit: make dynamic-hold-update. Every case and figure is checked by the independent bench"
-    lappend L "scripts/bench/dynamic_hold_check.tcl (leakage current against capacitance, from DC sweeps)." ""
+    lappend L "the slow corner. Made by $cmd (make dynamic-hold; the run line below gives its options) at"
+    lappend L "commit [commit]. Regenerate, never edit: make dynamic-hold-update. Every case and figure is"
+    lappend L "checked by the independent bench scripts/bench/dynamic_hold_check.tcl (the leakage current of"
+    lappend L "the node against its capacitance, from DC sweeps and a slow ramp)." ""
     lappend L "## Conditions" ""
     lappend L "- corner: $corner ([swelk::table::corner $corner mos], [swelk::table::corner $corner vdd] V, [swelk::table::corner $corner temp] C)"
     lappend L "- netlist: [shown $netlist] ([netlist_note $netlist $cell])"
@@ -269,8 +270,14 @@ proc dh::main {argv} {
         lappend L "Held for the whole span of [fmt_time $span]: [join $held {, }]."
     }
     lappend L "A case \"x floats low\" arises only when A & B falls while CLK = 1, which the circuit does not follow"
-    lappend L "(the precharged unit); with A & B falling only while CLK = 0, the cases x floats high and qi kept"
-    lappend L "are the ones that bound the clock."
+    lappend L "(the precharged unit: Q stays 1, as the Verilog model states). With A & B falling only while"
+    set others [lmap r $rows {expr {[string match x_low* [dict get $r name]] ? [continue] : [dict get $r t]}}]
+    if {[llength [lsearch -all -exact $others ""]] == [llength $others]} {
+        lappend L "CLK = 0 those cases do not arise, and every other case held for the whole span: the clock then"
+        lappend L "has no lower bound within it (its rate may go below 1 / (2 x span) = [fmt_rate [expr {1e9 / (2.0 * $span)}]])."
+    } else {
+        lappend L "CLK = 0 those cases do not arise; the other cases that lost their level are listed above."
+    }
     lappend L ""
     writefile [dict get $o out] [join $L "\n"]
 }

@@ -277,7 +277,7 @@ proc main {argv} {
     set tol [dict get $o tol]
     set cell $dc::cell
     # The report's head and conditions.
-    set ok [regexp {Made by make dynamic-hold \(tclsh scripts/bench/dynamic_hold\.tcl\) at commit ([0-9a-f]{7,40})} $text -> commit]
+    set ok [regexp {Made by tclsh scripts/bench/dynamic_hold\.tcl \([^)]*\) at\s+commit ([0-9a-f]{7,40})} $text -> commit]
     dc::report $ok "report" [expr {$ok ? "names its command and commit $commit" : "names no command and commit"}]
     if {![regexp -line {^- corner: (\w+) } $text -> corner]} { error "$rpath states no corner" }
     dc::report [expr {$corner eq "slow"}] "corner" "$corner (the Swelk specification, §5, asks for the slow corner)"
