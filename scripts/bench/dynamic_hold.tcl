@@ -273,8 +273,8 @@ proc dh::main {argv} {
     lappend L "(the precharged unit: Q stays 1, as the Verilog model states). With A & B falling only while"
     set others [lmap r $rows {expr {[string match x_low* [dict get $r name]] ? [continue] : [dict get $r t]}}]
     if {[llength [lsearch -all -exact $others ""]] == [llength $others]} {
-        lappend L "CLK = 0 those cases do not arise, and every other case held for the whole span: the clock then"
-        lappend L "has no lower bound within it (its rate may go below 1 / (2 x span) = [fmt_rate [expr {1e9 / (2.0 * $span)}]])."
+        lappend L "CLK = 0 those cases do not arise, and every other case held for the whole span: the latch then"
+        lappend L "follows clock rates down to 1 / (2 x span) = [fmt_rate [expr {1e9 / (2.0 * $span)}]] at least (a longer span was not simulated)."
     } else {
         lappend L "CLK = 0 those cases do not arise; the other cases that lost their level are listed above."
     }

@@ -1,9 +1,10 @@
 # Dynamic hold of swtspcn_1
 
 Swelk specification, §5: a dynamic latch states the longest hold time of its dynamic nodes at
-the slow corner. Made by make dynamic-hold (tclsh scripts/bench/dynamic_hold.tcl) at commit 3216007b19fe. Regenerate, never
-edit: make dynamic-hold-update. Every case and figure is checked by the independent bench
-scripts/bench/dynamic_hold_check.tcl (leakage current against capacitance, from DC sweeps).
+the slow corner. Made by tclsh scripts/bench/dynamic_hold.tcl (make dynamic-hold; the run line below gives its options) at
+commit 44166f457c5f. Regenerate, never edit: make dynamic-hold-update. Every case and figure is
+checked by the independent bench scripts/bench/dynamic_hold_check.tcl (the leakage current of
+the node against its capacitance, from DC sweeps and a slow ramp).
 
 ## Conditions
 
@@ -41,5 +42,6 @@ after the start edge, so the clock may stay high for less than that, and at 50 %
 follows clock rates down to 8.381 kHz.
 Held for the whole span of 1 ms: x_high_00, x_high_01, x_high_10, x_low_B, qi_kept_0, qi_kept_1.
 A case "x floats low" arises only when A & B falls while CLK = 1, which the circuit does not follow
-(the precharged unit); with A & B falling only while CLK = 0, the cases x floats high and qi kept
-are the ones that bound the clock.
+(the precharged unit: Q stays 1, as the Verilog model states). With A & B falling only while
+CLK = 0 those cases do not arise, and every other case held for the whole span: the clock then
+has no lower bound within it (its rate may go below 1 / (2 x span) = 500 Hz).
