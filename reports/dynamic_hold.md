@@ -2,7 +2,7 @@
 
 Swelk specification, §5: a dynamic latch states the longest hold time of its dynamic nodes at
 the slow corner. Made by tclsh scripts/bench/dynamic_hold.tcl (make dynamic-hold; the run line below gives its options) at
-commit 44166f457c5f. Regenerate, never edit: make dynamic-hold-update. Every case and figure is
+commit 6b80f9f2f1b8. Regenerate, never edit: make dynamic-hold-update. Every case and figure is
 checked by the independent bench scripts/bench/dynamic_hold_check.tcl (the leakage current of
 the node against its capacitance, from DC sweeps and a slow ramp).
 
@@ -43,5 +43,5 @@ follows clock rates down to 8.381 kHz.
 Held for the whole span of 1 ms: x_high_00, x_high_01, x_high_10, x_low_B, qi_kept_0, qi_kept_1.
 A case "x floats low" arises only when A & B falls while CLK = 1, which the circuit does not follow
 (the precharged unit: Q stays 1, as the Verilog model states). With A & B falling only while
-CLK = 0 those cases do not arise, and every other case held for the whole span: the clock then
-has no lower bound within it (its rate may go below 1 / (2 x span) = 500 Hz).
+CLK = 0 those cases do not arise, and every other case held for the whole span: the latch then
+follows clock rates down to 1 / (2 x span) = 500 Hz at least (a longer span was not simulated).
