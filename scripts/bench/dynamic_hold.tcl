@@ -283,6 +283,6 @@ proc dh::main {argv} {
 }
 
 if {[catch {dh::main $argv} err]} {
-    puts stderr "dynamic_hold: $err"
+    puts stderr "dynamic_hold: ERROR: $err"
     exit 1
 }

@@ -30,8 +30,9 @@
 #    with a time has one here within tol (default 0.1) of this bench's time;
 #  - the dynamic hold time equals the least time of the report's own cases (to its printed digits)
 #    and names that case, which is also this bench's least, within tol; the lowest clock rate equals
-#    1 / (2 x that time) (printed digits) and lies within tol of this bench's. A report in which every
-#    case held states the bounds of its span.
+#    1 / (2 x that time) (printed digits), and the high phase it stands for, 1 / (2 x rate), lies
+#    within tol of this bench's least time. A report in which every case held states the bounds of
+#    its span.
 # The tolerance: the two benches agree to about 1 % on the stand-in netlist (the quasi-static
 # integral leaves out only the output stages' nanoseconds and the transient's step error); a factor
 # of 2 either way, or the greatest time of the cases in place of the least, is far past 10 %.
@@ -352,8 +353,10 @@ proc main {argv} {
         set ok [expr {[string is double -strict $fr] && abs($fr - $want) <= 0.5e-5 * $want && $frc eq $rcase}]
         dc::report $ok "lowest clock rate" "report $fr Hz ($frc); 1 / (2 x [bench::g $rmin] ns) = [bench::g $want] Hz"
         if {$bmin ne ""} {
+            # Held to the tolerance through the high phase it stands for, 1 / (2 rate), as the time is.
             set bw [expr {1e9 / (2.0 * $bmin)}]
-            dc::report [expr {[string is double -strict $fr] && abs($fr - $bw) <= $tol * $bw}] "lowest clock rate, bench" "report $fr Hz, bench [bench::g $bw] Hz, limit [expr {$tol * 100}] %"
+            set ok [expr {[string is double -strict $fr] && $fr > 0 && abs(1e9 / (2.0 * $fr) - $bmin) <= $tol * $bmin}]
+            dc::report $ok "lowest clock rate, bench" "report $fr Hz, bench [bench::g $bw] Hz; limit: 1 / (2 x rate) within [expr {$tol * 100}] % of the bench's [bench::g $bmin] ns"
         }
     }
     if {$dc::fails} { puts "dynamic_hold_check: $dc::fails check(s) failed"; exit 1 }
