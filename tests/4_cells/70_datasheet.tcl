@@ -12,8 +12,13 @@ namespace eval dstest {
     variable sheet [file join [swelk::test::root] cells swinv_1 datasheet.md]
 }
 
+# A latch's datasheet also states its minimum pulse widths and its dynamic hold (Swelk
+# specification, §5): its case is evidence for the dynamic-hold item too (the figures themselves:
+# tests/4_cells/84_dynamic_hold.tcl; the latch's own gate cases: 72_datasheet_latch.tcl).
 foreach c [swelk::table::cellnames] {
-    case "datasheet of $c: every figure equals its Liberty file and names its run" -items [list cell.$c.datasheet] [string map [list @C@ $c] {
+    set items [list cell.$c.datasheet]
+    if {[swelk::table::cell $c kind] eq "latch"} { lappend items cell.$c.dynamic_hold }
+    case "datasheet of $c: every figure equals its Liberty file and names its run" -items $items [string map [list @C@ $c] {
         set out [benchtest::passes datasheet/check.tcl -cell @C@]
         puts [string trim $out]
     }]
