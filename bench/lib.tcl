@@ -750,6 +750,9 @@ proc bench::refpoint {libcell} {
     set si [reference slew_point]; set li [reference load_point]
     set idx {}
     foreach pin [lib::groups $libcell pin] {
+        # The output pins' tables: an input pin's internal power (a latch's clock power with no
+        # output change) is a one-dimensional table of its own slew.
+        if {[lib::attr $pin direction] ne "output"} continue
         foreach t [concat [lib::groups $pin timing] [lib::groups $pin internal_power]] {
             foreach tb {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
                 foreach g [lib::groups $t $tb] {

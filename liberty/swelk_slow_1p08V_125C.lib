@@ -438,6 +438,398 @@ library (swelk_slow_1p08V_125C) {
       function : "0";
     }
   }
+  cell (swtspcn_1) {
+    area : 41.1264;
+    cell_leakage_power : 3.35705e+06;
+    leakage_power () {
+      value : 1012.19;
+      when : "!CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 490.202;
+      when : "!CLK&!A&!B&Q";
+    }
+    leakage_power () {
+      value : 1090.16;
+      when : "!CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 568.16;
+      when : "!CLK&!A&B&Q";
+    }
+    leakage_power () {
+      value : 1012.21;
+      when : "!CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 490.211;
+      when : "!CLK&A&!B&Q";
+    }
+    leakage_power () {
+      value : 1093.18;
+      when : "!CLK&A&B&!Q";
+    }
+    leakage_power () {
+      value : 571.191;
+      when : "!CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 647.69;
+      when : "CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 159.236;
+      when : "CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 4.02708e+07;
+      when : "CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 6668.87;
+      when : "CLK&A&!B&!Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "(A&B)";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00373;
+      rise_capacitance : 0.00360273;
+      fall_capacitance : 0.00385727;
+      clock : true;
+      min_pulse_width_high : 0.277277;
+      min_pulse_width_low : 0.204083;
+      internal_power () {
+        rise_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00714226, 0.00675369, 0.00634315, 0.00602637, 0.00596094, 0.00614972, 0.00674269");
+        }
+        fall_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00224638, 0.00214793, 0.00212421, 0.00212411, 0.0021778, 0.00234107, 0.0027477");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0015428;
+      rise_capacitance : 0.00131373;
+      fall_capacitance : 0.00177188;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.281575, 0.267705, 0.654609", \
+            "0.415059, 0.393887, 0.733298", \
+            "0.666094, 0.620895, 0.891017" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.255178, -0.248828, -0.438675", \
+            "-0.39236, -0.379489, -0.567477", \
+            "-0.648819, -0.610189, -0.784246" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0440771, -0.101064, -0.0941719", \
+            "-0.165869, -0.231005, -0.272087", \
+            "-0.436406, -0.447829, -0.567936" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0738657, 0.155309, 0.225053", \
+            "0.207041, 0.273998, 0.355763", \
+            "0.524639, 0.512405, 0.62912" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00163946;
+      rise_capacitance : 0.00148349;
+      fall_capacitance : 0.00179543;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.303873, 0.290078, 0.704375", \
+            "0.418916, 0.401058, 0.735974", \
+            "0.633938, 0.595916, 0.830598" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.278091, -0.27272, -0.482296", \
+            "-0.396495, -0.386418, -0.564731", \
+            "-0.61585, -0.584208, -0.722709" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.038373, -0.0925781, -0.0765625", \
+            "-0.136553, -0.161345, -0.135598", \
+            "-0.343766, -0.261382, -0.155817" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0619997, 0.138481, 0.19978", \
+            "0.178454, 0.217316, 0.255403", \
+            "0.440067, 0.358303, 0.313685" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.200105;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.484325, 0.562611, 0.609277, 0.684822, 0.810274, 1.01862, 1.36536", \
+            "0.514147, 0.59246, 0.639111, 0.714643, 0.840088, 1.04843, 1.39518", \
+            "0.539683, 0.618001, 0.664643, 0.740183, 0.865629, 1.07398, 1.42073", \
+            "0.586731, 0.665041, 0.711679, 0.787207, 0.912652, 1.121, 1.46776", \
+            "0.664175, 0.742499, 0.789141, 0.864662, 0.990104, 1.19846, 1.54522", \
+            "0.776358, 0.85464, 0.901268, 0.976776, 1.1022, 1.31055, 1.65731", \
+            "0.922129, 1.0004, 1.04699, 1.12248, 1.24789, 1.45622, 1.80295" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0445917, 0.124917, 0.186589, 0.291489, 0.469366, 0.766879, 1.263", \
+            "0.0450283, 0.12504, 0.186621, 0.291504, 0.46938, 0.766886, 1.26301", \
+            "0.044965, 0.12503, 0.186632, 0.291509, 0.469379, 0.766886, 1.26301", \
+            "0.0450221, 0.125024, 0.186637, 0.291501, 0.469377, 0.76689, 1.26301", \
+            "0.0449648, 0.125037, 0.186644, 0.291515, 0.469379, 0.766889, 1.26301", \
+            "0.0450344, 0.125046, 0.186627, 0.2915, 0.469379, 0.766886, 1.26302", \
+            "0.045047, 0.125032, 0.186656, 0.291512, 0.469375, 0.766893, 1.26301" \
+          );
+        }
+        cell_fall (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.305239, 0.382701, 0.424883, 0.490597, 0.597911, 0.775404, 1.07055", \
+            "0.34192, 0.419301, 0.461457, 0.527152, 0.634461, 0.811958, 1.10711", \
+            "0.382118, 0.459442, 0.50158, 0.567269, 0.674581, 0.852082, 1.14724", \
+            "0.466453, 0.543722, 0.585842, 0.651528, 0.758849, 0.936361, 1.23153", \
+            "0.628699, 0.70588, 0.747989, 0.813689, 0.921038, 1.09859, 1.39378", \
+            "0.919824, 0.997157, 1.03929, 1.10505, 1.21245, 1.39004, 1.68528", \
+            "1.44488, 1.52236, 1.56451, 1.63028, 1.73771, 1.91538, 2.21067" \
+          );
+        }
+        fall_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0464303, 0.113275, 0.161131, 0.242798, 0.382965, 0.619579, 1.01551", \
+            "0.0467402, 0.113412, 0.161226, 0.242837, 0.382983, 0.619588, 1.01552", \
+            "0.0467582, 0.113429, 0.161241, 0.242841, 0.382985, 0.619586, 1.01551", \
+            "0.0467932, 0.11346, 0.161262, 0.242853, 0.382988, 0.619587, 1.01551", \
+            "0.0468823, 0.113553, 0.161289, 0.242877, 0.382993, 0.619593, 1.01552", \
+            "0.0474772, 0.113856, 0.161554, 0.243016, 0.383066, 0.619609, 1.01552", \
+            "0.0480602, 0.114194, 0.161708, 0.243091, 0.383073, 0.619626, 1.01554" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.462697, 0.540934, 0.587567, 0.663062, 0.788438, 0.996675, 1.34327", \
+            "0.49883, 0.577097, 0.623712, 0.699195, 0.824565, 1.0328, 1.37939", \
+            "0.53386, 0.612126, 0.658746, 0.734228, 0.859598, 1.06783, 1.41442", \
+            "0.599942, 0.678216, 0.724832, 0.800311, 0.925679, 1.13391, 1.4805", \
+            "0.706119, 0.784379, 0.830983, 0.906458, 1.03183, 1.24007, 1.58666", \
+            "0.850971, 0.929235, 0.975838, 1.05131, 1.17668, 1.38492, 1.73151", \
+            "1.03363, 1.11189, 1.15847, 1.23394, 1.3593, 1.56755, 1.91415" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.044591, 0.124917, 0.186589, 0.291489, 0.469366, 0.766879, 1.263", \
+            "0.0450363, 0.125039, 0.186623, 0.2915, 0.46938, 0.766888, 1.26301", \
+            "0.0450198, 0.12504, 0.186623, 0.291505, 0.46938, 0.766887, 1.26301", \
+            "0.0448846, 0.125011, 0.186636, 0.29151, 0.469377, 0.766888, 1.26301", \
+            "0.0450234, 0.125024, 0.186641, 0.291504, 0.469376, 0.76689, 1.26301", \
+            "0.0450711, 0.125057, 0.18663, 0.291505, 0.469381, 0.766889, 1.26301", \
+            "0.0450942, 0.125063, 0.186642, 0.291504, 0.469381, 0.76689, 1.26301" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.485431, 0.563658, 0.610284, 0.685767, 0.811125, 1.01933, 1.36587", \
+            "0.517803, 0.59606, 0.642663, 0.718133, 0.843485, 1.05169, 1.39823", \
+            "0.547649, 0.625903, 0.672504, 0.747976, 0.873325, 1.08152, 1.42806", \
+            "0.603613, 0.681866, 0.728477, 0.803943, 0.929286, 1.13748, 1.484", \
+            "0.696254, 0.774494, 0.821084, 0.896538, 1.02187, 1.23006, 1.57656", \
+            "0.819819, 0.898048, 0.944624, 1.02006, 1.14537, 1.35353, 1.69999", \
+            "0.957029, 1.03524, 1.08179, 1.1572, 1.28248, 1.49059, 1.83698" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0445972, 0.124915, 0.186589, 0.291488, 0.469365, 0.766878, 1.263", \
+            "0.0450244, 0.125024, 0.186637, 0.291502, 0.469376, 0.76689, 1.26301", \
+            "0.0450351, 0.125031, 0.186634, 0.291498, 0.469378, 0.76689, 1.26301", \
+            "0.0450068, 0.125038, 0.186626, 0.291506, 0.46938, 0.766886, 1.26301", \
+            "0.0450292, 0.125027, 0.18664, 0.291504, 0.469376, 0.76689, 1.26301", \
+            "0.0450593, 0.125046, 0.186647, 0.291506, 0.469377, 0.766891, 1.26301", \
+            "0.0450498, 0.125043, 0.18666, 0.291516, 0.469375, 0.766891, 1.26301" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0280458, 0.0283283, 0.0284312, 0.0285306, 0.028609, 0.0286514, 0.0285787", \
+            "0.0278512, 0.0281313, 0.028234, 0.0283313, 0.0284105, 0.0284576, 0.0284267", \
+            "0.0276826, 0.0279618, 0.0280643, 0.0281618, 0.0282394, 0.0282893, 0.0282836", \
+            "0.027429, 0.0277064, 0.027808, 0.0279042, 0.02798, 0.028031, 0.0280497", \
+            "0.0274138, 0.0276882, 0.0277879, 0.0278824, 0.027957, 0.0280057, 0.0280347", \
+            "0.0281342, 0.0284058, 0.0285032, 0.0285948, 0.0286669, 0.0287136, 0.0287408", \
+            "0.0303632, 0.0306285, 0.0307227, 0.0308117, 0.0308824, 0.030928, 0.0309532" \
+          );
+        }
+        fall_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0179521, 0.0183207, 0.0184354, 0.0185237, 0.0185797, 0.0186103, 0.0186211", \
+            "0.017965, 0.0183186, 0.0184299, 0.0185159, 0.0185706, 0.0186012, 0.0186119", \
+            "0.0184628, 0.0188078, 0.0189159, 0.0190005, 0.0190553, 0.0190857, 0.0190958", \
+            "0.020036, 0.0203697, 0.020474, 0.0205576, 0.0206134, 0.020644, 0.0206534", \
+            "0.023374, 0.0236848, 0.0237845, 0.0238689, 0.0239288, 0.0239634, 0.0239748", \
+            "0.029464, 0.0297439, 0.029839, 0.0299237, 0.0299887, 0.0300288, 0.0300435", \
+            "0.0404795, 0.0407302, 0.0408186, 0.0409022, 0.0409711, 0.0410173, 0.041035" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0111815, 0.00883401, 0.00737, 0.00493241, 0.000797096, -0.00615729, -0.0178723", \
+            "0.0114225, 0.00906928, 0.00760405, 0.00516315, 0.0010231, -0.00593283, -0.0176204", \
+            "0.0114762, 0.00912235, 0.00765644, 0.00521505, 0.00107469, -0.00587896, -0.0175426", \
+            "0.0112395, 0.00888428, 0.00741791, 0.00497545, 0.000834125, -0.00611893, -0.0177588", \
+            "0.010847, 0.00848944, 0.00702181, 0.00457764, 0.000435217, -0.00651929, -0.0181476", \
+            "0.0103179, 0.00795847, 0.00648839, 0.00404292, -0.000101543, -0.00705724, -0.0186858", \
+            "0.00973203, 0.00736884, 0.00589803, 0.00344988, -0.000695443, -0.00765249, -0.0192843" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          values ( \
+            "0.0270895, 0.0273698, 0.0274726, 0.027571, 0.0276473, 0.0276878, 0.0276119", \
+            "0.027101, 0.02738, 0.0274815, 0.0275791, 0.0276548, 0.0277003, 0.0276659", \
+            "0.027094, 0.0273722, 0.0274735, 0.0275703, 0.0276459, 0.0276932, 0.0276836", \
+            "0.0271263, 0.0274033, 0.027504, 0.0275996, 0.027674, 0.0277225, 0.0277374", \
+            "0.0275212, 0.0277953, 0.0278944, 0.0279882, 0.0280615, 0.0281089, 0.0281354", \
+            "0.0283561, 0.0286275, 0.0287244, 0.0288158, 0.0288877, 0.0289341, 0.0289606", \
+            "0.0302275, 0.0304936, 0.0305881, 0.0306772, 0.0307478, 0.0307943, 0.0308217" \
+          );
+        }
+      }
+    }
+  }
   cell (swtap) {
     area : 4.8384;
     cell_leakage_power : 0;

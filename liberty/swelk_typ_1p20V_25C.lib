@@ -438,6 +438,398 @@ library (swelk_typ_1p20V_25C) {
       function : "0";
     }
   }
+  cell (swtspcn_1) {
+    area : 41.1264;
+    cell_leakage_power : 6.76836e+06;
+    leakage_power () {
+      value : 189.033;
+      when : "!CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 133.854;
+      when : "!CLK&!A&!B&Q";
+    }
+    leakage_power () {
+      value : 201.099;
+      when : "!CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 145.92;
+      when : "!CLK&!A&B&Q";
+    }
+    leakage_power () {
+      value : 187.712;
+      when : "!CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 132.537;
+      when : "!CLK&A&!B&Q";
+    }
+    leakage_power () {
+      value : 200.11;
+      when : "!CLK&A&B&!Q";
+    }
+    leakage_power () {
+      value : 144.935;
+      when : "!CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 210.632;
+      when : "CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : -77.8195;
+      when : "CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 8.12147e+07;
+      when : "CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 4125.34;
+      when : "CLK&A&!B&!Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "(A&B)";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00394028;
+      rise_capacitance : 0.00382434;
+      fall_capacitance : 0.00405622;
+      clock : true;
+      min_pulse_width_high : 0.178006;
+      min_pulse_width_low : 0.157031;
+      internal_power () {
+        rise_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0093912, 0.00833009, 0.00780226, 0.00758849, 0.00770533, 0.00834078, 0.0100788");
+        }
+        fall_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00277775, 0.00264694, 0.00264343, 0.00270024, 0.0028943, 0.0033857, 0.00457759");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00159975;
+      rise_capacitance : 0.00132707;
+      fall_capacitance : 0.00187244;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.182013, 0.213701, 0.595656", \
+            "0.31168, 0.326788, 0.673528", \
+            "0.524453, 0.510275, 0.845862" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.167445, -0.188658, -0.335057", \
+            "-0.300107, -0.311422, -0.476226", \
+            "-0.516366, -0.502915, -0.705224" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.038373, -0.0740625, -0.0474687", \
+            "-0.155068, -0.198224, -0.219454", \
+            "-0.325391, -0.400548, -0.520873" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0549992, 0.114565, 0.144362", \
+            "0.178936, 0.224587, 0.268582", \
+            "0.522449, 0.440065, 0.553775" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00174076;
+      rise_capacitance : 0.0015886;
+      fall_capacitance : 0.00189293;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.187717, 0.220645, 0.610969", \
+            "0.288535, 0.303227, 0.586103", \
+            "0.421859, 0.405901, 0.602279" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.172744, -0.19565, -0.342477", \
+            "-0.276867, -0.28658, -0.404663", \
+            "-0.411595, -0.396004, -0.488437" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0326689, -0.0640332, -0.0313906", \
+            "-0.123438, -0.108588, -0.0606621", \
+            "-0.277156, -0.142734, -0.0158997" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0468887, 0.100007, 0.125269", \
+            "0.149475, 0.152406, 0.160897", \
+            "0.419706, 0.21767, 0.15363" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.31088;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.303779, 0.378539, 0.42399, 0.498452, 0.622626, 0.82923, 1.17335", \
+            "0.329319, 0.404122, 0.449554, 0.523996, 0.648163, 0.85477, 1.1989", \
+            "0.350879, 0.425685, 0.471115, 0.545563, 0.669733, 0.876341, 1.22048", \
+            "0.386916, 0.461701, 0.507127, 0.581579, 0.705756, 0.912372, 1.25652", \
+            "0.439192, 0.513967, 0.559388, 0.633836, 0.758011, 0.964631, 1.30879", \
+            "0.508437, 0.583212, 0.628618, 0.703057, 0.827226, 1.03384, 1.37798", \
+            "0.585804, 0.660557, 0.705945, 0.780369, 0.904524, 1.11111, 1.45521" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0281784, 0.113369, 0.177077, 0.283946, 0.463657, 0.763391, 1.263", \
+            "0.0287641, 0.113434, 0.177112, 0.283967, 0.463665, 0.763403, 1.26301", \
+            "0.0288738, 0.113467, 0.177103, 0.283952, 0.463674, 0.763397, 1.263", \
+            "0.0287497, 0.113455, 0.177104, 0.283965, 0.463674, 0.763401, 1.26301", \
+            "0.0287232, 0.113443, 0.177107, 0.283958, 0.463677, 0.763403, 1.26301", \
+            "0.028898, 0.113474, 0.177105, 0.283953, 0.463674, 0.763398, 1.26301", \
+            "0.0289938, 0.113487, 0.17712, 0.283962, 0.463673, 0.763402, 1.263" \
+          );
+        }
+        cell_fall (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.189427, 0.259318, 0.296965, 0.357024, 0.456394, 0.621449, 0.896236", \
+            "0.226673, 0.296494, 0.334116, 0.394162, 0.493529, 0.658585, 0.933373", \
+            "0.266531, 0.336299, 0.37392, 0.433969, 0.533342, 0.698401, 0.973192", \
+            "0.343435, 0.413134, 0.45076, 0.510825, 0.610215, 0.775287, 1.05009", \
+            "0.481633, 0.551439, 0.589113, 0.649207, 0.748622, 0.913714, 1.18853", \
+            "0.728823, 0.798693, 0.836364, 0.896485, 0.995933, 1.16107, 1.4359", \
+            "1.18046, 1.25045, 1.28813, 1.34828, 1.44775, 1.61292, 1.88777" \
+          );
+        }
+        fall_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.029145, 0.0939733, 0.139902, 0.21797, 0.35092, 0.573973, 0.946257", \
+            "0.029675, 0.0941369, 0.139965, 0.217997, 0.350938, 0.573987, 0.946267", \
+            "0.0296731, 0.0941472, 0.139979, 0.217997, 0.35094, 0.573986, 0.946267", \
+            "0.029604, 0.094129, 0.14, 0.218011, 0.350935, 0.573987, 0.946264", \
+            "0.0300687, 0.0943348, 0.140101, 0.218063, 0.350953, 0.573984, 0.946267", \
+            "0.0303836, 0.0944523, 0.140143, 0.218066, 0.350974, 0.574003, 0.946283", \
+            "0.0307815, 0.0945901, 0.140203, 0.218102, 0.350962, 0.573992, 0.946273" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.297899, 0.372621, 0.41805, 0.492477, 0.616601, 0.823132, 1.16715", \
+            "0.334788, 0.409561, 0.454965, 0.529376, 0.65349, 0.860017, 1.20403", \
+            "0.369729, 0.444506, 0.489909, 0.56432, 0.688433, 0.89496, 1.23898", \
+            "0.431051, 0.50582, 0.55122, 0.625634, 0.749749, 0.956273, 1.30029", \
+            "0.520345, 0.595094, 0.640494, 0.714907, 0.839022, 1.04555, 1.38956", \
+            "0.642719, 0.717484, 0.762876, 0.837282, 0.961394, 1.16792, 1.51192", \
+            "0.793146, 0.86787, 0.913258, 0.987662, 1.11177, 1.31829, 1.66228" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0281828, 0.113367, 0.177077, 0.283945, 0.463657, 0.763391, 1.263", \
+            "0.0288296, 0.113436, 0.177113, 0.283966, 0.463666, 0.763402, 1.26301", \
+            "0.0288686, 0.113449, 0.177113, 0.283963, 0.463669, 0.763402, 1.26301", \
+            "0.0288169, 0.113466, 0.177093, 0.283958, 0.463674, 0.763398, 1.263", \
+            "0.0287269, 0.113488, 0.177107, 0.283958, 0.463674, 0.763397, 1.263", \
+            "0.0289149, 0.113467, 0.177114, 0.283961, 0.463672, 0.763401, 1.26301", \
+            "0.0287769, 0.113462, 0.17711, 0.283967, 0.463674, 0.763402, 1.26301" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.303532, 0.378252, 0.423679, 0.498103, 0.622224, 0.828755, 1.17278", \
+            "0.333813, 0.40857, 0.453975, 0.528384, 0.652496, 0.859021, 1.20304", \
+            "0.360753, 0.43553, 0.480929, 0.555339, 0.679449, 0.885971, 1.22999", \
+            "0.407019, 0.48176, 0.527159, 0.601569, 0.72568, 0.932198, 1.27621", \
+            "0.469528, 0.544273, 0.589666, 0.664069, 0.788173, 0.994685, 1.33868", \
+            "0.539477, 0.614207, 0.659585, 0.733982, 0.858081, 1.06458, 1.40855", \
+            "0.580864, 0.655584, 0.700945, 0.775325, 0.899408, 1.10588, 1.44979" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0281685, 0.11337, 0.177078, 0.283946, 0.463657, 0.763392, 1.263", \
+            "0.0287109, 0.113444, 0.177111, 0.283967, 0.46367, 0.763402, 1.26301", \
+            "0.0288795, 0.113466, 0.177105, 0.283954, 0.463673, 0.763398, 1.26301", \
+            "0.0287409, 0.113451, 0.177104, 0.283965, 0.463674, 0.763401, 1.26301", \
+            "0.0287326, 0.113461, 0.177108, 0.283959, 0.463673, 0.763399, 1.26301", \
+            "0.0287986, 0.113473, 0.177099, 0.283962, 0.463676, 0.7634, 1.26301", \
+            "0.0289847, 0.113487, 0.17712, 0.283963, 0.463672, 0.763401, 1.26301" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0355082, 0.0359487, 0.0360769, 0.036182, 0.0362544, 0.0363006, 0.0363264", \
+            "0.0351162, 0.0355511, 0.0356775, 0.0357812, 0.0358525, 0.0358992, 0.0359266", \
+            "0.0347935, 0.0352269, 0.0353536, 0.0354558, 0.0355271, 0.0355715, 0.0355996", \
+            "0.0345955, 0.0350243, 0.0351496, 0.0352513, 0.035321, 0.035365, 0.035393", \
+            "0.0350785, 0.0355028, 0.0356262, 0.0357255, 0.0357933, 0.0358349, 0.0358607", \
+            "0.0372129, 0.0376285, 0.0377485, 0.0378462, 0.0379127, 0.0379522, 0.0379749", \
+            "0.0423995, 0.0428, 0.0429164, 0.0430128, 0.0430808, 0.043121, 0.0431417" \
+          );
+        }
+        fall_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0220107, 0.0225923, 0.0227119, 0.0227929, 0.0228422, 0.0228707, 0.0228864", \
+            "0.0225207, 0.0230697, 0.0231855, 0.0232661, 0.0233156, 0.0233433, 0.023358", \
+            "0.0239463, 0.0244783, 0.024593, 0.0246738, 0.0247241, 0.0247526, 0.0247668", \
+            "0.027107, 0.0276074, 0.0277227, 0.0278077, 0.0278624, 0.0278947, 0.0279094", \
+            "0.0330244, 0.0334797, 0.0335954, 0.033686, 0.0337484, 0.0337848, 0.033803", \
+            "0.0438139, 0.0442246, 0.0443392, 0.0444346, 0.0445043, 0.0445478, 0.044569", \
+            "0.063603, 0.0639671, 0.0640781, 0.0641769, 0.0642532, 0.0643037, 0.0643282" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0108831, 0.00532576, 0.00180746, -0.00406074, -0.013949, -0.0304771, -0.058056", \
+            "0.0112249, 0.0056519, 0.00213083, -0.00374456, -0.0136434, -0.0301901, -0.0577969", \
+            "0.0111024, 0.00552766, 0.0020064, -0.00386784, -0.0137687, -0.030316, -0.057923", \
+            "0.010609, 0.00503253, 0.00151011, -0.00436592, -0.0142675, -0.0308144, -0.0584212", \
+            "0.0099387, 0.0043656, 0.000842218, -0.00503731, -0.0149382, -0.0314868, -0.0590965", \
+            "0.00926586, 0.00368132, 0.000156101, -0.00572246, -0.015626, -0.0321765, -0.0597822", \
+            "0.00887854, 0.00329102, -0.000237411, -0.00611643, -0.0160212, -0.0325723, -0.0601834" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          values ( \
+            "0.0342244, 0.0346626, 0.0347897, 0.0348933, 0.0349647, 0.0350077, 0.0350306", \
+            "0.0342618, 0.0346949, 0.0348208, 0.0349231, 0.0349931, 0.0350359, 0.035059", \
+            "0.0342955, 0.0347276, 0.0348533, 0.0349549, 0.0350238, 0.0350659, 0.03509", \
+            "0.0347204, 0.0351491, 0.0352735, 0.0353742, 0.0354426, 0.035484, 0.0355084", \
+            "0.0355393, 0.0359604, 0.036083, 0.0361826, 0.0362501, 0.0362907, 0.0363154", \
+            "0.0373288, 0.0377455, 0.0378652, 0.0379629, 0.0380303, 0.0380695, 0.0380944", \
+            "0.0409528, 0.0413559, 0.0414723, 0.0415692, 0.0416379, 0.0416794, 0.041704" \
+          );
+        }
+      }
+    }
+  }
   cell (swtap) {
     area : 4.8384;
     cell_leakage_power : 0;

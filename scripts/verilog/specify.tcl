@@ -43,7 +43,13 @@ proc latch_params {lc} {
     set delays {}
     foreach from [bench::latch::delay_arcs $lc] {
         set v {}
-        foreach tb {cell_rise cell_fall} { lappend v [format %.6f [bench::latch::delay $lc $from $tb $slew $load]] }
+        set tm [bench::lib::timing $lc $out $from]
+        foreach tb {cell_rise cell_fall} {
+            # A data arc without cell_fall: the precharged latch does not follow a falling input
+            # while transparent (the model neither), so the path has its rise delay alone.
+            if {$from ne $clk && $tb eq "cell_fall" && ![llength [bench::lib::groups $tm cell_fall]]} continue
+            lappend v [format %.6f [bench::latch::delay $lc $from $tb $slew $load]]
+        }
         set path [expr {$from eq $clk ? "(posedge $clk => ($out +: [dict get $p expr]))" : "($from => $out)"}]
         lappend delays "        $path = ([join $v {, }]);"
     }
