@@ -9,8 +9,11 @@
 //    synthesis turns each into an output of a swtie (HI, LO). Their outputs are the ports zero
 //    and one;
 //  - a clock port clk and a two-phase chain of swtspcn_1 latches from port d to port q: p0 and p2
-//    on clk, p1 and p3 on clkb, clk inverted by a swinv_1 (ci), so that no data races through two
-//    latches open at once; each latch's B input is the port en. OpenROAD's clock_tree_synthesis
+//    on clk, p1 on clkb, clk inverted by a swinv_1 (ci), so that no data races through two
+//    latches open at once; each latch's B input is the port en. The chain ends on a latch of clk,
+//    which launches q on clk's rise (a latch of clkb would launch it 1 ns later, on clk's fall, and
+//    leave too little of the cycle before the output delay: -0.48 ns of setup slack at slow in a
+//    run with four latches); OpenROAD's clock_tree_synthesis
 //    builds the tree of clk with swbuf_4;
 //  - swtap (tap cells) and the fill cells are the flow's (platform/swelk).
 // Every instance reaches an output port: the floorplan step removes logic that reaches none.
@@ -55,12 +58,11 @@ module rowcells (clk, d, en, in, q, out, zero, one);
   swinv_4 d10 (.A(m[10]), .Y(out[10]));
   swinv_4 d11 (.A(m[11]), .Y(out[11]));
   wire clkb;
-  wire [2:0] s;
+  wire [1:0] s;
   swinv_1 ci (.A(clk), .Y(clkb));
   swtspcn_1 p0 (.CLK(clk), .A(d), .B(en), .Q(s[0]));
   swtspcn_1 p1 (.CLK(clkb), .A(s[0]), .B(en), .Q(s[1]));
-  swtspcn_1 p2 (.CLK(clk), .A(s[1]), .B(en), .Q(s[2]));
-  swtspcn_1 p3 (.CLK(clkb), .A(s[2]), .B(en), .Q(q));
+  swtspcn_1 p2 (.CLK(clk), .A(s[1]), .B(en), .Q(q));
   swinv_1 k0 (.A(1'b1), .Y(zero));
   swinv_1 k1 (.A(1'b0), .Y(one));
 endmodule
