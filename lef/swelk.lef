@@ -273,23 +273,30 @@ MACRO swtspcn_1
   CLASS CORE ;
   FOREIGN swtspcn_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 8.160 BY 5.040 ;
+  SIZE 9.600 BY 5.040 ;
   SYMMETRY X Y ;
   SITE swelk_site ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.3055 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.835 1.360 3.140 1.520 ;
-        RECT 3.855 1.360 4.115 1.730 ;
-        RECT 2.980 1.520 3.140 1.770 ;
-        RECT 3.855 1.730 4.240 1.770 ;
-        RECT 2.980 1.770 4.240 1.930 ;
-        RECT 2.980 1.930 3.140 2.300 ;
-        RECT 3.920 1.930 4.240 2.050 ;
-        RECT 2.930 2.300 3.190 2.460 ;
+        RECT 0.765 0.830 1.025 1.120 ;
+        RECT 0.815 1.120 0.975 2.300 ;
+        RECT 4.275 1.360 4.580 1.520 ;
+        RECT 5.295 1.360 5.555 1.730 ;
+        RECT 4.420 1.520 4.580 1.770 ;
+        RECT 5.295 1.730 5.680 1.770 ;
+        RECT 4.420 1.770 5.680 1.930 ;
+        RECT 4.420 1.930 4.580 2.300 ;
+        RECT 5.295 1.930 5.680 1.940 ;
+        RECT 5.360 1.940 5.680 2.050 ;
+        RECT 0.765 2.300 1.025 2.460 ;
+        RECT 4.370 2.300 4.630 2.460 ;
+      LAYER Metal2 ;
+        RECT 0.745 0.875 5.525 1.075 ;
+        RECT 5.325 1.075 5.525 1.945 ;
     END
   END CLK
   PIN A
@@ -298,8 +305,8 @@ MACRO swtspcn_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 1.360 2.075 1.730 ;
-        RECT 1.520 1.730 2.075 2.050 ;
+        RECT 3.255 1.360 3.515 1.730 ;
+        RECT 2.960 1.730 3.515 2.050 ;
     END
   END A
   PIN B
@@ -308,8 +315,8 @@ MACRO swtspcn_1
     ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.325 1.360 2.585 1.730 ;
-        RECT 2.325 1.730 2.800 2.050 ;
+        RECT 3.765 1.360 4.025 1.730 ;
+        RECT 3.765 1.730 4.240 2.050 ;
     END
   END B
   PIN Q
@@ -318,11 +325,11 @@ MACRO swtspcn_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.385 0.550 7.730 1.150 ;
-        RECT 7.570 1.150 7.730 1.730 ;
-        RECT 7.280 1.730 7.730 2.050 ;
-        RECT 7.570 2.050 7.730 2.670 ;
-        RECT 7.385 2.670 7.730 3.650 ;
+        RECT 8.825 0.550 9.170 1.150 ;
+        RECT 9.010 1.150 9.170 1.730 ;
+        RECT 8.720 1.730 9.170 2.050 ;
+        RECT 9.010 2.050 9.170 2.670 ;
+        RECT 8.825 2.670 9.170 3.650 ;
     END
   END Q
   PIN VDD
@@ -331,14 +338,15 @@ MACRO swtspcn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 0.475 0.740 0.635 ;
-        RECT 0.350 0.635 0.585 4.800 ;
-        RECT 3.185 2.670 3.445 4.800 ;
-        RECT 3.695 2.670 3.955 4.800 ;
-        RECT 4.760 2.670 5.020 4.800 ;
-        RECT 5.825 2.670 6.085 4.800 ;
-        RECT 6.875 2.670 7.135 4.800 ;
-        RECT 0.000 4.800 8.160 5.280 ;
+        RECT 1.545 0.475 1.860 0.635 ;
+        RECT 1.545 0.635 1.705 4.800 ;
+        RECT 0.510 2.670 0.770 4.800 ;
+        RECT 4.625 2.670 4.885 4.800 ;
+        RECT 5.135 2.670 5.395 4.800 ;
+        RECT 6.200 2.670 6.460 4.800 ;
+        RECT 7.265 2.670 7.525 4.800 ;
+        RECT 8.315 2.670 8.575 4.800 ;
+        RECT 0.000 4.800 9.600 5.280 ;
     END
   END VDD
   PIN VSS
@@ -347,55 +355,65 @@ MACRO swtspcn_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.240 8.160 0.240 ;
-        RECT 3.090 0.240 3.350 1.150 ;
-        RECT 4.760 0.240 5.020 0.710 ;
-        RECT 5.795 0.240 6.055 0.675 ;
-        RECT 6.875 0.240 7.135 1.150 ;
+        RECT 0.000 -0.240 9.600 0.240 ;
+        RECT 0.300 0.240 0.740 0.635 ;
+        RECT 4.530 0.240 4.790 1.150 ;
+        RECT 6.200 0.240 6.460 0.710 ;
+        RECT 7.235 0.240 7.495 0.675 ;
+        RECT 8.315 0.240 8.575 1.150 ;
+        RECT 0.300 0.635 0.585 1.980 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.960 0.420 1.375 0.665 ;
-      RECT 2.055 0.420 2.345 0.700 ;
-      RECT 6.365 0.515 6.680 0.675 ;
-      RECT 1.560 0.550 1.820 0.845 ;
-      RECT 2.580 0.550 2.840 1.150 ;
-      RECT 3.600 0.550 3.860 1.150 ;
-      RECT 4.110 0.550 4.370 0.920 ;
-      RECT 5.270 0.550 5.615 0.710 ;
-      RECT 6.520 0.675 6.680 1.505 ;
-      RECT 2.070 0.700 2.330 1.150 ;
-      RECT 5.455 0.710 5.615 0.885 ;
-      RECT 0.765 0.845 1.820 1.005 ;
-      RECT 5.455 0.885 6.340 1.045 ;
-      RECT 4.110 0.920 5.275 1.150 ;
-      RECT 1.100 1.005 1.340 2.230 ;
-      RECT 1.560 1.005 1.820 1.150 ;
-      RECT 5.455 1.045 5.615 2.670 ;
-      RECT 6.080 1.045 6.340 2.460 ;
-      RECT 4.420 1.150 4.580 2.670 ;
-      RECT 5.015 1.150 5.275 2.460 ;
-      RECT 3.320 1.330 3.675 1.590 ;
-      RECT 6.940 1.360 7.390 1.520 ;
-      RECT 6.520 1.505 6.730 1.795 ;
-      RECT 6.940 1.520 7.100 2.300 ;
-      RECT 6.520 1.795 6.680 2.670 ;
-      RECT 1.100 2.230 2.750 2.390 ;
-      RECT 3.830 2.265 4.230 2.490 ;
-      RECT 6.940 2.300 7.390 2.460 ;
-      RECT 2.535 2.390 2.750 2.670 ;
-      RECT 2.535 2.670 2.935 2.700 ;
-      RECT 4.205 2.670 4.580 2.830 ;
-      RECT 5.270 2.670 5.615 2.950 ;
-      RECT 6.335 2.670 6.680 2.830 ;
-      RECT 2.590 2.700 2.935 2.950 ;
-      RECT 4.205 2.830 4.465 3.370 ;
+      RECT 2.080 0.420 2.495 0.665 ;
+      RECT 3.495 0.420 3.785 0.700 ;
+      RECT 1.050 0.475 1.365 0.635 ;
+      RECT 7.805 0.515 8.120 0.675 ;
+      RECT 3.000 0.550 3.260 0.845 ;
+      RECT 4.020 0.550 4.280 1.150 ;
+      RECT 5.040 0.550 5.300 1.150 ;
+      RECT 5.550 0.550 5.810 0.920 ;
+      RECT 6.710 0.550 7.055 0.710 ;
+      RECT 1.205 0.635 1.365 1.355 ;
+      RECT 7.960 0.675 8.120 1.505 ;
+      RECT 3.510 0.700 3.770 1.150 ;
+      RECT 6.895 0.710 7.055 0.885 ;
+      RECT 1.885 0.845 2.145 1.005 ;
+      RECT 2.540 0.845 3.260 1.005 ;
+      RECT 6.895 0.885 7.780 1.045 ;
+      RECT 5.550 0.920 6.715 1.150 ;
+      RECT 1.910 1.005 2.120 1.645 ;
+      RECT 2.540 1.005 2.780 2.230 ;
+      RECT 3.000 1.005 3.260 1.150 ;
+      RECT 6.895 1.045 7.055 2.670 ;
+      RECT 7.520 1.045 7.780 2.460 ;
+      RECT 5.860 1.150 6.020 2.670 ;
+      RECT 6.455 1.150 6.715 2.460 ;
+      RECT 4.760 1.330 5.115 1.590 ;
+      RECT 1.155 1.355 1.365 1.645 ;
+      RECT 8.380 1.360 8.830 1.520 ;
+      RECT 7.960 1.505 8.170 1.795 ;
+      RECT 8.380 1.520 8.540 2.300 ;
+      RECT 1.205 1.645 1.365 2.670 ;
+      RECT 7.960 1.795 8.120 2.670 ;
+      RECT 2.540 2.230 4.190 2.390 ;
+      RECT 5.270 2.265 5.670 2.490 ;
+      RECT 8.380 2.300 8.830 2.460 ;
+      RECT 3.975 2.390 4.190 2.670 ;
+      RECT 1.020 2.670 1.365 2.830 ;
+      RECT 3.975 2.670 4.375 2.700 ;
+      RECT 5.645 2.670 6.020 2.830 ;
+      RECT 6.710 2.670 7.055 2.950 ;
+      RECT 7.775 2.670 8.120 2.830 ;
+      RECT 4.030 2.700 4.375 2.950 ;
+      RECT 5.645 2.830 5.905 3.370 ;
     LAYER Metal2 ;
-      RECT 1.030 0.460 2.350 0.660 ;
-      RECT 3.375 1.295 3.575 2.280 ;
-      RECT 4.995 1.550 6.775 1.750 ;
-      RECT 2.490 2.280 4.230 2.650 ;
+      RECT 2.150 0.460 3.790 0.660 ;
+      RECT 4.815 1.295 5.015 2.280 ;
+      RECT 1.110 1.400 2.165 1.600 ;
+      RECT 6.435 1.550 8.215 1.750 ;
+      RECT 3.930 2.280 5.670 2.650 ;
   END
 END swtspcn_1
 

@@ -110,21 +110,29 @@ Metal1 through Via1 and Metal2. Every inner net is named by a label (swelk::layo
 swbuf_4's n1): on Magic 8.3.629 the RC extraction leaves out every capacitor of a net without one
 (swbuf_4's n1 lost all of its 2.2 fF), which the capacitance gate catches.
 
-swtspcn_1 (item 2 of §4, kind `latch`) is 17 sites wide. Its schematic has NMOS of three widths
+swtspcn_1 (item 2 of §4, kind `latch`) is 20 sites wide. Its schematic has NMOS of three widths
 (0.74, 0.30 and 0.15 um), and two devices of different widths cannot share a contact column: the
 narrower one's gate would stand 0.04 um from the wider one's Activ, where rule Gat.d asks 0.07. So
-its NMOS row is five Activ islands: MN3; one stack of five fingers with their gates kept apart
-(`mos ... -strap 0`: MN0, MN1, MN2, MN5, MN4, columns x, m, f, VSS, n2, qi, gates A, B, CLK, x,
-CLK); MN6; MN7; MN8. With Act.b (0.21 um) between the islands and the ptap1 ring's pSD margin
-(0.46 um from each side, rule pSD.d) they need 7.97 um, more than 16 sites (7.68 um). The 0.15 um
-devices are the generator's dog-bone, whose contact columns and gate contact `mos` returns where
-the generator draws them. One layer of Metal1 cannot carry the cell's nets in a plane, so three
-Metal2 straps through Via1 carry the crossings, all inner nets (LEF OBS): m from MN3's source to the
-stack's second column, which lies between the gate contacts of A and B; x from MN5's gate contact,
-under the Metal1 bar that joins the stack's two CLK gates, to MP1's gate and MP0's drain; and the
-keeper's qi from MN7/MP3's drain to MN6/MP2's gate, over the qb columns. MN7's gate joins MN8's by
-a GatPoly bar under both Activs (MN7 sits 0.04 um above the template's NMOS line, for the bar's
-Gat.d spacing to its Activ). MN3's drain takes VDD from a Metal1 column down the left side.
+its NMOS row is six Activ islands: MN9 (the clock inverter's NMOS); MN3; one stack of five fingers
+with their gates kept apart (`mos ... -strap 0`: MN0, MN1, MN2, MN5, MN4, columns x, m, f, VSS, n2,
+qi, gates A, B, CLK, x, CLK); MN6; MN7; MN8. Without MN9 they needed 7.97 um, more than 16 sites
+(7.68 um), with Act.b (0.21 um) between the islands and the ptap1 ring's pSD margin (0.46 um from
+each side, rule pSD.d). MN9 and MP5, the inverter that drives MN3's gate (clkb), stand at the left;
+MN9 beside MN3 and MN3's VDD column between the inverter's clkb column and MN3's gate contact move
+the stack 1.12 um right, and the stack moves by whole sites (its A, B and CLK pins sit on tracks):
+3 sites more than the 17 of the cell without the inverter. The 0.15 um devices are the generator's
+dog-bone, whose contact columns and gate contact `mos` returns where the generator draws them. One
+layer of Metal1 cannot carry the cell's nets in a plane, so five Metal2 straps through Via1 carry
+the crossings: m from MN3's source to the stack's second column, which lies between the gate
+contacts of A and B; x from MN5's gate contact, under the Metal1 bar that joins the stack's two CLK
+gates, to MP1's gate and MP0's drain; the keeper's qi from MN7/MP3's drain to MN6/MP2's gate, over
+the qb columns; clkb from the inverter's drain column to MN3's gate, over MN3's VDD column; and CLK
+from MN4's gate contact to the inverter's gate column (the last is part of the CLK pin in the LEF,
+the others are inner nets, LEF OBS). MN7's gate joins MN8's by a GatPoly bar under both Activs (MN7
+sits 0.04 um above the template's NMOS line, for the bar's Gat.d spacing to its Activ). MN3's drain
+takes VDD from a Metal1 column between the inverter and MN3. In 20 sites the middle of the ring's
+top strip lies more than 6 um along the ring from the bottom strip's contacts (rule LU.d1), so the
+top strip has a contact of its own at its left end, on a Metal1 column from the VSS rail.
 
 ## Extraction: the doubled coupling taken out of Magic's RC netlist
 Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresist on`) counts
