@@ -51,9 +51,11 @@ Since edition 2 of the specification: RC netlists that keep the layout's capacit
 on every cell), input capacitance as a driver sees it (§6.6, checked by the independent bench's own
 delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
 and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
-buffer beside their kit cells (below, "Supply noise"). The latches and the other cells of §4, the
-counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
-list.
+buffer beside their kit cells (below, "Supply noise"). Item 2, swtspcn_1 (the TSPC dynamic latch),
+is under way: its schematic, Verilog model, the check of an extracted netlist against the model,
+its dynamic hold and its datasheet's scripts (below, "swtspcn_1"); its layout and Liberty are not
+in this tree yet, so its cases that need them fail. The other latches and cells of §4, the counter
+block, the other studies of §8 and the fast corner are not built yet; they are on the unmet list.
 
 The cells of item 1, beside their kit cells (sizes from the hand-written schematics; figures in each
 cell's datasheet, which names its runs):
@@ -85,7 +87,7 @@ cell's datasheet, which names its runs):
 | scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), and bench (the independent re-simulation bench; its decks and library are in bench/) |
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
-| reports/ | committed short reports: noise.md, the supply-noise figures (§8.4) |
+| reports/ | committed short reports: noise.md, the supply-noise figures (§8.4); dynamic_hold.md, swtspcn_1's dynamic hold (§5) |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
 | tests/ | tests by level (1_library, 2_drc, 3_lvs, 4_cells, 5_block), cases, fixtures, planted patches; the runner (run.tcl, lib/) and the benchmark (benchmark.tcl) |
 
@@ -172,7 +174,8 @@ run folders.
   checked net by net against a plain C-only extraction of the same layout (each net's total within
   1 %, Swelk specification §10; scripts/pex/cap_check.tcl); ngspice on the extracted netlist at
   typ and slow against the Verilog model's function and delays (5 % or 2 ps; inverters and
-  buffers, scripts/pex/against_model.tcl); swtie's levels in DC under load (above,
+  buffers, scripts/pex/against_model.tcl; latches, a sequence of input edges,
+  scripts/pex/latch_against_model.tcl, below); swtie's levels in DC under load (above,
   scripts/pex/tie_levels.tcl); tap and fill cells get a DC test (VDD to VSS current under 1 pA:
   they hold no device between their rails).
 - Verilog models: one file a cell, in two forms. The timed form (no define) is the function and a
@@ -185,7 +188,8 @@ run folders.
   cell with delays cannot lint clean: Verilator does not read specify blocks and stops with
   SPECIFYIGN on them, with or without `--timing`, so Verilator users define `FUNCTIONAL`; the lint
   holds the timed form to that warning alone. Tap and fill models have no specify block and lint
-  clean in both forms.
+  clean in both forms. A latch's model also makes its Liberty's setup, hold and pulse-width checks
+  (below, "swtspcn_1").
 - Liberty: written by the Tcl characterizer (scripts/liberty/characterize.tcl) from ngspice runs of the
   extracted netlists; the committed files must equal the regenerated ones within 1 % or 0.5 ps,
   OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
@@ -309,6 +313,58 @@ least or the greatest of the two pin capacitances written where their mean (`cap
 moves it by about 1.5 %, inside the 20 %; the mean itself is swelk::liberty::mean, tested on
 unequal inputs in both orders. The bench's own edge sense is tested on a stand-in pin of known
 load that is 1.5 fF larger while rising (tests/cases/bench/pin_standin.spice).
+
+## swtspcn_1: model, extracted netlist against it, dynamic hold, datasheet
+The TSPC dynamic latch of §4 item 2 (cells/swtspcn_1/swtspcn_1.cdl). Its logic unit is precharged:
+node x goes to VDD while CLK = 0 and can only discharge while CLK = 1. So at the opening (rising)
+edge Q takes A & B, while CLK = 1 a rising A & B is followed but a falling one is not (x stays low,
+Q stays 1, until the next precharge), and while CLK = 0 the keeper holds Q. Everything below states
+and checks what the circuit does, not a textbook latch's transparency both ways.
+- The Verilog model (cells/swtspcn_1/swtspcn_1.v) holds the two nodes as state, x and qi, each
+  written on every path of one always block: x = 1 while CLK = 0, 0 once A & B while CLK = 1, else
+  held; qi = !x while CLK = 1, else held; Q = qi. Between the generated markers
+  scripts/verilog/specify.tcl writes each corner's constraints as specparams, the task
+  swelk_timing_checks and the specify block (path delays at the reference point; $setuphold of A
+  and B, each conditioned on the other being 1, against the closing edge; $setup against the
+  opening edge where the Liberty has setup_rising; $width of CLK high and low; a notifier). iverilog
+  13 does not run specify timing checks (it prints "Timing checks are not supported"), so the task
+  makes the same checks as code; on a violation Q turns unknown until the next evaluation.
+  scripts/verilog/latch_checks.tcl shows it in iverilog at each corner: each data edge inside its
+  setup or hold window by 1 ps gives X, 1 ps outside it gives the function, the clock 1 ps short of
+  each minimum pulse width gives X and 1 ps past it the function, and a clean run of the sequence
+  below has no X (tests/4_cells/54_latch_model.tcl, with faults). scripts/verilog/check.tcl runs the
+  sequence on the model and holds its delays to the Liberty's to 0.5 fs; Verilator lints the
+  functional form clean.
+- The extracted netlist against the model (scripts/pex/latch_against_model.tcl, tests/4_cells/
+  34_pex_latch.tcl, items cell.swtspcn_1.pex_typ and _slow): one sequence of 17 input edges
+  (bench/latch.tcl) in ngspice and in iverilog at the reference point: the level after each step
+  within 5 % of VDD of the model's rail, and the CLK->Q (rising, falling), A->Q and B->Q (rising)
+  delays within 5 % or 2 ps. The step in which A & B falls while CLK = 1 is judged as a level: the
+  netlist and the model both keep Q at 1 (a textbook latch model fails there). No input edge makes
+  Q fall through A or B, so those arcs have no delay to compare. Until the layout exists, the gate's
+  own cases run on a stand-in (tests/cases/swtspcn_1/stand_in.spice: the schematic's devices, no
+  parasitics) with a hand-written test Liberty (tests/cases/swtspcn_1/liberty/, header says so).
+- Dynamic hold (§5), scripts/bench/dynamic_hold.tcl at slow, reports/dynamic_hold.md: how long each
+  node left floating (x while CLK = 1, high with A & B = 0, low after A & B fell) or kept (qi while
+  CLK = 0) holds Q within 10 % of VDD of its rail; the least time of its cases is the dynamic hold,
+  and 1 / (2 x that time) the lowest clock rate at 50 % duty. The committed report is of the
+  stand-in netlist, not yet the extracted one (`tclsh scripts/bench/dynamic_hold.tcl -netlist
+  tests/cases/swtspcn_1/stand_in.spice`, commit 6b80f9f): the binding case is x floating low after
+  A falls while CLK = 1 (B = 1), 59.7 us, so 8.38 kHz; x floating high held at every A, B (it
+  settles at 1.07 V, or 0.67 V with A = 1, B = 0, above the 0.26 V at which Q would leave its rail),
+  and so did qi, x floating low after B falls, for the whole 1 ms span. The independent check
+  (scripts/bench/dynamic_hold_check.tcl, tests/4_cells/84_dynamic_hold.tcl) shares no step with it:
+  from DC sweeps of the node held by a source it takes the leakage current I(V) and Q(V), from a
+  3 us ramp the node's capacitance C(V), from the charge the start edge pushes into the held node
+  its start level, and integrates C / I up to Q's 10 % point, or finds where I changes sign first
+  (the node settles: held). It gave 60.4 us for the binding case, 1.2 % above the transient (limit
+  10 %). The transient's accuracy is set by its largest step (ngspice's error control hardly sees
+  the femtocoulombs a leaking node moves): with 5 us steps it came out 3 % short, with 500 ns 0.3 %.
+- The datasheet sets it beside sg13g2_dlhq_1, whose pins are D and GATE: CLK beside GATE, A and B
+  each beside D (the kit latch has one data input); setup and hold at the reference slew on both
+  pins, the minimum pulse widths (the kit states no low one: "none"), the capacitances, leakage,
+  area, and the dynamic-hold figures from the report (the kit's none: a static latch). Its cases on
+  a datasheet written from the test Liberty: tests/4_cells/72_datasheet_latch.tcl.
 
 ## Supply noise (§8.4): the bench and its independent check
 scripts/noise/noise.tcl measures each cell of cells/noise.tsv (swinv_1, swinv_4, swbuf_4) beside the
