@@ -157,3 +157,27 @@ case "dynamic hold bench: a missing netlist, or one whose cell has other pins, s
     lassign [benchtest::run bench/dynamic_hold.tcl -netlist $net -out [file join $dhtest::work pins.md] -run [file join $dhtest::work run_pins]] rc out
     if {!$rc || ![string match "*the bench drives CLK A B Q VDD VSS*" $out]} { error "other pins did not stop the bench: $out" }
 }
+
+# The check's independence: it runs in a copy of the tree without swelk::spice (the first bench's
+# runner and parser) and without scripts/bench/dynamic_hold.tcl, and neither it nor bench/ loads them.
+case "dynamic hold check shares nothing with the first bench: it runs with swelk::spice and scripts/bench/dynamic_hold.tcl absent" {
+    set t [benchtest::dir alone]
+    set R [swelk::test::root]
+    foreach d {bench tech reports} { file copy [file join $R $d] [file join $t $d] }
+    file mkdir [file join $t scripts bench] [file join $t lib tcl swelk] [file join $t cells] [file join $t tests cases]
+    file copy [file join $R scripts bench dynamic_hold_check.tcl] [file join $t scripts bench]
+    file copy [file join $R cells cells.tsv] [file join $t cells]
+    file copy [file join $R tests cases swtspcn_1] [file join $t tests cases swtspcn_1]
+    foreach f {table.tcl pkgIndex.tcl} { file copy [file join $R lib tcl swelk $f] [file join $t lib tcl swelk] }
+    set text [dhtest::committed]
+    if {![regexp -line {^- netlist: (\S+)} $text -> n]} { error "the report names no netlist" }
+    set net [expr {[string match {$BUILD/*} $n] ? [file join [swelk::test::build] [string range $n 7 end]] : [file join $R $n]}]
+    set out [exec tclsh [file join $t scripts bench dynamic_hold_check.tcl] -netlist $net -run [file join $t run] 2>@1]
+    if {![string match "*all checks passed*" $out]} { error $out }
+    foreach f [concat [glob [file join $R bench *]] [list [file join $R scripts bench dynamic_hold_check.tcl]]] {
+        set d [benchtest::readfile $f]
+        if {[regexp {package require swelk::(spice|liberty)|(source|exec)[^\n]*(dynamic_hold|characterize)\.tcl} $d m]} {
+            error "[file tail $f] uses the first bench's code: $m"
+        }
+    }
+}
