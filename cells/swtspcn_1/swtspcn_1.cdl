@@ -10,6 +10,10 @@
 * - Stage 2: MP1 pulls qi up once x has fallen; MN4 (CLK) and MN5 (x) pull it down while CLK = 1 and
 *   x is high. While CLK = 0 neither drives qi.
 * - The keeper: MP2/MN6 invert qi to qb, and the small feedback inverter MP3/MN7 holds qi from qb.
+* - The half keeper of x: MP6 (gate qi) holds x at VDD while qi is low, so that x, precharged high
+*   and floating while CLK = 1 with A & B = 0, does not drift down by leakage (at slow it went from
+*   1.13 V to 0.67 V in 1 ms without it, into the level where Q starts to move). The logic unit's
+*   stack overpowers it when A & B = 1.
 * - The output inverter MP4/MN8: Q = !qb = qi.
 * Pin order: inputs, outputs, VDD, VSS.
 .SUBCKT swtspcn_1 CLK A B Q VDD VSS
@@ -29,4 +33,5 @@ MP4 Q qb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN8 Q qb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP5 clkb CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN9 clkb CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MP6 x qi VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 .ENDS
