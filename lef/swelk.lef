@@ -339,13 +339,15 @@ MACRO swtspcn_1
     PORT
       LAYER Metal1 ;
         RECT 1.545 0.475 1.860 0.635 ;
-        RECT 1.545 0.635 1.705 4.800 ;
+        RECT 1.545 0.635 1.705 2.670 ;
         RECT 0.510 2.670 0.770 4.800 ;
+        RECT 1.545 2.670 2.025 2.830 ;
         RECT 4.625 2.670 4.885 4.800 ;
         RECT 5.135 2.670 5.395 4.800 ;
         RECT 6.200 2.670 6.460 4.800 ;
         RECT 7.265 2.670 7.525 4.800 ;
         RECT 8.315 2.670 8.575 4.800 ;
+        RECT 1.545 2.830 1.975 4.800 ;
         RECT 0.000 4.800 9.600 5.280 ;
     END
   END VDD
@@ -397,11 +399,14 @@ MACRO swtspcn_1
       RECT 8.380 1.520 8.540 2.300 ;
       RECT 1.205 1.645 1.365 2.670 ;
       RECT 7.960 1.795 8.120 2.670 ;
+      RECT 2.050 2.100 2.310 2.460 ;
       RECT 2.540 2.230 4.190 2.390 ;
       RECT 5.270 2.265 5.670 2.490 ;
       RECT 8.380 2.300 8.830 2.460 ;
+      RECT 2.540 2.390 2.780 2.670 ;
       RECT 3.975 2.390 4.190 2.670 ;
       RECT 1.020 2.670 1.365 2.830 ;
+      RECT 2.335 2.670 2.780 2.830 ;
       RECT 3.975 2.670 4.375 2.700 ;
       RECT 5.645 2.670 6.020 2.830 ;
       RECT 6.710 2.670 7.055 2.950 ;
@@ -413,7 +418,9 @@ MACRO swtspcn_1
       RECT 4.815 1.295 5.015 2.280 ;
       RECT 1.110 1.400 2.165 1.600 ;
       RECT 6.435 1.550 8.215 1.750 ;
+      RECT 2.080 2.165 2.280 3.050 ;
       RECT 3.930 2.280 5.670 2.650 ;
+      RECT 2.080 3.050 5.925 3.250 ;
   END
 END swtspcn_1
 

@@ -1,5 +1,5 @@
 # swtspcn_1 layout: the clock-high-evaluate TSPC dynamic latch of cells/swtspcn_1/swtspcn_1.cdl,
-# 20 sites. Its 16 devices come from the kit's Magic generators, at the schematic's W and L.
+# 20 sites. Its 17 devices come from the kit's Magic generators, at the schematic's W and L.
 #
 # NMOS row, left to right:
 #   MN9 (0.15/0.13), the clock inverter's NMOS: source VSS on its left column, drain clkb, gate CLK.
@@ -8,8 +8,9 @@
 #     columns x, m, f, VSS, n2, qi; gates A, B, CLK, x, CLK.
 #   MN6 (0.30/0.13): VSS, gate qi, drain qb.   MN7 (0.15/0.13): VSS, gate qb, drain qi.
 #   MN8 (0.74/0.13): VSS, gate qb, drain Q.
-# PMOS row: MP5 (VDD, gate CLK, clkb) above MN9, then MP0 (x, gate CLK, VDD), MP1 (VDD, gate x, qi),
-#   MP2 (VDD, gate qi, qb), MP3 (VDD, gate qb, qi), MP4 (VDD, gate qb, Q).
+# PMOS row: MP5 (VDD, gate CLK, clkb) above MN9, then MP6 (0.15/0.13: VDD, gate qi, x) above MN3,
+#   MP0 (x, gate CLK, VDD), MP1 (VDD, gate x, qi), MP2 (VDD, gate qi, qb), MP3 (VDD, gate qb, qi),
+#   MP4 (VDD, gate qb, Q).
 #
 # The inverter and MN3 take the cell's left 3 sites: MN9 beside MN3 needs Act.b (0.21) between their
 # Activs and room for MN3's VDD column between the inverter's clkb column and MN3's gate contact, so
@@ -19,7 +20,7 @@
 #
 # The ptap1 ring's top strip runs between the rows, so every gate is joined in Metal1, across the
 # channel between the NMOS and the PMOS gate contacts. Where one layer cannot carry the nets in a
-# plane, five Metal2 straps (each through two or three Via1) and one poly bar do:
+# plane, six Metal2 straps (each through two or three Via1) and one poly bar do:
 #   - m, the stack's second column, lies between the gate contacts of A and B and reaches MN3's
 #     source only through Metal2, low in the NMOS row (J1);
 #   - CLK joins its two stack gates over the gate of MN5 (x), whose contact reaches x through
@@ -27,10 +28,13 @@
 #   - the keeper's cross-coupling: MN7/MP3's drain qi reaches MN6/MP2's gate qi over qb (J3);
 #   - clkb, from the inverter's drain column to MN3's gate over MN3's VDD column (J4);
 #   - CLK, from MN4's gate contact to the inverter's gate column, under J2 and over J1 (J5);
+#   - qi, from MP1's drain column to MP6's gate contact, above J2 over MP0 and the x column (J6);
 #   - MN7's gate (qb) joins MN8's gate under the row by a GatPoly bar below both Activs (MN7 sits
 #     0.04 higher than the template's NMOS line for the bar's spacing to its Activ, rule Gat.d);
-# MN3's drain takes VDD from a Metal1 column between the inverter and MN3. The ring's top strip has
-# a tap contact of its own at its left end (rule LU.d1 in 20 sites), on a VSS column from the rail.
+# MN3's drain takes VDD from a Metal1 column between the inverter and MN3; MP6's source joins it.
+# MP6, the half keeper of x, stands in the PMOS row's free room left of the x column, its drain
+# joined to that column above its gate contact. The ring's top strip has a tap contact of its own
+# at its left end (rule LU.d1 in 20 sites), on a VSS column from the rail.
 namespace import swelk::layout::*
 set T swelk::table::t
 
@@ -74,6 +78,9 @@ foreach {x y} [list $n9vss $n9y0 $cvss $cy0 $n6vss $n6y0 $n7vss $n7y0 $n8vss $n8
 
 # --- PMOS row -------------------------------------------------------------------------------
 set p5 [mos p 0.895 0.30]
+# MP6 sits 0.075 above the template's PMOS line: its dog-bone heads reach 0.075 below the channel,
+# and the NWell must still enclose its Activ by 0.31 (rule NW.c).
+set p6 [mos p 2.18 0.15 1 0.13 -y0 [expr {[$T pmos_y0] + 0.075}]]
 set p0 [mos p [expr {3.06 + $s}] 0.42]
 set p1 [mos p [expr {4.08 + $s}] 0.84]
 set p2 [mos p [expr {5.145 + $s}] 0.42]
@@ -92,6 +99,24 @@ foreach p [list $p5 $p0 $p1 $p2 $p3 $p4] x [list $p5vdd $p0vdd $p1vdd $p2vdd $p3
 # --- VDD down to MN3's drain, a column between the inverter and MN3 --------------------------
 m1 1.545 $n3y0 [expr {$n3vdd + 0.13}] $n3y1
 m1 1.545 $n3y0 1.705 $rh
+
+# --- MP6, the half keeper of x ---------------------------------------------------------------
+# Its source joins the VDD column of MN3's drain; its drain joins the x column (below) above its
+# gate contact; its gate contact takes qi through Metal2 from MP1's drain column (J6).
+lassign [dict get $p6 sd] p6vdd p6x
+lassign [dict get $p6 sd_y] p6y0 p6y1
+lassign [dict get $p6 gate] p6g0 p6g1 p6g2 p6g3
+set g6 [lindex [dict get $p6 gates] 0]
+m1 1.545 $p6y0 [expr {$p6vdd + 0.08}] $rh
+m1 [expr {$p6x - 0.08}] $p6y0 [expr {1.34 + $s}] $p6y1
+# (the pad reaches down to 0.36 tall for Metal1's minimum area, rule M1.d)
+m1 $p6g0 [expr {$p6g3 - 0.36}] $p6g2 $p6g3
+via1_at $g6 [expr {$p6g3 - 0.145}]
+set p1qiy [expr {[lindex [dict get $p1 sd_y] 1] - 0.22}]
+m1 [expr {$p1qi - 0.105}] [expr {$p1qiy - 0.145}] [expr {$p1qi + 0.105}] [expr {$p1qiy + 0.145}]
+via1_at $p1qi $p1qiy
+m2 [expr {$g6 - 0.10}] [expr {$p6g3 - 0.295}] [expr {$g6 + 0.10}] [expr {$p1qiy + 0.10}]
+m2 [expr {$g6 - 0.10}] [expr {$p1qiy - 0.10}] [expr {$p1qi + 0.15}] [expr {$p1qiy + 0.10}]
 
 # --- The clock inverter MP5/MN9: CLK on its gate column, clkb on its drain column -------------
 lassign [dict get $n9 gate] n9g0 n9g1 n9g2 n9g3
@@ -129,10 +154,10 @@ rect psc 0.36 1.75 0.52 1.91
 m1 0.30 0 0.585 [$T ptap_top_y1]
 
 # --- x ----------------------------------------------------------------------------------------
-# MN3's gate contact joined to the stack's x column, a column up the left and a bar over the A and
-# B pins to MP0's drain.
+# MN3's gate contact joined to the stack's x column, a column up the left (to MP6's drain) and a bar
+# over the A and B pins to MP0's drain.
 m1s 1.10 0.845 [expr {$cx + 0.13 - $s}] 1.005
-m1s 1.10 0.845 1.34 2.39
+m1s 1.10 0.845 1.34 $p6y1
 m1s 1.10 2.23 2.75 2.39
 m1s 2.59 2.23 2.75 2.95
 netlabel x [expr {1.10 + $s}] 2.23 [expr {1.34 + $s}] 2.39

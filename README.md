@@ -118,20 +118,24 @@ qi, gates A, B, CLK, x, CLK); MN6; MN7; MN8. Without MN9 they needed 7.97 um, mo
 (7.68 um), with Act.b (0.21 um) between the islands and the ptap1 ring's pSD margin (0.46 um from
 each side, rule pSD.d). MN9 and MP5, the inverter that drives MN3's gate (clkb), stand at the left;
 MN9 beside MN3 and MN3's VDD column between the inverter's clkb column and MN3's gate contact move
-the stack 1.12 um right, and the stack moves by whole sites (its A, B and CLK pins sit on tracks):
-3 sites more than the 17 of the cell without the inverter. The 0.15 um devices are the generator's
+the stack 1.12 um right, and the stack moves by whole sites (its A, B and CLK pins sit on tracks): 3
+sites more than the 17 of the cell without the inverter. The 0.15 um devices are the generator's
 dog-bone, whose contact columns and gate contact `mos` returns where the generator draws them. One
-layer of Metal1 cannot carry the cell's nets in a plane, so five Metal2 straps through Via1 carry
-the crossings: m from MN3's source to the stack's second column, which lies between the gate
-contacts of A and B; x from MN5's gate contact, under the Metal1 bar that joins the stack's two CLK
-gates, to MP1's gate and MP0's drain; the keeper's qi from MN7/MP3's drain to MN6/MP2's gate, over
-the qb columns; clkb from the inverter's drain column to MN3's gate, over MN3's VDD column; and CLK
-from MN4's gate contact to the inverter's gate column (the last is part of the CLK pin in the LEF,
-the others are inner nets, LEF OBS). MN7's gate joins MN8's by a GatPoly bar under both Activs (MN7
-sits 0.04 um above the template's NMOS line, for the bar's Gat.d spacing to its Activ). MN3's drain
-takes VDD from a Metal1 column between the inverter and MN3. In 20 sites the middle of the ring's
-top strip lies more than 6 um along the ring from the bottom strip's contacts (rule LU.d1), so the
-top strip has a contact of its own at its left end, on a Metal1 column from the VSS rail.
+layer of Metal1 cannot carry the cell's nets in a plane, so six Metal2 straps through Via1 carry the
+crossings: m from MN3's source to the stack's second column, which lies between the gate contacts of
+A and B; x from MN5's gate contact, under the Metal1 bar that joins the stack's two CLK gates, to
+MP1's gate and MP0's drain; the keeper's qi from MN7/MP3's drain to MN6/MP2's gate, over the qb
+columns; clkb from the inverter's drain column to MN3's gate, over MN3's VDD column; CLK from MN4's
+gate contact to the inverter's gate column (part of the CLK pin in the LEF); and qi from MP1's drain
+column to the gate of MP6, the half keeper of x, which stands in the PMOS row's free room above MN3
+(the straps other than CLK's are inner nets, LEF OBS). MN7's gate joins MN8's by a GatPoly bar under
+both Activs (MN7 sits 0.04 um above the template's NMOS line, for the bar's Gat.d spacing to its
+Activ). MN3's drain takes VDD from a Metal1 column between the inverter and MN3, and so does MP6's
+source (MP6, 0.15 um wide, sits 0.075 um above the template's PMOS line: its dog-bone heads reach
+that far below the channel and the NWell must enclose them by 0.31 um, rule NW.c). In 20 sites the
+middle of the ring's top strip lies more than 6 um along the ring from the bottom strip's contacts
+(rule LU.d1), so the top strip has a contact of its own at its left end, on a Metal1 column from the
+VSS rail.
 
 ## Extraction: the doubled coupling taken out of Magic's RC netlist
 Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresist on`) counts
