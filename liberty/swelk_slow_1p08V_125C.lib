@@ -439,54 +439,54 @@ library (swelk_slow_1p08V_125C) {
     }
   }
   cell (swtspcn_1) {
-    area : 41.1264;
-    cell_leakage_power : 3.35705e+06;
+    area : 48.384;
+    cell_leakage_power : 949.136;
     leakage_power () {
-      value : 1012.19;
+      value : 1039.63;
       when : "!CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 490.202;
+      value : 517.249;
       when : "!CLK&!A&!B&Q";
     }
     leakage_power () {
-      value : 1090.16;
+      value : 1117.6;
       when : "!CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 568.16;
+      value : 595.218;
       when : "!CLK&!A&B&Q";
     }
     leakage_power () {
-      value : 1012.21;
+      value : 1039.64;
       when : "!CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 490.211;
+      value : 517.261;
       when : "!CLK&A&!B&Q";
     }
     leakage_power () {
-      value : 1093.18;
+      value : 1120.62;
       when : "!CLK&A&B&!Q";
     }
     leakage_power () {
-      value : 571.191;
+      value : 598.234;
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 647.69;
+      value : 785.613;
       when : "CLK&A&B&Q";
     }
     leakage_power () {
-      value : 159.236;
+      value : 1125.4;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 4.02708e+07;
+      value : 1250.27;
       when : "CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 6668.87;
+      value : 1682.9;
       when : "CLK&A&!B&!Q";
     }
     pg_pin (VDD) {
@@ -505,20 +505,20 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00373;
-      rise_capacitance : 0.00360273;
-      fall_capacitance : 0.00385727;
+      capacitance : 0.00613086;
+      rise_capacitance : 0.00601689;
+      fall_capacitance : 0.00624483;
       clock : true;
-      min_pulse_width_high : 0.277277;
-      min_pulse_width_low : 0.204083;
+      min_pulse_width_high : 0.350909;
+      min_pulse_width_low : 0.208618;
       internal_power () {
         rise_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00714226, 0.00675369, 0.00634315, 0.00602637, 0.00596094, 0.00614972, 0.00674269");
+          values ("0.00961794, 0.00911222, 0.00868996, 0.00836741, 0.00836521, 0.00871291, 0.00965705");
         }
         fall_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00224638, 0.00214793, 0.00212421, 0.00212411, 0.0021778, 0.00234107, 0.0027477");
+          values ("0.00371134, 0.00334721, 0.00324213, 0.00318871, 0.00324825, 0.00352768, 0.00426823");
         }
       }
     }
@@ -526,9 +526,9 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0015428;
-      rise_capacitance : 0.00131373;
-      fall_capacitance : 0.00177188;
+      capacitance : 0.00160293;
+      rise_capacitance : 0.00142217;
+      fall_capacitance : 0.0017837;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -536,9 +536,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.281575, 0.267705, 0.654609", \
-            "0.415059, 0.393887, 0.733298", \
-            "0.666094, 0.620895, 0.891017" \
+            "0.338616, 0.340225, 0.816922", \
+            "0.479092, 0.479426, 0.907255", \
+            "0.908797, 0.900119, 1.28469" \
           );
         }
       }
@@ -549,9 +549,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.255178, -0.248828, -0.438675", \
-            "-0.39236, -0.379489, -0.567477", \
-            "-0.648819, -0.610189, -0.784246" \
+            "-0.312911, -0.323951, -0.639816", \
+            "-0.456309, -0.46662, -0.766688", \
+            "-0.893724, -0.891588, -1.20086" \
           );
         }
       }
@@ -562,9 +562,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0440771, -0.101064, -0.0941719", \
-            "-0.165869, -0.231005, -0.272087", \
-            "-0.436406, -0.447829, -0.567936" \
+            "-0.0528926, -0.121123, -0.128625", \
+            "-0.141953, -0.195151, -0.253354", \
+            "-0.331516, -0.281008, -0.262662" \
           );
         }
       }
@@ -575,9 +575,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0738657, 0.155309, 0.225053", \
-            "0.207041, 0.273998, 0.355763", \
-            "0.524639, 0.512405, 0.62912" \
+            "0.0803436, 0.165278, 0.248481", \
+            "0.1975, 0.253338, 0.343929", \
+            "0.457893, 0.395652, 0.41066" \
           );
         }
       }
@@ -586,9 +586,9 @@ library (swelk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00163946;
-      rise_capacitance : 0.00148349;
-      fall_capacitance : 0.00179543;
+      capacitance : 0.00165732;
+      rise_capacitance : 0.00150741;
+      fall_capacitance : 0.00180722;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -596,9 +596,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.303873, 0.290078, 0.704375", \
-            "0.418916, 0.401058, 0.735974", \
-            "0.633938, 0.595916, 0.830598" \
+            "0.363507, 0.366455, 0.854437", \
+            "0.492979, 0.49428, 0.940263", \
+            "0.884297, 0.877816, 1.27452" \
           );
         }
       }
@@ -609,9 +609,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.278091, -0.27272, -0.482296", \
-            "-0.396495, -0.386418, -0.564731", \
-            "-0.61585, -0.584208, -0.722709" \
+            "-0.339783, -0.350182, -0.68088", \
+            "-0.470558, -0.481578, -0.797938", \
+            "-0.868625, -0.869118, -1.18761" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.038373, -0.0925781, -0.0765625", \
-            "-0.136553, -0.161345, -0.135598", \
-            "-0.343766, -0.261382, -0.155817" \
+            "-0.0414844, -0.101836, -0.0895781", \
+            "-0.150439, -0.179272, -0.150763", \
+            "-0.398891, -0.310447, -0.17744" \
           );
         }
       }
@@ -635,9 +635,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0619997, 0.138481, 0.19978", \
-            "0.178454, 0.217316, 0.255403", \
-            "0.440067, 0.358303, 0.313685" \
+            "0.0640415, 0.144509, 0.212437", \
+            "0.190882, 0.231133, 0.272082", \
+            "0.487865, 0.400743, 0.343089" \
           );
         }
       }
@@ -647,61 +647,61 @@ library (swelk_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IQ";
-      max_capacitance : 0.200105;
+      max_capacitance : 0.200088;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.484325, 0.562611, 0.609277, 0.684822, 0.810274, 1.01862, 1.36536", \
-            "0.514147, 0.59246, 0.639111, 0.714643, 0.840088, 1.04843, 1.39518", \
-            "0.539683, 0.618001, 0.664643, 0.740183, 0.865629, 1.07398, 1.42073", \
-            "0.586731, 0.665041, 0.711679, 0.787207, 0.912652, 1.121, 1.46776", \
-            "0.664175, 0.742499, 0.789141, 0.864662, 0.990104, 1.19846, 1.54522", \
-            "0.776358, 0.85464, 0.901268, 0.976776, 1.1022, 1.31055, 1.65731", \
-            "0.922129, 1.0004, 1.04699, 1.12248, 1.24789, 1.45622, 1.80295" \
+            "0.576208, 0.654525, 0.70114, 0.776617, 0.901992, 1.11024, 1.45684", \
+            "0.607339, 0.685694, 0.732288, 0.807751, 0.933119, 1.14136, 1.48796", \
+            "0.637171, 0.715522, 0.762125, 0.837579, 0.962949, 1.17119, 1.51779", \
+            "0.697313, 0.77566, 0.822254, 0.89772, 1.02309, 1.23133, 1.57793", \
+            "0.81747, 0.895817, 0.942414, 1.01788, 1.14324, 1.35148, 1.69808", \
+            "1.03772, 1.11605, 1.16265, 1.23811, 1.36347, 1.57172, 1.91832", \
+            "1.43942, 1.51776, 1.56435, 1.6398, 1.76516, 1.97341, 2.32002" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0445917, 0.124917, 0.186589, 0.291489, 0.469366, 0.766879, 1.263", \
-            "0.0450283, 0.12504, 0.186621, 0.291504, 0.46938, 0.766886, 1.26301", \
-            "0.044965, 0.12503, 0.186632, 0.291509, 0.469379, 0.766886, 1.26301", \
-            "0.0450221, 0.125024, 0.186637, 0.291501, 0.469377, 0.76689, 1.26301", \
-            "0.0449648, 0.125037, 0.186644, 0.291515, 0.469379, 0.766889, 1.26301", \
-            "0.0450344, 0.125046, 0.186627, 0.2915, 0.469379, 0.766886, 1.26302", \
-            "0.045047, 0.125032, 0.186656, 0.291512, 0.469375, 0.766893, 1.26301" \
+            "0.0449461, 0.12505, 0.186665, 0.291523, 0.469374, 0.766878, 1.26299", \
+            "0.0453433, 0.12515, 0.186717, 0.291539, 0.469383, 0.766889, 1.263", \
+            "0.0453622, 0.125159, 0.186715, 0.291537, 0.469385, 0.766889, 1.263", \
+            "0.0453815, 0.125171, 0.186709, 0.29153, 0.469387, 0.766888, 1.263", \
+            "0.0453792, 0.125177, 0.186698, 0.291537, 0.469389, 0.766887, 1.263", \
+            "0.0451839, 0.125157, 0.186726, 0.291558, 0.469394, 0.76689, 1.263", \
+            "0.0453837, 0.125184, 0.186708, 0.291543, 0.469393, 0.766887, 1.263" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.305239, 0.382701, 0.424883, 0.490597, 0.597911, 0.775404, 1.07055", \
-            "0.34192, 0.419301, 0.461457, 0.527152, 0.634461, 0.811958, 1.10711", \
-            "0.382118, 0.459442, 0.50158, 0.567269, 0.674581, 0.852082, 1.14724", \
-            "0.466453, 0.543722, 0.585842, 0.651528, 0.758849, 0.936361, 1.23153", \
-            "0.628699, 0.70588, 0.747989, 0.813689, 0.921038, 1.09859, 1.39378", \
-            "0.919824, 0.997157, 1.03929, 1.10505, 1.21245, 1.39004, 1.68528", \
-            "1.44488, 1.52236, 1.56451, 1.63028, 1.73771, 1.91538, 2.21067" \
+            "0.322284, 0.399864, 0.44208, 0.507825, 0.615159, 0.792665, 1.08781", \
+            "0.35966, 0.437163, 0.479351, 0.545076, 0.652402, 0.82991, 1.12506", \
+            "0.399919, 0.477369, 0.519539, 0.585254, 0.692579, 0.870093, 1.16525", \
+            "0.484932, 0.562323, 0.604471, 0.67018, 0.777512, 0.955035, 1.2502", \
+            "0.650914, 0.728191, 0.770317, 0.83603, 0.943392, 1.12094, 1.41614", \
+            "0.949747, 1.02718, 1.06933, 1.1351, 1.24251, 1.42011, 1.71534", \
+            "1.48493, 1.56256, 1.60473, 1.6705, 1.77794, 1.9556, 2.2509" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0464303, 0.113275, 0.161131, 0.242798, 0.382965, 0.619579, 1.01551", \
-            "0.0467402, 0.113412, 0.161226, 0.242837, 0.382983, 0.619588, 1.01552", \
-            "0.0467582, 0.113429, 0.161241, 0.242841, 0.382985, 0.619586, 1.01551", \
-            "0.0467932, 0.11346, 0.161262, 0.242853, 0.382988, 0.619587, 1.01551", \
-            "0.0468823, 0.113553, 0.161289, 0.242877, 0.382993, 0.619593, 1.01552", \
-            "0.0474772, 0.113856, 0.161554, 0.243016, 0.383066, 0.619609, 1.01552", \
-            "0.0480602, 0.114194, 0.161708, 0.243091, 0.383073, 0.619626, 1.01554" \
+            "0.0467973, 0.113476, 0.161267, 0.242873, 0.382997, 0.619587, 1.01551", \
+            "0.0471083, 0.113627, 0.161339, 0.242913, 0.383012, 0.619599, 1.01552", \
+            "0.0471061, 0.113639, 0.161353, 0.242918, 0.383016, 0.6196, 1.01552", \
+            "0.0471236, 0.113655, 0.161375, 0.242924, 0.383019, 0.619599, 1.01552", \
+            "0.0471847, 0.11369, 0.161419, 0.242936, 0.383022, 0.619596, 1.01551", \
+            "0.0478266, 0.11403, 0.16167, 0.243076, 0.383089, 0.619608, 1.01551", \
+            "0.0484963, 0.114412, 0.161854, 0.243169, 0.383103, 0.619631, 1.01553" \
           );
         }
       }
@@ -711,28 +711,28 @@ library (swelk_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.462697, 0.540934, 0.587567, 0.663062, 0.788438, 0.996675, 1.34327", \
-            "0.49883, 0.577097, 0.623712, 0.699195, 0.824565, 1.0328, 1.37939", \
-            "0.53386, 0.612126, 0.658746, 0.734228, 0.859598, 1.06783, 1.41442", \
-            "0.599942, 0.678216, 0.724832, 0.800311, 0.925679, 1.13391, 1.4805", \
-            "0.706119, 0.784379, 0.830983, 0.906458, 1.03183, 1.24007, 1.58666", \
-            "0.850971, 0.929235, 0.975838, 1.05131, 1.17668, 1.38492, 1.73151", \
-            "1.03363, 1.11189, 1.15847, 1.23394, 1.3593, 1.56755, 1.91415" \
+            "0.545119, 0.623437, 0.670052, 0.745529, 0.870904, 1.07915, 1.42576", \
+            "0.575469, 0.653825, 0.700426, 0.775889, 0.901257, 1.1095, 1.4561", \
+            "0.61096, 0.689318, 0.735916, 0.811379, 0.936746, 1.14499, 1.4916", \
+            "0.688581, 0.76693, 0.813534, 0.888998, 1.01436, 1.22261, 1.56921", \
+            "0.844137, 0.922493, 0.969092, 1.04455, 1.16992, 1.37816, 1.72476", \
+            "1.12342, 1.20179, 1.24838, 1.32384, 1.4492, 1.65745, 2.00405", \
+            "1.62151, 1.69987, 1.74646, 1.82191, 1.94727, 2.15552, 2.50213" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.044591, 0.124917, 0.186589, 0.291489, 0.469366, 0.766879, 1.263", \
-            "0.0450363, 0.125039, 0.186623, 0.2915, 0.46938, 0.766888, 1.26301", \
-            "0.0450198, 0.12504, 0.186623, 0.291505, 0.46938, 0.766887, 1.26301", \
-            "0.0448846, 0.125011, 0.186636, 0.29151, 0.469377, 0.766888, 1.26301", \
-            "0.0450234, 0.125024, 0.186641, 0.291504, 0.469376, 0.76689, 1.26301", \
-            "0.0450711, 0.125057, 0.18663, 0.291505, 0.469381, 0.766889, 1.26301", \
-            "0.0450942, 0.125063, 0.186642, 0.291504, 0.469381, 0.76689, 1.26301" \
+            "0.0449445, 0.12505, 0.186665, 0.291523, 0.469375, 0.766878, 1.26299", \
+            "0.0452858, 0.125159, 0.186711, 0.291544, 0.469387, 0.766885, 1.263", \
+            "0.0452617, 0.125126, 0.186717, 0.291544, 0.469382, 0.766888, 1.263", \
+            "0.0453539, 0.125174, 0.186705, 0.291541, 0.469389, 0.766885, 1.263", \
+            "0.0452696, 0.125155, 0.186711, 0.291544, 0.469387, 0.766886, 1.263", \
+            "0.0452822, 0.125137, 0.186723, 0.291546, 0.469383, 0.766888, 1.263", \
+            "0.045303, 0.125139, 0.186726, 0.291547, 0.469386, 0.76689, 1.263" \
           );
         }
       }
@@ -742,28 +742,28 @@ library (swelk_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.485431, 0.563658, 0.610284, 0.685767, 0.811125, 1.01933, 1.36587", \
-            "0.517803, 0.59606, 0.642663, 0.718133, 0.843485, 1.05169, 1.39823", \
-            "0.547649, 0.625903, 0.672504, 0.747976, 0.873325, 1.08152, 1.42806", \
-            "0.603613, 0.681866, 0.728477, 0.803943, 0.929286, 1.13748, 1.484", \
-            "0.696254, 0.774494, 0.821084, 0.896538, 1.02187, 1.23006, 1.57656", \
-            "0.819819, 0.898048, 0.944624, 1.02006, 1.14537, 1.35353, 1.69999", \
-            "0.957029, 1.03524, 1.08179, 1.1572, 1.28248, 1.49059, 1.83698" \
+            "0.571646, 0.649964, 0.696578, 0.772055, 0.897429, 1.10568, 1.45228", \
+            "0.603944, 0.682297, 0.728892, 0.804356, 0.929724, 1.13797, 1.48457", \
+            "0.635858, 0.714216, 0.760814, 0.836276, 0.961643, 1.16989, 1.51649", \
+            "0.703003, 0.781352, 0.827952, 0.903416, 1.02878, 1.23703, 1.58363", \
+            "0.841807, 0.920154, 0.966746, 1.04221, 1.16758, 1.37582, 1.72242", \
+            "1.09906, 1.17742, 1.22401, 1.29946, 1.42483, 1.63307, 1.97968", \
+            "1.56135, 1.6397, 1.68629, 1.76174, 1.8871, 2.09535, 2.44197" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0445972, 0.124915, 0.186589, 0.291488, 0.469365, 0.766878, 1.263", \
-            "0.0450244, 0.125024, 0.186637, 0.291502, 0.469376, 0.76689, 1.26301", \
-            "0.0450351, 0.125031, 0.186634, 0.291498, 0.469378, 0.76689, 1.26301", \
-            "0.0450068, 0.125038, 0.186626, 0.291506, 0.46938, 0.766886, 1.26301", \
-            "0.0450292, 0.125027, 0.18664, 0.291504, 0.469376, 0.76689, 1.26301", \
-            "0.0450593, 0.125046, 0.186647, 0.291506, 0.469377, 0.766891, 1.26301", \
-            "0.0450498, 0.125043, 0.18666, 0.291516, 0.469375, 0.766891, 1.26301" \
+            "0.0449472, 0.12505, 0.186665, 0.291523, 0.469374, 0.766878, 1.26299", \
+            "0.0453783, 0.125176, 0.186698, 0.291536, 0.469388, 0.766887, 1.263", \
+            "0.0452492, 0.12513, 0.186717, 0.291544, 0.469383, 0.766888, 1.263", \
+            "0.0453769, 0.125176, 0.186697, 0.291537, 0.469389, 0.766887, 1.263", \
+            "0.0453821, 0.125172, 0.186709, 0.29153, 0.469387, 0.766888, 1.263", \
+            "0.0453365, 0.12515, 0.186723, 0.291543, 0.469382, 0.766889, 1.263", \
+            "0.0452855, 0.125188, 0.186726, 0.291548, 0.469385, 0.76689, 1.263" \
           );
         }
       }
@@ -771,28 +771,28 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "CLK";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0280458, 0.0283283, 0.0284312, 0.0285306, 0.028609, 0.0286514, 0.0285787", \
-            "0.0278512, 0.0281313, 0.028234, 0.0283313, 0.0284105, 0.0284576, 0.0284267", \
-            "0.0276826, 0.0279618, 0.0280643, 0.0281618, 0.0282394, 0.0282893, 0.0282836", \
-            "0.027429, 0.0277064, 0.027808, 0.0279042, 0.02798, 0.028031, 0.0280497", \
-            "0.0274138, 0.0276882, 0.0277879, 0.0278824, 0.027957, 0.0280057, 0.0280347", \
-            "0.0281342, 0.0284058, 0.0285032, 0.0285948, 0.0286669, 0.0287136, 0.0287408", \
-            "0.0303632, 0.0306285, 0.0307227, 0.0308117, 0.0308824, 0.030928, 0.0309532" \
+            "0.036085, 0.0363566, 0.0364543, 0.0365501, 0.0366257, 0.0366597, 0.0365637", \
+            "0.0358166, 0.0360848, 0.0361845, 0.0362793, 0.0363558, 0.0364008, 0.0363546", \
+            "0.0358771, 0.0361458, 0.0362433, 0.0363377, 0.0364146, 0.0364626, 0.0364461", \
+            "0.0363267, 0.0365944, 0.0366919, 0.0367854, 0.0368607, 0.0369107, 0.0369237", \
+            "0.0379798, 0.0382458, 0.0383422, 0.0384344, 0.0385083, 0.0385573, 0.0385837", \
+            "0.0418498, 0.0421158, 0.0422109, 0.0423012, 0.0423735, 0.042421, 0.0424483", \
+            "0.0494749, 0.0497365, 0.0498303, 0.0499193, 0.0499903, 0.0500365, 0.0500625" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0179521, 0.0183207, 0.0184354, 0.0185237, 0.0185797, 0.0186103, 0.0186211", \
-            "0.017965, 0.0183186, 0.0184299, 0.0185159, 0.0185706, 0.0186012, 0.0186119", \
-            "0.0184628, 0.0188078, 0.0189159, 0.0190005, 0.0190553, 0.0190857, 0.0190958", \
-            "0.020036, 0.0203697, 0.020474, 0.0205576, 0.0206134, 0.020644, 0.0206534", \
-            "0.023374, 0.0236848, 0.0237845, 0.0238689, 0.0239288, 0.0239634, 0.0239748", \
-            "0.029464, 0.0297439, 0.029839, 0.0299237, 0.0299887, 0.0300288, 0.0300435", \
-            "0.0404795, 0.0407302, 0.0408186, 0.0409022, 0.0409711, 0.0410173, 0.041035" \
+            "0.0212057, 0.0215562, 0.0216657, 0.0217503, 0.0218002, 0.0218197, 0.0218135", \
+            "0.0211427, 0.0214812, 0.0215875, 0.0216707, 0.0217208, 0.0217414, 0.0217364", \
+            "0.0216043, 0.0219351, 0.0220393, 0.0221216, 0.0221723, 0.0221938, 0.0221892", \
+            "0.0231695, 0.0234904, 0.0235917, 0.0236732, 0.0237254, 0.0237484, 0.0237459", \
+            "0.0266405, 0.026941, 0.0270382, 0.0271203, 0.0271772, 0.0272055, 0.0272061", \
+            "0.03303, 0.0333001, 0.0333927, 0.0334757, 0.0335385, 0.0335744, 0.0335808", \
+            "0.0446028, 0.0448432, 0.04493, 0.0450123, 0.0450796, 0.0451229, 0.0451343" \
           );
         }
       }
@@ -800,15 +800,15 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0111815, 0.00883401, 0.00737, 0.00493241, 0.000797096, -0.00615729, -0.0178723", \
-            "0.0114225, 0.00906928, 0.00760405, 0.00516315, 0.0010231, -0.00593283, -0.0176204", \
-            "0.0114762, 0.00912235, 0.00765644, 0.00521505, 0.00107469, -0.00587896, -0.0175426", \
-            "0.0112395, 0.00888428, 0.00741791, 0.00497545, 0.000834125, -0.00611893, -0.0177588", \
-            "0.010847, 0.00848944, 0.00702181, 0.00457764, 0.000435217, -0.00651929, -0.0181476", \
-            "0.0103179, 0.00795847, 0.00648839, 0.00404292, -0.000101543, -0.00705724, -0.0186858", \
-            "0.00973203, 0.00736884, 0.00589803, 0.00344988, -0.000695443, -0.00765249, -0.0192843" \
+            "0.0319741, 0.032246, 0.032346, 0.0324424, 0.0325212, 0.0325619, 0.032479", \
+            "0.032048, 0.0323179, 0.0324172, 0.0325129, 0.0325908, 0.0326387, 0.0326009", \
+            "0.0324104, 0.0326797, 0.0327785, 0.0328736, 0.0329514, 0.0330019, 0.0329914", \
+            "0.0335535, 0.0338217, 0.0339197, 0.0340139, 0.0340904, 0.0341421, 0.0341583", \
+            "0.0364174, 0.0366841, 0.036781, 0.0368737, 0.0369483, 0.0369986, 0.037028", \
+            "0.0418172, 0.0420816, 0.0421772, 0.042268, 0.0423412, 0.0423899, 0.0424189", \
+            "0.0513425, 0.0516048, 0.0516991, 0.0517884, 0.0518598, 0.0519066, 0.0519337" \
           );
         }
       }
@@ -816,15 +816,15 @@ library (swelk_slow_1p08V_125C) {
         related_pin : "B";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0156082, 0.0260137, 0.0432227, 0.0720378, 0.120063, 0.200105");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
           values ( \
-            "0.0270895, 0.0273698, 0.0274726, 0.027571, 0.0276473, 0.0276878, 0.0276119", \
-            "0.027101, 0.02738, 0.0274815, 0.0275791, 0.0276548, 0.0277003, 0.0276659", \
-            "0.027094, 0.0273722, 0.0274735, 0.0275703, 0.0276459, 0.0276932, 0.0276836", \
-            "0.0271263, 0.0274033, 0.027504, 0.0275996, 0.027674, 0.0277225, 0.0277374", \
-            "0.0275212, 0.0277953, 0.0278944, 0.0279882, 0.0280615, 0.0281089, 0.0281354", \
-            "0.0283561, 0.0286275, 0.0287244, 0.0288158, 0.0288877, 0.0289341, 0.0289606", \
-            "0.0302275, 0.0304936, 0.0305881, 0.0306772, 0.0307478, 0.0307943, 0.0308217" \
+            "0.0329233, 0.033195, 0.0332953, 0.0333918, 0.0334702, 0.0335099, 0.0334217", \
+            "0.0329324, 0.0332029, 0.0333017, 0.0333974, 0.0334757, 0.0335226, 0.0334811", \
+            "0.0330697, 0.0333392, 0.0334377, 0.0335329, 0.0336106, 0.0336609, 0.033648", \
+            "0.0337088, 0.0339771, 0.034075, 0.0341692, 0.0342457, 0.0342973, 0.0343131", \
+            "0.0358287, 0.0360954, 0.0361923, 0.036285, 0.0363596, 0.0364101, 0.0364395", \
+            "0.0403759, 0.0406405, 0.0407359, 0.0408266, 0.0408997, 0.0409484, 0.0409779", \
+            "0.0486023, 0.0488641, 0.0489579, 0.0490471, 0.0491184, 0.0491658, 0.049193" \
           );
         }
       }

@@ -439,54 +439,54 @@ library (swelk_typ_1p20V_25C) {
     }
   }
   cell (swtspcn_1) {
-    area : 41.1264;
-    cell_leakage_power : 6.76836e+06;
+    area : 48.384;
+    cell_leakage_power : 205.682;
     leakage_power () {
-      value : 189.033;
+      value : 199.269;
       when : "!CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 133.854;
+      value : 142.985;
       when : "!CLK&!A&!B&Q";
     }
     leakage_power () {
-      value : 201.099;
+      value : 211.34;
       when : "!CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 145.92;
+      value : 155.052;
       when : "!CLK&!A&B&Q";
     }
     leakage_power () {
-      value : 187.712;
+      value : 197.957;
       when : "!CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 132.537;
+      value : 141.669;
       when : "!CLK&A&!B&Q";
     }
     leakage_power () {
-      value : 200.11;
+      value : 210.351;
       when : "!CLK&A&B&!Q";
     }
     leakage_power () {
-      value : 144.935;
+      value : 154.067;
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 210.632;
+      value : 231.733;
       when : "CLK&A&B&Q";
     }
     leakage_power () {
-      value : -77.8195;
+      value : 250.868;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 8.12147e+07;
+      value : 292.228;
       when : "CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 4125.34;
+      value : 280.66;
       when : "CLK&A&!B&!Q";
     }
     pg_pin (VDD) {
@@ -505,20 +505,20 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00394028;
-      rise_capacitance : 0.00382434;
-      fall_capacitance : 0.00405622;
+      capacitance : 0.00645789;
+      rise_capacitance : 0.00638826;
+      fall_capacitance : 0.00652751;
       clock : true;
-      min_pulse_width_high : 0.178006;
-      min_pulse_width_low : 0.157031;
+      min_pulse_width_high : 0.23923;
+      min_pulse_width_low : 0.157598;
       internal_power () {
         rise_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0093912, 0.00833009, 0.00780226, 0.00758849, 0.00770533, 0.00834078, 0.0100788");
+          values ("0.01231, 0.0110823, 0.0105506, 0.0104415, 0.0108168, 0.0120153, 0.0150252");
         }
         fall_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.00277775, 0.00264694, 0.00264343, 0.00270024, 0.0028943, 0.0033857, 0.00457759");
+          values ("0.00446761, 0.0040109, 0.00396248, 0.00405466, 0.00445175, 0.00548788, 0.00795326");
         }
       }
     }
@@ -526,9 +526,9 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00159975;
-      rise_capacitance : 0.00132707;
-      fall_capacitance : 0.00187244;
+      capacitance : 0.00167814;
+      rise_capacitance : 0.00147249;
+      fall_capacitance : 0.00188379;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -536,9 +536,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.182013, 0.213701, 0.595656", \
-            "0.31168, 0.326788, 0.673528", \
-            "0.524453, 0.510275, 0.845862" \
+            "0.217793, 0.267705, 0.744953", \
+            "0.364141, 0.404131, 0.822507", \
+            "0.768687, 0.79396, 1.20774" \
           );
         }
       }
@@ -549,9 +549,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.167445, -0.188658, -0.335057", \
-            "-0.300107, -0.311422, -0.476226", \
-            "-0.516366, -0.502915, -0.705224" \
+            "-0.203792, -0.247526, -0.533319", \
+            "-0.353147, -0.391384, -0.668203", \
+            "-0.762371, -0.789499, -1.10944" \
           );
         }
       }
@@ -562,9 +562,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.038373, -0.0740625, -0.0474687", \
-            "-0.155068, -0.198224, -0.219454", \
-            "-0.325391, -0.400548, -0.520873" \
+            "-0.04304, -0.0864063, -0.0620156", \
+            "-0.134238, -0.142394, -0.155224", \
+            "-0.358312, -0.178418, -0.103666" \
           );
         }
       }
@@ -575,9 +575,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0549992, 0.114565, 0.144362", \
-            "0.178936, 0.224587, 0.268582", \
-            "0.522449, 0.440065, 0.553775" \
+            "0.0605413, 0.122859, 0.159887", \
+            "0.174765, 0.186507, 0.231783", \
+            "0.463903, 0.264853, 0.24239" \
           );
         }
       }
@@ -586,9 +586,9 @@ library (swelk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00174076;
-      rise_capacitance : 0.0015886;
-      fall_capacitance : 0.00189293;
+      capacitance : 0.0017612;
+      rise_capacitance : 0.00161788;
+      fall_capacitance : 0.00190451;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -596,9 +596,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.187717, 0.220645, 0.610969", \
-            "0.288535, 0.303227, 0.586103", \
-            "0.421859, 0.405901, 0.602279" \
+            "0.233868, 0.283906, 0.776344", \
+            "0.361826, 0.404644, 0.843025", \
+            "0.72275, 0.750248, 1.17657" \
           );
         }
       }
@@ -609,9 +609,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.172744, -0.19565, -0.342477", \
-            "-0.276867, -0.28658, -0.404663", \
-            "-0.411595, -0.396004, -0.488437" \
+            "-0.220297, -0.264812, -0.562402", \
+            "-0.350688, -0.39185, -0.68082", \
+            "-0.715859, -0.74523, -1.07048" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0326689, -0.0640332, -0.0313906", \
-            "-0.123438, -0.108588, -0.0606621", \
-            "-0.277156, -0.142734, -0.0158997" \
+            "-0.0347432, -0.0686621, -0.0298594", \
+            "-0.137324, -0.118832, -0.0615542", \
+            "-0.392766, -0.17931, -0.0184436" \
           );
         }
       }
@@ -635,9 +635,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0468887, 0.100007, 0.125269", \
-            "0.149475, 0.152406, 0.160897", \
-            "0.419706, 0.21767, 0.15363" \
+            "0.049781, 0.105401, 0.133697", \
+            "0.167412, 0.16309, 0.172985", \
+            "0.471009, 0.252463, 0.175034" \
           );
         }
       }
@@ -647,61 +647,61 @@ library (swelk_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IQ";
-      max_capacitance : 0.31088;
+      max_capacitance : 0.310845;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.303779, 0.378539, 0.42399, 0.498452, 0.622626, 0.82923, 1.17335", \
-            "0.329319, 0.404122, 0.449554, 0.523996, 0.648163, 0.85477, 1.1989", \
-            "0.350879, 0.425685, 0.471115, 0.545563, 0.669733, 0.876341, 1.22048", \
-            "0.386916, 0.461701, 0.507127, 0.581579, 0.705756, 0.912372, 1.25652", \
-            "0.439192, 0.513967, 0.559388, 0.633836, 0.758011, 0.964631, 1.30879", \
-            "0.508437, 0.583212, 0.628618, 0.703057, 0.827226, 1.03384, 1.37798", \
-            "0.585804, 0.660557, 0.705945, 0.780369, 0.904524, 1.11111, 1.45521" \
+            "0.367739, 0.442523, 0.487939, 0.562364, 0.686495, 0.893042, 1.23708", \
+            "0.396679, 0.471524, 0.516916, 0.591326, 0.715449, 0.92199, 1.26603", \
+            "0.424899, 0.499736, 0.545135, 0.619545, 0.743666, 0.950208, 1.29425", \
+            "0.481586, 0.556415, 0.601803, 0.676216, 0.800341, 1.00688, 1.35092", \
+            "0.588804, 0.663676, 0.709063, 0.783472, 0.907595, 1.11414, 1.45818", \
+            "0.784675, 0.859492, 0.904876, 0.979288, 1.10341, 1.30996, 1.654", \
+            "1.14008, 1.21491, 1.26029, 1.3347, 1.45882, 1.66537, 2.00941" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0281784, 0.113369, 0.177077, 0.283946, 0.463657, 0.763391, 1.263", \
-            "0.0287641, 0.113434, 0.177112, 0.283967, 0.463665, 0.763403, 1.26301", \
-            "0.0288738, 0.113467, 0.177103, 0.283952, 0.463674, 0.763397, 1.263", \
-            "0.0287497, 0.113455, 0.177104, 0.283965, 0.463674, 0.763401, 1.26301", \
-            "0.0287232, 0.113443, 0.177107, 0.283958, 0.463677, 0.763403, 1.26301", \
-            "0.028898, 0.113474, 0.177105, 0.283953, 0.463674, 0.763398, 1.26301", \
-            "0.0289938, 0.113487, 0.17712, 0.283962, 0.463673, 0.763402, 1.263" \
+            "0.028456, 0.113434, 0.17711, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291333, 0.113537, 0.17713, 0.283966, 0.463675, 0.763398, 1.263", \
+            "0.0291566, 0.113525, 0.177144, 0.283973, 0.463671, 0.763401, 1.26301", \
+            "0.029026, 0.113528, 0.17713, 0.283973, 0.463675, 0.763401, 1.263", \
+            "0.0291933, 0.113533, 0.177149, 0.283975, 0.463672, 0.763402, 1.26301", \
+            "0.0290211, 0.113529, 0.177133, 0.283973, 0.463676, 0.763401, 1.26301", \
+            "0.0291602, 0.113522, 0.177148, 0.283977, 0.463672, 0.763405, 1.26301" \
           );
         }
         cell_fall (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.189427, 0.259318, 0.296965, 0.357024, 0.456394, 0.621449, 0.896236", \
-            "0.226673, 0.296494, 0.334116, 0.394162, 0.493529, 0.658585, 0.933373", \
-            "0.266531, 0.336299, 0.37392, 0.433969, 0.533342, 0.698401, 0.973192", \
-            "0.343435, 0.413134, 0.45076, 0.510825, 0.610215, 0.775287, 1.05009", \
-            "0.481633, 0.551439, 0.589113, 0.649207, 0.748622, 0.913714, 1.18853", \
-            "0.728823, 0.798693, 0.836364, 0.896485, 0.995933, 1.16107, 1.4359", \
-            "1.18046, 1.25045, 1.28813, 1.34828, 1.44775, 1.61292, 1.88777" \
+            "0.199334, 0.269313, 0.30698, 0.367053, 0.466431, 0.631492, 0.906283", \
+            "0.236873, 0.306782, 0.344423, 0.404481, 0.503854, 0.668917, 0.943709", \
+            "0.277161, 0.347007, 0.384646, 0.444706, 0.544084, 0.709149, 0.983944", \
+            "0.355901, 0.425683, 0.463321, 0.523394, 0.622786, 0.787863, 1.06267", \
+            "0.497989, 0.56787, 0.605538, 0.665635, 0.765055, 0.930153, 1.20497", \
+            "0.750133, 0.820085, 0.857769, 0.917894, 1.01734, 1.18248, 1.45732", \
+            "1.20725, 1.27738, 1.31508, 1.37523, 1.47471, 1.63985, 1.91472" \
           );
         }
         fall_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.029145, 0.0939733, 0.139902, 0.21797, 0.35092, 0.573973, 0.946257", \
-            "0.029675, 0.0941369, 0.139965, 0.217997, 0.350938, 0.573987, 0.946267", \
-            "0.0296731, 0.0941472, 0.139979, 0.217997, 0.35094, 0.573986, 0.946267", \
-            "0.029604, 0.094129, 0.14, 0.218011, 0.350935, 0.573987, 0.946264", \
-            "0.0300687, 0.0943348, 0.140101, 0.218063, 0.350953, 0.573984, 0.946267", \
-            "0.0303836, 0.0944523, 0.140143, 0.218066, 0.350974, 0.574003, 0.946283", \
-            "0.0307815, 0.0945901, 0.140203, 0.218102, 0.350962, 0.573992, 0.946273" \
+            "0.029356, 0.0940659, 0.139962, 0.218002, 0.350933, 0.573982, 0.94627", \
+            "0.0298778, 0.0942255, 0.140028, 0.218023, 0.350952, 0.573995, 0.94628", \
+            "0.0298313, 0.0942211, 0.140043, 0.218023, 0.350953, 0.573992, 0.946279", \
+            "0.0299045, 0.0942593, 0.140042, 0.218029, 0.350953, 0.573996, 0.94628", \
+            "0.0302183, 0.0943896, 0.140155, 0.218083, 0.350953, 0.573998, 0.946276", \
+            "0.0305574, 0.0945204, 0.140219, 0.218101, 0.350982, 0.57401, 0.946292", \
+            "0.0311462, 0.09472, 0.140309, 0.218131, 0.350979, 0.573992, 0.946279" \
           );
         }
       }
@@ -711,28 +711,28 @@ library (swelk_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.297899, 0.372621, 0.41805, 0.492477, 0.616601, 0.823132, 1.16715", \
-            "0.334788, 0.409561, 0.454965, 0.529376, 0.65349, 0.860017, 1.20403", \
-            "0.369729, 0.444506, 0.489909, 0.56432, 0.688433, 0.89496, 1.23898", \
-            "0.431051, 0.50582, 0.55122, 0.625634, 0.749749, 0.956273, 1.30029", \
-            "0.520345, 0.595094, 0.640494, 0.714907, 0.839022, 1.04555, 1.38956", \
-            "0.642719, 0.717484, 0.762876, 0.837282, 0.961394, 1.16792, 1.51192", \
-            "0.793146, 0.86787, 0.913258, 0.987662, 1.11177, 1.31829, 1.66228" \
+            "0.347552, 0.422337, 0.467753, 0.542178, 0.666311, 0.87286, 1.21691", \
+            "0.380366, 0.455211, 0.500601, 0.575012, 0.699135, 0.90568, 1.24972", \
+            "0.418482, 0.493312, 0.538705, 0.613115, 0.737239, 0.943785, 1.28783", \
+            "0.497341, 0.572161, 0.617555, 0.691964, 0.816091, 1.02263, 1.36667", \
+            "0.643785, 0.718624, 0.76401, 0.838418, 0.962541, 1.16909, 1.51313", \
+            "0.904276, 0.97911, 1.02449, 1.0989, 1.22303, 1.42957, 1.77361", \
+            "1.38048, 1.45532, 1.5007, 1.57511, 1.69923, 1.90577, 2.24981" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0281828, 0.113367, 0.177077, 0.283945, 0.463657, 0.763391, 1.263", \
-            "0.0288296, 0.113436, 0.177113, 0.283966, 0.463666, 0.763402, 1.26301", \
-            "0.0288686, 0.113449, 0.177113, 0.283963, 0.463669, 0.763402, 1.26301", \
-            "0.0288169, 0.113466, 0.177093, 0.283958, 0.463674, 0.763398, 1.263", \
-            "0.0287269, 0.113488, 0.177107, 0.283958, 0.463674, 0.763397, 1.263", \
-            "0.0289149, 0.113467, 0.177114, 0.283961, 0.463672, 0.763401, 1.26301", \
-            "0.0287769, 0.113462, 0.17711, 0.283967, 0.463674, 0.763402, 1.26301" \
+            "0.0284562, 0.113434, 0.177109, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291549, 0.113524, 0.177144, 0.283973, 0.463671, 0.763402, 1.26301", \
+            "0.0289836, 0.113509, 0.177144, 0.283978, 0.463669, 0.763403, 1.26301", \
+            "0.0289866, 0.113517, 0.17714, 0.283977, 0.463673, 0.763402, 1.26301", \
+            "0.029157, 0.113524, 0.177145, 0.283974, 0.463671, 0.763402, 1.26301", \
+            "0.0290934, 0.113539, 0.177126, 0.283972, 0.463676, 0.763401, 1.263", \
+            "0.0291875, 0.113534, 0.177147, 0.283973, 0.463672, 0.763398, 1.263" \
           );
         }
       }
@@ -742,28 +742,28 @@ library (swelk_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.303532, 0.378252, 0.423679, 0.498103, 0.622224, 0.828755, 1.17278", \
-            "0.333813, 0.40857, 0.453975, 0.528384, 0.652496, 0.859021, 1.20304", \
-            "0.360753, 0.43553, 0.480929, 0.555339, 0.679449, 0.885971, 1.22999", \
-            "0.407019, 0.48176, 0.527159, 0.601569, 0.72568, 0.932198, 1.27621", \
-            "0.469528, 0.544273, 0.589666, 0.664069, 0.788173, 0.994685, 1.33868", \
-            "0.539477, 0.614207, 0.659585, 0.733982, 0.858081, 1.06458, 1.40855", \
-            "0.580864, 0.655584, 0.700945, 0.775325, 0.899408, 1.10588, 1.44979" \
+            "0.364196, 0.438982, 0.484396, 0.558822, 0.682954, 0.889502, 1.23355", \
+            "0.395359, 0.470205, 0.515595, 0.590005, 0.714127, 0.920671, 1.26471", \
+            "0.427271, 0.502096, 0.547486, 0.621902, 0.746028, 0.952569, 1.29661", \
+            "0.494849, 0.569696, 0.615084, 0.689494, 0.813616, 1.02016, 1.3642", \
+            "0.624738, 0.699579, 0.744964, 0.819373, 0.943497, 1.15004, 1.49408", \
+            "0.858561, 0.933401, 0.978783, 1.05319, 1.17732, 1.38386, 1.7279", \
+            "1.28232, 1.35715, 1.40253, 1.47694, 1.60106, 1.8076, 2.15165" \
           );
         }
         rise_transition (swelk_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0281685, 0.11337, 0.177078, 0.283946, 0.463657, 0.763392, 1.263", \
-            "0.0287109, 0.113444, 0.177111, 0.283967, 0.46367, 0.763402, 1.26301", \
-            "0.0288795, 0.113466, 0.177105, 0.283954, 0.463673, 0.763398, 1.26301", \
-            "0.0287409, 0.113451, 0.177104, 0.283965, 0.463674, 0.763401, 1.26301", \
-            "0.0287326, 0.113461, 0.177108, 0.283959, 0.463673, 0.763399, 1.26301", \
-            "0.0287986, 0.113473, 0.177099, 0.283962, 0.463676, 0.7634, 1.26301", \
-            "0.0289847, 0.113487, 0.17712, 0.283963, 0.463672, 0.763401, 1.26301" \
+            "0.0284507, 0.113437, 0.177109, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291546, 0.113524, 0.177144, 0.283973, 0.463671, 0.763402, 1.26301", \
+            "0.0289944, 0.113524, 0.177133, 0.283974, 0.463675, 0.763401, 1.26301", \
+            "0.0291669, 0.113533, 0.177141, 0.283968, 0.463673, 0.7634, 1.263", \
+            "0.0291676, 0.113539, 0.177138, 0.283964, 0.463674, 0.763398, 1.263", \
+            "0.0291653, 0.113544, 0.177136, 0.283965, 0.463675, 0.763398, 1.263", \
+            "0.0291, 0.113542, 0.17713, 0.283973, 0.463676, 0.763403, 1.26301" \
           );
         }
       }
@@ -771,28 +771,28 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0355082, 0.0359487, 0.0360769, 0.036182, 0.0362544, 0.0363006, 0.0363264", \
-            "0.0351162, 0.0355511, 0.0356775, 0.0357812, 0.0358525, 0.0358992, 0.0359266", \
-            "0.0347935, 0.0352269, 0.0353536, 0.0354558, 0.0355271, 0.0355715, 0.0355996", \
-            "0.0345955, 0.0350243, 0.0351496, 0.0352513, 0.035321, 0.035365, 0.035393", \
-            "0.0350785, 0.0355028, 0.0356262, 0.0357255, 0.0357933, 0.0358349, 0.0358607", \
-            "0.0372129, 0.0376285, 0.0377485, 0.0378462, 0.0379127, 0.0379522, 0.0379749", \
-            "0.0423995, 0.0428, 0.0429164, 0.0430128, 0.0430808, 0.043121, 0.0431417" \
+            "0.0467308, 0.0471513, 0.0472757, 0.0473792, 0.0474523, 0.0474966, 0.0475178", \
+            "0.0465833, 0.0469959, 0.0471205, 0.0472218, 0.0472936, 0.0473384, 0.0473617", \
+            "0.04706, 0.0474724, 0.0475961, 0.0476971, 0.0477696, 0.0478137, 0.0478383", \
+            "0.0487414, 0.0491526, 0.0492738, 0.0493748, 0.0494453, 0.0494884, 0.0495133", \
+            "0.0530847, 0.0534945, 0.0536146, 0.0537142, 0.0537837, 0.0538254, 0.0538499", \
+            "0.0619284, 0.062333, 0.0624516, 0.0625494, 0.0626168, 0.0626572, 0.0626799", \
+            "0.0782057, 0.0786056, 0.0787226, 0.0788191, 0.0788857, 0.0789248, 0.0789445" \
           );
         }
         fall_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0220107, 0.0225923, 0.0227119, 0.0227929, 0.0228422, 0.0228707, 0.0228864", \
-            "0.0225207, 0.0230697, 0.0231855, 0.0232661, 0.0233156, 0.0233433, 0.023358", \
-            "0.0239463, 0.0244783, 0.024593, 0.0246738, 0.0247241, 0.0247526, 0.0247668", \
-            "0.027107, 0.0276074, 0.0277227, 0.0278077, 0.0278624, 0.0278947, 0.0279094", \
-            "0.0330244, 0.0334797, 0.0335954, 0.033686, 0.0337484, 0.0337848, 0.033803", \
-            "0.0438139, 0.0442246, 0.0443392, 0.0444346, 0.0445043, 0.0445478, 0.044569", \
-            "0.063603, 0.0639671, 0.0640781, 0.0641769, 0.0642532, 0.0643037, 0.0643282" \
+            "0.0259564, 0.026514, 0.0266296, 0.0267052, 0.026746, 0.0267602, 0.0267594", \
+            "0.026377, 0.0269081, 0.0270204, 0.027096, 0.0271382, 0.0271552, 0.0271547", \
+            "0.0278328, 0.0283468, 0.0284588, 0.0285357, 0.02858, 0.0285981, 0.0285981", \
+            "0.0311635, 0.0316494, 0.031762, 0.0318438, 0.0318932, 0.0319159, 0.031918", \
+            "0.0374833, 0.0379159, 0.0380294, 0.0381177, 0.0381757, 0.0382055, 0.0382121", \
+            "0.0490377, 0.0494319, 0.0495451, 0.0496386, 0.0497059, 0.049744, 0.0497559", \
+            "0.0703355, 0.0706844, 0.0707945, 0.0708916, 0.070967, 0.0710123, 0.0710301" \
           );
         }
       }
@@ -800,15 +800,15 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0108831, 0.00532576, 0.00180746, -0.00406074, -0.013949, -0.0304771, -0.058056", \
-            "0.0112249, 0.0056519, 0.00213083, -0.00374456, -0.0136434, -0.0301901, -0.0577969", \
-            "0.0111024, 0.00552766, 0.0020064, -0.00386784, -0.0137687, -0.030316, -0.057923", \
-            "0.010609, 0.00503253, 0.00151011, -0.00436592, -0.0142675, -0.0308144, -0.0584212", \
-            "0.0099387, 0.0043656, 0.000842218, -0.00503731, -0.0149382, -0.0314868, -0.0590965", \
-            "0.00926586, 0.00368132, 0.000156101, -0.00572246, -0.015626, -0.0321765, -0.0597822", \
-            "0.00887854, 0.00329102, -0.000237411, -0.00611643, -0.0160212, -0.0325723, -0.0601834" \
+            "0.0415526, 0.0419718, 0.0420965, 0.0422004, 0.0422752, 0.0423216, 0.0423465", \
+            "0.0420548, 0.0424685, 0.0425919, 0.0426946, 0.0427678, 0.0428141, 0.0428407", \
+            "0.0432366, 0.0436495, 0.0437724, 0.0438753, 0.0439474, 0.0439925, 0.0440194", \
+            "0.0463596, 0.0467712, 0.0468932, 0.0469942, 0.0470654, 0.0471099, 0.0471369", \
+            "0.0526636, 0.0530709, 0.0531912, 0.0532905, 0.0533606, 0.0534039, 0.0534298", \
+            "0.0637762, 0.0641813, 0.0642995, 0.0643973, 0.0644655, 0.0645067, 0.0645298", \
+            "0.0836158, 0.0840176, 0.0841347, 0.0842313, 0.0842975, 0.0843359, 0.0843567" \
           );
         }
       }
@@ -816,15 +816,15 @@ library (swelk_typ_1p20V_25C) {
         related_pin : "B";
         rise_power (swelk_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0242486, 0.0404144, 0.0671501, 0.111917, 0.186528, 0.31088");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
           values ( \
-            "0.0342244, 0.0346626, 0.0347897, 0.0348933, 0.0349647, 0.0350077, 0.0350306", \
-            "0.0342618, 0.0346949, 0.0348208, 0.0349231, 0.0349931, 0.0350359, 0.035059", \
-            "0.0342955, 0.0347276, 0.0348533, 0.0349549, 0.0350238, 0.0350659, 0.03509", \
-            "0.0347204, 0.0351491, 0.0352735, 0.0353742, 0.0354426, 0.035484, 0.0355084", \
-            "0.0355393, 0.0359604, 0.036083, 0.0361826, 0.0362501, 0.0362907, 0.0363154", \
-            "0.0373288, 0.0377455, 0.0378652, 0.0379629, 0.0380303, 0.0380695, 0.0380944", \
-            "0.0409528, 0.0413559, 0.0414723, 0.0415692, 0.0416379, 0.0416794, 0.041704" \
+            "0.0428117, 0.0432307, 0.0433554, 0.0434594, 0.0435335, 0.0435804, 0.0436049", \
+            "0.0429703, 0.0433838, 0.0435073, 0.0436103, 0.0436835, 0.0437297, 0.0437553", \
+            "0.0436056, 0.0440187, 0.0441417, 0.044244, 0.0443161, 0.0443617, 0.0443884", \
+            "0.0458478, 0.0462595, 0.0463815, 0.0464826, 0.0465537, 0.0465982, 0.0466245", \
+            "0.0510872, 0.0514949, 0.0516144, 0.0517137, 0.0517838, 0.051827, 0.0518529", \
+            "0.0607201, 0.0611247, 0.0612422, 0.0613398, 0.0614087, 0.0614494, 0.0614731", \
+            "0.0777116, 0.0781109, 0.0782273, 0.0783239, 0.078391, 0.0784302, 0.0784511" \
           );
         }
       }

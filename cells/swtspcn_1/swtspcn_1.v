@@ -65,28 +65,28 @@ module swtspcn_1 (
 `ifndef FUNCTIONAL
 `ifdef SWELK_SLOW
     // slow: liberty/swelk_slow_1p08V_125C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.311134;
-    specparam th_A_rise = -0.287602;
-    specparam tsur_A_fall = -0.089458;
-    specparam thr_A_fall = 0.126815;
-    specparam tsu_B_rise = 0.329027;
-    specparam th_B_rise = -0.306162;
-    specparam tsur_B_fall = -0.074764;
-    specparam thr_B_fall = 0.108050;
-    specparam tw_CLK_high = 0.277277;
-    specparam tw_CLK_low = 0.204083;
+    specparam tsu_A_rise = 0.374194;
+    specparam th_A_rise = -0.351624;
+    specparam tsur_A_fall = -0.091420;
+    specparam thr_A_fall = 0.129229;
+    specparam tsu_B_rise = 0.396636;
+    specparam th_B_rise = -0.375252;
+    specparam tsur_B_fall = -0.081989;
+    specparam thr_B_fall = 0.113536;
+    specparam tw_CLK_high = 0.350909;
+    specparam tw_CLK_low = 0.208618;
 `else
     // typ: liberty/swelk_typ_1p20V_25C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.221463;
-    specparam th_A_rise = -0.205439;
-    specparam tsur_A_fall = -0.077086;
-    specparam thr_A_fall = 0.100176;
-    specparam tsu_B_rise = 0.220134;
-    specparam th_B_rise = -0.203793;
-    specparam tsur_B_fall = -0.060409;
-    specparam thr_B_fall = 0.082804;
-    specparam tw_CLK_high = 0.178006;
-    specparam tw_CLK_low = 0.157031;
+    specparam tsu_A_rise = 0.266423;
+    specparam th_A_rise = -0.251904;
+    specparam tsur_A_fall = -0.074593;
+    specparam thr_A_fall = 0.101662;
+    specparam tsu_B_rise = 0.278084;
+    specparam th_B_rise = -0.263981;
+    specparam tsur_B_fall = -0.065699;
+    specparam thr_B_fall = 0.089486;
+    specparam tw_CLK_high = 0.239230;
+    specparam tw_CLK_low = 0.157598;
 `endif
     // The timing checks as code, those of the specify block below with the same limits: iverilog
     // (13.0) does not run specify timing checks. The model's always block calls this task at every
@@ -157,15 +157,15 @@ module swtspcn_1 (
     endtask
     specify
 `ifdef SWELK_SLOW
-        // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0156082 pF
-        (posedge CLK => (Q +: A & B)) = (0.592460, 0.419301);
-        (A => Q) = (0.577097);
-        (B => Q) = (0.596060);
+        // slow: liberty/swelk_slow_1p08V_125C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0156069 pF
+        (posedge CLK => (Q +: A & B)) = (0.685694, 0.437163);
+        (A => Q) = (0.653825);
+        (B => Q) = (0.682297);
 `else
-        // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0242486 pF
-        (posedge CLK => (Q +: A & B)) = (0.404122, 0.296494);
-        (A => Q) = (0.409561);
-        (B => Q) = (0.408570);
+        // typ: liberty/swelk_typ_1p20V_25C.lib, cell_rise and cell_fall at input slew 0.0966 ns, load 0.0242459 pF
+        (posedge CLK => (Q +: A & B)) = (0.471524, 0.306782);
+        (A => Q) = (0.455211);
+        (B => Q) = (0.470205);
 `endif
         $setuphold(negedge CLK, posedge A &&& B, tsu_A_rise, th_A_rise, notifier);
         $setuphold(posedge CLK, negedge A &&& B, tsur_A_fall, thr_A_fall, notifier);
