@@ -179,7 +179,11 @@ proc main {argv} {
         }
         foreach x [bench::latch::pulse_widths $lc] { set big [expr {max($big, $x)}] }
         foreach from [bench::latch::delay_arcs $lc] {
-            foreach tb {cell_rise cell_fall} { set big [expr {max($big, [bench::latch::delay $lc $from $tb $slew $load])}] }
+            foreach tb {cell_rise cell_fall} {
+                # A data arc has no cell_fall (the precharged latch does not follow a falling input).
+                if {![llength [bench::lib::groups [bench::lib::timing $lc [dict get [bench::latch::pins $lc] out] $from] $tb]]} continue
+                set big [expr {max($big, [bench::latch::delay $lc $from $tb $slew $load])}]
+            }
         }
         set u [expr {2.0 + 4.0 * $big}]
         set scs [lc::scenarios $lc $u]

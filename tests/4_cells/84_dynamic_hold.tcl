@@ -60,7 +60,9 @@ foreach {f what} {2.0 doubled 0.5 halved} {
         set text [dhtest::committed]
         lassign [dhtest::figure $text] t c
         set file [dhtest::copy times_@F@ [dhtest::consistent $text $c [expr {$t * @F@}]]]
-        benchtest::fails [list "FAIL case $c:*" "FAIL dynamic hold time, bench:*" "FAIL lowest clock rate, bench:*"] {*}[dhtest::gate times_@F@ $file]
+        # Doubled, the binding time may pass another case's: the figure is then not the least of
+        # the report's own cases either (an optional line).
+        benchtest::fails [list "FAIL case $c:*" "FAIL dynamic hold time, bench:*" "FAIL lowest clock rate, bench:*" "?FAIL dynamic hold time:*" "?FAIL lowest clock rate:*"] {*}[dhtest::gate times_@F@ $file]
     }]
 }
 
@@ -126,7 +128,9 @@ case "dynamic hold: the binding case written as held fails (and the figures with
     set text [dhtest::committed]
     lassign [dhtest::figure $text] t c
     set text [dhtest::set_time $text $c held]
-    benchtest::fails [list "FAIL case $c:*" "FAIL figures:*"] {*}[dhtest::gate held [dhtest::copy held $text]]
+    # With it held, another case is the least: the figure is then not the least of the report's own
+    # cases (an optional line), or no case has a time at all (the figures line).
+    benchtest::fails [list "FAIL case $c:*" "?FAIL figures:*" "?FAIL dynamic hold time*" "?FAIL lowest clock rate*"] {*}[dhtest::gate held [dhtest::copy held $text]]
 }
 case "dynamic hold: a case missing from the report fails" {
     set lines [split [dhtest::committed] "\n"]

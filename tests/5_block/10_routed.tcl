@@ -58,6 +58,8 @@ namespace eval block_tests {
     proc cdl {} {
         variable D; variable block
         set t [slurp [file join $D $block.cdl]]
+        # Continuation lines (write_cdl breaks long instance lines with "+") joined first.
+        regsub -all {\n\+} $t " " t
         set insts [dict create]
         foreach {- inst master} [regexp -all -inline -line {^X(\S+)\s.*\s(\S+)\s*$} $t] { dict set insts $inst $master }
         return $insts
@@ -149,27 +151,32 @@ foreach cell [swelk::table::cellnames] {
         # The same instances in the LVS netlist and, for a cell with outputs, the routed netlist.
         set cdl [block_tests::cdl]
         set kind [swelk::table::cell $cell kind]
-        set v [expr {$kind in {logic tie} ? [block_tests::verilog] : {}}]
-        # Nets read by an instance input or that are output ports.
+        set v [expr {$kind in {logic tie latch} ? [block_tests::verilog] : {}}]
+        # Nets read by an instance input (any pin but the cells' outputs Y, X, HI, LO and Q) or that
+        # are output ports.
+        set outpins {Y X HI LO Q}
         set read {}
-        dict for {i mp} $v { if {$i ne ""} { foreach {pin net} [lindex $mp 1] { if {$pin eq "A"} { lappend read $net } } } }
+        dict for {i mp} $v { if {$i ne ""} { foreach {pin net} [lindex $mp 1] { if {$pin ni $outpins} { lappend read $net } } } }
         if {[dict size $v]} { lappend read {*}[dict get $v ""] }
         foreach c [dict get $d cells] {
             lassign $c inst master
             if {$master ne $cell} continue
             if {![dict exists $cdl $inst] || [dict get $cdl $inst] ne $cell} { error "$inst is not a $cell in the LVS netlist" }
-            if {$kind ni {logic tie}} continue
+            if {$kind ni {logic tie latch}} continue
             if {![dict exists $v $inst] || [lindex [dict get $v $inst] 0] ne $cell} { error "$inst is not a $cell in the routed netlist" }
+            # CTS's dummy loads (clkload<n>) balance the clock tree: their outputs drive nothing by
+            # design.
+            if {[string match clkload* $inst]} continue
             set used 0
             foreach {pin net} [lindex [dict get $v $inst] 1] {
-                if {$pin ne "A" && $net in $read} { set used 1 }
+                if {$pin in $outpins && $net in $read} { set used 1 }
             }
             if {!$used} { error "$inst ($cell) drives nothing in the routed netlist" }
         }
         foreach {g f} [list block/drc_gate.tcl [list drc 6_final_${block_tests::block}_full.lyrdb] block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt] {
             gate tclsh [block_tests::S $g] [block_tests::need [file join $block_tests::D {*}$f]]
         }
-        puts "      $n instance(s) of $cell placed on the rows, in the LVS netlist[expr {$kind in {logic tie} ? { and in the routed netlist, driving a load} : {}}]"
+        puts "      $n instance(s) of $cell placed on the rows, in the LVS netlist[expr {$kind in {logic tie latch} ? { and in the routed netlist, driving a load} : {}}]"
     }} $cell]
 }
 

@@ -49,7 +49,7 @@ foreach {what from to} {
     "early net derate 0.951"           "-early 0.95 -net_delay"           "-early 0.951 -net_delay"
     "a net derate left out"            "set_timing_derate -early 0.95 -net_delay" ""
     "hold uncertainty left out"        "set_clock_uncertainty -hold 0.05 \[get_clocks clk\]" ""
-    "the clock on another port"        "\[get_ports clk\]"                "\[get_ports in\]"
+    "the clock on another port"        "-period 2.0 \[get_ports clk\]"    "-period 2.0 \[get_ports in\]"
     "input delay on the clock port too" "\[all_inputs -no_clocks\]"      "\[all_inputs\]"
     "clock port input transition 0.051" "set_input_transition 0.05"       "set_input_transition 0.051"
     "clock port input transition left out" "set_input_transition 0.05 \[get_ports clk\]" ""

@@ -143,7 +143,7 @@ case "STA: the routed block with net hub's parasitics taken out of the SPEF fail
     set out [gate_tests::sta $rpt]
     if {![regexp {drivers without parasitics \(unannotated, partial\): 1 0} $out]} { error "not failed on the one driver: $out" }
 }
-case "STA: the tie cells' outputs on no net are the only drivers left uncounted, and are listed" {
+case "STA: the outputs on no net (tie cells' unused outputs, CTS's dummy loads) are the only drivers left uncounted, and are listed" {
     set t [gate_tests::slurp [file join $gate_tests::B block sta.rpt]]
     if {![regexp {(?n)^# output pins on no net, without parasitics and not counted: (.*)$} $t - pins]} { error "sta.rpt does not list them" }
     # The routed netlist's swtie instances, each with one of HI and LO on a net: the other is the pin.
@@ -153,6 +153,8 @@ case "STA: the tie cells' outputs on no net are the only drivers left uncounted,
         lappend want $inst/[expr {$port eq "HI" ? "LO" : "HI"}]
     }
     if {![llength $want]} { error "no swtie with one output in the routed netlist" }
+    # The clock tree's dummy loads (CTS's clkload<n>, an inverter whose output is on no net).
+    foreach {- inst} [regexp -all -inline {(?n)^ swinv_1 (clkload\d+) \(\.A\([^()]*\)\);$} $v] { lappend want $inst/Y }
     if {[lsort $pins] ne [lsort $want]} { error "uncounted: $pins; the swtie outputs on no net: $want" }
     if {![regexp {(?n)^annotation\t0\t0$} $t]} { error "sta.rpt counts drivers without parasitics" }
     puts "      uncounted (on no net): $pins"

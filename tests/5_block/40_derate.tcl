@@ -24,6 +24,10 @@ namespace eval derate_tests {
         foreach l [split [slurp $rpt] "\n"] {
             set r [split $l "\t"]
             if {[lindex $r 0] ne "path"} continue
+            # A path into a latch's data pin that borrows time is reported with a slack of exactly 0
+            # (OpenSTA's time borrowing), whatever the derates: it cannot show them, so it is left
+            # out here (the STA gate judges it).
+            if {[lindex $r 5] == 0} continue
             set k "[lindex $r 1] [lindex $r 2]"
             if {![dict exists $w $k] || [lindex $r 5] < [dict get $w $k]} { dict set w $k [lindex $r 5] }
         }

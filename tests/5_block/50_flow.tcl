@@ -151,14 +151,20 @@ case "Ties: a netlist cut short fails" {
 }
 
 # --- CTS ----------------------------------------------------------------------------------------
-case "CTS: the flow ran clock_tree_synthesis with swbuf_4; the clock is virtual, so it built no tree" {
+case "CTS: the flow ran clock_tree_synthesis with swbuf_4 and built the tree of clk, its buffers swbuf_4" {
     set log [flow_tests::slurp [file join $flow_tests::logs 4_1_cts.log]]
     if {![regexp {(?n)^clock_tree_synthesis .*-buf_list swbuf_4} $log]} { error "4_1_cts.log: no clock_tree_synthesis with -buf_list swbuf_4" }
-    foreach re {{CTS-0050\] Root buffer is swbuf_4} {CTS-0049\] Characterization buffer is swbuf_4} {CTS-0008\] TritonCTS found 0 clock nets}} {
+    foreach re {{CTS-0050\] Root buffer is swbuf_4} {CTS-0049\] Characterization buffer is swbuf_4} {CTS-0008\] TritonCTS found 1 clock nets} {CTS-0010\]\s+Clock net "clk" has \d+ sinks}} {
         if {![regexp $re $log]} { error "4_1_cts.log has no '$re'" }
     }
     if {[regexp {ERROR} $log]} { error "4_1_cts.log holds an error" }
     if {[regexp {configure_cts_characterization|swelk: } $log]} { error "4_1_cts.log shows a hook of the platform's around CTS" }
+    # The tree's buffers in the routed netlist: every clkbuf_ instance a swbuf_4, at least one.
+    set v [flow_tests::slurp [file join $flow_tests::res 6_final.v]]
+    set bufs [regexp -all -inline -line {^ (\w+) (clkbuf_\S+) \(} $v]
+    if {![llength $bufs]} { error "6_final.v holds no clock tree buffer (clkbuf_*)" }
+    foreach {- m i} $bufs { if {$m ne "swbuf_4"} { error "clock tree buffer $i is a $m, not swbuf_4" } }
+    puts "      [expr {[llength $bufs] / 3}] clock tree buffer(s), each a swbuf_4"
 }
 # --- Utilisation ------------------------------------------------------------------------------
 case "Utilisation: the routed block's core utilisation is at least 60 % (flow's report), equal to the DEF's" {
