@@ -41,6 +41,16 @@ library (swelk_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (swelk_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  power_lut_template (swelk_passive_power_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (swinv_1) {
     area : 9.6768;
     cell_leakage_power : 304.162;
@@ -426,6 +436,398 @@ library (swelk_slow_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "0";
+    }
+  }
+  cell (swtspcn_1) {
+    area : 48.384;
+    cell_leakage_power : 949.136;
+    leakage_power () {
+      value : 1039.63;
+      when : "!CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 517.249;
+      when : "!CLK&!A&!B&Q";
+    }
+    leakage_power () {
+      value : 1117.6;
+      when : "!CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 595.218;
+      when : "!CLK&!A&B&Q";
+    }
+    leakage_power () {
+      value : 1039.64;
+      when : "!CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 517.261;
+      when : "!CLK&A&!B&Q";
+    }
+    leakage_power () {
+      value : 1120.62;
+      when : "!CLK&A&B&!Q";
+    }
+    leakage_power () {
+      value : 598.234;
+      when : "!CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 785.613;
+      when : "CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 1125.4;
+      when : "CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 1250.27;
+      when : "CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 1682.9;
+      when : "CLK&A&!B&!Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "(A&B)";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00613086;
+      rise_capacitance : 0.00601689;
+      fall_capacitance : 0.00624483;
+      clock : true;
+      min_pulse_width_high : 0.350909;
+      min_pulse_width_low : 0.208618;
+      internal_power () {
+        rise_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00961794, 0.00911222, 0.00868996, 0.00836741, 0.00836521, 0.00871291, 0.00965705");
+        }
+        fall_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00371134, 0.00334721, 0.00324213, 0.00318871, 0.00324825, 0.00352768, 0.00426823");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00160293;
+      rise_capacitance : 0.00142217;
+      fall_capacitance : 0.0017837;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.338616, 0.340225, 0.816922", \
+            "0.479092, 0.479426, 0.907255", \
+            "0.908797, 0.900119, 1.28469" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.312911, -0.323951, -0.639816", \
+            "-0.456309, -0.46662, -0.766688", \
+            "-0.893724, -0.891588, -1.20086" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0528926, -0.121123, -0.128625", \
+            "-0.141953, -0.195151, -0.253354", \
+            "-0.331516, -0.281008, -0.262662" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0803436, 0.165278, 0.248481", \
+            "0.1975, 0.253338, 0.343929", \
+            "0.457893, 0.395652, 0.41066" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00165732;
+      rise_capacitance : 0.00150741;
+      fall_capacitance : 0.00180722;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.363507, 0.366455, 0.854437", \
+            "0.492979, 0.49428, 0.940263", \
+            "0.884297, 0.877816, 1.27452" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.339783, -0.350182, -0.68088", \
+            "-0.470558, -0.481578, -0.797938", \
+            "-0.868625, -0.869118, -1.18761" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0414844, -0.101836, -0.0895781", \
+            "-0.150439, -0.179272, -0.150763", \
+            "-0.398891, -0.310447, -0.17744" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0640415, 0.144509, 0.212437", \
+            "0.190882, 0.231133, 0.272082", \
+            "0.487865, 0.400743, 0.343089" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.200088;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.576208, 0.654525, 0.70114, 0.776617, 0.901992, 1.11024, 1.45684", \
+            "0.607339, 0.685694, 0.732288, 0.807751, 0.933119, 1.14136, 1.48796", \
+            "0.637171, 0.715522, 0.762125, 0.837579, 0.962949, 1.17119, 1.51779", \
+            "0.697313, 0.77566, 0.822254, 0.89772, 1.02309, 1.23133, 1.57793", \
+            "0.81747, 0.895817, 0.942414, 1.01788, 1.14324, 1.35148, 1.69808", \
+            "1.03772, 1.11605, 1.16265, 1.23811, 1.36347, 1.57172, 1.91832", \
+            "1.43942, 1.51776, 1.56435, 1.6398, 1.76516, 1.97341, 2.32002" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0449461, 0.12505, 0.186665, 0.291523, 0.469374, 0.766878, 1.26299", \
+            "0.0453433, 0.12515, 0.186717, 0.291539, 0.469383, 0.766889, 1.263", \
+            "0.0453622, 0.125159, 0.186715, 0.291537, 0.469385, 0.766889, 1.263", \
+            "0.0453815, 0.125171, 0.186709, 0.29153, 0.469387, 0.766888, 1.263", \
+            "0.0453792, 0.125177, 0.186698, 0.291537, 0.469389, 0.766887, 1.263", \
+            "0.0451839, 0.125157, 0.186726, 0.291558, 0.469394, 0.76689, 1.263", \
+            "0.0453837, 0.125184, 0.186708, 0.291543, 0.469393, 0.766887, 1.263" \
+          );
+        }
+        cell_fall (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.322284, 0.399864, 0.44208, 0.507825, 0.615159, 0.792665, 1.08781", \
+            "0.35966, 0.437163, 0.479351, 0.545076, 0.652402, 0.82991, 1.12506", \
+            "0.399919, 0.477369, 0.519539, 0.585254, 0.692579, 0.870093, 1.16525", \
+            "0.484932, 0.562323, 0.604471, 0.67018, 0.777512, 0.955035, 1.2502", \
+            "0.650914, 0.728191, 0.770317, 0.83603, 0.943392, 1.12094, 1.41614", \
+            "0.949747, 1.02718, 1.06933, 1.1351, 1.24251, 1.42011, 1.71534", \
+            "1.48493, 1.56256, 1.60473, 1.6705, 1.77794, 1.9556, 2.2509" \
+          );
+        }
+        fall_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0467973, 0.113476, 0.161267, 0.242873, 0.382997, 0.619587, 1.01551", \
+            "0.0471083, 0.113627, 0.161339, 0.242913, 0.383012, 0.619599, 1.01552", \
+            "0.0471061, 0.113639, 0.161353, 0.242918, 0.383016, 0.6196, 1.01552", \
+            "0.0471236, 0.113655, 0.161375, 0.242924, 0.383019, 0.619599, 1.01552", \
+            "0.0471847, 0.11369, 0.161419, 0.242936, 0.383022, 0.619596, 1.01551", \
+            "0.0478266, 0.11403, 0.16167, 0.243076, 0.383089, 0.619608, 1.01551", \
+            "0.0484963, 0.114412, 0.161854, 0.243169, 0.383103, 0.619631, 1.01553" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.545119, 0.623437, 0.670052, 0.745529, 0.870904, 1.07915, 1.42576", \
+            "0.575469, 0.653825, 0.700426, 0.775889, 0.901257, 1.1095, 1.4561", \
+            "0.61096, 0.689318, 0.735916, 0.811379, 0.936746, 1.14499, 1.4916", \
+            "0.688581, 0.76693, 0.813534, 0.888998, 1.01436, 1.22261, 1.56921", \
+            "0.844137, 0.922493, 0.969092, 1.04455, 1.16992, 1.37816, 1.72476", \
+            "1.12342, 1.20179, 1.24838, 1.32384, 1.4492, 1.65745, 2.00405", \
+            "1.62151, 1.69987, 1.74646, 1.82191, 1.94727, 2.15552, 2.50213" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0449445, 0.12505, 0.186665, 0.291523, 0.469375, 0.766878, 1.26299", \
+            "0.0452858, 0.125159, 0.186711, 0.291544, 0.469387, 0.766885, 1.263", \
+            "0.0452617, 0.125126, 0.186717, 0.291544, 0.469382, 0.766888, 1.263", \
+            "0.0453539, 0.125174, 0.186705, 0.291541, 0.469389, 0.766885, 1.263", \
+            "0.0452696, 0.125155, 0.186711, 0.291544, 0.469387, 0.766886, 1.263", \
+            "0.0452822, 0.125137, 0.186723, 0.291546, 0.469383, 0.766888, 1.263", \
+            "0.045303, 0.125139, 0.186726, 0.291547, 0.469386, 0.76689, 1.263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.571646, 0.649964, 0.696578, 0.772055, 0.897429, 1.10568, 1.45228", \
+            "0.603944, 0.682297, 0.728892, 0.804356, 0.929724, 1.13797, 1.48457", \
+            "0.635858, 0.714216, 0.760814, 0.836276, 0.961643, 1.16989, 1.51649", \
+            "0.703003, 0.781352, 0.827952, 0.903416, 1.02878, 1.23703, 1.58363", \
+            "0.841807, 0.920154, 0.966746, 1.04221, 1.16758, 1.37582, 1.72242", \
+            "1.09906, 1.17742, 1.22401, 1.29946, 1.42483, 1.63307, 1.97968", \
+            "1.56135, 1.6397, 1.68629, 1.76174, 1.8871, 2.09535, 2.44197" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0449472, 0.12505, 0.186665, 0.291523, 0.469374, 0.766878, 1.26299", \
+            "0.0453783, 0.125176, 0.186698, 0.291536, 0.469388, 0.766887, 1.263", \
+            "0.0452492, 0.12513, 0.186717, 0.291544, 0.469383, 0.766888, 1.263", \
+            "0.0453769, 0.125176, 0.186697, 0.291537, 0.469389, 0.766887, 1.263", \
+            "0.0453821, 0.125172, 0.186709, 0.29153, 0.469387, 0.766888, 1.263", \
+            "0.0453365, 0.12515, 0.186723, 0.291543, 0.469382, 0.766889, 1.263", \
+            "0.0452855, 0.125188, 0.186726, 0.291548, 0.469385, 0.76689, 1.263" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.036085, 0.0363566, 0.0364543, 0.0365501, 0.0366257, 0.0366597, 0.0365637", \
+            "0.0358166, 0.0360848, 0.0361845, 0.0362793, 0.0363558, 0.0364008, 0.0363546", \
+            "0.0358771, 0.0361458, 0.0362433, 0.0363377, 0.0364146, 0.0364626, 0.0364461", \
+            "0.0363267, 0.0365944, 0.0366919, 0.0367854, 0.0368607, 0.0369107, 0.0369237", \
+            "0.0379798, 0.0382458, 0.0383422, 0.0384344, 0.0385083, 0.0385573, 0.0385837", \
+            "0.0418498, 0.0421158, 0.0422109, 0.0423012, 0.0423735, 0.042421, 0.0424483", \
+            "0.0494749, 0.0497365, 0.0498303, 0.0499193, 0.0499903, 0.0500365, 0.0500625" \
+          );
+        }
+        fall_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0212057, 0.0215562, 0.0216657, 0.0217503, 0.0218002, 0.0218197, 0.0218135", \
+            "0.0211427, 0.0214812, 0.0215875, 0.0216707, 0.0217208, 0.0217414, 0.0217364", \
+            "0.0216043, 0.0219351, 0.0220393, 0.0221216, 0.0221723, 0.0221938, 0.0221892", \
+            "0.0231695, 0.0234904, 0.0235917, 0.0236732, 0.0237254, 0.0237484, 0.0237459", \
+            "0.0266405, 0.026941, 0.0270382, 0.0271203, 0.0271772, 0.0272055, 0.0272061", \
+            "0.03303, 0.0333001, 0.0333927, 0.0334757, 0.0335385, 0.0335744, 0.0335808", \
+            "0.0446028, 0.0448432, 0.04493, 0.0450123, 0.0450796, 0.0451229, 0.0451343" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0319741, 0.032246, 0.032346, 0.0324424, 0.0325212, 0.0325619, 0.032479", \
+            "0.032048, 0.0323179, 0.0324172, 0.0325129, 0.0325908, 0.0326387, 0.0326009", \
+            "0.0324104, 0.0326797, 0.0327785, 0.0328736, 0.0329514, 0.0330019, 0.0329914", \
+            "0.0335535, 0.0338217, 0.0339197, 0.0340139, 0.0340904, 0.0341421, 0.0341583", \
+            "0.0364174, 0.0366841, 0.036781, 0.0368737, 0.0369483, 0.0369986, 0.037028", \
+            "0.0418172, 0.0420816, 0.0421772, 0.042268, 0.0423412, 0.0423899, 0.0424189", \
+            "0.0513425, 0.0516048, 0.0516991, 0.0517884, 0.0518598, 0.0519066, 0.0519337" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0156069, 0.0260114, 0.043219, 0.0720317, 0.120053, 0.200088");
+          values ( \
+            "0.0329233, 0.033195, 0.0332953, 0.0333918, 0.0334702, 0.0335099, 0.0334217", \
+            "0.0329324, 0.0332029, 0.0333017, 0.0333974, 0.0334757, 0.0335226, 0.0334811", \
+            "0.0330697, 0.0333392, 0.0334377, 0.0335329, 0.0336106, 0.0336609, 0.033648", \
+            "0.0337088, 0.0339771, 0.034075, 0.0341692, 0.0342457, 0.0342973, 0.0343131", \
+            "0.0358287, 0.0360954, 0.0361923, 0.036285, 0.0363596, 0.0364101, 0.0364395", \
+            "0.0403759, 0.0406405, 0.0407359, 0.0408266, 0.0408997, 0.0409484, 0.0409779", \
+            "0.0486023, 0.0488641, 0.0489579, 0.0490471, 0.0491184, 0.0491658, 0.049193" \
+          );
+        }
+      }
     }
   }
   cell (swtap) {

@@ -41,6 +41,16 @@ library (swelk_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (swelk_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  power_lut_template (swelk_passive_power_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (swinv_1) {
     area : 9.6768;
     cell_leakage_power : 60.0935;
@@ -426,6 +436,398 @@ library (swelk_typ_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "0";
+    }
+  }
+  cell (swtspcn_1) {
+    area : 48.384;
+    cell_leakage_power : 205.682;
+    leakage_power () {
+      value : 199.269;
+      when : "!CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 142.985;
+      when : "!CLK&!A&!B&Q";
+    }
+    leakage_power () {
+      value : 211.34;
+      when : "!CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 155.052;
+      when : "!CLK&!A&B&Q";
+    }
+    leakage_power () {
+      value : 197.957;
+      when : "!CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 141.669;
+      when : "!CLK&A&!B&Q";
+    }
+    leakage_power () {
+      value : 210.351;
+      when : "!CLK&A&B&!Q";
+    }
+    leakage_power () {
+      value : 154.067;
+      when : "!CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 231.733;
+      when : "CLK&A&B&Q";
+    }
+    leakage_power () {
+      value : 250.868;
+      when : "CLK&!A&!B&!Q";
+    }
+    leakage_power () {
+      value : 292.228;
+      when : "CLK&!A&B&!Q";
+    }
+    leakage_power () {
+      value : 280.66;
+      when : "CLK&A&!B&!Q";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "CLK";
+      data_in : "(A&B)";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00645789;
+      rise_capacitance : 0.00638826;
+      fall_capacitance : 0.00652751;
+      clock : true;
+      min_pulse_width_high : 0.23923;
+      min_pulse_width_low : 0.157598;
+      internal_power () {
+        rise_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.01231, 0.0110823, 0.0105506, 0.0104415, 0.0108168, 0.0120153, 0.0150252");
+        }
+        fall_power (swelk_passive_power_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.00446761, 0.0040109, 0.00396248, 0.00405466, 0.00445175, 0.00548788, 0.00795326");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00167814;
+      rise_capacitance : 0.00147249;
+      fall_capacitance : 0.00188379;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.217793, 0.267705, 0.744953", \
+            "0.364141, 0.404131, 0.822507", \
+            "0.768687, 0.79396, 1.20774" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.203792, -0.247526, -0.533319", \
+            "-0.353147, -0.391384, -0.668203", \
+            "-0.762371, -0.789499, -1.10944" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.04304, -0.0864063, -0.0620156", \
+            "-0.134238, -0.142394, -0.155224", \
+            "-0.358312, -0.178418, -0.103666" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0605413, 0.122859, 0.159887", \
+            "0.174765, 0.186507, 0.231783", \
+            "0.463903, 0.264853, 0.24239" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0017612;
+      rise_capacitance : 0.00161788;
+      fall_capacitance : 0.00190451;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.233868, 0.283906, 0.776344", \
+            "0.361826, 0.404644, 0.843025", \
+            "0.72275, 0.750248, 1.17657" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.220297, -0.264812, -0.562402", \
+            "-0.350688, -0.39185, -0.68082", \
+            "-0.715859, -0.74523, -1.07048" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0347432, -0.0686621, -0.0298594", \
+            "-0.137324, -0.118832, -0.0615542", \
+            "-0.392766, -0.17931, -0.0184436" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (swelk_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.049781, 0.105401, 0.133697", \
+            "0.167412, 0.16309, 0.172985", \
+            "0.471009, 0.252463, 0.175034" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.310845;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.367739, 0.442523, 0.487939, 0.562364, 0.686495, 0.893042, 1.23708", \
+            "0.396679, 0.471524, 0.516916, 0.591326, 0.715449, 0.92199, 1.26603", \
+            "0.424899, 0.499736, 0.545135, 0.619545, 0.743666, 0.950208, 1.29425", \
+            "0.481586, 0.556415, 0.601803, 0.676216, 0.800341, 1.00688, 1.35092", \
+            "0.588804, 0.663676, 0.709063, 0.783472, 0.907595, 1.11414, 1.45818", \
+            "0.784675, 0.859492, 0.904876, 0.979288, 1.10341, 1.30996, 1.654", \
+            "1.14008, 1.21491, 1.26029, 1.3347, 1.45882, 1.66537, 2.00941" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.028456, 0.113434, 0.17711, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291333, 0.113537, 0.17713, 0.283966, 0.463675, 0.763398, 1.263", \
+            "0.0291566, 0.113525, 0.177144, 0.283973, 0.463671, 0.763401, 1.26301", \
+            "0.029026, 0.113528, 0.17713, 0.283973, 0.463675, 0.763401, 1.263", \
+            "0.0291933, 0.113533, 0.177149, 0.283975, 0.463672, 0.763402, 1.26301", \
+            "0.0290211, 0.113529, 0.177133, 0.283973, 0.463676, 0.763401, 1.26301", \
+            "0.0291602, 0.113522, 0.177148, 0.283977, 0.463672, 0.763405, 1.26301" \
+          );
+        }
+        cell_fall (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.199334, 0.269313, 0.30698, 0.367053, 0.466431, 0.631492, 0.906283", \
+            "0.236873, 0.306782, 0.344423, 0.404481, 0.503854, 0.668917, 0.943709", \
+            "0.277161, 0.347007, 0.384646, 0.444706, 0.544084, 0.709149, 0.983944", \
+            "0.355901, 0.425683, 0.463321, 0.523394, 0.622786, 0.787863, 1.06267", \
+            "0.497989, 0.56787, 0.605538, 0.665635, 0.765055, 0.930153, 1.20497", \
+            "0.750133, 0.820085, 0.857769, 0.917894, 1.01734, 1.18248, 1.45732", \
+            "1.20725, 1.27738, 1.31508, 1.37523, 1.47471, 1.63985, 1.91472" \
+          );
+        }
+        fall_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.029356, 0.0940659, 0.139962, 0.218002, 0.350933, 0.573982, 0.94627", \
+            "0.0298778, 0.0942255, 0.140028, 0.218023, 0.350952, 0.573995, 0.94628", \
+            "0.0298313, 0.0942211, 0.140043, 0.218023, 0.350953, 0.573992, 0.946279", \
+            "0.0299045, 0.0942593, 0.140042, 0.218029, 0.350953, 0.573996, 0.94628", \
+            "0.0302183, 0.0943896, 0.140155, 0.218083, 0.350953, 0.573998, 0.946276", \
+            "0.0305574, 0.0945204, 0.140219, 0.218101, 0.350982, 0.57401, 0.946292", \
+            "0.0311462, 0.09472, 0.140309, 0.218131, 0.350979, 0.573992, 0.946279" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.347552, 0.422337, 0.467753, 0.542178, 0.666311, 0.87286, 1.21691", \
+            "0.380366, 0.455211, 0.500601, 0.575012, 0.699135, 0.90568, 1.24972", \
+            "0.418482, 0.493312, 0.538705, 0.613115, 0.737239, 0.943785, 1.28783", \
+            "0.497341, 0.572161, 0.617555, 0.691964, 0.816091, 1.02263, 1.36667", \
+            "0.643785, 0.718624, 0.76401, 0.838418, 0.962541, 1.16909, 1.51313", \
+            "0.904276, 0.97911, 1.02449, 1.0989, 1.22303, 1.42957, 1.77361", \
+            "1.38048, 1.45532, 1.5007, 1.57511, 1.69923, 1.90577, 2.24981" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0284562, 0.113434, 0.177109, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291549, 0.113524, 0.177144, 0.283973, 0.463671, 0.763402, 1.26301", \
+            "0.0289836, 0.113509, 0.177144, 0.283978, 0.463669, 0.763403, 1.26301", \
+            "0.0289866, 0.113517, 0.17714, 0.283977, 0.463673, 0.763402, 1.26301", \
+            "0.029157, 0.113524, 0.177145, 0.283974, 0.463671, 0.763402, 1.26301", \
+            "0.0290934, 0.113539, 0.177126, 0.283972, 0.463676, 0.763401, 1.263", \
+            "0.0291875, 0.113534, 0.177147, 0.283973, 0.463672, 0.763398, 1.263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.364196, 0.438982, 0.484396, 0.558822, 0.682954, 0.889502, 1.23355", \
+            "0.395359, 0.470205, 0.515595, 0.590005, 0.714127, 0.920671, 1.26471", \
+            "0.427271, 0.502096, 0.547486, 0.621902, 0.746028, 0.952569, 1.29661", \
+            "0.494849, 0.569696, 0.615084, 0.689494, 0.813616, 1.02016, 1.3642", \
+            "0.624738, 0.699579, 0.744964, 0.819373, 0.943497, 1.15004, 1.49408", \
+            "0.858561, 0.933401, 0.978783, 1.05319, 1.17732, 1.38386, 1.7279", \
+            "1.28232, 1.35715, 1.40253, 1.47694, 1.60106, 1.8076, 2.15165" \
+          );
+        }
+        rise_transition (swelk_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0284507, 0.113437, 0.177109, 0.283956, 0.463658, 0.763392, 1.263", \
+            "0.0291546, 0.113524, 0.177144, 0.283973, 0.463671, 0.763402, 1.26301", \
+            "0.0289944, 0.113524, 0.177133, 0.283974, 0.463675, 0.763401, 1.26301", \
+            "0.0291669, 0.113533, 0.177141, 0.283968, 0.463673, 0.7634, 1.263", \
+            "0.0291676, 0.113539, 0.177138, 0.283964, 0.463674, 0.763398, 1.263", \
+            "0.0291653, 0.113544, 0.177136, 0.283965, 0.463675, 0.763398, 1.263", \
+            "0.0291, 0.113542, 0.17713, 0.283973, 0.463676, 0.763403, 1.26301" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0467308, 0.0471513, 0.0472757, 0.0473792, 0.0474523, 0.0474966, 0.0475178", \
+            "0.0465833, 0.0469959, 0.0471205, 0.0472218, 0.0472936, 0.0473384, 0.0473617", \
+            "0.04706, 0.0474724, 0.0475961, 0.0476971, 0.0477696, 0.0478137, 0.0478383", \
+            "0.0487414, 0.0491526, 0.0492738, 0.0493748, 0.0494453, 0.0494884, 0.0495133", \
+            "0.0530847, 0.0534945, 0.0536146, 0.0537142, 0.0537837, 0.0538254, 0.0538499", \
+            "0.0619284, 0.062333, 0.0624516, 0.0625494, 0.0626168, 0.0626572, 0.0626799", \
+            "0.0782057, 0.0786056, 0.0787226, 0.0788191, 0.0788857, 0.0789248, 0.0789445" \
+          );
+        }
+        fall_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0259564, 0.026514, 0.0266296, 0.0267052, 0.026746, 0.0267602, 0.0267594", \
+            "0.026377, 0.0269081, 0.0270204, 0.027096, 0.0271382, 0.0271552, 0.0271547", \
+            "0.0278328, 0.0283468, 0.0284588, 0.0285357, 0.02858, 0.0285981, 0.0285981", \
+            "0.0311635, 0.0316494, 0.031762, 0.0318438, 0.0318932, 0.0319159, 0.031918", \
+            "0.0374833, 0.0379159, 0.0380294, 0.0381177, 0.0381757, 0.0382055, 0.0382121", \
+            "0.0490377, 0.0494319, 0.0495451, 0.0496386, 0.0497059, 0.049744, 0.0497559", \
+            "0.0703355, 0.0706844, 0.0707945, 0.0708916, 0.070967, 0.0710123, 0.0710301" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0415526, 0.0419718, 0.0420965, 0.0422004, 0.0422752, 0.0423216, 0.0423465", \
+            "0.0420548, 0.0424685, 0.0425919, 0.0426946, 0.0427678, 0.0428141, 0.0428407", \
+            "0.0432366, 0.0436495, 0.0437724, 0.0438753, 0.0439474, 0.0439925, 0.0440194", \
+            "0.0463596, 0.0467712, 0.0468932, 0.0469942, 0.0470654, 0.0471099, 0.0471369", \
+            "0.0526636, 0.0530709, 0.0531912, 0.0532905, 0.0533606, 0.0534039, 0.0534298", \
+            "0.0637762, 0.0641813, 0.0642995, 0.0643973, 0.0644655, 0.0645067, 0.0645298", \
+            "0.0836158, 0.0840176, 0.0841347, 0.0842313, 0.0842975, 0.0843359, 0.0843567" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (swelk_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0242459, 0.0404098, 0.0671425, 0.111904, 0.186507, 0.310845");
+          values ( \
+            "0.0428117, 0.0432307, 0.0433554, 0.0434594, 0.0435335, 0.0435804, 0.0436049", \
+            "0.0429703, 0.0433838, 0.0435073, 0.0436103, 0.0436835, 0.0437297, 0.0437553", \
+            "0.0436056, 0.0440187, 0.0441417, 0.044244, 0.0443161, 0.0443617, 0.0443884", \
+            "0.0458478, 0.0462595, 0.0463815, 0.0464826, 0.0465537, 0.0465982, 0.0466245", \
+            "0.0510872, 0.0514949, 0.0516144, 0.0517137, 0.0517838, 0.051827, 0.0518529", \
+            "0.0607201, 0.0611247, 0.0612422, 0.0613398, 0.0614087, 0.0614494, 0.0614731", \
+            "0.0777116, 0.0781109, 0.0782273, 0.0783239, 0.078391, 0.0784302, 0.0784511" \
+          );
+        }
+      }
     }
   }
   cell (swtap) {
