@@ -1,6 +1,6 @@
 # swtspcn_1
 
-Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 094288425493 (with uncommitted changes);
+Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c5208bda2718;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -158,9 +158,9 @@ greatest of the eight ratios of each kind, as the report [6] judges them:
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 07e39ff, with uncommitted changes.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 094288425493 (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 07e39ff, with uncommitted changes.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 094288425493 (with uncommitted changes); tables looked up bilinearly at the Swelk reference point.
-[5] Dynamic hold, slow: reports/dynamic_hold.md, made by tclsh scripts/bench/dynamic_hold.tcl at commit 094288425493; its last commit: 26412be, with uncommitted changes.
-[6] Supply noise, typ: reports/noise.md, made by make noise (tclsh scripts/noise/noise.tcl) at commit 094288425493; its last commit: 3028ce0, with uncommitted changes.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: ecdbd86.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c5208bda2718; tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: ecdbd86.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c5208bda2718; tables looked up bilinearly at the Swelk reference point.
+[5] Dynamic hold, slow: reports/dynamic_hold.md, made by tclsh scripts/bench/dynamic_hold.tcl at commit 094288425493; its last commit: ecdbd86.
+[6] Supply noise, typ: reports/noise.md, made by make noise (tclsh scripts/noise/noise.tcl) at commit 094288425493; its last commit: ecdbd86.
