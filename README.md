@@ -391,24 +391,27 @@ and checks what the circuit does, not a textbook latch's transparency both ways.
   within 5 % of VDD of the model's rail, and the CLK->Q (rising, falling), A->Q and B->Q (rising)
   delays within 5 % or 2 ps. The step in which A & B falls while CLK = 1 is judged as a level: the
   netlist and the model both keep Q at 1 (a textbook latch model fails there). No input edge makes
-  Q fall through A or B, so those arcs have no delay to compare. Until the layout exists, the gate's
-  own cases run on a stand-in (tests/cases/swtspcn_1/stand_in.spice: the schematic's devices, no
-  parasitics) with a hand-written test Liberty (tests/cases/swtspcn_1/liberty/, header says so).
+  Q fall through A or B, so those arcs have no delay to compare. The item cases run on the extracted
+  netlist and the committed Liberty; the gate's planted cases also use a stand-in
+  (tests/cases/swtspcn_1/stand_in.spice: the first schematic's devices, no parasitics) with a
+  hand-written test Liberty (tests/cases/swtspcn_1/liberty/, header says so).
 - Dynamic hold (§5), scripts/bench/dynamic_hold.tcl at slow, reports/dynamic_hold.md: how long each
   node left floating (x while CLK = 1, high with A & B = 0, low after A & B fell) or kept (qi while
   CLK = 0) holds Q within 10 % of VDD of its rail; the least time of its cases is the dynamic hold,
   and 1 / (2 x that time) the lowest clock rate at 50 % duty. The committed report is of the
-  stand-in netlist, not yet the extracted one (`tclsh scripts/bench/dynamic_hold.tcl -netlist
-  tests/cases/swtspcn_1/stand_in.spice`, commit 6b80f9f): the binding case is x floating low after
-  A falls while CLK = 1 (B = 1), 59.7 us, so 8.38 kHz; x floating high held at every A, B (it
-  settles at 1.07 V, or 0.67 V with A = 1, B = 0, above the 0.26 V at which Q would leave its rail),
-  and so did qi, x floating low after B falls, for the whole 1 ms span. The independent check
+  extracted netlist (`make dynamic-hold-update`, made at 094288425493 with the branch's layout and
+  schematic changes not yet committed, merged as c5208bd): the binding case is x floating low after
+  A falls while CLK = 1 (B = 1), 50.7 us, so 9.86 kHz; x_low_B leaves after 69.7 us; x floating high
+  holds at every A, B (the half keeper MP6 holds it at VDD) and qi holds while CLK = 0, for the whole
+  1 ms span. (On the first schematic's devices alone, before clkb and MP6, the binding case gave
+  59.7 us and x floating high settled at 0.67-1.07 V.) The independent check
   (scripts/bench/dynamic_hold_check.tcl, tests/4_cells/84_dynamic_hold.tcl) shares no step with it:
   from DC sweeps of the node held by a source it takes the leakage current I(V) and Q(V), from a
   3 us ramp the node's capacitance C(V), from the charge the start edge pushes into the held node
   its start level, and integrates C / I up to Q's 10 % point, or finds where I changes sign first
-  (the node settles: held). It gave 60.4 us for the binding case, 1.2 % above the transient (limit
-  10 %). The transient's accuracy is set by its largest step (ngspice's error control hardly sees
+  (the node settles: held). On the extracted netlist it gave 51.6 us for the binding case, 1.8 %
+  above the transient (limit 10 %; the check run of `make dynamic-hold` in the build of branch tspc
+  at 0942884). The transient's accuracy is set by its largest step (ngspice's error control hardly sees
   the femtocoulombs a leaking node moves): with 5 us steps it came out 3 % short, with 500 ns 0.3 %.
 - The datasheet sets it beside sg13g2_dlhq_1, whose pins are D and GATE: CLK beside GATE, A and B
   each beside D (the kit latch has one data input); setup and hold at the reference slew on both
@@ -493,28 +496,28 @@ with its figure, and does not fail the run; a met target also has a case that na
 (noise.swtspcn_1.peak, noise.swtspcn_1.charge) and passes only when the committed report's verdict
 is met, so the item leaves the unmet list only then.
 
-Figures now (typ; run `tclsh scripts/noise/noise.tcl -netlist swtspcn_1=swtspcn_1_stand_in.sp` at
-commit 90808d8, reports/noise.md): swtspcn_1 on the stand-in netlist of its hand-written schematic
-(its transistors only, no parasitics: its layout is drawn elsewhere and not in this tree yet), the
-kit cell extracted. The report says so in a "- stand-in:" line, and `make noise` (whose check runs
-without -netlist) fails such a report until `make noise-update` measures the extracted netlist.
+Figures now (typ; `make noise-update` on the extracted netlist of the 20-site layout, report made at
+094288425493 with the layout and schematic changes of branch tspc not yet committed, merged as
+c5208bd; reports/noise.md): the ratios Swelk / kit of swtspcn_1 beside sg13g2_dlhq_1.
 
-| clock edge | cycle | swtspcn_1 peak (uA) | dlhq_1 peak (uA) | ratio | swtspcn_1 charge (fC) | dlhq_1 charge (fC) | ratio |
-|---|---|---|---|---|---|---|---|
-| rising | switches 0 to 1 | 164.39 | 202.65 | 0.8112 | 22.569 | 27.263 | 0.8278 |
-| rising | steady at 1 | 110.75 | 148.58 | 0.7454 | 7.0693 | 8.1691 | 0.8654 |
-| rising | switches 1 to 0 | 99.413 | 139.28 | 0.7138 | 9.2968 | 22.829 | 0.4072 |
-| rising | steady at 0 | 0.86086 | 134.87 | 0.006383 | -0.47591 | 7.3152 | -0.06506 |
-| falling | switches 0 to 1 | 67.189 | 106.2 | 0.6327 | 7.5316 | 10.876 | 0.6925 |
-| falling | steady at 1 | 67.189 | 105.34 | 0.6378 | 7.5319 | 10.66 | 0.7066 |
-| falling | switches 1 to 0 | 13.406 | 111.2 | 0.1206 | 0.89365 | 12.396 | 0.07209 |
-| falling | steady at 0 | 6.1467 | 111.02 | 0.05537 | 0.53423 | 11.541 | 0.04629 |
+| clock edge | cycle | peak ratio | charge ratio |
+|---|---|---|---|
+| rising | switches 0 to 1 | 0.7378 | 1.431 |
+| rising | steady at 1 | 0.9156 | 1.248 |
+| rising | switches 1 to 0 | 0.8749 | 0.743 |
+| rising | steady at 0 | 0.1575 | -0.1491 |
+| falling | switches 0 to 1 | 0.989 | 1.218 |
+| falling | steady at 1 | 0.9971 | 1.242 |
+| falling | switches 1 to 0 | 0.4495 | 0.3442 |
+| falling | steady at 0 | 0.4502 | 0.365 |
 
-On the stand-in the peak target is missed: 0.8112 on the rising edge that switches Q from 0 to 1,
-where both cells charge the 5 fF load through output inverters of the same widths (1.12 / 0.74 um);
-the charge target is met, at most 0.8654 (rising, steady at 1). These are not §8.4's figures:
-extraction adds the layout's capacitance to both the currents and the charges. Nothing of the
-design was changed for the targets.
+Both targets are missed and printed: peak 0.9971 (falling edge, steady at 1; limit 0.75) and charge
+1.431 (rising edge, switches 0 to 1; limit 1.0). swtspcn_1 has more internal nodes switching on each
+clock edge than the kit's static latch has: its logic unit precharges and evaluates every cycle with
+A & B = 1, its clock inverter (clkb) switches on both edges, and its layout is 1.6 times the kit
+cell's area. An earlier measurement on the schematic's devices alone (no parasitics, before clkb and
+the half keeper were added; run at 90808d8) gave 0.8112 and 0.8654. Nothing of the design was changed
+for the targets.
 
 The independent check measures latches with a bench of its own as for the logic cells (series
 ammeter, wrdata samples, peak and trapezoid integral in Tcl, sin^2 edges, 0.5 ps steps), with the
@@ -553,13 +556,5 @@ and a line a target) is checked with a figure one digit off, a turned verdict an
 The committed report is checked one row of cells/noise.tsv at a time (a nominal case a row, with
 -cells, whose bench values that row's planted cases use) and whole (the case that runs the check
 alone), so a latch whose netlist or Liberty is missing fails its own cases, not the logic cells'.
-What was run, with the check and tests of commit f08a1e2 (on its tree before it was committed):
-tests/4_cells/80_noise.tcl alone (`tclsh tests/run.tcl -dir DIR -j 1`, DIR holding only that file)
-gave `37 passed, 15 failed` in this tree: the 15 are the latch's cases, which cannot pass until
-swtspcn_1's layout, extraction, Liberty and datasheet land and `make noise-update` measures it (its
-nominal case fails on the stand-in line and the cases that need it with it; the first bench's latch
-gates find no extracted netlist; the datasheet case no datasheet). On a copy of the tree in which the
-stand-in stood as swtspcn_1's extracted netlist, its pins and latch group were added to both Liberty
-files, and the report and the four datasheets were made there, the same file gave `52 passed, 0
-failed` (465 s of case time on one job), with the unmet list holding noise.swtspcn_1.peak and its
-figure (0.8112, limit 0.75) and not noise.swtspcn_1.charge.
+With the extracted netlist, tests/4_cells/80_noise.tcl passes whole in the run of the merge (tclsh
+tests/run.tcl -j 8 4_cells on branch tspc at f7f57e7: 500 passed, 0 failed for the level).
