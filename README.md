@@ -346,7 +346,7 @@ The characterizer's largest time step is a twentieth of the input ramp, or 5 ps 
 less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
 fall_power at 0.0186 ns and 0.001 pF 7 % below its own value, and a run with the smaller step came
 within 0.1 % of one at 0.5 ps (`characterize.tcl -cell swinv_4 -point 0.0186 0.001 typ`, with the
-step set by hand to 5, 1.55, 1 and 0.5 ps).
+step edited in a copy of swelk::spice to 5, 1.55, 1 and 0.5 ps; trial runs, not kept).
 
 Buffers (swbuf_4) are benched as inverters are, with each output edge taken from the input edge
 that causes it (the same edge for a positive-unate arc); the bench finds the arc's sense itself from
@@ -435,7 +435,7 @@ the block's 0.05 ns clock transition, §7, reaches a cell). The edge is a raised
 capacitance to VDD starts and stops at once, and an inverter's greatest current drawn on its rising
 input was that jump, whose sampled height depended on the time step (swinv_4 with a linear ramp at
 commit 7589606: 43.68 uA by `tclsh scripts/noise/noise.tcl`, 41.28 uA by its check; 41.1 to 42.5 uA
-by the check with its step set by hand to 0.05 to 0.2 ps, trial runs not kept). For each input
+by the check with its step edited to 0.05 to 0.2 ps in trial runs, not kept). For each input
 edge, rising and falling: the peak current drawn from VDD (the greatest current out of the supply
 into the cell) and the charge drawn from VDD over the edge's window, from the start of its edge to
 the start of the next (2 ns); leakage is not taken out (the settled current over a whole window is
