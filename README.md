@@ -346,7 +346,7 @@ The characterizer's largest time step is a twentieth of the input ramp, or 5 ps 
 less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
 fall_power at 0.0186 ns and 0.001 pF 7 % below its own value, and a run with the smaller step came
 within 0.1 % of one at 0.5 ps (`characterize.tcl -cell swinv_4 -point 0.0186 0.001 typ`, with the
-step edited in a copy of swelk::spice to 5, 1.55, 1 and 0.5 ps; trial runs, not kept).
+largest step of swelk::spice edited to 5, 1.55, 1 and 0.5 ps for trial runs, then restored; not kept).
 
 Buffers (swbuf_4) are benched as inverters are, with each output edge taken from the input edge
 that causes it (the same edge for a positive-unate arc); the bench finds the arc's sense itself from
