@@ -399,9 +399,10 @@ and checks what the circuit does, not a textbook latch's transparency both ways.
   node left floating (x while CLK = 1, high with A & B = 0, low after A & B fell) or kept (qi while
   CLK = 0) holds Q within 10 % of VDD of its rail; the least time of its cases is the dynamic hold,
   and 1 / (2 x that time) the lowest clock rate at 50 % duty. The committed report is of the
-  extracted netlist (`make dynamic-hold-update`, made at 094288425493 with the branch's layout and
-  schematic changes not yet committed, merged as c5208bd): the binding case is x floating low after
-  A falls while CLK = 1 (B = 1), 50.7 us, so 9.86 kHz; x_low_B leaves after 69.7 us; x floating high
+  extracted netlist (`make dynamic-hold-update`, made at the clean commit 307ab2c; the first report,
+  made at 094288425493 with the layout and schematic changes not yet committed, gave the same
+  figures to three digits): the binding case is x floating low after A falls while CLK = 1 (B = 1),
+  50.7 us, so 9.86 kHz; x_low_B leaves after 69.7 us; x floating high
   holds at every A, B (the half keeper MP6 holds it at VDD) and qi holds while CLK = 0, for the whole
   1 ms span. (On the first schematic's devices alone, before clkb and MP6, the binding case gave
   59.7 us and x floating high settled at 0.67-1.07 V.) The independent check
@@ -497,8 +498,8 @@ with its figure, and does not fail the run; a met target also has a case that na
 is met, so the item leaves the unmet list only then.
 
 Figures now (typ; `make noise-update` on the extracted netlist of the 20-site layout, report made at
-094288425493 with the layout and schematic changes of branch tspc not yet committed, merged as
-c5208bd; reports/noise.md): the ratios Swelk / kit of swtspcn_1 beside sg13g2_dlhq_1.
+the clean commit 307ab2c, every figure equal to that of the first report, made at 094288425493 with
+the layout and schematic changes of branch tspc not yet committed; reports/noise.md): the ratios Swelk / kit of swtspcn_1 beside sg13g2_dlhq_1.
 
 | clock edge | cycle | peak ratio | charge ratio |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 Swelk specification, §5: a dynamic latch states the longest hold time of its dynamic nodes at
 the slow corner. Made by tclsh scripts/bench/dynamic_hold.tcl (make dynamic-hold; the run line below gives its options) at
-commit 094288425493 (with uncommitted changes). Regenerate, never edit: make dynamic-hold-update. Every case and figure is
+commit 307ab2cbd3ea. Regenerate, never edit: make dynamic-hold-update. Every case and figure is
 checked by the independent bench scripts/bench/dynamic_hold_check.tcl (the leakage current of
 the node against its capacitance, from DC sweeps and a slow ramp).
 
@@ -23,7 +23,7 @@ the node against its capacitance, from DC sweeps and a slow ramp).
 | x_high_00 | x floats high, A = 0, B = 0: CLK rises with A & B = 0, Q = 1 before | x | 0 | held | 1.0800 | 1.0800 |
 | x_high_01 | x floats high, A = 0, B = 1: CLK rises with A & B = 0, Q = 1 before | x | 0 | held | 1.0800 | 1.0800 |
 | x_high_10 | x floats high, A = 1, B = 0: CLK rises with A & B = 0, Q = 1 before | x | 0 | held | 1.0800 | 1.0800 |
-| x_low_A | x floats low: A falls while CLK = 1 after Q = 1 (B = 1) | x | 1 | 50705.5 | -0.1261 | 1.0800 |
+| x_low_A | x floats low: A falls while CLK = 1 after Q = 1 (B = 1) | x | 1 | 50687.1 | -0.1261 | 1.0800 |
 | x_low_B | x floats low: B falls while CLK = 1 after Q = 1 (A = 1) | x | 1 | 69677 | -0.0714 | 1.0800 |
 | qi_kept_0 | qi kept: CLK falls after Q = 0 (A = B = 0) and stays 0 | qi | 0 | held | 1.0800 | 1.0800 |
 | qi_kept_1 | qi kept: CLK falls after Q = 1 (A = B = 1) and stays 0 | qi | 1 | held | 1.0799 | 1.0800 |
@@ -32,14 +32,14 @@ the node against its capacitance, from DC sweeps and a slow ramp).
 
 | figure | value | case |
 |---|---|---|
-| dynamic hold time (ns), the least of the cases | 50705.5 | x_low_A |
-| lowest clock rate that follows, 50 % duty (Hz) | 9860.85 | x_low_A |
+| dynamic hold time (ns), the least of the cases | 50687.1 | x_low_A |
+| lowest clock rate that follows, 50 % duty (Hz) | 9864.43 | x_low_A |
 
 ## Reading
 
-The binding case is x_low_A: x floats low: A falls while CLK = 1 after Q = 1 (B = 1). The output leaves its rail 50.71 us
+The binding case is x_low_A: x floats low: A falls while CLK = 1 after Q = 1 (B = 1). The output leaves its rail 50.69 us
 after the start edge, so the clock may stay high for less than that, and at 50 % duty the latch
-follows clock rates down to 9.861 kHz.
+follows clock rates down to 9.864 kHz.
 Held for the whole span of 1 ms: x_high_00, x_high_01, x_high_10, qi_kept_0, qi_kept_1.
 A case "x floats low" arises only when A & B falls while CLK = 1, which the circuit does not follow
 (the precharged unit: Q stays 1, as the Verilog model states). With A & B falling only while

@@ -3,7 +3,7 @@
 Swelk specification, §8.4 (supply noise) and §4 ("sized beside"): the peak current and the charge
 drawn from VDD on each input edge of a logic cell and each clock edge of a latch, for each cell of
 cells/noise.tsv and the kit cell it is sized beside.
-Made by make noise (tclsh scripts/noise/noise.tcl) at commit 094288425493 (with uncommitted changes). Regenerate, never edit:
+Made by make noise (tclsh scripts/noise/noise.tcl) at commit 307ab2cbd3ea. Regenerate, never edit:
 make noise-update. Each figure is checked by the independent bench scripts/noise/check.tcl.
 
 ## Conditions
