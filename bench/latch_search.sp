@@ -1,0 +1,21 @@
+* Swelk bench deck (bench/latch_search.sp): copies of a latch side by side in one transient, each
+* driven by its own PWL sources (the clock and the two data pins: linear ramps whose 20-80 % time is
+* the slew asked for) and loaded by its own grounded capacitor on the output. The copies share only
+* the ideal supplies, so each one is the run of one point of a search (bench/latch_search.tcl).
+* Measured, for each copy: the output at the start of its timed edges, at its end and its extreme
+* between the two; the time at which the output first crosses its arrival level; the 20-80 % time of
+* the first copy's timed edges.
+* Filled in by bench/latch_search.tcl: fields between at-signs are replaced, nothing else.
+* cell @CELL@, corner @CORNER@, netlist @NETLIST@
+* @WHAT@
+@CORNER_LINES@
+.include @NETLIST@
+Vdd vdd 0 @VDD@
+Vss vss 0 0
+@COPIES@
+.option method=gear
+* The largest step: a fiftieth of the deck's fastest ramp, at most 1 ps. The run stops 20.5 steps
+* after the last measured time (bench::stop_time in bench/lib.tcl says why).
+.tran @STEP@n @TSTOP@n 0 @STEP@n
+@MEAS@
+.end
