@@ -440,7 +440,7 @@ library (swelk_slow_1p08V_125C) {
   }
   cell (swtspcn_1) {
     area : 48.384;
-    cell_leakage_power : 949.136;
+    cell_leakage_power : 909.87;
     leakage_power () {
       value : 1039.63;
       when : "!CLK&!A&!B&!Q";
@@ -474,20 +474,20 @@ library (swelk_slow_1p08V_125C) {
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 785.613;
-      when : "CLK&A&B&Q";
-    }
-    leakage_power () {
-      value : 1125.4;
+      value : 1127.8;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 1250.27;
+      value : 1250.28;
       when : "CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 1682.9;
+      value : 1209.29;
       when : "CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 785.613;
+      when : "CLK&A&B&Q";
     }
     pg_pin (VDD) {
       pg_type : primary_power;

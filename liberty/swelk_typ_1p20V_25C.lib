@@ -440,7 +440,7 @@ library (swelk_typ_1p20V_25C) {
   }
   cell (swtspcn_1) {
     area : 48.384;
-    cell_leakage_power : 205.682;
+    cell_leakage_power : 204.064;
     leakage_power () {
       value : 199.269;
       when : "!CLK&!A&!B&!Q";
@@ -474,20 +474,20 @@ library (swelk_typ_1p20V_25C) {
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 231.733;
-      when : "CLK&A&B&Q";
-    }
-    leakage_power () {
-      value : 250.868;
+      value : 249.912;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 292.228;
+      value : 292.231;
       when : "CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 280.66;
+      value : 262.205;
       when : "CLK&A&!B&!Q";
+    }
+    leakage_power () {
+      value : 231.733;
+      when : "CLK&A&B&Q";
     }
     pg_pin (VDD) {
       pg_type : primary_power;

@@ -3,6 +3,11 @@
 #
 #   tclsh scripts/bench/resim.tcl -cell CELL ?-corners {typ slow}? ?-checks {arc entries pincap}?
 #                                 ?-netlist FILE? ?-libdir DIR? ?-run DIR? ?-in PIN -out PIN?
+#                                 ?-points all|ref?
+# A latch (kind latch in cells/cells.tsv) is checked by bench/latch_entries.tcl (bench::lent::check,
+# whose header says how each entry is measured): -checks also takes its finer names (function clock
+# data quiet leakage maxcap), and -points ref limits its delay, transition and power checks to the
+# reference point. Its setup, hold and pulse widths are scripts/bench/latch_search.tcl's.
 # The arc's pins default to the Liberty cell's one input and one output pin. Its timing sense is the
 # bench's own, from a DC run at each input level (output high with the input low: negative_unate),
 # and the Liberty's timing_sense is held to it.
@@ -145,7 +150,7 @@ proc tie_entries {corner vdd lc lpath cell netlist dir} {
 proc main {argv} {
     global fails timing_tables power_tol cap_tol leak_tol maxcap_tol order_margin
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {arc entries} \
-                                  netlist "" libdir "" run "" in "" out ""]]
+                                  netlist "" libdir "" run "" in "" out "" points all]]
     set cell [dict get $o cell]
     if {$cell eq ""} { error "usage: bench_resim.tcl -cell CELL ?-corners LIST? ?-checks {arc entries pincap}? ?-netlist FILE? ?-libdir DIR? ?-run DIR?" }
     set netlist [dict get $o netlist]
@@ -155,7 +160,11 @@ proc main {argv} {
     if {$run eq ""} { set run [file join [bench::build] bench resim $cell] }
     set in [dict get $o in]; set out [dict get $o out]
     set checks [dict get $o checks]
-    foreach c $checks { if {$c ni {arc entries pincap}} { error "unknown check '$c'" } }
+    set is_latch [expr {[swelk::table::cell $cell kind] eq "latch"}]
+    set known [expr {$is_latch ? {arc entries pincap function clock data quiet leakage maxcap} : {arc entries pincap}}]
+    foreach c $checks { if {$c ni $known} { error "unknown check '$c' (known for $cell: $known)" } }
+    if {[dict get $o points] ni {all ref}} { error "-points '[dict get $o points]': all or ref" }
+    if {$is_latch} { source [file join [bench::root] bench latch_entries.tcl] }
     if {![llength $checks] || ![llength [dict get $o corners]]} { error "no check or no corner asked for" }
     set fails 0
     foreach corner [dict get $o corners] {
@@ -164,6 +173,12 @@ proc main {argv} {
         if {[dict get $o libdir] ne ""} { set lpath [file join [dict get $o libdir] [file tail $lpath]] }
         set lib [bench::lib::read $lpath]
         set lc [bench::lib::cell $lib $cell]
+        if {$is_latch} {
+            puts "bench_resim: $cell (latch), $corner, $lpath, netlist $netlist"
+            bench::lent::check $corner $lib $lc $cell $netlist [file join $run $corner] $checks \
+                [dict create power $power_tol cap $cap_tol leak $leak_tol maxcap $maxcap_tol] [dict get $o points]
+            continue
+        }
         if {[swelk::table::cell $cell kind] eq "tie"} {
             puts "bench_resim: $cell (tie cell, no arc), $corner, $lpath, netlist $netlist"
             tie_entries $corner $vdd $lc $lpath $cell $netlist [file join $run $corner tie]

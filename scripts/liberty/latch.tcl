@@ -41,8 +41,8 @@
 #   is precharged on the fall). Q must stay within 10 % of VDD of its rail in each window. The
 #   internal energy of each window is swelk::liberty::internal_energy with no load (no output
 #   edge); rise_power is the mean of the two rises, fall_power of the two falls.
-# - Leakage (latch::leakage): every state of the clock, the data pins and Q; the DC operating point
-#   where every node is driven, a transient where node x is held by its charge alone.
+# - Leakage (latch::leakage): every state of the clock, the data pins and Q, each at its DC operating
+#   point (every node is driven in each; the keeper's level set by .nodeset on its node).
 # - Setup and hold (constraint tables, the data pin's slew by the clock's, constraint_slews of
 #   swelk::liberty; the smallest index load on Q; the other data pins high), each the result of
 #   swelk::liberty::boundary (bisection to search_resolution, 1 ps) on the time from the data's
@@ -374,8 +374,12 @@ proc latch::leakage {cell} {
     set pins [concat $clk $data]
     set n [llength $data]
     set res {}
-    set dynamic {}
-    # Every state: clock, data (binary count), Q.
+    # Every state: clock, data (binary count), Q. Each is a DC operating point: every node of
+    # swtspcn_1 is driven there, node x too while the clock is high with A & B low (MP6, the half
+    # keeper, holds it at VDD while qi is low), and the DC point is the state's steady current.
+    # (Those three states used to be 5 ns transients, from before MP6: the transient's current was
+    # still settling, 7 % above the DC point in state CLK&A&!B&!Q at typ, which the independent
+    # bench's 100 us hold found.)
     for {set c 0} {$c < 2} {incr c} {
         for {set k 0} {$k < (1 << $n)} {incr k} {
             set dv {}
@@ -384,7 +388,6 @@ proc latch::leakage {cell} {
             foreach q [expr {$c ? [list $f] : {0 1}}] {
                 set levels [concat $c $dv]
                 set when [join [concat [lmap p $pins l $levels {expr {$l ? $p : "!$p"}}] [expr {$q ? $out : "!$out"}]] &]
-                if {$c && !$f} { lappend dynamic $levels $q $when; continue }
                 # A DC point: the first point of a DC sweep of a source that drives nothing (ngspice
                 # measures the results of a sweep).
                 set body [list ".include [::netlist $cell]" "VDD vdd 0 $V" "VSS vss 0 0" "VSWEEP sweep 0 0"]
@@ -400,58 +403,6 @@ proc latch::leakage {cell} {
                 lappend res $when [power_of $r $V idd [lmap p $pins {string tolower i$p}] $levels]
             }
         }
-    }
-    # The dynamic states, in one transient: each entered as the circuit enters it, from a
-    # precharge: the clock low 1 ns, the data set (falling pins first, so that the function stays
-    # false), 1 ns, the clock's rise; then 5 ns in the state.
-    set D 5.0
-    set Te [fast]
-    set t 0.1
-    set ends {}
-    set ev [dict create]
-    set cur [dict create]
-    foreach p $pins { dict set ev $p {}; dict set cur $p 0 }
-    foreach {levels q when} $dynamic {
-        if {[llength $ends]} {
-            dict lappend ev $clk $t 0 $Te
-            set t [expr {$t + $Te + 1.0}]
-        }
-        set order {}
-        foreach p [lrange $pins 1 end] l [lrange $levels 1 end] { lappend order [list $l $p] }
-        foreach pl [lsort -index 0 -integer $order] {
-            lassign $pl l p
-            if {[dict get $cur $p] != $l} {
-                dict lappend ev $p $t [expr {$l * $V}] $Te
-                dict set cur $p $l
-                set t [expr {$t + $Te + 0.1}]
-            }
-        }
-        set t [expr {$t + 1.0}]
-        dict lappend ev $clk $t $V $Te
-        set t [expr {$t + $Te + $D}]
-        lappend ends $t
-    }
-    set src [dict create]
-    foreach p $pins { dict set src $p [edges 0 [dict get $ev $p]] }
-    set M {}
-    set names {}
-    set k 0
-    foreach at $ends {
-        foreach s [concat VDD [lmap p $pins {string cat V $p}]] {
-            set nm [string tolower "i${s}_$k"]
-            lappend M ".measure tran $nm AVG i($s) FROM=[::num [expr {$at - 1.0}]]n TO=[::num $at]n"
-            lappend names $nm
-        }
-        lappend M ".measure tran q_$k FIND v([net $out]) AT=[::num $at]n"
-        lappend names q_$k
-        incr k
-    }
-    set r [run $cell leakage_dynamic "leakage of the states with node x dynamic" $src $swelk::liberty::min_load $M [lindex $ends end] $swelk::spice::tmax $names]
-    set k 0
-    foreach {levels q when} $dynamic {
-        expect_level $r q_$k [expr {$q * $V}] "leakage state $when" leakage
-        lappend res $when [power_of $r $V ivdd_$k [lmap p $pins {string tolower iv${p}_$k}] $levels]
-        incr k
     }
     return $res
 }

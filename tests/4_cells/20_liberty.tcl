@@ -589,6 +589,35 @@ case "liberty checker: a data pin without a hold arc, or without a setup arc, fa
     }
     lt::latch_check_fails $c "cell swtspcn_1 pin A: no setup arc against a clock pin"
 }
+# §5: a sequential cell has setup and hold arcs in Liberty. swtspcn_1's committed files at each
+# corner: each data pin of its latch group holds setup_falling and hold_falling (rise_constraint)
+# and setup_rising and hold_rising (fall_constraint) against the latch's enable, each a 3 x 3
+# table of numbers, and the checker passes the file (its cases above fail a missing arc). The
+# values themselves are the compare's (committed against regenerated) and the independent bench's
+# (tests/4_cells/44_resim_latch_search.tcl).
+case "liberty: swtspcn_1's setup and hold arcs at typ and slow, for A and B against CLK, 3 x 3 tables" -items {cell.swtspcn_1.setup_hold} {
+    source [file join [swelk::test::root] bench latch.tcl]
+    foreach corner {typ slow} {
+        set path [lt::committed $corner]
+        lt::check $path
+        set lc [bench::lib::cell [bench::lib::read $path] swtspcn_1]
+        set p [bench::latch::pins $lc]
+        lt::expect {[dict get $p clk] eq "CLK" && [lsort [dict get $p data]] eq {A B}} "$corner: latch pins [dict get $p clk] / [dict get $p data]"
+        foreach pin [dict get $p data] {
+            set seen {}
+            foreach t [bench::lib::groups [bench::lib::pin $lc $pin] timing] {
+                set tt [bench::lib::attr $t timing_type]
+                lt::expect {[bench::lib::attr $t related_pin] eq "CLK"} "$corner $pin $tt: related to [bench::lib::attr $t related_pin]"
+                set tb [expr {[string match *_falling $tt] ? "rise_constraint" : "fall_constraint"}]
+                lassign [bench::lib::table [bench::lib::group $t $tb]] i1 i2 rows
+                lt::expect {[llength $i1] == 3 && [llength $i2] == 3} "$corner $pin $tt $tb: [llength $i1] x [llength $i2]"
+                lappend seen $tt
+            }
+            lt::expect {[lsort $seen] eq {hold_falling hold_rising setup_falling setup_rising}} "$corner $pin: constraint groups {$seen}"
+        }
+    }
+}
+
 case "liberty checker: a setup arc without a constraint table, and a delay table in a setup arc, fail" {
     set c [lt::latch_copy notable]
     lt::remove_group $c {^\s*rise_constraint \(}

@@ -318,15 +318,15 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | internal power (rise_power, fall_power) | The same runs. Each output edge has its window: from the start of the input ramp that causes it to the start of the next ramp (or the end). Over the window, the charge drawn from VDD and the charge sunk into VSS, each less the static current (the settled current of the state before the output's 50 % crossing up to it, of the new state after it). The internal energy is VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 (swelk::liberty::internal_energy): the load's charge passes through one supply on each edge, and its switching energy C VDD^2 / 2 is the timing tool's to add. | The same energy from its own runs' charges over each edge's window (no static current taken out: it is far below the switching charge at these points), at the two smallest loads of its five points (the reference point and the first load), where the load's share does not swamp the difference: within 5 %. |
 | leakage (leakage_power of each state, cell_leakage_power) | A DC sweep of the input over its two levels: the power VDD delivers plus the power the input source delivers (it counts with the input held at VDD, where the gate leaks into the input); one leakage_power group a state; cell_leakage_power the mean of the states (the kit's convention). Tap and fill cells: VDD's power at a DC point. | Its own DC deck (bench/dc_levels.sp) at both input levels, the same two powers: each state and the mean within 5 %. |
 | max_capacitance | The load at which the slower of the two output transitions, driven by the smallest index slew (0.0186 ns), reaches 1.263 ns, the greatest slew that §2 asks every table to cover: secant steps on the load, at most 8 runs, to within 0.01 %. The table's loads are 0.001 pF and fixed fractions of it. | One run at the smallest slew loaded by the Liberty's max_capacitance: the slower of the two transitions within 5 % of 1.263 ns. |
-| latch (latch group, Q's function "IQ"), latches only (swtspcn_1) | Written from the latch's row in scripts/liberty/latch.tcl: enable the clock pin, data_in the function it evaluates while the clock is high ("(A&B)"). The runs below hold the circuit to the one thing this form does not say: a data pin that falls while the clock is high is not followed (node x is precharged and can only fall); a data arc's run in which Q moves more than 0.5 % of VDD after its pin fell with the clock high is an error. | Not written yet (issue 7's independent bench, scripts/bench/). |
-| clock arc (rising_edge, non_unate: cell_rise, cell_fall, rise_transition, fall_transition), latches | One run a table point (7 slews x 7 loads, loads from max_capacitance as below): the clock rises with the data high (Q set to 1) and falls; the data all fall; the clock's ramp of the index slew: Q falls; the clock falls, the data rise, the clock's next ramp: Q rises. Data and the first clock edges are ramps of the smallest index slew, 0.5 to 1 ns from the clock's ramps. 50 % of the clock to 50 % of Q, Q's 20-80 %; Q settled within 0.5 % of VDD at the end of each window, or the run is an error. | Not written yet. |
-| data arcs while transparent (combinational, positive_unate: cell_rise and rise_transition only), latches | One run a pin and table point: the clock high (its rise set Q to 0 with the pin low), the other data pins high, the pin's ramp of the index slew: Q rises. No fall tables: with the clock high Q cannot fall from a data pin (above); the same run lets the pin fall and holds Q at VDD to 1 ns after. Q falls only on the clock's rise (the clock arc), and a falling A & B is timed by the opening edge's constraints below. | Not written yet. |
-| internal power of a latch (Q's groups related to the clock: rise_power, fall_power; to a data pin: rise_power only) | The clock arc's and data arcs' runs, as for the logic cells (each window from the start of the causing ramp to the start of the next one, static current taken out, swelk::liberty::internal_energy). | Not written yet. |
-| clock power without an output edge (the clock pin's internal_power: rise_power, fall_power by the clock's slew alone) | One run a slew (the 7 of the index), the smallest index load: a clock rise and the fall after it with the data low (Q stays 0, node x stays high), and with the data high (Q stays 1; x falls on the rise, is precharged on the fall); each window from its clock ramp's start to the next edge's, Q within 10 % of VDD of its rail throughout; internal_energy with no load; rise_power the mean of the two rises, fall_power of the two falls (swelk::liberty::mean). | Not written yet. |
-| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | Not written yet. |
-| min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). | Not written yet. |
-| leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | Where every node is driven (the clock low, or high with A & B), the DC operating point, the keeper's level set by .nodeset on its node qi (the netlist must hold that node). With the clock high and A & B low, node x keeps its precharge by its charge alone and a DC point does not hold it: those three states are entered as the circuit enters them (a precharge, the data set, the clock's rise) in one transient, the power the mean over the last 1 ns of 5 ns. The power VDD and the inputs held at VDD deliver. | Not written yet. |
-| pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | Not written yet. |
+| latch (latch group, Q's function "IQ"), latches only (swtspcn_1) | Written from the latch's row in scripts/liberty/latch.tcl: enable the clock pin, data_in the function it evaluates while the clock is high ("(A&B)"). The runs below hold the circuit to the one thing this form does not say: a data pin that falls while the clock is high is not followed (node x is precharged and can only fall); a data arc's run in which Q moves more than 0.5 % of VDD after its pin fell with the clock high is an error. | The sequence of 17 input edges of bench/latch.tcl (bench::latch::sim, the one the extracted-netlist check runs) at the reference point; the output's level at the end of each step within 5 % of VDD of a rail. The level that the Liberty's latch group and arcs give at each step: while the enable is low, the output holds; at its rise, it takes data_in; while it is high, a data edge that turns data_in moves the output only if the data arc has that output edge (its cell_rise or cell_fall table). Each step is judged (bench/latch_entries.tcl, check `function`). The same run gives the clock arc's timing_type (the output moved at the clock's rises only: rising_edge) and timing_sense (to both levels: non_unate) and the data arcs' (combinational, moving the output with the pin: positive_unate). A data_in that is not an AND of two pins, or an inverted enable, is an error of the bench. |
+| clock arc (rising_edge, non_unate: cell_rise, cell_fall, rise_transition, fall_transition), latches | One run a table point (7 slews x 7 loads, loads from max_capacitance as below): the clock rises with the data high (Q set to 1) and falls; the data all fall; the clock's ramp of the index slew: Q falls; the clock falls, the data rise, the clock's next ramp: Q rises. Data and the first clock edges are ramps of the smallest index slew, 0.5 to 1 ns from the clock's ramps. 50 % of the clock to 50 % of Q, Q's 20-80 %; Q settled within 0.5 % of VDD at the end of each window, or the run is an error. | Its own deck (bench/latch_tran.sp), one run a point at five table points (the reference point and the table's first and last slew with its first and last load): a clock pulse with the data low sets Q to 0; both data pins rise; the clock's measured rise (a ramp of the point's slew): Q rises; the clock falls, both data fall, the clock's measured rise: Q falls. The edges not measured are 20 ps ramps, each followed by 2 ns + 40 ns/pF; each measured edge by 2 ns + 4 ramps + 40 ns/pF, Q at its rail and settled (moving less than 0.1 % of VDD over the last fifth) at the end. Largest time step 2 ps up to 0.05 pF, 5 ps above (trial runs: against 0.6 ps steps no delay or transition moved by more than 0.5 ps). Within 5 % or 2 ps. |
+| data arcs while transparent (combinational, positive_unate: cell_rise and rise_transition only), latches | One run a pin and table point: the clock high (its rise set Q to 0 with the pin low), the other data pins high, the pin's ramp of the index slew: Q rises. No fall tables: with the clock high Q cannot fall from a data pin (above); the same run lets the pin fall and holds Q at VDD to 1 ns after. Q falls only on the clock's rise (the clock arc), and a falling A & B is timed by the opening edge's constraints below. | One run a pin and point, the same five points: the clock rises with the pin low and the other data pin high (Q 0); the pin's ramp: Q rises (cell_rise, rise_transition within 5 % or 2 ps); the pin falls at the same slew with the clock still high. Whether Q follows that fall (its least level after it below 95 % of VDD at any point) must agree with whether the Liberty writes a fall table (cell_fall, fall_transition or fall_power) on the arc. |
+| internal power of a latch (Q's groups related to the clock: rise_power, fall_power; to a data pin: rise_power only) | The clock arc's and data arcs' runs, as for the logic cells (each window from the start of the causing ramp to the start of the next one, static current taken out, swelk::liberty::internal_energy). | The clock and data arcs' own runs: VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 over each output edge's window (from the start of the measured ramp to the start of the next edge; no static current taken out: some 300 pW over at most 40 ns is under 0.1 % of the least energy judged), at the points of the two smallest loads; within 5 %, and the clock arc's rise and fall in the same order as the bench's. |
+| clock power without an output edge (the clock pin's internal_power: rise_power, fall_power by the clock's slew alone) | One run a slew (the 7 of the index), the smallest index load: a clock rise and the fall after it with the data low (Q stays 0, node x stays high), and with the data high (Q stays 1; x falls on the rise, is precharged on the fall); each window from its clock ramp's start to the next edge's, Q within 10 % of VDD of its rail throughout; internal_energy with no load; rise_power the mean of the two rises, fall_power of the two falls (swelk::liberty::mean). | One run a slew (the table's first, the reference and the last), the smallest index load: with the data low (Q 0) a clock rise and the fall after it, with the data high (Q 1) a fall and the rise after it, each window to the next edge's start, Q within 5 % of VDD of its rail throughout. rise_power is held to the mean of the two rises' energies, fall_power to the mean of the two falls' (the report line gives both: with Q at 1, x is discharged and precharged on every edge, and the energy is several times that with Q at 0), within 5 %. |
+| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck bench/latch_search.sp): its own runs and its own search under the same definitions. One ngspice run a point, at the smallest delay-table load on Q with the other data pin high; the timed edges are ramps of the point's slews, the edges that set Q up ramps of the clock slew, 0.5 ns before. The search scans from the passing end (the pin 0.5 ns plus half the two ramps early for a setup, that much late for a hold) inward in sixths of the span to the first failure (a setup and a hold of one run kind share these runs), then refines with a secant on a measure that is 0 or less where the check passes (the arrival's pushout against the reference run, Q's margin from its rail), falling back to the bracket's middle, to 0.5 ps; the entry is the last passing point. Largest time step: a twenty-fifth of the fastest ramp, at most 2 ps. Checked at (0.0186, 0.0186) on A and B and at (1.263, 0.3294) on A, all four types, typ and slow, within 5 % or 2 ps (§10). One corner: 221 runs, about 275 s on one core. The damaged-Liberty tests reuse the nominal runs' logs (`-reuse`), read only where the deck's text is the same. |
+| min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). | The same bench. Each search scans from a pulse of 0.6 ns plus the ramp inward to the first failure, then refines as above. A pulse narrower than its ramp rises at the ramp's rate, holds until the trailing ramp's line meets it and falls along that line; at half the ramp or less it fails without a run. Q must be within 10 % of VDD of its rail 2 ns after the trailing ramp ends. Searches high_rise, high_fall and low at 0.0186 and 0.0966 ns; each attribute is held to the greatest of its searches (bench::search::greatest, tested on unequal inputs in both orders), within 5 % or 2 ps. |
+| leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | The DC operating point of each state, the keeper's level set by .nodeset on its node qi (the netlist must hold that node): every node is driven in each state, x too while the clock is high with A & B low (the half keeper MP6 holds it at VDD while qi is low). The power VDD and the inputs held at VDD deliver. (Until this bench was written, the three states with the clock high and A & B low were 5 ns transients, a method from before MP6; the bench found state CLK&A&!B&!Q 7 % high at typ and 39 % at slow, a current still settling; the DC point now gives 262.2 pW at typ and 1209.3 pW at slow there, the bench's 100 us figures to 0.01 %.) | One transient a state: a clock pulse with A & B equal to the state's Q, the data set while the clock is low, the clock's rise if the state has it high; the state held for 100 us, the power the mean over the last 20 us of VDD's current and the currents of the inputs held at VDD, times VDD, Q checked at the state's level. (The subthreshold current charging node m towards VDD - Vtn falls off slowly: trial runs at typ, not kept, gave 3.1 nA at 24-29 ns, 121 pA at 10-12 us and 117 pA at 80-100 us in state !CLK&!A&!B&Q; in state CLK&A&!B&!Q the current at 80-100 us equals that at 0.8-1 ms to 0.01 %.) Each state and the mean within 5 %. |
+| pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | The delay-equivalent capacitance, as for the logic cells (the fixed driver and the sweep; deck bench/latch_pin_cap.sp), after the latch has been set: a data pin with the clock high and the other data pin high (Q rises with the pin, stays 1 when it falls); the clock in two runs, one with Q rising at the measured clock rise, one with Q falling there, each edge's value the mean of the two. Within 20 %. |
 
 
 The latch's runs (scripts/liberty/latch.tcl) keep these conventions with two differences, both for
