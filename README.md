@@ -52,7 +52,8 @@ on every cell), input capacitance as a driver sees it (§6.6, checked by the ind
 delay-equivalent measurement), a characterizer that runs through decks that used to stop ngspice,
 and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
 buffer beside their kit cells (below, "Supply noise"). Item 2, swtspcn_1 (the TSPC dynamic latch),
-is drawn, characterized and modelled (below, "swtspcn_1"). The other latches and cells of §4, the
+is drawn, characterized, modelled and checked entry by entry by the independent bench (below,
+"swtspcn_1", and the table of Liberty entry types). The other latches and cells of §4, the
 counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
 list.
 
