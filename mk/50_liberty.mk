@@ -15,7 +15,11 @@ LIB_DEPS := $(ROOT)/scripts/liberty/characterize.tcl $(ROOT)/scripts/liberty/lat
 liberty: $(LIB_FILES_OUT)
 
 # One job a cell and corner (characterize.tcl -cell CELL -part: the cell's group, log beside it in
-# $(BUILD)/char/parts/<corner>/), then scripts/liberty/merge.tcl joins a corner's parts.
+# $(BUILD)/char/parts/<corner>/), then scripts/liberty/merge.tcl joins a corner's parts. A latch's
+# runs take some 27 minutes a corner in one process, so a latch is one job a section of its
+# characterization (characterize.tcl -section, figures and log in $(BUILD)/char/parts/<corner>/<cell>/;
+# the sections: characterize.tcl -list-sections), and a last job joins them into its group
+# (-sections), the same group a whole-cell run writes.
 define SWELK_PART_RULE
 $(BUILD)/char/parts/$(1)/$(2).lib: $(BUILD)/pex/$(2)/$(2)_pex.spice $(LIB_DEPS)
 	@mkdir -p $(BUILD)/char/parts/$(1)
@@ -23,11 +27,28 @@ $(BUILD)/char/parts/$(1)/$(2).lib: $(BUILD)/pex/$(2)/$(2)_pex.spice $(LIB_DEPS)
 	  || { tail -5 $(BUILD)/char/parts/$(1)/$(2).log; rm -f $$@; exit 1; }
 	@tail -1 $(BUILD)/char/parts/$(1)/$(2).log
 endef
+define SWELK_SECTION_RULE
+$(BUILD)/char/parts/$(1)/$(2)/$(3).dat: $(BUILD)/pex/$(2)/$(2)_pex.spice $(LIB_DEPS)
+	@mkdir -p $(BUILD)/char/parts/$(1)/$(2)
+	tclsh $(ROOT)/scripts/liberty/characterize.tcl -cell $(2) -part -section $(3) $(1) $$@ > $(BUILD)/char/parts/$(1)/$(2)/$(3).log 2>&1 \
+	  || { tail -5 $(BUILD)/char/parts/$(1)/$(2)/$(3).log; rm -f $$@; exit 1; }
+	@tail -1 $(BUILD)/char/parts/$(1)/$(2)/$(3).log
+endef
+define SWELK_LATCH_RULE
+$(BUILD)/char/parts/$(1)/$(2).lib: $(foreach s,$(3),$(BUILD)/char/parts/$(1)/$(2)/$(s).dat)
+	tclsh $(ROOT)/scripts/liberty/characterize.tcl -cell $(2) -part -sections $(BUILD)/char/parts/$(1)/$(2) $(1) $$@ > $(BUILD)/char/parts/$(1)/$(2).log 2>&1 \
+	  || { tail -5 $(BUILD)/char/parts/$(1)/$(2).log; rm -f $$@; exit 1; }
+	@tail -1 $(BUILD)/char/parts/$(1)/$(2).log
+endef
 define SWELK_LIB_RULE
 $(BUILD)/liberty/$(2): $(foreach c,$(CELLS),$(BUILD)/char/parts/$(1)/$(c).lib) $(ROOT)/scripts/liberty/merge.tcl
 	tclsh $(ROOT)/scripts/liberty/merge.tcl $(1) $$@ $(BUILD)/char/parts/$(1)
 endef
-$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(eval $(call SWELK_PART_RULE,$(k),$(c)))))
+LATCH_CELLS := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl latch)
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(filter-out $(LATCH_CELLS),$(CELLS)),$(eval $(call SWELK_PART_RULE,$(k),$(c)))))
+$(foreach c,$(LATCH_CELLS),$(eval LATCH_SECTIONS_$(c) := $(shell tclsh $(ROOT)/scripts/liberty/characterize.tcl -cell $(c) -list-sections)))
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(LATCH_CELLS),$(foreach s,$(LATCH_SECTIONS_$(c)),$(eval $(call SWELK_SECTION_RULE,$(k),$(c),$(s))))))
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(LATCH_CELLS),$(eval $(call SWELK_LATCH_RULE,$(k),$(c),$(LATCH_SECTIONS_$(c))))))
 $(foreach i,$(shell seq 1 2 $(words $(LIB_PAIRS))),$(eval $(call SWELK_LIB_RULE,$(word $(i),$(LIB_PAIRS)),$(word $(shell expr $(i) + 1),$(LIB_PAIRS)))))
 
 liberty-gates: $(LIB_FILES_OUT)

@@ -9,6 +9,13 @@
 #                    file, equal to the one a run over every cell writes).
 #   -netlist FILE    CELL's netlist is FILE instead of $BUILD/pex/<cell>/<cell>_pex.spice (needs
 #                    -cell); its .subckt CELL pins are taken in its own order, as with the extraction.
+#   -section NAME    with -cell of a latch and -part: run one section of its characterization
+#                    (latch::sections in scripts/liberty/latch.tcl) and write its figures, a Tcl dict,
+#                    to OUTFILE; one job a section, so that a latch's runs share the cores.
+#   -sections DIR    with -cell of a latch and -part: write its cell group from the sections'
+#                    figures DIR/<section>.dat (no run); equal to the group a whole-cell run writes.
+#   -list-sections   with -cell of a latch: print its sections, one a line, and run nothing (takes
+#                    no CORNER).
 #   -point SLEW LOAD run the timing and power bench of CELL's arc at this one input slew (ns) and
 #                    load (pF) alone (deck point.sp in the run folder) and print its figures, one
 #                    "NAME VALUE" line each, in Liberty units; no Liberty file is written (needs
@@ -57,11 +64,14 @@ package require swelk::liberty
 
 proc fail {msg} { puts stderr "characterize: $msg"; exit 1 }
 
-set usage "usage: tclsh scripts/liberty/characterize.tcl ?-cell CELL? ?-netlist FILE? ?-point SLEW LOAD? CORNER ?OUTFILE?"
+set usage "usage: tclsh scripts/liberty/characterize.tcl ?-cell CELL? ?-netlist FILE? ?-point SLEW LOAD? ?-part? ?-section NAME | -sections DIR? CORNER ?OUTFILE?"
 set only ""
 set given_netlist ""
 set one_point {}
 set part 0
+set section ""
+set sections_dir ""
+set list_sections 0
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv opt]
     switch -- $opt {
@@ -69,10 +79,23 @@ while {[string match -* [lindex $argv 0]]} {
         -netlist { set argv [lassign $argv given_netlist] }
         -point { set argv [lassign $argv s l]; set one_point [list $s $l] }
         -part { set part 1 }
+        -section { set argv [lassign $argv section] }
+        -sections { set argv [lassign $argv sections_dir] }
+        -list-sections { set list_sections 1 }
         default { fail "unknown option $opt; $usage" }
     }
 }
+if {$list_sections} {
+    if {$only eq "" || [llength $argv]} { fail "-list-sections needs -cell and takes no CORNER" }
+    source [file join $root scripts liberty latch.tcl]
+    if {![dict exists $latch::cells $only]} { fail "-list-sections: $only is no latch of scripts/liberty/latch.tcl" }
+    puts [join [latch::sections $only] "\n"]
+    exit 0
+}
 if {[llength $argv] < 1 || [llength $argv] > 2} { fail $usage }
+if {($section ne "" || $sections_dir ne "") && (!$part || ($section ne "" && $sections_dir ne ""))} {
+    fail "-section and -sections each need -cell and -part, and not each other"
+}
 if {$given_netlist ne "" && $only eq ""} { fail "-netlist needs -cell" }
 if {$part && ($only eq "" || [llength $one_point])} { fail "-part needs -cell and no -point" }
 if {[llength $one_point] && ($only eq "" || [llength $argv] > 1)} { fail "-point needs -cell and takes no OUTFILE" }
@@ -121,6 +144,10 @@ proc num {x} { return [format %.6g $x] }
 
 # The latches' benches (kind latch).
 source [file join $root scripts liberty latch.tcl]
+if {$section ne "" || $sections_dir ne ""} {
+    if {![dict exists $latch::cells $only]} { fail "-section and -sections are for a latch of scripts/liberty/latch.tcl, not $only" }
+    if {$section ne "" && $section ni [latch::sections $only]} { fail "latch $only has no section '$section' (its sections: [latch::sections $only])" }
+}
 
 # One (slew, load) point of a single-input arc. Returns a dict of the figures in Liberty units.
 proc point {cell in out sense slew load tag} {
@@ -322,7 +349,28 @@ foreach c $cells {
         }
         latch {
             if {![dict exists $latch::cells $cell]} { fail "latch $cell is not described in scripts/liberty/latch.tcl" }
-            if {[catch {latch::cell $cell} txt]} { fail "$corner: $cell: $txt" }
+            if {$section ne ""} {
+                # One section: its figures to OUTFILE, and nothing else.
+                if {[catch {latch::section $cell $section} fig]} { fail "$corner: $cell: $fig" }
+                file mkdir [file dirname $out]
+                set f [open $out.tmp w]; puts $f $fig; close $f
+                file rename -force $out.tmp $out
+                puts "characterize: $corner: $cell section $section done ([expr {([clock milliseconds] - $t0) / 1000}] s); wrote $out"
+                exit 0
+            }
+            if {$sections_dir ne ""} {
+                if {[catch {
+                    set secs [dict create]
+                    foreach n [latch::sections $cell] {
+                        set fn [file join $sections_dir $n.dat]
+                        if {![file isfile $fn]} { error "no figures of section $n ($fn)" }
+                        set f [open $fn r]; set fig [string trim [read $f]]; close $f
+                        if {[catch {dict size $fig}] || ![dict size $fig]} { error "$fn is not a section's figures" }
+                        dict set secs $n $fig
+                    }
+                    latch::assemble $cell $secs
+                } txt]} { fail "$corner: $cell: $txt" }
+            } elseif {[catch {latch::cell $cell} txt]} { fail "$corner: $cell: $txt" }
         }
         tie {
             if {![dict exists $ties $cell]} { fail "tie cell $cell has no outputs in scripts/liberty/characterize.tcl" }

@@ -92,6 +92,10 @@ namespace eval latch {
     variable memo
     array set memo {}
     variable runs 0
+    # The section being run (latch::section), the run folder's last part; "point" for -point runs.
+    variable section point
+    variable maxcap_memo
+    array set maxcap_memo {}
 }
 
 proc latch::spec {cell key} { variable cells; return [dict get $cells $cell $key] }
@@ -147,7 +151,7 @@ proc latch::run {cell tag title sources load meas tlast step names {optional {}}
     lappend body ".option method=gear" {*}[swelk::spice::tran $tl $step]
     lappend body {*}$meas
     incr runs
-    return [swelk::spice::run [file join $::build char $::corner $cell] $tag \
+    return [swelk::spice::run [dir $cell] $tag \
         [swelk::spice::deck $::corner "$cell $title" [join $body "\n"]] $names 0 $optional]
 }
 
@@ -397,7 +401,7 @@ proc latch::leakage {cell} {
                 set names {idd iq}
                 foreach p $pins { lappend body ".measure dc i$p FIND i(V$p) AT=0"; lappend names [string tolower i$p] }
                 set tag "leakage_[string map {& _ ! n} $when]"
-                set r [swelk::spice::run [file join $::build char $::corner $cell] $tag \
+                set r [swelk::spice::run [dir $cell] $tag \
                     [swelk::spice::deck $::corner "$cell leakage, $when" [join $body "\n"]] $names]
                 if {abs([dict get $r iq] - $q * $V) > $settle * $V} { error "$tag: Q is [dict get $r iq] V at the DC point of $when" }
                 lappend res $when [power_of $r $V idd [lmap p $pins {string tolower i$p}] $levels]
@@ -606,94 +610,168 @@ proc latch::progress {cell what} {
     flush stdout
 }
 
-# The whole cell: its Liberty group.
-proc latch::cell {cell} {
-    set clk [spec $cell clock]
-    set mc [swelk::liberty::num [swelk::liberty::find_maxcap [list latch::maxcap_point $cell] $::max_steps]]
-    progress $cell "max_capacitance $mc pF"
+# The sections of a latch's characterization: each a job of its own in the build
+# (characterize.tcl -section, one ngspice run at a time each), joined by latch::assemble; the
+# whole-cell run (latch::cell) runs them one after the other. Each writes its decks in a folder of
+# its own ($BUILD/char/<corner>/<cell>/<section>/). The sections: clock (max_capacitance and the
+# clock arc, the clock pin's capacitance), data_<pin> (a data arc and that pin's capacitance),
+# quiet (the clock power of edges that change no output, and leakage), cons_<pin>_<k> (the
+# constraint tables' row k of a data pin: data slew k of constraint_slews by every clock slew),
+# pulses (the minimum pulse widths). Every section that needs the loads finds max_capacitance
+# itself, by the same runs (a search of its own, the same result).
+proc latch::sections {cell} {
+    set s {clock}
+    foreach pin [spec $cell data] { lappend s data_$pin }
+    lappend s quiet
+    foreach pin [spec $cell data] {
+        for {set k 0} {$k < [llength $swelk::liberty::constraint_slews]} {incr k} { lappend s cons_${pin}_$k }
+    }
+    lappend s pulses
+    return $s
+}
+
+# The run folder of the section being run.
+proc latch::dir {cell} {
+    variable section
+    return [file join $::build char $::corner $cell $section]
+}
+
+# max_capacitance and the load index: {mc loads}, found once a process.
+proc latch::maxcap_loads {cell} {
+    variable maxcap_memo
+    if {![info exists maxcap_memo($cell)]} {
+        set mc [swelk::liberty::num [swelk::liberty::find_maxcap [list latch::maxcap_point $cell] $::max_steps]]
+        progress $cell "max_capacitance $mc pF"
+        set maxcap_memo($cell) [list $mc [swelk::liberty::load_index $mc]]
+    }
+    return $maxcap_memo($cell)
+}
+
+# One section's figures, a dict.
+proc latch::section {cell name} {
+    variable section
+    if {$name ni [sections $cell]} { error "latch $cell has no section '$name' (its sections: [sections $cell])" }
+    set section $name
     set slews $swelk::liberty::slews
-    set loads [swelk::liberty::load_index $mc]
-    set caps [dict create]
-    # Clock arc.
-    set tabs [dict create]
-    set cr {}; set cf {}
-    set i 0
-    foreach s $slews {
-        set rows [dict create]
-        set j 0
-        foreach c $loads {
-            set r [clock_point $cell $s $c "clk_p${i}_$j"]
-            foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict lappend rows $t [dict get $r $t] }
-            lappend cr [dict get $r cap_rise]
-            lappend cf [dict get $r cap_fall]
-            incr j
-        }
-        dict for {t row} $rows { dict lappend tabs $t $row }
-        incr i
-    }
-    dict set caps $clk [list [swelk::liberty::mean $cr] [swelk::liberty::mean $cf]]
-    set clock_arc $tabs
-    progress $cell "clock arc"
-    # Data arcs.
-    set data_arcs [dict create]
-    foreach pin [spec $cell data] {
-        set tabs [dict create]
-        set cr {}; set cf {}
-        set i 0
-        foreach s $slews {
-            set rows [dict create]
-            set j 0
-            foreach c $loads {
-                set r [data_point $cell $pin $s $c "${pin}_p${i}_$j"]
-                foreach t {cell_rise rise_transition rise_power} { dict lappend rows $t [dict get $r $t] }
-                lappend cr [dict get $r cap_rise]
-                lappend cf [dict get $r cap_fall]
-                incr j
+    switch -glob -- $name {
+        clock {
+            lassign [maxcap_loads $cell] mc loads
+            set tabs [dict create]
+            set cr {}; set cf {}
+            set i 0
+            foreach s $slews {
+                set rows [dict create]
+                set j 0
+                foreach c $loads {
+                    set r [clock_point $cell $s $c "clk_p${i}_$j"]
+                    foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict lappend rows $t [dict get $r $t] }
+                    lappend cr [dict get $r cap_rise]
+                    lappend cf [dict get $r cap_fall]
+                    incr j
+                }
+                dict for {t row} $rows { dict lappend tabs $t $row }
+                incr i
             }
-            dict for {t row} $rows { dict lappend tabs $t $row }
-            incr i
+            progress $cell "clock arc"
+            return [dict create maxcap $mc loads $loads arc $tabs cap [list [swelk::liberty::mean $cr] [swelk::liberty::mean $cf]]]
         }
-        dict set data_arcs $pin $tabs
-        dict set caps $pin [list [swelk::liberty::mean $cr] [swelk::liberty::mean $cf]]
-        progress $cell "$pin arc"
-    }
-    # Clock power of edges that change no output.
-    set pr {}; set pf {}
-    set i 0
-    foreach s $slews {
-        lassign [clock_power_point $cell $s "clkpower_$i"] er ef
-        lappend pr $er
-        lappend pf $ef
-        incr i
-    }
-    progress $cell "clock power"
-    set leak [leakage $cell]
-    progress $cell "leakage"
-    # Constraints.
-    set cons [dict create]
-    foreach pin [spec $cell data] {
-        set m [dict create]
-        foreach ds $swelk::liberty::constraint_slews {
+        data_* {
+            set pin [string range $name 5 end]
+            lassign [maxcap_loads $cell] mc loads
+            set tabs [dict create]
+            set cr {}; set cf {}
+            set i 0
+            foreach s $slews {
+                set rows [dict create]
+                set j 0
+                foreach c $loads {
+                    set r [data_point $cell $pin $s $c "${pin}_p${i}_$j"]
+                    foreach t {cell_rise rise_transition rise_power} { dict lappend rows $t [dict get $r $t] }
+                    lappend cr [dict get $r cap_rise]
+                    lappend cf [dict get $r cap_fall]
+                    incr j
+                }
+                dict for {t row} $rows { dict lappend tabs $t $row }
+                incr i
+            }
+            progress $cell "$pin arc"
+            return [dict create maxcap $mc arc $tabs cap [list [swelk::liberty::mean $cr] [swelk::liberty::mean $cf]]]
+        }
+        quiet {
+            # Clock power of edges that change no output.
+            set pr {}; set pf {}
+            set i 0
+            foreach s $slews {
+                lassign [clock_power_point $cell $s "clkpower_$i"] er ef
+                lappend pr $er
+                lappend pf $ef
+                incr i
+            }
+            progress $cell "clock power"
+            set leak [leakage $cell]
+            progress $cell "leakage"
+            return [dict create clock_power [dict create rise $pr fall $pf] leakage $leak]
+        }
+        cons_* {
+            lassign [split $name _] - pin k
+            set ds [lindex $swelk::liberty::constraint_slews $k]
             set rows [dict create]
             foreach cs $swelk::liberty::constraint_slews {
                 dict for {type v} [constraints_point $cell $pin $ds $cs] { dict lappend rows $type $v }
             }
-            dict for {type row} $rows { dict lappend m $type $row }
+            progress $cell "$pin constraints, data slew $ds ns"
+            return $rows
+        }
+        pulses {
+            lassign [pulse_widths $cell] mpwh mpwl
+            progress $cell "pulse widths"
+            return [dict create high $mpwh low $mpwl]
+        }
+    }
+}
+
+# The Liberty group of a latch from its sections' figures SECS (dict: section -> latch::section's
+# dict). A missing section, or sections that disagree on max_capacitance, is an error.
+proc latch::assemble {cell secs} {
+    foreach n [sections $cell] { if {![dict exists $secs $n]} { error "latch $cell: no figures of section $n" } }
+    set clk [spec $cell clock]
+    set c [dict get $secs clock]
+    set mc [dict get $c maxcap]
+    set loads [dict get $c loads]
+    set caps [dict create $clk [dict get $c cap]]
+    set data_arcs [dict create]
+    foreach pin [spec $cell data] {
+        set d [dict get $secs data_$pin]
+        if {[dict get $d maxcap] != $mc} { error "latch $cell: section data_$pin found max_capacitance [dict get $d maxcap], section clock $mc" }
+        dict set data_arcs $pin [dict get $d arc]
+        dict set caps $pin [dict get $d cap]
+    }
+    set q [dict get $secs quiet]
+    set cons [dict create]
+    foreach pin [spec $cell data] {
+        set m [dict create]
+        for {set k 0} {$k < [llength $swelk::liberty::constraint_slews]} {incr k} {
+            dict for {type row} [dict get $secs cons_${pin}_$k] { dict lappend m $type $row }
         }
         dict set cons $pin [list setup_falling rise_constraint [dict get $m setup_falling] \
             hold_falling rise_constraint [dict get $m hold_falling] \
             setup_rising fall_constraint [dict get $m setup_rising] \
             hold_rising fall_constraint [dict get $m hold_rising]]
-        progress $cell "$pin constraints"
     }
-    lassign [pulse_widths $cell] mpwh mpwl
-    progress $cell "pulse widths"
+    set p [dict get $secs pulses]
     set area [expr {[swelk::liberty::cell_width [file join $::build cells $cell layout $cell.mag]] * [swelk::table::t row_height]}]
-    set d [dict create name $cell area $area leakage $leak clock $clk data [spec $cell data] \
-        output [spec $cell output] data_in [spec $cell data_in] caps $caps mpw_high $mpwh mpw_low $mpwl \
-        clock_power [dict create rise $pr fall $pf] constraints $cons maxcap $mc slews $slews loads $loads \
-        clock_arc $clock_arc data_arcs $data_arcs]
+    set d [dict create name $cell area $area leakage [dict get $q leakage] clock $clk data [spec $cell data] \
+        output [spec $cell output] data_in [spec $cell data_in] caps $caps mpw_high [dict get $p high] mpw_low [dict get $p low] \
+        clock_power [dict get $q clock_power] constraints $cons maxcap $mc slews $swelk::liberty::slews loads $loads \
+        clock_arc [dict get $c arc] data_arcs $data_arcs]
     return [swelk::liberty::latch_cell $d]
+}
+
+# The whole cell in one process: its Liberty group.
+proc latch::cell {cell} {
+    set secs [dict create]
+    foreach n [sections $cell] { dict set secs $n [section $cell $n] }
+    return [assemble $cell $secs]
 }
 
 # One (slew, load) point of every arc: the figures, in Liberty units.

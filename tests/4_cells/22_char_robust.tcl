@@ -194,3 +194,55 @@ case "characterizer, latch: a -point run on the stand-in of swtspcn_1 measures e
         -netlist [file join $tree tests cases liberty swtspcn_1_stand_in.sp] -point 0.0966 0.005 typ]
     cr::expect {[string match "*Q fell to * after A fell with the clock high*" $out]} "the planted run failed for another reason: $out"
 }
+
+# A latch is characterized one section a job (characterize.tcl -section; the build's figures in
+# $BUILD/char/parts/<corner>/swtspcn_1/<section>.dat) and joined with -sections. These cases join
+# copies of the build's typ figures, in a folder of the case, without a run: intact, the group
+# equals the build's part file byte for byte; a section missing, a garbled one, or sections that
+# found different max_capacitance stop the join and write nothing; an unknown section, -section
+# without -part, and -section with -sections are refused.
+proc cr::latch_sections {name} {
+    set src [file join [swelk::test::build] char parts typ swtspcn_1]
+    set sections [split [string trim [exec tclsh $cr::script -cell swtspcn_1 -list-sections]] "\n"]
+    set d [benchtest::dir $name]
+    file mkdir [file join $d secs] [file join $d cells swtspcn_1 layout]
+    foreach s $sections {
+        if {![file isfile [file join $src $s.dat]]} { error "no figures of section $s in $src (run make liberty)" }
+        file copy [file join $src $s.dat] [file join $d secs]
+    }
+    file copy [file join [swelk::test::build] cells swtspcn_1 layout swtspcn_1.mag] [file join $d cells swtspcn_1 layout]
+    return [list $d $sections]
+}
+case "characterizer, latch sections: the sections listed; joined from copies of the build's figures, the group equals the build's part file" {
+    lassign [cr::latch_sections sections_join] d sections
+    cr::expect {$sections eq {clock data_A data_B quiet cons_A_0 cons_A_1 cons_A_2 cons_B_0 cons_B_1 cons_B_2 pulses}} "sections: $sections"
+    cr::characterize $d -cell swtspcn_1 -part -sections [file join $d secs] typ [file join $d out.lib]
+    set want [benchtest::readfile [file join [swelk::test::build] char parts typ swtspcn_1.lib]]
+    cr::expect {[benchtest::readfile [file join $d out.lib]] eq $want} "the joined group differs from the build's part file"
+}
+case "characterizer, latch sections: a missing section, a garbled one, or two max_capacitance values stop the join and write nothing" {
+    lassign [cr::latch_sections sections_bad] d sections
+    set secs [file join $d secs]
+    file rename [file join $secs pulses.dat] [file join $d pulses.dat]
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -sections $secs typ [file join $d out.lib]]
+    cr::expect {[string match "*no figures of section pulses*" $out] && ![file exists [file join $d out.lib]]} "missing section: $out"
+    file rename [file join $d pulses.dat] [file join $secs pulses.dat]
+    set keep [benchtest::readfile [file join $secs quiet.dat]]
+    benchtest::writefile [file join $secs quiet.dat] "clock_power \{rise"
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -sections $secs typ [file join $d out.lib]]
+    cr::expect {[string match "*quiet.dat is not a section's figures*" $out] && ![file exists [file join $d out.lib]]} "garbled section: $out"
+    benchtest::writefile [file join $secs quiet.dat] $keep
+    set a [benchtest::readfile [file join $secs data_A.dat]]
+    dict set a maxcap [expr {[dict get $a maxcap] * 1.01}]
+    benchtest::writefile [file join $secs data_A.dat] $a
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -sections $secs typ [file join $d out.lib]]
+    cr::expect {[string match "*section data_A found max_capacitance*" $out] && ![file exists [file join $d out.lib]]} "two max_capacitance values: $out"
+}
+case "characterizer, latch sections: an unknown section, -section without -part, and -section with -sections are refused" {
+    set d [benchtest::dir sections_refused]
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_C_0 typ [file join $d x.dat]]
+    cr::expect {[string match "*no section 'cons_C_0'*" $out]} "unknown section: $out"
+    cr::characterize_fails $d -cell swtspcn_1 -section clock typ [file join $d x.dat]
+    cr::characterize_fails $d -cell swtspcn_1 -part -section clock -sections $d typ [file join $d x.dat]
+    cr::expect {![file exists [file join $d x.dat]]} "a refused run wrote its file"
+}

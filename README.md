@@ -335,13 +335,18 @@ its floating node x. They integrate with Gear's method: with the trapezoidal rul
 currents of swtspcn_1 rang from one time step to the next (+/- 385 nA at typ, with x floating near
 0 V and the clock and A & B high), so a static current read at one time point, as the power's
 leakage correction reads it, was off by that much. And their windows are 2 ns + 2 ramps + 20 ns/pF
-(the logic cells': 60 ns/pF), the settle checks holding each one. A corner of swtspcn_1 takes
-about 9 minutes on one core, two thirds of it the constraint searches (some 740 ngspice runs of
-the 970): 519 s at typ and 518 s at slow for its stand-in netlist (the schematic's devices, no
-parasitics; no layout yet), in `make -j2 -o $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice liberty` with
-that netlist copied to the extraction's path, at commit 7638096 (14.0 min for the whole step, both
-corners of every cell on 2 jobs, on the shared 8-core machine). The extracted netlist's parasitics
-will lengthen each run (swbuf_4 takes 8 times swinv_1's time with 5 times its devices).
+(the logic cells': 60 ns/pF), the settle checks holding each one. On its extracted netlist a corner
+of swtspcn_1 takes some 27 minutes in one process (typ: 1613 s, 970 runs, in `make -j8` at 307ab2c
+beside the other cells' jobs; the constraint searches some 930 s of it). So the build runs a latch
+as one job a section of its characterization (`characterize.tcl -cell swtspcn_1 -part -section S`,
+the sections listed by `-list-sections`: clock, data_A, data_B, quiet, cons_<pin>_<k> for each data
+pin and data slew, pulses; figures and logs in $BUILD/char/parts/<corner>/swtspcn_1/), and one more
+job joins them (`-sections DIR`) into the group a whole-cell run writes. Each section finds
+max_capacitance by the same runs, and the join refuses sections that disagree on it. `make -j8
+liberty` so took 10.5 min wall (70.7 min of CPU; sections 54 to 262 s at typ), on the tree of the
+commit that brought the sections (its parent f843b30 and these changes), and wrote both corners'
+files byte for byte equal to the whole-cell runs' of f843b30 (`cmp`). (Before the layout, on the
+stand-in netlist: about 9 minutes a corner, 519 s at typ and 518 s at slow, at commit 7638096.)
 
 The characterizer's largest time step is a twentieth of the input ramp, or 5 ps where that is
 less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
