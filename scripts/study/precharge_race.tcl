@@ -39,11 +39,14 @@
 #
 # Slopes: 0.05 0.1 0.2 0.5 1 2 5 10 20 45 ns (§8.1's list), then 100 200 500 1000 ns, each run only
 # while the unkept latch has not yet failed at that corner ("slower until it fails or 1 us").
-# -slopes replaces the whole list. The largest time step is a hundredth of the ramp's 0-100 % time
-# (-steps, default 100), but not less than 2 ps (so 2 ps up to a slope of 0.12 ns, 0.75 ns at 45 ns,
-# 16.7 ns at 1 us): the race takes place along the ramp. With 20 steps a ramp (trial runs, not kept)
+# -slopes replaces the whole list. The largest time step is a 300th of the ramp's 0-100 % time
+# (-steps, default 300), but not less than 2 ps (so 2 ps up to a slope of 0.36 ns, 0.25 ns at 45 ns,
+# 5.6 ns at 1 us): the race takes place along the ramp. Trial runs (not kept): with 20 steps a ramp
 # swtspcn_1 came out losing its level at 45 ns at typ, where 50, 100, 300 and 1000 steps all give an
-# excursion under 0.01 % of VDD: the step must be a small part of the ramp.
+# excursion under 0.01 % of VDD; at typ and 2 ns, where the unkept variant only just fails, its
+# excursion came out 28.4 % of VDD with 100 steps, 45.3 % with 300 and 48.2 % with 1000 (the first
+# failing slope the same in each): a figure near the edge of failing moves with the step by a few %
+# of VDD, the verdict does not.
 #
 # Verdict at each corner: the unkept latch fails at some slope (the first, fastest such slope is the
 # study's slope), and swtspcn_1 holds at that slope and at every faster one. Prints a PASS or FAIL
@@ -61,7 +64,7 @@ namespace eval race {
     variable load 0.005
     variable set_slew 0.05
     variable hold 3.0
-    variable steps 100
+    variable steps 300
     variable step_floor 0.002
     variable listed {0.05 0.1 0.2 0.5 1 2 5 10 20 45}
     variable slower {100 200 500 1000}
@@ -411,7 +414,7 @@ proc race::pct {f} { return [format %.2f [expr {100.0 * $f}]] }
 
 proc race::main {argv} {
     variable cell; variable cases; variable listed; variable slower; variable limit; variable load; variable hold; variable set_slew
-    set o [bench::opts $argv [dict create out "" run "" netlist "" unkept_from "" corners {typ slow} slopes "" draw 1 steps 100]]
+    set o [bench::opts $argv [dict create out "" run "" netlist "" unkept_from "" corners {typ slow} slopes "" draw 1 steps 300]]
     variable steps [dict get $o steps]
     if {![string is integer -strict $steps] || $steps < 1} { error "-steps '$steps' is not a positive whole number" }
     set netlist [dict get $o netlist]
@@ -524,10 +527,10 @@ proc race::write_report {out o netlist from unkept removed corners results verdi
     lappend L "- latch judged: [shown $netlist] ([expr {[file normalize $netlist] eq [file normalize [file join [bench::build] pex $cell ${cell}_pex.spice]] ? "make pex: the extracted RC netlist" : "given by -netlist; not the extracted netlist of make pex"}])"
     lappend L "- unkept variant: written by the study from [shown $from] with the keeper's feedback inverter (MP3/MN7 of the schematic, qb -> qi) removed, found by its connections: [join [lmap f $removed {string cat [lindex $f 2] " ([lindex $f 1])"}] {, }]; MP2/MN6 and the half keeper MP6 stay"
     lappend L "- output load: $load pF on each Q (Swelk specification, §7)"
-    lappend L "- clock edge: a linear ramp; the slope is its 20-80 % time (0-100 % = slope / 0.6); setting edges $set_slew ns; largest time step a hundredth of the ramp's 0-100 % time, at least 2 ps"
+    lappend L "- clock edge: a linear ramp; the slope is its 20-80 % time (0-100 % = slope / 0.6); setting edges $set_slew ns; largest time step a 300th of the ramp's 0-100 % time, at least 2 ps"
     lappend L "- slopes: [join $listed {, }] ns, then [join $slower {, }] ns only while the unkept variant has not failed"
     lappend L "- criterion: the excursion is the greatest distance of Q from its rail, either way, from the edge's start to $hold ns after its end, in % of VDD; a latch fails a case above [pct $limit] %; a latch's figure at a slope is its worst case"
-    lappend L "- run: $cmd -netlist [shown $netlist] -unkept_from [shown $from] -corners {$corners}[expr {[dict get $o slopes] eq "" ? "" : " -slopes {[dict get $o slopes]}"}][expr {[dict get $o steps] == 100 ? "" : " -steps [dict get $o steps]"}]"
+    lappend L "- run: $cmd -netlist [shown $netlist] -unkept_from [shown $from] -corners {$corners}[expr {[dict get $o slopes] eq "" ? "" : " -slopes {[dict get $o slopes]}"}][expr {[dict get $o steps] == 300 ? "" : " -steps [dict get $o steps]"}]"
     lappend L "" "## Cases" "" "| case | edge | Q | what |" "|---|---|---|---|"
     foreach {name edge rail abset abedge what} $cases { lappend L "| $name | $edge | $rail | $what |" }
     lappend L "" "## Sweep" ""
