@@ -4,7 +4,7 @@ Swelk specification, §8.1: the clock edge is swept slower and slower until a TS
 keeper (a bench variant of swtspcn_1) loses its level, its output leaving its rail by more than 10 % of
 VDD; swtspcn_1 must hold at that slope and at every faster one ("TSPC BiCMOS dynamic latch logic",
 section III, Fig. 4). Made by tclsh scripts/study/precharge_race.tcl (make precharge-race; the run line below gives its options) at
-commit 37f30d840c6c. Regenerate, never edit: make precharge-race-update.
+commit c1af33f5df87. Regenerate, never edit: make precharge-race-update.
 
 ## Conditions
 
@@ -13,7 +13,7 @@ commit 37f30d840c6c. Regenerate, never edit: make precharge-race-update.
 - latch judged: $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice (make pex: the extracted RC netlist)
 - unkept variant: written by the study from $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice with the keeper's feedback inverter (MP3/MN7 of the schematic, qb -> qi) removed, found by its connections: X2 (pmos), X6 (nmos); MP2/MN6 and the half keeper MP6 stay
 - output load: 0.005 pF on each Q (Swelk specification, §7)
-- clock edge: a linear ramp; the slope is its 20-80 % time (0-100 % = slope / 0.6); setting edges 0.05 ns; largest time step a hundredth of the ramp's 0-100 % time, at least 2 ps
+- clock edge: a linear ramp; the slope is its 20-80 % time (0-100 % = slope / 0.6); setting edges 0.05 ns; largest time step a 300th of the ramp's 0-100 % time, at least 2 ps
 - slopes: 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 45 ns, then 100, 200, 500, 1000 ns only while the unkept variant has not failed
 - criterion: the excursion is the greatest distance of Q from its rail, either way, from the edge's start to 3.0 ns after its end, in % of VDD; a latch fails a case above 10.00 %; a latch's figure at a slope is its worst case
 - run: tclsh scripts/study/precharge_race.tcl -netlist $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice -unkept_from $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice -corners {typ slow}
@@ -36,23 +36,23 @@ commit 37f30d840c6c. Regenerate, never edit: make precharge-race-update.
 | typ | 0.05 | 1.69 | rise_q1 | 0.70 | rise_q1 |
 | typ | 0.1 | 1.19 | rise_q1 | 0.57 | rise_q1 |
 | typ | 0.2 | 0.85 | rise_q1 | 0.34 | rise_q1 |
-| typ | 0.5 | 0.63 | rise_q1 | 0.13 | rise_q1 |
-| typ | 1 | 0.69 | rise_q1 | 0.05 | rise_q1 |
-| typ | 2 | 28.38 | rise_q1 | 0.02 | rise_q1 |
-| typ | 5 | 102.26 | rise_q1 | 0.00 | rise_q1 |
-| typ | 10 | 102.26 | rise_q1 | 0.00 | fall_q1_ab11 |
-| typ | 20 | 102.15 | rise_q1 | 0.00 | fall_q1_a0 |
-| typ | 45 | 102.29 | rise_q1 | 0.00 | fall_q1_a0 |
+| typ | 0.5 | 0.65 | rise_q1 | 0.13 | rise_q1 |
+| typ | 1 | 0.81 | rise_q1 | 0.05 | rise_q1 |
+| typ | 2 | 45.31 | rise_q1 | 0.02 | rise_q1 |
+| typ | 5 | 101.65 | rise_q1 | 0.01 | fall_q1_a0 |
+| typ | 10 | 100.90 | rise_q1 | 0.00 | fall_q1_ab11 |
+| typ | 20 | 101.55 | rise_q1 | 0.00 | fall_q1_ab11 |
+| typ | 45 | 101.70 | rise_q1 | 0.00 | fall_q1_a0 |
 | slow | 0.05 | 1.47 | rise_q1 | 0.64 | rise_q1 |
 | slow | 0.1 | 1.24 | rise_q1 | 0.59 | rise_q1 |
 | slow | 0.2 | 0.86 | rise_q1 | 0.43 | rise_q1 |
-| slow | 0.5 | 0.62 | rise_q1 | 0.18 | rise_q1 |
-| slow | 1 | 0.52 | rise_q1 | 0.08 | rise_q1 |
-| slow | 2 | 0.71 | rise_q1 | 0.03 | rise_q1 |
-| slow | 5 | 102.11 | rise_q1 | 0.01 | rise_q1 |
-| slow | 10 | 101.20 | rise_q1 | 0.00 | rise_q1 |
-| slow | 20 | 102.53 | rise_q1 | 0.00 | fall_q1_ab11 |
-| slow | 45 | 101.75 | rise_q1 | 0.00 | fall_q1_a0 |
+| slow | 0.5 | 0.63 | rise_q1 | 0.19 | rise_q1 |
+| slow | 1 | 0.54 | rise_q1 | 0.08 | rise_q1 |
+| slow | 2 | 0.93 | rise_q1 | 0.03 | rise_q1 |
+| slow | 5 | 102.66 | rise_q1 | 0.01 | rise_q1 |
+| slow | 10 | 101.42 | rise_q1 | 0.00 | fall_q1_a0 |
+| slow | 20 | 102.04 | rise_q1 | 0.00 | fall_q1_ab11 |
+| slow | 45 | 102.46 | rise_q1 | 0.00 | fall_q1_a0 |
 
 ## Cases at each corner
 
@@ -61,16 +61,16 @@ The fastest slope at which the unkept variant fails each case, and swtspcn_1's g
 | corner | case | unkept first fails at (ns) | unkept excursion there (% of VDD) | swtspcn_1: greatest excursion (% of VDD) | at (ns) |
 |---|---|---|---|---|---|
 | typ | fall_q1_ab11 | 20 | 100.00 | 0.03 | 0.05 |
-| typ | fall_q1_a0 | 10 | 100.02 | 0.04 | 0.05 |
+| typ | fall_q1_a0 | 10 | 100.01 | 0.04 | 0.05 |
 | typ | fall_q1_b0 | 10 | 100.01 | 0.03 | 0.05 |
 | typ | fall_q0 | held | - | 0.04 | 0.05 |
-| typ | rise_q1 | 2 | 28.38 | 0.70 | 0.05 |
+| typ | rise_q1 | 2 | 45.31 | 0.70 | 0.05 |
 | typ | rise_q0 | held | - | 0.04 | 0.05 |
 | slow | fall_q1_ab11 | 45 | 100.01 | 0.06 | 0.05 |
-| slow | fall_q1_a0 | 20 | 100.02 | 0.06 | 0.05 |
-| slow | fall_q1_b0 | 20 | 100.02 | 0.06 | 0.05 |
+| slow | fall_q1_a0 | 20 | 100.01 | 0.06 | 0.05 |
+| slow | fall_q1_b0 | 20 | 100.01 | 0.06 | 0.05 |
 | slow | fall_q0 | held | - | 0.06 | 0.05 |
-| slow | rise_q1 | 5 | 102.11 | 0.64 | 0.05 |
+| slow | rise_q1 | 5 | 102.66 | 0.64 | 0.05 |
 | slow | rise_q0 | held | - | 0.07 | 0.05 |
 
 ## Verdict
