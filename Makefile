@@ -1,9 +1,10 @@
 # Swelk: builds every cell, view and report into $(BUILD).
 #   make            the whole library (layout, DRC, LVS, XOR, extraction, Liberty, LEF, Verilog,
-#                   datasheets, the block), the supply-noise and the dynamic-hold reports
+#                   datasheets, the block), the supply-noise, dynamic-hold and precharge-race
+#                   reports
 #   make test       the tests (tests/run.tcl), after the build
 #   make <step>     one step: layout drc lvs xor pex liberty lef verilog datasheet block noise
-#                   dynamic-hold
+#                   dynamic-hold precharge-race
 #   make cell-<c>   one cell's layout, DRC and LVS
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2)
@@ -25,8 +26,8 @@ DEVICE_CELLS := $(LOGIC) $(shell tclsh $(ROOT)/scripts/tables/cells.tcl latch) \
 export PDK_ROOT BUILD ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 
-.PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold
-all: layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold
+.PHONY: all test clean layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold precharge-race
+all: layout drc lvs xor pex liberty lef verilog datasheet block noise dynamic-hold precharge-race
 
 # The tests run side by side: as many at once as make's own -jN (make -j$(nproc) test), else the
 # runner's default ($SWELK_TEST_JOBS, or the number of cores).

@@ -8,8 +8,9 @@
 #    the layout source, drawn and extracted on its own: the slow-edge test fails on it (item
 #    patch.keeper_cut);
 #  - §9, inputs swapped (tests/patches/lvs_inputs_swapped.patch, caught by LVS in tests/3_lvs): the
-#    extracted copy's simulation against the model, as measured (it passes: the simulation does not
-#    catch the swap; no item);
+#    extracted copy's simulation against the model, as measured (it passes: that check does not
+#    catch the swap; no item), and the independent bench's setup and hold search on the same copy
+#    against the Liberty, which fails (item fault.lvs.inputs_swapped);
 #  - missing or garbled inputs (netlists, a case not set up, an unparsed measurement, reports) fail;
 #  - the judging procedures on planted excursions just past and just inside 10 % of VDD at each
 #    rail and each way, a verdict with one corner failing, and the worst case and greatest excursion
@@ -119,6 +120,20 @@ case "inputs swapped (lvs_inputs_swapped.patch): the extracted copy's simulation
     lassign [dict get $del A] an am; lassign [dict get $del B] bn bm
     if {!($am < $bm)} { error "the model's A->Q ($am ps) is not the faster of the two (B->Q $bm ps)" }
     if {!($an > $bn)} { error "the swapped copy's A->Q ($an ps) is not the slower (B->Q $bn ps): the copy does not behave as swapped" }
+}
+
+# The same fault in simulation against the Liberty: the independent bench's own setup and hold
+# search (scripts/bench/latch_search.tcl) on the swapped copy's extraction, pin A at the constraint
+# tables' first point at typ. A's device is then the lower one of the stack, whose setup and hold
+# are B's: about 7 % off A's Liberty values, past §10's 5 % (measured at f843b30 at that point, all
+# four types: setup_falling 0.2339 ns against 0.2178, hold_falling -0.2203 against -0.2038,
+# setup_rising -0.0348 against -0.0430, hold_rising 0.0497 against 0.0605). The good extraction
+# passes the same checks (tests/4_cells/44_resim_latch_search.tcl).
+case "inputs swapped (lvs_inputs_swapped.patch): the independent bench's setup and hold search on the extracted copy fails pin A's four constraints at typ (simulation catches it)" -items {fault.lvs.inputs_swapped} {
+    set d [benchtest::dir swapped_search]
+    set n [racetest::damaged_netlist $d lvs_inputs_swapped.patch]
+    benchtest::fails {"FAIL typ A setup_falling *" "FAIL typ A hold_falling *" "FAIL typ A setup_rising *" "FAIL typ A hold_rising *"} \
+        bench/latch_search.tcl -cell swtspcn_1 -corners typ -checks setup_hold -pins A -points {{A 0.0186 0.0186}} -netlist $n -run [file join $d search]
 }
 
 # ---------------------------------------------------------------------------------------------

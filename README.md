@@ -53,9 +53,9 @@ delay-equivalent measurement), a characterizer that runs through decks that used
 and tests that run side by side. The supply-noise bench of §8.4 measures the inverters and the
 buffer beside their kit cells (below, "Supply noise"). Item 2, swtspcn_1 (the TSPC dynamic latch),
 is drawn, characterized, modelled and checked entry by entry by the independent bench (below,
-"swtspcn_1", and the table of Liberty entry types). The other latches and cells of §4, the
-counter block, the other studies of §8 and the fast corner are not built yet; they are on the unmet
-list.
+"swtspcn_1", and the table of Liberty entry types). The precharge-race study of §8.1 shows what its
+keeper is worth (below, "The precharge race"). The other latches and cells of §4, the counter
+block, the other studies of §8 and the fast corner are not built yet; they are on the unmet list.
 
 The cells of item 1, beside their kit cells (sizes from the hand-written schematics; figures in each
 cell's datasheet, which names its runs):
@@ -84,10 +84,10 @@ cell's datasheet, which names its runs):
 | cells/noise.tsv | the supply-noise bench's table (§8.4): each cell with the kit cell it is measured beside, the bench's input and output pins and the kit cell's pins that take the same signals; a new cell is one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v (Verilog), datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), and bench (the independent re-simulation bench; its decks and library are in bench/) |
+| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), study (the studies of §8: the precharge race), and bench (the independent re-simulation bench; its decks and library are in bench/) |
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
-| reports/ | committed short reports: noise.md, the supply-noise figures (§8.4); dynamic_hold.md, swtspcn_1's dynamic hold (§5) |
+| reports/ | committed short reports: noise.md, the supply-noise figures (§8.4); dynamic_hold.md, swtspcn_1's dynamic hold (§5); precharge_race.md, the precharge-race study (§8.1) |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
 | tests/ | tests by level (1_library, 2_drc, 3_lvs, 4_cells, 5_block), cases, fixtures, planted patches; the runner (run.tcl, lib/) and the benchmark (benchmark.tcl) |
 
@@ -235,8 +235,46 @@ run folders.
   tests/patches/, each saying in its first lines that it is a deliberate test bug). swbuf_4's inner
   node n1 cut between its stages is caught by its LVS and, on its own extracted copy, by the
   simulation against the model. swtspcn_1's inputs A and B swapped in its layout (A on the lower
-  device of its stack) are caught by its LVS (tests/patches/lvs_inputs_swapped.patch); the
-  simulation half of that fault waits for swtspcn_1's simulating tests.
+  device of its stack) are caught by its LVS (tests/patches/lvs_inputs_swapped.patch) and, on the
+  copy's extraction, by the independent bench's setup and hold search against the Liberty: A's
+  device is then the lower one, whose constraints are B's, about 7 % off A's (typ, at the tables'
+  first point: setup_falling 0.2339 ns against the Liberty's 0.2178, hold_rising 0.0497 against
+  0.0605; `scripts/bench/latch_search.tcl -pins A -points {{A 0.0186 0.0186}}` on the copy, all
+  four of A's constraint types fail; tests/4_cells/86_precharge_race.tcl). The extracted copy
+  against the Verilog model (scripts/pex/latch_against_model.tcl) does not catch it: its function
+  is the same (A & B) and its A->Q and B->Q delays stay within §10's 5 % of the model's, only in
+  the other order (typ: A->Q 466.69 ps against the model's 455.21, +2.5 %; B->Q 455.15 against
+  470.20, -3.2 %; slow: +3.5 % and -4.2 %); the test records that as measured.
+- The precharge race (§8.1) and the keeper cut of §9: section "The precharge race" below.
+
+## The precharge race (§8.1) and the keeper cut (§9)
+scripts/study/precharge_race.tcl (`make precharge-race`; the committed report reports/precharge_race.md,
+`make precharge-race-update`) writes, in its run folder, an unkept variant of swtspcn_1 from the
+extracted netlist: the keeper's feedback inverter (MP3/MN7 of the schematic: gate on qb, drain on
+qi) removed, found by its connections in the netlist; MP2/MN6 and the half keeper MP6 stay. It is a
+bench file of the study, never an option of the cell. The study then sweeps the clock edge (a linear
+ramp; its slope is the 20-80 % time: 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 45 ns, then 100 ns to
+1 us only while the unkept latch has not failed) at typ and slow, both latches in one run a slope
+and corner, in six cases: the clock falling with Q = 1 (A = B = 1, A fallen while the clock was
+high, B fallen) and with Q = 0, and the clock rising with Q held at 1 (A = B = 1) and at 0. A latch
+fails a case when Q leaves its rail by more than 10 % of VDD from the edge to 3 ns after it. Largest
+time step: a 300th of the ramp, at least 2 ps (with 100 steps a ramp the unkept figure at the
+failing edge moved by 17 % of VDD, with 1000 by 3 %; the first failing slope did not move; with 20,
+swtspcn_1 failed falsely at 45 ns; trial runs, not kept).
+
+Result (reports/precharge_race.md, made at c1af33f): the unkept latch first fails at 2 ns (typ,
+45.3 % of VDD) and 5 ns (slow, 102.7 %), on the rising clock edge with Q = 1 and A = B = 1: MN4
+turns on while MP0 still holds x high, and qi, with no keeper, is pulled down. On the falling edge
+(x precharged while MN4 still conducts), the paper's race ("TSPC BiCMOS dynamic latch logic",
+section III, Fig. 4), it fails from 10 ns (typ) and 20 ns (slow). The cases with Q = 0 never fail.
+swtspcn_1 stays within 0.70 % of VDD (typ) and 0.64 % (slow) at the first failing slope and at
+every faster one: verdict PASS at both corners (item study.precharge_race). The study also draws
+Q of both latches at that slope into $BUILD/study/precharge_race/run/ (SVG, not committed).
+tests/patches/keeper_cut.patch puts a 0.30 um slot in the Metal2 strap J3 that brings MN7/MP3's
+drain back to qi, in a copy of the layout source; the copy is drawn and extracted on its own
+(MN7/MP3 then sit on a net of their own), and the study's slow-edge test on it fails at typ at 2 ns
+(102.96 % of VDD) (item patch.keeper_cut). `make precharge-race` takes 3 min 37 s on one core
+(20 runs); the tests of tests/4_cells/86_precharge_race.tcl about 6 min of case time.
 
 ## The routed block: rowcells
 blocks/rowcells/rowcells.v is a structural netlist that, once through the flow, holds every row cell
