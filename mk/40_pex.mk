@@ -4,7 +4,7 @@
 # or its pin order differs from the hand-written schematic's; scripts/pex/cap_check.tcl then fails
 # the step when a net's total capacitance in the RC netlist is not within 1 % of the plain one
 # (limit §10), and the RC netlist is removed. The layout step writes the .mag beside the GDS.
-PEX_DEPS := $(ROOT)/scripts/pex/extract.tcl $(ROOT)/scripts/pex/cap_check.tcl $(ROOT)/lib/tcl/swelk/spice.tcl
+PEX_DEPS := $(ROOT)/scripts/pex/extract.tcl $(ROOT)/scripts/pex/canonical.tcl $(ROOT)/scripts/pex/cap_check.tcl $(ROOT)/lib/tcl/swelk/spice.tcl
 PEX := $(foreach c,$(CELLS),$(BUILD)/pex/$(c)/$(c)_pex.spice)
 
 pex: $(PEX)

@@ -205,4 +205,8 @@ if {[catch {swelk::spice::subckt_pins $cdl $cell} cdl_pins]} { fail "$cell: $cdl
 if {$pex_pins ne $cdl_pins} {
     fail "$cell: extracted pin order {$pex_pins} differs from the schematic's {$cdl_pins}"
 }
+# The netlist in one order (scripts/pex/canonical.tcl says why).
+source [file join [file dirname [file normalize [info script]]] canonical.tcl]
+if {[catch {canonical_netlist $out $cell} msg]} { fail "$cell: $msg" }
+
 puts "pex: $cell: $out (pins $pex_pins; $nr resistor nodes with the doubled coupling taken out); plain C: $plain"

@@ -163,3 +163,40 @@ case "pex: swbuf_4 drawn without the label of its inner node fails the capacitan
                  [file join $b pex swbuf_4 swbuf_4_pex.spice] [file join $b pex swbuf_4 plain swbuf_4_c.spice] swbuf_4]
     if {![regexp {FAIL swbuf_4 net a_\d+_\d+#: RC 0 fF} $out]} { error "failed, but not on the unlabelled net: $out" }
 }
+
+# The RC netlist in one order (scripts/pex/canonical.tcl): the build's netlist of swtspcn_1 with its
+# elements reversed, renamed and the two-node elements' nodes turned comes out the same file as the
+# netlist itself rewritten; a device's own nodes keep their order; an element of another kind, or
+# no .ends, is an error.
+case "pex: the canonical order of an RC netlist does not depend on the order Magic wrote it in" {
+    source [file join $captest::R scripts pex canonical.tcl]
+    set d [benchtest::dir canonical]
+    set text [benchtest::readfile [captest::rc swtspcn_1]]
+    set lines [split [string trimright $text "\n"] "\n"]
+    set s [lsearch -regexp $lines {^\.subckt}]; set e [lsearch -regexp $lines {^\.ends}]
+    set body {}
+    set k 100
+    foreach l [lreverse [lrange $lines [expr {$s + 1}] [expr {$e - 1}]]] {
+        set w [regexp -all -inline {\S+} $l]
+        set kind [string index [lindex $w 0] 0]
+        if {$kind in {R C}} { set w [list $kind[incr k] [lindex $w 2] [lindex $w 1] [lindex $w 3]] } else { set w [lreplace $w 0 0 X[incr k]] }
+        lappend body [join $w " "]
+    }
+    benchtest::writefile [file join $d shuffled.spice] [join [concat [lrange $lines 0 $s] $body [lrange $lines $e end]] "\n"]
+    benchtest::writefile [file join $d asis.spice] $text
+    canonical_netlist [file join $d shuffled.spice] swtspcn_1
+    canonical_netlist [file join $d asis.spice] swtspcn_1
+    set a [benchtest::readfile [file join $d asis.spice]]
+    if {$a ne [benchtest::readfile [file join $d shuffled.spice]]} { error "the reversed netlist came out in another order" }
+    # The build's netlist is already canonical; a device keeps its nodes' order (drain gate source bulk).
+    if {$a ne $text} { error "the build's netlist of swtspcn_1 is not in the canonical order" }
+    foreach l [split $a "\n"] {
+        if {[regexp {^X\d+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_\w+)} $l -> dn gn sn bn m]} {
+            if {![string match VDD* $bn] && ![string match VSS* $bn]} { error "a device's bulk is not a rail: $l" }
+        }
+    }
+    benchtest::writefile [file join $d diode.spice] [string map [list ".ends" "D0 a b dmodel\n.ends"] $text]
+    if {![catch {canonical_netlist [file join $d diode.spice] swtspcn_1} m] || ![string match "*not written in order here*" $m]} { error "an element of another kind passed: $m" }
+    benchtest::writefile [file join $d cut.spice] [string map [list ".ends" ""] $text]
+    if {![catch {canonical_netlist [file join $d cut.spice] swtspcn_1} m]} { error "a netlist without .ends passed" }
+}
