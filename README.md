@@ -178,6 +178,16 @@ extresist builds the same resistor network (swinv_4: the same 52 resistors with 
 terminals numbered differently), and every net's total equals the plain extraction's to the
 printed digit (`make pex`, this issue's build).
 
+
+The RC netlist is then written in one order (scripts/pex/canonical.tcl): Magic wrote its elements
+in an order, and under names, that changed from build to build (same devices, resistors and
+capacitors, same nodes and values). ngspice's figures moved with it by a little: the
+precharge-race study's excursion of the unkept latch at typ and 45 ns, far past its rail, came out
+101.70 and 102.31 % of VDD from two builds, past the study's own 0.5 % check of the committed
+report (the first CI run of issue 8, at 29ab3ec). The devices are sorted by their nodes and
+parameters (a device's own node order kept), then the resistors and capacitors, each with its two
+nodes in sorted order, sorted by nodes and value, and each kind numbered afresh; any other line in
+the subcircuit is an error. Two builds' netlists of swtspcn_1 so rewritten were equal byte for byte.
 ## Changing a cell
 The committed views are regenerated and compared on every test run, so after a change:
 
@@ -262,7 +272,7 @@ time step: a 300th of the ramp, at least 2 ps (with 100 steps a ramp the unkept 
 failing edge moved by 17 % of VDD, with 1000 by 3 %; the first failing slope did not move; with 20,
 swtspcn_1 failed falsely at 45 ns; trial runs, not kept).
 
-Result (reports/precharge_race.md, made at c1af33f): the unkept latch first fails at 2 ns (typ,
+Result (reports/precharge_race.md, made at 317a63f, on the netlist in canonical order; the first report, at c1af33f, differed only at 45 ns, by 0.2 % of VDD): the unkept latch first fails at 2 ns (typ,
 45.3 % of VDD) and 5 ns (slow, 102.7 %), on the rising clock edge with Q = 1 and A = B = 1: MN4
 turns on while MP0 still holds x high, and qi, with no keeper, is pulled down. On the falling edge
 (x precharged while MN4 still conducts), the paper's race ("TSPC BiCMOS dynamic latch logic",

@@ -4,14 +4,14 @@ Swelk specification, §8.1: the clock edge is swept slower and slower until a TS
 keeper (a bench variant of swtspcn_1) loses its level, its output leaving its rail by more than 10 % of
 VDD; swtspcn_1 must hold at that slope and at every faster one ("TSPC BiCMOS dynamic latch logic",
 section III, Fig. 4). Made by tclsh scripts/study/precharge_race.tcl (make precharge-race; the run line below gives its options) at
-commit c1af33f5df87. Regenerate, never edit: make precharge-race-update.
+commit 317a63f365e4. Regenerate, never edit: make precharge-race-update.
 
 ## Conditions
 
 - corner typ: mos_tt, 1.20 V, 25 C
 - corner slow: mos_ss, 1.08 V, 125 C
 - latch judged: $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice (make pex: the extracted RC netlist)
-- unkept variant: written by the study from $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice with the keeper's feedback inverter (MP3/MN7 of the schematic, qb -> qi) removed, found by its connections: X2 (pmos), X6 (nmos); MP2/MN6 and the half keeper MP6 stay
+- unkept variant: written by the study from $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice with the keeper's feedback inverter (MP3/MN7 of the schematic, qb -> qi) removed, found by its connections: X12 (nmos), X14 (pmos); MP2/MN6 and the half keeper MP6 stay
 - output load: 0.005 pF on each Q (Swelk specification, §7)
 - clock edge: a linear ramp; the slope is its 20-80 % time (0-100 % = slope / 0.6); setting edges 0.05 ns; largest time step a 300th of the ramp's 0-100 % time, at least 2 ps
 - slopes: 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 45 ns, then 100, 200, 500, 1000 ns only while the unkept variant has not failed
@@ -42,7 +42,7 @@ commit c1af33f5df87. Regenerate, never edit: make precharge-race-update.
 | typ | 5 | 101.65 | rise_q1 | 0.01 | fall_q1_a0 |
 | typ | 10 | 100.90 | rise_q1 | 0.00 | fall_q1_ab11 |
 | typ | 20 | 101.55 | rise_q1 | 0.00 | fall_q1_ab11 |
-| typ | 45 | 101.70 | rise_q1 | 0.00 | fall_q1_a0 |
+| typ | 45 | 101.51 | rise_q1 | 0.00 | fall_q1_a0 |
 | slow | 0.05 | 1.47 | rise_q1 | 0.64 | rise_q1 |
 | slow | 0.1 | 1.24 | rise_q1 | 0.59 | rise_q1 |
 | slow | 0.2 | 0.86 | rise_q1 | 0.43 | rise_q1 |
@@ -52,7 +52,7 @@ commit c1af33f5df87. Regenerate, never edit: make precharge-race-update.
 | slow | 5 | 102.66 | rise_q1 | 0.01 | rise_q1 |
 | slow | 10 | 101.42 | rise_q1 | 0.00 | fall_q1_a0 |
 | slow | 20 | 102.04 | rise_q1 | 0.00 | fall_q1_ab11 |
-| slow | 45 | 102.46 | rise_q1 | 0.00 | fall_q1_a0 |
+| slow | 45 | 102.51 | rise_q1 | 0.00 | fall_q1_a0 |
 
 ## Cases at each corner
 
