@@ -416,7 +416,7 @@ library (swelk_slow_1p08V_125C) {
   }
   cell (swtie) {
     area : 16.9344;
-    cell_leakage_power : 10.7089;
+    cell_leakage_power : 10.5938;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -440,13 +440,13 @@ library (swelk_slow_1p08V_125C) {
   }
   cell (swtspcn_1) {
     area : 48.384;
-    cell_leakage_power : 909.87;
+    cell_leakage_power : 909.872;
     leakage_power () {
       value : 1039.63;
       when : "!CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 517.249;
+      value : 517.257;
       when : "!CLK&!A&!B&Q";
     }
     leakage_power () {
@@ -454,7 +454,7 @@ library (swelk_slow_1p08V_125C) {
       when : "!CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 595.218;
+      value : 595.226;
       when : "!CLK&!A&B&Q";
     }
     leakage_power () {
@@ -462,7 +462,7 @@ library (swelk_slow_1p08V_125C) {
       when : "!CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 517.261;
+      value : 517.265;
       when : "!CLK&A&!B&Q";
     }
     leakage_power () {
@@ -470,11 +470,11 @@ library (swelk_slow_1p08V_125C) {
       when : "!CLK&A&B&!Q";
     }
     leakage_power () {
-      value : 598.234;
+      value : 598.241;
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 1127.8;
+      value : 1127.79;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
@@ -486,7 +486,7 @@ library (swelk_slow_1p08V_125C) {
       when : "CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 785.613;
+      value : 785.62;
       when : "CLK&A&B&Q";
     }
     pg_pin (VDD) {

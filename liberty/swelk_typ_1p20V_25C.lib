@@ -174,13 +174,13 @@ library (swelk_typ_1p20V_25C) {
   }
   cell (swinv_4) {
     area : 16.9344;
-    cell_leakage_power : 240.371;
+    cell_leakage_power : 240.366;
     leakage_power () {
-      value : 162.635;
+      value : 162.63;
       when : "!A&Y";
     }
     leakage_power () {
-      value : 318.107;
+      value : 318.101;
       when : "A&!Y";
     }
     pg_pin (VDD) {
@@ -286,7 +286,7 @@ library (swelk_typ_1p20V_25C) {
             "0.00667218, 0.00709067, 0.00748474, 0.00785576, 0.00815643, 0.00837301, 0.00851559", \
             "0.00875239, 0.00730299, 0.00743507, 0.00769, 0.0079788, 0.00823151, 0.00842077", \
             "0.0135837, 0.00918736, 0.00866694, 0.00837693, 0.00830556, 0.00836978, 0.0084765", \
-            "0.0240568, 0.0151445, 0.0134023, 0.0118829, 0.0106972, 0.00989984, 0.00942919", \
+            "0.0240568, 0.0151445, 0.0134023, 0.0118829, 0.0106972, 0.00989984, 0.00942918", \
             "0.0459235, 0.0304831, 0.0265727, 0.0227289, 0.01915, 0.0161015, 0.0137359" \
           );
         }
@@ -416,7 +416,7 @@ library (swelk_typ_1p20V_25C) {
   }
   cell (swtie) {
     area : 16.9344;
-    cell_leakage_power : 45.8726;
+    cell_leakage_power : 45.732;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -440,13 +440,13 @@ library (swelk_typ_1p20V_25C) {
   }
   cell (swtspcn_1) {
     area : 48.384;
-    cell_leakage_power : 204.064;
+    cell_leakage_power : 204.073;
     leakage_power () {
       value : 199.269;
       when : "!CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 142.985;
+      value : 142.994;
       when : "!CLK&!A&!B&Q";
     }
     leakage_power () {
@@ -454,7 +454,7 @@ library (swelk_typ_1p20V_25C) {
       when : "!CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 155.052;
+      value : 155.065;
       when : "!CLK&!A&B&Q";
     }
     leakage_power () {
@@ -462,7 +462,7 @@ library (swelk_typ_1p20V_25C) {
       when : "!CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 141.669;
+      value : 141.682;
       when : "!CLK&A&!B&Q";
     }
     leakage_power () {
@@ -470,23 +470,23 @@ library (swelk_typ_1p20V_25C) {
       when : "!CLK&A&B&!Q";
     }
     leakage_power () {
-      value : 154.067;
+      value : 154.076;
       when : "!CLK&A&B&Q";
     }
     leakage_power () {
-      value : 249.912;
+      value : 249.925;
       when : "CLK&!A&!B&!Q";
     }
     leakage_power () {
-      value : 292.231;
+      value : 292.239;
       when : "CLK&!A&B&!Q";
     }
     leakage_power () {
-      value : 262.205;
+      value : 262.222;
       when : "CLK&A&!B&!Q";
     }
     leakage_power () {
-      value : 231.733;
+      value : 231.754;
       when : "CLK&A&B&Q";
     }
     pg_pin (VDD) {

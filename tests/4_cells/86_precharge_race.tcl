@@ -174,7 +174,8 @@ case "precharge race: a netlist whose Q is not at the case's rail before the edg
 case "precharge race: a failed ngspice run (a device of no model) stops the study" {
     set d [benchtest::dir ngfail]
     set t [benchtest::readfile $racetest::netlist]
-    set t [regsub -line {^(X0 .*) sg13_lv_nmos } $t {\1 no_such_model }]
+    # The first NMOS of the netlist (whatever its name) given a model that does not exist.
+    if {![regsub -line {^(X\d+ .*) sg13_lv_nmos } $t {\1 no_such_model } t]} { error "no NMOS in $racetest::netlist" }
     set n [benchtest::writefile [file join $d bad.spice] $t]
     benchtest::fails ERROR study/precharge_race.tcl -netlist $n -unkept_from $racetest::netlist -corners typ -slopes 5 -run [file join $d run] -out [file join $d r.md] -draw 0
 }
