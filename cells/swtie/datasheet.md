@@ -1,6 +1,6 @@
 # swtie
 
-Swelk datasheet of swtie (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit c2eeb611df4c;
+Swelk datasheet of swtie (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 0affa3a52ab1;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -28,7 +28,7 @@ No input pin: no capacitance, delay, transition or internal energy figures.
 | figure | unit | swtie | sg13g2_tiehi | sg13g2_tielo | run |
 |---|---|---|---|---|---|
 | area | um^2 | 16.934 | 7.2576 | 7.2576 | [1] [2] |
-| leakage (cell_leakage_power) | pW | 45.873 | 58.066 | 57.848 | [1] [2] |
+| leakage (cell_leakage_power) | pW | 45.732 | 58.066 | 57.848 | [1] [2] |
 
 ## Corner slow: mos_ss, 1.08 V, 125 C
 
@@ -37,7 +37,7 @@ No input pin: no capacitance, delay, transition or internal energy figures.
 | figure | unit | swtie | sg13g2_tiehi | sg13g2_tielo | run |
 |---|---|---|---|---|---|
 | area | um^2 | 16.934 | 7.2576 | 7.2576 | [3] [4] |
-| leakage (cell_leakage_power) | pW | 10.709 | 14.339 | 12.601 | [3] [4] |
+| leakage (cell_leakage_power) | pW | 10.594 | 14.339 | 12.601 | [3] [4] |
 
 ## Supply noise
 
@@ -47,7 +47,7 @@ has no row for swtie, which has no input. This datasheet holds no supply-noise f
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: c2eeb61.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit c2eeb611df4c.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: c2eeb61.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit c2eeb611df4c.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 0affa3a.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 0affa3a52ab1.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 0affa3a.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 0affa3a52ab1.

@@ -1,6 +1,6 @@
 # swtspcn_1
 
-Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c2eeb611df4c;
+Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 0affa3a52ab1;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -67,7 +67,7 @@ Input slew 0.0966 ns (20-80 %), load 0.0242459 pF: the reference point of bench/
 | B hold after CLK rising, B falling (hold_rising fall_constraint) | ns | 0.089486 | none | [1] [2] |
 | CLK minimum pulse width, high (min_pulse_width_high) | ns | 0.23923 | 0.20082 | [1] [2] |
 | CLK minimum pulse width, low (min_pulse_width_low) | ns | 0.1576 | none | [1] [2] |
-| leakage, mean of the input states (cell_leakage_power) | pW | 204.06 | 368.54 | [1] [2] |
+| leakage, mean of the input states (cell_leakage_power) | pW | 204.07 | 368.54 | [1] [2] |
 
 ## Corner slow: mos_ss, 1.08 V, 125 C
 
@@ -158,9 +158,9 @@ greatest of the eight ratios of each kind, as the report [6] judges them:
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: c2eeb61.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c2eeb611df4c; tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: c2eeb61.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit c2eeb611df4c; tables looked up bilinearly at the Swelk reference point.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 0affa3a.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 0affa3a52ab1; tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 0affa3a.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 0affa3a52ab1; tables looked up bilinearly at the Swelk reference point.
 [5] Dynamic hold, slow: reports/dynamic_hold.md, made by tclsh scripts/bench/dynamic_hold.tcl at commit 307ab2cbd3ea; its last commit: 7cb528d.
 [6] Supply noise, typ: reports/noise.md, made by make noise (tclsh scripts/noise/noise.tcl) at commit 307ab2cbd3ea; its last commit: 7cb528d.
