@@ -509,7 +509,7 @@ library (swelk_slow_1p08V_125C) {
       rise_capacitance : 0.00601689;
       fall_capacitance : 0.00624483;
       clock : true;
-      min_pulse_width_high : 0.350909;
+      min_pulse_width_high : 0.358845;
       min_pulse_width_low : 0.208618;
       internal_power () {
         rise_power (swelk_passive_power_7) {
@@ -575,9 +575,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0803436, 0.165278, 0.248481", \
-            "0.1975, 0.253338, 0.343929", \
-            "0.457893, 0.395652, 0.41066" \
+            "0.0918855, 0.184795, 0.291033", \
+            "0.212484, 0.272718, 0.377654", \
+            "0.48713, 0.424175, 0.42775" \
           );
         }
       }
@@ -609,8 +609,8 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.339783, -0.350182, -0.68088", \
-            "-0.470558, -0.481578, -0.797938", \
+            "-0.335375, -0.346131, -0.674951", \
+            "-0.467845, -0.478913, -0.793995", \
             "-0.868625, -0.869118, -1.18761" \
           );
         }
@@ -635,9 +635,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0640415, 0.144509, 0.212437", \
-            "0.190882, 0.231133, 0.272082", \
-            "0.487865, 0.400743, 0.343089" \
+            "0.0759764, 0.165098, 0.257875", \
+            "0.21249, 0.261626, 0.31994", \
+            "0.54016, 0.463228, 0.401906" \
           );
         }
       }

@@ -509,7 +509,7 @@ library (swelk_typ_1p20V_25C) {
       rise_capacitance : 0.00638826;
       fall_capacitance : 0.00652751;
       clock : true;
-      min_pulse_width_high : 0.23923;
+      min_pulse_width_high : 0.243199;
       min_pulse_width_low : 0.157598;
       internal_power () {
         rise_power (swelk_passive_power_7) {
@@ -575,9 +575,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0605413, 0.122859, 0.159887", \
-            "0.174765, 0.186507, 0.231783", \
-            "0.463903, 0.264853, 0.24239" \
+            "0.0672825, 0.135986, 0.184133", \
+            "0.185204, 0.200725, 0.251334", \
+            "0.49396, 0.289497, 0.248308" \
           );
         }
       }
@@ -609,8 +609,8 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.220297, -0.264812, -0.562402", \
-            "-0.350688, -0.39185, -0.68082", \
+            "-0.217728, -0.262606, -0.558141", \
+            "-0.349482, -0.390452, -0.679785", \
             "-0.715859, -0.74523, -1.07048" \
           );
         }
@@ -635,9 +635,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.049781, 0.105401, 0.133697", \
-            "0.167412, 0.16309, 0.172985", \
-            "0.471009, 0.252463, 0.175034" \
+            "0.057041, 0.120707, 0.159178", \
+            "0.183083, 0.186363, 0.200685", \
+            "0.519312, 0.303109, 0.21237" \
           );
         }
       }

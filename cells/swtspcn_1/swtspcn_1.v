@@ -74,24 +74,24 @@ module swtspcn_1 (
     specparam tsu_A_rise = 0.374194;
     specparam th_A_rise = -0.351624;
     specparam tsur_A_fall = -0.091420;
-    specparam thr_A_fall = 0.129229;
+    specparam thr_A_fall = 0.143411;
     specparam tsu_B_rise = 0.396636;
-    specparam th_B_rise = -0.375252;
+    specparam th_B_rise = -0.371339;
     specparam tsur_B_fall = -0.081989;
-    specparam thr_B_fall = 0.113536;
-    specparam tw_CLK_high = 0.350909;
+    specparam thr_B_fall = 0.130085;
+    specparam tw_CLK_high = 0.358845;
     specparam tw_CLK_low = 0.208618;
 `else
     // typ: liberty/swelk_typ_1p20V_25C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
     specparam tsu_A_rise = 0.266423;
     specparam th_A_rise = -0.251904;
     specparam tsur_A_fall = -0.074593;
-    specparam thr_A_fall = 0.101662;
+    specparam thr_A_fall = 0.110769;
     specparam tsu_B_rise = 0.278084;
-    specparam th_B_rise = -0.263981;
+    specparam th_B_rise = -0.261810;
     specparam tsur_B_fall = -0.065699;
-    specparam thr_B_fall = 0.089486;
-    specparam tw_CLK_high = 0.239230;
+    specparam thr_B_fall = 0.100848;
+    specparam tw_CLK_high = 0.243199;
     specparam tw_CLK_low = 0.157598;
 `endif
     // The timing checks as code, those of the specify block below with the same limits: iverilog

@@ -64,6 +64,19 @@
 #   is high is not followed, and after the clock falls it changes nothing, so the closing edge
 #   constrains rising data alone; falling data is constrained at the opening edge, where it must
 #   settle before the setup_rising time or stay until the hold_rising time.
+#   Clock history (latch::histories): each kind of run is made after two histories, and each entry
+#   is the greatest of the two results. short: the set-up edges above, 0.5 ns before the timed
+#   ones. settled: the state before the timed edges (open: the clock low, the data high, Q = 1;
+#   close: the clock high, the pin low, Q = 0) held since before the run, i.e. the run starts at
+#   that state's DC operating point (the keeper's node set to Q's level by .nodeset; Q must be at
+#   its rail there, or the run is an error), and the timed edges come 0.5 ns after the start. Why:
+#   while the clock is low, node m is charged by MN3 towards VDD - Vtn and goes on charging long
+#   after 0.5 ns (at slow 0.63 V 0.5 ns after the set-up pulse, 0.79 V after 20 ns, 0.92 V from
+#   20 us on, the DC point's level; a scratch transient on the extracted netlist, not kept), and
+#   the higher m, the more slowly x falls at the opening edge: the hold_rising grows with the low
+#   time (slow, pin A, the tables' first point: 0.0824 ns after 0.5 ns, 0.0884 after 20 ns,
+#   0.0936 settled) while setup_rising shrinks (-0.0527 ns short, -0.0648 settled; scratch
+#   bisections to 0.5 ps, not kept). So neither history alone is the worst for every entry.
 # - Minimum pulse widths (the clock pin's min_pulse_width_high and _low): the clock pulse's width
 #   50 % to 50 %, with ramps of the slew (a pulse narrower than its ramp rises at the ramp's rate,
 #   holds where the fall would meet it and falls at the same rate; at half the ramp or less it
@@ -71,8 +84,13 @@
 #   (the data high, Q set to 0 before) and falling (the first data pin low, Q set to 1 before).
 #   Low: the first data pin falls while the clock is high (Q stays 1, node x stays low), and the
 #   clock's low pulse must precharge x so that Q falls on the next rise. Pass: Q within 10 % of VDD of its rail 2 ns after the pulse.
-#   Each is searched by swelk::liberty::boundary at each of swelk::liberty's pulse_slews; the
-#   attribute is swelk::liberty::greatest of the results.
+#   Each is searched by swelk::liberty::boundary at each of swelk::liberty's pulse_slews and, for the
+#   high pulses, after both clock histories (as above; settled: the clock low with the data at
+#   their new levels and Q at its old one, the run starting at that DC point); the attribute is
+#   swelk::liberty::greatest of the results. The low pulse has no settled history: before it the
+#   clock is high and node x floats low, leaking upwards (the dynamic hold of §5 bounds how long),
+#   and the higher x has leaked, the less the low pulse has to precharge; it is searched after the
+#   short history alone.
 
 namespace eval latch {
     # The latches: the clock pin, the data pins, the output, the latch group's data_in (the
@@ -92,6 +110,10 @@ namespace eval latch {
     variable memo
     array set memo {}
     variable runs 0
+    # The clock histories before the timed edges of the constraint and pulse runs: short (the
+    # set-up edges end 0.5 ns before them) and settled (the state held since before the run: its
+    # DC operating point). Each entry is the greatest over them.
+    variable histories {short settled}
     # The section being run (latch::section), the run folder's last part; "point" for -point runs.
     variable section point
     variable maxcap_memo
@@ -419,9 +441,10 @@ proc latch::leakage {cell} {
 # values from the start of the earlier of the two edges to the end, and Q's delay to its last
 # arrival within the margin of its new rail (close: rising, from the pin's 50 % crossing; open:
 # falling, from the clock's; "" when Q never arrives there).
-proc latch::constraint_run {cell pin kind dslew cslew u} {
+proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
     variable memo
-    set key [list $cell $pin $kind $dslew $cslew [format %.6f $u]]
+    variable settle
+    set key [list $cell $pin $kind $dslew $cslew $hist [format %.6f $u]]
     if {[info exists memo($key)]} { return $memo($key) }
     set V $::V
     set h [expr {$V / 2.0}]
@@ -434,39 +457,79 @@ proc latch::constraint_run {cell pin kind dslew cslew u} {
     set Tf [fast]
     set step [step $Td $Tc]
     set t0 0.1
+    # The state before the timed edges: set up by edges of the smallest slew that end 0.5 ns
+    # before them (short), or held since before the run began (settled: the DC operating point
+    # of that state, the keeper's node set to Q's level).
+    set pre {}
+    switch -- $hist {
+        short {}
+        settled {
+            set q0 [expr {$kind eq "close" ? 0 : $V}]
+            set pre [list [nodeset $cell $q0]]
+        }
+        default { error "latch: unknown clock history '$hist' (short, settled)" }
+    }
     switch -- $kind {
         close {
-            set tc50 [expr {$t0 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+            if {$hist eq "short"} {
+                set tc50 [expr {$t0 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+                set c0 0
+                set clkev [list $t0 $V $Tf [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
+            } else {
+                set tc50 [expr {$t0 + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+                set c0 $V
+                set clkev [list [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
+            }
             set ds [expr {$tc50 - $u - $Td / 2.0}]
-            set clkev [list $t0 $V $Tf [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
             set pinev [list $ds $V $Td]
             set v0 0
             set dmeas "TRIG v($a) VAL=$h RISE=1 TARG v($y) VAL=[expr {(1.0 - $latch::margin) * $V}] RISE=LAST"
         }
         open {
-            set t1 [expr {$t0 + $Tf + 0.5}]
-            set tc50 [expr {$t1 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+            if {$hist eq "short"} {
+                set t1 [expr {$t0 + $Tf + 0.5}]
+                set tc50 [expr {$t1 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+                set clkev [list $t0 $V $Tf $t1 0 $Tf [expr {$tc50 - $Tc / 2.0}] $V $Tc]
+                set rise 2
+            } else {
+                set tc50 [expr {$t0 + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
+                set clkev [list [expr {$tc50 - $Tc / 2.0}] $V $Tc]
+                set rise 1
+            }
+            set c0 0
             set ds [expr {$tc50 - $u - $Td / 2.0}]
-            set clkev [list $t0 $V $Tf $t1 0 $Tf [expr {$tc50 - $Tc / 2.0}] $V $Tc]
             set pinev [list $ds 0 $Td]
             set v0 $V
-            set dmeas "TRIG v($c) VAL=$h RISE=2 TARG v($y) VAL=[expr {$latch::margin * $V}] FALL=LAST"
+            set dmeas "TRIG v($c) VAL=$h RISE=$rise TARG v($y) VAL=[expr {$latch::margin * $V}] FALL=LAST"
         }
         default { error "latch: unknown constraint run '$kind'" }
     }
     set tfrom [expr {min($ds, $tc50 - $Tc / 2.0)}]
     set tend [expr {max($tc50 + $Tc / 2.0, $ds + $Td) + 1.0}]
-    set src [dict create $clk [edges 0 $clkev] $pin [edges $v0 $pinev]]
-    set M [list ".measure tran qend FIND v($y) AT=[::num $tend]n" \
+    set src [dict create $clk [edges $c0 $clkev] $pin [edges $v0 $pinev]]
+    set M [concat $pre [list ".measure tran qend FIND v($y) AT=[::num $tend]n" \
         ".measure tran qlo MIN v($y) FROM=[::num $tfrom]n TO=[::num $tend]n" \
         ".measure tran qhi MAX v($y) FROM=[::num $tfrom]n TO=[::num $tend]n" \
-        ".measure tran dq $dmeas"]
-    set tag [format "%s_%s_%s_%s_%s" $kind $pin $dslew $cslew [string map {- m . p} [format %.4f $u]]]
-    set r [run $cell $tag "$pin $kind, data slew $dslew ns, clock slew $cslew ns, offset $u ns" $src \
-        $swelk::liberty::min_load $M $tend $step {qend qlo qhi} {dq}]
+        ".measure tran qpre FIND v($y) AT=[::num $tfrom]n" \
+        ".measure tran dq $dmeas"]]
+    set tag [format "%s_%s_%s_%s_%s_%s" $kind $hist $pin $dslew $cslew [string map {- m . p} [format %.4f $u]]]
+    set r [run $cell $tag "$pin $kind, $hist clock history, data slew $dslew ns, clock slew $cslew ns, offset $u ns" $src \
+        $swelk::liberty::min_load $M $tend $step {qend qlo qhi qpre} {dq}]
+    # A settled state is the DC point: Q must be at its rail there, or the point is not the state.
+    if {$hist eq "settled" && abs([dict get $r qpre] - $q0) > $settle * $V} {
+        error "$tag: Q is [dict get $r qpre] V before the timed edges, not within [expr {$settle * 100}] % of VDD of $q0 V: the DC point is not the settled state"
+    }
     set d [expr {[dict exists $r dq] ? [dict get $r dq] * 1e9 : ""}]
     set memo($key) [list [dict get $r qend] [dict get $r qlo] [dict get $r qhi] $d]
     return $memo($key)
+}
+
+# The .nodeset line that puts the keeper's node of CELL at Q's level Q (V) in a run's DC point
+# (the netlist must hold that node: latch::has_node).
+proc latch::nodeset {cell q} {
+    set keep [spec $cell keeper]
+    if {![has_node $cell $keep]} { error "the netlist [::netlist $cell] has no node $keep (the keeper's node, for the settled state's DC point)" }
+    return ".nodeset v(x1.$keep)=[::num $q]"
 }
 
 # Setup: Q ends within the margin of LEVEL and its delay lies within the pushout limit of DREF
@@ -488,48 +551,62 @@ proc latch::quiet {res level} {
 
 # The tests of swelk::liberty::boundary (larger X passes). Setup: X = U; hold: X = -U (the pin's
 # 50 % crossing after the clock's).
-proc latch::t_setup {cell pin kind ds cs dref u} {
-    return [captured [constraint_run $cell $pin $kind $ds $cs $u] [expr {$kind eq "close" ? $::V : 0}] $dref]
+proc latch::t_setup {cell pin kind hist ds cs dref u} {
+    return [captured [constraint_run $cell $pin $kind $ds $cs $u $hist] [expr {$kind eq "close" ? $::V : 0}] $dref]
 }
-proc latch::t_hold {cell pin kind ds cs h} {
-    return [quiet [constraint_run $cell $pin $kind $ds $cs [expr {-$h}]] [expr {$kind eq "close" ? 0 : $::V}]]
+proc latch::t_hold {cell pin kind hist ds cs h} {
+    return [quiet [constraint_run $cell $pin $kind $ds $cs [expr {-$h}] $hist] [expr {$kind eq "close" ? 0 : $::V}]]
 }
 
-# One clock edge's setup and hold for PIN at one (data slew, clock slew) point: {setup hold}.
+# One clock edge's setup and hold for PIN at one (data slew, clock slew) point after the clock
+# history HIST (short or settled): {setup hold}.
 # The setup's bracket: the pin's edge 0.5 ns before or after the clock's ramp; the run with the pin
 # first is the delay's reference. The hold's bracket: the setup's result (a run in which the pin
 # was captured) and the nearest later run of the setup search that left Q quiet (or 0.1 ns later).
-proc latch::edge_constraints {cell pin kind ds cs} {
+proc latch::edge_constraints {cell pin kind hist ds cs} {
     variable memo
     set res $swelk::liberty::search_resolution
     set far [expr {0.5 + ($ds + $cs) / 0.6 / 2.0}]
     set level [expr {$kind eq "close" ? $::V : 0}]
-    set ref [constraint_run $cell $pin $kind $ds $cs $far]
-    if {![captured $ref $level ""]} { error "$pin $kind: Q is not right with the data edge $far ns before the clock's ($ref)" }
+    set ref [constraint_run $cell $pin $kind $ds $cs $far $hist]
+    if {![captured $ref $level ""]} { error "$pin $kind ($hist history): Q is not right with the data edge $far ns before the clock's ($ref)" }
     set dref [lindex $ref 3]
-    if {$dref eq "" || $dref <= 0} { error "$pin $kind: no delay with the data edge $far ns before the clock's" }
-    set su [swelk::liberty::boundary [list latch::t_setup $cell $pin $kind $ds $cs $dref] $far [expr {-$far}] $res]
+    if {$dref eq "" || $dref <= 0} { error "$pin $kind ($hist history): no delay with the data edge $far ns before the clock's" }
+    set su [swelk::liberty::boundary [list latch::t_setup $cell $pin $kind $hist $ds $cs $dref] $far [expr {-$far}] $res]
     set hfail [expr {-$su}]
     set hpass ""
-    foreach key [array names memo [list $cell $pin $kind $ds $cs *]] {
+    foreach key [array names memo [list $cell $pin $kind $ds $cs $hist *]] {
         set h [expr {-[lindex $key end]}]
-        if {$h > $hfail && [t_hold $cell $pin $kind $ds $cs $h] && ($hpass eq "" || $h < $hpass)} { set hpass $h }
+        if {$h > $hfail && [t_hold $cell $pin $kind $hist $ds $cs $h] && ($hpass eq "" || $h < $hpass)} { set hpass $h }
     }
     if {$hpass eq ""} { set hpass [expr {$hfail + 0.1}] }
-    return [list $su [swelk::liberty::boundary [list latch::t_hold $cell $pin $kind $ds $cs] $hpass $hfail $res]]
+    return [list $su [swelk::liberty::boundary [list latch::t_hold $cell $pin $kind $hist $ds $cs] $hpass $hfail $res]]
 }
 
 # The four constraints of PIN at one (data slew, clock slew) point: a dict timing_type -> value.
+# Each is the greatest over the clock histories (latch::histories): the hold after the opening
+# edge grows with the time the clock was low before it (node m charges on towards VDD - Vtn and x
+# then falls more slowly), setup_rising shrinks with it, so neither history alone is the worst.
 proc latch::constraints_point {cell pin ds cs} {
-    lassign [edge_constraints $cell $pin close $ds $cs] sf hf
-    lassign [edge_constraints $cell $pin open $ds $cs] sr hr
-    return [dict create setup_falling $sf hold_falling $hf setup_rising $sr hold_rising $hr]
+    variable histories
+    set v [dict create]
+    foreach hist $histories {
+        lassign [edge_constraints $cell $pin close $hist $ds $cs] sf hf
+        lassign [edge_constraints $cell $pin open $hist $ds $cs] sr hr
+        foreach t {setup_falling hold_falling setup_rising hold_rising} x [list $sf $hf $sr $hr] { dict lappend v $t $x }
+        progress $cell "$pin at ($ds, $cs) ns, $hist history: setup_falling $sf, hold_falling $hf, setup_rising $sr, hold_rising $hr ns"
+    }
+    set out [dict create]
+    dict for {t xs} $v { dict set out $t [swelk::liberty::greatest $xs] }
+    return $out
 }
 
 # ---------------------------------------------------------------------------------------------
-# Pulse widths. CASE: high_rise, high_fall, low_fall (above). Returns 1 when Q comes out right.
-proc latch::pulse_run {cell case slew w} {
+# Pulse widths. CASE: high_rise, high_fall, low_fall (above); HIST the clock history (short or
+# settled, as for the constraint runs). Returns 1 when Q comes out right.
+proc latch::pulse_run {cell case slew hist w} {
     variable margin
+    variable settle
     set V $::V
     set T [expr {$slew / 0.6}]
     # A pulse that never crosses 50 % is no pulse of that width.
@@ -540,17 +617,34 @@ proc latch::pulse_run {cell case slew w} {
     set p [lindex [spec $cell data] 0]
     set y [net [spec $cell output]]
     set t0 0.1
+    set M {}
+    switch -- $hist {
+        short {}
+        settled {
+            # The state before the pulse held since before the run: its DC operating point, the
+            # clock low and Q at its old level. (The low pulse has no such state: below.)
+            if {$case ni {high_rise high_fall}} { error "latch: the $case pulse has no settled clock history (its node x floats)" }
+        }
+        default { error "latch: unknown clock history '$hist' (short, settled)" }
+    }
     switch -- $case {
         high_rise - high_fall {
             # The clock rises with the data at the other level (Q set), falls, the data changes.
             set v0 [expr {$case eq "high_rise" ? 0 : $V}]
-            set t1 [expr {$t0 + $Tf + 1.0}]
-            set t2 [expr {$t1 + $Tf + 0.5}]
-            set tp [expr {$t2 + $Tf + 1.0}]
-            set pre [list 0 0 $t0 0 [expr {$t0 + $Tf}] $V $t1 $V [expr {$t1 + $Tf}] 0]
-            set pinev [edges $v0 [list $t2 [expr {$V - $v0}] $Tf]]
             set lo 0; set hi $V
             set want [expr {$case eq "high_rise" ? $V : 0}]
+            if {$hist eq "short"} {
+                set t1 [expr {$t0 + $Tf + 1.0}]
+                set t2 [expr {$t1 + $Tf + 0.5}]
+                set tp [expr {$t2 + $Tf + 1.0}]
+                set pre [list 0 0 $t0 0 [expr {$t0 + $Tf}] $V $t1 $V [expr {$t1 + $Tf}] 0]
+                set pinev [edges $v0 [list $t2 [expr {$V - $v0}] $Tf]]
+            } else {
+                set tp [expr {$t0 + 1.0}]
+                set pre [list 0 0]
+                set pinev [edges [expr {$V - $v0}] {}]
+                lappend M [nodeset $cell [expr {$V - $want}]] ".measure tran qpre FIND v($y) AT=[::num $tp]n"
+            }
         }
         low_fall {
             # The clock rises with the data high (Q 1, node x discharged), the data falls with the
@@ -575,15 +669,23 @@ proc latch::pulse_run {cell case slew w} {
         lappend pts $tp $lo [expr {$tp + $w}] $top [expr {$tp + $T}] $top [expr {$tp + $w + $T}] $lo
     }
     set tend [expr {$tp + $w + $T + 2.0}]
-    set M [list ".measure tran qend FIND v($y) AT=[::num $tend]n"]
-    set tag [format "pulse_%s_%s_%s" $case $slew [string map {. p} [format %.4f $w]]]
-    set r [run $cell $tag "pulse $case, slew $slew ns, width $w ns" [dict create $clk $pts $p $pinev] \
-        $swelk::liberty::min_load $M $tend $step {qend}]
+    lappend M ".measure tran qend FIND v($y) AT=[::num $tend]n"
+    set names [expr {$hist eq "settled" ? {qend qpre} : {qend}}]
+    set tag [format "pulse_%s_%s%s_%s" $case [expr {$hist eq "settled" ? "settled_" : ""}] $slew [string map {. p} [format %.4f $w]]]
+    set r [run $cell $tag "pulse $case, $hist clock history, slew $slew ns, width $w ns" [dict create $clk $pts $p $pinev] \
+        $swelk::liberty::min_load $M $tend $step $names]
+    if {$hist eq "settled" && abs([dict get $r qpre] - ($V - $want)) > $settle * $V} {
+        error "$tag: Q is [dict get $r qpre] V before the pulse, not within [expr {$settle * 100}] % of VDD of [expr {$V - $want}] V: the DC point is not the settled state"
+    }
     return [expr {abs([dict get $r qend] - $want) <= $margin * $V}]
 }
 
-# {min_pulse_width_high min_pulse_width_low}.
+# {min_pulse_width_high min_pulse_width_low}: each the greatest of its searches, over its cases,
+# the pulse slews and the clock histories (latch::histories; the low pulse at the short one only:
+# before it the clock is high and node x floats low, so no state settles, and the longer x floats
+# the higher it has leaked and the less the low pulse has to precharge).
 proc latch::pulse_widths {cell} {
+    variable histories
     set res $swelk::liberty::search_resolution
     set out {}
     foreach group {{high_rise high_fall} {low_fall}} {
@@ -591,7 +693,10 @@ proc latch::pulse_widths {cell} {
         foreach case $group {
             foreach s $swelk::liberty::pulse_slews {
                 set T [expr {$s / 0.6}]
-                lappend ws [swelk::liberty::boundary [list latch::pulse_run $cell $case $s] [expr {$T + 0.5}] [expr {$T / 2.0}] $res]
+                foreach hist [expr {$case eq "low_fall" ? {short} : $histories}] {
+                    lappend ws [swelk::liberty::boundary [list latch::pulse_run $cell $case $s $hist] [expr {$T + 0.5}] [expr {$T / 2.0}] $res]
+                    progress $cell "pulse $case, slew $s ns, $hist history: [lindex $ws end] ns"
+                }
             }
         }
         lappend out [swelk::liberty::greatest $ws]

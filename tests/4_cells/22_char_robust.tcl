@@ -246,3 +246,48 @@ case "characterizer, latch sections: an unknown section, -section without -part,
     cr::characterize_fails $d -cell swtspcn_1 -part -section clock -sections $d typ [file join $d x.dat]
     cr::expect {![file exists [file join $d x.dat]]} "a refused run wrote its file"
 }
+
+# Each constraint and high pulse width of a latch is the greatest over the clock histories
+# (scripts/liberty/latch.tcl, latch::constraints_point and latch::pulse_widths). Here the searches
+# are replaced by stubs that return unequal values for the two histories, once in each order, in a
+# tclsh of the case's own (no ngspice): the entries must be the greater ones, whichever history
+# gives them, and the low pulse must be searched after the short history alone.
+case "characterizer, latch: each constraint and pulse width is the greatest over the clock histories, unequal inputs in both orders" {
+    foreach order {{1 2} {2 1}} {
+        lassign $order s t
+        set script [string map [list @ROOT@ [swelk::test::root] @S@ $s @T@ $t] {
+            lappend auto_path [file join @ROOT@ lib tcl]
+            package require swelk::liberty
+            source [file join @ROOT@ scripts liberty latch.tcl]
+            proc latch::progress {args} {}
+            # short gives @S@ x, settled @T@ x, for every kind and entry.
+            proc latch::edge_constraints {cell pin kind hist ds cs} {
+                set f [expr {$hist eq "short" ? @S@ : @T@}]
+                return [list [expr {$f * ($kind eq "close" ? 0.1 : -0.1)}] [expr {$f * ($kind eq "close" ? -0.2 : 0.2)}]]
+            }
+            set c [latch::constraints_point swtspcn_1 A 0.0186 0.0186]
+            set hists {}
+            proc swelk::liberty::boundary {test pass fail res args} {
+                lappend ::hists "[lindex $test 2] [lindex $test 4]"
+                return [expr {([lindex $test 4] eq "short" ? @S@ : @T@) * ([lindex $test 2] eq "low_fall" ? 0.05 : 0.1)}]
+            }
+            set p [latch::pulse_widths swtspcn_1]
+            puts [list $c $p [lsort -unique $hists]]
+        }]
+        set f [swelk::test::work greatest_$s$t.tcl]
+        set fh [open $f w]; puts $fh $script; close $fh
+        lassign [exec tclsh $f] c p hists
+        set m [expr {max($s, $t)}]; set n [expr {min($s, $t)}]
+        set want [dict create setup_falling [expr {$m * 0.1}] hold_falling [expr {$n * -0.2}] setup_rising [expr {$n * -0.1}] hold_rising [expr {$m * 0.2}]]
+        dict for {k v} $want {
+            if {abs([dict get $c $k] - $v) > 1e-12} { error "order $order: $k is [dict get $c $k], the greatest over the histories is $v" }
+        }
+        # The high pulse: the greater history; the low pulse: the short history's alone.
+        set lo [expr {$s * 0.05}]
+        if {abs([lindex $p 0] - $m * 0.1) > 1e-12 || abs([lindex $p 1] - $lo) > 1e-12} { error "order $order: pulse widths $p, expected [expr {$m * 0.1}] and $lo" }
+        if {"low_fall settled" in $hists} { error "order $order: the low pulse was searched after the settled history" }
+        foreach h {"high_rise short" "high_rise settled" "high_fall short" "high_fall settled" "low_fall short"} {
+            if {$h ni $hists} { error "order $order: no search '$h' (searched: $hists)" }
+        }
+    }
+}
