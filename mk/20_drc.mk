@@ -2,8 +2,13 @@
 # cell between two swtap), and on the abutment array of every ordered pair of cells with flipped
 # rows above and below that share its rails. One run folder a run: $(BUILD)/drc/<name>/.
 # The tools run here; the verdicts are the tests' (tests/2_drc/), through scripts/drc/gate.tcl.
+#   make drc-categories  remakes scripts/drc/deck_categories.tsv, the deck's rule categories that the
+#                        gate requires of every report, from swinv_1's run (then review and commit)
 TAPLESS := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl all tapless)
 DRC_RUNS := $(CELLS) array
+# The gate and what it reads (the block's DRC, mk/80_block.mk, runs it too).
+DRC_GATE := $(addprefix $(ROOT)/scripts/drc/,gate.tcl deck.tcl lyrdb.py deck_categories.tsv)
+.PHONY: drc-categories
 
 drc: $(foreach r,$(DRC_RUNS),$(BUILD)/drc/$(r).done)
 
@@ -25,3 +30,6 @@ $(BUILD)/drc/array.done: $(GDS) $(ROOT)/scripts/drc/kit_drc.tcl $(ROOT)/scripts/
 	  --top swelk_array --pairs "$(CELLS)"
 	tclsh $(ROOT)/scripts/drc/kit_drc.tcl $(BUILD)/drc/swelk_array.gds swelk_array $(BUILD)/drc/array
 	@touch $@
+
+drc-categories: $(BUILD)/gds/swinv_1.gds $(ROOT)/scripts/drc/deck_categories.tcl $(ROOT)/scripts/drc/deck.tcl
+	tclsh $(ROOT)/scripts/drc/deck_categories.tcl $< swinv_1 $(BUILD)/drc/categories $(ROOT)/scripts/drc/deck_categories.tsv
