@@ -42,10 +42,11 @@ $(BLOCK_DIR)/$(BLOCK).cdl: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/cdl.tcl 
 	  || { tail -20 $(BLOCK_DIR)/cdl.log; exit 1; }
 
 block-drc: $(BLOCK_DIR)/drc.pass
-$(BLOCK_DIR)/drc.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/drc.tcl $(ROOT)/scripts/block/drc_gate.tcl
+# The cells' DRC gate (scripts/drc/gate.tcl), with the block's top cell.
+$(BLOCK_DIR)/drc.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/drc.tcl $(DRC_GATE)
 	@rm -f $@
 	$(BLOCK_ENV) tclsh $(ROOT)/scripts/block/drc.tcl $(BLOCK_RES)/6_final.gds $(BLOCK) $(BLOCK_DIR)/drc $(BLOCK_CORES)
-	tclsh $(ROOT)/scripts/block/drc_gate.tcl $(BLOCK_DIR)/drc/6_final_$(BLOCK)_full.lyrdb
+	tclsh $(ROOT)/scripts/drc/gate.tcl $(BLOCK_DIR)/drc/6_final_$(BLOCK)_full.lyrdb $(BLOCK)
 	touch $@
 
 block-lvs: $(BLOCK_DIR)/lvs.pass

@@ -1,5 +1,5 @@
 # Runs the kit's KLayout DRC (run_drc.py --no_density) on the block's merged GDS
-# (Swelk specification, §7). Judging is scripts/block/drc_gate.tcl's, on the lyrdb.
+# (Swelk specification, §7). Judging is the cells' DRC gate's (scripts/drc/gate.tcl), on the lyrdb.
 #   tclsh scripts/block/drc.tcl GDS TOPCELL RUNDIR CORES
 # Needs PDK_ROOT and PYTHON_EXE. The run's console goes to RUNDIR/drc.log. Its exit status is
 # not the verdict (the gate counts the lyrdb), but a run that writes no lyrdb fails here.

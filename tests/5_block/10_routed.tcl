@@ -1,6 +1,7 @@
 # The routed block, rowcells (Swelk specification, §7): its gates re-judged on the reports of this
 # build's one flow run (make block writes them under build/block; nothing is re-run here), the Swelk
 # site and tracks in OpenROAD (§3), and every cell of the list that stands in the routed result.
+source [file join [swelk::test::root] tests cases drc helpers.tcl]
 namespace eval block_tests {
     variable R [swelk::test::root]
     variable B [swelk::test::build]
@@ -11,6 +12,8 @@ namespace eval block_tests {
     package require swelk::table
     proc S {name} { variable R; return [file join $R scripts $name] }
     proc need {path} { if {![file exists $path]} { error "no $path (run make block first)" }; return $path }
+    # The block's DRC report.
+    proc lyrdb {} { variable D; variable block; return [need [file join $D drc 6_final_${block}_full.lyrdb]] }
     proc slurp {path} { need $path; set f [open $path r]; set t [read $f]; close $f; return $t }
     # Microns to DEF database units.
     proc dbu {um units} { return [expr {round($um * $units)}] }
@@ -66,8 +69,11 @@ namespace eval block_tests {
     }
 }
 
-case "Block: routed rowcells, kit DRC (run_drc.py --no_density) has zero errors" {
-    gate tclsh [block_tests::S block/drc_gate.tcl] [block_tests::need [file join $block_tests::D drc 6_final_${block_tests::block}_full.lyrdb]]
+case "Block: routed rowcells, kit DRC (run_drc.py --no_density) has zero errors, the deck run whole" {
+    gate tclsh [block_tests::S drc/gate.tcl] [block_tests::lyrdb] $block_tests::block
+}
+case "Block: the DRC report lists exactly the deck's committed rule categories, data-dependent ones aside" {
+    puts "      [drccase::exact_categories [block_tests::lyrdb]] categories"
 }
 case "Block: routed rowcells, kit LVS (deep) matches the routed netlist" {
     gate tclsh [block_tests::S block/lvs_gate.tcl] [block_tests::need [file join $block_tests::D lvs 6_final.log]]
@@ -173,7 +179,8 @@ foreach cell [swelk::table::cellnames] {
             }
             if {!$used} { error "$inst ($cell) drives nothing in the routed netlist" }
         }
-        foreach {g f} [list block/drc_gate.tcl [list drc 6_final_${block_tests::block}_full.lyrdb] block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt] {
+        gate tclsh [block_tests::S drc/gate.tcl] [block_tests::lyrdb] $block_tests::block
+        foreach {g f} {block/lvs_gate.tcl {lvs 6_final.log} block/sta_gate.tcl sta.rpt} {
             gate tclsh [block_tests::S $g] [block_tests::need [file join $block_tests::D {*}$f]]
         }
         puts "      $n instance(s) of $cell placed on the rows, in the LVS netlist[expr {$kind in {logic tie latch} ? { and in the routed netlist, driving a load} : {}}]"

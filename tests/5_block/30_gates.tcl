@@ -161,20 +161,44 @@ case "STA: the outputs on no net (tie cells' unused outputs, CTS's dummy loads) 
 }
 
 # --- DRC gate ---------------------------------------------------------------------------------
-namespace eval gate_tests { variable lyrdb [file join $B block drc 6_final_rowcells_full.lyrdb] }
-case "DRC gate: a missing lyrdb fails" {
-    gate_tests::fails_with {(?n)^DRC FAIL: no report} tclsh [gate_tests::S block/drc_gate.tcl] [file join $gate_tests::T no_such.lyrdb]
+# The cells' gate (scripts/drc/gate.tcl; its cases on a missing, garbled or partial report are in
+# tests/2_drc) on the block's report, and a front-end fault in the routed block.
+source [file join [swelk::test::root] tests cases drc helpers.tcl]
+namespace eval gate_tests {
+    variable lyrdb [file join $B block drc 6_final_rowcells_full.lyrdb]
+    proc drc {args} { return [fails_with {(?n)^DRC FAIL: } tclsh [S drc/gate.tcl] {*}$args] }
 }
-case "DRC gate: a lyrdb cut short fails" {
+case "DRC gate: the block's lyrdb cut short fails" {
     set t [gate_tests::slurp $gate_tests::lyrdb]
-    gate_tests::fails_with {(?n)^DRC FAIL: } tclsh [gate_tests::S block/drc_gate.tcl] [gate_tests::write cut.lyrdb [string range $t 0 [expr {[string length $t] - 40}]]]
+    gate_tests::drc [gate_tests::write cut.lyrdb [string range $t 0 [expr {[string length $t] - 40}]]] rowcells
 }
-case "DRC gate: one violation (just past zero) fails" {
+case "DRC gate: one violation in the block's lyrdb (just past zero) fails" {
     set t [gate_tests::slurp $gate_tests::lyrdb]
     set item "<item>\n   <tags/>\n   <category>'M1.b'</category>\n   <cell>rowcells</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (0,0;1,0)/(0,0.1;1,0.1)</value>\n   </values>\n  </item>\n"
     if {[regsub {<items>\s*</items>} $t "<items>\n  $item </items>" t] != 1} { error "the block's lyrdb has items already" }
-    set out [gate_tests::fails_with {(?n)^DRC FAIL: 1 violation} tclsh [gate_tests::S block/drc_gate.tcl] [gate_tests::write one.lyrdb $t]]
-    if {![regexp {M1.b: 1} $out]} { error "the rule is not named: $out" }
+    set out [gate_tests::drc [gate_tests::write one.lyrdb $t] rowcells]
+    if {![regexp {rowcells: 1 violations: M1.b x1} $out]} { error "the rule is not named: $out" }
+}
+case "DRC gate: the block's lyrdb without one front-end rule category (Gat.a) fails, naming it" {
+    set out [gate_tests::drc [drccase::without_categories $gate_tests::lyrdb [file join $gate_tests::T no_gat_a.lyrdb] Gat.a] rowcells]
+    if {![regexp {(?n)did not run whole: 1 of its \d+ rule categories missing \(feol 1\): Gat\.a$} $out]} { error "not failed on Gat.a alone: $out" }
+}
+# The front-end fault of tests/patches/drc_feol_gat_d_cut.patch in every swinv_1 of the routed
+# block: the block's merged GDS with cell swinv_1's content replaced by the damaged one's, through
+# the block's DRC run (scripts/block/drc.tcl, two cores).
+case "DRC fault: the front-end spacing cut of swinv_1 (rules Gat.d and Cnt.e) in the routed block is caught" {
+    set d [swelk::test::work feol_cut]
+    set cell [drccase::feol_fault_gds $d]
+    set gds [file join $d 6_final.gds]
+    exec $::env(PYTHON_EXE) [file join $gate_tests::R tests cases drc gds_damage.py] replace \
+        [file join $gate_tests::B block orfs results swelk rowcells base 6_final.gds] $gds swinv_1 $cell 2>@1
+    set ::env(KLAYOUT_HOME) [file join $d klayout_home]; file mkdir $::env(KLAYOUT_HOME)
+    exec tclsh [gate_tests::S block/drc.tcl] $gds rowcells [file join $d drc] 2 2>@1
+    set out [gate_tests::drc [file join $d drc 6_final_rowcells_full.lyrdb] rowcells]
+    if {![regexp {(?n)rowcells: \d+ violations: (.*)$} $out - hits]} { error "no violations: $out" }
+    if {[lsort [regexp -all -inline {\S+(?= x\d)} $hits]] ne {Cnt.e Gat.d}} { error "violations $hits, not Gat.d and Cnt.e only" }
+    if {[string match "*did not run whole*" $out]} { error "the run left rules out: $out" }
+    puts "      $out"
 }
 
 # --- LVS gate ---------------------------------------------------------------------------------
