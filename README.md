@@ -200,7 +200,17 @@ run folders.
 ## Sign-off, as the tests run it
 - DRC: the kit's `run_drc.py --no_density` on each cell and on an array in which every ordered pair
   of cells stands side by side, with flipped rows above and below sharing the rails; the verdict
-  is read from the report (lyrdb) with KLayout's reader.
+  is read from the report (lyrdb) with KLayout's reader (scripts/drc/gate.tcl, for the block too):
+  zero violations, and every rule category of the deck as it runs here. KLayout lists a category
+  whenever its rule runs, violated or not, so the gate holds each report to the committed list
+  scripts/drc/deck_categories.tsv (862 categories with the kit's rule file of each, made from
+  swinv_1's run by `make drc-categories`) and fails a report that lacks any, naming them: a run
+  with `--no_feol` lists 812 and fails on the 50 front-end ones (case c-drc-feol). Tests hold the
+  list to the kit (every category its rule files of this run write by name is listed, but for two
+  that a rule writes only for some layouts, Seal.l and MIM.gR; the kit's deck is the one the list
+  was made from) and each built report to exactly the list. A front-end cut (swinv_1's NMOS 5 nm
+  past rules Gat.d and Cnt.e, tests/patches/drc_feol_gat_d_cut.patch) is caught alone, in the
+  array and in the routed block.
 - LVS: the kit's `run_lvs.py` against the hand-written schematic, judged from its log, plus a check
   that the schematic's `.subckt` pin order equals the layout's port order (both the deck and Netgen
   match pins by name). The kit's deck extracts no circuit from a cell without devices and Netgen
@@ -340,7 +350,7 @@ clock_tree_synthesis and their helpers, and the flow's logs for both commands ru
   their LEF sizes over its rows give the same figure. The gate (scripts/block/util_gate.tcl) asks
   for at least 60 %. CORE_UTILIZATION is 30 because the floorplan sizes the core from the
   synthesized netlist (450 um2), before the tap cells, the port buffers and repair add 387 um2.
-- Gates: the kit's DRC, 0 errors; LVS, the netlists match (the LVS netlist is write_cdl's, with the
+- Gates: the kit's DRC, 0 errors and every rule category of the deck (the cells' gate); LVS, the netlists match (the LVS netlist is write_cdl's, with the
   fill and tap cells, on the cells' hand-written CDL, swtie's included); OpenSTA with the routed
   SPEF, worst slack at typ 0.539 ns setup and 1.160 ns hold, at slow 0.173 ns setup and 1.406 ns
   hold, and no max transition, max capacitance or max fanout broken at either corner. The flow
