@@ -198,7 +198,7 @@ case "DRC fault: the front-end spacing cut of swinv_1 (rules Gat.d and Cnt.e) in
     if {![regexp {(?n)rowcells: \d+ violations: (.*)$} $out - hits]} { error "no violations: $out" }
     if {[lsort [regexp -all -inline {\S+(?= x\d)} $hits]] ne {Cnt.e Gat.d}} { error "violations $hits, not Gat.d and Cnt.e only" }
     if {[string match "*did not run whole*" $out]} { error "the run left rules out: $out" }
-    puts "      $out"
+    puts "      [lindex [split $out \n] 0]"
 }
 
 # --- LVS gate ---------------------------------------------------------------------------------
