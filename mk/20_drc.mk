@@ -3,7 +3,8 @@
 # rows above and below that share its rails. One run folder a run: $(BUILD)/drc/<name>/.
 # The tools run here; the verdicts are the tests' (tests/2_drc/), through scripts/drc/gate.tcl.
 #   make drc-categories  remakes scripts/drc/deck_categories.tsv, the deck's rule categories that the
-#                        gate requires of every report, from swinv_1's run (then review and commit)
+#                        gate requires of every report, each with its description (which holds the
+#                        rule's value), from swinv_1's run (then review and commit)
 TAPLESS := $(shell tclsh $(ROOT)/scripts/tables/cells.tcl all tapless)
 DRC_RUNS := $(CELLS) array
 # The gate and what it reads (the block's DRC, mk/80_block.mk, runs it too).
@@ -31,5 +32,5 @@ $(BUILD)/drc/array.done: $(GDS) $(ROOT)/scripts/drc/kit_drc.tcl $(ROOT)/scripts/
 	tclsh $(ROOT)/scripts/drc/kit_drc.tcl $(BUILD)/drc/swelk_array.gds swelk_array $(BUILD)/drc/array
 	@touch $@
 
-drc-categories: $(BUILD)/gds/swinv_1.gds $(ROOT)/scripts/drc/deck_categories.tcl $(ROOT)/scripts/drc/deck.tcl
+drc-categories: $(BUILD)/gds/swinv_1.gds $(ROOT)/scripts/drc/deck_categories.tcl $(ROOT)/scripts/drc/deck.tcl $(ROOT)/scripts/drc/lyrdb.py
 	tclsh $(ROOT)/scripts/drc/deck_categories.tcl $< swinv_1 $(BUILD)/drc/categories $(ROOT)/scripts/drc/deck_categories.tsv

@@ -1,6 +1,7 @@
 # swelk::drc -- the kit's DRC deck as the Swelk specification, §6.1 runs it (run_drc.py
-# --no_density): its report read through lyrdb.py, the committed list of its rule categories
-# (deck_categories.tsv, beside this file) and the categories that the kit's rule files write.
+# --no_density): its report read through lyrdb.py, the committed list of its rule categories with
+# the description of each, in which the kit writes the rule's value (deck_categories.tsv, beside
+# this file), and the categories that the kit's rule files write.
 # Sourced by the DRC gate (gate.tcl), by the list's maker (deck_categories.tcl) and by the tests.
 # Every procedure raises an error when its input is missing or cannot be read.
 namespace eval swelk::drc {
@@ -22,23 +23,90 @@ proc swelk::drc::kitdir {} {
 # The committed list of the deck's rule categories.
 proc swelk::drc::list_file {} { variable here; return [file join $here deck_categories.tsv] }
 
+# A file's text, read as UTF-8 (the list and the reports hold text such as µ).
+proc swelk::drc::read_utf8 {path} {
+    set f [open $path r]
+    fconfigure $f -encoding utf-8
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# A description as lyrdb.py prints it and the list holds it: a backslash as \\, a tab as \t, a
+# newline as \n, a carriage return as \r, any other control character as \xHH; the rest as it is.
+proc swelk::drc::escape {text} {
+    set out ""
+    foreach ch [split $text ""] {
+        scan $ch %c code
+        switch -- $ch {
+            "\\" { append out "\\\\" }
+            "\t" { append out "\\t" }
+            "\n" { append out "\\n" }
+            "\r" { append out "\\r" }
+            default {
+                if {$code < 0x20 || $code == 0x7f} { append out [format "\\x%02x" $code] } else { append out $ch }
+            }
+        }
+    }
+    return $out
+}
+
+# The text of an escaped description; an error on any other backslash sequence, a lone backslash,
+# a raw tab or newline, or an \xHH that escape would not have written.
+proc swelk::drc::unescape {text} {
+    set out ""
+    foreach tok [regexp -all -inline {\\\\|\\[tnr]|\\x[0-9a-f]{2}|[^\\]+|\\.?} $text] {
+        switch -glob -- $tok {
+            "\\\\\\\\" { append out "\\" }
+            "\\\\t" { append out "\t" }
+            "\\\\n" { append out "\n" }
+            "\\\\r" { append out "\r" }
+            "\\\\x??" {
+                set code [scan [string range $tok 2 end] %x]
+                if {!($code < 0x20 && $code ni {9 10 13} || $code == 0x7f)} { error "escape $tok stands for a character written as it is" }
+                append out [format %c $code]
+            }
+            "\\\\*" { error "unknown escape '$tok'" }
+            default {
+                if {[regexp {[\x00-\x1f\x7f]} $tok]} { error "a control character written as it is" }
+                append out $tok
+            }
+        }
+    }
+    return $out
+}
+
 # Reads a report (lyrdb) with KLayout's reader (lyrdb.py). Returns a dict: top (the top cell),
-# categories (the rule categories it lists, in its order), items (a list of {category value}, one
+# categories (the rule categories it lists, in its order), descriptions (category -> the text the
+# deck gave it, in which the kit writes the rule's value), items (a list of {category value}, one
 # a violation).
 proc swelk::drc::report {path} {
     variable here
     if {![file exists $path]} { error "no report $path" }
     if {![info exists ::env(PYTHON_EXE)]} { error "PYTHON_EXE is not set" }
-    if {[catch {exec $::env(PYTHON_EXE) [file join $here lyrdb.py] $path 2>@1} out]} {
-        error "report unreadable: $out"
+    # lyrdb.py writes UTF-8 whatever the locale; read it so.
+    if {[catch {
+        set p [open |[list $::env(PYTHON_EXE) [file join $here lyrdb.py] $path 2>@1] r]
+        fconfigure $p -encoding utf-8
+        set out [read $p]
+        close $p
+    } err]} {
+        error "report unreadable: [expr {[info exists out] ? $out : ""}]$err"
     }
-    set r [dict create categories {} items {}]
+    if {[string index $out end] ne "\n"} { error "the report reader's output ends inside a line" }
+    set r [dict create categories {} descriptions {} items {}]
     set n ""
-    foreach line [split $out "\n"] {
+    foreach line [split [string range $out 0 end-1] "\n"] {
         set f [split $line "\t"]
         switch -- [lindex $f 0]/[llength $f] {
             top/2 { dict set r top [lindex $f 1] }
-            category/2 { dict lappend r categories [lindex $f 1] }
+            category/3 {
+                lassign $f - name desc
+                if {[catch {unescape $desc} text]} { error "the report reader's description of $name: $text: $line" }
+                if {[dict exists $r descriptions $name]} { error "the report lists category $name twice" }
+                dict lappend r categories $name
+                dict set r descriptions $name $text
+            }
             items/2 { set n [lindex $f 1] }
             item/3 { dict lappend r items [lrange $f 1 2] }
             default { error "unparsed line from the report reader: $line" }
@@ -52,15 +120,17 @@ proc swelk::drc::report {path} {
     return $r
 }
 
-# The committed list: a list of {category part}, in the file's order. A line is "category<TAB>part"
-# (part: the kit's rule file that writes the category, under rule_decks/); "#" starts a comment
-# line. A missing or empty list, a line of another form, an unknown part or a category listed
-# twice is an error.
+# The committed list: a list of {category part description}, in the file's order. A line is
+# "category<TAB>part<TAB>description" (part: the kit's rule file that writes the category, under
+# rule_decks/; description: the text the full run gave the category, escaped as lyrdb.py prints
+# it, returned as text); "#" starts a comment line. The file is UTF-8. A missing or empty list, a
+# line of another form, an unknown part, an empty or badly escaped description or a category
+# listed twice is an error.
 proc swelk::drc::categories {{path ""}} {
     variable parts
     if {$path eq ""} { set path [list_file] }
     if {![file exists $path]} { error "no list of the deck's rule categories $path" }
-    set f [open $path r]; set text [read $f]; close $f
+    set text [read_utf8 $path]
     set out {}
     set seen [dict create]
     set k 0
@@ -68,14 +138,15 @@ proc swelk::drc::categories {{path ""}} {
         incr k
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set f [split $line "\t"]
-        lassign $f name part
-        if {[llength $f] != 2 || ![regexp {^[^\s/]+$} $name]
-            || [lindex [file split $part] 0] ni $parts || [file extension $part] ne ".drc"} {
-            error "$path, line $k: not 'category<TAB>rule file': $line"
+        lassign $f name part desc
+        if {[llength $f] != 3 || ![regexp {^[^\s/]+$} $name]
+            || [lindex [file split $part] 0] ni $parts || [file extension $part] ne ".drc" || $desc eq ""} {
+            error "$path, line $k: not 'category<TAB>rule file<TAB>description': $line"
         }
+        if {[catch {unescape $desc} d]} { error "$path, line $k: the description of $name: $d: $line" }
         if {[dict exists $seen $name]} { error "$path, line $k: $name is listed twice" }
         dict set seen $name 1
-        lappend out [list $name $part]
+        lappend out [list $name $part $d]
     }
     if {![llength $out]} { error "$path lists no rule category" }
     return $out

@@ -1,7 +1,8 @@
 # DRC gate (Swelk specification §6.1; limit §10: zero errors from run_drc.py --no_density).
 # The runs themselves are `make drc`'s (mk/20_drc.mk); these cases judge their reports and run
 # the kit's DRC again on damaged copies. The gate requires every rule category of the deck as §6.1
-# runs it (scripts/drc/deck_categories.tsv): a report of a run that left rules out fails.
+# runs it, each with its description, which holds the rule's value (scripts/drc/deck_categories.tsv):
+# a report of a run that left rules out, or ran them with other values, fails.
 source [file join [swelk::test::root] tests cases drc helpers.tcl]
 namespace eval drc_tests {
     variable B [swelk::test::build]
@@ -9,6 +10,10 @@ namespace eval drc_tests {
     variable gate [file join $R scripts drc gate.tcl]
     variable kit_drc [file join $R scripts drc kit_drc.tcl]
     variable damage [file join $R tests cases drc gds_damage.py]
+    variable describe [file join $R tests cases drc lyrdb_describe.py]
+    # The rule that the tests loosen in a copy of the kit's rules JSON: key, the kit's value, the
+    # loosened one (Act.a, Activ width; its category's description prints the value).
+    variable loose {Act_a 0.15 0.10}
     variable cells [exec tclsh [file join $R scripts tables cells.tcl]]
     variable tapless [exec tclsh [file join $R scripts tables cells.tcl] all tapless]
 
@@ -38,7 +43,7 @@ namespace eval drc_tests {
         return [lsort -stride 2 [dict get $by]]
     }
     # Case c-drc-feol (tests/cases/drc/c-drc-feol.tsv): its boxes as gds_damage.py's arguments, and
-    # the expected violations of RUN (full or no_feol) as hits' list.
+    # the expected violations of RUN (full, no_feol or loose_act_a) as hits' list.
     proc feol_case {} {
         variable R
         set boxes {}
@@ -52,7 +57,7 @@ namespace eval drc_tests {
                 default { error "c-drc-feol.tsv: unparsed line: $line" }
             }
         }
-        foreach run {full no_feol} {
+        foreach run {full no_feol loose_act_a} {
             if {![dict exists $expect $run]} { error "c-drc-feol.tsv expects nothing of run $run" }
             dict set expect $run [lsort -stride 2 [dict get $expect $run]]
         }
@@ -93,6 +98,32 @@ namespace eval drc_tests {
         puts "      alone: $alone; in the array: $arr"
         return $alone
     }
+    # The kit's runner RUNPY (run_drc.py, the kit's or a copy's) on GDS, top cell swinv_1, as
+    # scripts/drc/kit_drc.tcl calls it, with the options EXTRA added, in run folder RUN. Returns
+    # the report; its exit status is not the verdict, but a run that writes no report fails here.
+    proc run_drc {runpy gds run extra} {
+        file delete -force $run
+        file mkdir [file join $run klayout_home]
+        set ::env(KLAYOUT_HOME) [file join $run klayout_home]
+        catch {exec $::env(PYTHON_EXE) $runpy --path=$gds --topcell=swinv_1 --run_dir=$run \
+                   --no_density --mp=1 {*}$extra > [file join $run run_drc.out] 2>@1}
+        set lyrdb [file join $run "[file rootname [file tail $gds]]_swinv_1_full.lyrdb"]
+        if {![file exists $lyrdb]} { error "run_drc.py wrote no report [file tail $lyrdb]: [string range [drccase::slurp [file join $run run_drc.out]] end-2000 end]" }
+        return $lyrdb
+    }
+    # A copy at DEST of the kit's rules JSON SRC with the rule of $loose loosened; the kit's value
+    # must stand in it exactly once.
+    proc loosened_json {src dest} {
+        variable loose
+        lassign $loose key from to
+        return [drccase::spit $dest [drccase::replace_once [drccase::slurp $src] "\"$key\": $from," "\"$key\": $to,"]]
+    }
+    # The "DRC FAIL:" lines of a gate's output.
+    proc fails {out} { return [lsearch -all -inline [split $out \n] "DRC FAIL: *"] }
+    # The description that report LYRDB gives category NAME.
+    proc described {lyrdb name} { return [dict get [swelk::drc::report $lyrdb] descriptions $name] }
+    # The list's description of category NAME.
+    proc listed {name} { return [lindex [lsearch -inline -exact -index 0 [swelk::drc::categories] $name] 2] }
     # A copy of the gate (gate.tcl, deck.tcl, lyrdb.py) in DIR whose list of the deck's categories
     # is TEXT (none when TEXT is "-"); returns the copy's gate.tcl.
     proc gate_with_list {dir text} {
@@ -130,7 +161,7 @@ case "DRC: the abutment array holds every ordered pair side by side and flipped 
 }
 
 # --- The deck's rule categories ----------------------------------------------------------------
-case "DRC: every built report (each cell, the array) lists exactly the deck's committed rule categories, data-dependent ones aside" {
+case "DRC: every built report (each cell, the array) lists exactly the deck's committed rule categories, each described as the list does, data-dependent ones aside" {
     set n 0
     foreach c $drc_tests::cells {
         set t [drc_tests::cell_top $c]
@@ -138,13 +169,13 @@ case "DRC: every built report (each cell, the array) lists exactly the deck's co
         incr n
     }
     set k [drccase::exact_categories [drc_tests::report array swelk_array]]
-    puts "      $n cell reports and the array's: $k categories each"
+    puts "      $n cell reports and the array's: $k categories each, every description the list's"
 }
 
 case "DRC deck list: every category that the kit's rule files of the §6.1 run write is listed, the data-dependent ones aside" {
     set outputs [swelk::drc::kit_outputs]
     set listed [dict create]
-    foreach row [swelk::drc::categories] { dict set listed {*}$row }
+    foreach row [swelk::drc::categories] { dict set listed [lindex $row 0] [lindex $row 1] }
     set dd [drccase::data_dependent]
     set errs {}
     set literal {}
@@ -180,6 +211,30 @@ case "DRC deck list: every category that the kit's rule files of the §6.1 run w
     foreach p $swelk::drc::parts { if {![dict exists $by $p]} { lappend errs "no listed category of $p" } }
     if {[llength $errs]} { error "[llength $errs] faults: [join [lrange $errs 0 19] {; }]" }
     puts "      [dict size $listed] listed: [join [lmap {f n} $by { format "%s %d" $f $n }] {, }]; data-dependent: [join [dict keys $dd] {, }]"
+}
+
+case "DRC deck list: every rules-JSON value that the kit's rule files of the §6.1 run read is written into a listed category's description, but for those named unrecorded" {
+    set values [drccase::rule_values]
+    set named [drccase::unrecorded_values]
+    set errs {}
+    set recorded 0
+    dict for {k v} $values {
+        lassign $k part key
+        lassign $v var in
+        if {[llength $in]} {
+            incr recorded
+            if {[dict exists $named $key]} { lappend errs "$key ($part) is named unrecorded, but the descriptions of [join $in {, }] hold it" }
+        } elseif {![dict exists $named $key]} {
+            lappend errs "$key ($part, read as $var) is in no listed category's description and not named unrecorded"
+        } elseif {[lindex [dict get $named $key] 0] ne $part} {
+            lappend errs "$key is named unrecorded under [lindex [dict get $named $key] 0], read by $part"
+        }
+    }
+    dict for {key v} $named {
+        if {![llength [dict keys $values [list * $key]]]} { lappend errs "$key, named unrecorded, is read by no rule file of the run" }
+    }
+    if {[llength $errs]} { error "[llength $errs] faults: [join [lrange $errs 0 19] {; }]" }
+    puts "      [dict size $values] values read, $recorded written into listed descriptions; unrecorded: [join [dict keys $named] {, }]"
 }
 
 case "DRC deck list: made from the kit's deck on this machine (its deck-sha256)" {
@@ -244,18 +299,94 @@ case "DRC gate: a report that lists only its first rule category fails" {
     if {![string match "*did not run whole: [expr {[llength $all] - 1}] of its*(* in all)*" $out]} { error "failed for another reason: $out" }
 }
 
+# A copy of a real report with one description changed (KLayout's reader and writer,
+# tests/cases/drc/lyrdb_describe.py): the least change of a value, and a newline made a space.
+foreach {cat what map} {
+    Act.a "its value 0.15 µm written 0.1 µm" {"0.15 µm" "0.1 µm"}
+    TM2.bR "the newline in it made a space" {"\n" " "}
+} {
+    case "DRC gate: a copy of swinv_1's clean report with the description of $cat changed ($what) fails, naming it with both texts" [list apply {{cat map} {
+        set text [string map $map [drc_tests::listed $cat]]
+        if {$text eq [drc_tests::listed $cat]} { error "the change leaves $cat's description as it is" }
+        set d [swelk::test::work drc]; file mkdir $d
+        set r [file join $d described.lyrdb]
+        exec $::env(PYTHON_EXE) $drc_tests::describe [drc_tests::report swinv_1 swinv_1] $r $cat $text 2>@1
+        set out [must_fail tclsh $drc_tests::gate $r swinv_1]
+        set lines [drc_tests::fails $out]
+        if {[llength $lines] != 2 || ![string match "*rule categories described otherwise than the list (*): $cat" [lindex $lines 0]]
+            || [lindex $lines 1] ne "DRC FAIL: swinv_1: $cat ran as \"[swelk::drc::escape $text]\", the list has \"[swelk::drc::escape [drc_tests::listed $cat]]\""} {
+            error "failed, but not on $cat's description alone: $out"
+        }
+        puts "      [lindex $lines 1]"
+    }} $cat $map]
+}
+
+# Descriptions that hold a tab, a newline, backslashes, text like an escape, non-ASCII letters and
+# XML's markup characters come back exactly from a report (KLayout writes them), and the list
+# holds them as the gate reads them; under the C locale too.
+case "DRC gate: a description with a tab, a newline, backslashes, µ and markup round-trips from the report and through the list" {
+    set d [swelk::test::work drc]; file mkdir $d
+    set text "5.5. Act.a :\tMin. Activ width\\n\n : 0.15 µm² μ \\x41 <&>\"' \x7f end\\"
+    set r [file join $d odd.lyrdb]
+    exec $::env(PYTHON_EXE) $drc_tests::describe [drc_tests::report swinv_1 swinv_1] $r Act.a $text 2>@1
+    set got [drc_tests::described $r Act.a]
+    if {$got ne $text} { error "read back as '$got', not '$text'" }
+    if {[swelk::drc::unescape [swelk::drc::escape $text]] ne $text} { error "the list's escaping does not round-trip" }
+    # The committed list fails it; the list with Act.a's description as the run wrote it passes it.
+    set out [must_fail tclsh $drc_tests::gate $r swinv_1]
+    if {[string first "Act.a ran as \"[swelk::drc::escape $text]\"" $out] < 0} { error "failed, but not on Act.a: $out" }
+    set t [drccase::slurp [swelk::drc::list_file]]
+    set line "Act.a\tfeol/5_5_activ.drc\t[swelk::drc::escape [drc_tests::listed Act.a]]\n"
+    set g [drc_tests::gate_with_list [file join $d gate] [drccase::replace_once $t $line "Act.a\tfeol/5_5_activ.drc\t[swelk::drc::escape $text]\n"]]
+    gate tclsh $g $r swinv_1
+    set out [gate env LC_ALL=C LANG=C tclsh $g $r swinv_1]
+    must_fail env LC_ALL=C LANG=C tclsh $drc_tests::gate $r swinv_1
+    gate env LC_ALL=C LANG=C tclsh $drc_tests::gate [drc_tests::report swinv_1 swinv_1] swinv_1
+    puts "      escaped: [swelk::drc::escape $text]"
+}
+
 # The gate's other input, the list of the deck's categories: missing, garbled, empty.
 case "DRC gate: without its list of the deck's rule categories the gate fails" {
     set g [drc_tests::gate_with_list [swelk::test::work gate] -]
     set out [must_fail tclsh $g [drc_tests::report swinv_1 swinv_1] swinv_1]
     if {![string match "*no list of the deck's rule categories*" $out]} { error "failed for another reason: $out" }
 }
-case "DRC gate: a list of the deck's rule categories with a garbled line fails" {
-    set t [drccase::slurp [swelk::drc::list_file]]
-    set t [string map [list "\nGat.a\tfeol/5_8_gatpoly.drc\n" "\nGat.a feol/5_8_gatpoly.drc\n"] $t]
-    set g [drc_tests::gate_with_list [swelk::test::work gate] $t]
-    set out [must_fail tclsh $g [drc_tests::report swinv_1 swinv_1] swinv_1]
-    if {![string match "*not 'category<TAB>rule file': Gat.a feol*" $out]} { error "failed for another reason: $out" }
+# A line of the list garbled: the first two fields run together, the description column cut off,
+# emptied or badly escaped (a backslash before a letter that no escape uses, a lone one at the end).
+# Each: what, the list's text, its garbled text, what the gate must say (a part of its output).
+foreach {what from to expect} {
+    "the category and its rule file joined by a space"
+        "\nGat.a\tfeol/5_8_gatpoly.drc\t" "\nGat.a feol/5_8_gatpoly.drc\t"
+        ": not 'category<TAB>rule file<TAB>description': Gat.a feol/5_8_gatpoly.drc\t5.8. Gat.a"
+    "its description column cut off"
+        "\nAct.a\tfeol/5_5_activ.drc\t5.5. Act.a : Min. Activ width : 0.15 µm\n" "\nAct.a\tfeol/5_5_activ.drc\n"
+        ": not 'category<TAB>rule file<TAB>description': Act.a\tfeol/5_5_activ.drc\n"
+    "an empty description"
+        "\nAct.a\tfeol/5_5_activ.drc\t5.5. Act.a : Min. Activ width : 0.15 µm\n" "\nAct.a\tfeol/5_5_activ.drc\t\n"
+        ": not 'category<TAB>rule file<TAB>description': Act.a\tfeol/5_5_activ.drc\t\n"
+    "an unknown escape in a description"
+        "2.5 µm\\n                    and the parallel" "2.5 µm\\q                    and the parallel"
+        ": the description of TM2.bR: unknown escape '\\q'"
+    "a lone backslash ending a description"
+        "\tMin. NWell width = 0.62\n" "\tMin. NWell width = 0.62\\\n"
+        ": the description of NW.a: unknown escape '\\'"
+} {
+    case "DRC gate: a list of the deck's rule categories with $what fails" [list apply {{from to expect} {
+        set g [drc_tests::gate_with_list [swelk::test::work gate] [drccase::replace_once [drccase::slurp [swelk::drc::list_file]] $from $to]]
+        set out [must_fail tclsh $g [drc_tests::report swinv_1 swinv_1] swinv_1]
+        if {[string first $expect "$out\n"] < 0} { error "failed for another reason: $out" }
+        puts "      [join [drc_tests::fails $out] { | }]"
+    }} $from $to $expect]
+}
+# The list's side of a value: a list with Act.a's description at another value fails the real
+# report, which ran at the kit's.
+case "DRC gate: a list that describes Act.a at 0.1 µm fails the real report of swinv_1, naming Act.a with both texts" {
+    set t [drccase::replace_once [drccase::slurp [swelk::drc::list_file]] "Min. Activ width : 0.15 µm\n" "Min. Activ width : 0.1 µm\n"]
+    set out [must_fail tclsh [drc_tests::gate_with_list [swelk::test::work gate] $t] [drc_tests::report swinv_1 swinv_1] swinv_1]
+    if {[string first {swinv_1: Act.a ran as "5.5. Act.a : Min. Activ width : 0.15 µm", the list has "5.5. Act.a : Min. Activ width : 0.1 µm"} $out] < 0} {
+        error "failed, but not on Act.a's value: $out"
+    }
+    puts "      [lindex [drc_tests::fails $out] end]"
 }
 case "DRC gate: a list of the deck's rule categories that lists none fails" {
     set t [join [lsearch -all -inline [split [drccase::slurp [swelk::drc::list_file]] "\n"] "#*"] "\n"]
@@ -296,11 +427,7 @@ case "DRC case c-drc-feol: the same copy through run_drc.py with --no_feol added
     set d [swelk::test::work c-drc-feol]
     set gds [drc_tests::feol_case_gds $d]
     # The kit's runner itself, as scripts/drc/kit_drc.tcl calls it, with --no_feol added.
-    set run [file join $d drc_no_feol]; file mkdir [file join $run klayout_home]
-    set ::env(KLAYOUT_HOME) [file join $run klayout_home]
-    catch {exec $::env(PYTHON_EXE) [file join [swelk::drc::kitdir] run_drc.py] --path=$gds --topcell=swinv_1 \
-               --run_dir=$run --no_density --mp=1 --no_feol > [file join $run run_drc.out] 2>@1}
-    set lyrdb [file join $run swinv_1_feol_swinv_1_full.lyrdb]
+    set lyrdb [drc_tests::run_drc [file join [swelk::drc::kitdir] run_drc.py] $gds [file join $d drc_no_feol] --no_feol]
     set want [dict get [lindex [drc_tests::feol_case] 1] no_feol]
     if {[drc_tests::hits $lyrdb] ne $want} { error "violations [drc_tests::hits $lyrdb], not the case's $want" }
     # The categories it lacks are exactly the front-end rule files' ones.
@@ -316,5 +443,66 @@ case "DRC case c-drc-feol: the same copy through run_drc.py with --no_feol added
         if {$name eq "as_run" && ![string match "*swinv_1: 1 violations: Act.d x1*" $out]} { error "the gate does not name the run's one violation, Act.d: $out" }
         if {$name eq "no_items" && [string match "*violations*" $out]} { error "the copy without items still holds violations: $out" }
         puts "      $name: [string range $out 0 160]..."
+    }
+}
+
+# Case c-drc-feol through runs with rule Act.a loosened (0.15 to 0.10 um in the kit's rules JSON):
+# the run's report lists every category, and only Act.a's description tells the value that ran.
+case "DRC case c-drc-feol: a copy of the kit's DRC folder with Act.a loosened in its rules JSON lets the copy's 0.10 um Activ pass Act.a, and the gate fails the run on Act.a's description, with or without its violations" {
+    set d [swelk::test::work c-drc-feol-loose]
+    set gds [drc_tests::feol_case_gds $d]
+    # The kit's DRC folder copied whole; run_drc.py there reads the rules JSON beside it (the
+    # kit's sg13g2_pycell_lib JSON, which it prefers, is not beside the copy).
+    set kit [file join $d kit libs.tech klayout tech]
+    file mkdir $kit
+    file copy [swelk::drc::kitdir] [file join $kit drc]
+    set json [file join $kit drc rule_decks sg13g2_tech_default.json]
+    drc_tests::loosened_json $json $json
+    set lyrdb [drc_tests::run_drc [file join $kit drc run_drc.py] $gds [file join $d drc] {}]
+    set log [drccase::slurp [file join $d drc run_drc.out]]
+    if {[string first "Using DRC JSON file: [file normalize $json]" $log] < 0} { error "the run did not read the loosened rules JSON [file normalize $json]" }
+    set want [dict get [lindex [drc_tests::feol_case] 1] loose_act_a]
+    if {[drc_tests::hits $lyrdb] ne $want} { error "violations [drc_tests::hits $lyrdb], not the case's $want" }
+    drccase::exact_categories_only $lyrdb
+    set ran "5.5. Act.a : Min. Activ width : 0.1 µm"
+    if {[drc_tests::described $lyrdb Act.a] ne $ran} { error "Act.a ran as '[drc_tests::described $lyrdb Act.a]', not '$ran'" }
+    foreach {name r} [list as_run $lyrdb no_items [drccase::without_items $lyrdb [file join $d no_items.lyrdb]]] {
+        set out [must_fail tclsh $drc_tests::gate $r swinv_1]
+        if {[string first "swinv_1: the deck ran with other rule values or another deck: 1 of its [llength [swelk::drc::categories]] rule categories described otherwise than the list (feol 1): Act.a\n" "$out\n"] < 0
+            || [string first "swinv_1: Act.a ran as \"$ran\", the list has \"[drc_tests::listed Act.a]\"" $out] < 0} {
+            error "$name: the gate does not fail on Act.a's description alone: $out"
+        }
+        if {[string match "*did not run whole*" $out]} { error "$name: the run left rules out: $out" }
+        if {$name eq "no_items" && [string match "*violations*" $out]} { error "the copy without items still holds violations: $out" }
+        puts "      $name: [join [drc_tests::fails $out] { | }]"
+    }
+}
+
+# run_drc.py --drc_json is the kit's option for a rules JSON of other values. The deck reads it
+# under the kit's own rules JSON (ihp-sg13g2.drc, get_drc_values: tech_rules.merge(default_rules),
+# where the kit's values win), so a value that the kit's JSON holds stays the kit's. Whatever the
+# kit does with it, the report tells it and the gate follows: Act.a described and checked at the
+# kit's 0.15 um (violations as the full run's, the gate passing the copy without them), or at
+# 0.10 um (violations as the loosened run's, the gate failing on Act.a's description).
+case "DRC case c-drc-feol: run_drc.py --drc_json with Act.a loosened: the gate follows the value that the report says ran" {
+    set d [swelk::test::work c-drc-feol-json]
+    set gds [drc_tests::feol_case_gds $d]
+    set json [drc_tests::loosened_json [file join [swelk::drc::kitdir] rule_decks sg13g2_tech_default.json] [file join $d loose.json]]
+    set lyrdb [drc_tests::run_drc [file join [swelk::drc::kitdir] run_drc.py] $gds [file join $d drc] [list --drc_json=$json]]
+    set log [drccase::slurp [file join $d drc run_drc.out]]
+    if {[string first "Loaded TECH DRC rules values from [file normalize $json]" $log] < 0} { error "the run did not read --drc_json $json" }
+    drccase::exact_categories_only $lyrdb
+    set ran [drc_tests::described $lyrdb Act.a]
+    set clean [drccase::without_items $lyrdb [file join $d no_items.lyrdb]]
+    set cases [lindex [drc_tests::feol_case] 1]
+    if {$ran eq [drc_tests::listed Act.a]} {
+        if {[drc_tests::hits $lyrdb] ne [dict get $cases full]} { error "Act.a described at the kit's value, but violations [drc_tests::hits $lyrdb], not the full run's [dict get $cases full]" }
+        set out [gate tclsh $drc_tests::gate $clean swinv_1]
+        puts "      the kit's value held: Act.a ran as \"$ran\", violations [drc_tests::hits $lyrdb] as the full run's; without them: $out"
+    } else {
+        if {[drc_tests::hits $lyrdb] ne [dict get $cases loose_act_a]} { error "Act.a described as '$ran', but violations [drc_tests::hits $lyrdb], not the loosened run's [dict get $cases loose_act_a]" }
+        set out [must_fail tclsh $drc_tests::gate $clean swinv_1]
+        if {[string first "Act.a ran as \"$ran\"" $out] < 0} { error "the gate does not fail on Act.a's description: $out" }
+        puts "      --drc_json applied: [join [drc_tests::fails $out] { | }]"
     }
 }

@@ -72,7 +72,7 @@ namespace eval block_tests {
 case "Block: routed rowcells, kit DRC (run_drc.py --no_density) has zero errors, the deck run whole" {
     gate tclsh [block_tests::S drc/gate.tcl] [block_tests::lyrdb] $block_tests::block
 }
-case "Block: the DRC report lists exactly the deck's committed rule categories, data-dependent ones aside" {
+case "Block: the DRC report lists exactly the deck's committed rule categories, each described as the list does (the rule values that ran), data-dependent ones aside" {
     puts "      [drccase::exact_categories [block_tests::lyrdb]] categories"
 }
 case "Block: routed rowcells, kit LVS (deep) matches the routed netlist" {

@@ -183,6 +183,15 @@ case "DRC gate: the block's lyrdb without one front-end rule category (Gat.a) fa
     set out [gate_tests::drc [drccase::without_categories $gate_tests::lyrdb [file join $gate_tests::T no_gat_a.lyrdb] Gat.a] rowcells]
     if {![regexp {(?n)did not run whole: 1 of its \d+ rule categories missing \(feol 1\): Gat\.a$} $out]} { error "not failed on Gat.a alone: $out" }
 }
+case "DRC gate: the block's lyrdb with Act.a described at 0.1 µm (a rule value other than the kit's) fails, naming it with both texts" {
+    set r [file join $gate_tests::T act_a_0.1.lyrdb]
+    exec $::env(PYTHON_EXE) [file join $gate_tests::R tests cases drc lyrdb_describe.py] $gate_tests::lyrdb $r Act.a "5.5. Act.a : Min. Activ width : 0.1 µm" 2>@1
+    set out [gate_tests::drc $r rowcells]
+    if {![regexp {(?n)^DRC FAIL: rowcells: the deck ran with other rule values or another deck: 1 of its \d+ rule categories described otherwise than the list \(feol 1\): Act\.a$} $out]
+        || [string first {rowcells: Act.a ran as "5.5. Act.a : Min. Activ width : 0.1 µm", the list has "5.5. Act.a : Min. Activ width : 0.15 µm"} $out] < 0} {
+        error "not failed on Act.a's description alone: $out"
+    }
+}
 # The front-end fault of tests/patches/drc_feol_gat_d_cut.patch in every swinv_1 of the routed
 # block: the block's merged GDS with cell swinv_1's content replaced by the damaged one's, through
 # the block's DRC run (scripts/block/drc.tcl, two cores).

@@ -201,14 +201,24 @@ run folders.
 - DRC: the kit's `run_drc.py --no_density` on each cell and on an array in which every ordered pair
   of cells stands side by side, with flipped rows above and below sharing the rails; the verdict
   is read from the report (lyrdb) with KLayout's reader (scripts/drc/gate.tcl, for the block too):
-  zero violations, and every rule category of the deck as it runs here. KLayout lists a category
-  whenever its rule runs, violated or not, so the gate holds each report to the committed list
-  scripts/drc/deck_categories.tsv (862 categories with the kit's rule file of each, made from
-  swinv_1's run by `make drc-categories`) and fails a report that lacks any, naming them: a run
-  with `--no_feol` lists 812 and fails on the 50 front-end ones (case c-drc-feol). Tests hold the
-  list to the kit (every category its rule files of this run write by name is listed, but for two
-  that a rule writes only for some layouts, Seal.l and MIM.gR; the kit's deck is the one the list
-  was made from) and each built report to exactly the list. A front-end cut (swinv_1's NMOS 5 nm
+  zero violations, and every rule category of the deck as it runs here, with the rule values of
+  the kit. KLayout lists a category whenever its rule runs, violated or not, and the kit's rule
+  files write each rule's value into its category's description ("5.5. Act.a : Min. Activ width :
+  0.15 µm"), so the gate holds each report to the committed list scripts/drc/deck_categories.tsv
+  (862 categories, each with the kit's rule file that writes it and its description as the full
+  run wrote it, in UTF-8 with tabs, newlines and backslashes escaped; made from swinv_1's run by
+  `make drc-categories`). It fails a report that lacks a category, naming them: a run with
+  `--no_feol` lists 812 and fails on the 50 front-end ones (case c-drc-feol); and a report that
+  describes one otherwise, naming them and showing both texts: a run of a copy of the kit's DRC
+  folder with Act.a loosened to 0.10 um in its rules JSON lets case c-drc-feol's 0.10 um Activ
+  through and fails on Act.a's description. `run_drc.py --drc_json` with the same loosened JSON
+  changes nothing here (the deck lets the kit's own rules JSON win over it), and the test of it
+  holds the gate to what the report says ran. Tests hold the list to the kit (every category its
+  rule files of this run write by name is listed, but for two that a rule writes only for some
+  layouts, Seal.l and MIM.gR; every rules-JSON value those files read is in a listed description,
+  but for two named in tests/cases/drc/unrecorded_rule_values.tsv, Gat.g's bend length and
+  MIM.gR's value; the kit's deck is the one the list was made from) and each built report, the
+  block's too, to exactly the list, descriptions included. A front-end cut (swinv_1's NMOS 5 nm
   past rules Gat.d and Cnt.e, tests/patches/drc_feol_gat_d_cut.patch) is caught alone, in the
   array and in the routed block.
 - LVS: the kit's `run_lvs.py` against the hand-written schematic, judged from its log, plus a check
