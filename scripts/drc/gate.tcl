@@ -1,38 +1,68 @@
-# The DRC gate (Swelk specification §6.1, limit §10: zero errors from run_drc.py --no_density).
+# The DRC gate, for a cell, the abutment array and the block (Swelk specification §6.1 and §7;
+# limit §10: zero errors from run_drc.py --no_density).
 #   tclsh scripts/drc/gate.tcl REPORT.lyrdb TOPCELL
 # Reads the report with KLayout's own reader (scripts/drc/lyrdb.py). Passes (exit 0) only when the
-# report can be read, names TOPCELL, lists the rule deck's categories (so that the deck ran) and
-# holds zero violations. Anything else exits 1 with the reason.
+# report can be read, names TOPCELL, lists every rule category of the deck as §6.1 runs it (the
+# committed list deck_categories.tsv, beside this file: a category is in the report when its rule
+# ran, so a missing one is a rule that did not run), describes each exactly as the list does (the
+# kit's rule files write the rule's value into the description, "5.5. Act.a : Min. Activ width :
+# 0.15 µm", so another text is a run with other rule values, e.g. through run_drc.py --drc_json or
+# an edited rules JSON, or another deck) and holds zero violations. Anything else exits 1 with
+# the reasons, one "DRC FAIL:" line each (for other descriptions, the categories, then both texts
+# of the first five, escaped as the list holds them).
 set here [file dirname [file normalize [info script]]]
+if {[llength $argv] != 2} { puts stderr "usage: gate.tcl REPORT.lyrdb TOPCELL"; exit 1 }
 lassign $argv report top
-if {$top eq ""} { puts stderr "usage: drc_gate.tcl REPORT.lyrdb TOPCELL"; exit 1 }
-proc fail {msg} { puts "DRC FAIL: $msg"; exit 1 }
-if {![file exists $report]} { fail "no report $report" }
-if {[catch {exec $env(PYTHON_EXE) [file join $here lyrdb.py] $report 2>@1} out]} {
-    fail "report unreadable: $out"
+proc fail {msgs} { foreach m $msgs { puts "DRC FAIL: $m" }; exit 1 }
+if {[catch {
+    source [file join $here deck.tcl]
+    set deck [swelk::drc::categories]
+    set r [swelk::drc::report $report]
+} err]} { fail [list $err] }
+if {[dict get $r top] ne $top} { fail [list "report is for cell '[dict get $r top]', not '$top'"] }
+
+# NAMES, categories of the list, counted by deck part and named (the first 60):
+# "(feol 1, beol 2): Act.a, M1.a, M1.b".
+proc by_part {deck names} {
+    set byfolder [dict create]
+    foreach row $deck { if {[lindex $row 0] in $names} { dict incr byfolder [swelk::drc::folder [lindex $row 1]] } }
+    set shown [join [lrange $names 0 59] {, }]
+    if {[llength $names] > 60} { append shown ", ... ([llength $names] in all)" }
+    return "([join [lmap {f n} $byfolder { format "%s %d" $f $n }] {, }]): $shown"
 }
-set got [dict create]
-set rules {}
-foreach line [split $out "\n"] {
-    set key [lindex $line 0]
-    switch -- $key {
-        top - categories - items { dict set got $key [lindex $line 1] }
-        item { lappend rules [lindex $line 1] }
-        default { fail "unparsed line from the report reader: $line" }
+
+set fails {}
+# Every listed category; and the description of each that ran, as the list holds it: the kit's
+# rule files write each rule's value into it, so another text is a run with other rule values (a
+# rules JSON of other values, an edited deck) or another deck.
+set missing {}
+set differ {}
+foreach row $deck {
+    lassign $row name part want
+    if {![dict exists $r descriptions $name]} {
+        lappend missing $name
+    } elseif {[dict get $r descriptions $name] ne $want} {
+        lappend differ $name
     }
 }
-foreach k {top categories items} {
-    if {![dict exists $got $k]} { fail "the report reader gave no '$k'" }
+if {[llength $missing]} {
+    lappend fails "$top: the deck did not run whole: [llength $missing] of its [llength $deck] rule categories\
+        missing [by_part $deck $missing]"
 }
-if {[dict get $got top] ne $top} { fail "report is for cell '[dict get $got top]', not '$top'" }
-# The kit's deck reports on several hundred rule categories; far fewer means it did not run whole.
-if {[dict get $got categories] < 100} { fail "report lists only [dict get $got categories] rule categories" }
-set n [dict get $got items]
-if {![string is integer -strict $n]} { fail "violation count '$n' is not a number" }
-if {$n != [llength $rules]} { fail "report says $n violations but lists [llength $rules]" }
-if {$n > 0} {
+if {[llength $differ]} {
+    lappend fails "$top: the deck ran with other rule values or another deck: [llength $differ] of its\
+        [llength $deck] rule categories described otherwise than the list [by_part $deck $differ]"
+    foreach name [lrange $differ 0 4] {
+        set want [lindex [lsearch -inline -exact -index 0 $deck $name] 2]
+        lappend fails "$top: $name ran as \"[swelk::drc::escape [dict get $r descriptions $name]]\",\
+            the list has \"[swelk::drc::escape $want]\""
+    }
+}
+set items [dict get $r items]
+if {[llength $items]} {
     set by [dict create]
-    foreach r $rules { dict incr by $r }
-    fail "$top: $n violations: [join [lmap {r c} $by {format "%s x%d" $r $c}] {, }]"
+    foreach it $items { dict incr by [lindex $it 0] }
+    lappend fails "$top: [llength $items] violations: [join [lmap {c n} $by { format "%s x%d" $c $n }] {, }]"
 }
-puts "DRC PASS: $top: 0 violations ([dict get $got categories] rule categories)"
+if {[llength $fails]} { fail $fails }
+puts "DRC PASS: $top: 0 violations, all [llength $deck] rule categories of the deck, each with its listed description (rule values)"

@@ -200,7 +200,27 @@ run folders.
 ## Sign-off, as the tests run it
 - DRC: the kit's `run_drc.py --no_density` on each cell and on an array in which every ordered pair
   of cells stands side by side, with flipped rows above and below sharing the rails; the verdict
-  is read from the report (lyrdb) with KLayout's reader.
+  is read from the report (lyrdb) with KLayout's reader (scripts/drc/gate.tcl, for the block too):
+  zero violations, and every rule category of the deck as it runs here, with the rule values of
+  the kit. KLayout lists a category whenever its rule runs, violated or not, and the kit's rule
+  files write each rule's value into its category's description ("5.5. Act.a : Min. Activ width :
+  0.15 µm"), so the gate holds each report to the committed list scripts/drc/deck_categories.tsv
+  (862 categories, each with the kit's rule file that writes it and its description as the full
+  run wrote it, in UTF-8 with tabs, newlines and backslashes escaped; made from swinv_1's run by
+  `make drc-categories`). It fails a report that lacks a category, naming them: a run with
+  `--no_feol` lists 812 and fails on the 50 front-end ones (case c-drc-feol); and a report that
+  describes one otherwise, naming them and showing both texts: a run of a copy of the kit's DRC
+  folder with Act.a loosened to 0.10 um in its rules JSON lets case c-drc-feol's 0.10 um Activ
+  through and fails on Act.a's description. `run_drc.py --drc_json` with the same loosened JSON
+  changes nothing here (the deck lets the kit's own rules JSON win over it), and the test of it
+  holds the gate to what the report says ran. Tests hold the list to the kit (every category its
+  rule files of this run write by name is listed, but for two that a rule writes only for some
+  layouts, Seal.l and MIM.gR; every rules-JSON value those files read is in a listed description,
+  but for two named in tests/cases/drc/unrecorded_rule_values.tsv, Gat.g's bend length and
+  MIM.gR's value; the kit's deck is the one the list was made from) and each built report, the
+  block's too, to exactly the list, descriptions included. A front-end cut (swinv_1's NMOS 5 nm
+  past rules Gat.d and Cnt.e, tests/patches/drc_feol_gat_d_cut.patch) is caught alone, in the
+  array and in the routed block.
 - LVS: the kit's `run_lvs.py` against the hand-written schematic, judged from its log, plus a check
   that the schematic's `.subckt` pin order equals the layout's port order (both the deck and Netgen
   match pins by name). The kit's deck extracts no circuit from a cell without devices and Netgen
@@ -340,7 +360,7 @@ clock_tree_synthesis and their helpers, and the flow's logs for both commands ru
   their LEF sizes over its rows give the same figure. The gate (scripts/block/util_gate.tcl) asks
   for at least 60 %. CORE_UTILIZATION is 30 because the floorplan sizes the core from the
   synthesized netlist (450 um2), before the tap cells, the port buffers and repair add 387 um2.
-- Gates: the kit's DRC, 0 errors; LVS, the netlists match (the LVS netlist is write_cdl's, with the
+- Gates: the kit's DRC, 0 errors and every rule category of the deck (the cells' gate); LVS, the netlists match (the LVS netlist is write_cdl's, with the
   fill and tap cells, on the cells' hand-written CDL, swtie's included); OpenSTA with the routed
   SPEF, worst slack at typ 0.539 ns setup and 1.160 ns hold, at slow 0.173 ns setup and 1.406 ns
   hold, and no max transition, max capacitance or max fanout broken at either corner. The flow
