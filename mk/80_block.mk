@@ -18,7 +18,7 @@ BLOCK_SRC    := $(BLOCK_CONFIG) $(ROOT)/blocks/$(BLOCK)/$(BLOCK).v $(ROOT)/block
                 $(wildcard $(ROOT)/platform/swelk/*) $(ROOT)/tech/template.tsv $(ROOT)/tech/corners.tsv \
                 $(ROOT)/lef/swelk.lef $(wildcard $(ROOT)/liberty/*.lib) $(GDS)
 
-.PHONY: block block-flow block-drc block-lvs block-sta block-util
+.PHONY: block block-flow block-drc block-lvs block-sta block-util block-figures
 block: $(BLOCK_DIR)/drc.pass $(BLOCK_DIR)/lvs.pass $(BLOCK_DIR)/sta.pass $(BLOCK_DIR)/util.pass
 
 $(BLOCK_DIR)/platform/swelk_tech.lef: $(ROOT)/scripts/block/platform.tcl $(ROOT)/tech/template.tsv
@@ -71,3 +71,9 @@ $(BLOCK_DIR)/util.pass: $(BLOCK_DIR)/flow.done $(ROOT)/scripts/block/util_gate.t
 	@rm -f $@
 	tclsh $(ROOT)/scripts/block/util_gate.tcl $(BLOCK_WORK)/logs/swelk/$(BLOCK)/base/6_report.json
 	touch $@
+
+# The block's figures: the table of the README's section on the block, printed from this build's
+# outputs (make block first; a missing output is an error, and nothing is rebuilt here).
+# tests/5_block/60_readme.tcl holds the README's table to them.
+block-figures:
+	@tclsh $(ROOT)/scripts/block/figures.tcl $(BLOCK_DIR) $(BLOCK)

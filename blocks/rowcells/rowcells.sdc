@@ -1,5 +1,6 @@
 # rowcells constraints: the Swelk specification's §7 values, one SDC for every corner.
-# clk is the clock port: it clocks the swtspcn_1 latches (p0, p2 on clk, p1, p3 on its inverse).
+# clk is the clock port: it clocks the swtspcn_1 latches (p0 and p2 on clk, p1 on its inverse clkb,
+# made by the swinv_1 ci).
 create_clock -name clk -period 2.0 [get_ports clk]
 set_clock_uncertainty -setup 0.05 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

@@ -13,8 +13,9 @@
 //    latches open at once; each latch's B input is the port en. The chain ends on a latch of clk,
 //    which launches q on clk's rise (a latch of clkb would launch it 1 ns later, on clk's fall, and
 //    leave too little of the cycle before the output delay: -0.48 ns of setup slack at slow in a
-//    run with four latches). OpenROAD's clock_tree_synthesis builds the tree of clk with
-//    swbuf_4;
+//    run of the four-latch chain, p3 on clkb ending it, the netlist of commits cb6c1d3 to 8593b7a,
+//    with the Liberty of that time). OpenROAD's clock_tree_synthesis builds the tree of clk with
+//    swbuf_4 (the README's section on the block gives its figures);
 //  - swtap (tap cells) and the fill cells are the flow's (platform/swelk).
 // Every instance reaches an output port: the floorplan step removes logic that reaches none.
 module rowcells (clk, d, en, in, q, out, zero, one);

@@ -63,8 +63,9 @@ foreach c $corners {
   if { $spef ne "" } { read_spef -corner $c $spef }
 }
 
-# Drivers without parasitics. An output pin that is connected to no net (a swtie's unused HI or LO)
-# drives no wire and has none to annotate: it is listed in the report's comments and not counted.
+# Drivers without parasitics. An output pin that is connected to no net (a swtie's unused HI or LO,
+# the clock tree's dummy load) drives no wire and has none to annotate: it is listed in the report's
+# comments and not counted.
 # Every other unannotated or partially annotated driver is counted.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated

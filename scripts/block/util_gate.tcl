@@ -1,12 +1,14 @@
 # Utilisation gate of the routed block (the issue's part "The block uses them": a core utilisation of
-# at least 60 %, the density at which a 400-inverter block on this platform routed clean).
+# at least 60 %).
 #   tclsh scripts/block/util_gate.tcl METRICS
 # METRICS is the flow's final metrics file (OpenROAD-flow-scripts' 6_report.json, written by its
 # final report from the routed design). Read from it: finish__design__instance__utilization (the
 # standard cells' area, tap cells included and fill cells left out, over the core area),
 # finish__design__instance__area and finish__design__core__area. Passes only when the file parses as
 # JSON, the three are numbers, the utilisation equals area / core area (to 1e-4 of it) and it is at
-# least 0.60. Prints the figure; exits 1 with the reason otherwise.
+# least 0.60. Prints the figure; exits 1 with the reason otherwise. The report states
+# finish__design__instance__area twice, first with the fill cells and then without; the JSON reader
+# keeps the last, which the check of area / core area holds to the utilisation.
 package require json
 
 proc fail {msg} { puts "UTIL FAIL: $msg"; exit 1 }

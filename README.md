@@ -240,7 +240,9 @@ run folders.
 - The block (blocks/rowcells, section below): every row cell, placed, repaired and routed by
   OpenROAD-flow-scripts on the project's platform (platform/swelk); the merged GDS through the
   kit's DRC and LVS; OpenSTA at typ and slow with the §7 constraints and derates; the core
-  utilisation from the flow's report.
+  utilisation from the flow's report. The block's figures in its section's table are held to the
+  build (tests/5_block/60_readme.tcl), and its worst slacks to an independent OpenSTA run
+  (tests/5_block/70_sta_check.tcl).
 - The faults of §9 that apply to these cells are damaged copies made by the tests (patches in
   tests/patches/, each saying in its first lines that it is a deliberate test bug). swbuf_4's inner
   node n1 cut between its stages is caught by its LVS and, on its own extracted copy, by the
@@ -290,17 +292,73 @@ drain back to qi, in a copy of the layout source; the copy is drawn and extracte
 blocks/rowcells/rowcells.v is a structural netlist that, once through the flow, holds every row cell
 of the list; every instance reaches an output port (the flow's floorplan step removes logic that
 reaches none). `make block` runs OpenROAD-flow-scripts on it (mk/80_block.mk, 2 cores, seed 42),
-then the gates. Figures of this section: `make -j3` from an empty build/ and `tclsh tests/run.tcl
--j 3`, on commit 8b07a25.
+then the gates. As written, the netlist holds:
+- swinv_1: a chain c0-c3 from port in to net hub; the loads of hub, l0-l11; k0 and k1, whose inputs
+  are the constants 1'b1 and 1'b0 and whose outputs are the ports zero and one; ci, which inverts
+  clk into clkb.
+- swinv_4: d0-d11, each from an l<i> to out[i].
+- swtspcn_1: a two-phase chain of latches from port d to port q, p0 and p2 on clk and p1 on clkb,
+  so that no data races through two latches open at once; each latch's B input is port en. The
+  chain ends on a latch of clk, which launches q on clk's rise.
 
-| cell | routed | where from |
+The flow adds the rest: swbuf_4 as port buffers, the repair's buffers and the clock tree's
+buffers; swtie for the constants; swinv_1 as the clock tree's dummy loads; swtap from the tap cell
+step (platform/swelk/tapcell.tcl: both ends of every row and every SWELK_TAP_DISTANCE along it);
+the fill cells from the fill step.
+
+### The block's figures
+Every figure of the block that the build reproduces is in this one table; the text around it
+gives no other figure of the build (its numbers are the written netlist's, the specification's,
+the gates' limits, and run times named with their run). `make block-figures` prints the table from
+the build's outputs (scripts/block/figures.tcl; under `$BUILD/block`: the routed DEF in
+orfs/results/swelk/rowcells/base/, the flow's logs and its final report 6_report.json in
+orfs/logs/swelk/rowcells/base/, the sign-off STA report sta.rpt, drc/ and lvs/), in this form and
+order; after a change of the block, the printed table replaces this one. tests/5_block/60_readme.tcl
+holds every row to the build it runs on, to the character (`tclsh scripts/block/figures.tcl -check
+README.md build/block rowcells` lists the rows that differ). The values below: `make block` at
+commit 1b51b4a, then `tclsh scripts/block/figures.tcl build/block rowcells`; the commit that
+brought this table changed only comments in the block's sources. The slacks are also checked by an
+independent OpenSTA run (below, "Independent check of the slacks").
+
+| figure | value | from |
 |---|---|---|
-| swinv_1 | 18 | written: a chain c0-c3 from port in to net hub, the 12 loads of hub (l0-l11), k0 and k1 |
-| swinv_4 | 12 | written: d0-d11, each from an l<i> to out[i] |
-| swbuf_4 | 14 | the flow: 13 port buffers (in and out[0]-out[11]) and 1 from the repair of hub |
-| swtie | 2 | the flow: k0's input (1'b1 as written) on a HI, k1's (1'b0) on a LO |
-| swtap | 18 | the flow's tap cell step (platform/swelk/tapcell.tcl) |
-| swfill_1, swfill_2, swfill_4 | 14, 12, 37 | the flow's fill step |
+| routed instances of swinv_1 | 20 | 6_final.def |
+| routed instances of swinv_4 | 12 | 6_final.def |
+| routed instances of swbuf_4 | 20 | 6_final.def |
+| routed instances of swtie | 2 | 6_final.def |
+| routed instances of swtspcn_1 | 3 | 6_final.def |
+| routed instances of swtap | 26 | 6_final.def |
+| routed instances of swfill_1 | 22 | 6_final.def |
+| routed instances of swfill_2 | 14 | 6_final.def |
+| routed instances of swfill_4 | 43 | 6_final.def |
+| clock nets found by CTS | 1 | 4_1_cts.log CTS-0008 |
+| sinks of clock net clk | 3 | 4_1_cts.log CTS-0010 |
+| clock buffers created by CTS | 3 | 4_1_cts.log CTS-0018 |
+| input port buffers | 3 | 3_3_place_gp.log RSZ-0027 |
+| output port buffers | 13 | 3_3_place_gp.log RSZ-0028 |
+| fanout violations found by the resizer in placement | 1 | 3_3_place_gp.log RSZ-0035 |
+| buffers inserted by the resizer in placement | 2 | 3_3_place_gp.log RSZ-0038 |
+| cells resized by the resize step's repair_design | 0 | 3_4_place_resized.log final row |
+| buffers inserted by the resize step's repair_design | 0 | 3_4_place_resized.log final row |
+| tie cells inserted by repair_tie_fanout | 2 | 2_1_floorplan.log RSZ-0042 |
+| core utilisation | 68.82 % | 6_report.json finish__design__instance__utilization |
+| instance area (tap cells in, fill cells out) | 1185.41 um2 | 6_report.json finish__design__instance__area |
+| core area | 1722.47 um2 | 6_report.json finish__design__core__area |
+| worst setup slack, typ | 0.000 ns | sta.rpt |
+| worst hold slack, typ | 0.140 ns | sta.rpt |
+| worst setup slack, slow | 0.000 ns | sta.rpt |
+| worst hold slack, slow | 0.031 ns | sta.rpt |
+| max transition violations, typ | 0 | sta.rpt |
+| max transition violations, slow | 0 | sta.rpt |
+| max capacitance violations, typ | 0 | sta.rpt |
+| max capacitance violations, slow | 0 | sta.rpt |
+| max fanout violations (OpenSTA), typ | 0 | sta.rpt |
+| max fanout violations (OpenSTA), slow | 0 | sta.rpt |
+| nets over the max fanout (load pins counted), typ | 0 | sta.rpt |
+| nets over the max fanout (load pins counted), slow | 0 | sta.rpt |
+| drivers without parasitics | 0 unannotated, 0 partial | sta.rpt |
+| DRC violations (run_drc.py --no_density) | 0 | drc lyrdb, drc_gate.tcl |
+| LVS (run_lvs.py, deep) | match | lvs/6_final.log, lvs_gate.tcl |
 
 How the flow's steps run, each OpenROAD's or Yosys's own (no stand-in: tests/5_block/50_flow.tcl
 checks the platform and the block folders for a procedure, rename or alias of repair_design,
@@ -308,48 +366,73 @@ clock_tree_synthesis and their helpers, and the flow's logs for both commands ru
 - Synthesis: the flow's Yosys script reads the netlist with the Liberty cells as boxes, so the
   written instances stay and ABC has nothing to map; hilomap turns the constants into swtie outputs
   (TIEHI_CELL_AND_PORT swtie HI, TIELO_CELL_AND_PORT swtie LO), and the floorplan step's
-  repair_tie_fanout gives each load a swtie of its own (RSZ-0042). A netlist that skips synthesis
-  (SYNTH_NETLIST_FILES, as invchain did) would keep its constants: OpenROAD links them to nets of
-  its own (one_ and zero_, typed power and ground) that no tie cell drives, where §4 asks for the
-  constants through swtie's gates and no gate tied to a rail.
+  repair_tie_fanout gives each load a swtie of its own (RSZ-0042; tests/5_block/50_flow.tcl checks
+  that k0/A is driven by a swtie HI and k1/A by a swtie LO in the routed netlist). A netlist that
+  skips synthesis (SYNTH_NETLIST_FILES, as an earlier block, invchain, did) would keep its
+  constants: OpenROAD links them to nets of its own (one_ and zero_, typed power and ground) that no
+  tie cell drives, where §4 asks for the constants through swtie's gates and no gate tied to a rail.
 - Repair: as written, net hub (c3/Y) has 12 loads, past §7's max fanout of 8: OpenSTA on the written
-  netlist reports it at typ and slow. The flow's resizer finds it during timing-driven global
-  placement ("[INFO RSZ-0035] Found 1 fanout violations.", "[INFO RSZ-0038] Inserted 2 buffers in 1
-  nets."; its rebuffering keeps one): hub drives 4 of the inverters and a swbuf_4 the other 8. The
-  resize step's repair_design then finds nothing left, and no cell was resized (at typ no slew,
-  capacitance or setup violation was left for sizing to fix). Port buffering puts a swbuf_4 on
-  in and on each out[i] (zero and one carry constants and get none). swbuf_4 is the buffer of
-  synthesis, repair, port buffering and CTS (MIN_BUF_CELL_AND_PORTS, CTS_BUF_LIST).
-- CTS: OpenROAD's clock_tree_synthesis, unchanged and with no hook, with swbuf_4. On a Liberty
-  without a slew limit it stopped at once: "[INFO CTS-0049] Characterization buffer is swbuf_4."
-  then "[ERROR CTS-0107] No max slew found for cell swbuf_4." (its buffer characterization takes
-  the limit from the Liberty's default_max_transition or the buffer's max_transition). The Swelk
-  Liberty files now state default_max_transition, 1.263 ns: the greatest slew that §2 asks every
-  table to cover and the output transition at which max_capacitance is set (the project's Liberty
-  checker holds it to that). The step then runs through: "[WARNING CTS-0083] No clock nets
-  have been found.", "[INFO CTS-0008] TritonCTS found 0 clock nets.", "[WARNING CTS-0082] No valid
-  clock nets in the design." The clock is virtual until a latch gives it sinks, so no tree is
-  built yet. (Without a buffer in the library the same step stopped with RSZ-0110.)
-- Flow settings: the block's config keeps only SKIP_ANTENNA_REPAIR (the library has no antenna
-  diode cell). The settings that stood in for a missing buffer or tie cell are gone
-  (SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS,
-  REMOVE_ABC_BUFFERS, the synthesis skip, and timing- and routability-driven placement turned off),
-  so those steps run with the flow's defaults.
-- Core utilisation: 65.04 %, 837.04 um2 of cells (tap cells included, fill cells left out) over
-  1287.01 um2 of core, from the flow's final metrics (6_report.json); the routed DEF's cells by
-  their LEF sizes over its rows give the same figure. The gate (scripts/block/util_gate.tcl) asks
-  for at least 60 %. CORE_UTILIZATION is 30 because the floorplan sizes the core from the
-  synthesized netlist (450 um2), before the tap cells, the port buffers and repair add 387 um2.
-- Gates: the kit's DRC, 0 errors; LVS, the netlists match (the LVS netlist is write_cdl's, with the
-  fill and tap cells, on the cells' hand-written CDL, swtie's included); OpenSTA with the routed
-  SPEF, worst slack at typ 0.539 ns setup and 1.160 ns hold, at slow 0.173 ns setup and 1.406 ns
-  hold, and no max transition, max capacitance or max fanout broken at either corner. The flow
-  times the block at typ only; slow is judged at sign-off. A swtie output that drives nothing is on
-  no net and has no parasitics: the STA report lists those (k0_2/LO, k1_1/HI) and counts every
-  other driver without parasitics against the gate.
-- Time: the flow 39 s, the kit's DRC 54 s, LVS 6 s (2 cores each, beside the characterization in
-  the same `make -j3`, which took 4 min 19 s in all); the 98 cases of tests/5_block 7 s wall on 3
-  jobs.
+  netlist reports it at typ and slow (tests/5_block/50_flow.tcl). The flow's resizer finds it during
+  timing-driven global placement (RSZ-0035, RSZ-0038) and the placer's rebuffering then takes out
+  the buffers it finds needless: in the routed netlist hub drives some of the inverters and a
+  swbuf_4 the rest, and no net has more than 8 loads (the same test counts them). swbuf_4's routed
+  instances beyond the port and clock buffers are the repair's. The resize step's repair_design then
+  repairs what is left (the cells it resized and the buffers it inserted are in the table). Port
+  buffering (RSZ-0027, RSZ-0028) puts a swbuf_4 on every input but the clock (d, en, in) and on
+  every output but zero and one, which carry constants. swbuf_4 is the buffer of synthesis, repair,
+  port buffering and CTS (MIN_BUF_CELL_AND_PORTS, CTS_BUF_LIST).
+- CTS: OpenROAD's clock_tree_synthesis, unchanged and with no hook, with swbuf_4 as its root, sink
+  and characterization buffer (CTS-0050, CTS-0051, CTS-0049). The sinks of clock net clk (CTS-0010)
+  are p0's and p2's CLK and the input of ci; ci's output clkb, p1's clock, is a net of one sink,
+  which CTS skips (CTS-0041). TritonCTS builds an H-tree of swbuf_4 (instances clkbuf_*: a root
+  buffer and its leaf buffers) and adds a dummy load, a swinv_1 (clkload<n>) whose output is on no
+  net, to balance the leaves; it renames ci on the way (ci_<n>). After CTS the flow runs
+  repair_timing, and again after global routing. CTS characterizes its buffer with the Liberty's
+  slew limit: on a Liberty without one, an earlier build stopped at once ("[INFO CTS-0049]
+  Characterization buffer is swbuf_4." then "[ERROR CTS-0107] No max slew found for cell swbuf_4.").
+  The Swelk Liberty files state default_max_transition: the greatest slew that §2 asks every table
+  to cover and the output transition at which max_capacitance is set (the project's Liberty checker
+  holds it to that).
+- Flow settings: the block's config keeps SKIP_ANTENNA_REPAIR as its only skip (the library has no
+  antenna diode cell), beside its floorplan and placement figures. The settings that stood in for a
+  missing buffer or tie cell are gone (SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR,
+  SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS, REMOVE_ABC_BUFFERS, the synthesis skip, and timing- and
+  routability-driven placement turned off), so those steps run with the flow's defaults.
+- Core utilisation: the flow's final report (6_report.json): the standard cells' area, tap cells
+  included and fill cells left out, over the core area; tests/5_block/50_flow.tcl gets the same
+  figure from the routed DEF's cells by their LEF sizes over its rows. The report states
+  finish__design__instance__area twice, first with the fill cells and then without; the JSON reader
+  of figures.tcl and of the utilisation gate keeps the last, and both hold it to the utilisation
+  (area over core area). The gate (scripts/block/util_gate.tcl) asks for at least 60 %. The block's
+  CORE_UTILIZATION (blocks/rowcells/config.mk) is set far below that because the floorplan sizes the
+  core from the synthesized netlist alone (2_1_floorplan.log, IFP-0103), before the tap cells, the
+  port buffers, the repair and the clock tree add their area.
+- Gates: the kit's DRC and LVS (scripts/block/drc_gate.tcl and lvs_gate.tcl judge their reports; the
+  LVS netlist is write_cdl's, with the fill and tap cells, on the cells' hand-written CDL, swtie's
+  included); OpenSTA with the routed SPEF at typ and slow (scripts/block/sta.tcl, judged by
+  scripts/block/sta_gate.tcl: slacks, max transition, max capacitance and max fanout, drivers
+  without parasitics). The flow times the block at typ only; slow is judged at sign-off, with the
+  clock tree timed propagated. A setup path into a latch's data pin (A, B) that borrows time from
+  the open latch is reported by OpenSTA with a slack of exactly 0, whatever its margin
+  (tests/5_block/40_derate.tcl leaves those out for that reason); sta.rpt lists every path with its
+  slack, so a worst slack of 0 in the table can be traced to its path. An output pin on no net (a
+  swtie's unused output, the clock tree's dummy load) has no parasitics: the STA report lists those
+  and counts every other driver without parasitics against the gate.
+- Independent check of the slacks: tests/5_block/70_sta_check.tcl runs scripts/block/sta_check.tcl,
+  which shares no script with scripts/block/sta.tcl. OpenSTA reads the routed netlist, the committed
+  Liberty files, an SDC of its own written from §7's table (tests/cases/block/spec7.sdc, held to §7
+  by scripts/block/sdc_check.tcl in the same case) and the routed SPEF once for each corner; every
+  net with a driver and a load must carry wire capacitance at each corner (report_net), and
+  OpenSTA's worst_slack of each corner and side must equal the table's slack (from sta.rpt) to its
+  printed digits. The wire-capacitance check is there because OpenSTA 3.1.0 times a corner without
+  parasitics, and says nothing, when the SPEF is read under a name of its own (`read_spef -name`):
+  `report_parasitic_annotation -name` then still reports the named set complete. A SPEF read once,
+  without a corner, leaves wire capacitance on every net but moved the worst hold slack at slow in a
+  trial run on the build of commit 1b51b4a; the comparison catches that one. Both are planted in
+  copies of the check (tests/patches/sta_check_spef_named.patch, sta_check_spef_once.patch).
+- Time of the build of commit 1b51b4a (`make block`; not held by a test: times move from run to run
+  and with the machine's load): the flow about 2 minutes from its first log to its last (the logs'
+  time stamps), the kit's DRC 165 s and LVS 12 s (the totals their logs state), 2 cores each.
 
 ## Liberty entry types: how they are measured and checked
 The characterizer is scripts/liberty/characterize.tcl with the packages swelk::spice and
