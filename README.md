@@ -432,7 +432,10 @@ clock_tree_synthesis and their helpers, and the flow's logs for both commands ru
   copies of the check (tests/patches/sta_check_spef_named.patch, sta_check_spef_once.patch).
 - Time of the build of commit 1b51b4a (`make block`; not held by a test: times move from run to run
   and with the machine's load): the flow about 2 minutes from its first log to its last (the logs'
-  time stamps), the kit's DRC 165 s and LVS 12 s (the totals their logs state), 2 cores each.
+  time stamps), the kit's DRC 165 s and LVS 12 s (the totals their logs state), 2 cores each. The
+  159 cases of tests/5_block on that build's outputs, `tclsh tests/run.tcl -j 2 5_block` at commit
+  d1af3b0: 36 s wall, 64 s the sum of the case times (of which about 20 s is the case that sets each
+  row of the figures' table one digit off: 37 runs of figures.tcl).
 
 ## Liberty entry types: how they are measured and checked
 The characterizer is scripts/liberty/characterize.tcl with the packages swelk::spice and
