@@ -4,7 +4,10 @@
 * the ideal supplies, so each one is the run of one point of a search (bench/latch_search.tcl).
 * Measured, for each copy: the output at the start of its timed edges, at its end and its extreme
 * between the two; the time at which the output first crosses its arrival level; the 20-80 % time of
-* the first copy's timed edges.
+* the first copy's timed edges; the key nodes inside the cell at the start and the end. A run after
+* a clock history starts from the history's end state: .ic lines of every node of the cell instance
+* and of its output net (without uic: held in the operating point, released at t = 0). A history
+* run (its start or its rest) measures every node of the cell instance instead.
 * Filled in by bench/latch_search.tcl: fields between at-signs are replaced, nothing else.
 * cell @CELL@, corner @CORNER@, netlist @NETLIST@
 * @WHAT@
@@ -14,8 +17,9 @@ Vdd vdd 0 @VDD@
 Vss vss 0 0
 @COPIES@
 .option method=gear
-* The largest step: a fiftieth of the deck's fastest ramp, at most 1 ps. The run stops 20.5 steps
-* after the last measured time (bench::stop_time in bench/lib.tcl says why).
+* The largest step: a twenty-fifth of the deck's fastest ramp, at most 2 ps; the rest of a history
+* run's hold, a two-hundredth of it (bench/latch_search.tcl). The run stops 20.5 steps after the last
+* measured time (bench::stop_time in bench/lib.tcl says why).
 .tran @STEP@n @TSTOP@n 0 @STEP@n
 @MEAS@
 .end

@@ -64,6 +64,52 @@
 #    the bracket is no wider than the resolution. The entry is the bracket's passing end.
 # A passing end that fails, a scan without a failing point, an output that was not set up before
 # the timed edges or a slew that is not the one asked for are errors, never a value.
+#
+# Clock histories. Each entry is the greatest over the histories of the clock before its timed
+# edges (the README's definition); every search above is made once for each history of its kind:
+#  short: the set-up edges and the timed edges in one transient, the earlier timed ramp starting
+#    WAIT (0.5 ns) after the last set-up ramp ends (the runs described above).
+#  settled (constraint runs, high_rise, high_fall): the levels before the timed edges held until
+#    every node has settled (open runs: the clock low, the data pins high, Q 1; close runs: the clock
+#    high, the pin low, the other high, Q 0; high_rise: the clock low, A and B high, Q 0; high_fall:
+#    the clock low, A low, B high, Q 1). The bench simulates that history itself, in a history run
+#    of SETTLE_HOLD (100 us) after the set-up edges (ramps of the reference slew, bench/reference.tsv),
+#    in two ngspice runs: the start (the set-up edges and the first HIST_FINE, 2 ns, of the hold at
+#    the timed runs' step) and the rest of the hold from the start's end state (carried by .ic as
+#    below), gear, largest step a HIST_STEPS-th (200th) of it. One run with the coarse step all
+#    through misses the fast transients after the set-up edges: x of the low pulse's history at slow,
+#    100 ns after A fell, came out -87.8 mV with 0.5 ns steps, -82.5 mV with 50 ps, -78.60 mV with
+#    5 ps and -78.54 mV with 1 ps; the two runs with 0.5 ns steps after a fine start of 1, 2 or 5 ns
+#    gave -78.55 mV (trial runs of bench::search::history, not kept). Every node of the cell instance
+#    (the nodes of its subcircuit, bench::search::cell_nodes) and Q are measured at the end of the
+#    hold and at its middle; a node that moved by more than SETTLE_TOL (1 mV) between the two has
+#    not settled, and that is an error (bench::search::settle_check). Why half the hold and 1 mV:
+#    the slowest node, m (charged through MN3 below its threshold while the clock is low), reached
+#    at slow 0.62 V after 0.5 ns of clock low (the short runs), 0.78 V after 20 ns, 0.86 V after
+#    200 ns, 0.914 V after 2 us and 0.9195 V from 20 us on; at typ 0.74 V, 0.86, 0.93, 0.996 V,
+#    1.0354 V after 20 us, 1.03654 V after 50 us and 100 us, and the same to 1 uV after 200 us,
+#    400 us and 1 ms (open runs of A, trial runs of bench::search::history, not kept). A node that
+#    moved less than 1 mV over the last half of the hold lies within 1 mV of its settled level as
+#    long as it relaxes with a time constant under 0.7 of the hold (70 us). And 1 mV is little: the
+#    0.141 V of m between 20 ns of clock low and settled moved slow A's hold_rising at (0.0186,
+#    0.0186) from 0.0864 to 0.0917 ns, some 0.04 ps a mV, against the searches' 0.5 ps. One
+#    history run a corner, run kind, pin and state, shared by every point and offset of its
+#    searches (the settled state does not depend on the set-up edges' slew).
+#  long (the low pulse only, whose x floats low and leaks upward: no settled state; the dynamic
+#    hold is 50.7 us at slow): the same history run held LOW_HOLD (1 us, well inside the dynamic
+#    hold at both corners), not judged for settling.
+#  A timed run after a history run starts from the history's end state: every node of the cell
+#    instance and Q's net set by .ic to its voltage at the end of the hold (without uic: ngspice
+#    holds them in its operating point and releases them at t = 0; an .ic that names a node ngspice
+#    does not have is an error), the clock and data sources at their levels at that end, the timed
+#    edges starting PRE (0.2 ns) after t = 0 at the same offsets as in the short runs. Q and the key
+#    nodes (KEY_NODES: x m qi qb) at the start of the timed edges must lie within CARRY_TOL (1 mV)
+#    of the history's end, or it is an error. A history run whose Q is not at the state's rail at
+#    the end, or whose log lacks a node's value, is an error. The carry-over against one transient
+#    (tests/4_cells/44_resim_latch_search.tcl): 20 ns of clock low, A falling 85 and 95 ps after the
+#    opening edge at slow, the history run and the timed run from its end gave Q, x, m, qi and qb
+#    within 10 uV and Q's arrival within 0.05 ps of the whole in one transient.
+#  The entry is the greatest of its histories' values (bench::search::over_histories).
 if {[info commands bench::latch::pins] eq ""} { source [file join [file dirname [file normalize [info script]]] latch.tcl] }
 
 namespace eval bench::search {
@@ -96,14 +142,37 @@ namespace eval bench::search {
     # The runs of the current search, by point.
     variable memo
     array set memo {}
+    # The clock histories (the header): the short runs' wait (ns) from the last set-up ramp to the
+    # earlier timed ramp; the settled history's hold (ns) and the most (V) a node may move over its
+    # last half; the low pulse's long history (ns); a history run's largest step, its hold over
+    # hist_steps; the set-up edges' slew of a history run ("": the reference slew); the timed edges'
+    # start (ns) after a history; the most (V) Q and the key nodes may lie off the history's end
+    # there; the key nodes.
+    variable wait 0.5
+    variable settle_hold 100000.0
+    variable settle_tol 0.001
+    variable low_hold 1000.0
+    variable hist_steps 200
+    variable hist_fine 2.0
+    variable hist_slew ""
+    variable pre 0.2
+    variable carry_tol 0.001
+    variable key_nodes {x m qi qb}
+    # History runs since the last bench::search::reset, the history runs by their key, the cell
+    # nodes by netlist.
+    variable hruns 0
+    variable hmemo
+    array set hmemo {}
+    variable nodememo
+    array set nodememo {}
 }
 
-proc bench::search::reset {} { variable runs 0; variable reused 0; variable ncopies 0 }
+proc bench::search::reset {} { variable runs 0; variable reused 0; variable ncopies 0; variable hruns 0 }
 
 # The 0-100 % time of an edge whose 20-80 % time is SLEW.
 proc bench::search::ramp {slew} { return [expr {$slew / 0.6}] }
 
-# The deck's largest time step (ns): a fiftieth of its fastest ramp, at most 1 ps.
+# The deck's largest time step (ns): its fastest ramp over steps_a_ramp, at most step_max.
 proc bench::search::step {ramps} {
     variable steps_a_ramp; variable step_max
     return [expr {min([tcl::mathfunc::min {*}$ramps] / double($steps_a_ramp), $step_max)}]
@@ -121,6 +190,261 @@ proc bench::search::greatest {pairs} {
         if {$best eq "" || $v > [lindex $best 0]} { set best $p }
     }
     return $best
+}
+
+# The entry of a search made after each clock history: RESULTS a list of {history value}; returns
+# {value history} of the greatest value (bench::search::greatest: the first of equal ones).
+proc bench::search::over_histories {results} {
+    if {![llength $results]} { error "over_histories: no history" }
+    return [greatest [lmap r $results {
+        if {[llength $r] != 2} { error "over_histories: '$r' is not {history value}" }
+        list [lindex $r 1] [lindex $r 0]
+    }]]
+}
+
+# The settle check of a history run (the header): NAMES the nodes, END and MID their values (V) at
+# the end of the hold and at its middle. Returns {node moved} of the node that moved the most; one
+# that moved by more than TOL (V), a value that is not a number or lists of unequal lengths are
+# errors (WHAT names the run).
+proc bench::search::settle_check {names end mid tol what} {
+    if {![llength $names] || [llength $end] != [llength $names] || [llength $mid] != [llength $names]} {
+        error "$what: [llength $names] nodes, [llength $end] end values, [llength $mid] middle values"
+    }
+    set worst ""; set most -1.0
+    foreach n $names e $end h $mid {
+        foreach v [list $e $h] { if {![string is double -strict $v]} { error "$what: node $n: '$v' is not a number" } }
+        set d [expr {abs($e - $h)}]
+        if {$d > $most} { set most $d; set worst $n }
+    }
+    if {$most > $tol} {
+        error "$what: the history has not settled: node $worst moved [format %.3f [expr {1000 * $most}]] mV over the last half of the hold (at most [format %.3f [expr {1000 * $tol}]] mV)"
+    }
+    return [list $worst $most]
+}
+
+# The nodes of CELL's subcircuit in NETLIST that are not its pins, in lower case (ngspice's names
+# inside an instance X0 are x0.<node>): every node of its X (the tokens before the first parameter
+# but the last, the subcircuit's name), M (four), R, C and D (two) lines. A line of another kind
+# inside the subcircuit, no .subckt CELL or two, or a subcircuit without a node are errors.
+proc bench::search::cell_nodes {netlist cell} {
+    variable nodememo
+    set key [file normalize $netlist]
+    if {[info exists nodememo($key)]} { return $nodememo($key) }
+    set lines {}
+    foreach l [split [bench::readfile $netlist] "\n"] {
+        if {[regexp {^\s*\+(.*)$} $l -> rest]} {
+            if {![llength $lines]} { error "$netlist: a continuation line first" }
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $l
+        }
+    }
+    set in 0; set found 0; set ports {}; set nodes {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} [string tolower $l]]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        if {!$in} {
+            if {[lindex $w 0] eq ".subckt" && [lindex $w 1] eq [string tolower $cell]} {
+                if {$found} { error "$netlist: two .subckt $cell" }
+                set in 1; set found 1
+                foreach t [lrange $w 2 end] { if {[string first = $t] >= 0} break; lappend ports $t }
+            }
+            continue
+        }
+        if {[lindex $w 0] eq ".ends"} { set in 0; continue }
+        switch -- [string index [lindex $w 0] 0] {
+            x {
+                set n {}
+                foreach t [lrange $w 1 end] { if {[string first = $t] >= 0} break; lappend n $t }
+                if {[llength $n] < 2} { error "$netlist: an instance of $cell without nodes: $l" }
+                set n [lrange $n 0 end-1]
+            }
+            m { set n [lrange $w 1 4] }
+            r - c - d { set n [lrange $w 1 2] }
+            default { error "$netlist: a line of $cell that the bench does not read: $l" }
+        }
+        foreach x $n { if {$x ni $ports && $x ni $nodes && $x ne "0"} { lappend nodes $x } }
+    }
+    if {!$found} { error "$netlist: no .subckt $cell" }
+    if {$in} { error "$netlist: .subckt $cell without .ends" }
+    if {![llength $nodes]} { error "$netlist: $cell has no node of its own" }
+    set nodememo($key) $nodes
+    return $nodes
+}
+
+# The set-up edges of a run kind (the header) with ramps R (0-100 %, ns). STATE: open or close (a
+# constraint search's runs; PIN the searched pin), high_rise, high_fall or low (the pulse searches;
+# PIN the first data pin). Returns a dict: clk and pin, each {v0 edges} (bench::search::edge_points:
+# the level at 0 and the edges), tset (ns: the end of the last set-up ramp), levels (the clock's and
+# the pin's levels after it, 0 or 1), q (Q's level after it). Every other data pin is held high.
+proc bench::search::setup_sequence {state r} {
+    variable lead
+    set t1 0.2
+    switch -- $state {
+        open {
+            # The clock up with the pin high (Q set to 1), down LEAD later (x precharged).
+            set clk [list 0 [list $t1 1 $r [expr {$t1 + $r + $lead}] 0 $r]]
+            set pin [list 1 {}]
+            set tset [expr {$t1 + 2 * $r + $lead}]
+            set q 1
+        }
+        close {
+            # The clock up with the pin low (Q set to 0).
+            set clk [list 0 [list $t1 1 $r]]
+            set pin [list 0 {}]
+            set tset [expr {$t1 + $r}]
+            set q 0
+        }
+        high_rise - high_fall {
+            # A clock pulse of LEAD with A low (high_rise: Q set to 0) or A and B high (high_fall: Q
+            # set to 1); A rises (falls) LEAD after it.
+            set up [expr {$state eq "high_rise"}]
+            set clk [list 0 [list $t1 1 $r [expr {$t1 + $r + $lead}] 0 $r]]
+            set ta [expr {$t1 + 2 * $r + 2 * $lead}]
+            set pin [list [expr {1 - $up}] [list $ta $up $r]]
+            set tset [expr {$ta + $r}]
+            set q [expr {1 - $up}]
+        }
+        low {
+            # The clock rises with A and B high (Q 1, x low); A falls LEAD later, the clock high.
+            set clk [list 0 [list $t1 1 $r]]
+            set ta [expr {$t1 + $r + $lead}]
+            set pin [list 1 [list $ta 0 $r]]
+            set tset [expr {$ta + $r}]
+            set q 1
+        }
+        default { error "setup_sequence: '$state' is none of open, close, high_rise, high_fall, low" }
+    }
+    set levels {}
+    foreach s [list $clk $pin] {
+        lassign $s v edges
+        foreach {t l rr} $edges { set v $l }
+        lappend levels $v
+    }
+    return [dict create clk $clk pin $pin tset $tset levels $levels q $q]
+}
+
+# The short history (the header): the set-up edges in the timed run itself.
+proc bench::search::short {} { return [dict create label short] }
+
+# A history run (the header): the set-up edges of STATE (bench::search::setup_sequence; PIN the
+# searched pin, or the first data pin for a pulse state), ramps of the history slew, then the
+# levels held HOLD ns; with SETTLE the settle check. Two ngspice runs: the start, the set-up edges
+# and the first HIST_FINE ns of the hold at the timed runs' step (a steps_a_ramp-th of the ramp, at
+# most step_max), and the rest of the hold from the start's end state (.ic of every cell node and
+# Q, as a timed run after a history), at a HIST_STEPS-th of the rest. Once a corner, netlist,
+# state, pin and hold (bench::search::hmemo). Returns a dict: label (settled with SETTLE, else
+# long), state pin hold slew, levels (the clock's and the pin's, 0 or 1), nodes (the cell's nodes)
+# and ends (their values at the end, V, as ngspice printed them), qe (Q's), moved ({node V} of the
+# settle check, or {}), name (the decks' name, NAME_start and NAME_hold).
+proc bench::search::history {dir corner cell netlist lc state pin hold settle} {
+    variable hmemo; variable hist_slew; variable hist_steps; variable hist_fine; variable settle_tol
+    variable margin; variable hruns
+    set key [list [file normalize $dir] $corner $cell [file normalize $netlist] $state $pin $hold $settle $hist_slew $hist_steps $hist_fine]
+    if {[info exists hmemo($key)]} { return $hmemo($key) }
+    set vdd [swelk::table::corner $corner vdd]
+    set p [bench::latch::pins $lc]
+    set clk [dict get $p clk]
+    if {$pin ni [dict get $p data]} { error "history: $pin is not a data pin of the latch ([dict get $p data])" }
+    if {![string is double -strict $hold] || $hold < 2 * $hist_fine} { error "history: a hold of '$hold' ns, not a time of at least twice the fine start ($hist_fine ns)" }
+    set slew [expr {$hist_slew eq "" ? [lindex [bench::refpoint $lc] 0] : $hist_slew}]
+    set r [ramp $slew]
+    set s [setup_sequence $state $r]
+    set nodes [cell_nodes $netlist $cell]
+    set idx [lsearch -all $nodes *]
+    set name hist_${state}_${pin}_[string map {. p} [format %g $hold]]
+    set what "history run: $state, $pin, the set-up edges (ramps of $slew ns) then the levels held $hold ns"
+    # The start: the set-up edges and HIST_FINE ns of the levels.
+    set t1 [expr {[dict get $s tset] + $hist_fine}]
+    set pw [dict create $clk [edge_points $vdd {*}[dict get $s clk]]]
+    foreach d [dict get $p data] {
+        dict set pw $d [expr {$d eq $pin ? [edge_points $vdd {*}[dict get $s pin]] : [edge_points $vdd 1 {}]}]
+    }
+    set meas [list ".meas tran qe_@K@ find v(@Q@) at=[t $t1]"]
+    foreach i $idx n $nodes { lappend meas ".meas tran he${i}_@K@ find v(x@K@.$n) at=[t $t1]" }
+    lassign [deck $dir ${name}_start $corner $cell $netlist $lc [load $lc] "$what: the start, $hist_fine ns held" \
+                 [list [dict create pwl $pw meas $meas]] [list $r] $t1 {} {}] m
+    set where "[file join $dir ${name}_start] ($what)"
+    set ends1 [bench::need $m [lmap i $idx { format he%d_0 $i }] $where]
+    lassign [bench::need $m qe_0 $where] qe1
+    # The rest of the hold, from the start's end state.
+    lassign [dict get $s levels] cl pl
+    set pw [dict create $clk [edge_points $vdd $cl {}]]
+    foreach d [dict get $p data] { dict set pw $d [edge_points $vdd [expr {$d eq $pin ? $pl : 1}] {}] }
+    set ic {}
+    foreach n $nodes v $ends1 { lappend ic $n $v }
+    set t2 [expr {$hold - $hist_fine}]
+    set tm [expr {$hold / 2.0 - $hist_fine}]
+    set meas [list ".meas tran qe_@K@ find v(@Q@) at=[t $t2]" ".meas tran qm_@K@ find v(@Q@) at=[t $tm]"]
+    foreach i $idx n $nodes {
+        lappend meas ".meas tran he${i}_@K@ find v(x@K@.$n) at=[t $t2]" ".meas tran hm${i}_@K@ find v(x@K@.$n) at=[t $tm]"
+    }
+    lassign [deck $dir ${name}_hold $corner $cell $netlist $lc [load $lc] "$what: the rest, [bench::g $t2] ns from the start's end" \
+                 [list [dict create pwl $pw meas $meas ic [dict create ic $ic q $qe1]]] [list $r] $t2 {} {} [expr {$t2 / double($hist_steps)}]] m
+    incr hruns 2
+    set where "[file join $dir ${name}_hold] ($what)"
+    set ends [bench::need $m [lmap i $idx { format he%d_0 $i }] $where]
+    set mids [bench::need $m [lmap i $idx { format hm%d_0 $i }] $where]
+    lassign [bench::need $m {qe_0 qm_0} $where] qe qm
+    set want [dict get $s q]
+    if {$want ? $qe < (1 - $margin) * $vdd : $qe > $margin * $vdd} {
+        error "$where: Q at [bench::g $qe] V at the end of the hold, not at [expr {$want ? "VDD" : "VSS"}]"
+    }
+    set moved {}
+    if {$settle} {
+        set moved [settle_check [concat $nodes Q] [concat $ends $qe] [concat $mids $qm] $settle_tol $where]
+    }
+    set h [dict create label [expr {$settle ? "settled" : "long"}] state $state pin $pin hold $hold slew $slew \
+               levels [dict get $s levels] nodes $nodes ends $ends qe $qe moved $moved name $name]
+    set hmemo($key) $h
+    return $h
+}
+
+# The timed run's start after history H (a bench::search::history dict) of STATE and PIN: a dict
+# with ic (the copy's initial conditions: {node value ...} of the cell's nodes, and q, Q's) and
+# levels ({clock pin}, 0 or 1). A history of another state or pin is an error.
+proc bench::search::carried {h state pin} {
+    if {[dict get $h state] ne $state || [dict get $h pin] ne $pin} {
+        error "a history of [dict get $h state] $pin for a run of $state $pin"
+    }
+    set ic {}
+    foreach n [dict get $h nodes] v [dict get $h ends] { lappend ic $n $v }
+    return [dict create ic $ic q [dict get $h qe] levels [dict get $h levels]]
+}
+
+# The key nodes' measurements of a run (at the start of the timed edges T0 and at the end TE, ns)
+# and their check after a history H (the header): Q's value QPRE and each key node's at T0 within
+# carry_tol of the history's end.
+proc bench::search::key_meas {netlist cell t0 te} {
+    variable key_nodes
+    set nodes [cell_nodes $netlist $cell]
+    set out {}
+    foreach n $key_nodes {
+        if {$n ni $nodes} { error "$netlist: $cell has no node $n (the key nodes: $key_nodes)" }
+        lappend out ".meas tran k_${n}_pre_@K@ find v(x@K@.$n) at=[t $t0]" ".meas tran k_${n}_end_@K@ find v(x@K@.$n) at=[t $te]"
+    }
+    return $out
+}
+proc bench::search::key_values {m where} {
+    variable key_nodes
+    set out {}
+    foreach n $key_nodes {
+        dict set out $n [bench::need $m [list k_${n}_pre_0 k_${n}_end_0] $where]
+    }
+    return $out
+}
+proc bench::search::carry_check {h qpre keys where} {
+    variable carry_tol
+    set end [dict create Q [dict get $h qe]]
+    foreach n [dict get $h nodes] v [dict get $h ends] { dict set end $n $v }
+    set now [dict create Q $qpre]
+    dict for {n v} $keys { dict set now $n [lindex $v 0] }
+    dict for {n v} $now {
+        if {![dict exists $end $n]} { error "$where: no history value of $n" }
+        if {abs($v - [dict get $end $n]) > $carry_tol} {
+            error "$where: $n at [bench::g $v] V at the start of the timed edges, [bench::g [dict get $end $n]] V at the end of the [dict get $h label] history (at most [format %.3f [expr {1000 * $carry_tol}]] mV apart): the state was not carried"
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -230,7 +554,7 @@ proc bench::search::ngspice {dir name mayfail} {
             continue
         }
         if {[regexp -nocase {^\s*(error|fatal)} $l] || [regexp -nocase {measure.*failed|failed.*measure} $l]
-            || [regexp {could not find|not found|singular matrix|Timestep too small} $l]} {
+            || [regexp {could not find|not found|singular matrix|Timestep too small|non-existent node} $l]} {
             error "ngspice on $dir/$name.sp: $l"
         }
     }
@@ -263,9 +587,12 @@ proc bench::search::reuse_log {dir name} {
 
 # Writes and runs one deck of copies. COPIES: a list of dicts, each with pwl (pin -> points) and
 # meas (measurement lines, in which @K@ stands for the copy's number, @Q@ for its output net, @P@
-# for a pin's net as @P:pin@). RAMPS: every ramp of the deck (ns); TEND: the last measured time
-# (ns); EXTRA: measurement lines of the deck. Returns {measures failed} of bench::search::ngspice.
-proc bench::search::deck {dir name corner cell netlist lc load what copies ramps tend extra mayfail} {
+# for a pin's net as @P:pin@), and, for a run after a history, ic (a dict of bench::search::
+# carried: .ic lines of the copy's cell nodes and its output net). RAMPS: every ramp of the deck
+# (ns); TEND: the last measured time (ns); EXTRA: measurement lines of the deck. STEP: the largest
+# time step (ns), "" for bench::search::step of RAMPS. Returns {measures failed} of
+# bench::search::ngspice.
+proc bench::search::deck {dir name corner cell netlist lc load what copies ramps tend extra mayfail {step ""}} {
     variable ncopies
     file mkdir $dir
     set p [bench::latch::pins $lc]
@@ -282,13 +609,17 @@ proc bench::search::deck {dir name corner cell netlist lc load what copies ramps
             lappend lines "V[net $pin $k] [net $pin $k] 0 PWL([pwl [dict get $c pwl $pin]])"
         }
         lappend lines "X$k [bench::pins_line $netlist $cell $map] $cell" "Cl$k q_$k 0 ${load}p"
+        if {[dict exists $c ic]} {
+            foreach {n v} [dict get $c ic ic] { lappend lines ".ic v(x$k.$n)=$v" }
+            lappend lines ".ic v(q_$k)=[dict get $c ic q]"
+        }
         set sub [list @K@ $k @Q@ q_$k]
         foreach pin $pins { lappend sub @P:$pin@ [net $pin $k] }
         foreach m [dict get $c meas] { lappend meas [string map $sub $m] }
         incr k
         incr ncopies
     }
-    set st [step $ramps]
+    set st [expr {$step eq "" ? [step $ramps] : $step}]
     dict set f WHAT $what
     dict set f COPIES [join $lines "\n"]
     dict set f MEAS [join [concat $meas $extra] "\n"]
@@ -322,12 +653,14 @@ proc bench::search::t {ns} { return [format %.6fn $ns] }
 
 # ---------------------------------------------------------------------------------------------
 # One constraint run. KIND close (the pin rises against the clock's fall) or open (the pin falls
-# against the clock's rise); OFF (ns): the pin's 50 % crossing before the clock's. Returns a dict:
-# off, delay (ns: Q's arrival, from the pin's crossing (close) or the clock's (open), "" when Q
-# never arrived), qend (V, Q at the end), qext (V, Q's extreme from the start of the earlier timed
-# ramp to the end: the highest in close runs, the lowest in open runs).
-proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dslew cslew off} {
-    variable early; variable after; variable margin; variable lead
+# against the clock's rise); OFF (ns): the pin's 50 % crossing before the clock's; HIST the clock's
+# history (bench::search::short, or a bench::search::history of KIND and PIN). Returns a dict: off,
+# delay (ns: Q's arrival, from the pin's crossing (close) or the clock's (open), "" when Q never
+# arrived), qpre (V, Q at the start of the timed edges), qend (V, Q at the end), qext (V, Q's
+# extreme from the start of the earlier timed ramp to the end: the highest in close runs, the
+# lowest in open runs), keys (key node -> {V at the start, V at the end}).
+proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dslew cslew off hist} {
+    variable early; variable after; variable margin; variable wait; variable pre
     set vdd [swelk::table::corner $corner vdd]
     set p [bench::latch::pins $lc]
     set clk [dict get $p clk]
@@ -335,26 +668,39 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
     set rd [ramp $dslew]; set rc [ramp $cslew]
     set omax [expr {$early + ($rd + $rc) / 2.0}]
     if {abs($off) > $omax * (1 + 1e-9)} { error "constraint_run: offset $off ns outside +-$omax ns" }
-    # The clock up at 0.2 ns (close: Q set to 0); for open runs down LEAD later (Q set to 1, x
-    # precharged). The earlier timed ramp starts LEAD after the last set-up ramp.
-    set t1 0.2
     if {$kind eq "close"} {
-        set cset [list $t1 1 $rc]
-        set tset [expr {$t1 + $rc}]
-        set d0 0; set d1 1; set cedge fall; set dedge rise; set c1 0
+        set cedge fall; set dedge rise; set c1 0; set d1 1
     } elseif {$kind eq "open"} {
-        set cset [list $t1 1 $rc [expr {$t1 + $rc + $lead}] 0 $rc]
-        set tset [expr {$t1 + 2 * $rc + $lead}]
-        set d0 1; set d1 0; set cedge rise; set dedge fall; set c1 1
+        set cedge rise; set dedge fall; set c1 1; set d1 0
     } else { error "constraint_run: kind '$kind' is neither close nor open" }
-    set t0 [expr {$tset + $lead}]
+    set label [dict get $hist label]
+    set copy [dict create]
+    if {$label eq "short"} {
+        # The set-up edges (ramps of the clock slew: the clock up at 0.2 ns; close: Q set to 0;
+        # open: down LEAD later, Q set to 1, x precharged); the earlier timed ramp starts WAIT
+        # after the last of them.
+        set s [setup_sequence $kind $rc]
+        lassign [dict get $s clk] c0 cset
+        lassign [dict get $s pin] d0 dset
+        lassign [dict get $s levels] cl dl
+        set t0 [expr {[dict get $s tset] + $wait}]
+    } else {
+        # After a history run: its end state by .ic, the sources at its levels, the earlier timed
+        # ramp PRE after t = 0.
+        dict set copy ic [carried $hist $kind $pin]
+        lassign [dict get $copy ic levels] c0 d0
+        set cl $c0; set dl $d0
+        set cset {}; set dset {}
+        set t0 $pre
+    }
+    if {$cl != 1 - $c1 || $dl != 1 - $d1} { error "constraint_run: the clock at $cl and $pin at $dl before the timed edges of a $kind run" }
     set tc [expr {$t0 + max($off + $rd / 2.0, $rc / 2.0)}]
     set td [expr {$tc - $off}]
     set te [expr {max($td + $rd / 2.0, $tc + $rc / 2.0) + $after}]
     set hi [expr {(1 - $margin) * $vdd}]; set lo [expr {$margin * $vdd}]
-    set pw [dict create $clk [edge_points $vdd 0 [concat $cset [list [expr {$tc - $rc / 2.0}] $c1 $rc]]]]
+    set pw [dict create $clk [edge_points $vdd $c0 [concat $cset [list [expr {$tc - $rc / 2.0}] $c1 $rc]]]]
     foreach d [dict get $p data] {
-        dict set pw $d [expr {$d eq $pin ? [edge_points $vdd $d0 [list [expr {$td - $rd / 2.0}] $d1 $rd]] : [edge_points $vdd 1 {}]}]
+        dict set pw $d [expr {$d eq $pin ? [edge_points $vdd $d0 [concat $dset [list [expr {$td - $rd / 2.0}] $d1 $rd]]] : [edge_points $vdd 1 {}]}]
     }
     if {$kind eq "close"} {
         set meas [list ".meas tran arr_@K@ when v(@Q@)=[bench::g $hi] rise=1 td=[t $t0]" \
@@ -364,6 +710,7 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
                       ".meas tran qext_@K@ min v(@Q@) from=[t $t0] to=[t $te]"]
     }
     lappend meas ".meas tran qpre_@K@ find v(@Q@) at=[t $t0]" ".meas tran qend_@K@ find v(@Q@) at=[t $te]"
+    lappend meas {*}[key_meas $netlist $cell $t0 $te]
     # The timed ramps' 20-80 % times.
     set v20 [bench::g [expr {0.2 * $vdd}]]; set v80 [bench::g [expr {0.8 * $vdd}]]
     foreach {key pn e up td0 r} [list s_d [net $pin 0] $dedge $d1 $td $rd s_c [net $clk 0] $cedge $c1 $tc $rc] {
@@ -371,13 +718,17 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
         set from [t [expr {$td0 - $r}]]
         lappend meas ".meas tran $key trig v($pn) val=$a $e=1 td=$from targ v($pn) val=$b $e=1 td=$from"
     }
-    set what "$kind run: $pin [expr {$d1 ? "rising" : "falling"}] at slew $dslew ns, [format %.6f $off] ns before the clock's [expr {$c1 ? "rising" : "falling"}] edge at slew $cslew ns"
-    lassign [deck $dir $name $corner $cell $netlist $lc [load $lc] $what [list [dict create pwl $pw meas $meas]] [list $rd $rc] $te {} {arr_*}] m failed
+    dict set copy pwl $pw
+    dict set copy meas $meas
+    set what "$kind run after the $label history: $pin [expr {$d1 ? "rising" : "falling"}] at slew $dslew ns, [format %.6f $off] ns before the clock's [expr {$c1 ? "rising" : "falling"}] edge at slew $cslew ns"
+    lassign [deck $dir $name $corner $cell $netlist $lc [load $lc] $what [list $copy] [list $rd $rc] $te {} {arr_*}] m failed
     foreach {key want} [list s_d $dslew s_c $cslew] {
         set s [expr {[lindex [bench::need $m $key "$dir/$name"] 0] * 1e9}]
         if {abs($s - $want) > 0.01 * $want} { error "$dir/$name: the bench's $key is $s ns, asked for $want ns" }
     }
     lassign [bench::need $m {qpre_0 qend_0 qext_0} "$dir/$name"] qpre qend qext
+    set keys [key_values $m "$dir/$name"]
+    if {$label ne "short"} { carry_check $hist $qpre $keys "$dir/$name" }
     if {$kind eq "close" ? $qpre > $lo : $qpre < $hi} {
         error "$dir/$name: Q at [bench::g $qpre] V before the timed edges, not set to [expr {$kind eq "close" ? 0 : 1}]"
     }
@@ -387,7 +738,7 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
     } elseif {"arr_0" in $failed} {
         set delay ""
     } else { error "$dir/$name: no measurement arr_0" }
-    return [dict create off $off delay $delay qend $qend qext $qext]
+    return [dict create off $off delay $delay qpre $qpre qend $qend qext $qext keys $keys]
 }
 
 # The searches' measures of a constraint run R (a constraint_run dict) at supply VDD: a number
@@ -513,40 +864,42 @@ proc bench::search::refine {searches} {
 # ---------------------------------------------------------------------------------------------
 # The setup and hold of one pin at one point (DSLEW the pin's slew, CSLEW the clock's), from KIND's
 # runs (close: setup_falling and hold_falling rise_constraint; open: setup_rising and hold_rising
-# fall_constraint). The coarse scans step by a COARSE-th of the span from +omax to -omax (omax: 0.5
-# ns plus half the two ramps); a point run once serves both scans. Returns a dict: setup hold (ns),
-# dref (ns, the reference copy's arrival), setup_bracket hold_bracket (the final brackets: the setup
-# in offsets, the hold in times after the clock), runs.
-proc bench::search::constraint {dir corner cell netlist lc kind pin dslew cslew} {
+# fall_constraint) after the clock history HIST (bench::search::short or a history run's dict).
+# The coarse scans step by a COARSE-th of the span from +omax to -omax (omax: 0.5 ns plus half the
+# two ramps); a point run once serves both scans. Returns a dict: history (HIST's label), setup hold
+# (ns), dref (ns, the reference copy's arrival), setup_bracket hold_bracket (the final brackets:
+# the setup in offsets, the hold in times after the clock), runs.
+proc bench::search::constraint {dir corner cell netlist lc kind pin dslew cslew hist} {
     variable early; variable coarse
     variable memo
     variable runs; variable reused
     set r0 [expr {$runs + $reused}]
     set vdd [swelk::table::corner $corner vdd]
     set omax [expr {$early + ([ramp $dslew] + [ramp $cslew]) / 2.0}]
-    set id ${kind}_${pin}_[string map {. p} $dslew]_[string map {. p} $cslew]
+    set label [dict get $hist label]
+    set id ${kind}_${pin}_[string map {. p} $dslew]_[string map {. p} $cslew]_$label
     array unset memo
-    set what "$corner $pin $kind runs at ($dslew, $cslew)"
+    set what "$corner $pin $kind runs at ($dslew, $cslew) after the $label history"
     set grid {}
     for {set i 0} {$i <= $coarse} {incr i} { lappend grid [expr {$omax - 2.0 * $omax * $i / $coarse}] }
     set dref ""
-    set ref [crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew [lindex $grid 0]]
+    set ref [crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $hist [lindex $grid 0]]
     set dref [dict get $ref delay]
     if {$dref eq ""} { error "$what: Q does not arrive in the reference copy (the pin [format %.4f $omax] ns early)" }
     set scmd [list apply {{args} {
-        lassign $args dir id corner cell netlist lc kind pin dslew cslew vdd dref x
-        return [bench::search::setup_metric $kind [bench::search::crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $x] $vdd $dref]
-    }} $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $vdd $dref]
+        lassign $args dir id corner cell netlist lc kind pin dslew cslew hist vdd dref x
+        return [bench::search::setup_metric $kind [bench::search::crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $hist $x] $vdd $dref]
+    }} $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $hist $vdd $dref]
     set hcmd [list apply {{args} {
-        lassign $args dir id corner cell netlist lc kind pin dslew cslew vdd h
-        return [bench::search::hold_metric $kind [bench::search::crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew [expr {-$h}]] $vdd]
-    }} $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $vdd]
+        lassign $args dir id corner cell netlist lc kind pin dslew cslew hist vdd h
+        return [bench::search::hold_metric $kind [bench::search::crun $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $hist [expr {-$h}]] $vdd]
+    }} $dir $id $corner $cell $netlist $lc $kind $pin $dslew $cslew $hist $vdd]
     scan $scmd $grid "$what, setup"
     scan $hcmd $grid "$what, hold"
     lassign [refine [list [list "$what, setup" $scmd {bench::search::offsets 1}] [list "$what, hold" $hcmd {bench::search::offsets -1}]]] sb hb
     lassign $sb sp sf
     lassign $hb hp hf
-    return [dict create setup $sp hold $hp dref $dref setup_bracket [list $sp $sf] hold_bracket [list $hp $hf] runs [expr {$runs + $reused - $r0}]]
+    return [dict create history $label setup $sp hold $hp dref $dref setup_bracket [list $sp $sf] hold_bracket [list $hp $hf] runs [expr {$runs + $reused - $r0}]]
 }
 # The offsets run in the current search (bench::search::memo), times SENSE, from the greatest.
 proc bench::search::offsets {sense} {
@@ -554,57 +907,61 @@ proc bench::search::offsets {sense} {
     return [lsort -real -decreasing [lmap k [array names memo] { expr {$sense * [dict get $memo($k) off]} }]]
 }
 # A constraint run, once an offset (bench::search::memo holds the runs of the current search).
-proc bench::search::crun {dir id corner cell netlist lc kind pin dslew cslew off} {
+proc bench::search::crun {dir id corner cell netlist lc kind pin dslew cslew hist off} {
     variable memo
     set key [format %.9f [expr {$off + 0.0}]]
     if {![info exists memo($key)]} {
-        set memo($key) [constraint_run $dir ${id}_[array size memo] $corner $cell $netlist $lc $kind $pin $dslew $cslew $off]
+        set memo($key) [constraint_run $dir ${id}_[array size memo] $corner $cell $netlist $lc $kind $pin $dslew $cslew $off $hist]
     }
     return $memo($key)
 }
 
 # ---------------------------------------------------------------------------------------------
 # One pulse run: CASE high_rise, high_fall or low (the header), the clock's slew SLEW and the
-# pulse's width W (ns, more than half the ramp). Returns a dict: want (Q's rail after the pulse,
-# 0 or 1), qend (V, Q 2 ns after the pulse).
-proc bench::search::pulse_run {dir name corner cell netlist lc case slew w} {
-    variable margin; variable pulse_after; variable lead
+# pulse's width W (ns, more than half the ramp), after the clock history HIST (bench::search::short,
+# or a history run of CASE on the first data pin). Returns a dict: want (Q's rail after the pulse,
+# 0 or 1), qpre (V, Q at the start of the pulse), qend (V, Q 2 ns after the pulse), keys (key node
+# -> {V at the start of the pulse, V 2 ns after it}).
+proc bench::search::pulse_run {dir name corner cell netlist lc case slew w hist} {
+    variable margin; variable pulse_after; variable wait; variable pre
     set vdd [swelk::table::corner $corner vdd]
     set p [bench::latch::pins $lc]
     set clk [dict get $p clk]
     lassign [dict get $p data] da db
     set r [ramp $slew]
-    set t1 0.2
     switch -- $case {
-        high_rise {
-            # Q set to 0: a clock pulse of LEAD with A low; A rises LEAD after it.
-            set ta [expr {$t1 + 2 * $r + 2 * $lead}]
-            set a [edge_points $vdd 0 [list $ta 1 $r]]
-            set cset [list $t1 1 $r [expr {$t1 + $r + $lead}] 0 $r]
-            set want 1; set sense high
-        }
-        high_fall {
-            # Q set to 1: a clock pulse of LEAD with A and B high; A falls LEAD after it.
-            set ta [expr {$t1 + 2 * $r + 2 * $lead}]
-            set a [edge_points $vdd 1 [list $ta 0 $r]]
-            set cset [list $t1 1 $r [expr {$t1 + $r + $lead}] 0 $r]
-            set want 0; set sense high
-        }
-        low {
-            # The clock rises with A and B high (Q 1, x low); A falls LEAD later, the clock high.
-            set ta [expr {$t1 + $r + $lead}]
-            set a [edge_points $vdd 1 [list $ta 0 $r]]
-            set cset [list $t1 1 $r]
-            set want 0; set sense low
-        }
+        high_rise { set want 1; set sense high }
+        high_fall { set want 0; set sense high }
+        low       { set want 0; set sense low }
         default { error "pulse_run: case '$case' is none of high_rise, high_fall, low" }
     }
-    set ts [expr {$ta + $r + $lead}]
+    set label [dict get $hist label]
+    set copy [dict create]
+    if {$label eq "short"} {
+        # The set-up edges (bench::search::setup_sequence, ramps of the slew); the pulse's leading
+        # ramp starts WAIT after the last of them.
+        set s [setup_sequence $case $r]
+        lassign [dict get $s clk] c0 cset
+        set cl [lindex [dict get $s levels] 0]
+        set a [edge_points $vdd {*}[dict get $s pin]]
+        set ts [expr {[dict get $s tset] + $wait}]
+    } else {
+        # After a history run: its end state by .ic, the sources at its levels, the pulse's
+        # leading ramp PRE after t = 0.
+        dict set copy ic [carried $hist $case $da]
+        lassign [dict get $copy ic levels] c0 a0
+        set cl $c0
+        set cset {}
+        set a [edge_points $vdd $a0 {}]
+        set ts $pre
+    }
+    if {$cl != ($sense eq "high" ? 0 : 1)} { error "pulse_run: the clock at $cl before a $sense pulse" }
     set t0 [expr {$ts + $r / 2.0}]
     set te [expr {$t0 + $w + $r / 2.0 + $pulse_after}]
-    set c [concat [edge_points $vdd 0 $cset] [pulse_points $sense $t0 $w $r $vdd]]
+    set c [concat [edge_points $vdd $c0 $cset] [pulse_points $sense $t0 $w $r $vdd]]
     set pw [dict create $clk $c $da $a $db [edge_points $vdd 1 {}]]
     set meas [list ".meas tran qpre_@K@ find v(@Q@) at=[t $ts]" ".meas tran qend_@K@ find v(@Q@) at=[t $te]"]
+    lappend meas {*}[key_meas $netlist $cell $ts $te]
     # The pulse's leading ramp: its 20-80 % time, where the pulse reaches 80 %.
     set v20 [bench::g [expr {0.2 * $vdd}]]; set v80 [bench::g [expr {0.8 * $vdd}]]
     set check [expr {$w >= 0.8 * $r}]
@@ -614,28 +971,32 @@ proc bench::search::pulse_run {dir name corner cell netlist lc case slew w} {
         set from [t [expr {$ts - 0.001}]]
         lappend meas ".meas tran s_c trig v([net $clk 0]) val=$a1 $e=1 td=$from targ v([net $clk 0]) val=$a2 $e=1 td=$from"
     }
-    set what "pulse run: $case, a [format %.6f $w] ns $sense pulse of the clock, slew $slew ns"
-    lassign [deck $dir $name $corner $cell $netlist $lc [load $lc] $what [list [dict create pwl $pw meas $meas]] [list $r] $te {} {}] m
+    dict set copy pwl $pw
+    dict set copy meas $meas
+    set what "pulse run after the $label history: $case, a [format %.6f $w] ns $sense pulse of the clock, slew $slew ns"
+    lassign [deck $dir $name $corner $cell $netlist $lc [load $lc] $what [list $copy] [list $r] $te {} {}] m
     if {$check} {
         set s [expr {[lindex [bench::need $m s_c "$dir/$name"] 0] * 1e9}]
         if {abs($s - $slew) > 0.01 * $slew} { error "$dir/$name: the clock's slew is $s ns, asked for $slew ns" }
     }
     lassign [bench::need $m {qpre_0 qend_0} "$dir/$name"] qpre qend
+    set keys [key_values $m "$dir/$name"]
+    if {$label ne "short"} { carry_check $hist $qpre $keys "$dir/$name" }
     if {$want ? $qpre > $margin * $vdd : $qpre < (1 - $margin) * $vdd} {
         error "$dir/$name: Q at [bench::g $qpre] V before the pulse, not set to [expr {1 - $want}]"
     }
-    return [dict create w $w want $want qend $qend]
+    return [dict create w $w want $want qpre $qpre qend $qend keys $keys]
 }
 
 # The pulse search's measure of width W: Q's distance short of the right rail's band 2 ns after
 # the pulse, as a fraction of VDD (0 or less: passes), scaled as the constraints' measures; a pulse
 # of half the ramp or less leaves Q at its old rail without a run (1).
-proc bench::search::pulse_metric {dir id corner cell netlist lc case slew w} {
+proc bench::search::pulse_metric {dir id corner cell netlist lc case slew hist w} {
     variable margin; variable memo
     if {$w <= [ramp $slew] / 2.0} { return 1.0 }
     set key [format %.9f $w]
     if {![info exists memo($key)]} {
-        set memo($key) [pulse_run $dir ${id}_[array size memo] $corner $cell $netlist $lc $case $slew $w]
+        set memo($key) [pulse_run $dir ${id}_[array size memo] $corner $cell $netlist $lc $case $slew $w $hist]
     }
     set r $memo($key)
     set q [expr {[dict get $r qend] / [swelk::table::corner $corner vdd]}]
@@ -649,20 +1010,35 @@ proc bench::search::widths {half} {
     return [lsort -real -decreasing [concat [lmap k [array names memo] { dict get $memo($k) w }] [list $half]]]
 }
 
-# One pulse search: CASE at the clock slew SLEW. The coarse scan steps by a COARSE-th of the span
-# from pulse_start down to half the ramp. Returns a dict: case slew width (ns) bracket runs.
-proc bench::search::pulse {dir corner cell netlist lc case slew} {
+# One pulse search: CASE at the clock slew SLEW after the clock history HIST. The coarse scan steps
+# by a COARSE-th of the span from pulse_start down to half the ramp. Returns a dict: case slew
+# history width (ns) bracket runs.
+proc bench::search::pulse {dir corner cell netlist lc case slew hist} {
     variable coarse; variable pulse_start; variable memo; variable runs; variable reused
     set r0 [expr {$runs + $reused}]
     array unset memo
     set half [expr {[ramp $slew] / 2.0}]
     set start [expr {$pulse_start + [ramp $slew]}]
-    set id pulse_${case}_[string map {. p} $slew]
+    set label [dict get $hist label]
+    set id pulse_${case}_[string map {. p} $slew]_$label
     set grid {}
     for {set i 0} {$i <= $coarse} {incr i} { lappend grid [expr {$start - ($start - $half) * $i / $coarse}] }
-    set cmd [list bench::search::pulse_metric $dir $id $corner $cell $netlist $lc $case $slew]
-    set what "$corner $case pulse at $slew ns"
+    set cmd [list bench::search::pulse_metric $dir $id $corner $cell $netlist $lc $case $slew $hist]
+    set what "$corner $case pulse at $slew ns after the $label history"
     scan $cmd $grid $what
     lassign [lindex [refine [list [list $what $cmd [list bench::search::widths $half]]]] 0] p f
-    return [dict create case $case slew $slew width $p bracket [list $p $f] runs [expr {$runs + $reused - $r0}]]
+    return [dict create case $case slew $slew history $label width $p bracket [list $p $f] runs [expr {$runs + $reused - $r0}]]
+}
+
+# The histories of a run kind (the header): the short one and a history run, settled for STATE
+# open, close, high_rise and high_fall, long for low. PIN: the searched pin (the first data pin for
+# a pulse state).
+proc bench::search::histories {dir corner cell netlist lc state pin} {
+    variable settle_hold; variable low_hold
+    if {$state eq "low"} {
+        set h [history $dir $corner $cell $netlist $lc $state $pin $low_hold 0]
+    } else {
+        set h [history $dir $corner $cell $netlist $lc $state $pin $settle_hold 1]
+    }
+    return [list [short] $h]
 }

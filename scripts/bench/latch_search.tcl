@@ -19,6 +19,12 @@
 #  pulse: min_pulse_width_high, the greatest of the high_rise and high_fall searches, and
 #    min_pulse_width_low, the greatest of the low searches, each at every slew of Q's delay index up
 #    to the reference slew (bench/reference.tsv).
+#  Clock histories: every search is made after each history of its kind (the header of
+#    bench/latch_search.tcl): short, and settled (a history run of 100 us, the constraints and the
+#    high pulses) or long (1 us, the low pulse); a search's value is the greater of its histories'
+#    (bench::search::over_histories), and its line shows each history's value. A history run that
+#    has not settled, a history result missing or garbled, or a state not carried into the timed
+#    run is an ERROR.
 #  -reuse: run folders of earlier runs of this bench; a deck whose text equals the deck of the same
 #    place in one of them, beside its ngspice log, is not run again (bench::search::reuse_log): a
 #    damaged copy of the Liberty that changes no deck is judged against the same simulations.
@@ -81,7 +87,7 @@ proc main {argv} {
     }
     bench::search::reset
     foreach corner [dict get $o corners] {
-        set t0 [clock milliseconds]; set r0 $bench::search::runs; set u0 $bench::search::reused
+        set t0 [clock milliseconds]; set r0 $bench::search::runs; set u0 $bench::search::reused; set h0 $bench::search::hruns
         set vdd [swelk::table::corner $corner vdd]
         set name [swelk::table::corner $corner liberty]
         set lpath [expr {[dict get $o libdir] eq "" ? [bench::liberty_path $corner] : [file join [dict get $o libdir] $name]}]
@@ -107,17 +113,21 @@ proc main {argv} {
                 if {$pin ni [dict get $lp data]} { error "-points: $pin is not a data pin of $cell" }
                 foreach s [list $dslew $cslew] { if {![string is double -strict $s] || $s <= 0} { error "-points: slew '$s' is not a positive number" } }
                 foreach {kind types} {close {setup_falling rise_constraint hold_falling rise_constraint} open {setup_rising fall_constraint hold_rising fall_constraint}} {
-                    set r [bench::search::constraint $dir $corner $cell $netlist $lc $kind $pin $dslew $cslew]
+                    set rs {}
+                    foreach h [bench::search::histories $dir $corner $cell $netlist $lc $kind $pin] {
+                        lappend rs [bench::search::constraint $dir $corner $cell $netlist $lc $kind $pin $dslew $cslew $h]
+                    }
                     foreach {type table} $types key {setup hold} {
-                        set bv [dict get $r $key]
+                        lassign [bench::search::over_histories [lmap r $rs { list [dict get $r history] [dict get $r $key] }]] bv
                         set what "$corner $pin $type $table at ($dslew, $cslew)"
-                        set how "($kind runs: [dict get $r runs] runs for both, bracket [join [lmap x [dict get $r ${key}_bracket] {format %.6f $x}] { to }] ns)"
+                        set of "the greater of: [join [lmap r $rs { format {%s %.6f ns} [dict get $r history] [dict get $r $key] }] {, }]"
+                        set how "($kind runs: [join [lmap r $rs { format {%s %d runs, bracket %s ns} [dict get $r history] [dict get $r runs] [join [lmap x [dict get $r ${key}_bracket] {format %.6f $x}] { to }] }] {; }])"
                         if {[catch {entry $lc $pin $clk $type $table $dslew $cslew} lv]} {
-                            report 0 $what "liberty: $lv; bench [format %.6f $bv] ns $how"
+                            report 0 $what "liberty: $lv; bench [format %.6f $bv] ns ($of) $how"
                             continue
                         }
                         report [bench::within_ns $bv $lv] $what \
-                            "liberty [bench::g $lv] ns, bench [format %.6f $bv] ns, limit +-[format %.6f [bench::tol_ns $lv]] ns $how"
+                            "liberty [bench::g $lv] ns, bench [format %.6f $bv] ns ($of), limit +-[format %.6f [bench::tol_ns $lv]] ns $how"
                     }
                 }
             }
@@ -126,9 +136,13 @@ proc main {argv} {
             set found {}
             foreach slew [bench::search::pulse_slews $lc] {
                 foreach case {high_rise high_fall low} {
-                    set r [bench::search::pulse $dir $corner $cell $netlist $lc $case $slew]
-                    dict lappend found [expr {$case eq "low" ? "low" : "high"}] \
-                        [list [dict get $r width] "$case at $slew ns [format %.6f [dict get $r width]] ns ([dict get $r runs] runs)"]
+                    set rs {}
+                    foreach h [bench::search::histories $dir $corner $cell $netlist $lc $case [lindex [dict get $lp data] 0]] {
+                        lappend rs [bench::search::pulse $dir $corner $cell $netlist $lc $case $slew $h]
+                    }
+                    lassign [bench::search::over_histories [lmap r $rs { list [dict get $r history] [dict get $r width] }]] w
+                    set hs [join [lmap r $rs { format {%s %.6f ns %d runs} [dict get $r history] [dict get $r width] [dict get $r runs] }] {, }]
+                    dict lappend found [expr {$case eq "low" ? "low" : "high"}] [list $w "$case at $slew ns [format %.6f $w] ns (the greater of: $hs)"]
                 }
             }
             set pg [bench::lib::pin $lc $clk]
@@ -142,9 +156,9 @@ proc main {argv} {
                 report [bench::within_ns $bv $lv] $what "liberty [bench::g $lv] ns, bench [format %.6f $bv] ns ($of), limit +-[format %.6f [bench::tol_ns $lv]] ns"
             }
         }
-        puts "NOTE $corner: [expr {$bench::search::runs - $r0}] ngspice runs, [expr {$bench::search::reused - $u0}] reused, [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+        puts "NOTE $corner: [expr {$bench::search::runs - $r0}] ngspice runs, [expr {$bench::search::reused - $u0}] reused, of them [expr {$bench::search::hruns - $h0}] history runs, [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     }
-    puts "NOTE step: a [set bench::search::steps_a_ramp]th of the fastest ramp, at most [expr {1000 * $bench::search::step_max}] ps; resolution [expr {1000 * $bench::search::resolution}] ps; netlist $netlist; commit [bench::commit]"
+    puts "NOTE step: a [set bench::search::steps_a_ramp]th of the fastest ramp, at most [expr {1000 * $bench::search::step_max}] ps; resolution [expr {1000 * $bench::search::resolution}] ps; histories: short (the timed edges [bench::g $bench::search::wait] ns after the set-up edges), settled (held [bench::g [expr {$bench::search::settle_hold / 1000.0}]] us, every node within [bench::g [expr {1000 * $bench::search::settle_tol}]] mV over its last half), long (the low pulse, held [bench::g [expr {$bench::search::low_hold / 1000.0}]] us), a history run's step a [set bench::search::hist_steps]th of its hold; netlist $netlist; commit [bench::commit]"
     if {$fails} { puts "latch_search: $fails check(s) failed"; exit 1 }
     puts "latch_search: all checks passed"
 }

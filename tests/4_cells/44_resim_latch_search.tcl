@@ -2,27 +2,41 @@
 # specification, §6.6; limit of §10: "Liberty arc vs independent re-simulation: within 5 % or 2 ps,
 # whichever is larger"). Gate: scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck
 # bench/latch_search.sp) on the committed Liberty and $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice.
-# The two nominal cases (typ, slow) simulate; they keep their output and run folder, and every
-# case that judges a damaged Liberty copy runs the gate with -reuse on those folders: a copy that
-# changes no deck is judged against the very same ngspice runs, none run again. Damaged copies are
-# made from the committed files in each case's run folder (bench/latch_search_*): a setup value
-# doubled and one halved; setup_falling's table written for hold_falling; setup_rising's values
-# written into setup_falling; one constraint just past the limit above and below the bench's value
-# at one corner and one pin (and just inside on each side: passes); min_pulse_width_high and _low
-# written as the least of the bench's searches instead of the greatest, and halved; a timing group
-# removed; a table's value garbled and a table left open; a missing netlist and a missing Liberty.
+# Every search is made after each clock history of its kind (short, and settled or, for the low
+# pulse, long; the header of bench/latch_search.tcl), an entry being the greater of its histories.
+# The two nominal runs (typ, slow) simulate; they keep their output and run folder, and judging the
+# committed Liberty against them is a case of its own (the item's evidence). Every case that judges
+# a damaged Liberty copy runs the gate with -reuse on those folders: a copy that changes no deck is
+# judged against the very same ngspice runs, none run again. Damaged copies are made from the
+# committed files in each case's run folder (bench/latch_search_*): a setup value doubled and one
+# halved; setup_falling's table written for hold_falling; setup_rising's values written into
+# setup_falling; one constraint just past the limit above and below the bench's value at one corner
+# and one pin (and just inside on each side: passes); min_pulse_width_high and _low written as the
+# least of the bench's searches instead of the greatest, and halved; a timing group removed; a
+# table's value garbled and a table left open; a missing netlist and a missing Liberty. The clock
+# histories: hold_rising written as the short history's value and setup_rising as the settled
+# history's (each the lesser of the two, the other entries of that point set to the bench's values)
+# fail; the greater of the histories on unequal inputs in both orders; the settle check on each side
+# of its limit, and a history run cut short (20 ns) that has not settled; a history log garbled or
+# short of a value; the carried state checked (a node .ic'd off its settled level, an .ic on a node
+# that does not exist); and the .ic carry-over against one transient: 20 ns of clock low with A
+# falling 85 ps and 95 ps after the opening edge (the edges of the case c-hold-history), a history
+# run and a timed run from its end state against the whole in one transient.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval lstest {
     variable cell swtspcn_1
     variable work [benchtest::dir latch_search]
     variable nominal {}
+    variable typ_runs "latch search bench: swtspcn_1's searches at typ after each clock history, a line for every entry"
+    variable slow_runs "latch search bench: swtspcn_1's searches at slow after each clock history, a line for every entry"
     variable typ_case "latch search bench: swtspcn_1's setup, hold and pulse widths at typ within 5 % or 2 ps of the Liberty"
     variable slow_case "latch search bench: swtspcn_1's setup, hold and pulse widths at slow within 5 % or 2 ps of the Liberty"
-    # corner -> {out OUTPUT run RUNFOLDER} of the nominal runs.
+    # corner -> {out OUTPUT run RUNFOLDER rc EXIT} of the nominal runs.
     variable typ {}
     variable slow {}
     variable p0 {{A 0.0186 0.0186}}
+    variable types {"setup_falling rise_constraint" "hold_falling rise_constraint" "setup_rising fall_constraint" "hold_rising fall_constraint"}
 }
 
 proc lstest::gate {name args} {
@@ -45,14 +59,33 @@ proc lstest::out {corner} {
     return [dict get $n out]
 }
 
-# The bench's value (ns) on the nominal line of CORNER that matches PATTERN (glob).
+# The nominal line of CORNER (PASS or FAIL) that matches PATTERN (glob, after the verdict): one.
+proc lstest::line {corner pattern} {
+    set ls [lsearch -all -inline -regexp [split [out $corner] "\n"] {^(PASS|FAIL) }]
+    set ls [lsearch -all -inline -glob [lmap l $ls { string range $l 5 end }] $pattern]
+    if {[llength $ls] != 1} { error "[llength $ls] lines '$pattern' in the nominal $corner run, one expected" }
+    return [lindex $ls 0]
+}
+# The bench's value (ns) on the nominal line of CORNER that matches PATTERN (glob, the whole line).
 proc lstest::bench_value {corner pattern} {
     foreach l [split [out $corner] "\n"] {
         if {[string match $pattern $l] && [regexp {bench ([-0-9.eE+]+) ns} $l -> v]} { return $v }
     }
     error "no line '$pattern' with a bench value in the nominal $corner run"
 }
-# The widths of the searches on the nominal pulse line of CORNER for ATTR: a list of numbers (ns).
+# The histories' values of a constraint line: a list {history value ...} ("the greater of: short
+# X ns, settled Y ns"); none, or a part that is not "HISTORY VALUE ns", is an error.
+proc lstest::histories {l} {
+    if {![regexp {bench [-0-9.eE+]+ ns \(the greater of: ([^)]*)\)} $l -> of]} { error "no histories on the line '$l'" }
+    set out {}
+    foreach part [split $of ","] {
+        if {![regexp {^\s*(\S+) ([-0-9.eE+]+) ns\s*$} $part -> h v]} { error "'$part' is not 'HISTORY VALUE ns' on the line '$l'" }
+        lappend out $h $v
+    }
+    return $out
+}
+# The widths of the searches on the nominal pulse line of CORNER for ATTR: a list of numbers (ns),
+# each search's (the greater of its histories).
 proc lstest::search_widths {corner attr} {
     foreach l [split [out $corner] "\n"] {
         if {[string match "PASS $corner CLK $attr:*" $l] && [regexp {greatest of: (.*)\), limit} $l -> of]} {
@@ -65,6 +98,47 @@ proc lstest::search_widths {corner attr} {
         }
     }
     error "no passing $attr line in the nominal $corner run"
+}
+
+# Every entry of the default points and both pulse attributes of CORNER has its line (PASS or FAIL)
+# in OUT; each constraint line shows the short and the settled history and its bench value is the
+# greater; each pulse search shows its two histories (short and settled, short and long for the
+# low pulse), its width is their greater, and the attribute's bench value the greatest width.
+proc lstest::check_lines {corner out} {
+    variable types
+    set lines [split $out "\n"]
+    foreach pin {A B} {
+        foreach t $types {
+            set ls [lsearch -all -inline -regexp $lines "^(PASS|FAIL) $corner $pin $t at \\("]
+            set want [expr {$pin eq "A" ? 2 : 1}]
+            if {[llength $ls] != $want} { error "[llength $ls] lines '$corner $pin $t', $want expected" }
+            foreach l $ls {
+                set hs [histories $l]
+                if {[dict keys $hs] ne {short settled}} { error "histories [dict keys $hs], not short and settled: $l" }
+                regexp {bench ([-0-9.eE+]+) ns} $l -> bv
+                if {$bv != [tcl::mathfunc::max {*}[dict values $hs]]} { error "the bench value $bv is not the greater of [dict values $hs]: $l" }
+            }
+        }
+    }
+    foreach a {min_pulse_width_high min_pulse_width_low} cases {{high_rise high_fall} {low}} {
+        set ls [lsearch -all -inline -regexp $lines "^(PASS|FAIL) $corner CLK $a: "]
+        if {[llength $ls] != 1} { error "[llength $ls] lines for $a, one expected" }
+        set l [lindex $ls 0]
+        if {![regexp {bench ([0-9.]+) ns \(greatest of: (.*)\), limit} $l -> bv of]} { error "no searches on the line '$l'" }
+        set ws {}
+        foreach part [split $of ";"] {
+            if {![regexp {^\s*(\S+) at ([0-9.]+) ns ([0-9.]+) ns \(the greater of: (\S+) ([0-9.]+) ns [0-9]+ runs, (\S+) ([0-9.]+) ns [0-9]+ runs$} $part -> case slew w h1 v1 h2 v2]} {
+                error "'$part' is not a search with its two histories: $l"
+            }
+            if {$case ni $cases} { error "a $case search on the $a line" }
+            set second [expr {$case eq "low" ? "long" : "settled"}]
+            if {$h1 ne "short" || $h2 ne $second} { error "$case at $slew ns: histories $h1 and $h2, not short and $second" }
+            if {$w != max($v1, $v2)} { error "$case at $slew ns: $w ns is not the greater of $v1 and $v2" }
+            lappend ws $w
+        }
+        if {[llength $ws] != 2 * [llength $cases]} { error "[llength $ws] searches for $a, [expr {2 * [llength $cases]}] expected (two slews)" }
+        if {$bv != [tcl::mathfunc::max {*}$ws]} { error "$a: the bench value $bv is not the greatest of $ws" }
+    }
 }
 
 # Liberty edits inside swtspcn_1's group. The timing group of PIN with timing_type TYPE: {start end}
@@ -147,24 +221,25 @@ proc lstest::inside {x side} {
     return [expr {$x + 0.9 * ($p - $x)}]
 }
 
+# The nominal runs: the gate on the committed Liberty; the run must end with a verdict (no ERROR),
+# with every line. Judging the committed Liberty is the next case's.
 foreach corner {typ slow} {
-    case [set lstest::${corner}_case] -items {cell.swtspcn_1.resim} [string map [list @C@ $corner] {
+    case [set lstest::${corner}_runs] [string map [list @C@ $corner] {
         set run [file join $lstest::work nominal_@C@]
-        set out [benchtest::passes bench/latch_search.tcl -cell swtspcn_1 -corners @C@ -run $run]
-        set lstest::@C@ [dict create out $out run $run]
+        lassign [benchtest::run bench/latch_search.tcl -cell swtspcn_1 -corners @C@ -run $run] rc out
+        puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|NOTE)}] "\n"]
+        if {[regexp -line {^latch_search: ERROR.*$} $out e]} { error $e }
+        if {!($rc == 0 && [regexp -line {^latch_search: all checks passed$} $out])
+            && !($rc == 1 && [regexp -line {^latch_search: [0-9]+ check\(s\) failed$} $out])} { error "exit $rc without a verdict: $out" }
+        lstest::check_lines @C@ $out
+        if {![regexp -line {^NOTE @C@: [0-9]+ ngspice runs, 0 reused, of them ([0-9]+) history runs} $out -> nh] || $nh < 2} { error "no history runs on the NOTE line" }
+        set lstest::@C@ [dict create out $out run $run rc $rc]
         keep lstest::@C@
-        puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|NOTE)}] "\n"]
-        # Every entry of the default points and both pulse attributes has its line.
-        foreach pin {A B} {
-            foreach t {"setup_falling rise_constraint" "hold_falling rise_constraint" "setup_rising fall_constraint" "hold_rising fall_constraint"} {
-                set n [llength [lsearch -all -glob [split $out "\n"] "PASS @C@ $pin $t at (*"]]
-                set want [expr {$pin eq "A" ? 2 : 1}]
-                if {$n != $want} { error "$n lines '@C@ $pin $t', $want expected" }
-            }
-        }
-        foreach a {min_pulse_width_high min_pulse_width_low} {
-            if {![regexp -line "^PASS @C@ CLK $a: " $out]} { error "no passing line for $a" }
-        }
+    }]
+    case [set lstest::${corner}_case] -items {cell.swtspcn_1.resim} -needs [list [set lstest::${corner}_runs]] [string map [list @C@ $corner] {
+        set fails [lsearch -all -inline -regexp [split [lstest::out @C@] "\n"] {^FAIL }]
+        if {[llength $fails]} { error "[llength $fails] entries of the committed Liberty outside the limit: [join $fails { | }]" }
+        if {[dict get $lstest::@C@ rc] != 0} { error "the gate's exit status is [dict get $lstest::@C@ rc]" }
     }]
 }
 
@@ -200,6 +275,153 @@ case "latch search bench: the searches' bracket and refinement, on measures with
         bench::search::scan $cmd $order $name
         lassign [lindex [bench::search::refine [list [list $name $cmd {apply {{} { lsort -real [lmap k [array names ::pts] { set ::pts($k) }] }}}]]] 0] p f
         if {!($p <= $root && $f > $root && $f - $p <= $bench::search::resolution + 1e-12)} { error "$name: bracket $p .. $f for the boundary $root" }
+    }
+}
+
+case "latch search bench: the greater of the clock histories, unequal inputs in both orders" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    # hold_rising's two histories (the settled one the greater), setup_rising's (negative, the short
+    # one the greater) and the low pulse's, each in both orders.
+    foreach {results want label} {
+        {{short 0.080394} {settled 0.091679}} 0.091679 settled
+        {{settled 0.091679} {short 0.080394}} 0.091679 settled
+        {{short -0.052924} {settled -0.064825}} -0.052924 short
+        {{settled -0.064825} {short -0.052924}} -0.052924 short
+        {{short 0.21} {long 0.19}} 0.21 short
+        {{long 0.19} {short 0.21}} 0.21 short
+    } {
+        lassign [bench::search::over_histories $results] v l
+        if {$v != $want || $l ne $label} { error "over_histories {$results} gave $v $l, not $want $label" }
+    }
+    foreach bad {{} {{short x} {settled 0.1}} {{short}}} {
+        if {![catch {bench::search::over_histories $bad}]} { error "over_histories took {$bad}" }
+    }
+}
+
+case "latch search bench: the settle check, 1 mV over the hold's last half, on each side of its limit; the node that moved the most, in both orders" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    set names {m x Q}
+    set mid {0.919 1.079 1.08}
+    # Just inside (0.99 mV up or down on one node) passes, just past (1.01 mV) fails, on each side.
+    foreach node {m x Q} {
+        set k [lsearch $names $node]
+        foreach d {0.00099 -0.00099} {
+            set end $mid; lset end $k [expr {[lindex $mid $k] + $d}]
+            lassign [bench::search::settle_check $names $end $mid 0.001 t] n moved
+            if {$n ne $node || abs($moved - abs($d)) > 1e-9} { error "settle_check: $n $moved, not $node [expr {abs($d)}]" }
+        }
+        foreach d {0.00101 -0.00101} {
+            set end $mid; lset end $k [expr {[lindex $mid $k] + $d}]
+            if {![catch {bench::search::settle_check $names $end $mid 0.001 t} err]} { error "$node moved by $d V passed the settle check" }
+            if {![string match "*has not settled: node $node moved 1.010 mV*" $err]} { error "settle_check: $err" }
+        }
+    }
+    # The node that moved the most, unequal moves in both orders.
+    foreach {ns ends mids want} {{a b} {0.1003 0.2007} {0.1 0.2} b {b a} {0.2007 0.1003} {0.2 0.1} b} {
+        lassign [bench::search::settle_check $ns $ends $mids 0.001 t] n
+        if {$n ne $want} { error "settle_check on $ns gave $n, not $want" }
+    }
+    # A value that is not a number, lists of unequal lengths, no node: errors.
+    foreach {ns ends mids} {{m x} {0.9 garbled} {0.9 1.0} {m x} {0.9} {0.9 1.0} {} {} {}} {
+        if {![catch {bench::search::settle_check $ns $ends $mids 0.001 t}]} { error "settle_check took {$ns} {$ends} {$mids}" }
+    }
+}
+
+case "latch search bench: the carried state's check (Q and the key nodes within 1 mV of the history's end), on each side of its limit" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    set h [dict create label settled nodes {x m qi qb f} ends {1.079999 0.919462 1.079999 6.3e-07 0.885164} qe 1.08]
+    set keys [dict create x {1.079999 0} m {0.919462 0} qi {1.079999 0} qb {6.3e-07 0}]
+    bench::search::carry_check $h 1.08 $keys t
+    foreach {what d} {Q 0.00099 Q -0.00099 m 0.00099 m -0.00099 Q 0.00101 Q -0.00101 m 0.00101 m -0.00101} {
+        set q 1.08; set k $keys
+        if {$what eq "Q"} { set q [expr {1.08 + $d}] } else { dict set k m [list [expr {0.919462 + $d}] 0] }
+        set bad [catch {bench::search::carry_check $h $q $k t} err]
+        if {$bad != (abs($d) > 0.001)} { error "$what off by $d V: [expr {$bad ? "failed: $err" : "passed"}]" }
+        if {$bad && ![string match "*$what at *the state was not carried*" $err]} { error "carry_check: $err" }
+    }
+    # A key node the history does not hold.
+    if {![catch {bench::search::carry_check $h 1.08 [dict merge $keys {n9 {0.5 0}}] t}]} { error "a key node without a history value passed" }
+}
+
+# The runs below simulate (ngspice) on the extracted netlist at slow; the bench's procedures are
+# called in the case's own process.
+proc lstest::slow_setup {dir} {
+    uplevel #0 [list source [file join [swelk::test::root] bench latch_search.tcl]]
+    set bench::search::rundir $dir
+    set lc [bench::lib::cell [bench::lib::read [bench::liberty_path slow]] $lstest::cell]
+    set net [file join [swelk::test::build] pex $lstest::cell ${lstest::cell}_pex.spice]
+    if {![file isfile $net]} { error "no netlist $net" }
+    return [list $lc $net]
+}
+
+case "latch search bench: a history run cut short (20 ns held, open runs of A at slow) has not settled: an error, never a value" {
+    set d [benchtest::dir hist_cut]
+    lassign [lstest::slow_setup $d] lc net
+    if {![catch {bench::search::history $d slow swtspcn_1 $net $lc open A 20 1} err]} { error "a 20 ns history passed the settle check" }
+    if {![string match "*the history has not settled: node *" $err]} { error "not stopped by the settle check: $err" }
+    puts $err
+    # The same history unjudged gives its end state (the run itself is sound).
+    set h [bench::search::history $d slow swtspcn_1 $net $lc open A 20 0]
+    if {[dict get $h label] ne "long" || [llength [dict get $h ends]] != [llength [dict get $h nodes]]} { error "history: $h" }
+}
+
+case "latch search bench: a state not carried (m .ic'd to 0 V, off its settled level) and an .ic on a node the netlist lacks stop the run" {
+    set d [benchtest::dir carry_bad]
+    lassign [lstest::slow_setup $d] lc net
+    set h [bench::search::history $d slow swtspcn_1 $net $lc open A $bench::search::settle_hold 1]
+    # A sound carry first: the run passes its checks.
+    bench::search::constraint_run $d good slow swtspcn_1 $net $lc open A 0.0186 0.0186 -0.2 $h
+    # m (all its parts) set to 0 V: MN3 recharges it, and x, through MN0, shares its charge, in the
+    # 0.2 ns before the timed edges.
+    set ends [dict get $h ends]
+    foreach i [lsearch -all -regexp [dict get $h nodes] {^m(\.|$)}] { lset ends $i 0.0 }
+    set low [dict replace $h ends $ends]
+    if {![catch {bench::search::constraint_run $d m_low slow swtspcn_1 $net $lc open A 0.0186 0.0186 -0.2 $low} err]} { error "m .ic'd to 0 V was carried" }
+    if {![string match "*at the start of the timed edges*the state was not carried*" $err]} { error "not stopped by the carry check: $err" }
+    puts $err
+    # An .ic on a node the instance does not have.
+    set none [dict replace $h nodes [concat [dict get $h nodes] nosuch] ends [concat [dict get $h ends] 0.5]]
+    if {![catch {bench::search::constraint_run $d nosuch slow swtspcn_1 $net $lc open A 0.0186 0.0186 -0.2 $none} err]} { error "an .ic on a missing node passed" }
+    if {![string match "*non-existent node*" $err]} { error "not stopped for the missing node: $err" }
+    # A history of another state or pin.
+    if {![catch {bench::search::constraint_run $d other slow swtspcn_1 $net $lc open B 0.0186 0.0186 -0.2 $h} err]} { error "a history of A served B" }
+}
+
+# The .ic carry-over against one transient, on the edges of the case c-hold-history (slow, pin A,
+# slews 0.0186 ns, 0.001 pF): the clock high for 0.5 ns with A and B high, then low for 20 ns, then
+# the opening edge, A falling 85 ps and 95 ps after it. One transient of it all (the short run
+# with a wait of 20 ns) against a history run (the set-up edges at the same slew, 19.8 ns held) and
+# a timed run from its end state (the timed edges 0.2 ns after t = 0). Q (at the start, its least,
+# at the end), x, m, qi and qb at the start and the end within 0.1 mV; Q's arrival within 0.2 ps.
+# The case's verdicts: after 20 ns of clock low, 85 ps lets Q fall (to within 10 % of VDD of 0)
+# and 95 ps holds it (within 10 % of VDD of VDD throughout); after 0.5 ns, 85 ps holds it.
+case "latch search bench: the .ic carry-over equals one transient (20 ns of clock low, A falling 85 and 95 ps after the opening edge at slow, the case c-hold-history)" {
+    set d [benchtest::dir carry]
+    lassign [lstest::slow_setup $d] lc net
+    set vdd [swelk::table::corner slow vdd]
+    set bench::search::hist_slew 0.0186
+    set low 20.0
+    set h [bench::search::history $d slow swtspcn_1 $net $lc open A [expr {$low - $bench::search::pre}] 0]
+    foreach off {-0.085 -0.095} {
+        set k [expr {round(-1000 * $off)}]
+        set c [bench::search::constraint_run $d carried_$k slow swtspcn_1 $net $lc open A 0.0186 0.0186 $off $h]
+        set bench::search::wait $low
+        set o [bench::search::constraint_run $d one_$k slow swtspcn_1 $net $lc open A 0.0186 0.0186 $off [bench::search::short]]
+        set bench::search::wait 0.5
+        set s [bench::search::constraint_run $d short_$k slow swtspcn_1 $net $lc open A 0.0186 0.0186 $off [bench::search::short]]
+        set diffs {}
+        foreach q {qpre qext qend} { lappend diffs Q:$q [expr {[dict get $c $q] - [dict get $o $q]}] }
+        foreach n {x m qi qb} {
+            foreach a [dict get $c keys $n] b [dict get $o keys $n] when {start end} { lappend diffs $n:$when [expr {$a - $b}] }
+        }
+        foreach {what dv} $diffs { if {abs($dv) > 1e-4} { error "A $k ps after the edge: $what [format %.6f $dv] V apart (one transient against the carried run)" } }
+        set dc [dict get $c delay]; set do [dict get $o delay]
+        if {($dc eq "") != ($do eq "") || ($dc ne "" && abs($dc - $do) > 0.0002)} { error "A $k ps after the edge: Q's arrival '$dc' ns carried, '$do' ns in one transient" }
+        puts "A $k ps after the edge, 20 ns of clock low: Q's least [bench::g [dict get $c qext]] V carried, [bench::g [dict get $o qext]] V in one transient; m at the edge [bench::g [lindex [dict get $c keys m] 0]] V, [bench::g [lindex [dict get $o keys m] 0]] V; arrival '$dc' ns, '$do' ns; after 0.5 ns of clock low Q's least [bench::g [dict get $s qext]] V"
+        set fell [expr {[dict get $c qext] < 0.1 * $vdd && [dict get $c qend] < 0.1 * $vdd}]
+        set held [expr {[dict get $c qext] > 0.9 * $vdd}]
+        if {$k == 85 ? !$fell : !$held} { error "A $k ps after the edge after 20 ns of clock low: Q's least [dict get $c qext] V, at the end [dict get $c qend] V, not the case's verdict" }
+        if {[dict get $s qext] < 0.9 * $vdd} { error "A $k ps after the edge after 0.5 ns of clock low: Q's least [dict get $s qext] V, not held" }
     }
 }
 
@@ -248,7 +470,59 @@ lstest::damaged "typ B setup_falling with a garbled value" garbled_value [list $
     {"FAIL typ B setup_falling rise_constraint at (0.0186, 0.0186): liberty: *not a number*"} \
     -corners typ -checks setup_hold -points {{B 0.0186 0.0186}}
 
-case "latch search bench: a Liberty table group left open, a missing Liberty file and a missing netlist stop the bench with an ERROR" -needs [list $lstest::typ_case] {
+# The clock histories in the Liberty: an entry written as the lesser of its two histories' values
+# (what a characterizer that knows one history alone would state) fails. The copy: slow A's four
+# constraint entries at (0.0186, 0.0186) set to the bench's values, so that they agree whatever the
+# committed file holds, then hold_rising set to the short history's value (the lesser: 0.5 ns of
+# clock low) or setup_rising to the settled history's (the lesser there). The two histories must
+# lie farther apart than the limit, or the case could not tell them apart.
+foreach {type lesser} {hold_rising short setup_rising settled} {
+    case "latch search bench: slow A $type at (0.0186, 0.0186) written as the $lesser history's value (the lesser of the two) fails, on its own line" -needs [list $lstest::slow_runs] [string map [list @T@ $type @L@ $lesser] {
+        set edits {}
+        foreach t $lstest::types {
+            set l [lstest::line slow "slow A $t at (0.0186, 0.0186):*"]
+            set hs [lstest::histories $l]
+            regexp {bench ([-0-9.eE+]+) ns} $l -> v
+            if {[lindex $t 0] eq "@T@"} {
+                set v [dict get $hs @L@]
+                set other [dict get $hs [expr {"@L@" eq "short" ? "settled" : "short"}]]
+                if {$v >= $other} { error "@T@: the @L@ history's $v ns is not the lesser ($other ns)" }
+                if {abs($other - $v) <= max(0.05 * abs($v), 0.002)} { error "@T@: the histories' $v and $other ns lie within the limit of each other: the case cannot tell them" }
+                puts "slow A @T@ at (0.0186, 0.0186): the @L@ history's [format %.6f $v] ns written, the bench's [format %.6f $other] ns"
+            }
+            lappend edits [list slow [list lstest::edit_entry A [lindex $t 0] 0 0 [list lstest::const $v]]]
+        }
+        set d [lstest::libcopy @L@_@T@ $edits]
+        lstest::no_runs [benchtest::fails [list "FAIL slow A @T@ fall_constraint at (0.0186, 0.0186):*"] {*}[lstest::gate @L@_@T@ -libdir $d -corners slow -checks setup_hold -points $lstest::p0 {*}[lstest::reuse slow]]]
+    }]
+}
+
+# A history run's log garbled (a node's value not a number) or short of a value (Q's at the end):
+# the gate stops with an ERROR, before any timed run. The nominal slow run's first history (close
+# runs of A) in a folder of its own, damaged, is what -reuse offers the gate.
+case "latch search bench: a history run's log garbled or short of a value stops the bench with an ERROR" -needs [list $lstest::slow_runs] {
+    set src [file join [dict get $lstest::slow run] slow]
+    foreach {name edit} {
+        garbled {regsub -line {^(he5_0\s*=\s*)\S+} $t {\1garbled}}
+        missing {regsub -line {^qe_0\s*=.*\n} $t {}}
+    } {
+        set r [file join $lstest::work hist_$name]
+        file mkdir [file join $r slow]
+        foreach part {start hold} {
+            foreach ext {sp log} { file copy [file join $src hist_close_A_100000_$part.$ext] [file join $r slow] }
+        }
+        set log [file join $r slow hist_close_A_100000_hold.log]
+        set t [benchtest::readfile $log]
+        set t2 [eval $edit]
+        if {$t2 eq $t} { error "$name: the log was not changed" }
+        benchtest::writefile $log $t2
+        set out [benchtest::fails ERROR {*}[lstest::gate hist_${name}_run -corners slow -checks setup_hold -points $lstest::p0 -reuse $r]]
+        if {![string match "*hist_close_A_100000_hold*no measurement*" $out]} { error "$name: not stopped for the history's log: $out" }
+        if {[regexp {NOTE slow: ([1-9][0-9]*) ngspice runs} $out]} { error "$name: ngspice ran" }
+    }
+}
+
+case "latch search bench: a Liberty table group left open, a missing Liberty file and a missing netlist stop the bench with an ERROR" -needs [list $lstest::typ_runs] {
     # The closing brace of A's hold_falling rise_constraint table removed.
     set d [lstest::libcopy open_table [list [list typ {apply {{t} {
         lassign [lstest::values_span $t A hold_falling] s e
@@ -297,7 +571,7 @@ lstest::damaged "slow min_pulse_width_high halved" pulse_half [list $lstest::slo
     {"FAIL slow CLK min_pulse_width_high:*"} \
     -corners slow -checks pulse
 
-case "latch search bench shares nothing with the characterizer: it runs with swelk::spice and swelk::liberty absent" -needs [list $lstest::typ_case] {
+case "latch search bench shares nothing with the characterizer: it runs with swelk::spice and swelk::liberty absent" -needs [list $lstest::typ_runs] {
     set t [benchtest::dir latch_search_alone]
     set R [swelk::test::root]
     foreach d {bench tech liberty} { file copy [file join $R $d] [file join $t $d] }
@@ -305,11 +579,15 @@ case "latch search bench shares nothing with the characterizer: it runs with swe
     file copy [file join $R scripts bench latch_search.tcl] [file join $t scripts bench]
     file copy [file join $R cells cells.tsv] [file join $t cells]
     foreach f {table.tcl pkgIndex.tcl} { file copy [file join $R lib tcl swelk $f] [file join $t lib tcl swelk] }
-    set out [exec tclsh [file join $t scripts bench latch_search.tcl] -cell swtspcn_1 -corners typ -checks pulse \
-                 -netlist [file join [swelk::test::build] pex swtspcn_1 swtspcn_1_pex.spice] -run [file join $lstest::work nominal_typ_alone] \
-                 {*}[lstest::reuse typ] 2>@1]
-    if {![string match "*all checks passed*" $out]} { error $out }
+    catch {exec tclsh [file join $t scripts bench latch_search.tcl] -cell swtspcn_1 -corners typ -checks pulse \
+               -netlist [file join [swelk::test::build] pex swtspcn_1 swtspcn_1_pex.spice] -run [file join $lstest::work nominal_typ_alone] \
+               {*}[lstest::reuse typ] 2>@1} out
+    if {[regexp -line {^latch_search: ERROR.*$} $out e]} { error $e }
     lstest::no_runs $out
+    # Its lines are the nominal run's (same verdicts, same values), whatever the committed Liberty holds.
+    set alone [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL) typ CLK }]
+    set nominal [lsearch -all -inline -regexp [split [lstest::out typ] "\n"] {^(PASS|FAIL) typ CLK }]
+    if {[llength $alone] != 2 || $alone ne $nominal} { error "the lines without the characterizer's packages differ from the nominal run's: [join $alone { | }] against [join $nominal { | }]" }
     foreach f [list [file join $R bench latch_search.tcl] [file join $R bench latch_search.sp] [file join $R scripts bench latch_search.tcl]] {
         set d [benchtest::readfile $f]
         if {[regexp {package require swelk::(spice|liberty)|(source|exec)[^\n]*(spice|liberty|characterize)\.tcl|(source|exec)[^\n]*scripts[ /]+liberty} $d m]} {
