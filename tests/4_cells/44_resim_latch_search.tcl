@@ -18,7 +18,8 @@
 # history's (each the lesser of the two, the other entries of that point set to the bench's values)
 # fail; the greater of the histories on unequal inputs in both orders; the settle check on each side
 # of its limit, and a history run cut short (20 ns) that has not settled; a history log garbled or
-# short of a value; the carried state checked (a node .ic'd off its settled level, an .ic on a node
+# short of a value; the cell's nodes read from a netlist (and netlists the bench cannot read); the
+# carried state checked (a node .ic'd off its settled level, an .ic on a node
 # that does not exist); and the .ic carry-over against one transient: 20 ns of clock low with A
 # falling 85 ps and 95 ps after the opening edge (the edges of the case c-hold-history), a history
 # run and a timed run from its end state against the whole in one transient.
@@ -127,7 +128,7 @@ proc lstest::check_lines {corner out} {
         if {![regexp {bench ([0-9.]+) ns \(greatest of: (.*)\), limit} $l -> bv of]} { error "no searches on the line '$l'" }
         set ws {}
         foreach part [split $of ";"] {
-            if {![regexp {^\s*(\S+) at ([0-9.]+) ns ([0-9.]+) ns \(the greater of: (\S+) ([0-9.]+) ns [0-9]+ runs, (\S+) ([0-9.]+) ns [0-9]+ runs$} $part -> case slew w h1 v1 h2 v2]} {
+            if {![regexp {^\s*(\S+) at ([0-9.]+) ns ([0-9.]+) ns \(the greater of: (\S+) ([0-9.]+) ns [0-9]+ runs, (\S+) ([0-9.]+) ns [0-9]+ runs\)$} $part -> case slew w h1 v1 h2 v2]} {
                 error "'$part' is not a search with its two histories: $l"
             }
             if {$case ni $cases} { error "a $case search on the $a line" }
@@ -343,6 +344,26 @@ case "latch search bench: the carried state's check (Q and the key nodes within 
     if {![catch {bench::search::carry_check $h 1.08 [dict merge $keys {n9 {0.5 0}}] t}]} { error "a key node without a history value passed" }
 }
 
+case "latch search bench: the cell's nodes read from a netlist (the extracted one; continuation lines; an element it does not read, no subcircuit or two are errors)" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    set net [file join [swelk::test::build] pex swtspcn_1 swtspcn_1_pex.spice]
+    set nodes [bench::search::cell_nodes $net swtspcn_1]
+    foreach n {x m qi qb f n2 clkb m.t0 vdd.n13 q.t0} { if {$n ni $nodes} { error "no node $n among [llength $nodes]" } }
+    foreach n {clk a b q vdd vss 0} { if {$n in $nodes} { error "the pin $n among the nodes" } }
+    set d [benchtest::dir cell_nodes]
+    set ok [benchtest::writefile [file join $d ok.spice] ".subckt c1 A B VDD VSS\nX1 n1 A VSS VSS\n+ sg13_lv_nmos w=1u l=0.13u\nR1 n1 n2 10\nC1 n2 VSS 1f\n.ends\n"]
+    if {[bench::search::cell_nodes $ok c1] ne {n1 n2}} { error "cell_nodes of ok.spice: [bench::search::cell_nodes $ok c1]" }
+    foreach {name text} {
+        other ".subckt c1 A B VDD VSS\nR1 n1 n2 10\nV1 n2 VSS 1\n.ends\n"
+        none ".subckt c2 A B VDD VSS\nR1 n1 n2 10\n.ends\n"
+        two ".subckt c1 A VSS\nR1 n1 A 10\n.ends\n.subckt c1 A VSS\nR1 n1 A 10\n.ends\n"
+        open ".subckt c1 A VSS\nR1 n1 A 10\n"
+    } {
+        set f [benchtest::writefile [file join $d $name.spice] $text]
+        if {![catch {bench::search::cell_nodes $f c1} err]} { error "$name: cell_nodes gave [bench::search::cell_nodes $f c1]" }
+    }
+}
+
 # The runs below simulate (ngspice) on the extracted netlist at slow; the bench's procedures are
 # called in the case's own process.
 proc lstest::slow_setup {dir} {
@@ -518,6 +539,7 @@ case "latch search bench: a history run's log garbled or short of a value stops 
         benchtest::writefile $log $t2
         set out [benchtest::fails ERROR {*}[lstest::gate hist_${name}_run -corners slow -checks setup_hold -points $lstest::p0 -reuse $r]]
         if {![string match "*hist_close_A_100000_hold*no measurement*" $out]} { error "$name: not stopped for the history's log: $out" }
+        puts "$name: [lindex [regexp -inline -line {^latch_search: ERROR.*$} $out] 0]"
         if {[regexp {NOTE slow: ([1-9][0-9]*) ngspice runs} $out]} { error "$name: ngspice ran" }
     }
 }
