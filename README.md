@@ -335,9 +335,12 @@ orfs/results/swelk/rowcells/base/, the flow's logs and its final report 6_report
 orfs/logs/swelk/rowcells/base/, the sign-off STA report sta.rpt, drc/ and lvs/), in this form and
 order; after a change of the block, the printed table replaces this one. tests/5_block/60_readme.tcl
 holds every row to the build it runs on, to the character (`tclsh scripts/block/figures.tcl -check
-README.md build/block rowcells` lists the rows that differ). The values below: `make block` at
-commit 1b51b4a, then `tclsh scripts/block/figures.tcl build/block rowcells`; the commit that
-brought this table changed only comments in the block's sources. The slacks are also checked by an
+README.md build/block rowcells` lists the rows that differ). The values below: `make -j8 all` at
+commit e1bc6d6, then `make block-figures`. Against the build of commit 1b51b4a, on which this table
+was first written, only the two hold slacks moved (typ 0.140 to 0.133 ns, slow 0.031 to 0.019 ns):
+the Liberty of e1bc6d6 holds swtspcn_1's hold_rising over both clock histories (the section on
+Liberty entry types), and the worst hold path is p0/A against CLK's rising edge; the routed cells,
+the clock tree and the utilisation came out the same. The slacks are also checked by an
 independent OpenSTA run (below, "Independent check of the slacks").
 
 | figure | value | from |
@@ -365,9 +368,9 @@ independent OpenSTA run (below, "Independent check of the slacks").
 | instance area (tap cells in, fill cells out) | 1185.41 um2 | 6_report.json finish__design__instance__area |
 | core area | 1722.47 um2 | 6_report.json finish__design__core__area |
 | worst setup slack, typ | 0.000 ns | sta.rpt |
-| worst hold slack, typ | 0.140 ns | sta.rpt |
+| worst hold slack, typ | 0.133 ns | sta.rpt |
 | worst setup slack, slow | 0.000 ns | sta.rpt |
-| worst hold slack, slow | 0.031 ns | sta.rpt |
+| worst hold slack, slow | 0.019 ns | sta.rpt |
 | max transition violations, typ | 0 | sta.rpt |
 | max transition violations, slow | 0 | sta.rpt |
 | max capacitance violations, typ | 0 | sta.rpt |
