@@ -409,6 +409,39 @@ case "DRC fault: a front-end spacing cut (GatPoly and gate Cont to Activ, rules 
     if {$alone ne {Cnt.e 1 Gat.d 1}} { error "swinv_1 alone: $alone, not Cnt.e x1 and Gat.d x1 (the patch's two cuts)" }
 }
 
+# Case c-drc-feol lies in the shared folder beside the project (../shared/cases/c-drc-feol, as CI
+# has it); tests/cases/drc/c-drc-feol.tsv is its transcription, which the cases below plant and
+# judge. This case holds the transcription to the shared case's README: the same two boxes (layer,
+# layer/datatype, corners in um) and the same expected violations of the full run and of the run
+# with --no_feol. A missing shared folder, or a README whose form this reading does not know,
+# fails.
+case "DRC case c-drc-feol: the transcription the tests plant equals the shared case's boxes and expected violations" {
+    set readme [file join $drc_tests::R .. shared cases c-drc-feol README.md]
+    if {![file exists $readme]} { error "no shared case $readme (the shared folder must stand beside the project)" }
+    set t [drccase::slurp $readme]
+    set boxes {}
+    foreach {- layer ld x0 y0 x1 y1} [regexp -all -inline {(Activ|GatPoly) \(layer (\d+/\d+)\): the box \(([-0-9.]+), ([-0-9.]+)\) to \(([-0-9.]+), ([-0-9.]+)\)} $t] {
+        lappend boxes [list $layer $ld $x0 $y0 $x1 $y1]
+    }
+    if {[llength $boxes] != 2} { error "the shared README names [llength $boxes] boxes in the form this case reads, two expected" }
+    if {![regexp {(\d+) violations: ((?:[A-Za-z.]+ x\d+(?:, )?)+)} $t - n full]} { error "the shared README states no full run's violations in the form this case reads" }
+    if {![regexp {with --no_feol added reports (\d+) violation \(([A-Za-z.]+)\)} $t - nf nofeol]} { error "the shared README states no --no_feol run's violation in the form this case reads" }
+    set want_full {}
+    foreach {- r c} [regexp -all -inline {([A-Za-z.]+) x(\d+)} $full] { lappend want_full $r $c }
+    set sum 0; foreach {r c} $want_full { incr sum $c }
+    if {$sum != $n} { error "the shared README's full run: $n violations, its list adds up to $sum" }
+    lassign [drc_tests::feol_case] lboxes expect
+    set mine {}
+    foreach line [split [drccase::slurp [file join $drc_tests::R tests cases drc c-drc-feol.tsv]] "\n"] {
+        set c [split $line "\t"]
+        if {[lindex $c 0] eq "box"} { lappend mine [lmap x [lrange $c 1 end] { expr {[string is double -strict $x] ? [format %.2f $x] : $x} }] }
+    }
+    set theirs [lmap b $boxes { lmap x $b { expr {[string is double -strict $x] ? [format %.2f $x] : $x} } }]
+    if {[lsort $mine] ne [lsort $theirs]} { error "boxes: the transcription has {$mine}, the shared case {$theirs}" }
+    if {[dict get $expect full] ne [lsort -stride 2 $want_full]} { error "full run: the transcription expects [dict get $expect full], the shared case $want_full" }
+    if {[dict get $expect no_feol] ne [list $nofeol $nf]} { error "--no_feol run: the transcription expects [dict get $expect no_feol], the shared case $nofeol x$nf" }
+}
+
 # Case c-drc-feol: a front-end fault, and a run of the deck without its front-end rules.
 case "DRC case c-drc-feol: the kit's DRC as §6.1 runs it fails the copy on Act.a and Gat.a, with exactly the case's violations" {
     set d [swelk::test::work c-drc-feol]

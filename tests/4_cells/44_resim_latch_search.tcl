@@ -241,6 +241,9 @@ foreach corner {typ slow} {
         set fails [lsearch -all -inline -regexp [split [lstest::out @C@] "\n"] {^FAIL }]
         if {[llength $fails]} { error "[llength $fails] entries of the committed Liberty outside the limit: [join $fails { | }]" }
         if {[dict get $lstest::@C@ rc] != 0} { error "the gate's exit status is [dict get $lstest::@C@ rc]" }
+        # The cases that need this one read the nominal runs through it (a case's needs restore
+        # only what the cases they name kept).
+        keep lstest::@C@
     }]
 }
 
