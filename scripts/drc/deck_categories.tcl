@@ -32,7 +32,6 @@ if {[catch {
     puts stderr "deck_categories: $err"
     exit 1
 }
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 # The layout's path as given from the project's folder.
 set root [file dirname [file dirname $here]]
 set shown [file normalize $gds]
@@ -50,9 +49,9 @@ puts $f "# The rule categories of the kit's DRC deck as the Swelk specification,
 # newline, \\r a carriage return, \\xHH another control character).
 # Made by scripts/drc/deck_categories.tcl (make drc-categories) from the report of
 #   tclsh scripts/drc/kit_drc.tcl $shown $top RUNDIR
-#   = \$PYTHON_EXE $kit/libs.tech/klayout/tech/drc/run_drc.py --path=$shown --topcell=$top
+#   = \$PYTHON_EXE \$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$shown --topcell=$top
 #     --run_dir=RUNDIR --no_density --mp=1
-# kit: $kit; $klayout
+# kit: \$PDK_ROOT/ihp-sg13g2; $klayout
 # deck-sha256: $digest
 # (run_drc.py, ihp-sg13g2.drc and the .drc and .json files under rule_decks/; a test compares it
 # with the kit on the machine.) Not listed: the categories that a rule writes only for some
