@@ -314,6 +314,21 @@ proc bench::lib::bracket {idx x} {
     error "Liberty: $x lies outside the index [join $idx {, }]"
 }
 
+# The value (ns) of a constraint entry of cell group LC: PIN's one timing group of timing_type TYPE
+# related to CLK, its one TABLE (rise_constraint or fall_constraint), looked up at (DSLEW, CSLEW).
+# No such group or table, or several, is an error.
+proc bench::lib::constraint {lc pin clk type table dslew cslew} {
+    set g {}
+    foreach t [groups [pin $lc $pin] timing] {
+        if {[has_attr $t timing_type] && [attr $t timing_type] eq $type
+            && [string trim [attr $t related_pin] "\" "] eq $clk} { lappend g $t }
+    }
+    if {[llength $g] != 1} { error "[llength $g] $type groups of $pin related to $clk, one expected" }
+    set tb [groups [lindex $g 0] $table]
+    if {[llength $tb] != 1} { error "$pin $type has [llength $tb] $table tables, one expected" }
+    return [lookup [table [lindex $tb 0]] $dslew $cslew]
+}
+
 # Is x a point of the index (so that a look-up needs no interpolation)?
 proc bench::lib::on_index {idx x} {
     foreach v $idx { if {abs($v - $x) <= 1e-9 * max(1.0, abs($x))} { return 1 } }

@@ -53,19 +53,6 @@ proc constraint_index {top} {
     return [list [bench::lib::numbers [bench::lib::attr $t index_1]] [bench::lib::numbers [bench::lib::attr $t index_2]]]
 }
 
-# The Liberty's value (ns) of PIN's TYPE group (related to CLK) table TABLE at (DSLEW, CSLEW).
-proc entry {lc pin clk type table dslew cslew} {
-    set g {}
-    foreach t [bench::lib::groups [bench::lib::pin $lc $pin] timing] {
-        if {[bench::lib::has_attr $t timing_type] && [bench::lib::attr $t timing_type] eq $type
-            && [bench::lib::attr $t related_pin] eq $clk} { lappend g $t }
-    }
-    if {[llength $g] != 1} { error "[llength $g] $type groups of $pin related to $clk, one expected" }
-    set tb [bench::lib::groups [lindex $g 0] $table]
-    if {[llength $tb] != 1} { error "$pin $type has [llength $tb] $table tables, one expected" }
-    return [bench::lib::lookup [bench::lib::table [lindex $tb 0]] $dslew $cslew]
-}
-
 proc main {argv} {
     global fails
     set o [bench::opts $argv [dict create cell "" corners [swelk::table::corners] checks {setup_hold pulse} \
@@ -122,7 +109,7 @@ proc main {argv} {
                         set what "$corner $pin $type $table at ($dslew, $cslew)"
                         set of "the greater of: [join [lmap r $rs { format {%s %.6f ns} [dict get $r history] [dict get $r $key] }] {, }]"
                         set how "($kind runs: [join [lmap r $rs { format {%s %d runs, bracket %s ns} [dict get $r history] [dict get $r runs] [join [lmap x [dict get $r ${key}_bracket] {format %.6f $x}] { to }] }] {; }])"
-                        if {[catch {entry $lc $pin $clk $type $table $dslew $cslew} lv]} {
+                        if {[catch {bench::lib::constraint $lc $pin $clk $type $table $dslew $cslew} lv]} {
                             report 0 $what "liberty: $lv; bench [format %.6f $bv] ns ($of) $how"
                             continue
                         }

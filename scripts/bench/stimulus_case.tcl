@@ -235,11 +235,11 @@ proc sc::main {argv} {
         set dslew [expr {0.6 * ($t1 - $t0)}]
         set what "$f: $pin falls [format %.4f $D] ns after CLK's opening edge (slews $pin [format %.4f $dslew], $clk [format %.4f $cslew] ns), $corner"
         if {$D >= 0 && !$passes} {
-            set H [liberty_entry $lc $pin $clk hold_rising $dslew $cslew]
+            set H [bench::lib::constraint $lc $pin $clk hold_rising fall_constraint $dslew $cslew]
             set tol [bench::tol_ns $H]
             report [expr {$D < $H + $tol}] "$what: Q left 1, so the hold is longer; the Liberty's hold_rising [format %.6f $H] ns (plus its tolerance [format %.4f $tol] ns) must exceed it"
         } elseif {$D < 0 && $passes} {
-            set S [liberty_entry $lc $pin $clk setup_rising $dslew $cslew]
+            set S [bench::lib::constraint $lc $pin $clk setup_rising fall_constraint $dslew $cslew]
             set tol [bench::tol_ns $S]
             report [expr {-$D < $S + $tol}] "$what: the 0 was not captured, so the setup is longer; the Liberty's setup_rising [format %.6f $S] ns (plus its tolerance [format %.4f $tol] ns) must exceed [format %.4f [expr {-$D}]] ns"
         } else {
@@ -247,19 +247,6 @@ proc sc::main {argv} {
         }
     }
     if {[dict get $o write] ne ""} { bench::writefile [dict get $o write] "[join $out "\n"]\n" }
-}
-
-# The Liberty's TYPE fall_constraint of PIN related to CLK at (DSLEW, CSLEW) (bilinear look-up).
-proc sc::liberty_entry {lc pin clk type dslew cslew} {
-    set g {}
-    foreach t [bench::lib::groups [bench::lib::pin $lc $pin] timing] {
-        if {[bench::lib::has_attr $t timing_type] && [bench::lib::attr $t timing_type] eq $type
-            && [string trim [bench::lib::attr $t related_pin] "\" "] eq $clk} { lappend g $t }
-    }
-    if {[llength $g] != 1} { error "Liberty: [llength $g] $type groups of $pin related to $clk, one expected" }
-    set tb [bench::lib::groups [lindex $g 0] fall_constraint]
-    if {[llength $tb] != 1} { error "Liberty: $pin $type has [llength $tb] fall_constraint tables, one expected" }
-    return [bench::lib::lookup [bench::lib::table [lindex $tb 0]] $dslew $cslew]
 }
 
 if {[catch {sc::main $argv} err]} {

@@ -31,17 +31,12 @@ namespace eval hhtest {
     variable results ""
 }
 
-# The committed Liberty's TYPE fall_constraint of PIN against CLK at the table's first point.
+# The committed Liberty's TYPE fall_constraint of PIN against CLK at the case's point (data and
+# clock slew 0.0186 ns, the tables' first).
 proc hhtest::entry {corner pin type} {
     variable cell
     set lc [bench::lib::cell [bench::lib::read [bench::liberty_path $corner]] $cell]
-    foreach t [bench::lib::groups [bench::lib::pin $lc $pin] timing] {
-        if {[bench::lib::has_attr $t timing_type] && [bench::lib::attr $t timing_type] eq $type} {
-            set tb [bench::lib::table [bench::lib::group $t fall_constraint]]
-            return [lindex [lindex $tb 2] 0 0]
-        }
-    }
-    error "no $type group of $pin"
+    return [bench::lib::constraint $lc $pin CLK $type fall_constraint 0.0186 0.0186]
 }
 
 # A stimulus file in the case's form (swtspcn_1, its first constraint point: every edge a linear
