@@ -49,6 +49,8 @@ $(foreach k,$(LIB_CORNERS),$(foreach c,$(filter-out $(LATCH_CELLS),$(CELLS)),$(e
 $(foreach c,$(LATCH_CELLS),$(eval LATCH_SECTIONS_$(c) := $(shell tclsh $(ROOT)/scripts/liberty/characterize.tcl -cell $(c) -list-sections)))
 $(foreach k,$(LIB_CORNERS),$(foreach c,$(LATCH_CELLS),$(foreach s,$(LATCH_SECTIONS_$(c)),$(eval $(call SWELK_SECTION_RULE,$(k),$(c),$(s))))))
 $(foreach k,$(LIB_CORNERS),$(foreach c,$(LATCH_CELLS),$(eval $(call SWELK_LATCH_RULE,$(k),$(c),$(LATCH_SECTIONS_$(c))))))
+# A constraint section's narrow clock history reads the pulses section's widths (latch::widths).
+$(foreach k,$(LIB_CORNERS),$(foreach c,$(LATCH_CELLS),$(foreach s,$(filter cons_%,$(LATCH_SECTIONS_$(c))),$(eval $(BUILD)/char/parts/$(k)/$(c)/$(s).dat: $(BUILD)/char/parts/$(k)/$(c)/pulses.dat))))
 $(foreach i,$(shell seq 1 2 $(words $(LIB_PAIRS))),$(eval $(call SWELK_LIB_RULE,$(word $(i),$(LIB_PAIRS)),$(word $(shell expr $(i) + 1),$(LIB_PAIRS)))))
 
 liberty-gates: $(LIB_FILES_OUT)

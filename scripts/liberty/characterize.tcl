@@ -350,7 +350,9 @@ foreach c $cells {
         latch {
             if {![dict exists $latch::cells $cell]} { fail "latch $cell is not described in scripts/liberty/latch.tcl" }
             if {$section ne ""} {
-                # One section: its figures to OUTFILE, and nothing else.
+                # One section: its figures to OUTFILE, and nothing else. A constraint section reads
+                # the pulses section's figures beside OUTFILE (latch::widths).
+                set latch::partsdir [file dirname [file normalize $out]]
                 if {[catch {latch::section $cell $section} fig]} { fail "$corner: $cell: $fig" }
                 file mkdir [file dirname $out]
                 set f [open $out.tmp w]; puts $f $fig; close $f

@@ -64,8 +64,8 @@
 #   is high is not followed, and after the clock falls it changes nothing, so the closing edge
 #   constrains rising data alone; falling data is constrained at the opening edge, where it must
 #   settle before the setup_rising time or stay until the hold_rising time.
-#   Clock history (latch::histories): each kind of run is made after two histories, and each entry
-#   is the greatest of the two results. short: the set-up edges above, 0.5 ns before the timed
+#   Clock history (latch::histories): each kind of run is made after three histories, and each
+#   entry is the greatest of the three results. short: the set-up edges above, 0.5 ns before the timed
 #   ones. settled: the state before the timed edges (open: the clock low, the data high, Q = 1;
 #   close: the clock high, the pin low, Q = 0) held since before the run, i.e. the run starts at
 #   that state's DC operating point (the keeper's node set to Q's level by .nodeset; Q must be at
@@ -76,18 +76,35 @@
 #   the higher m, the more slowly x falls at the opening edge: the hold_rising grows with the low
 #   time (slow, pin A, the tables' first point: 0.0824 ns after 0.5 ns, 0.0884 after 20 ns,
 #   0.0936 settled) while setup_rising shrinks (-0.0527 ns short, -0.0648 settled; scratch
-#   bisections to 0.5 ps, not kept). So neither history alone is the worst for every entry.
+#   bisections to 0.5 ps, not kept). narrow: the clock's phase before the timed edge as short as
+#   the cell's own minimum pulse width (latch::widths, the pulses section's): open runs, the low
+#   phase before the timed rise is min_pulse_width_low (50 % to 50 %), its fall a ramp of the
+#   smallest index slew, after a set-up pulse of at least 2 ns high (Q set to 1; the pin's edge no
+#   earlier than 2 ns after its rise); close runs, the high phase before the timed fall is
+#   min_pulse_width_high, after a set-up pulse of 2 ns that sets Q to 0 and at least 0.5 ns low
+#   (the pin's edge no earlier than 0.5 ns after its fall); never less than half the two ramps
+#   (the first ramp ends as the timed one starts). Q must be within 0.5 % of VDD of its set level
+#   where the narrow phase starts, or the run is an error (after 0.5 ns high at slow it was not:
+#   0.09 V, still rising).
+#   Why: a low phase that is too short leaves x's precharge incomplete while A and B join it to m
+#   and f, and a pin falling just after the opening edge then reaches Q late (the shared case
+#   c-setup-lowtime: at slow, A, the tables' first point, setup_rising +0.1065 ns after 0.2086 ns of
+#   clock low against -0.0523 after 0.5 ns, from the issue's own bisections). The fast fall is the
+#   worst of the falls with the same 50 % crossing: a slower one turns MP0 on earlier. So no
+#   history alone is the worst for every entry.
 # - Minimum pulse widths (the clock pin's min_pulse_width_high and _low): the clock pulse's width
 #   50 % to 50 %, with ramps of the slew (a pulse narrower than its ramp rises at the ramp's rate,
 #   holds where the fall would meet it and falls at the same rate; at half the ramp or less it
 #   never crosses 50 % and counts as failing). High: Q must come out right after one pulse, rising
 #   (the data high, Q set to 0 before) and falling (the first data pin low, Q set to 1 before).
-#   Low: the first data pin falls while the clock is high (Q stays 1, node x stays low), and the
-#   clock's low pulse must precharge x so that Q falls on the next rise. Pass: Q within 10 % of VDD of its rail 2 ns after the pulse.
+#   Low (latch::low_cases): each data pin alone, and all of them, fall while the clock is high (Q
+#   stays 1, node x stays low), and the clock's low pulse must precharge x so that Q falls on the
+#   next rise; with A high and B low x is joined to m through A and the pulse must charge both
+#   (the shared case c-lowpulse-b). Pass: Q within 10 % of VDD of its rail 2 ns after the pulse.
 #   Each is searched by swelk::liberty::boundary at each of swelk::liberty's pulse_slews and, for the
-#   high pulses, after both clock histories (as above; settled: the clock low with the data at
-#   their new levels and Q at its old one, the run starting at that DC point); the attribute is
-#   swelk::liberty::greatest of the results. The low pulse has no settled history: before it the
+#   high pulses, after the clock histories short and settled (as above; settled: the clock low with
+#   the data at their new levels and Q at its old one, the run starting at that DC point); the
+#   attribute is swelk::liberty::greatest of the results. The low pulse has no settled history: before it the
 #   clock is high and node x floats low, leaking upwards (the dynamic hold of §5 bounds how long),
 #   and the higher x has leaked, the less the low pulse has to precharge; it is searched after the
 #   short history alone.
@@ -110,10 +127,19 @@ namespace eval latch {
     variable memo
     array set memo {}
     variable runs 0
-    # The clock histories before the timed edges of the constraint and pulse runs: short (the
-    # set-up edges end 0.5 ns before them) and settled (the state held since before the run: its
-    # DC operating point). Each entry is the greatest over them.
-    variable histories {short settled}
+    # The clock histories before the timed edges of the constraint runs: short (the set-up edges
+    # end 0.5 ns before them), settled (the state held since before the run: its DC operating
+    # point) and narrow (the clock's phase before the timed edge as short as the cell's own minimum
+    # pulse width allows). Each entry is the greatest over them. The high pulses are searched
+    # after pulse_histories (narrow needs the widths they give).
+    variable histories {short settled narrow}
+    variable pulse_histories {short settled}
+    # The minimum pulse widths {high low} of the pulses section, by cell (latch::widths), and the
+    # folder of a section's figures (characterize.tcl -section sets it: a constraint section reads
+    # the pulses section's figures there).
+    variable widths_memo
+    array set widths_memo {}
+    variable partsdir ""
     # The section being run (latch::section), the run folder's last part; "point" for -point runs.
     variable section point
     variable maxcap_memo
@@ -467,7 +493,16 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
             set q0 [expr {$kind eq "close" ? 0 : $V}]
             set pre [list [nodeset $cell $q0]]
         }
-        default { error "latch: unknown clock history '$hist' (short, settled)" }
+        narrow {
+            # The phase before the timed clock edge as short as the cell's minimum pulse width
+            # allows (close: the high phase, min_pulse_width_high; open: the low phase,
+            # min_pulse_width_low), 50 % to 50 %, its first ramp of the smallest index slew and the
+            # timed ramp of the clock slew; never less than half the two ramps, where the first
+            # ramp ends as the timed one starts. The set-up pulse before it as in the short history.
+            lassign [widths $cell] mpwh mpwl
+            set P [expr {max($kind eq "close" ? $mpwh : $mpwl, ($Tf + $Tc) / 2.0)}]
+        }
+        default { error "latch: unknown clock history '$hist' (short, settled, narrow)" }
     }
     switch -- $kind {
         close {
@@ -475,6 +510,16 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
                 set tc50 [expr {$t0 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
                 set c0 0
                 set clkev [list $t0 $V $Tf [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
+            } elseif {$hist eq "narrow"} {
+                # The clock rises with the pin low (Q set to 0) and falls 2 ns later; at least
+                # 0.5 ns low; the high phase P; the timed fall. The pin's edge no earlier than 0.5 ns
+                # after the set-up pulse's fall (with the pin early it rises while the clock is low).
+                set t1 [expr {$t0 + $Tf + 2.0}]
+                set tc50 [expr {$t1 + $Tf + 0.5 + max($P + $Tf / 2.0, $u + $Td / 2.0)}]
+                set c0 0
+                set tn [expr {$tc50 - $P - $Tf / 2.0}]
+                set clkev [list $t0 $V $Tf $t1 0 $Tf $tn $V $Tf [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
+                set qset 0
             } else {
                 set tc50 [expr {$t0 + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
                 set c0 $V
@@ -491,6 +536,16 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
                 set tc50 [expr {$t1 + $Tf + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
                 set clkev [list $t0 $V $Tf $t1 0 $Tf [expr {$tc50 - $Tc / 2.0}] $V $Tc]
                 set rise 2
+            } elseif {$hist eq "narrow"} {
+                # The clock rises with the pin high (Q set to 1), stays high at least 2 ns, falls
+                # (a ramp of the smallest index slew) P before the timed rise. The pin's edge no
+                # earlier than 2 ns after the set-up rise (with the pin early it falls while the
+                # clock is high and x is low: Q stays 1 until the timed rise).
+                set tc50 [expr {$t0 + $Tf + 2.0 + max($P + $Tf / 2.0, $u + $Td / 2.0)}]
+                set tn [expr {$tc50 - $P - $Tf / 2.0}]
+                set clkev [list $t0 $V $Tf $tn 0 $Tf [expr {$tc50 - $Tc / 2.0}] $V $Tc]
+                set rise 2
+                set qset $V
             } else {
                 set tc50 [expr {$t0 + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
                 set clkev [list [expr {$tc50 - $Tc / 2.0}] $V $Tc]
@@ -512,9 +567,18 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
         ".measure tran qhi MAX v($y) FROM=[::num $tfrom]n TO=[::num $tend]n" \
         ".measure tran qpre FIND v($y) AT=[::num $tfrom]n" \
         ".measure tran dq $dmeas"]]
+    set names {qend qlo qhi qpre}
+    if {$hist eq "narrow"} {
+        # Q set before the narrow phase: at its rail where that phase's first ramp starts.
+        lappend M ".measure tran qset FIND v($y) AT=[::num $tn]n"
+        lappend names qset
+    }
     set tag [format "%s_%s_%s_%s_%s_%s" $kind $hist $pin $dslew $cslew [string map {- m . p} [format %.4f $u]]]
     set r [run $cell $tag "$pin $kind, $hist clock history, data slew $dslew ns, clock slew $cslew ns, offset $u ns" $src \
-        $swelk::liberty::min_load $M $tend $step {qend qlo qhi qpre} {dq}]
+        $swelk::liberty::min_load $M $tend $step $names {dq}]
+    if {$hist eq "narrow" && abs([dict get $r qset] - $qset) > $settle * $V} {
+        error "$tag: Q is [dict get $r qset] V where the narrow phase starts, not within [expr {$settle * 100}] % of VDD of $qset V: the set-up pulse did not set it"
+    }
     # A settled state is the DC point: Q must be at its rail there, or the point is not the state.
     if {$hist eq "settled" && abs([dict get $r qpre] - $q0) > $settle * $V} {
         error "$tag: Q is [dict get $r qpre] V before the timed edges, not within [expr {$settle * 100}] % of VDD of $q0 V: the DC point is not the settled state"
@@ -586,7 +650,9 @@ proc latch::edge_constraints {cell pin kind hist ds cs} {
 # The four constraints of PIN at one (data slew, clock slew) point: a dict timing_type -> value.
 # Each is the greatest over the clock histories (latch::histories): the hold after the opening
 # edge grows with the time the clock was low before it (node m charges on towards VDD - Vtn and x
-# then falls more slowly), setup_rising shrinks with it, so neither history alone is the worst.
+# then falls more slowly), setup_rising shrinks with it, so no history alone is the worst: the
+# settled one gives hold_rising, the narrow one (the low phase as short as min_pulse_width_low)
+# setup_rising.
 proc latch::constraints_point {cell pin ds cs} {
     variable histories
     set v [dict create]
@@ -625,7 +691,16 @@ proc latch::pulse_run {cell case slew hist w} {
             # clock low and Q at its old level. (The low pulse has no such state: below.)
             if {$case ni {high_rise high_fall}} { error "latch: the $case pulse has no settled clock history (its node x floats)" }
         }
-        default { error "latch: unknown clock history '$hist' (short, settled)" }
+        default { error "latch: unknown clock history '$hist' of a pulse (short, settled)" }
+    }
+    # low_fall_<pins>: the low pulse after the data pins named (joined by _) fell with the clock
+    # high; the other data pins stay high.
+    set fallers {}
+    if {[string match low_fall_* $case]} {
+        set fallers [split [string range $case 9 end] _]
+        if {![llength $fallers]} { error "latch: pulse case '$case' names no data pin" }
+        foreach f $fallers { if {$f ni [spec $cell data]} { error "latch: pulse case '$case': $f is not a data pin of $cell" } }
+        set case low_fall
     }
     switch -- $case {
         high_rise - high_fall {
@@ -647,8 +722,9 @@ proc latch::pulse_run {cell case slew hist w} {
             }
         }
         low_fall {
-            # The clock rises with the data high (Q 1, node x discharged), the data falls with the
-            # clock high (Q stays 1), then the low pulse.
+            # The clock rises with the data high (Q 1, node x discharged), the pins FALLERS fall
+            # with the clock high (Q stays 1), then the low pulse.
+            if {![llength $fallers]} { error "latch: pulse case low_fall names no data pin (low_fall_<pins>)" }
             set t1 [expr {$t0 + $Tf + 1.0}]
             set tp [expr {$t1 + $Tf + 1.0}]
             set pre [list 0 0 $t0 0 [expr {$t0 + $Tf}] $V]
@@ -671,8 +747,15 @@ proc latch::pulse_run {cell case slew hist w} {
     set tend [expr {$tp + $w + $T + 2.0}]
     lappend M ".measure tran qend FIND v($y) AT=[::num $tend]n"
     set names [expr {$hist eq "settled" ? {qend qpre} : {qend}}]
+    set src [dict create $clk $pts]
+    if {[llength $fallers]} {
+        foreach f $fallers { dict set src $f $pinev }
+        set case low_fall_[join $fallers _]
+    } else {
+        dict set src $p $pinev
+    }
     set tag [format "pulse_%s_%s%s_%s" $case [expr {$hist eq "settled" ? "settled_" : ""}] $slew [string map {. p} [format %.4f $w]]]
-    set r [run $cell $tag "pulse $case, $hist clock history, slew $slew ns, width $w ns" [dict create $clk $pts $p $pinev] \
+    set r [run $cell $tag "pulse $case, $hist clock history, slew $slew ns, width $w ns" $src \
         $swelk::liberty::min_load $M $tend $step $names]
     if {$hist eq "settled" && abs([dict get $r qpre] - ($V - $want)) > $settle * $V} {
         error "$tag: Q is [dict get $r qpre] V before the pulse, not within [expr {$settle * 100}] % of VDD of [expr {$V - $want}] V: the DC point is not the settled state"
@@ -680,20 +763,33 @@ proc latch::pulse_run {cell case slew hist w} {
     return [expr {abs([dict get $r qend] - $want) <= $margin * $V}]
 }
 
+# The low pulse's cases: low_fall_<pins>, one for each data pin falling alone and one for all of
+# them. Which pins fell decides what the low pulse must precharge: with the first pin of the stack
+# (A, MN0 on x) low, x alone; with a lower pin low and A high, x and the stack's node m through A
+# too (swtspcn_1 at slow, clock slew 0.0966 ns: B low needs some 13 % more than A low, the issue of
+# the shared case c-lowpulse-b).
+proc latch::low_cases {cell} {
+    set d [spec $cell data]
+    set out [lmap p $d { string cat low_fall_ $p }]
+    if {[llength $d] > 1} { lappend out low_fall_[join $d _] }
+    return $out
+}
+
 # {min_pulse_width_high min_pulse_width_low}: each the greatest of its searches, over its cases,
-# the pulse slews and the clock histories (latch::histories; the low pulse at the short one only:
-# before it the clock is high and node x floats low, so no state settles, and the longer x floats
-# the higher it has leaked and the less the low pulse has to precharge).
+# the pulse slews and, for the high pulses, the clock histories pulse_histories (the low pulse at
+# the short one only: before it the clock is high and node x floats low, so no state settles, and
+# the longer x floats the higher it has leaked and the less the low pulse has to precharge). The
+# low pulse's cases: latch::low_cases.
 proc latch::pulse_widths {cell} {
-    variable histories
+    variable pulse_histories
     set res $swelk::liberty::search_resolution
     set out {}
-    foreach group {{high_rise high_fall} {low_fall}} {
+    foreach group [list {high_rise high_fall} [low_cases $cell]] {
         set ws {}
         foreach case $group {
             foreach s $swelk::liberty::pulse_slews {
                 set T [expr {$s / 0.6}]
-                foreach hist [expr {$case eq "low_fall" ? {short} : $histories}] {
+                foreach hist [expr {[string match low_fall* $case] ? {short} : $pulse_histories}] {
                     lappend ws [swelk::liberty::boundary [list latch::pulse_run $cell $case $s $hist] [expr {$T + 0.5}] [expr {$T / 2.0}] $res]
                     progress $cell "pulse $case, slew $s ns, $hist history: [lindex $ws end] ns"
                 }
@@ -702,6 +798,25 @@ proc latch::pulse_widths {cell} {
         lappend out [swelk::liberty::greatest $ws]
     }
     return $out
+}
+
+# The minimum pulse widths {high low} of CELL for the narrow history: those of the pulses section
+# run in this process, else its figures in the section folder (partsdir/pulses.dat, written by
+# characterize.tcl -section pulses, which the build runs first). Missing or garbled: an error.
+proc latch::widths {cell} {
+    variable widths_memo
+    variable partsdir
+    if {![info exists widths_memo($cell)]} {
+        if {$partsdir eq ""} { error "latch $cell: the narrow clock history needs the minimum pulse widths: run the pulses section first" }
+        set fn [file join $partsdir pulses.dat]
+        if {![file isfile $fn]} { error "latch $cell: the narrow clock history needs the pulses section's figures $fn" }
+        set f [open $fn r]; set fig [string trim [read $f]]; close $f
+        if {[catch {dict get $fig high} h] || [catch {dict get $fig low} l] || ![string is double -strict $h] || ![string is double -strict $l] || $h <= 0 || $l <= 0} {
+            error "latch $cell: $fn holds no minimum pulse widths (high, low)"
+        }
+        set widths_memo($cell) [list $h $l]
+    }
+    return $widths_memo($cell)
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -720,18 +835,19 @@ proc latch::progress {cell what} {
 # whole-cell run (latch::cell) runs them one after the other. Each writes its decks in a folder of
 # its own ($BUILD/char/<corner>/<cell>/<section>/). The sections: clock (max_capacitance and the
 # clock arc, the clock pin's capacitance), data_<pin> (a data arc and that pin's capacitance),
-# quiet (the clock power of edges that change no output, and leakage), cons_<pin>_<k> (the
-# constraint tables' row k of a data pin: data slew k of constraint_slews by every clock slew),
-# pulses (the minimum pulse widths). Every section that needs the loads finds max_capacitance
-# itself, by the same runs (a search of its own, the same result).
+# quiet (the clock power of edges that change no output, and leakage), pulses (the minimum pulse
+# widths), cons_<pin>_<k> (the constraint tables' row k of a data pin: data slew k of
+# constraint_slews by every clock slew; their narrow history reads the pulses section's widths,
+# latch::widths, so the build runs pulses first and the whole-cell run lists it before them). Every
+# section that needs the loads finds max_capacitance itself, by the same runs (a search of its
+# own, the same result).
 proc latch::sections {cell} {
     set s {clock}
     foreach pin [spec $cell data] { lappend s data_$pin }
-    lappend s quiet
+    lappend s quiet pulses
     foreach pin [spec $cell data] {
         for {set k 0} {$k < [llength $swelk::liberty::constraint_slews]} {incr k} { lappend s cons_${pin}_$k }
     }
-    lappend s pulses
     return $s
 }
 
@@ -828,7 +944,9 @@ proc latch::section {cell name} {
             return $rows
         }
         pulses {
+            variable widths_memo
             lassign [pulse_widths $cell] mpwh mpwl
+            set widths_memo($cell) [list $mpwh $mpwl]
             progress $cell "pulse widths"
             return [dict create high $mpwh low $mpwl]
         }

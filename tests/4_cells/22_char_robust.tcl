@@ -247,46 +247,55 @@ case "characterizer, latch sections: an unknown section, -section without -part,
     cr::expect {![file exists [file join $d x.dat]]} "a refused run wrote its file"
 }
 
-# Each constraint and high pulse width of a latch is the greatest over the clock histories
-# (scripts/liberty/latch.tcl, latch::constraints_point and latch::pulse_widths). Here the searches
-# are replaced by stubs that return unequal values for the two histories, once in each order, in a
-# tclsh of the case's own (no ngspice): the entries must be the greater ones, whichever history
-# gives them, and the low pulse must be searched after the short history alone.
-case "characterizer, latch: each constraint and pulse width is the greatest over the clock histories, unequal inputs in both orders" {
-    foreach order {{1 2} {2 1}} {
-        lassign $order s t
-        set script [string map [list @ROOT@ [swelk::test::root] @S@ $s @T@ $t] {
+# Each constraint and high pulse width of a latch is the greatest over the clock histories, and
+# the low pulse width the greatest over its cases (scripts/liberty/latch.tcl, latch::constraints_point,
+# latch::pulse_widths and latch::low_cases). Here the searches are replaced by stubs that return
+# unequal values for the three histories (short, settled, narrow) and the low pulse's cases (A low,
+# B low, both low), in each order of a rotation and its reverse, in a tclsh of the case's own (no
+# ngspice): the entries must be the greatest ones, whichever history or case gives them, and the
+# low pulse must be searched after the short history alone, once for each of its cases.
+case "characterizer, latch: each constraint and pulse width is the greatest over the clock histories and the low pulse's cases, unequal inputs in several orders" {
+    foreach order {{1 2 3} {2 3 1} {3 1 2} {3 2 1} {2 1 3} {1 3 2}} {
+        lassign $order s t u
+        set script [string map [list @ROOT@ [swelk::test::root] @S@ $s @T@ $t @U@ $u] {
             lappend auto_path [file join @ROOT@ lib tcl]
             package require swelk::liberty
             source [file join @ROOT@ scripts liberty latch.tcl]
             proc latch::progress {args} {}
-            # short gives @S@ x, settled @T@ x, for every kind and entry.
+            # short gives @S@ x, settled @T@ x, narrow @U@ x, for every kind and entry.
             proc latch::edge_constraints {cell pin kind hist ds cs} {
-                set f [expr {$hist eq "short" ? @S@ : @T@}]
+                set f [dict get {short @S@ settled @T@ narrow @U@} $hist]
                 return [list [expr {$f * ($kind eq "close" ? 0.1 : -0.1)}] [expr {$f * ($kind eq "close" ? -0.2 : 0.2)}]]
             }
             set c [latch::constraints_point swtspcn_1 A 0.0186 0.0186]
             set hists {}
+            # High pulses: short @S@ x, settled @T@ x (0.1); low pulses: A low @S@ x, B low @T@ x,
+            # both low @U@ x (0.05).
             proc swelk::liberty::boundary {test pass fail res args} {
                 lappend ::hists "[lindex $test 2] [lindex $test 4]"
-                return [expr {([lindex $test 4] eq "short" ? @S@ : @T@) * ([lindex $test 2] eq "low_fall" ? 0.05 : 0.1)}]
+                set case [lindex $test 2]
+                if {[string match low_fall* $case]} {
+                    return [expr {[dict get {low_fall_A @S@ low_fall_B @T@ low_fall_A_B @U@} $case] * 0.05}]
+                }
+                return [expr {[dict get {short @S@ settled @T@} [lindex $test 4]] * 0.1}]
             }
             set p [latch::pulse_widths swtspcn_1]
             puts [list $c $p [lsort -unique $hists]]
         }]
-        set f [swelk::test::work greatest_$s$t.tcl]
+        set f [swelk::test::work greatest_$s$t$u.tcl]
         set fh [open $f w]; puts $fh $script; close $fh
         lassign [exec tclsh $f] c p hists
-        set m [expr {max($s, $t)}]; set n [expr {min($s, $t)}]
+        set m [expr {max($s, $t, $u)}]; set n [expr {min($s, $t, $u)}]
         set want [dict create setup_falling [expr {$m * 0.1}] hold_falling [expr {$n * -0.2}] setup_rising [expr {$n * -0.1}] hold_rising [expr {$m * 0.2}]]
         dict for {k v} $want {
             if {abs([dict get $c $k] - $v) > 1e-12} { error "order $order: $k is [dict get $c $k], the greatest over the histories is $v" }
         }
-        # The high pulse: the greater history; the low pulse: the short history's alone.
-        set lo [expr {$s * 0.05}]
-        if {abs([lindex $p 0] - $m * 0.1) > 1e-12 || abs([lindex $p 1] - $lo) > 1e-12} { error "order $order: pulse widths $p, expected [expr {$m * 0.1}] and $lo" }
-        if {"low_fall settled" in $hists} { error "order $order: the low pulse was searched after the settled history" }
-        foreach h {"high_rise short" "high_rise settled" "high_fall short" "high_fall settled" "low_fall short"} {
+        # The high pulse: the greater of short and settled; the low pulse: the greatest of its cases.
+        set hi [expr {max($s, $t) * 0.1}]
+        set lo [expr {$m * 0.05}]
+        if {abs([lindex $p 0] - $hi) > 1e-12 || abs([lindex $p 1] - $lo) > 1e-12} { error "order $order: pulse widths $p, expected $hi and $lo" }
+        foreach h $hists { if {[string match "low_fall* settled" $h] || [string match "* narrow" $h]} { error "order $order: a pulse searched after a history it has not: '$h'" } }
+        foreach h {"high_rise short" "high_rise settled" "high_fall short" "high_fall settled" "low_fall_A short" "low_fall_B short" "low_fall_A_B short"} {
             if {$h ni $hists} { error "order $order: no search '$h' (searched: $hists)" }
         }
     }

@@ -10,8 +10,9 @@
 # - Stimuli of the same form made here from the committed Liberty, at each corner, for A and B: the
 #   pin falls the Liberty's hold_rising plus its §10 tolerance after the opening edge, after 0.5, 20
 #   and 200 ns of clock low (Q must hold 1), and the pin falls the Liberty's setup_rising plus its
-#   tolerance before it after 0.5 ns low (Q must capture 0; setup_rising is the short history's). The Liberty promises both
-#   whatever the clock did before. (At the Liberty's value itself, a boundary found to 1 ps, the
+#   tolerance before it after 0.5 ns low (Q must capture 0). The Liberty promises both whatever
+#   the clock did before, as long as its phases are no shorter than the minimum pulse widths
+#   (tests/4_cells/48_lowtime_pulse.tcl makes the setup stimuli after the shortest low times). (At the Liberty's value itself, a boundary found to 1 ps, the
 #   verdict can turn with the time step: stimulus_case.tcl's largest step is a twenty-fifth of the
 #   ramp, the characterizer's a twentieth; at the short history and the Liberty's value from before this
 #   issue, Q fell here at both corners.)
@@ -120,8 +121,8 @@ foreach corner {typ slow} {
                 hhtest::stimulus [file join $dir $f] @C@ $pin $low $h
                 lappend rows "| $f | about [expr {0.95 * [swelk::table::corner @C@ vdd]}] V | passes |"
             }
-            # setup_rising is the short history's (the settled one's is less); the independent
-            # bench searches both histories.
+            # setup_rising after 0.5 ns of clock low; the shorter low times the Liberty allows are
+            # tests/4_cells/48_lowtime_pulse.tcl's.
             foreach low {0.5} {
                 set f setup_${pin}_low${low}.sp
                 hhtest::stimulus [file join $dir $f] @C@ $pin $low [expr {-$s}]
