@@ -3,7 +3,8 @@
 # and scripts/liberty/merge.tcl writes each corner's file into $(BUILD)/liberty/.
 # The committed copies are liberty/<same names>; `make liberty-gates` compares them with the
 # regenerated ones and runs OpenSTA and the project's checker on both (tests/4_cells/20_liberty.tcl
-# runs the same gates with their failure cases).
+# runs the same gates with their failure cases), and the area gate (scripts/liberty/area_check.tcl:
+# each cell's area in both, and in its datasheet, equals its LEF SIZE; tests/4_cells/74_area.tcl).
 LIB_PAIRS := $(shell tclsh $(ROOT)/scripts/liberty/corners.tcl)
 LIB_CORNERS := $(foreach i,$(shell seq 1 2 $(words $(LIB_PAIRS))),$(word $(i),$(LIB_PAIRS)))
 LIB_FILES_OUT := $(foreach i,$(shell seq 2 2 $(words $(LIB_PAIRS))),$(BUILD)/liberty/$(word $(i),$(LIB_PAIRS)))
@@ -57,6 +58,8 @@ liberty-gates: $(LIB_FILES_OUT)
 	  tclsh $(ROOT)/scripts/liberty/sta.tcl $(ROOT)/liberty/$$f && tclsh $(ROOT)/scripts/liberty/sta.tcl $(BUILD)/liberty/$$f && \
 	  tclsh $(ROOT)/scripts/liberty/check.tcl $(ROOT)/liberty/$$f && tclsh $(ROOT)/scripts/liberty/check.tcl $(BUILD)/liberty/$$f || exit 1; \
 	done
+	tclsh $(ROOT)/scripts/liberty/area_check.tcl
+	tclsh $(ROOT)/scripts/liberty/area_check.tcl -libdir $(BUILD)/liberty
 
 # Copies the regenerated files over the committed ones (then review and commit them with the
 # Verilog models and datasheets, which read them).

@@ -253,7 +253,10 @@ run folders.
   OpenSTA must read them with no warning, and a checker of the project's own catches what OpenSTA
   passes in silence. An independent bench (bench/) re-simulates an arc and each entry type.
 - Liberty entry types: each is measured by the characterizer one way and checked by the
-  independent bench another (table below).
+  independent bench another (table below). The area, which no run simulates, is the layout
+  boundary's width times the row height, and is held instead to the committed LEF's SIZE, in
+  every Liberty file and every datasheet (Swelk specification, §5; scripts/liberty/area_check.tcl,
+  also run by `make liberty-gates`).
 - LEF: regenerated from Magic's `lef write` and compared; each pin on its Metal1 (and Metal2) and
   on a track crossing with room for a Via1; the pins are the schematic's ports; SIZE equals the
   boundary.
@@ -486,6 +489,7 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). The high pulses are searched after both clock histories of the constraint runs (settled: the clock low with the data at their new levels and Q at its old one, held since before the run, its DC operating point); the low pulse after the short one only: before it the clock is high and node x floats low, leaking upwards, so no state settles (the dynamic hold of §5 bounds how long it may float), and the higher x has leaked, the less the low pulse has to precharge (a scratch search at slow gave the same width, to 0.5 ps, after 0.5 and after 20 ns of clock high; not kept). | The same bench. Each search scans from a pulse of 0.6 ns plus the ramp inward to the first failure, then refines as above. A pulse narrower than its ramp rises at the ramp's rate, holds until the trailing ramp's line meets it and falls along that line; at half the ramp or less it fails without a run. Q must be within 10 % of VDD of its rail 2 ns after the trailing ramp ends. Searches high_rise, high_fall and low at 0.0186 and 0.0966 ns, each after both clock histories (the setup and hold row; the low pulse's long history is 1 us of clock high); each attribute is held to the greatest of its searches (bench::search::greatest, tested on unequal inputs in both orders), within 5 % or 2 ps. |
 | leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | The DC operating point of each state, the keeper's level set by .nodeset on its node qi (the netlist must hold that node): every node is driven in each state, x too while the clock is high with A & B low (the half keeper MP6 holds it at VDD while qi is low). The power VDD and the inputs held at VDD deliver. (Until this bench was written, the three states with the clock high and A & B low were 5 ns transients, a method from before MP6; the bench found state CLK&A&!B&!Q 7 % high at typ and 39 % at slow, a current still settling; the DC point now gives 262.2 pW at typ and 1209.3 pW at slow there, the bench's 100 us figures to 0.01 %.) | One transient a state: a clock pulse with A & B equal to the state's Q, the data set while the clock is low, the clock's rise if the state has it high; the state held for 100 us, the power the mean over the last 20 us of VDD's current and the currents of the inputs held at VDD, times VDD, Q checked at the state's level. (The subthreshold current charging node m towards VDD - Vtn falls off slowly: trial runs at typ, not kept, gave 3.1 nA at 24-29 ns, 121 pA at 10-12 us and 117 pA at 80-100 us in state !CLK&!A&!B&Q; in state CLK&A&!B&!Q the current at 80-100 us equals that at 0.8-1 ms to 0.01 %.) Each state and the mean within 5 %. |
 | pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | The delay-equivalent capacitance, as for the logic cells (the fixed driver and the sweep; deck bench/latch_pin_cap.sp), after the latch has been set: a data pin with the clock high and the other data pin high (Q rises with the pin, stays 1 when it falls); the clock in two runs, one with Q rising at the measured clock rise, one with Q falling there, each edge's value the mean of the two. Within 20 %. |
+| area, every cell (tap and fill cells too) | Not simulated: the width of the layout's boundary (swelk::liberty::cell_width: the FIXED_BBOX of $BUILD/cells/<cell>/layout/<cell>.mag, scaled to the row height and held to a whole number of sites) times the row height of the template, written to six significant digits. | Not the bench: the area gate (scripts/liberty/area_check.tcl) shares no step with it. It reads the committed LEF with a reader of its own and takes each MACRO's SIZE w BY h, which the LEF gate holds to the GDS prBoundary (section "Sign-off, as the tests run it", LEF), and holds to w x h each cell's one area in every Liberty file (within half a unit of the sixth significant digit) and the Swelk area of each corner's section of its datasheet (within half a unit of the fifth, as the datasheet prints it); every cell of the list must be in each file and every cell of a file in the LEF. tests/4_cells/74_area.tcl runs it on the committed files, on $BUILD/liberty, and on copies that must fail: every area one site (2.4192 um2) too large, one cell one site too large or too small, 1.2 times the tolerance off each way (0.8 times passes), wrong, repeated or garbled datasheet rows, a missing or garbled LEF, SIZE, area line or file, a cell missing. With cell_width counting one site more (tests/patches/liberty_width_one_site.patch, on a copy) it gives swinv_1 12.096 and swfill_1 4.8384 um2 from the built layouts (the LEF: 9.6768 and 2.4192), and on Liberty and datasheet copies that hold those areas the gate fails on every cell, file and corner; unpatched, it gives the LEF's areas and the gate passes. |
 
 
 The latch's runs (scripts/liberty/latch.tcl) keep these conventions with two differences, both for
