@@ -125,15 +125,18 @@ case "inputs swapped (lvs_inputs_swapped.patch): the extracted copy's simulation
 # The same fault in simulation against the Liberty: the independent bench's own setup and hold
 # search (scripts/bench/latch_search.tcl) on the swapped copy's extraction, pin A at the constraint
 # tables' first point at typ. A's device is then the lower one of the stack, whose setup and hold
-# are B's: about 7 % off A's Liberty values, past §10's 5 % (measured at f843b30 at that point, all
-# four types: setup_falling 0.2339 ns against 0.2178, hold_falling -0.2203 against -0.2038,
-# setup_rising -0.0348 against -0.0430, hold_rising 0.0497 against 0.0605). The good extraction
-# passes the same checks (tests/4_cells/44_resim_latch_search.tcl).
+# are B's: each past §10's limit of A's Liberty entry (at commit a8d4dbb, the copy's greater over
+# the two clock histories against the Liberty of that commit: setup_falling 0.2339 ns against
+# 0.2178, hold_falling -0.2180 against -0.2038, setup_rising -0.0348 against -0.0430, hold_rising
+# 0.0568 against 0.0673). The case prints the bench's lines, so that its log gives the copy's
+# figures of the run. The good extraction passes the same checks
+# (tests/4_cells/44_resim_latch_search.tcl).
 case "inputs swapped (lvs_inputs_swapped.patch): the independent bench's setup and hold search on the extracted copy fails pin A's four constraints at typ (simulation catches it)" -items {fault.lvs.inputs_swapped} {
     set d [benchtest::dir swapped_search]
     set n [racetest::damaged_netlist $d lvs_inputs_swapped.patch]
-    benchtest::fails {"FAIL typ A setup_falling *" "FAIL typ A hold_falling *" "FAIL typ A setup_rising *" "FAIL typ A hold_rising *"} \
-        bench/latch_search.tcl -cell swtspcn_1 -corners typ -checks setup_hold -pins A -points {{A 0.0186 0.0186}} -netlist $n -run [file join $d search]
+    set out [benchtest::fails {"FAIL typ A setup_falling *" "FAIL typ A hold_falling *" "FAIL typ A setup_rising *" "FAIL typ A hold_rising *"} \
+        bench/latch_search.tcl -cell swtspcn_1 -corners typ -checks setup_hold -pins A -points {{A 0.0186 0.0186}} -netlist $n -run [file join $d search]]
+    puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(FAIL|NOTE) }] "\n"]
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -62,6 +62,9 @@ does not fail the run, and the case that names its item exists and passes only w
 - A check that is skipped or unmet is written down plainly, with its reason.
 - Say what was run or read and what was not. A figure in the docs names the run that made it
   (command and commit).
+- A README figure that quotes a committed file (a Liberty entry, the LEF, a schematic, a report, a
+  committed list) is a row of tests/cases/readme/quotes.tsv, and so is each number of a sentence
+  that attributes figures to such a file (section "The README's quoted figures" below).
 - No file says that a person did what was done by a program.
 
 ## Layout of the tree
@@ -71,7 +74,7 @@ does not fail the run, and the case that names its item exists and passes only w
 | cells/cells.tsv | the cell list: a new cell is its folder plus one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v, datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/<step>/ | each step's driver, gate and helpers (tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, bench), matching mk/ and tests/ |
+| scripts/<step>/ | each step's driver, gate and helpers (tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, bench, docs), matching mk/ and tests/ |
 | mk/NN_<step>.mk | each step's make rules; the Makefile includes them all |
 | liberty/, lef/ | committed Liberty and LEF |
 | platform/swelk/, blocks/ | the OpenROAD-flow-scripts platform and the blocks |
@@ -136,3 +139,18 @@ For a test file this means:
   `-needs` that names no case of the file, or cases that need each other, fail.
 - A body that ends its process (`exit`), a worker that writes no result or a garbled one, and a file
   that cannot be sourced are failing cases, never skips.
+
+## The README's quoted figures
+tests/1_library/30_readme_quotes.tcl runs scripts/docs/quotes.tcl (`make readme-quotes-check`),
+which holds README.md to tests/cases/readme/quotes.tsv: each `quote` row's figure must round, at the
+precision the README prints it, to the value its reader takes from the committed file (Liberty
+through bench/lib.tcl's reader, LEF, schematic, a report's table, a list's rows); each `run` row's
+sentence must name the row's commit; and every number of a sentence that attributes figures to a
+committed file (by its path, "committed report", or forms like "the Liberty's 0.2178", "the
+Liberty said 0.0803 ns") must be a row, as `quote`, `run` or `other` (a limit, a setting). The
+script's header gives the readers and the scan. After a Liberty or a report is regenerated,
+`make readme-quotes` prints every quote with its file's value now ("CHANGED" where it moved), and
+`make readme-quotes-refresh` writes $BUILD/docs/README.md and $BUILD/docs/quotes.tsv with those
+figures set: compare them with README.md and the list, reread each sentence whose figure moved (a
+comparison may no longer hold), then copy them over. A new figure taken from a committed file is a
+new row; a figure of a run names its command and commit in its sentence.

@@ -84,7 +84,7 @@ cell's datasheet, which names its runs):
 | cells/noise.tsv | the supply-noise bench's table (§8.4): each cell with the kit cell it is measured beside, the bench's input and output pins and the kit cell's pins that take the same signals; a new cell is one line here |
 | cells/<cell>/ | layout.tcl (Magic), <cell>.cdl (schematic written by hand), <cell>.v (Verilog), datasheet.md |
 | lib/tcl/swelk/ | Tcl packages: table, layout, spice, liberty, lef |
-| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), study (the studies of §8: the precharge race), and bench (the independent re-simulation bench; its decks and library are in bench/) |
+| scripts/<step>/ | each step's driver, gate and helpers, one folder a step: tables, layout, drc, lvs, xor, pex, liberty, lef, verilog, datasheet, block, noise (the supply-noise bench and its independent check), study (the studies of §8: the precharge race), bench (the independent re-simulation bench; its decks and library are in bench/), and docs (the README's figures that quote a committed file, held to tests/cases/readme/quotes.tsv) |
 | mk/ | make rules a step |
 | liberty/, lef/ | committed Liberty (typ, slow) and LEF |
 | reports/ | committed short reports: noise.md, the supply-noise figures (§8.4); dynamic_hold.md, swtspcn_1's dynamic hold (§5); precharge_race.md, the precharge-race study (§8.1) |
@@ -108,7 +108,8 @@ Metal2: a vertical strap on each drain column through Via1 and a bar between the
 carries that Metal2 as part of the output pin, and the LEF gate follows each pin's net from its
 Metal1 through Via1 and Metal2. Every inner net is named by a label (swelk::layout::netlabel;
 swbuf_4's n1): on Magic 8.3.629 the RC extraction leaves out every capacitor of a net without one
-(swbuf_4's n1 lost all of its 2.2 fF), which the capacitance gate catches.
+(swbuf_4's n1 lost all of its 2.2 fF: 2.235 fF with its label, `make pex` at commit a8d4dbb),
+which the capacitance gate catches.
 
 swtspcn_1 (item 2 of §4, kind `latch`) is 20 sites wide. Its schematic has NMOS of three widths
 (0.74, 0.30 and 0.15 um), and two devices of different widths cannot share a contact column: the
@@ -143,9 +144,11 @@ Magic's R and C recipe (`extract do resistance`, `extresist`, `ext2spice extresi
 every coupling capacitance twice (Magic issue #550, open; tests/findings.tsv): extresist adds each
 coupling capacitor to the substrate capacitance of both its nets, as capacitance on the nets'
 resistor nodes (the `rnode` lines of the `.res.ext`), and ext2spice keeps the coupling capacitor as
-well. In swinv_1, net A totalled 0.93 fF where a plain C-only extraction of the same layout gives
-0.57 fF. Three remedies were open (the Swelk specification, §6.4, allows Magic's or klayout-pex's
-parasitics): take the doubled part out of Magic's RC netlist, another Magic recipe, or klayout-pex.
+well. In swinv_1, net A totalled 0.93 fF (a run before commit 1c7fb5e, which brought the figure;
+its tree was not recorded) where a plain C-only extraction of the same layout gives 0.57 fF
+(`make pex` at commit a8d4dbb: 0.56784 fF). Three remedies were open (the Swelk specification,
+§6.4, allows Magic's or klayout-pex's parasitics): take the doubled part out of Magic's RC netlist,
+another Magic recipe, or klayout-pex.
 
 Swelk takes the doubled part out, at its source: scripts/pex/extract.tcl runs Magic twice, and
 between the runs sets every `rnode` capacitance of the `.res.ext` to 0, so that ext2spice writes
@@ -153,8 +156,9 @@ each net's substrate capacitance from the `.ext` (on the net's main node) and it
 capacitors, once. Why this one:
 - On Magic 8.3.629 the `rnode` capacitances are the doubled part and nothing else: net by net they
   add up to the net's coupling capacitors (swinv_1's A: 85.0 + 109.9 + 168.5 = 363.4 aF against its
-  couplings 97.9 + 265.5 aF), while the net's own substrate capacitance comes from the `.ext` node
-  line. Taking them out leaves the netlist's capacitors equal to the `.ext`'s.
+  couplings 97.9 + 265.5 aF; a run before commit 1c7fb5e, its tree not recorded), while the net's
+  own substrate capacitance comes from the `.ext` node line. Taking them out leaves the netlist's
+  capacitors equal to the `.ext`'s.
 - No other Magic recipe was found that keeps the R network without the addition: in the Magic
   source read for this (resis/ResReadExt.c, ResReadCapacitor) the addition depends only on
   resistance extraction's signal option, and none of the options that `extresist help` and
@@ -163,10 +167,10 @@ capacitors, once. Why this one:
   environment of about 320 MB, and its 2.5D engine gives capacitance only, not the resistors.
 
 What it changes: a net's substrate capacitance sits on its main node instead of being spread over
-its resistor nodes; in these cells the resistors between them are under 20 ohm (the bulk tie of
-swinv_1's NMOS, 1.07 kohm, carries no capacitance), so the spread is far below a picosecond. Whether
-the result keeps the layout's capacitance is a gate of its own (scripts/pex/cap_check.tcl), on
-every cell at every build and test run: each net's total (to substrate plus coupling, the RC
+its resistor nodes; in swinv_1 the resistors between them are under 20 ohm (the bulk tie of its
+NMOS, 1.07 kohm, carries no capacitance; `make pex` at commit a8d4dbb), so the spread is far below a
+picosecond. Whether the result keeps the layout's capacitance is a gate of its own
+(scripts/pex/cap_check.tcl), on every cell at every build and test run: each net's total (to substrate plus coupling, the RC
 netlist's subnodes joined into their net through its resistors) within 1 % of the plain C-only
 extraction that the same step writes beside it ($BUILD/pex/<cell>/plain/). The two extractions are
 identical since `extract do resistance` was left off the RC run (scripts/pex/extract.tcl). With it,
@@ -176,7 +180,8 @@ extraction (net A +0.44 %, VSS +0.58 %, `make pex` on commit 8f8b9eb), and on sw
 gate straps run under Metal2, net A +1.38 % and VSS +1.63 %, past the 1 % limit. Without it,
 extresist builds the same resistor network (swinv_4: the same 52 resistors with the same values,
 terminals numbered differently), and every net's total equals the plain extraction's to the
-printed digit (`make pex`, this issue's build).
+printed digit (`make pex` before commit 17c3491, which brought this; at commit a8d4dbb swinv_4 has
+52 resistors and every net's total equals the plain extraction's).
 
 
 The RC netlist is then written in one order (scripts/pex/canonical.tcl): Magic wrote its elements
@@ -269,14 +274,17 @@ run folders.
   simulation against the model. swtspcn_1's inputs A and B swapped in its layout (A on the lower
   device of its stack) are caught by its LVS (tests/patches/lvs_inputs_swapped.patch) and, on the
   copy's extraction, by the independent bench's setup and hold search against the Liberty: A's
-  device is then the lower one, whose constraints are B's, about 7 % off A's (typ, at the tables'
-  first point: setup_falling 0.2339 ns against the Liberty's 0.2178, hold_rising 0.0497 against
-  0.0605; `scripts/bench/latch_search.tcl -pins A -points {{A 0.0186 0.0186}}` on the copy, all
-  four of A's constraint types fail; tests/4_cells/86_precharge_race.tcl). The extracted copy
-  against the Verilog model (scripts/pex/latch_against_model.tcl) does not catch it: its function
-  is the same (A & B) and its A->Q and B->Q delays stay within §10's 5 % of the model's, only in
-  the other order (typ: A->Q 466.69 ps against the model's 455.21, +2.5 %; B->Q 455.15 against
-  470.20, -3.2 %; slow: +3.5 % and -4.2 %); the test records that as measured.
+  device is then the lower one, whose constraints are B's, each past §10's limit (5 % or 2 ps) of
+  A's (typ, at the tables' first point, the copy's greater over the two clock histories against
+  the Liberty's entry: setup_falling 0.2339 ns against the Liberty's 0.2178, hold_falling -0.2180
+  against -0.2038, setup_rising -0.0348 against -0.0430, hold_rising 0.0568 against 0.0673;
+  `scripts/bench/latch_search.tcl -pins A -points {{A 0.0186 0.0186}}` on the copy at commit
+  a8d4dbb; all four of A's constraint types fail, as tests/4_cells/86_precharge_race.tcl asks).
+  The extracted copy against the Verilog model (scripts/pex/latch_against_model.tcl) does not
+  catch it: its function is the same (A & B) and its A->Q and B->Q delays stay within §10's 5 % of
+  the model's, only in the other order (typ: A->Q 466.69 ps against the model's 455.21, +2.5 %;
+  B->Q 455.15 against 470.20, -3.2 %; slow: +3.5 % and -4.2 %; `scripts/pex/latch_against_model.tcl`
+  on the copy at commit a8d4dbb); the test records that as measured.
 - The precharge race (§8.1) and the keeper cut of §9: section "The precharge race" below.
 
 ## The precharge race (§8.1) and the keeper cut (§9)
@@ -292,7 +300,7 @@ high, B fallen) and with Q = 0, and the clock rising with Q held at 1 (A = B = 1
 fails a case when Q leaves its rail by more than 10 % of VDD from the edge to 3 ns after it. Largest
 time step: a 300th of the ramp, at least 2 ps (with 100 steps a ramp the unkept figure at the
 failing edge moved by 17 % of VDD, with 1000 by 3 %; the first failing slope did not move; with 20,
-swtspcn_1 failed falsely at 45 ns; trial runs, not kept).
+swtspcn_1 failed falsely at 45 ns; trial runs before commit 2af138c, not kept).
 
 Result (reports/precharge_race.md, made at 317a63f, on the netlist in canonical order; the first report, at c1af33f, differed only at 45 ns, by 0.2 % of VDD): the unkept latch first fails at 2 ns (typ,
 45.3 % of VDD) and 5 ns (slow, 102.7 %), on the rising clock edge with Q = 1 and A = B = 1: MN4
@@ -305,8 +313,12 @@ Q of both latches at that slope into $BUILD/study/precharge_race/run/ (SVG, not 
 tests/patches/keeper_cut.patch puts a 0.30 um slot in the Metal2 strap J3 that brings MN7/MP3's
 drain back to qi, in a copy of the layout source; the copy is drawn and extracted on its own
 (MN7/MP3 then sit on a net of their own), and the study's slow-edge test on it fails at typ at 2 ns
-(102.96 % of VDD) (item patch.keeper_cut). `make precharge-race` takes 3 min 37 s on one core
-(20 runs); the tests of tests/4_cells/86_precharge_race.tcl about 6 min of case time.
+(102.96 % of VDD, the study on the cut copy at commit a8d4dbb) (item patch.keeper_cut). The study
+(`tclsh scripts/study/precharge_race.tcl`, as `make precharge-race` runs it) took 3 min 52 s on one
+core at commit a8d4dbb (20 runs, with another job beside it); the tests of
+tests/4_cells/86_precharge_race.tcl took 451 s of case time, 227 s wall on 2 jobs (that file alone,
+`tclsh tests/run.tcl -j 2 4_cells`, on commit a8d4dbb with the edit of the file that prints the
+swapped copy's figures).
 
 ## The routed block: rowcells
 blocks/rowcells/rowcells.v is a structural netlist that, once through the flow, holds every row cell
@@ -491,8 +503,8 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 The latch's runs (scripts/liberty/latch.tcl) keep these conventions with two differences, both for
 its floating node x. They integrate with Gear's method: with the trapezoidal rule the supply
 currents of swtspcn_1 rang from one time step to the next (+/- 385 nA at typ, with x floating near
-0 V and the clock and A & B high), so a static current read at one time point, as the power's
-leakage correction reads it, was off by that much. And their windows are 2 ns + 2 ramps + 20 ns/pF
+0 V and the clock and A & B high; a run before commit 4a38e3e, its tree not recorded), so a static
+current read at one time point, as the power's leakage correction reads it, was off by that much. And their windows are 2 ns + 2 ramps + 20 ns/pF
 (the logic cells': 60 ns/pF), the settle checks holding each one. On its extracted netlist a corner
 of swtspcn_1 takes some 27 minutes in one process (typ: 1613 s, 970 runs, in `make -j8` at 307ab2c
 beside the other cells' jobs; the constraint searches some 930 s of it). So the build runs a latch
@@ -511,8 +523,8 @@ The clock history of the constraint and pulse searches (the table's rows "setup 
 showed otherwise, both the characterizer and the independent bench measured the opening-edge
 constraints after a clock-low time of about 0.5 ns alone, and agreed because they shared that
 history. After 20 ns of clock low, A falling 85 ps after the opening edge lost the latch's 1 at
-slow, where the Liberty said 0.0803 ns. Each entry is now the greater over the short and the settled
-history. The characterizer's figures at the tables' first point (data and clock slew 0.0186 ns),
+slow, where the Liberty before commit bf7b92e said 0.0803 ns. Each entry is now the greater over
+the short and the settled history. The characterizer's figures at the tables' first point (data and clock slew 0.0186 ns),
 short / settled, in ns (`make liberty` at commit bf7b92e, which brought the histories; its section logs
 $BUILD/char/parts/<corner>/swtspcn_1/*.log print each history's figures):
 
@@ -523,7 +535,7 @@ $BUILD/char/parts/<corner>/swtspcn_1/*.log print each history's figures):
 | slow | A | 0.08034 / 0.09189 | -0.05289 / -0.06482 | 0.33862 / 0.33862 | -0.31291 / -0.31291 |
 | slow | B | 0.06404 / 0.07598 | -0.04148 / -0.05289 | 0.36351 / 0.35988 | -0.33978 / -0.33538 |
 
-Against the Liberty of one history (the files before that commit): every hold_rising entry grew, by
+Against the Liberty of one history (the files before commit bf7b92e): every hold_rising entry grew, by
 2.4 to 21.4 % (the most: slow, B at data slew 0.0186 ns and clock slew 1.263 ns, 0.2124 to 0.2579
 ns); B's hold_falling moved by 0.2 to 1.3 % (the settled history's, less negative); setup_rising and
 setup_falling stayed the short history's; min_pulse_width_high is the settled history's high_rise
@@ -540,7 +552,8 @@ The characterizer's largest time step is a twentieth of the input ramp, or 5 ps 
 less. With 5 ps alone a fast edge's supply current was under-sampled: the bench found swinv_4's
 fall_power at 0.0186 ns and 0.001 pF 7 % below its own value, and a run with the smaller step came
 within 0.1 % of one at 0.5 ps (`characterize.tcl -cell swinv_4 -point 0.0186 0.001 typ`, with the
-largest step of swelk::spice edited to 5, 1.55, 1 and 0.5 ps for trial runs, then restored; not kept).
+largest step of swelk::spice edited to 5, 1.55, 1 and 0.5 ps for trial runs, then restored; not kept;
+before commit 0f4f36d, which brought these figures).
 
 Buffers (swbuf_4) are benched as inverters are, with each output edge taken from the input edge
 that causes it (the same edge for a positive-unate arc); the bench finds the arc's sense itself from
@@ -599,15 +612,16 @@ and checks what the circuit does, not a textbook latch's transparency both ways.
   50.7 us, so 9.86 kHz; x_low_B leaves after 69.7 us; x floating high
   holds at every A, B (the half keeper MP6 holds it at VDD) and qi holds while CLK = 0, for the whole
   1 ms span. (On the first schematic's devices alone, before clkb and MP6, the binding case gave
-  59.7 us and x floating high settled at 0.67-1.07 V.) The independent check
-  (scripts/bench/dynamic_hold_check.tcl, tests/4_cells/84_dynamic_hold.tcl) shares no step with it:
+  59.7 us and x floating high settled at 0.67-1.07 V, in a run before commit a8309d3.) The
+  independent check (scripts/bench/dynamic_hold_check.tcl, tests/4_cells/84_dynamic_hold.tcl) shares no step with it:
   from DC sweeps of the node held by a source it takes the leakage current I(V) and Q(V), from a
   3 us ramp the node's capacitance C(V), from the charge the start edge pushes into the held node
   its start level, and integrates C / I up to Q's 10 % point, or finds where I changes sign first
   (the node settles: held). On the extracted netlist it gave 51.6 us for the binding case, 1.8 %
   above the transient (limit 10 %; the check run of `make dynamic-hold` in the build of branch tspc
   at 0942884). The transient's accuracy is set by its largest step (ngspice's error control hardly sees
-  the femtocoulombs a leaking node moves): with 5 us steps it came out 3 % short, with 500 ns 0.3 %.
+  the femtocoulombs a leaking node moves): with 5 us steps it came out 3 % short, with 500 ns 0.3 %
+  (trial runs before commit 30a4848).
 - The datasheet sets it beside sg13g2_dlhq_1, whose pins are D and GATE: CLK beside GATE, A and B
   each beside D (the kit latch has one data input); setup and hold at the reference slew on both
   pins, the minimum pulse widths (the kit states no low one: "none"), the capacitances, leakage,
@@ -661,7 +675,7 @@ swtspcn_1's CLK A B are sg13g2_dlhq_1's GATE D D. The kit latch has one data pin
 CLK and its D takes both A and B, which the bench drives together with one waveform (A & B is then
 the data). Conditions as above (typ, 0.005 pF on Q, every edge 0.05 ns 20-80 %, raised cosine), both
 cells from extracted netlists (sg13g2_dlhq_1 from the kit's GDS by `make pex-kit`, 14 nets within 1 %
-of the plain extraction).
+of the plain extraction, in a run before commit 549398b).
 
 Which edge switches Q: both cells pass data while the clock is high (the kit's latch is
 transparent, swtspcn_1's logic unit evaluates) and hold while it is low, so in both Q changes only on
@@ -719,10 +733,11 @@ ammeter, wrdata samples, peak and trapezoid integral in Tcl, sin^2 edges, 0.5 ps
 pins from the Liberty files (the latch group's enable is the clock, the other inputs the data:
 GATE, D for the kit; CLK, A and B for swtspcn_1) and its own timing: the clock rises at 1 ns and every
 7 ns (high 2 ns, low 5 ns), the data 2 ns before a rising edge; windows 2 ns as the report's (the
-settled current of a latch, up to 0.11 fC over a window, is a share of the smallest charges). Its
-limit is 1 % of its own figure, or 0.05 uA / 0.02 fC where that is larger: the smallest figures (about
-1 uA and -0.5 fC) differ between the benches by their integration more than 1 % of so small a value,
-and the floors stay under a quarter of them. It also finds the greatest ratio and the verdict of
+settled current of a latch, up to 0.11 fC over a window on the stand-in of commit 90808d8, is a
+share of the smallest charges). Its limit is 1 % of its own figure, or 0.05 uA / 0.02 fC where that
+is larger: on the stand-in of commit 90808d8 the smallest figures (about 1 uA and -0.5 fC) differed
+between the benches by their integration more than 1 % of so small a value, and the floors stay under a quarter of them (swtspcn_1's smallest in
+the committed report: 21.2 uA and -1.09 fC). It also finds the greatest ratio and the verdict of
 each target on its own and holds the Targets section and the Missed list to them. On the stand-in
 report above (commit 90808d8, `tclsh scripts/noise/check.tcl -netlist swtspcn_1=... -libdir DIR`,
 DIR a copy of the built typ Liberty with swtspcn_1's pins and latch group added, as swtspcn_1 has no
