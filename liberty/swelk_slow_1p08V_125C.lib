@@ -510,7 +510,7 @@ library (swelk_slow_1p08V_125C) {
       fall_capacitance : 0.00624483;
       clock : true;
       min_pulse_width_high : 0.358845;
-      min_pulse_width_low : 0.208618;
+      min_pulse_width_low : 0.235262;
       internal_power () {
         rise_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -536,9 +536,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.338616, 0.340225, 0.816922", \
-            "0.479092, 0.479426, 0.907255", \
-            "0.908797, 0.900119, 1.28469" \
+            "0.338616, 0.370313, 0.816922", \
+            "0.51998, 0.555232, 0.907255", \
+            "1.225, 1.29531, 1.28469" \
           );
         }
       }
@@ -562,9 +562,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0528926, -0.121123, -0.128625", \
-            "-0.141953, -0.195151, -0.253354", \
-            "-0.331516, -0.281008, -0.262662" \
+            "0.0668936, 0.277734, -0.112547", \
+            "-0.0655762, 0.355472, -0.245325", \
+            "-0.196, 0.616434, -0.26139" \
           );
         }
       }
@@ -596,9 +596,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.363507, 0.366455, 0.854437", \
-            "0.492979, 0.49428, 0.940263", \
-            "0.884297, 0.877816, 1.27452" \
+            "0.363507, 0.408115, 0.854437", \
+            "0.547754, 0.600307, 0.940263", \
+            "1.24031, 1.34706, 1.27452" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0414844, -0.101836, -0.0895781", \
-            "-0.150439, -0.179272, -0.150763", \
-            "-0.398891, -0.310447, -0.17744" \
+            "-0.0259277, 0.317852, -0.0735", \
+            "-0.0810059, 0.390302, -0.131137", \
+            "-0.217437, 0.568261, -0.150093" \
           );
         }
       }

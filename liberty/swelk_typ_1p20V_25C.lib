@@ -510,7 +510,7 @@ library (swelk_typ_1p20V_25C) {
       fall_capacitance : 0.00652751;
       clock : true;
       min_pulse_width_high : 0.243199;
-      min_pulse_width_low : 0.157598;
+      min_pulse_width_low : 0.172904;
       internal_power () {
         rise_power (swelk_passive_power_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -537,8 +537,8 @@ library (swelk_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.217793, 0.267705, 0.744953", \
-            "0.364141, 0.404131, 0.822507", \
-            "0.768687, 0.79396, 1.20774" \
+            "0.401172, 0.433327, 0.822507", \
+            "1.0803, 1.08389, 1.20774" \
           );
         }
       }
@@ -549,8 +549,8 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.203792, -0.247526, -0.533319", \
-            "-0.353147, -0.391384, -0.668203", \
+            "-0.203792, -0.247526, -0.532875", \
+            "-0.353147, -0.391384, -0.668175", \
             "-0.762371, -0.789499, -1.10944" \
           );
         }
@@ -562,9 +562,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04304, -0.0864063, -0.0620156", \
-            "-0.134238, -0.142394, -0.155224", \
-            "-0.358312, -0.178418, -0.103666" \
+            "-0.0331875, 0.00540039, -0.0558906", \
+            "-0.102607, -0.0978315, -0.152547", \
+            "-0.286344, -0.135598, -0.103666" \
           );
         }
       }
@@ -597,8 +597,8 @@ library (swelk_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.233868, 0.283906, 0.776344", \
-            "0.361826, 0.404644, 0.843025", \
-            "0.72275, 0.750248, 1.17657" \
+            "0.405801, 0.440498, 0.843025", \
+            "1.06192, 1.06605, 1.17657" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0347432, -0.0686621, -0.0298594", \
-            "-0.137324, -0.118832, -0.0615542", \
-            "-0.392766, -0.17931, -0.0184436" \
+            "-0.028002, -0.0308594, -0.0237344", \
+            "-0.107236, -0.0665869, -0.0535254", \
+            "-0.301656, -0.0758276, -0.00699585" \
           );
         }
       }

@@ -83,7 +83,11 @@
 #   earlier than 2 ns after its rise); close runs, the high phase before the timed fall is
 #   min_pulse_width_high, after a set-up pulse of 2 ns that sets Q to 0 and at least 0.5 ns low
 #   (the pin's edge no earlier than 0.5 ns after its fall); never less than half the two ramps
-#   (the first ramp ends as the timed one starts). Q must be within 0.5 % of VDD of its set level
+#   (the first ramp ends as the timed one starts). Where Q does not come out right even with the
+#   pin's edge early (the search's passing end), the phase is widened by tenths until it does and
+#   the log says so: the pulse widths were searched at the pulse slews alone, and at a slower clock
+#   edge a phase of that width need not work (slow, B low, clock slew 0.3294 ns: a low phase of
+#   0.29 ns left Q at 1). Q must be within 0.5 % of VDD of its set level
 #   where the narrow phase starts, or the run is an error (after 0.5 ns high at slow it was not:
 #   0.09 V, still rising).
 #   Why: a low phase that is too short leaves x's precharge incomplete while A and B join it to m
@@ -140,6 +144,8 @@ namespace eval latch {
     variable widths_memo
     array set widths_memo {}
     variable partsdir ""
+    # The narrow phases widened where Q did not come out right with the pin early (latch::narrow_phase).
+    variable narrow_widen [dict create]
     # The section being run (latch::section), the run folder's last part; "point" for -point runs.
     variable section point
     variable maxcap_memo
@@ -161,6 +167,9 @@ proc latch::edges {v0 events} {
     set pts [list 0 $v0]
     set cur $v0
     foreach {t v r} $events {
+        # An edge that starts where the previous one ends, computed another way, may come out a
+        # rounding error earlier: it starts there.
+        if {$t < [lindex $pts end-1] && $t > [lindex $pts end-1] - 1e-9} { set t [lindex $pts end-1] }
         if {$t < [lindex $pts end-1]} { error "latch: edge at $t ns before the previous one ends" }
         if {$t > [lindex $pts end-1]} { lappend pts $t $cur }
         lappend pts [expr {$t + $r}] $v
@@ -499,8 +508,7 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
             # min_pulse_width_low), 50 % to 50 %, its first ramp of the smallest index slew and the
             # timed ramp of the clock slew; never less than half the two ramps, where the first
             # ramp ends as the timed one starts. The set-up pulse before it as in the short history.
-            lassign [widths $cell] mpwh mpwl
-            set P [expr {max($kind eq "close" ? $mpwh : $mpwl, ($Tf + $Tc) / 2.0)}]
+            set P [narrow_phase $cell $pin $kind $dslew $cslew]
         }
         default { error "latch: unknown clock history '$hist' (short, settled, narrow)" }
     }
@@ -633,6 +641,22 @@ proc latch::edge_constraints {cell pin kind hist ds cs} {
     set far [expr {0.5 + ($ds + $cs) / 0.6 / 2.0}]
     set level [expr {$kind eq "close" ? $::V : 0}]
     set ref [constraint_run $cell $pin $kind $ds $cs $far $hist]
+    if {$hist eq "narrow"} {
+        # A narrow phase in which Q does not come out right even with the pin early is no clock
+        # the latch works with at this clock slew (the pulse widths were searched at the pulse
+        # slews only): the phase is widened by tenths until it does, and the log says so.
+        variable narrow_widen
+        set k 0
+        while {![captured $ref $level ""]} {
+            set p0 [narrow_phase $cell $pin $kind $ds $cs]
+            if {[incr k] > 20} { error "$pin $kind (narrow history): Q is not right with the data edge $far ns before the clock's after a phase of $p0 ns ($ref)" }
+            set p [expr {1.1 * $p0}]
+            dict set narrow_widen [list $cell $pin $kind $ds $cs] $p
+            array unset memo [list $cell $pin $kind $ds $cs narrow *]
+            progress $cell "$pin $kind at ($ds, $cs), narrow history: Q not right with the pin early after a phase of $p0 ns; widened to $p ns"
+            set ref [constraint_run $cell $pin $kind $ds $cs $far $hist]
+        }
+    }
     if {![captured $ref $level ""]} { error "$pin $kind ($hist history): Q is not right with the data edge $far ns before the clock's ($ref)" }
     set dref [lindex $ref 3]
     if {$dref eq "" || $dref <= 0} { error "$pin $kind ($hist history): no delay with the data edge $far ns before the clock's" }
@@ -798,6 +822,18 @@ proc latch::pulse_widths {cell} {
         lappend out [swelk::liberty::greatest $ws]
     }
     return $out
+}
+
+# The narrow history's phase (ns, 50 % to 50 %) before the timed edge of KIND's runs of PIN at
+# (DSLEW, CSLEW): the minimum pulse width (close: high; open: low) or half the two ramps (the
+# smallest index slew's and the clock slew's), whichever is more; or the phase widened by
+# latch::edge_constraints where Q did not come out right with the pin early.
+proc latch::narrow_phase {cell pin kind dslew cslew} {
+    variable narrow_widen
+    set key [list $cell $pin $kind $dslew $cslew]
+    if {[dict exists $narrow_widen $key]} { return [dict get $narrow_widen $key] }
+    lassign [widths $cell] mpwh mpwl
+    return [expr {max($kind eq "close" ? $mpwh : $mpwl, ([fast] + $cslew / 0.6) / 2.0)}]
 }
 
 # The minimum pulse widths {high low} of CELL for the narrow history: those of the pulses section
