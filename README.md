@@ -569,7 +569,7 @@ commit 293d21d, its section logs as above):
 | typ | A | -0.04304 / -0.04978 / -0.03319 | 0.06054 / 0.06728 / 0.05186 | 0.21779 / 0.21779 / 0.20742 | -0.20379 / -0.20379 / -0.20535 |
 | typ | B | -0.03474 / -0.04148 / -0.02800 | 0.04978 / 0.05704 / 0.04059 | 0.23387 / 0.23179 / 0.22402 | -0.22030 / -0.21773 / -0.22246 |
 | slow | A | -0.05289 / -0.06482 / +0.06689 | 0.08034 / 0.09189 / 0.06039 | 0.33862 / 0.33862 / 0.32721 | -0.31291 / -0.31291 / -0.32050 |
-| slow | B | @SLOWB@ |
+| slow | B | -0.04148 / -0.05289 / -0.02593 | 0.06404 / 0.07598 / 0.04426 | 0.36351 / 0.35988 / 0.34951 | -0.33978 / -0.33538 / -0.34565 |
 
 | corner | low pulse after A fell, 0.0186 / 0.0966 ns | after B fell | after both fell | min_pulse_width_low (before) |
 |---|---|---|---|---|
@@ -584,7 +584,8 @@ min_pulse_width_low is the B-low search's (typ 0.157598 to 0.172904 ns, slow 0.2
 The pulse widths were searched at the clock slews 0.0186 and 0.0966 ns alone; at a slower clock edge
 a phase of that width need not work (slow, B low, clock slew 0.3294 ns: 0.29 ns of clock low, a
 fast fall and the slow rise, left Q at 1 with B long low). The narrow history there widens the
-phase by tenths until Q comes out right (the section logs name each one), and the Liberty's
+phase by tenths until Q comes out right (the section logs name each one: slow, B, clock slew 0.3294
+ns, 0.29 to 0.319 ns at each data slew, where setup_rising came out +0.318 to +0.568 ns), and the Liberty's
 minimum pulse widths hold for clock edges up to 0.0966 ns (the reference slew) only: a clock at
 the latch's pin with slower edges is not covered by them, and neither are its constraints after a
 phase narrower than the widened one. tests/4_cells/48_lowtime_pulse.tcl runs both shared cases'
