@@ -71,28 +71,28 @@ module swtspcn_1 (
 `ifndef FUNCTIONAL
 `ifdef SWELK_SLOW
     // slow: liberty/swelk_slow_1p08V_125C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.374194;
+    specparam tsu_A_rise = 0.392311;
     specparam th_A_rise = -0.351624;
-    specparam tsur_A_fall = -0.091420;
+    specparam tsur_A_fall = 0.099802;
     specparam thr_A_fall = 0.143411;
-    specparam tsu_B_rise = 0.396636;
+    specparam tsu_B_rise = 0.421442;
     specparam th_B_rise = -0.371339;
-    specparam tsur_B_fall = -0.081989;
+    specparam tsur_B_fall = 0.054559;
     specparam thr_B_fall = 0.130085;
     specparam tw_CLK_high = 0.358845;
-    specparam tw_CLK_low = 0.208618;
+    specparam tw_CLK_low = 0.235262;
 `else
     // typ: liberty/swelk_typ_1p20V_25C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.266423;
+    specparam tsu_A_rise = 0.275223;
     specparam th_A_rise = -0.251904;
-    specparam tsur_A_fall = -0.074593;
+    specparam tsur_A_fall = -0.043055;
     specparam thr_A_fall = 0.110769;
-    specparam tsu_B_rise = 0.278084;
+    specparam tsu_B_rise = 0.288609;
     specparam th_B_rise = -0.261810;
-    specparam tsur_B_fall = -0.065699;
+    specparam tsur_B_fall = -0.045864;
     specparam thr_B_fall = 0.100848;
     specparam tw_CLK_high = 0.243199;
-    specparam tw_CLK_low = 0.157598;
+    specparam tw_CLK_low = 0.172904;
 `endif
     // The timing checks as code, those of the specify block below with the same limits: iverilog
     // (13.0) does not run specify timing checks. The model's always block calls this task at every
