@@ -971,6 +971,8 @@ proc latch::section {cell name} {
         }
         cons_* {
             lassign [split $name _] - pin k
+            # The narrow history's widths first: without them the section cannot run.
+            widths $cell
             set ds [lindex $swelk::liberty::constraint_slews $k]
             set rows [dict create]
             foreach cs $swelk::liberty::constraint_slews {

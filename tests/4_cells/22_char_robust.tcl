@@ -215,7 +215,7 @@ proc cr::latch_sections {name} {
 }
 case "characterizer, latch sections: the sections listed; joined from copies of the build's figures, the group equals the build's part file" {
     lassign [cr::latch_sections sections_join] d sections
-    cr::expect {$sections eq {clock data_A data_B quiet cons_A_0 cons_A_1 cons_A_2 cons_B_0 cons_B_1 cons_B_2 pulses}} "sections: $sections"
+    cr::expect {$sections eq {clock data_A data_B quiet pulses cons_A_0 cons_A_1 cons_A_2 cons_B_0 cons_B_1 cons_B_2}} "sections: $sections"
     cr::characterize $d -cell swtspcn_1 -part -sections [file join $d secs] typ [file join $d out.lib]
     set want [benchtest::readfile [file join [swelk::test::build] char parts typ swtspcn_1.lib]]
     cr::expect {[benchtest::readfile [file join $d out.lib]] eq $want} "the joined group differs from the build's part file"
@@ -237,6 +237,19 @@ case "characterizer, latch sections: a missing section, a garbled one, or two ma
     benchtest::writefile [file join $secs data_A.dat] $a
     set out [cr::characterize_fails $d -cell swtspcn_1 -part -sections $secs typ [file join $d out.lib]]
     cr::expect {[string match "*section data_A found max_capacitance*" $out] && ![file exists [file join $d out.lib]]} "two max_capacitance values: $out"
+}
+# A constraint section's narrow clock history reads the pulses section's widths beside its output
+# (latch::widths): without them, or with them garbled, the section fails before any run and writes
+# nothing.
+case "characterizer, latch sections: a constraint section without the pulses section's widths, or with them garbled, fails and writes nothing" {
+    set d [benchtest::dir sections_widths]
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0 typ [file join $d cons_A_0.dat]]
+    cr::expect {[string match "*needs the pulses section's figures*" $out] && ![file exists [file join $d cons_A_0.dat]]} "no pulses.dat: $out"
+    foreach garbled [list "high 0.24" "high 0.24 low x" "high -0.24 low 0.17" "" "low \{0.17"] {
+        benchtest::writefile [file join $d pulses.dat] $garbled
+        set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0 typ [file join $d cons_A_0.dat]]
+        cr::expect {[string match "*holds no minimum pulse widths*" $out] && ![file exists [file join $d cons_A_0.dat]]} "garbled pulses.dat '$garbled': $out"
+    }
 }
 case "characterizer, latch sections: an unknown section, -section without -part, and -section with -sections are refused" {
     set d [benchtest::dir sections_refused]

@@ -199,7 +199,9 @@ foreach corner {typ slow} {
         set dir [file join $lptest::work made_setup_@C@]
         set lc [lptest::lc @C@]
         set L [lptest::mpw @C@ low]
-        set Lmin [expr {$L + [bench::tol_ns $L]}]
+        # The narrowest low the Liberty allows, and 0.1 ps (the stimulus's times are written to
+        # 1 fs; the allowance is judged from them).
+        set Lmin [expr {$L + [bench::tol_ns $L] + 0.0001}]
         set rows {}
         foreach pt {{A 0.0186 0.0186} {B 0.0186 0.0186} {A 0.0186 0.3294} {A 0.3294 0.0186}} {
             lassign $pt pin ds cs
