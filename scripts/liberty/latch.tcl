@@ -79,23 +79,27 @@
 #   bisections to 0.5 ps, not kept). narrow: the clock's phase before the timed edge as short as
 #   the cell's own minimum pulse width (latch::widths, the pulses section's): open runs, the low
 #   phase before the timed rise is min_pulse_width_low (50 % to 50 %), its fall a ramp of the
-#   smallest index slew, after a set-up pulse of at least 2 ns high (Q set to 1; the pin's edge no
-#   earlier than 2 ns after its rise); close runs, the high phase before the timed fall is
-#   min_pulse_width_high, after a set-up pulse of 2 ns that sets Q to 0 and at least 0.5 ns low
-#   (the pin's edge no earlier than 0.5 ns after its fall); never less than half the two ramps
-#   (the first ramp ends as the timed one starts). Where Q does not come out right even with the
+#   clock slew (the clock's edges have its slew, as in the pulse searches), after a set-up pulse of
+#   at least 2 ns high (Q set to 1; the pin's edge no earlier than 2 ns after its rise); close
+#   runs, the high phase before the timed fall is min_pulse_width_high, its rise a ramp of the
+#   clock slew, after a set-up pulse of 2 ns that sets Q to 0 and at least 0.5 ns low (the pin's
+#   edge no earlier than 0.5 ns after its fall); never less than the clock slew's ramp (whole
+#   ramps: the first ends as the timed one starts). Where Q does not come out right even with the
 #   pin's edge early (the search's passing end), the phase is widened by tenths until it does and
-#   the log says so: the pulse widths were searched at the pulse slews alone, and at a slower clock
-#   edge a phase of that width need not work (slow, B low, clock slew 0.3294 ns: a low phase of
-#   0.29 ns left Q at 1). Q must be within 0.5 % of VDD of its set level
+#   the log says so: the pulse widths were searched at the pulse slews alone, and at a slower
+#   clock edge a phase of that width need not work. (A first version made the phase's first ramp
+#   of the smallest index slew, the fastest fall with the same 50 % crossing: at clock slew 0.3294
+#   ns a low phase of 0.29 ns then left Q at 1 with B low at slow, and the entries there came out
+#   up to 0.87 ns above the independent bench's, which makes the clock's edges of its slew; a clock
+#   whose edges differ that much is not one the tables describe.) Q must be within 0.5 % of VDD of
+#   its set level
 #   where the narrow phase starts, or the run is an error (after 0.5 ns high at slow it was not:
 #   0.09 V, still rising).
 #   Why: a low phase that is too short leaves x's precharge incomplete while A and B join it to m
 #   and f, and a pin falling just after the opening edge then reaches Q late (the shared case
 #   c-setup-lowtime: at slow, A, the tables' first point, setup_rising +0.1065 ns after 0.2086 ns of
-#   clock low against -0.0523 after 0.5 ns, from the issue's own bisections). The fast fall is the
-#   worst of the falls with the same 50 % crossing: a slower one turns MP0 on earlier. So no
-#   history alone is the worst for every entry.
+#   clock low against -0.0523 after 0.5 ns, from the issue's own bisections). So no history alone
+#   is the worst for every entry.
 # - Minimum pulse widths (the clock pin's min_pulse_width_high and _low): the clock pulse's width
 #   50 % to 50 %, with ramps of the slew (a pulse narrower than its ramp rises at the ramp's rate,
 #   holds where the fall would meet it and falls at the same rate; at half the ramp or less it
@@ -523,10 +527,10 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
                 # 0.5 ns low; the high phase P; the timed fall. The pin's edge no earlier than 0.5 ns
                 # after the set-up pulse's fall (with the pin early it rises while the clock is low).
                 set t1 [expr {$t0 + $Tf + 2.0}]
-                set tc50 [expr {$t1 + $Tf + 0.5 + max($P + $Tf / 2.0, $u + $Td / 2.0)}]
+                set tc50 [expr {$t1 + $Tf + 0.5 + max($P + $Tc / 2.0, $u + $Td / 2.0)}]
                 set c0 0
-                set tn [expr {$tc50 - $P - $Tf / 2.0}]
-                set clkev [list $t0 $V $Tf $t1 0 $Tf $tn $V $Tf [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
+                set tn [expr {$tc50 - $P - $Tc / 2.0}]
+                set clkev [list $t0 $V $Tf $t1 0 $Tf $tn $V $Tc [expr {$tc50 - $Tc / 2.0}] 0 $Tc]
                 set qset 0
             } else {
                 set tc50 [expr {$t0 + 0.5 + $Td / 2.0 + max($u, 0.0) + $Tc / 2.0}]
@@ -549,9 +553,9 @@ proc latch::constraint_run {cell pin kind dslew cslew u {hist short}} {
                 # (a ramp of the smallest index slew) P before the timed rise. The pin's edge no
                 # earlier than 2 ns after the set-up rise (with the pin early it falls while the
                 # clock is high and x is low: Q stays 1 until the timed rise).
-                set tc50 [expr {$t0 + $Tf + 2.0 + max($P + $Tf / 2.0, $u + $Td / 2.0)}]
-                set tn [expr {$tc50 - $P - $Tf / 2.0}]
-                set clkev [list $t0 $V $Tf $tn 0 $Tf [expr {$tc50 - $Tc / 2.0}] $V $Tc]
+                set tc50 [expr {$t0 + $Tf + 2.0 + max($P + $Tc / 2.0, $u + $Td / 2.0)}]
+                set tn [expr {$tc50 - $P - $Tc / 2.0}]
+                set clkev [list $t0 $V $Tf $tn 0 $Tc [expr {$tc50 - $Tc / 2.0}] $V $Tc]
                 set rise 2
                 set qset $V
             } else {
@@ -825,15 +829,15 @@ proc latch::pulse_widths {cell} {
 }
 
 # The narrow history's phase (ns, 50 % to 50 %) before the timed edge of KIND's runs of PIN at
-# (DSLEW, CSLEW): the minimum pulse width (close: high; open: low) or half the two ramps (the
-# smallest index slew's and the clock slew's), whichever is more; or the phase widened by
+# (DSLEW, CSLEW): the minimum pulse width (close: high; open: low) or the clock slew's ramp (the
+# least phase that whole ramps of that slew make), whichever is more; or the phase widened by
 # latch::edge_constraints where Q did not come out right with the pin early.
 proc latch::narrow_phase {cell pin kind dslew cslew} {
     variable narrow_widen
     set key [list $cell $pin $kind $dslew $cslew]
     if {[dict exists $narrow_widen $key]} { return [dict get $narrow_widen $key] }
     lassign [widths $cell] mpwh mpwl
-    return [expr {max($kind eq "close" ? $mpwh : $mpwl, ([fast] + $cslew / 0.6) / 2.0)}]
+    return [expr {max($kind eq "close" ? $mpwh : $mpwl, $cslew / 0.6)}]
 }
 
 # The minimum pulse widths {high low} of CELL for the narrow history: those of the pulses section
