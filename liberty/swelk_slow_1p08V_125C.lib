@@ -536,9 +536,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.338616, 0.370313, 0.816922", \
-            "0.51998, 0.555232, 0.907255", \
-            "1.225, 1.29531, 1.28469" \
+            "0.338616, 0.340225, 0.816922", \
+            "0.51998, 0.483011, 0.907255", \
+            "1.225, 1.05445, 1.28469" \
           );
         }
       }
@@ -550,8 +550,8 @@ library (swelk_slow_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "-0.312911, -0.323951, -0.639816", \
-            "-0.456309, -0.46662, -0.766688", \
-            "-0.893724, -0.891588, -1.20086" \
+            "-0.456309, -0.46662, -0.766668", \
+            "-0.893724, -0.891588, -1.20074" \
           );
         }
       }
@@ -562,9 +562,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0668936, 0.277734, -0.112547", \
-            "-0.0655762, 0.355472, -0.245325", \
-            "-0.196, 0.616434, -0.26139" \
+            "0.0668936, -0.0910352, -0.126328", \
+            "-0.0655762, -0.169541, -0.251569", \
+            "-0.196, -0.248893, -0.262026" \
           );
         }
       }
@@ -596,9 +596,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.363507, 0.408115, 0.854437", \
-            "0.547754, 0.600307, 0.940263", \
-            "1.24031, 1.34706, 1.27452" \
+            "0.363507, 0.366455, 0.854437", \
+            "0.547754, 0.499402, 0.940263", \
+            "1.24031, 1.03126, 1.27452" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0259277, 0.317852, -0.0735", \
-            "-0.0810059, 0.390302, -0.131137", \
-            "-0.217437, 0.568261, -0.150093" \
+            "-0.0259277, -0.0817773, -0.0880469", \
+            "-0.0810059, -0.145979, -0.144519", \
+            "-0.217437, -0.238188, -0.163448" \
           );
         }
       }

@@ -537,8 +537,8 @@ library (swelk_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.217793, 0.267705, 0.744953", \
-            "0.401172, 0.433327, 0.822507", \
-            "1.0803, 1.08389, 1.20774" \
+            "0.401172, 0.404131, 0.822507", \
+            "1.0803, 0.830536, 1.20774" \
           );
         }
       }
@@ -549,8 +549,8 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.203792, -0.247526, -0.532875", \
-            "-0.353147, -0.391384, -0.668175", \
+            "-0.203792, -0.247526, -0.533162", \
+            "-0.353147, -0.391384, -0.668203", \
             "-0.762371, -0.789499, -1.10944" \
           );
         }
@@ -562,9 +562,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0331875, 0.00540039, -0.0558906", \
-            "-0.102607, -0.0978315, -0.152547", \
-            "-0.286344, -0.135598, -0.103666" \
+            "-0.0331875, -0.0802344, -0.0604844", \
+            "-0.102607, -0.138808, -0.154332", \
+            "-0.286344, -0.169497, -0.103666" \
           );
         }
       }
@@ -597,8 +597,8 @@ library (swelk_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.233868, 0.283906, 0.776344", \
-            "0.405801, 0.440498, 0.843025", \
-            "1.06192, 1.06605, 1.17657" \
+            "0.405801, 0.404644, 0.843025", \
+            "1.06192, 0.785039, 1.17657" \
           );
         }
       }
@@ -611,7 +611,7 @@ library (swelk_typ_1p20V_25C) {
           values ( \
             "-0.217728, -0.262606, -0.558141", \
             "-0.349482, -0.390452, -0.679785", \
-            "-0.715859, -0.74523, -1.07048" \
+            "-0.715859, -0.74523, -1.07037" \
           );
         }
       }
@@ -622,9 +622,9 @@ library (swelk_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.028002, -0.0308594, -0.0237344", \
-            "-0.107236, -0.0665869, -0.0535254", \
-            "-0.301656, -0.0758276, -0.00699585" \
+            "-0.028002, -0.0624902, -0.0290937", \
+            "-0.107236, -0.108588, -0.0588779", \
+            "-0.301656, -0.149871, -0.0127197" \
           );
         }
       }

@@ -499,7 +499,7 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | data arcs while transparent (combinational, positive_unate: cell_rise and rise_transition only), latches | One run a pin and table point: the clock high (its rise set Q to 0 with the pin low), the other data pins high, the pin's ramp of the index slew: Q rises. No fall tables: with the clock high Q cannot fall from a data pin (above); the same run lets the pin fall and holds Q at VDD to 1 ns after. Q falls only on the clock's rise (the clock arc), and a falling A & B is timed by the opening edge's constraints below. | One run a pin and point, the same five points: the clock rises with the pin low and the other data pin high (Q 0); the pin's ramp: Q rises (cell_rise, rise_transition within 5 % or 2 ps); the pin falls at the same slew with the clock still high. Whether Q follows that fall (its least level after it below 95 % of VDD at any point) must agree with whether the Liberty writes a fall table (cell_fall, fall_transition or fall_power) on the arc. |
 | internal power of a latch (Q's groups related to the clock: rise_power, fall_power; to a data pin: rise_power only) | The clock arc's and data arcs' runs, as for the logic cells (each window from the start of the causing ramp to the start of the next one, static current taken out, swelk::liberty::internal_energy). | The clock and data arcs' own runs: VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 over each output edge's window (from the start of the measured ramp to the start of the next edge; no static current taken out: some 300 pW over at most 40 ns is under 0.1 % of the least energy judged), at the points of the two smallest loads; within 5 %, and the clock arc's rise and fall in the same order as the bench's. |
 | clock power without an output edge (the clock pin's internal_power: rise_power, fall_power by the clock's slew alone) | One run a slew (the 7 of the index), the smallest index load: a clock rise and the fall after it with the data low (Q stays 0, node x stays high), and with the data high (Q stays 1; x falls on the rise, is precharged on the fall); each window from its clock ramp's start to the next edge's, Q within 10 % of VDD of its rail throughout; internal_energy with no load; rise_power the mean of the two rises, fall_power of the two falls (swelk::liberty::mean). | One run a slew (the table's first, the reference and the last), the smallest index load: with the data low (Q 0) a clock rise and the fall after it, with the data high (Q 1) a fall and the rise after it, each window to the next edge's start, Q within 5 % of VDD of its rail throughout. rise_power is held to the mean of the two rises' energies, fall_power to the mean of the two falls' (the report line gives both: with Q at 1, x is discharged and precharged on every edge, and the energy is several times that with Q at 0), within 5 %. |
-| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. Clock history: every run kind is made after three histories and each entry is the greatest of the three (swelk::liberty::greatest). Short: the edges that set Q up end 0.5 ns before the timed ones, as above. Settled: the state before the timed edges (open runs: the clock low, the data high, Q = 1; close runs: the clock high, the pin low, Q = 0) held since before the run: the run starts at that state's DC operating point (the keeper's node qi set to Q's level by .nodeset, Q checked at its rail there), the timed edges 0.5 ns later. Narrow: the clock's phase before the timed edge as short as the cell's own minimum pulse width (the pulses section's, which the build runs first): open runs, the clock low for min_pulse_width_low (50 % to 50 %; its fall a ramp of the smallest index slew, the fastest and so the worst of the falls with the same 50 % crossing) after 2 ns high with the data high (Q = 1); close runs, the clock high for min_pulse_width_high after a 2 ns pulse that set Q to 0 and at least 0.5 ns low; never less than half the two ramps; Q checked at its set level where that phase starts. While the clock is low, node m is charged by MN3 towards VDD - Vtn and goes on charging long after 0.5 ns, and the higher m is at the opening edge the more slowly x falls: hold_rising grows with the clock-low time (the settled history gives it) and setup_rising shrinks. A low phase as short as min_pulse_width_low leaves x's precharge incomplete while A and B join it to m and f, and a pin falling just after the opening edge then reaches Q late: the narrow history gives setup_rising (figures below the table). The close runs' constraints came out the same after the short and the settled history, to 4 ps (B's, slow, at commit bf7b92e); the narrow one gives setup_falling where the pin's edge is slow (a high phase of min_pulse_width_high leaves little time for a pin still rising as it begins). The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck bench/latch_search.sp): its own runs and its own search under the same definitions. One ngspice run a point, at the smallest delay-table load on Q with the other data pin high; the timed edges are ramps of the point's slews, the edges that set Q up ramps of the clock slew, 0.5 ns before. The search scans from the passing end (the pin 0.5 ns plus half the two ramps early for a setup, that much late for a hold) inward in sixths of the span to the first failure (a setup and a hold of one run kind share these runs), then refines with a secant on a measure that is 0 or less where the check passes (the arrival's pushout against the reference run, Q's margin from its rail), falling back to the bracket's middle, to 0.5 ps; the entry is the last passing point. Largest time step: a twenty-fifth of the fastest ramp, at most 2 ps. Every search is made after each clock history of the characterizer's definition, and the entry is the greater of the two (bench::search::over_histories, tested on unequal inputs in both orders), each output line giving both: short, as above; settled, simulated by the bench itself, not taken from a DC point: a history run of the set-up edges, then the levels held 100 us (the edges and 2 ns at the timed runs' step, the rest carried over by .ic at a two-hundredth of it, Gear), every node within 1 mV at the end of its value at the hold's middle or the run is an error (node m, the slowest, at slow: 0.78 V after 20 ns, 0.914 V after 2 us, 0.9195 V from 20 us on); the timed run starts from the history's end, every node of the instance and Q set by .ic (no uic), and Q, x, m, qi and qb must lie within 1 mV of it when the timed edges start. The low pulse's history is 1 us of clock high with x floating, well inside the dynamic hold (§5), not judged for settling; it gave the smaller width (slow, 0.0186 ns: 0.1241 against 0.1320 ns short). A test holds the carried state to one transient of the whole sequence (the case c-hold-history's edges: Q, x, m, qi and qb within 10 uV, Q's arrival within 0.05 ps). Checked at (0.0186, 0.0186) on A and B and at (1.263, 0.3294) on A, all four types, typ and slow, within 5 % or 2 ps (§10). One corner: about 470 runs, 14 of them history runs, about 500 s on one core (typ 475 runs in 504 s, slow 458 in 491 s, tests/4_cells/44_resim_latch_search.tcl at commit d34ee8a on a shared machine). On the Liberty of one history (before commit bf7b92e) every hold_rising entry it checks failed (slow A at the first point: 0.0917 ns settled against 0.0803); the tests plant the short history's hold_rising and the settled history's setup_rising in copies of the Liberty, and both fail. The damaged-Liberty tests reuse the nominal runs' logs (`-reuse`), read only where the deck's text is the same. |
+| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. Clock history: every run kind is made after three histories and each entry is the greatest of the three (swelk::liberty::greatest). Short: the edges that set Q up end 0.5 ns before the timed ones, as above. Settled: the state before the timed edges (open runs: the clock low, the data high, Q = 1; close runs: the clock high, the pin low, Q = 0) held since before the run: the run starts at that state's DC operating point (the keeper's node qi set to Q's level by .nodeset, Q checked at its rail there), the timed edges 0.5 ns later. Narrow: the clock's phase before the timed edge as short as the cell's own minimum pulse width (the pulses section's, which the build runs first): open runs, the clock low for min_pulse_width_low (50 % to 50 %) after 2 ns high with the data high (Q = 1); close runs, the clock high for min_pulse_width_high after a 2 ns pulse that set Q to 0 and at least 0.5 ns low; the phase's edges ramps of the clock slew, as in the pulse searches, and the phase never less than that ramp (whole ramps); widened by tenths where Q does not come out right even with the pin early (the section logs say where); Q checked at its set level where that phase starts. While the clock is low, node m is charged by MN3 towards VDD - Vtn and goes on charging long after 0.5 ns, and the higher m is at the opening edge the more slowly x falls: hold_rising grows with the clock-low time (the settled history gives it) and setup_rising shrinks. A low phase as short as min_pulse_width_low leaves x's precharge incomplete while A and B join it to m and f, and a pin falling just after the opening edge then reaches Q late: the narrow history gives setup_rising (figures below the table). The close runs' constraints came out the same after the short and the settled history, to 4 ps (B's, slow, at commit bf7b92e); the narrow one gives setup_falling where the pin's edge is slow (a high phase of min_pulse_width_high leaves little time for a pin still rising as it begins). The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck bench/latch_search.sp): its own runs and its own search under the same definitions. One ngspice run a point, at the smallest delay-table load on Q with the other data pin high; the timed edges are ramps of the point's slews, the edges that set Q up ramps of the clock slew, 0.5 ns before. The search scans from the passing end (the pin 0.5 ns plus half the two ramps early for a setup, that much late for a hold) inward in sixths of the span to the first failure (a setup and a hold of one run kind share these runs), then refines with a secant on a measure that is 0 or less where the check passes (the arrival's pushout against the reference run, Q's margin from its rail), falling back to the bracket's middle, to 0.5 ps; the entry is the last passing point. Largest time step: a twenty-fifth of the fastest ramp, at most 2 ps. Every search is made after each clock history of the characterizer's definition, and the entry is the greater of the two (bench::search::over_histories, tested on unequal inputs in both orders), each output line giving both: short, as above; settled, simulated by the bench itself, not taken from a DC point: a history run of the set-up edges, then the levels held 100 us (the edges and 2 ns at the timed runs' step, the rest carried over by .ic at a two-hundredth of it, Gear), every node within 1 mV at the end of its value at the hold's middle or the run is an error (node m, the slowest, at slow: 0.78 V after 20 ns, 0.914 V after 2 us, 0.9195 V from 20 us on); the timed run starts from the history's end, every node of the instance and Q set by .ic (no uic), and Q, x, m, qi and qb must lie within 1 mV of it when the timed edges start. The low pulse's history is 1 us of clock high with x floating, well inside the dynamic hold (§5), not judged for settling; it gave the smaller width (slow, 0.0186 ns: 0.1241 against 0.1320 ns short). A test holds the carried state to one transient of the whole sequence (the case c-hold-history's edges: Q, x, m, qi and qb within 10 uV, Q's arrival within 0.05 ps). Checked at (0.0186, 0.0186) on A and B and at (1.263, 0.3294) on A, all four types, typ and slow, within 5 % or 2 ps (§10). One corner: about 470 runs, 14 of them history runs, about 500 s on one core (typ 475 runs in 504 s, slow 458 in 491 s, tests/4_cells/44_resim_latch_search.tcl at commit d34ee8a on a shared machine). On the Liberty of one history (before commit bf7b92e) every hold_rising entry it checks failed (slow A at the first point: 0.0917 ns settled against 0.0803); the tests plant the short history's hold_rising and the settled history's setup_rising in copies of the Liberty, and both fail. The damaged-Liberty tests reuse the nominal runs' logs (`-reuse`), read only where the deck's text is the same. |
 | min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (the reference slew and below: a clock at the latch's pin with slower edges than the reference slew is not covered, and slower edges need wider pulses: slow, A low, 0.1348 ns at 0.0186 ns and 0.2086 ns at 0.0966 ns, `make -j8 liberty` at commit 293d21d); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: each data pin alone, and both, fall with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise; with B low and A high, x is joined to m through A and the pulse must charge both, and it needs the widest pulse (the shared case c-lowpulse-b; slow, 0.0966 ns: 0.2353 ns against 0.2086 with A low, `make -j8 liberty` at commit 293d21d). Each attribute is the greatest of its searches (swelk::liberty::greatest). The high pulses are searched after both clock histories of the constraint runs (settled: the clock low with the data at their new levels and Q at its old one, held since before the run, its DC operating point); the low pulse after the short one only: before it the clock is high and node x floats low, leaking upwards, so no state settles (the dynamic hold of §5 bounds how long it may float), and the higher x has leaked, the less the low pulse has to precharge (a scratch search at slow gave the same width, to 0.5 ps, after 0.5 and after 20 ns of clock high; not kept). | The same bench. Each search scans from a pulse of 0.6 ns plus the ramp inward to the first failure, then refines as above. A pulse narrower than its ramp rises at the ramp's rate, holds until the trailing ramp's line meets it and falls along that line; at half the ramp or less it fails without a run. Q must be within 10 % of VDD of its rail 2 ns after the trailing ramp ends. Searches high_rise, high_fall and low at 0.0186 and 0.0966 ns, each after both clock histories (the setup and hold row; the low pulse's long history is 1 us of clock high); each attribute is held to the greatest of its searches (bench::search::greatest, tested on unequal inputs in both orders), within 5 % or 2 ps. |
 | leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | The DC operating point of each state, the keeper's level set by .nodeset on its node qi (the netlist must hold that node): every node is driven in each state, x too while the clock is high with A & B low (the half keeper MP6 holds it at VDD while qi is low). The power VDD and the inputs held at VDD deliver. (Until this bench was written, the three states with the clock high and A & B low were 5 ns transients, a method from before MP6; the bench found state CLK&A&!B&!Q 7 % high at typ and 39 % at slow, a current still settling; the DC point now gives 262.2 pW at typ and 1209.3 pW at slow there, the bench's 100 us figures to 0.01 %.) | One transient a state: a clock pulse with A & B equal to the state's Q, the data set while the clock is low, the clock's rise if the state has it high; the state held for 100 us, the power the mean over the last 20 us of VDD's current and the currents of the inputs held at VDD, times VDD, Q checked at the state's level. (The subthreshold current charging node m towards VDD - Vtn falls off slowly: trial runs at typ, not kept, gave 3.1 nA at 24-29 ns, 121 pA at 10-12 us and 117 pA at 80-100 us in state !CLK&!A&!B&Q; in state CLK&A&!B&!Q the current at 80-100 us equals that at 0.8-1 ms to 0.01 %.) Each state and the mean within 5 %. |
 | pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | The delay-equivalent capacitance, as for the logic cells (the fixed driver and the sweep; deck bench/latch_pin_cap.sp), after the latch has been set: a data pin with the clock high and the other data pin high (Q rises with the pin, stays 1 when it falls); the clock in two runs, one with Q rising at the measured clock rise, one with Q falling there, each edge's value the mean of the two. Within 20 %. |
@@ -564,7 +564,7 @@ low pulse must charge x and m together. So the low pulse is now searched after e
 after both fell, and every constraint is also searched after the narrow history (the phase before
 the timed edge as short as the minimum pulse width). The characterizer's figures at the tables'
 first point, short / settled / narrow, in ns, and the minimum low pulse (`make -j8 liberty` at
-commit 293d21d, its section logs as above):
+commit 293d21d with the narrow phase of the committed Liberty, its section logs as above):
 
 | corner | pin | setup_rising | hold_rising | setup_falling | hold_falling |
 |---|---|---|---|---|---|
@@ -578,19 +578,22 @@ commit 293d21d, its section logs as above):
 | typ | 0.08749 / 0.15760 | 0.10360 / 0.17290 | 0.09152 / 0.16157 | 0.17290 (0.157598) |
 | slow | 0.13481 / 0.20862 | 0.16300 / 0.23526 | 0.14085 / 0.21429 | 0.23526 (0.208618) |
 
-Against the Liberty before that commit: setup_rising grew at every point where the clock's slew is
-the smallest (slow A at the first point from -0.0529 to +0.0669 ns: A must now fall 67 ps before
-the opening edge), setup_falling grew where the pin's edge is slow (a high phase of
-min_pulse_width_high leaves little time for a pin still rising as it begins), and
-min_pulse_width_low is the B-low search's (typ 0.157598 to 0.172904 ns, slow 0.208618 to 0.235262).
-The pulse widths were searched at the clock slews 0.0186 and 0.0966 ns alone; at a slower clock edge
-a phase of that width need not work (slow, B low, clock slew 0.3294 ns: 0.29 ns of clock low, a
-fast fall and the slow rise, left Q at 1 with B long low). The narrow history there widens the
-phase by tenths until Q comes out right (the section logs name each one: slow, B, clock slew 0.3294
-ns, 0.29 to 0.319 ns at each data slew, where setup_rising came out +0.318 to +0.568 ns), and the Liberty's
-minimum pulse widths hold for clock edges up to 0.0966 ns (the reference slew) only: a clock at
-the latch's pin with slower edges is not covered by them, and neither are its constraints after a
-phase narrower than the widened one. tests/4_cells/48_lowtime_pulse.tcl runs both shared cases'
+Against the Liberty before that commit: setup_rising grew, most at the smallest clock slew (slow A
+at the first point from -0.0529 to +0.0669 ns: A must now fall 67 ps before the opening edge);
+setup_falling grew where the pin's edge is slow (a high phase of min_pulse_width_high leaves
+little time for a pin still rising as it begins); min_pulse_width_low is the B-low search's (typ
+0.157598 to 0.172904 ns, slow 0.208618 to 0.235262). The narrow phase's edges are ramps of the
+clock slew, as in the pulse searches, and the phase is never less than that ramp: at clock slew
+0.3294 ns a low phase of min_pulse_width_low cannot be made of whole ramps, and the phase is the
+ramp, 0.549 ns. (A first version made the phase's first edge a ramp of the smallest index slew, a
+fast fall before the slow timed rise: at slow, clock slew 0.3294 ns, 0.29 ns of clock low then left
+Q at 1 with B low, and the entries there came out up to 0.87 ns above the independent bench's, which
+makes every edge of the clock slew; not committed.) Where Q does not come out right after the
+narrow phase even with the pin early, the characterizer widens the phase by tenths and its log
+says so; in the build of the committed Liberty no phase was widened. The minimum pulse widths were
+searched at the clock slews 0.0186 and 0.0966 ns alone, and they hold for clock edges up to
+0.0966 ns (the reference slew) only: a clock at the latch's pin with slower edges is not covered by
+them. tests/4_cells/48_lowtime_pulse.tcl runs both shared cases'
 stimulus files on the extracted netlist with scripts/bench/stimulus_case.tcl and holds the
 committed Liberty to each failing one for a clock the Liberty allows (every phase at least its
 minimum pulse width plus the §10 tolerance), and it makes stimuli of the same forms from the
