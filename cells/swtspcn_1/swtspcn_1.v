@@ -71,25 +71,25 @@ module swtspcn_1 (
 `ifndef FUNCTIONAL
 `ifdef SWELK_SLOW
     // slow: liberty/swelk_slow_1p08V_125C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.392311;
+    specparam tsu_A_rise = 0.382106;
     specparam th_A_rise = -0.351624;
-    specparam tsur_A_fall = 0.099802;
+    specparam tsur_A_fall = -0.002588;
     specparam thr_A_fall = 0.143411;
-    specparam tsu_B_rise = 0.421442;
+    specparam tsu_B_rise = 0.407255;
     specparam th_B_rise = -0.371339;
-    specparam tsur_B_fall = 0.054559;
+    specparam tsur_B_fall = -0.054341;
     specparam thr_B_fall = 0.130085;
     specparam tw_CLK_high = 0.358845;
     specparam tw_CLK_low = 0.235262;
 `else
     // typ: liberty/swelk_typ_1p20V_25C.lib, constraints (rise_constraint, fall_constraint) at input slew 0.0966 ns on both pins; min_pulse_width_high and _low
-    specparam tsu_A_rise = 0.275223;
+    specparam tsu_A_rise = 0.273384;
     specparam th_A_rise = -0.251904;
-    specparam tsur_A_fall = -0.043055;
+    specparam tsur_A_fall = -0.061733;
     specparam thr_A_fall = 0.110769;
-    specparam tsu_B_rise = 0.288609;
+    specparam tsu_B_rise = 0.286351;
     specparam th_B_rise = -0.261810;
-    specparam tsur_B_fall = -0.045864;
+    specparam tsur_B_fall = -0.054455;
     specparam thr_B_fall = 0.100848;
     specparam tw_CLK_high = 0.243199;
     specparam tw_CLK_low = 0.172904;

@@ -564,7 +564,9 @@ low pulse must charge x and m together. So the low pulse is now searched after e
 after both fell, and every constraint is also searched after the narrow history (the phase before
 the timed edge as short as the minimum pulse width). The characterizer's figures at the tables'
 first point, short / settled / narrow, in ns, and the minimum low pulse (`make -j8 liberty` at
-commit 293d21d with the narrow phase of the committed Liberty, its section logs as above):
+commit 293d21d for the pulse searches and at commit 8ea8afa for the constraint searches, whose
+narrow phase at the first point is the same in both and gave the same figures there; section logs
+as above):
 
 | corner | pin | setup_rising | hold_rising | setup_falling | hold_falling |
 |---|---|---|---|---|---|
