@@ -1,6 +1,6 @@
 # swtap
 
-Swelk datasheet of swtap (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtap) at commit 276b004247bd;
+Swelk datasheet of swtap (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtap) at commit 62a1c886e29c;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -44,5 +44,5 @@ has no row for swtap, which has no input. This datasheet holds no supply-noise f
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: c6f9028.
-[2] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: c6f9028.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 874cd17.
+[2] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 874cd17.

@@ -1,6 +1,6 @@
 # swtie
 
-Swelk datasheet of swtie (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 276b004247bd;
+Swelk datasheet of swtie (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 62a1c886e29c;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -47,7 +47,7 @@ has no row for swtie, which has no input. This datasheet holds no supply-noise f
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: c6f9028.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 276b004247bd.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: c6f9028.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 276b004247bd.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 874cd17.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 62a1c886e29c.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 874cd17.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cells sg13g2_tiehi and sg13g2_tielo, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtie) at commit 62a1c886e29c.

@@ -1,6 +1,6 @@
 # swtspcn_1
 
-Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 276b004247bd;
+Swelk datasheet of swtspcn_1 (Swelk specification, §4 and §5). Written by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 62a1c886e29c;
 every figure below is read from a Liberty file named in the Runs section, and
 scripts/datasheet/check.tcl checks each one against that file. Regenerate, never edit: make datasheet-update.
 
@@ -57,13 +57,13 @@ Input slew 0.0966 ns (20-80 %), load 0.0242459 pF: the reference point of bench/
 | A->Q output transition, rising, CLK = 1 (rise_transition) | ns | 0.11352 | 0.1062 | [1] [2] |
 | B->Q delay, output rising, CLK = 1 (cell_rise) | ns | 0.4702 | 0.2792 | [1] [2] |
 | B->Q output transition, rising, CLK = 1 (rise_transition) | ns | 0.11352 | 0.1062 | [1] [2] |
-| A setup to CLK falling, A rising (setup_falling rise_constraint) | ns | 0.27522 | 0.11763 | [1] [2] |
+| A setup to CLK falling, A rising (setup_falling rise_constraint) | ns | 0.27338 | 0.11763 | [1] [2] |
 | A hold after CLK falling, A rising (hold_falling rise_constraint) | ns | -0.2519 | -0.10802 | [1] [2] |
-| A setup to CLK rising, A falling (setup_rising fall_constraint) | ns | -0.043055 | none | [1] [2] |
+| A setup to CLK rising, A falling (setup_rising fall_constraint) | ns | -0.061733 | none | [1] [2] |
 | A hold after CLK rising, A falling (hold_rising fall_constraint) | ns | 0.11077 | none | [1] [2] |
-| B setup to CLK falling, B rising (setup_falling rise_constraint) | ns | 0.28861 | 0.11763 | [1] [2] |
+| B setup to CLK falling, B rising (setup_falling rise_constraint) | ns | 0.28635 | 0.11763 | [1] [2] |
 | B hold after CLK falling, B rising (hold_falling rise_constraint) | ns | -0.26181 | -0.10802 | [1] [2] |
-| B setup to CLK rising, B falling (setup_rising fall_constraint) | ns | -0.045864 | none | [1] [2] |
+| B setup to CLK rising, B falling (setup_rising fall_constraint) | ns | -0.054455 | none | [1] [2] |
 | B hold after CLK rising, B falling (hold_rising fall_constraint) | ns | 0.10085 | none | [1] [2] |
 | CLK minimum pulse width, high (min_pulse_width_high) | ns | 0.2432 | 0.20082 | [1] [2] |
 | CLK minimum pulse width, low (min_pulse_width_low) | ns | 0.1729 | none | [1] [2] |
@@ -87,13 +87,13 @@ Input slew 0.0966 ns (20-80 %), load 0.0156069 pF: the reference point of bench/
 | A->Q output transition, rising, CLK = 1 (rise_transition) | ns | 0.12516 | 0.11295 | [3] [4] |
 | B->Q delay, output rising, CLK = 1 (cell_rise) | ns | 0.6823 | 0.38112 | [3] [4] |
 | B->Q output transition, rising, CLK = 1 (rise_transition) | ns | 0.12518 | 0.11295 | [3] [4] |
-| A setup to CLK falling, A rising (setup_falling rise_constraint) | ns | 0.39231 | 0.17894 | [3] [4] |
+| A setup to CLK falling, A rising (setup_falling rise_constraint) | ns | 0.38211 | 0.17894 | [3] [4] |
 | A hold after CLK falling, A rising (hold_falling rise_constraint) | ns | -0.35162 | -0.16395 | [3] [4] |
-| A setup to CLK rising, A falling (setup_rising fall_constraint) | ns | 0.099802 | none | [3] [4] |
+| A setup to CLK rising, A falling (setup_rising fall_constraint) | ns | -0.0025875 | none | [3] [4] |
 | A hold after CLK rising, A falling (hold_rising fall_constraint) | ns | 0.14341 | none | [3] [4] |
-| B setup to CLK falling, B rising (setup_falling rise_constraint) | ns | 0.42144 | 0.17894 | [3] [4] |
+| B setup to CLK falling, B rising (setup_falling rise_constraint) | ns | 0.40726 | 0.17894 | [3] [4] |
 | B hold after CLK falling, B rising (hold_falling rise_constraint) | ns | -0.37134 | -0.16395 | [3] [4] |
-| B setup to CLK rising, B falling (setup_rising fall_constraint) | ns | 0.054559 | none | [3] [4] |
+| B setup to CLK rising, B falling (setup_rising fall_constraint) | ns | -0.054341 | none | [3] [4] |
 | B hold after CLK rising, B falling (hold_rising fall_constraint) | ns | 0.13008 | none | [3] [4] |
 | CLK minimum pulse width, high (min_pulse_width_high) | ns | 0.35885 | 0.23595 | [3] [4] |
 | CLK minimum pulse width, low (min_pulse_width_low) | ns | 0.23526 | none | [3] [4] |
@@ -158,9 +158,9 @@ greatest of the eight ratios of each kind, as the report [6] judges them:
 
 ## Runs
 
-[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: c6f9028.
-[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 276b004247bd; tables looked up bilinearly at the Swelk reference point.
-[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: c6f9028.
-[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 276b004247bd; tables looked up bilinearly at the Swelk reference point.
+[1] Swelk, typ: liberty/swelk_typ_1p20V_25C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl typ); its last commit: 874cd17.
+[2] Kit, typ: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 62a1c886e29c; tables looked up bilinearly at the Swelk reference point.
+[3] Swelk, slow: liberty/swelk_slow_1p08V_125C.lib, made by make liberty (tclsh scripts/liberty/characterize.tcl slow); its last commit: 874cd17.
+[4] Kit, slow: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, cell sg13g2_dlhq_1, read by make datasheet (tclsh scripts/datasheet/write.tcl -cell swtspcn_1) at commit 62a1c886e29c; tables looked up bilinearly at the Swelk reference point.
 [5] Dynamic hold, slow: reports/dynamic_hold.md, made by tclsh scripts/bench/dynamic_hold.tcl at commit 307ab2cbd3ea; its last commit: 7cb528d.
 [6] Supply noise, typ: reports/noise.md, made by make noise (tclsh scripts/noise/noise.tcl) at commit 307ab2cbd3ea; its last commit: 7cb528d.
