@@ -17,6 +17,12 @@ Vdd vdd 0 @VDD@
 Vss vss 0 0
 @COPIES@
 .option method=gear
+* A PWL corner on the grid of equal steps that ngspice walks is otherwise reached through a last step
+* of some 1e-21 s in which the run stops ("Timestep too small"; the project's findings list): seen
+* in the narrow history's close runs of A at (1.263, 0.3294), the pin's ramp ending at 6.001 ns with
+* 2 ps steps, at both corners. Four runs of the short, settled and narrow histories at slow gave
+* the same measurements to every printed digit with and without it (trial runs, not kept).
+.option minbreak=1e-16
 * The largest step: a twenty-fifth of the deck's fastest ramp, at most 2 ps; the rest of a history
 * run's hold, a two-hundredth of it (bench/latch_search.tcl). The run stops 20.5 steps after the last
 * measured time (bench::stop_time in bench/lib.tcl says why).
