@@ -45,10 +45,15 @@
 #  high rise: A and B high, Q 0 before (a 0.5 ns clock pulse with A low, then A rises): Q must rise.
 #  high fall: A low, B high, Q 1 before (a 0.5 ns clock pulse with A and B high, then A falls): Q
 #    must fall.
-#  low: the clock rises with A and B high (Q 1), A falls while the clock is high (x stays low), the
-#    low pulse must precharge x so that Q falls on the clock's next rise.
+#  low, three cases (bench::search::low_cases): the clock rises with A and B high (Q 1), then with
+#    the clock high A falls (low_A), B falls (low_B) or both fall (low_AB); x stays low and Q 1. The
+#    low pulse must precharge x so that Q falls on the clock's next rise. Which pin fell decides
+#    what it must precharge: with A low, x alone; with B low and A high, x stays joined to m through
+#    MN0, and the pulse charges m too (and needs more: issue 19, at slow with clock slew 0.0966 ns,
+#    A low 0.2083 ns, B low 0.2352 ns on an extraction of its own).
 #  min_pulse_width_high is the greatest of its four searches (two cases, two slews), _low the
-#  greatest of its two (bench::search::greatest).
+#  greatest of its six (three cases, two slews), each search the greater of its two histories
+#  (bench::search::greatest; the report line names the case, slew and history that gave it).
 #
 # The search (each of the above, to 0.5 ps), on a measure of each run that is 0 or less where the
 # check passes and grows as it fails (bench::search::setup_metric, hold_metric, pulse_metric):
@@ -95,9 +100,40 @@
 #    0.0186) from 0.0864 to 0.0917 ns, some 0.04 ps a mV, against the searches' 0.5 ps. One
 #    history run a corner, run kind, pin and state, shared by every point and offset of its
 #    searches (the settled state does not depend on the set-up edges' slew).
-#  long (the low pulse only, whose x floats low and leaks upward: no settled state; the dynamic
+#  long (the low pulses only, whose x floats low and leaks upward: no settled state; the dynamic
 #    hold is 50.7 us at slow): the same history run held LOW_HOLD (1 us, well inside the dynamic
-#    hold at both corners), not judged for settling.
+#    hold at both corners), not judged for settling; one for each low case (its pins fall in it).
+#  narrow (constraint runs; bench::search::phase_histories, phase_edges): the clock's phase before
+#    the timed clock edge as short as the Liberty under test allows: open runs, the low phase before
+#    the timed rise is the clock pin's min_pulse_width_low, close runs, the high phase before the
+#    timed fall is its min_pulse_width_high (50 % to 50 %, read with bench::lib from the file being
+#    judged: missing or not a positive number is an error). Every clock edge is a ramp of the
+#    point's clock slew, and the phase's first ramp must end before the timed one starts: where
+#    the Liberty's width is less than the ramp (0-100 %), the phase is the ramp, the least that
+#    whole ramps make (a narrower pulse would not reach the rail, and the timed edge would not be a
+#    ramp of the point's slew from it), and the report line says so. Open: the clock rises with the
+#    pin high (Q 1) and stays high LEAD at least, then the low phase, then the timed rise; the pin's
+#    ramp starts no earlier than LEAD + WAIT after the set-up rise, as in the short history (from
+#    the initial operating point Q takes some 0.7 ns at slow to reach VDD: the half keeper MP6 holds
+#    x up until qi rises; with the pin's ramp 0.5 ns after the set-up rise Q was at 0 V there). With
+#    the pin early it falls while the clock is high (x low, the pin not followed). Close: a set-up
+#    pulse with the pin low (Q 0), LEAD high, then LEAD low at least, then the high phase, then the
+#    timed fall; the pin's ramp no earlier than LEAD after the set-up pulse's fall (with the pin
+#    early it rises while the clock is low). The setup's reference run is, as in every history,
+#    the pin 0.5 ns plus half the two ramps early in the same clock. After a short low phase with
+#    A and B high, x's precharge must charge m and f too and is incomplete: setup_rising grows as
+#    the low phase shrinks (issue 18: slow, A, (0.0186, 0.0186), an extraction of its own: +0.1065
+#    ns after 0.2086 ns of clock low, -0.0450 after 0.3, -0.0510 after 0.4, -0.0523 after 0.5).
+#  midway (open runs): the same with the low phase the middle between the narrow history's and the
+#    short history's least low time (WAIT plus the ramp: the timed rise then starts WAIT after the
+#    set-up fall; more where the pin's ramp starts first). Why the middle: the narrow and short
+#    histories check the gap's two ends; a setup that peaks inside it (the low phase trading x's
+#    precharge against m's) would be missed, and the middle is the point farthest from both ends
+#    (issue 18's figures fall steadily with the low time; 1.5 times the narrow phase would lie
+#    outside the gap where the narrow phase is above two thirds of the short history's low time, as
+#    at the clock slew 1.263 ns: 2.105 ns against 2.605 ns).
+#  Cost: the narrow and midway searches run at every point checked (the default three), some 20
+#    runs each, no history run.
 #  A timed run after a history run starts from the history's end state: every node of the cell
 #    instance and Q's net set by .ic to its voltage at the end of the hold (without uic: ngspice
 #    holds them in its operating point and releases them at t = 0; an .ic that names a node ngspice
@@ -274,9 +310,10 @@ proc bench::search::cell_nodes {netlist cell} {
 
 # The set-up edges of a run kind (the header) with ramps R (0-100 %, ns). STATE: open or close (a
 # constraint search's runs; PIN the searched pin), high_rise, high_fall or low (the pulse searches;
-# PIN the first data pin). Returns a dict: clk and pin, each {v0 edges} (bench::search::edge_points:
-# the level at 0 and the edges), tset (ns: the end of the last set-up ramp), levels (the clock's and
-# the pin's levels after it, 0 or 1), q (Q's level after it). Every other data pin is held high.
+# PIN the first data pin, or for low each pin that falls: the pin's edges are theirs). Returns a
+# dict: clk and pin, each {v0 edges} (bench::search::edge_points: the level at 0 and the edges),
+# tset (ns: the end of the last set-up ramp), levels (the clock's and the pin's levels after it, 0
+# or 1), q (Q's level after it). Every other data pin is held high.
 proc bench::search::setup_sequence {state r} {
     variable lead
     set t1 0.2
@@ -306,7 +343,9 @@ proc bench::search::setup_sequence {state r} {
             set q [expr {1 - $up}]
         }
         low {
-            # The clock rises with A and B high (Q 1, x low); A falls LEAD later, the clock high.
+            # The clock rises with the data pins high (Q 1, x low); the case's pins fall LEAD later,
+            # the clock high (with A high, x stays joined to m through MN0: the pulse must precharge
+            # m too).
             set clk [list 0 [list $t1 1 $r]]
             set ta [expr {$t1 + $r + $lead}]
             set pin [list 1 [list $ta 0 $r]]
@@ -327,8 +366,86 @@ proc bench::search::setup_sequence {state r} {
 # The short history (the header): the set-up edges in the timed run itself.
 proc bench::search::short {} { return [dict create label short] }
 
+# The clock-phase histories of KIND's runs at the clock slew CSLEW (the header): narrow, the clock's
+# phase before the timed clock edge (open: the low phase before the rise; close: the high phase
+# before the fall) the Liberty's own minimum pulse width of the clock pin (LC's min_pulse_width_low
+# or _high), but never less than the least that whole ramps of CSLEW make (the ramp: the phase's
+# first ramp ends as the timed one starts); and, for open runs, midway, the middle between the
+# narrow history's phase and the short history's least low time (WAIT plus the ramp). Returns a
+# list of dicts: label, phase (ns), attr (the Liberty attribute), liberty (its value, ns), least
+# (ns), raised (1 when the Liberty's value was below the least), short (ns, midway only). The
+# attribute missing, or not a positive number, is an error.
+proc bench::search::phase_histories {lc kind cslew} {
+    variable wait
+    set p [bench::latch::pins $lc]
+    set clk [dict get $p clk]
+    switch -- $kind {
+        open { set attr min_pulse_width_low }
+        close { set attr min_pulse_width_high }
+        default { error "phase_histories: kind '$kind' is neither close nor open" }
+    }
+    set pg [bench::lib::pin $lc $clk]
+    if {![bench::lib::has_attr $pg $attr]} { error "Liberty: the clock pin $clk has no $attr (the narrow clock history of the $kind runs has that phase)" }
+    set lv [bench::lib::attr $pg $attr]
+    if {![string is double -strict $lv] || $lv <= 0} { error "Liberty: the clock pin's $attr '$lv' is not a positive number (the narrow clock history of the $kind runs has that phase)" }
+    set least [ramp $cslew]
+    set w [expr {max($lv, $least)}]
+    set out [list [dict create label narrow phase $w attr $attr liberty $lv least $least raised [expr {$lv < $least}]]]
+    if {$kind eq "open"} {
+        set ls [expr {$wait + $least}]
+        lappend out [dict create label midway phase [expr {($w + $ls) / 2.0}] attr $attr liberty $lv least $least raised 0 short $ls]
+    }
+    return $out
+}
+
+# The clock's and the pin's times of a run after a clock-phase history (the header): KIND's timed
+# clock edge crosses 50 % PHASE (ns) after the phase's first edge does; OFF the pin's crossing before
+# the clock's; RD and RC the pin's and the clock's ramps (0-100 %, ns). open: the clock rises with
+# the pin high (Q set to 1), stays high LEAD at least, falls PHASE before the timed rise; close: the
+# clock rises with the pin low (Q set to 0), falls LEAD later, stays low LEAD at least, rises PHASE
+# before the timed fall. The pin's ramp starts no earlier than LEAD after the set-up edges that
+# set Q (open: LEAD + WAIT after the set-up rise, as the short history's timed edges start LEAD +
+# ramp + WAIT after it: from the initial operating point Q takes some 0.7 ns at slow to reach VDD,
+# the half keeper MP6 holding x up until qi rises; close: LEAD after the set-up pulse's fall); with
+# the pin early it moves while the clock is in its set-up level (open: the clock high and x low,
+# the falling pin not followed; close: the clock low). The first set-up ramp starts at
+# 0.2 ns; every clock edge is a ramp of RC. Returns a dict: c0 (the clock at 0), cset (its edges
+# before the timed one, bench::search::edge_points), cl (its level after them), tc td (ns, the
+# clock's and the pin's timed 50 % crossings), t0 (ns, the start of the earlier timed ramp). A
+# phase less than RC (its ramps could not reach the rail) is an error.
+proc bench::search::phase_edges {kind phase off rd rc} {
+    variable lead; variable wait
+    if {![string is double -strict $phase] || $phase < $rc * (1 - 1e-9)} { error "phase_edges: a phase of '$phase' ns, less than the clock's ramp $rc ns" }
+    # Times with the timed clock crossing at 0, shifted after.
+    set tc 0.0
+    set td [expr {-$off}]
+    set tp [expr {$td - $rd / 2.0}]
+    set tq [expr {$tc - $phase - $rc / 2.0}]
+    switch -- $kind {
+        open {
+            set tr1 [expr {min($tq - $lead, $tp - $lead - $wait)}]
+            set first [expr {$tr1 - $rc}]
+            set cset [list $first 1 $rc $tq 0 $rc]
+            set cl 0
+        }
+        close {
+            set tfe [expr {min($tq, $tp) - $lead}]
+            set first [expr {$tfe - 2 * $rc - $lead}]
+            set cset [list $first 1 $rc [expr {$tfe - $rc}] 0 $rc $tq 1 $rc]
+            set cl 1
+        }
+        default { error "phase_edges: kind '$kind' is neither close nor open" }
+    }
+    set sh [expr {0.2 - $first}]
+    set out {}
+    foreach {t l r} $cset { lappend out [expr {$t + $sh}] $l $r }
+    set tc [expr {$tc + $sh}]; set td [expr {$td + $sh}]
+    return [dict create c0 0 cset $out cl $cl tc $tc td $td t0 [expr {min($tc - $rc / 2.0, $td - $rd / 2.0)}]]
+}
+
 # A history run (the header): the set-up edges of STATE (bench::search::setup_sequence; PIN the
-# searched pin, or the first data pin for a pulse state), ramps of the history slew, then the
+# searched pin, the first data pin for a high pulse state, or the pins that fall for the low state:
+# a list of one or more; every other data pin high), ramps of the history slew, then the
 # levels held HOLD ns; with SETTLE the settle check. Two ngspice runs: the start, the set-up edges
 # and the first HIST_FINE ns of the hold at the timed runs' step (a steps_a_ramp-th of the ramp, at
 # most step_max), and the rest of the hold from the start's end state (.ic of every cell node and
@@ -345,20 +462,21 @@ proc bench::search::history {dir corner cell netlist lc state pin hold settle} {
     set vdd [swelk::table::corner $corner vdd]
     set p [bench::latch::pins $lc]
     set clk [dict get $p clk]
-    if {$pin ni [dict get $p data]} { error "history: $pin is not a data pin of the latch ([dict get $p data])" }
+    if {![llength $pin] || ([llength $pin] > 1 && $state ne "low")} { error "history: the pins '$pin' for a $state history (one pin; the low state one or more)" }
+    foreach x $pin { if {$x ni [dict get $p data]} { error "history: $x is not a data pin of the latch ([dict get $p data])" } }
     if {![string is double -strict $hold] || $hold < 2 * $hist_fine} { error "history: a hold of '$hold' ns, not a time of at least twice the fine start ($hist_fine ns)" }
     set slew [expr {$hist_slew eq "" ? [lindex [bench::refpoint $lc] 0] : $hist_slew}]
     set r [ramp $slew]
     set s [setup_sequence $state $r]
     set nodes [cell_nodes $netlist $cell]
     set idx [lsearch -all $nodes *]
-    set name hist_${state}_${pin}_[string map {. p} [format %g $hold]]
+    set name hist_${state}_[join $pin _]_[string map {. p} [format %g $hold]]
     set what "history run: $state, $pin, the set-up edges (ramps of $slew ns) then the levels held $hold ns"
     # The start: the set-up edges and HIST_FINE ns of the levels.
     set t1 [expr {[dict get $s tset] + $hist_fine}]
     set pw [dict create $clk [edge_points $vdd {*}[dict get $s clk]]]
     foreach d [dict get $p data] {
-        dict set pw $d [expr {$d eq $pin ? [edge_points $vdd {*}[dict get $s pin]] : [edge_points $vdd 1 {}]}]
+        dict set pw $d [expr {$d in $pin ? [edge_points $vdd {*}[dict get $s pin]] : [edge_points $vdd 1 {}]}]
     }
     set meas [list ".meas tran qe_@K@ find v(@Q@) at=[t $t1]"]
     foreach i $idx n $nodes { lappend meas ".meas tran he${i}_@K@ find v(x@K@.$n) at=[t $t1]" }
@@ -370,7 +488,7 @@ proc bench::search::history {dir corner cell netlist lc state pin hold settle} {
     # The rest of the hold, from the start's end state.
     lassign [dict get $s levels] cl pl
     set pw [dict create $clk [edge_points $vdd $cl {}]]
-    foreach d [dict get $p data] { dict set pw $d [edge_points $vdd [expr {$d eq $pin ? $pl : 1}] {}] }
+    foreach d [dict get $p data] { dict set pw $d [edge_points $vdd [expr {$d in $pin ? $pl : 1}] {}] }
     set ic {}
     foreach n $nodes v $ends1 { lappend ic $n $v }
     set t2 [expr {$hold - $hist_fine}]
@@ -675,6 +793,7 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
     } else { error "constraint_run: kind '$kind' is neither close nor open" }
     set label [dict get $hist label]
     set copy [dict create]
+    set phase ""
     if {$label eq "short"} {
         # The set-up edges (ramps of the clock slew: the clock up at 0.2 ns; close: Q set to 0;
         # open: down LEAD later, Q set to 1, x precharged); the earlier timed ramp starts WAIT
@@ -684,6 +803,12 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
         lassign [dict get $s pin] d0 dset
         lassign [dict get $s levels] cl dl
         set t0 [expr {[dict get $s tset] + $wait}]
+    } elseif {[dict exists $hist phase]} {
+        # A clock phase of its own before the timed clock edge (bench::search::phase_edges).
+        set phase [dict get $hist phase]
+        set e [phase_edges $kind $phase $off $rd $rc]
+        foreach k {c0 cset cl tc td t0} { set $k [dict get $e $k] }
+        set d0 [expr {1 - $d1}]; set dl $d0; set dset {}
     } else {
         # After a history run: its end state by .ic, the sources at its levels, the earlier timed
         # ramp PRE after t = 0.
@@ -694,8 +819,10 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
         set t0 $pre
     }
     if {$cl != 1 - $c1 || $dl != 1 - $d1} { error "constraint_run: the clock at $cl and $pin at $dl before the timed edges of a $kind run" }
-    set tc [expr {$t0 + max($off + $rd / 2.0, $rc / 2.0)}]
-    set td [expr {$tc - $off}]
+    if {$phase eq ""} {
+        set tc [expr {$t0 + max($off + $rd / 2.0, $rc / 2.0)}]
+        set td [expr {$tc - $off}]
+    }
     set te [expr {max($td + $rd / 2.0, $tc + $rc / 2.0) + $after}]
     set hi [expr {(1 - $margin) * $vdd}]; set lo [expr {$margin * $vdd}]
     set pw [dict create $clk [edge_points $vdd $c0 [concat $cset [list [expr {$tc - $rc / 2.0}] $c1 $rc]]]]
@@ -718,6 +845,13 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
         set from [t [expr {$td0 - $r}]]
         lappend meas ".meas tran $key trig v($pn) val=$a $e=1 td=$from targ v($pn) val=$b $e=1 td=$from"
     }
+    if {$phase ne ""} {
+        # The clock's phase before the timed edge, 50 % to 50 %.
+        set v50 [bench::g [expr {0.5 * $vdd}]]
+        set from [t [expr {$tc - $phase - $rc}]]
+        set e1 [expr {$c1 ? "fall" : "rise"}]
+        lappend meas ".meas tran w_ph trig v([net $clk 0]) val=$v50 $e1=1 td=$from targ v([net $clk 0]) val=$v50 $cedge=1 td=$from"
+    }
     dict set copy pwl $pw
     dict set copy meas $meas
     set what "$kind run after the $label history: $pin [expr {$d1 ? "rising" : "falling"}] at slew $dslew ns, [format %.6f $off] ns before the clock's [expr {$c1 ? "rising" : "falling"}] edge at slew $cslew ns"
@@ -726,9 +860,13 @@ proc bench::search::constraint_run {dir name corner cell netlist lc kind pin dsl
         set s [expr {[lindex [bench::need $m $key "$dir/$name"] 0] * 1e9}]
         if {abs($s - $want) > 0.01 * $want} { error "$dir/$name: the bench's $key is $s ns, asked for $want ns" }
     }
+    if {$phase ne ""} {
+        set w [expr {[lindex [bench::need $m w_ph "$dir/$name"] 0] * 1e9}]
+        if {abs($w - $phase) > 1e-4} { error "$dir/$name: the clock's phase before the timed edge is [format %.6f $w] ns, asked for [format %.6f $phase] ns" }
+    }
     lassign [bench::need $m {qpre_0 qend_0 qext_0} "$dir/$name"] qpre qend qext
     set keys [key_values $m "$dir/$name"]
-    if {$label ne "short"} { carry_check $hist $qpre $keys "$dir/$name" }
+    if {$label ne "short" && $phase eq ""} { carry_check $hist $qpre $keys "$dir/$name" }
     if {$kind eq "close" ? $qpre > $lo : $qpre < $hi} {
         error "$dir/$name: Q at [bench::g $qpre] V before the timed edges, not set to [expr {$kind eq "close" ? 0 : 1}]"
     }
@@ -917,9 +1055,32 @@ proc bench::search::crun {dir id corner cell netlist lc kind pin dslew cslew his
 }
 
 # ---------------------------------------------------------------------------------------------
-# One pulse run: CASE high_rise, high_fall or low (the header), the clock's slew SLEW and the
-# pulse's width W (ns, more than half the ramp), after the clock history HIST (bench::search::short,
-# or a history run of CASE on the first data pin). Returns a dict: want (Q's rail after the pulse,
+# The low pulse's cases of LC's latch (the header): a list of {case pins}, low_<pin> for each data
+# pin falling alone and, with two data pins or more, low_<the pins> for all of them falling.
+proc bench::search::low_cases {lc} {
+    set d [dict get [bench::latch::pins $lc] data]
+    set out [lmap x $d { list low_$x $x }]
+    if {[llength $d] > 1} { lappend out [list low_[join $d ""] $d] }
+    return $out
+}
+# A pulse case of LC's latch: {state pins want sense}: the set-up state (bench::search::
+# setup_sequence), the data pins that move in its set-up edges (high_rise, high_fall: the first
+# data pin; a low case: its pins), Q's rail after the pulse (0 or 1), the pulse's sense (high, low).
+# A case that is none of high_rise, high_fall and the low cases (bench::search::low_cases) is an
+# error.
+proc bench::search::pulse_case {lc case} {
+    set d [dict get [bench::latch::pins $lc] data]
+    switch -- $case {
+        high_rise { return [list high_rise [lindex $d 0] 1 high] }
+        high_fall { return [list high_fall [lindex $d 0] 0 high] }
+    }
+    foreach c [low_cases $lc] { if {[lindex $c 0] eq $case} { return [list low [lindex $c 1] 0 low] } }
+    error "pulse case '$case' is none of high_rise, high_fall, [join [lmap c [low_cases $lc] {lindex $c 0}] {, }]"
+}
+
+# One pulse run: CASE high_rise, high_fall or a low case (the header; bench::search::pulse_case),
+# the clock's slew SLEW and the pulse's width W (ns, more than half the ramp), after the clock
+# history HIST (bench::search::short, or a history run of the case's state and pins). Returns a dict: want (Q's rail after the pulse,
 # 0 or 1), qpre (V, Q at the start of the pulse), qend (V, Q 2 ns after the pulse), keys (key node
 # -> {V at the start of the pulse, V 2 ns after it}).
 proc bench::search::pulse_run {dir name corner cell netlist lc case slew w hist} {
@@ -927,20 +1088,14 @@ proc bench::search::pulse_run {dir name corner cell netlist lc case slew w hist}
     set vdd [swelk::table::corner $corner vdd]
     set p [bench::latch::pins $lc]
     set clk [dict get $p clk]
-    lassign [dict get $p data] da db
     set r [ramp $slew]
-    switch -- $case {
-        high_rise { set want 1; set sense high }
-        high_fall { set want 0; set sense high }
-        low       { set want 0; set sense low }
-        default { error "pulse_run: case '$case' is none of high_rise, high_fall, low" }
-    }
+    lassign [pulse_case $lc $case] state fallers want sense
     set label [dict get $hist label]
     set copy [dict create]
     if {$label eq "short"} {
         # The set-up edges (bench::search::setup_sequence, ramps of the slew); the pulse's leading
         # ramp starts WAIT after the last of them.
-        set s [setup_sequence $case $r]
+        set s [setup_sequence $state $r]
         lassign [dict get $s clk] c0 cset
         set cl [lindex [dict get $s levels] 0]
         set a [edge_points $vdd {*}[dict get $s pin]]
@@ -948,7 +1103,7 @@ proc bench::search::pulse_run {dir name corner cell netlist lc case slew w hist}
     } else {
         # After a history run: its end state by .ic, the sources at its levels, the pulse's
         # leading ramp PRE after t = 0.
-        dict set copy ic [carried $hist $case $da]
+        dict set copy ic [carried $hist $state $fallers]
         lassign [dict get $copy ic levels] c0 a0
         set cl $c0
         set cset {}
@@ -959,7 +1114,8 @@ proc bench::search::pulse_run {dir name corner cell netlist lc case slew w hist}
     set t0 [expr {$ts + $r / 2.0}]
     set te [expr {$t0 + $w + $r / 2.0 + $pulse_after}]
     set c [concat [edge_points $vdd $c0 $cset] [pulse_points $sense $t0 $w $r $vdd]]
-    set pw [dict create $clk $c $da $a $db [edge_points $vdd 1 {}]]
+    set pw [dict create $clk $c]
+    foreach d [dict get $p data] { dict set pw $d [expr {$d in $fallers ? $a : [edge_points $vdd 1 {}]}] }
     set meas [list ".meas tran qpre_@K@ find v(@Q@) at=[t $ts]" ".meas tran qend_@K@ find v(@Q@) at=[t $te]"]
     lappend meas {*}[key_meas $netlist $cell $ts $te]
     # The pulse's leading ramp: its 20-80 % time, where the pulse reaches 80 %.
@@ -1032,7 +1188,8 @@ proc bench::search::pulse {dir corner cell netlist lc case slew hist} {
 
 # The histories of a run kind (the header): the short one and a history run, settled for STATE
 # open, close, high_rise and high_fall, long for low. PIN: the searched pin (the first data pin for
-# a pulse state).
+# a high pulse state, the falling pins for low). The constraint runs' clock-phase histories are
+# bench::search::phase_histories'.
 proc bench::search::histories {dir corner cell netlist lc state pin} {
     variable settle_hold; variable low_hold
     if {$state eq "low"} {
