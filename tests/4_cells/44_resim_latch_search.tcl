@@ -2,27 +2,39 @@
 # specification, §6.6; limit of §10: "Liberty arc vs independent re-simulation: within 5 % or 2 ps,
 # whichever is larger"). Gate: scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck
 # bench/latch_search.sp) on the committed Liberty and $BUILD/pex/swtspcn_1/swtspcn_1_pex.spice.
-# Every search is made after each clock history of its kind (short, and settled or, for the low
-# pulse, long; the header of bench/latch_search.tcl), an entry being the greater of its histories.
-# The two nominal runs (typ, slow) simulate; they keep their output and run folder, and judging the
-# committed Liberty against them is a case of its own (the item's evidence). Every case that judges
-# a damaged Liberty copy runs the gate with -reuse on those folders: a copy that changes no deck is
-# judged against the very same ngspice runs, none run again. Damaged copies are made from the
-# committed files in each case's run folder (bench/latch_search_*): a setup value doubled and one
-# halved; setup_falling's table written for hold_falling; setup_rising's values written into
+# Every search is made after each clock history of its kind (the header of bench/latch_search.tcl),
+# an entry being the greatest of its histories: the constraints after short, settled and narrow
+# (the clock's phase before the timed edge the Liberty's own min_pulse_width_low or _high, at least
+# the clock's ramp), the opening edge's (setup_rising, hold_rising) also after midway (the low
+# phase between narrow's and the short history's); the pulses after short, and settled or, for the
+# low pulses, long; min_pulse_width_low the greatest over the low pulse's three cases (A, B, both
+# falling with the clock high). The two nominal runs (typ, slow) simulate; they keep their output
+# and run folder, and judging the committed Liberty against them is a case of its own (the item's
+# evidence). Every line's form is checked: 2 lines a type for A and 1 for B, each constraint line
+# with its 3 or 4 histories and each narrow or midway history's phase, each pulse line with its 4
+# (high) or 6 (low) searches and the one that gave the greatest. Every case that judges a damaged
+# Liberty copy runs the gate with -reuse on those folders: a copy that changes no deck is judged
+# against the very same ngspice runs, none run again. Damaged copies are made from the committed
+# files in each case's run folder (bench/latch_search_*): a setup value doubled and one halved;
+# setup_falling's table written for hold_falling; setup_rising's values written into
 # setup_falling; one constraint just past the limit above and below the bench's value at one corner
 # and one pin (and just inside on each side: passes); min_pulse_width_high and _low written as the
-# least of the bench's searches instead of the greatest, and halved; a timing group removed; a
-# table's value garbled and a table left open; a missing netlist and a missing Liberty. The clock
-# histories: hold_rising written as the short history's value and setup_rising as the settled
-# history's (each the lesser of the two, the other entries of that point set to the bench's values)
-# fail; the greater of the histories on unequal inputs in both orders; the settle check on each side
-# of its limit, and a history run cut short (20 ns) that has not settled; a history log garbled or
-# short of a value; the cell's nodes read from a netlist (and netlists the bench cannot read); the
-# carried state checked (a node .ic'd off its settled level, an .ic on a node
-# that does not exist); and the .ic carry-over against one transient: 20 ns of clock low with A
-# falling 85 ps and 95 ps after the opening edge (the edges of the case c-hold-history), a history
-# run and a timed run from its end state against the whole in one transient.
+# least of the bench's searches instead of the greatest, and halved; min_pulse_width_low written as
+# the A-low case's value, below the B-low case's (issue 19); a timing group removed; a table's value
+# garbled and a table left open; min_pulse_width_low removed and min_pulse_width_high garbled (the
+# narrow history cannot be made: an ERROR); a missing netlist and a missing Liberty. The clock
+# histories: hold_rising written as the short history's value, setup_rising as the settled
+# history's and as the short history's (below the narrow one's, issue 18) (the other entries of
+# that point set to the bench's values) fail; the greatest of the histories (with narrow and
+# midway) and of the low cases on unequal inputs in both orders; the narrow and midway phases read
+# from a Liberty (raised to the ramp where it is narrower; missing, garbled or negative: errors),
+# their edges, and the low cases (a case or pin the latch lacks: errors), without ngspice; the
+# settle check on each side of its limit, and a history run cut short (20 ns) that has not settled;
+# a history log garbled or short of a value; the cell's nodes read from a netlist (and netlists the
+# bench cannot read); the carried state checked (a node .ic'd off its settled level, an .ic on a
+# node that does not exist); and the .ic carry-over against one transient: 20 ns of clock low with
+# A falling 85 ps and 95 ps after the opening edge (the edges of the case c-hold-history), a
+# history run and a timed run from its end state against the whole in one transient.
 source [file join [swelk::test::root] tests cases bench helpers.tcl]
 
 namespace eval lstest {
@@ -74,10 +86,10 @@ proc lstest::bench_value {corner pattern} {
     }
     error "no line '$pattern' with a bench value in the nominal $corner run"
 }
-# The histories' values of a constraint line: a list {history value ...} ("the greater of: short
-# X ns, settled Y ns"); none, or a part that is not "HISTORY VALUE ns", is an error.
+# The histories' values of a constraint line: a list {history value ...} ("the greatest of: short
+# X ns, settled Y ns, narrow Z ns ..."); none, or a part that is not "HISTORY VALUE ns", is an error.
 proc lstest::histories {l} {
-    if {![regexp {bench [-0-9.eE+]+ ns \(the greater of: ([^)]*)\)} $l -> of]} { error "no histories on the line '$l'" }
+    if {![regexp {bench [-0-9.eE+]+ ns \(the greatest of: ([^)]*)\)} $l -> of]} { error "no histories on the line '$l'" }
     set out {}
     foreach part [split $of ","] {
         if {![regexp {^\s*(\S+) ([-0-9.eE+]+) ns\s*$} $part -> h v]} { error "'$part' is not 'HISTORY VALUE ns' on the line '$l'" }
@@ -102,9 +114,11 @@ proc lstest::search_widths {corner attr} {
 }
 
 # Every entry of the default points and both pulse attributes of CORNER has its line (PASS or FAIL)
-# in OUT; each constraint line shows the short and the settled history and its bench value is the
-# greater; each pulse search shows its two histories (short and settled, short and long for the
-# low pulse), its width is their greater, and the attribute's bench value the greatest width.
+# in OUT; each constraint line shows the short, settled and narrow histories (and midway for the
+# opening edge's entries, setup_rising and hold_rising) and its bench value is the greatest, and
+# each narrow and midway history states its clock phase; each pulse search shows its two histories
+# (short and settled, short and long for the low pulses), its width is their greater, and the
+# attribute's bench value the greatest width; the low pulse's cases are A, B and both falling.
 proc lstest::check_lines {corner out} {
     variable types
     set lines [split $out "\n"]
@@ -113,32 +127,46 @@ proc lstest::check_lines {corner out} {
             set ls [lsearch -all -inline -regexp $lines "^(PASS|FAIL) $corner $pin $t at \\("]
             set want [expr {$pin eq "A" ? 2 : 1}]
             if {[llength $ls] != $want} { error "[llength $ls] lines '$corner $pin $t', $want expected" }
+            set open [string match *_rising* $t]
+            set hwant [expr {$open ? {short settled narrow midway} : {short settled narrow}}]
             foreach l $ls {
                 set hs [histories $l]
-                if {[dict keys $hs] ne {short settled}} { error "histories [dict keys $hs], not short and settled: $l" }
+                if {[dict keys $hs] ne $hwant} { error "histories [dict keys $hs], not $hwant: $l" }
                 regexp {bench ([-0-9.eE+]+) ns} $l -> bv
-                if {$bv != [tcl::mathfunc::max {*}[dict values $hs]]} { error "the bench value $bv is not the greater of [dict values $hs]: $l" }
+                if {$bv != [tcl::mathfunc::max {*}[dict values $hs]]} { error "the bench value $bv is not the greatest of [dict values $hs]: $l" }
+                set ph [expr {$open ? "low" : "high"}]
+                if {![regexp "; narrow \\($ph phase \[0-9.\]+ ns: the (Liberty's min_pulse_width_$ph|least that whole ramps of the clock slew \[0-9.\]+ ns make; the Liberty's min_pulse_width_$ph \[0-9.\]+ ns is narrower)\\) \[0-9\]+ runs" $l]} {
+                    error "no narrow history's $ph phase on the line: $l"
+                }
+                if {$open && ![regexp {; midway \(low phase [0-9.]+ ns: the middle of the narrow history's and the short history's least, [0-9.]+ ns\) [0-9]+ runs} $l]} {
+                    error "no midway history's low phase on the line: $l"
+                }
             }
         }
     }
-    foreach a {min_pulse_width_high min_pulse_width_low} cases {{high_rise high_fall} {low}} {
+    foreach a {min_pulse_width_high min_pulse_width_low} cases {{high_rise high_fall} {low_A low_B low_AB}} {
         set ls [lsearch -all -inline -regexp $lines "^(PASS|FAIL) $corner CLK $a: "]
         if {[llength $ls] != 1} { error "[llength $ls] lines for $a, one expected" }
         set l [lindex $ls 0]
-        if {![regexp {bench ([0-9.]+) ns \(greatest of: (.*)\), limit} $l -> bv of]} { error "no searches on the line '$l'" }
-        set ws {}
+        if {![regexp {bench ([0-9.]+) ns \(greatest of: (.*)\), limit [^;]*; the greatest: (\S+) at ([0-9.]+) ns, (\S+) history$} $l -> bv of gcase gslew ghist]} { error "no searches on the line '$l'" }
+        set ws {}; set found {}
         foreach part [split $of ";"] {
             if {![regexp {^\s*(\S+) at ([0-9.]+) ns ([0-9.]+) ns \(the greater of: (\S+) ([0-9.]+) ns [0-9]+ runs, (\S+) ([0-9.]+) ns [0-9]+ runs\)$} $part -> case slew w h1 v1 h2 v2]} {
                 error "'$part' is not a search with its two histories: $l"
             }
             if {$case ni $cases} { error "a $case search on the $a line" }
-            set second [expr {$case eq "low" ? "long" : "settled"}]
+            set second [expr {[string match low_* $case] ? "long" : "settled"}]
             if {$h1 ne "short" || $h2 ne $second} { error "$case at $slew ns: histories $h1 and $h2, not short and $second" }
             if {$w != max($v1, $v2)} { error "$case at $slew ns: $w ns is not the greater of $v1 and $v2" }
             lappend ws $w
+            lappend found [list $case $slew] [list $w [expr {$v1 >= $v2 ? $h1 : $h2}]]
         }
         if {[llength $ws] != 2 * [llength $cases]} { error "[llength $ws] searches for $a, [expr {2 * [llength $cases]}] expected (two slews)" }
+        if {[lsort -unique [lmap {k v} $found {lindex $k 0}]] ne [lsort $cases]} { error "$a: the cases [lsort -unique [lmap {k v} $found {lindex $k 0}]], not $cases" }
         if {$bv != [tcl::mathfunc::max {*}$ws]} { error "$a: the bench value $bv is not the greatest of $ws" }
+        if {![dict exists $found [list $gcase $gslew]] || [lindex [dict get $found [list $gcase $gslew]] 0] != $bv || [lindex [dict get $found [list $gcase $gslew]] 1] ne $ghist} {
+            error "$a: the greatest named $gcase at $gslew ns, $ghist history, not the search of $bv ns"
+        }
     }
 }
 
@@ -300,6 +328,102 @@ case "latch search bench: the greater of the clock histories, unequal inputs in 
     foreach bad {{} {{short x} {settled 0.1}} {{short}}} {
         if {![catch {bench::search::over_histories $bad}]} { error "over_histories took {$bad}" }
     }
+}
+
+case "latch search bench: the greatest over the low pulse's cases and over the narrow and midway clock histories, unequal inputs in both orders" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    # min_pulse_width_low over the low cases (issue 19's order at slow, 0.0966 ns: B low the
+    # greatest), the cases in both orders.
+    set low {{0.203663 {low_A at 0.0966 ns, short history}} {0.232460 {low_B at 0.0966 ns, short history}} {0.208093 {low_AB at 0.0966 ns, short history}}}
+    foreach pairs [list $low [lreverse $low]] {
+        lassign [bench::search::greatest $pairs] v l
+        if {$v != 0.232460 || $l ne "low_B at 0.0966 ns, short history"} { error "greatest of {$pairs} gave $v $l, not low_B's 0.232460" }
+    }
+    # setup_rising over the four histories (narrow the greatest: issue 18's order), hold_rising
+    # (settled the greatest), setup_falling over three (short the greatest), each in both orders.
+    foreach {results want label} {
+        {{short -0.052924} {settled -0.064825} {narrow 0.115642} {midway -0.050437}} 0.115642 narrow
+        {{short 0.080394} {settled 0.091679} {narrow 0.048331} {midway 0.077962}} 0.091679 settled
+        {{short 0.338616} {settled 0.335002} {narrow 0.326984}} 0.338616 short
+    } {
+        foreach r [list $results [lreverse $results]] {
+            lassign [bench::search::over_histories $r] v l
+            if {$v != $want || $l ne $label} { error "over_histories {$r} gave $v $l, not $want $label" }
+        }
+    }
+    # A midway value that is not a number, a narrow history without a value, a low case's width
+    # garbled: errors.
+    foreach bad {{{short 0.1} {narrow 0.2} {midway x}} {{short 0.1} {narrow}}} {
+        if {![catch {bench::search::over_histories $bad}]} { error "over_histories took {$bad}" }
+    }
+    if {![catch {bench::search::greatest {{0.2 low_A} {0.2x low_B}}}]} { error "greatest took a garbled low case's width" }
+}
+
+case "latch search bench: the clock-phase histories from the Liberty (its widths, raised to the least whole ramps; missing or garbled: errors), their edges, and the low pulse's cases (a case or pin the latch lacks: errors), without ngspice" {
+    source [file join [swelk::test::root] bench latch_search.tcl]
+    set text [benchtest::readfile [bench::liberty_path typ]]
+    set lc [bench::lib::cell [bench::lib::read_text $text typ] swtspcn_1]
+    set pg [bench::lib::pin $lc CLK]
+    set lo [bench::lib::attr $pg min_pulse_width_low]; set hi [bench::lib::attr $pg min_pulse_width_high]
+    # Open runs: narrow at the Liberty's min_pulse_width_low, midway in the middle of it and WAIT
+    # plus the ramp; at a clock slew whose ramp is wider, narrow raised to the ramp.
+    lassign [bench::search::phase_histories $lc open 0.0186] n m
+    if {[dict get $n label] ne "narrow" || abs([dict get $n phase] - $lo) > 1e-12 || [dict get $n raised]} { error "narrow at 0.0186 ns: $n" }
+    if {[dict get $m label] ne "midway" || abs([dict get $m phase] - ($lo + 0.5 + 0.031) / 2.0) > 1e-9} { error "midway at 0.0186 ns: $m" }
+    lassign [bench::search::phase_histories $lc open 1.263] n m
+    if {abs([dict get $n phase] - 1.263 / 0.6) > 1e-9 || ![dict get $n raised]} { error "narrow at 1.263 ns, not raised to the ramp: $n" }
+    if {abs([dict get $m phase] - (2 * 1.263 / 0.6 + 0.5) / 2.0) > 1e-9} { error "midway at 1.263 ns: $m" }
+    set c [bench::search::phase_histories $lc close 0.0186]
+    if {[llength $c] != 1 || [dict get [lindex $c 0] label] ne "narrow" || abs([dict get [lindex $c 0] phase] - $hi) > 1e-12} { error "close runs' histories: $c" }
+    # The Liberty's width missing, garbled, or not positive: errors.
+    foreach {what edit} {
+        "min_pulse_width_low missing" {benchtest::drop_attr min_pulse_width_low "pin (CLK)"}
+        "min_pulse_width_low garbled" {benchtest::set_attr min_pulse_width_low 0.15x7 "pin (CLK)"}
+        "min_pulse_width_low negative" {benchtest::set_attr min_pulse_width_low -0.15 "pin (CLK)"}
+    } {
+        set bad [bench::lib::cell [bench::lib::read_text [benchtest::in_cell swtspcn_1 $edit $text] typ] swtspcn_1]
+        if {![catch {bench::search::phase_histories $bad open 0.0186} err]} { error "$what: the histories were made" }
+        if {![string match "*min_pulse_width_low*" $err]} { error "$what: $err" }
+        # The close runs' need the high width alone.
+        bench::search::phase_histories $bad close 0.0186
+    }
+    set bad [bench::lib::cell [bench::lib::read_text [benchtest::in_cell swtspcn_1 {benchtest::set_attr min_pulse_width_high garbled "pin (CLK)"} $text] typ] swtspcn_1]
+    if {![catch {bench::search::phase_histories $bad close 0.0186}]} { error "a garbled min_pulse_width_high made a history" }
+    # The edges: the phase from the first 50 % crossing to the timed one; the set-up edges' rise
+    # (open) or fall (close) LEAD before the phase's first ramp and before the pin's ramp (open:
+    # LEAD + WAIT); the first ramp at 0.2 ns; the earlier timed ramp's start.
+    foreach kind {open close} {
+        foreach {off rd rc ph} {0.6 0.031 0.031 0.2 0.0 0.031 0.031 0.2 -0.4 0.031 0.031 0.2 0.1 2.105 0.549 0.549} {
+            set e [bench::search::phase_edges $kind $ph $off $rd $rc]
+            set cs [dict get $e cset]; set tc [dict get $e tc]; set td [dict get $e td]
+            if {abs([lindex $cs 0] - 0.2) > 1e-12} { error "$kind $off: the first ramp at [lindex $cs 0] ns" }
+            lassign [lrange $cs end-2 end] tq lq rq
+            if {abs($tc - ($tq + $rc / 2.0) - $ph) > 1e-12 || $lq != ($kind eq "open" ? 0 : 1)} { error "$kind $off: the phase from [expr {$tq + $rc / 2.0}] to $tc ns, not $ph" }
+            if {abs($tc - $td - $off) > 1e-12} { error "$kind $off: the pin at $td, the clock at $tc" }
+            set setq [expr {$kind eq "open" ? [lindex $cs 0] + $rc : [lindex $cs 3] + $rc}]
+            if {$tq - $setq < 0.5 - 1e-12} { error "$kind $off: the phase's ramp [expr {$tq - $setq}] ns after the set-up edge" }
+            set need [expr {$kind eq "open" ? 1.0 : 0.5}]
+            if {$td - $rd / 2.0 - $setq < $need - 1e-12} { error "$kind $off: the pin's ramp [expr {$td - $rd / 2.0 - $setq}] ns after the set-up edge" }
+            if {abs([dict get $e t0] - min($tc - $rc / 2.0, $td - $rd / 2.0)) > 1e-12} { error "$kind $off: t0 [dict get $e t0]" }
+        }
+        if {![catch {bench::search::phase_edges $kind 0.5 0.0 0.031 0.549}]} { error "$kind: a phase narrower than the clock's ramp was made" }
+    }
+    # The low pulse's cases: each data pin alone and both.
+    if {[bench::search::low_cases $lc] ne {{low_A A} {low_B B} {low_AB {A B}}}} { error "low cases: [bench::search::low_cases $lc]" }
+    foreach {case want} {low_A {low A 0 low} low_B {low B 0 low} low_AB {low {A B} 0 low} high_rise {high_rise A 1 high} high_fall {high_fall A 0 high}} {
+        if {[bench::search::pulse_case $lc $case] ne $want} { error "pulse_case $case: [bench::search::pulse_case $lc $case]" }
+    }
+    foreach bad {low low_C low_BA high} {
+        if {![catch {bench::search::pulse_case $lc $bad}]} { error "pulse case '$bad' taken" }
+    }
+    # A history of the low state with no pin, or a pin that is not a data pin, and of another state
+    # with two pins: errors, before any deck is written.
+    set d [benchtest::dir phase_cases]
+    foreach {state pins} {low {} low {A C} open {A B}} {
+        if {![catch {bench::search::history $d typ swtspcn_1 nonet.spice $lc $state $pins 1000.0 0} err]} { error "a $state history of '$pins' taken" }
+        if {![string match "history: *" $err]} { error "$state '$pins': $err" }
+    }
+    if {[llength [glob -nocomplain -directory $d *]]} { error "decks written: [glob -directory $d *]" }
 }
 
 case "latch search bench: the settle check, 1 mV over the hold's last half, on each side of its limit; the node that moved the most, in both orders" {
@@ -494,25 +618,29 @@ lstest::damaged "typ B setup_falling with a garbled value" garbled_value [list $
     {"FAIL typ B setup_falling rise_constraint at (0.0186, 0.0186): liberty: *not a number*"} \
     -corners typ -checks setup_hold -points {{B 0.0186 0.0186}}
 
-# The clock histories in the Liberty: an entry written as the lesser of its two histories' values
-# (what a characterizer that knows one history alone would state) fails. The copy: slow A's four
-# constraint entries at (0.0186, 0.0186) set to the bench's values, so that they agree whatever the
-# committed file holds, then hold_rising set to the short history's value (the lesser: 0.5 ns of
-# clock low) or setup_rising to the settled history's (the lesser there). The two histories must
-# lie farther apart than the limit, or the case could not tell them apart.
-foreach {type lesser} {hold_rising short setup_rising settled} {
-    case "latch search bench: slow A $type at (0.0186, 0.0186) written as the $lesser history's value (the lesser of the two) fails, on its own line" -needs [list $lstest::slow_runs] [string map [list @T@ $type @L@ $lesser] {
+# The clock histories in the Liberty: an entry written as the lesser of two of its histories'
+# values (what a characterizer that knows one history alone would state) fails. The copy: slow A's
+# four constraint entries at (0.0186, 0.0186) set to the bench's values, so that they agree
+# whatever the committed file holds, then hold_rising set to the short history's value (below the
+# settled one's: 0.5 ns of clock low), setup_rising to the settled history's (below the short
+# one's) or to the short history's (below the narrow one's: the clock low for the Liberty's own
+# min_pulse_width_low before the opening edge, issue 18). The two histories must lie farther apart
+# than the limit, or the case could not tell them apart. The copies keep the committed pulse
+# widths, so the narrow and midway runs are the nominal run's too.
+foreach {type lesser greater} {hold_rising short settled setup_rising settled short setup_rising short narrow} {
+    case "latch search bench: slow A $type at (0.0186, 0.0186) written as the $lesser history's value (below the $greater history's) fails, on its own line" -needs [list $lstest::slow_runs] [string map [list @T@ $type @L@ $lesser @G@ $greater] {
         set edits {}
         foreach t $lstest::types {
             set l [lstest::line slow "slow A $t at (0.0186, 0.0186):*"]
             set hs [lstest::histories $l]
             regexp {bench ([-0-9.eE+]+) ns} $l -> v
             if {[lindex $t 0] eq "@T@"} {
+                set bv $v
                 set v [dict get $hs @L@]
-                set other [dict get $hs [expr {"@L@" eq "short" ? "settled" : "short"}]]
-                if {$v >= $other} { error "@T@: the @L@ history's $v ns is not the lesser ($other ns)" }
+                set other [dict get $hs @G@]
+                if {$v >= $other} { error "@T@: the @L@ history's $v ns is not below the @G@ history's ($other ns)" }
                 if {abs($other - $v) <= max(0.05 * abs($v), 0.002)} { error "@T@: the histories' $v and $other ns lie within the limit of each other: the case cannot tell them" }
-                puts "slow A @T@ at (0.0186, 0.0186): the @L@ history's [format %.6f $v] ns written, the bench's [format %.6f $other] ns"
+                puts "slow A @T@ at (0.0186, 0.0186): the @L@ history's [format %.6f $v] ns written, the @G@ history's [format %.6f $other] ns, the bench's (the greatest) [format %.6f $bv] ns"
             }
             lappend edits [list slow [list lstest::edit_entry A [lindex $t 0] 0 0 [list lstest::const $v]]]
         }
@@ -591,6 +719,41 @@ case "latch search bench: min_pulse_width_high and _low written as the least of 
         lstest::no_runs [benchtest::fails [list "FAIL typ CLK $attr:*"] {*}[lstest::gate min_$attr -libdir $d -corners typ -checks pulse {*}[lstest::reuse typ]]]
     }
 }
+# The low pulse's cases (issue 19): min_pulse_width_low written as the greatest of the A-low
+# searches alone (A falling with the clock high: the low pulse precharges x alone), below the B-low
+# searches' (B falling, A high: x is joined to m, which the pulse must charge too) by more than the
+# limit, fails.
+case "latch search bench: slow min_pulse_width_low written as the A-low case's value (below the B-low case's) fails" -needs [list $lstest::slow_case] {
+    set l [lstest::line slow "slow CLK min_pulse_width_low:*"]
+    if {![regexp {greatest of: (.*)\), limit} $l -> of]} { error "no searches on the line '$l'" }
+    set by {}
+    foreach part [split $of ";"] {
+        if {![regexp {^\s*(\S+) at [0-9.]+ ns ([0-9.]+) ns} $part -> case w]} { error "no case and width in '$part'" }
+        if {![dict exists $by $case] || $w > [dict get $by $case]} { dict set by $case $w }
+    }
+    foreach c {low_A low_B low_AB} { if {![dict exists $by $c]} { error "no $c search on the line '$l'" } }
+    set a [dict get $by low_A]; set b [dict get $by low_B]
+    if {$b - $a <= max(0.05 * $a, 0.002)} { error "the A-low case's $a ns and the B-low case's $b ns lie within the limit: the case cannot tell them" }
+    puts "slow min_pulse_width_low: the A-low case's [format %.6f $a] ns written; B-low [format %.6f $b] ns, both falling [format %.6f [dict get $by low_AB]] ns"
+    set d [lstest::libcopy low_A_only [list [list slow [list lstest::set_pulse min_pulse_width_low [list lstest::const $a]]]]]
+    lstest::no_runs [benchtest::fails [list "FAIL slow CLK min_pulse_width_low:*"] {*}[lstest::gate low_A_only -libdir $d -corners slow -checks pulse {*}[lstest::reuse slow]]]
+}
+
+# The narrow history reads the clock pin's widths from the Liberty under test: without
+# min_pulse_width_low, or with min_pulse_width_high garbled, the constraint checks stop with an
+# ERROR naming it.
+case "latch search bench: a Liberty without min_pulse_width_low, or with min_pulse_width_high garbled, stops the constraint checks with an ERROR" -needs [list $lstest::typ_runs] {
+    foreach {name attr edit} {
+        no_mpwl min_pulse_width_low {benchtest::drop_attr min_pulse_width_low "pin (CLK)"}
+        garbled_mpwh min_pulse_width_high {benchtest::set_attr min_pulse_width_high 0.2o4 "pin (CLK)"}
+    } {
+        set d [lstest::libcopy $name [list [list typ [list benchtest::in_cell $lstest::cell $edit]]]]
+        set out [benchtest::fails ERROR {*}[lstest::gate $name -libdir $d -corners typ -checks setup_hold -points $lstest::p0 {*}[lstest::reuse typ]]]
+        if {![regexp -line "^latch_search: ERROR: Liberty: .*$attr.*narrow clock history" $out]} { error "$name: not stopped for $attr: $out" }
+        puts "$name: [lindex [regexp -inline -line {^latch_search: ERROR.*$} $out] 0]"
+    }
+}
+
 lstest::damaged "slow min_pulse_width_high halved" pulse_half [list $lstest::slow_case] slow \
     {{slow {lstest::set_pulse min_pulse_width_high {lstest::times 0.5}}}} \
     {"FAIL slow CLK min_pulse_width_high:*"} \
