@@ -112,11 +112,12 @@
 #    the Liberty's width is less than the ramp (0-100 %), the phase is the ramp, the least that
 #    whole ramps make (a narrower pulse would not reach the rail, and the timed edge would not be a
 #    ramp of the point's slew from it), and the report line says so. Open: the clock rises with the
-#    pin high (Q 1) and stays high LEAD at least, then the low phase, then the timed rise; the pin's
-#    ramp starts no earlier than LEAD + WAIT after the set-up rise, as in the short history (from
-#    the initial operating point Q takes some 0.7 ns at slow to reach VDD: the half keeper MP6 holds
-#    x up until qi rises; with the pin's ramp 0.5 ns after the set-up rise Q was at 0 V there). With
-#    the pin early it falls while the clock is high (x low, the pin not followed). Close: a set-up
+#    pin high (Q 1) and stays high LEAD + WAIT (1 ns) at least before the low phase and the pin's
+#    ramp, as the short history's timed edges start LEAD + ramp + WAIT after that rise (from the
+#    initial operating point Q takes some 0.7 ns at slow to reach VDD: the half keeper MP6 holds x
+#    up until qi rises; with the pin's ramp 0.5 ns after the set-up rise Q was at 0 V there), then
+#    the low phase, then the timed rise. With the pin early it falls while the clock is high (x
+#    low, the pin not followed). Close: a set-up
 #    pulse with the pin low (Q 0), LEAD high, then LEAD low at least, then the high phase, then the
 #    timed fall; the pin's ramp no earlier than LEAD after the set-up pulse's fall (with the pin
 #    early it rises while the clock is low). The setup's reference run is, as in every history,
@@ -401,15 +402,17 @@ proc bench::search::phase_histories {lc kind cslew} {
 # The clock's and the pin's times of a run after a clock-phase history (the header): KIND's timed
 # clock edge crosses 50 % PHASE (ns) after the phase's first edge does; OFF the pin's crossing before
 # the clock's; RD and RC the pin's and the clock's ramps (0-100 %, ns). open: the clock rises with
-# the pin high (Q set to 1), stays high LEAD at least, falls PHASE before the timed rise; close: the
-# clock rises with the pin low (Q set to 0), falls LEAD later, stays low LEAD at least, rises PHASE
-# before the timed fall. The pin's ramp starts no earlier than LEAD after the set-up edges that
-# set Q (open: LEAD + WAIT after the set-up rise, as the short history's timed edges start LEAD +
-# ramp + WAIT after it: from the initial operating point Q takes some 0.7 ns at slow to reach VDD,
-# the half keeper MP6 holding x up until qi rises; close: LEAD after the set-up pulse's fall); with
-# the pin early it moves while the clock is in its set-up level (open: the clock high and x low,
-# the falling pin not followed; close: the clock low). The first set-up ramp starts at
-# 0.2 ns; every clock edge is a ramp of RC. Returns a dict: c0 (the clock at 0), cset (its edges
+# the pin high (Q set to 1) and stays high LEAD + WAIT (1 ns) at least, before both the phase's
+# first ramp and the pin's ramp start: from the initial operating point Q takes some 0.7 ns at slow
+# to reach VDD (the half keeper MP6 holds x up until qi rises; with the clock falling 0.5 ns after
+# the set-up rise, a fast fall and a low phase of 0.29 ns, Q was at 0.09 V at the timed rise), and
+# in the short history too the timed edges start LEAD + ramp + WAIT after that rise; then the low
+# phase, PHASE before the timed rise. close: the clock rises with the pin low (Q set to 0: it is 0
+# from the operating point on), falls LEAD later, stays low LEAD at least, rises PHASE before the
+# timed fall; the pin's ramp no earlier than LEAD after the set-up pulse's fall. With the pin early
+# it moves while the clock is in its set-up level (open: the clock high and x low, the falling pin
+# not followed; close: the clock low). The first set-up ramp starts at 0.2 ns; every clock edge is
+# a ramp of RC. Returns a dict: c0 (the clock at 0), cset (its edges
 # before the timed one, bench::search::edge_points), cl (its level after them), tc td (ns, the
 # clock's and the pin's timed 50 % crossings), t0 (ns, the start of the earlier timed ramp). A
 # phase less than RC (its ramps could not reach the rail) is an error.
@@ -423,7 +426,7 @@ proc bench::search::phase_edges {kind phase off rd rc} {
     set tq [expr {$tc - $phase - $rc / 2.0}]
     switch -- $kind {
         open {
-            set tr1 [expr {min($tq - $lead, $tp - $lead - $wait)}]
+            set tr1 [expr {min($tq, $tp) - $lead - $wait}]
             set first [expr {$tr1 - $rc}]
             set cset [list $first 1 $rc $tq 0 $rc]
             set cl 0
@@ -747,6 +750,9 @@ proc bench::search::deck {dir name corner cell netlist lc load what copies ramps
     # stop with "Timestep too small" there (seen at 6.493 ns with 2 ps steps: every odd multiple of
     # half a step failed, every other time passed). A run that stops so at its stop time, after
     # every measured time, runs again with the stop time a third of a step later, at most twice.
+    # ngspice prints that time to six significant digits: it is the stop time when it lies within
+    # 1e-5 of it, relatively (5.55684 ns printed for a stop time of 5.556845 ns, a narrow-history
+    # run at slow; the 1e-6 ns first used here took it for another time and stopped the bench).
     # With -reuse, each of the three decks is looked for first (the run reused may have stopped
     # so at the first stop time).
     set texts {}
@@ -762,7 +768,7 @@ proc bench::search::deck {dir name corner cell netlist lc load what copies ramps
     foreach {tstop text} $texts {
         bench::writefile [file join $dir $name.sp] $text
         if {![catch {ngspice $dir $name $mayfail} res]} { return $res }
-        if {![regexp {Timestep too small; time = ([-0-9.eE+]+)} $res -> tt] || abs($tt * 1e9 - $tstop) > 1e-6} { error $res }
+        if {![regexp {Timestep too small; time = ([-0-9.eE+]+)} $res -> tt] || abs($tt * 1e9 - $tstop) > max(1e-6, 1e-5 * $tstop)} { error $res }
     }
     error $res
 }

@@ -390,8 +390,8 @@ case "latch search bench: the clock-phase histories from the Liberty (its widths
     set bad [bench::lib::cell [bench::lib::read_text [benchtest::in_cell swtspcn_1 {benchtest::set_attr min_pulse_width_high garbled "pin (CLK)"} $text] typ] swtspcn_1]
     if {![catch {bench::search::phase_histories $bad close 0.0186}]} { error "a garbled min_pulse_width_high made a history" }
     # The edges: the phase from the first 50 % crossing to the timed one; the set-up edges' rise
-    # (open) or fall (close) LEAD before the phase's first ramp and before the pin's ramp (open:
-    # LEAD + WAIT); the first ramp at 0.2 ns; the earlier timed ramp's start.
+    # (open) LEAD + WAIT, or their fall (close) LEAD, before the phase's first ramp and before the
+    # pin's ramp; the first ramp at 0.2 ns; the earlier timed ramp's start.
     foreach kind {open close} {
         foreach {off rd rc ph} {0.6 0.031 0.031 0.2 0.0 0.031 0.031 0.2 -0.4 0.031 0.031 0.2 0.1 2.105 0.549 0.549} {
             set e [bench::search::phase_edges $kind $ph $off $rd $rc]
@@ -401,8 +401,8 @@ case "latch search bench: the clock-phase histories from the Liberty (its widths
             if {abs($tc - ($tq + $rc / 2.0) - $ph) > 1e-12 || $lq != ($kind eq "open" ? 0 : 1)} { error "$kind $off: the phase from [expr {$tq + $rc / 2.0}] to $tc ns, not $ph" }
             if {abs($tc - $td - $off) > 1e-12} { error "$kind $off: the pin at $td, the clock at $tc" }
             set setq [expr {$kind eq "open" ? [lindex $cs 0] + $rc : [lindex $cs 3] + $rc}]
-            if {$tq - $setq < 0.5 - 1e-12} { error "$kind $off: the phase's ramp [expr {$tq - $setq}] ns after the set-up edge" }
             set need [expr {$kind eq "open" ? 1.0 : 0.5}]
+            if {$tq - $setq < $need - 1e-12} { error "$kind $off: the phase's ramp [expr {$tq - $setq}] ns after the set-up edge" }
             if {$td - $rd / 2.0 - $setq < $need - 1e-12} { error "$kind $off: the pin's ramp [expr {$td - $rd / 2.0 - $setq}] ns after the set-up edge" }
             if {abs([dict get $e t0] - min($tc - $rc / 2.0, $td - $rd / 2.0)) > 1e-12} { error "$kind $off: t0 [dict get $e t0]" }
         }
