@@ -355,8 +355,8 @@ commit e1bc6d6, then `make block-figures`. Against the build of commit 1b51b4a, 
 was first written, only the two hold slacks moved (typ 0.140 to 0.133 ns, slow 0.031 to 0.019 ns):
 the Liberty of e1bc6d6 holds swtspcn_1's hold_rising over both clock histories (the section on
 Liberty entry types), and the worst hold path is p0/A against CLK's rising edge; the routed cells,
-the clock tree and the utilisation came out the same. `make -j8 block` at commit 1a6718d, with
-the Liberty of c6f9028 (swtspcn_1's constraints after the narrow clock phases, its wider
+the clock tree and the utilisation came out the same. `make -j8 block` at commit 0ddfaf1, with
+the Liberty of 874cd17 (swtspcn_1's constraints after the narrow clock phases, its wider
 min_pulse_width_low; the section on Liberty entry types), gave every row the same. The slacks are
 also checked by an independent OpenSTA run (below, "Independent check of the slacks").
 
