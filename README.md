@@ -482,8 +482,8 @@ transitions and input slews 20-80 %. The bench's limits are those of §10.
 | data arcs while transparent (combinational, positive_unate: cell_rise and rise_transition only), latches | One run a pin and table point: the clock high (its rise set Q to 0 with the pin low), the other data pins high, the pin's ramp of the index slew: Q rises. No fall tables: with the clock high Q cannot fall from a data pin (above); the same run lets the pin fall and holds Q at VDD to 1 ns after. Q falls only on the clock's rise (the clock arc), and a falling A & B is timed by the opening edge's constraints below. | One run a pin and point, the same five points: the clock rises with the pin low and the other data pin high (Q 0); the pin's ramp: Q rises (cell_rise, rise_transition within 5 % or 2 ps); the pin falls at the same slew with the clock still high. Whether Q follows that fall (its least level after it below 95 % of VDD at any point) must agree with whether the Liberty writes a fall table (cell_fall, fall_transition or fall_power) on the arc. |
 | internal power of a latch (Q's groups related to the clock: rise_power, fall_power; to a data pin: rise_power only) | The clock arc's and data arcs' runs, as for the logic cells (each window from the start of the causing ramp to the start of the next one, static current taken out, swelk::liberty::internal_energy). | The clock and data arcs' own runs: VDD (q_vdd + q_vss) / 2 - C VDD^2 / 2 over each output edge's window (from the start of the measured ramp to the start of the next edge; no static current taken out: some 300 pW over at most 40 ns is under 0.1 % of the least energy judged), at the points of the two smallest loads; within 5 %, and the clock arc's rise and fall in the same order as the bench's. |
 | clock power without an output edge (the clock pin's internal_power: rise_power, fall_power by the clock's slew alone) | One run a slew (the 7 of the index), the smallest index load: a clock rise and the fall after it with the data low (Q stays 0, node x stays high), and with the data high (Q stays 1; x falls on the rise, is precharged on the fall); each window from its clock ramp's start to the next edge's, Q within 10 % of VDD of its rail throughout; internal_energy with no load; rise_power the mean of the two rises, fall_power of the two falls (swelk::liberty::mean). | One run a slew (the table's first, the reference and the last), the smallest index load: with the data low (Q 0) a clock rise and the fall after it, with the data high (Q 1) a fall and the rise after it, each window to the next edge's start, Q within 5 % of VDD of its rail throughout. rise_power is held to the mean of the two rises' energies, fall_power to the mean of the two falls' (the report line gives both: with Q at 1, x is discharged and precharged on every edge, and the energy is several times that with Q at 0), within 5 %. |
-| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. Clock history: every run kind is made after two histories and each entry is the greater of the two (swelk::liberty::greatest). Short: the edges that set Q up end 0.5 ns before the timed ones, as above. Settled: the state before the timed edges (open runs: the clock low, the data high, Q = 1; close runs: the clock high, the pin low, Q = 0) held since before the run: the run starts at that state's DC operating point (the keeper's node qi set to Q's level by .nodeset, Q checked at its rail there), the timed edges 0.5 ns later. While the clock is low, node m is charged by MN3 towards VDD - Vtn and goes on charging long after 0.5 ns, and the higher m is at the opening edge the more slowly x falls: hold_rising grows with the clock-low time and setup_rising shrinks, so neither history is the worst for every entry (figures below the table). The close runs' constraints came out the same after both histories, to 4 ps (B's, slow). The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck bench/latch_search.sp): its own runs and its own search under the same definitions. One ngspice run a point, at the smallest delay-table load on Q with the other data pin high; the timed edges are ramps of the point's slews, the edges that set Q up ramps of the clock slew. The search scans from the passing end (the pin 0.5 ns plus half the two ramps early for a setup, that much late for a hold) inward in sixths of the span to the first failure (a setup and a hold of one run kind share these runs), then refines with a secant on a measure that is 0 or less where the check passes (the arrival's pushout against the reference run, Q's margin from its rail), falling back to the bracket's middle, to 0.5 ps; the entry is the last passing point. Largest time step: a twenty-fifth of the fastest ramp, at most 2 ps. Every search is made after each clock history below, and the entry is the greatest of them (bench::search::over_histories, tested on unequal inputs in both orders), each output line giving every history's value. Short: the edges that set Q up end 0.5 ns before the timed ones. Settled, simulated by the bench itself, not taken from a DC point: a history run of the set-up edges, then the levels held 100 us (the edges and 2 ns at the timed runs' step, the rest carried over by .ic at a two-hundredth of it, Gear), every node within 1 mV at the end of its value at the hold's middle or the run is an error (node m, the slowest, at slow: 0.78 V after 20 ns, 0.914 V after 2 us, 0.9195 V from 20 us on); the timed run starts from the history's end, every node of the instance and Q set by .ic (no uic), and Q, x, m, qi and qb must lie within 1 mV of it when the timed edges start; a test holds the carried state to one transient of the whole sequence (the case c-hold-history's edges: Q, x, m, qi and qb within 10 uV, Q's arrival within 0.05 ps). Narrow: the clock's phase before the timed edge as short as the Liberty under test allows, read from the file being judged (missing, or not a positive number, is an error): before the opening edge (setup_rising, hold_rising) a low phase of the clock pin's min_pulse_width_low, before the closing edge (setup_falling, hold_falling) a high phase of its min_pulse_width_high, 50 % to 50 %, every clock edge a ramp of the point's clock slew; where the width is less than that ramp (0-100 %), the phase is the ramp, the least that whole ramps make, and the line says so (at the clock slew 0.3294 ns: 0.549 ns). Before it, for the opening edge, the clock rises with the pin high (Q 1) and stays high at least 1 ns before the low phase and the pin's ramp (from the operating point Q needs some 0.7 ns at slow to reach VDD), for the closing edge a 0.5 ns clock pulse with the pin low (Q 0), then at least 0.5 ns low; the setup's reference run stays the pin 0.5 ns plus half the two ramps early in the same clock. Midway (the opening edge's entries): the low phase halfway between narrow's and the short history's least (0.5 ns plus the ramp), the point farthest from both ends of the gap those two leave. After a short low phase with A and B high, x's precharge must also charge m and f and is incomplete, so setup_rising grows as the low phase shrinks: slow A at (0.0186, 0.0186) gave 0.0653 ns after narrow's 0.2353 ns against -0.0529 short, -0.0648 settled and -0.0508 midway (0.3831 ns); after 0.2086 ns, 0.1159 ns. Checked at (0.0186, 0.0186) on A and B and at (1.263, 0.3294) on A, all four types, typ and slow, within 5 % or 2 ps (§10). One corner: about 800 runs, 18 of them history runs, about 940 s on one core (`tclsh scripts/bench/latch_search.tcl -cell swtspcn_1 -corners C -libdir $BUILD/liberty` at commit 0ad4828 on a shared machine: typ 803 runs in 936.5 s, slow 789 in 941.5 s; without the narrow and midway histories and the low pulse's cases it was about 470 runs and 500 s, tests/4_cells/44_resim_latch_search.tcl at commit d34ee8a). Those two runs judged the characterizer's Liberty with the narrow history (its build's liberty folder, before that Liberty was committed): every entry at (0.0186, 0.0186) within the limit, among them setup_rising (slow A 0.0669 ns against the bench's 0.0653 ns), but setup_falling and setup_rising of A at (1.263, 0.3294) outside it at both corners (typ 1.0839 against 0.8301 ns and -0.1356 against -0.1699 ns, slow 1.2953 against 1.0542 ns and 0.6164 against -0.2492 ns): there the characterizer's narrow phase is 0.29 ns (0.3588 ns high at slow), its first ramp of the smallest index slew (0.0186 ns) and the timed one of 0.3294 ns, the bench's 0.549 ns of two ramps of 0.3294 ns; with the characterizer's first ramp and phase the bench's own runs gave 1.0862, -0.1347, 1.2981 and 0.6191 ns (trial runs, not kept). On the Liberty of two histories (committed at a8d4dbb; the same command without -libdir, at commit 0ad4828) setup_rising at (0.0186, 0.0186) failed on both pins at both corners (slow A -0.0529 ns against 0.1159, typ A -0.0430 against 0.0193), and at slow A's setup_falling and setup_rising at (1.263, 0.3294) too; on the Liberty of one history (before commit bf7b92e) every hold_rising entry it checks failed (slow A at the first point: 0.0917 ns settled against 0.0803). The tests plant the short history's hold_rising, the settled history's setup_rising and the short history's setup_rising (below the narrow one's) in copies of the Liberty, and a copy without min_pulse_width_low and one with min_pulse_width_high garbled: each fails. The damaged-Liberty tests reuse the nominal runs' logs (`-reuse`), read only where the deck's text is the same. |
-| min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). The high pulses are searched after both clock histories of the constraint runs (settled: the clock low with the data at their new levels and Q at its old one, held since before the run, its DC operating point); the low pulse after the short one only: before it the clock is high and node x floats low, leaking upwards, so no state settles (the dynamic hold of §5 bounds how long it may float), and the higher x has leaked, the less the low pulse has to precharge (a scratch search at slow gave the same width, to 0.5 ps, after 0.5 and after 20 ns of clock high; not kept). | The same bench. Each search scans from a pulse of 0.6 ns plus the ramp inward to the first failure, then refines as above. A pulse narrower than its ramp rises at the ramp's rate, holds until the trailing ramp's line meets it and falls along that line; at half the ramp or less it fails without a run. Q must be within 10 % of VDD of its rail 2 ns after the trailing ramp ends. Searches high_rise, high_fall and the low pulse's three cases at 0.0186 and 0.0966 ns, each after both clock histories (the setup and hold row; the low pulses' long history is 1 us of clock high with x floating, well inside the dynamic hold (§5), not judged for settling, a history run for each case). The low cases: the clock rises with A and B high (Q 1), then, the clock high, A falls alone (low_A: the low pulse precharges x alone), B alone (low_B: A high, x stays joined to m through MN0, which the pulse must charge too) or both (low_AB). Each attribute is held to the greatest of its searches (bench::search::greatest, tested on unequal inputs in both orders, over the low cases too), the line giving every search's width and naming the case, slew and history of the greatest, within 5 % or 2 ps. At slow and 0.0966 ns (short history): low_A 0.2037, low_B 0.2325, low_AB 0.2081 ns; at typ 0.1545, 0.1713 and 0.1571 ns (the runs named in the setup and hold row). min_pulse_width_low of the Liberty committed at a8d4dbb (0.2086 ns slow, 0.1576 typ, from A low alone) fails against 0.2325 and 0.1713 ns; the characterizer's Liberty with the low cases (0.2353 and 0.1729 ns) passes. The long history gave the smaller widths (slow, low_A at 0.0186 ns: 0.1241 against 0.1320 ns short). A test writes the A-low case's greatest into a copy of the Liberty, and it fails. |
+| setup and hold (constraint tables, 3 x 3: the data pin's slew by the clock's, 0.0186, 0.3294, 1.263 ns; template swelk_constraint_3x3), latches | Searches by swelk::liberty::boundary: bisection on the time from the data's 50 % crossing to the clock's, to 1 ps, from a bracket of +/- (0.5 ns + half the two ramps), in runs at the smallest index load with the other data pins high. setup_falling rise_constraint: the clock high with the pin low (Q 0), the pin rises before the clock falls; the least time before the fall at which Q arrives within 10 % of VDD of VDD, no more than 10 % later (from the pin's 50 %) than with the pin 0.5 ns before the clock's ramp, and is there 1 ns after the later ramp. hold_falling rise_constraint, the same runs: the least time after the fall from which the pin's rise leaves Q within 10 % of VDD of 0 throughout. setup_rising fall_constraint: Q set to 1 (a clock pulse with the pin high), the pin falls before the clock's next rise; the least time before the rise at which Q arrives within 10 % of VDD of 0 no more than 10 % later (from the clock's 50 %) than with the pin 0.5 ns early. hold_rising fall_constraint, the same runs: the least time after the rise from which the pin's fall leaves Q within 10 % of VDD of VDD throughout. No setup_falling or hold_falling fall_constraint: a falling data pin is not followed while the clock is high and changes nothing after its fall, so falling data is constrained at the opening edge only. Clock history: every run kind is made after two histories and each entry is the greater of the two (swelk::liberty::greatest). Short: the edges that set Q up end 0.5 ns before the timed ones, as above. Settled: the state before the timed edges (open runs: the clock low, the data high, Q = 1; close runs: the clock high, the pin low, Q = 0) held since before the run: the run starts at that state's DC operating point (the keeper's node qi set to Q's level by .nodeset, Q checked at its rail there), the timed edges 0.5 ns later. While the clock is low, node m is charged by MN3 towards VDD - Vtn and goes on charging long after 0.5 ns, and the higher m is at the opening edge the more slowly x falls: hold_rising grows with the clock-low time and setup_rising shrinks, so neither history is the worst for every entry (figures below the table). The close runs' constraints came out the same after both histories, to 4 ps (B's, slow). The step: a twentieth of the faster of the two ramps (swtspcn_1's stand-in, pin A at typ, data slew 1.263 ns and clock slew 0.0186 ns: with 5 ps steps hold_rising moved by 4.4 ps, with 0.5 ps steps no constraint moved by more than 1 ps; trial runs not kept). | scripts/bench/latch_search.tcl (bench/latch_search.tcl, deck bench/latch_search.sp): its own runs and its own search under the same definitions. One ngspice run a point, at the smallest delay-table load on Q with the other data pin high; the timed edges are ramps of the point's slews, the edges that set Q up ramps of the clock slew. The search scans from the passing end (the pin 0.5 ns plus half the two ramps early for a setup, that much late for a hold) inward in sixths of the span to the first failure (a setup and a hold of one run kind share these runs), then refines with a secant on a measure that is 0 or less where the check passes (the arrival's pushout against the reference run, Q's margin from its rail), falling back to the bracket's middle, to 0.5 ps; the entry is the last passing point. Largest time step: a twenty-fifth of the fastest ramp, at most 2 ps. Every search is made after each clock history below, and the entry is the greatest of them (bench::search::over_histories, tested on unequal inputs in both orders), each output line giving every history's value. Short: the edges that set Q up end 0.5 ns before the timed ones. Settled, simulated by the bench itself, not taken from a DC point: a history run of the set-up edges, then the levels held 100 us (the edges and 2 ns at the timed runs' step, the rest carried over by .ic at a two-hundredth of it, Gear), every node within 1 mV at the end of its value at the hold's middle or the run is an error (node m, the slowest, at slow: 0.78 V after 20 ns, 0.914 V after 2 us, 0.9195 V from 20 us on); the timed run starts from the history's end, every node of the instance and Q set by .ic (no uic), and Q, x, m, qi and qb must lie within 1 mV of it when the timed edges start; a test holds the carried state to one transient of the whole sequence (the case c-hold-history's edges: Q, x, m, qi and qb within 10 uV, Q's arrival within 0.05 ps). Narrow: the clock's phase before the timed edge as short as the Liberty under test allows, read from the file being judged (missing, or not a positive number, is an error): before the opening edge (setup_rising, hold_rising) a low phase of the clock pin's min_pulse_width_low, before the closing edge (setup_falling, hold_falling) a high phase of its min_pulse_width_high, 50 % to 50 %, every clock edge a ramp of the point's clock slew; where the width is less than that ramp (0-100 %), the phase is the ramp, the least that whole ramps make, and the line says so (at the clock slew 0.3294 ns: 0.549 ns). Before it, for the opening edge, the clock rises with the pin high (Q 1) and stays high at least 1 ns before the low phase and the pin's ramp (from the operating point Q needs some 0.7 ns at slow to reach VDD), for the closing edge a 0.5 ns clock pulse with the pin low (Q 0), then at least 0.5 ns low; the setup's reference run stays the pin 0.5 ns plus half the two ramps early in the same clock. Midway (the opening edge's entries): the low phase halfway between narrow's and the short history's least (0.5 ns plus the ramp), the point farthest from both ends of the gap those two leave. After a short low phase with A and B high, x's precharge must also charge m and f and is incomplete, so setup_rising grows as the low phase shrinks: slow A at (0.0186, 0.0186) gave 0.0653 ns after narrow's 0.2353 ns against -0.0529 short, -0.0648 settled and -0.0508 midway (0.3831 ns); after 0.2086 ns, 0.1159 ns. Checked at (0.0186, 0.0186) on A and B and at (1.263, 0.3294) on A, all four types, typ and slow, within 5 % or 2 ps (§10). One corner: about 800 runs, 18 of them history runs, about 940 s on one core (`tclsh scripts/bench/latch_search.tcl -cell swtspcn_1 -corners C -libdir $BUILD/liberty` at commit 0ad4828 on a shared machine: typ 803 runs in 936.5 s, slow 789 in 941.5 s; without the narrow and midway histories and the low pulse's cases it was about 470 runs and 500 s, tests/4_cells/44_resim_latch_search.tcl at commit d34ee8a). On the Liberty of commit 874cd17 (the characterizer's three histories, its narrow phase made of whole ramps of the clock slew since commit 8ea8afa) every line passes at both corners, among them setup_rising at (0.0186, 0.0186) (slow A 0.0669 ns against the bench's 0.0653 ns) and setup_falling and setup_rising of A at (1.263, 0.3294) (slow 1.0545 against 1.0542 ns and -0.2489 against -0.2492 ns): the same command with `-libdir` on that Liberty and `-reuse` of the two runs above, whose decks it repeats, at commit 1f068ab. A build of the characterizer before 8ea8afa, whose narrow phase at the clock slew 0.3294 ns was 0.29 ns (0.3588 ns high at slow) with a first ramp of the smallest index slew (0.0186 ns) against the bench's 0.549 ns of two ramps of 0.3294 ns, failed those two entries at both corners in the two runs above (typ 1.0839 against 0.8301 ns and -0.1356 against -0.1699 ns, slow 1.2953 against 1.0542 ns and 0.6164 against -0.2492 ns); with that first ramp and phase the bench's own runs gave 1.0862, -0.1347, 1.2981 and 0.6191 ns (trial runs, not kept). On the Liberty of two histories (committed at a8d4dbb; the same command without -libdir, at commit 0ad4828) setup_rising at (0.0186, 0.0186) failed on both pins at both corners (slow A -0.0529 ns against 0.1159, typ A -0.0430 against 0.0193), and at slow A's setup_falling and setup_rising at (1.263, 0.3294) too; on the Liberty of one history (before commit bf7b92e) every hold_rising entry it checks failed (slow A at the first point: 0.0917 ns settled against 0.0803). The tests plant the short history's hold_rising, the settled history's setup_rising and the short history's setup_rising (below the narrow one's) in copies of the Liberty, and a copy without min_pulse_width_low and one with min_pulse_width_high garbled: each fails. The damaged-Liberty tests reuse the nominal runs' logs (`-reuse`), read only where the deck's text is the same. |
+| min_pulse_width_high, min_pulse_width_low (the clock pin), latches | Searches by swelk::liberty::boundary (1 ps) on the clock pulse's 50 % to 50 % width, ramps of the slew, at the slews 0.0186 and 0.0966 ns (at the reference slew and below; slower edges keep the clock above the devices' threshold longer at the same width and need less); a pulse narrower than half its ramp never crosses 50 % and counts as failing. High: Q right (within 10 % of VDD of its rail 2 ns after) after one pulse, rising (data high, Q 0 before) and falling (A low, Q 1 before). Low: A falls with the clock high (Q stays 1, x stays low), the low pulse must precharge x so that Q falls on the next rise. Each attribute is the greatest of its searches (swelk::liberty::greatest). The high pulses are searched after both clock histories of the constraint runs (settled: the clock low with the data at their new levels and Q at its old one, held since before the run, its DC operating point); the low pulse after the short one only: before it the clock is high and node x floats low, leaking upwards, so no state settles (the dynamic hold of §5 bounds how long it may float), and the higher x has leaked, the less the low pulse has to precharge (a scratch search at slow gave the same width, to 0.5 ps, after 0.5 and after 20 ns of clock high; not kept). | The same bench. Each search scans from a pulse of 0.6 ns plus the ramp inward to the first failure, then refines as above. A pulse narrower than its ramp rises at the ramp's rate, holds until the trailing ramp's line meets it and falls along that line; at half the ramp or less it fails without a run. Q must be within 10 % of VDD of its rail 2 ns after the trailing ramp ends. Searches high_rise, high_fall and the low pulse's three cases at 0.0186 and 0.0966 ns, each after both clock histories (the setup and hold row; the low pulses' long history is 1 us of clock high with x floating, well inside the dynamic hold (§5), not judged for settling, a history run for each case). The low cases: the clock rises with A and B high (Q 1), then, the clock high, A falls alone (low_A: the low pulse precharges x alone), B alone (low_B: A high, x stays joined to m through MN0, which the pulse must charge too) or both (low_AB). Each attribute is held to the greatest of its searches (bench::search::greatest, tested on unequal inputs in both orders, over the low cases too), the line giving every search's width and naming the case, slew and history of the greatest, within 5 % or 2 ps. At slow and 0.0966 ns (short history): low_A 0.2037, low_B 0.2325, low_AB 0.2081 ns; at typ 0.1545, 0.1713 and 0.1571 ns (the runs named in the setup and hold row). min_pulse_width_low of the Liberty committed at a8d4dbb (0.2086 ns slow, 0.1576 typ, from A low alone) fails against 0.2325 and 0.1713 ns; the Liberty of commit 874cd17, the greatest of the characterizer's low cases (0.2353 and 0.1729 ns), passes. The long history gave the smaller widths (slow, low_A at 0.0186 ns: 0.1241 against 0.1320 ns short). A test writes the A-low case's greatest into a copy of the Liberty, and it fails. |
 | leakage of a latch (leakage_power of each state of the clock, the data and Q; cell_leakage_power their mean) | The DC operating point of each state, the keeper's level set by .nodeset on its node qi (the netlist must hold that node): every node is driven in each state, x too while the clock is high with A & B low (the half keeper MP6 holds it at VDD while qi is low). The power VDD and the inputs held at VDD deliver. (Until this bench was written, the three states with the clock high and A & B low were 5 ns transients, a method from before MP6; the bench found state CLK&A&!B&!Q 7 % high at typ and 39 % at slow, a current still settling; the DC point now gives 262.2 pW at typ and 1209.3 pW at slow there, the bench's 100 us figures to 0.01 %.) | One transient a state: a clock pulse with A & B equal to the state's Q, the data set while the clock is low, the clock's rise if the state has it high; the state held for 100 us, the power the mean over the last 20 us of VDD's current and the currents of the inputs held at VDD, times VDD, Q checked at the state's level. (The subthreshold current charging node m towards VDD - Vtn falls off slowly: trial runs at typ, not kept, gave 3.1 nA at 24-29 ns, 121 pA at 10-12 us and 117 pA at 80-100 us in state !CLK&!A&!B&Q; in state CLK&A&!B&!Q the current at 80-100 us equals that at 0.8-1 ms to 0.01 %.) Each state and the mean within 5 %. |
 | pin capacitance of a latch (CLK, A, B) | As for the logic cells (swelk::liberty::input_capacitance), from the clock arc's runs (the clock's two rises and the two falls after them) and the data arcs' runs (the pin's rise, and its fall with the clock high). | The delay-equivalent capacitance, as for the logic cells (the fixed driver and the sweep; deck bench/latch_pin_cap.sp), after the latch has been set: a data pin with the clock high and the other data pin high (Q rises with the pin, stays 1 when it falls); the clock in two runs, one with Q rising at the measured clock rise, one with Q falling there, each edge's value the mean of the two. Within 20 %. |
 
