@@ -187,7 +187,9 @@ namespace eval rq {
     # The typ Liberty with swtspcn_1's A hold_rising fall_constraint at (0.0186, 0.0186), 0.0672825,
     # printed 0.0673, set to V.
     proc hold_at {v} { variable typ; return [file_with $typ "0.0672825, 0.135986" "$v, 0.135986"] }
-    proc setup_at {v} { variable typ; return [file_with $typ "-0.04304, -0.0864063" "$v, -0.0864063"] }
+    # The same of its setup_rising fall_constraint, -0.0331875, printed -0.0332 (the Liberty of
+    # commit 874cd17; after a regenerated Liberty moves these entries, the cases below move with them).
+    proc setup_at {v} { variable typ; return [file_with $typ "-0.0331875, -0.0802344" "$v, -0.0802344"] }
 }
 foreach {v want what} {
     0.067249  fail "just below 0.06725 (prints 0.0672)"
@@ -207,11 +209,11 @@ foreach {v want what} {
     }} $v $want]
 }
 foreach {v want what} {
-    -0.043051 fail "just past -0.04305 (prints -0.0431)"
-    -0.043049 pass "just inside -0.04305 (prints -0.0430)"
-    -0.042951 pass "just inside -0.04295 (prints -0.0430)"
-    -0.042949 fail "just past -0.04295 (prints -0.0429)"
-    0.04304   fail "with its sign turned (prints 0.0430)"
+    -0.033251 fail "just past -0.03325 (prints -0.0333)"
+    -0.033249 pass "just inside -0.03325 (prints -0.0332)"
+    -0.033151 pass "just inside -0.03315 (prints -0.0332)"
+    -0.033149 fail "just past -0.03315 (prints -0.0331)"
+    0.0331875 fail "with its sign turned (prints 0.0332)"
 } {
     case "README quotes: swtspcn_1's setup_rising of A at typ in a Liberty copy $what: [expr {$want eq "pass" ? "passes" : "fails"}]" [list apply {{v want} {
         set d [rq::root_copy setup [list $rq::typ [rq::setup_at $v]]]
@@ -219,7 +221,7 @@ foreach {v want what} {
         if {$want eq "pass"} {
             rq::passes -root $d
         } else {
-            set out [rq::fails [list "stale: row $line: quote '-0.0430'"] -root $d]
+            set out [rq::fails [list "stale: row $line: quote '-0.0332'"] -root $d]
             if {[llength [rq::problems $out]] != 1} { error "more than that row failed: $out" }
         }
     }} $v $want]

@@ -278,11 +278,11 @@ run folders.
   device of its stack) are caught by its LVS (tests/patches/lvs_inputs_swapped.patch) and, on the
   copy's extraction, by the independent bench's setup and hold search against the Liberty: A's
   device is then the lower one, whose constraints are B's, each past §10's limit (5 % or 2 ps) of
-  A's (typ, at the tables' first point, the copy's greater over the two clock histories against
+  A's (typ, at the tables' first point, the copy's greatest over its clock histories against
   the Liberty's entry: setup_falling 0.2339 ns against the Liberty's 0.2178, hold_falling -0.2180
-  against -0.2038, setup_rising -0.0348 against -0.0430, hold_rising 0.0568 against 0.0673;
+  against -0.2038, setup_rising -0.0281 against -0.0332, hold_rising 0.0568 against 0.0673;
   `scripts/bench/latch_search.tcl -pins A -points {{A 0.0186 0.0186}}` on the copy at commit
-  a8d4dbb; all four of A's constraint types fail, as tests/4_cells/86_precharge_race.tcl asks).
+  cb4a1c9; all four of A's constraint types fail, as tests/4_cells/86_precharge_race.tcl asks).
   The extracted copy against the Verilog model (scripts/pex/latch_against_model.tcl) does not
   catch it: its function is the same (A & B) and its A->Q and B->Q delays stay within §10's 5 % of
   the model's, only in the other order (typ: A->Q 466.69 ps against the model's 455.21, +2.5 %;
@@ -587,10 +587,11 @@ little time for a pin still rising as it begins); min_pulse_width_low is the B-l
 0.157598 to 0.172904 ns, slow 0.208618 to 0.235262). The narrow phase's edges are ramps of the
 clock slew, as in the pulse searches, and the phase is never less than that ramp: at clock slew
 0.3294 ns a low phase of min_pulse_width_low cannot be made of whole ramps, and the phase is the
-ramp, 0.549 ns. (A first version made the phase's first edge a ramp of the smallest index slew, a
-fast fall before the slow timed rise: at slow, clock slew 0.3294 ns, 0.29 ns of clock low then left
-Q at 1 with B low, and the entries there came out up to 0.87 ns above the independent bench's, which
-makes every edge of the clock slew; not committed.) Where Q does not come out right after the
+ramp, 0.549 ns. (A first version, the Liberty of commit c6f9028, made the phase's first
+edge a ramp of the smallest index slew, a fast fall before the slow timed rise; at that clock slew
+its entries came out far above the independent bench's, which makes every edge of the clock slew,
+and a clock whose edges differ that much is not one the tables describe. Commit 874cd17 replaced
+it.) Where Q does not come out right after the
 narrow phase even with the pin early, the characterizer widens the phase by tenths and its log
 says so; in the build of the committed Liberty no phase was widened. The minimum pulse widths were
 searched at the clock slews 0.0186 and 0.0966 ns alone, and they hold for clock edges up to
