@@ -876,8 +876,9 @@ proc latch::progress {cell what} {
 # its own ($BUILD/char/<corner>/<cell>/<section>/). The sections: clock (max_capacitance and the
 # clock arc, the clock pin's capacitance), data_<pin> (a data arc and that pin's capacitance),
 # quiet (the clock power of edges that change no output, and leakage), pulses (the minimum pulse
-# widths), cons_<pin>_<k> (the constraint tables' row k of a data pin: data slew k of
-# constraint_slews by every clock slew; their narrow history reads the pulses section's widths,
+# widths), cons_<pin>_<k>_<j> (the constraint tables' entry (k, j) of a data pin: data slew k of
+# constraint_slews by clock slew j, one a section so that they share the cores; their narrow
+# history reads the pulses section's widths,
 # latch::widths, so the build runs pulses first and the whole-cell run lists it before them). Every
 # section that needs the loads finds max_capacitance itself, by the same runs (a search of its
 # own, the same result).
@@ -885,8 +886,11 @@ proc latch::sections {cell} {
     set s {clock}
     foreach pin [spec $cell data] { lappend s data_$pin }
     lappend s quiet pulses
+    set n [llength $swelk::liberty::constraint_slews]
     foreach pin [spec $cell data] {
-        for {set k 0} {$k < [llength $swelk::liberty::constraint_slews]} {incr k} { lappend s cons_${pin}_$k }
+        for {set k 0} {$k < $n} {incr k} {
+            for {set j 0} {$j < $n} {incr j} { lappend s cons_${pin}_${k}_$j }
+        }
     }
     return $s
 }
@@ -974,16 +978,14 @@ proc latch::section {cell name} {
             return [dict create clock_power [dict create rise $pr fall $pf] leakage $leak]
         }
         cons_* {
-            lassign [split $name _] - pin k
+            lassign [split $name _] - pin k j
             # The narrow history's widths first: without them the section cannot run.
             widths $cell
             set ds [lindex $swelk::liberty::constraint_slews $k]
-            set rows [dict create]
-            foreach cs $swelk::liberty::constraint_slews {
-                dict for {type v} [constraints_point $cell $pin $ds $cs] { dict lappend rows $type $v }
-            }
-            progress $cell "$pin constraints, data slew $ds ns"
-            return $rows
+            set cs [lindex $swelk::liberty::constraint_slews $j]
+            set v [constraints_point $cell $pin $ds $cs]
+            progress $cell "$pin constraints, data slew $ds ns, clock slew $cs ns"
+            return $v
         }
         pulses {
             variable widths_memo
@@ -1015,8 +1017,13 @@ proc latch::assemble {cell secs} {
     set cons [dict create]
     foreach pin [spec $cell data] {
         set m [dict create]
-        for {set k 0} {$k < [llength $swelk::liberty::constraint_slews]} {incr k} {
-            dict for {type row} [dict get $secs cons_${pin}_$k] { dict lappend m $type $row }
+        set n [llength $swelk::liberty::constraint_slews]
+        for {set k 0} {$k < $n} {incr k} {
+            set rows [dict create]
+            for {set j 0} {$j < $n} {incr j} {
+                dict for {type v} [dict get $secs cons_${pin}_${k}_$j] { dict lappend rows $type $v }
+            }
+            dict for {type row} $rows { dict lappend m $type $row }
         }
         dict set cons $pin [list setup_falling rise_constraint [dict get $m setup_falling] \
             hold_falling rise_constraint [dict get $m hold_falling] \

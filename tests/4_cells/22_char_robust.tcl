@@ -215,7 +215,9 @@ proc cr::latch_sections {name} {
 }
 case "characterizer, latch sections: the sections listed; joined from copies of the build's figures, the group equals the build's part file" {
     lassign [cr::latch_sections sections_join] d sections
-    cr::expect {$sections eq {clock data_A data_B quiet pulses cons_A_0 cons_A_1 cons_A_2 cons_B_0 cons_B_1 cons_B_2}} "sections: $sections"
+    set want {clock data_A data_B quiet pulses}
+    foreach pin {A B} { foreach k {0 1 2} { foreach j {0 1 2} { lappend want cons_${pin}_${k}_$j } } }
+    cr::expect {$sections eq $want} "sections: $sections"
     cr::characterize $d -cell swtspcn_1 -part -sections [file join $d secs] typ [file join $d out.lib]
     set want [benchtest::readfile [file join [swelk::test::build] char parts typ swtspcn_1.lib]]
     cr::expect {[benchtest::readfile [file join $d out.lib]] eq $want} "the joined group differs from the build's part file"
@@ -243,18 +245,18 @@ case "characterizer, latch sections: a missing section, a garbled one, or two ma
 # nothing.
 case "characterizer, latch sections: a constraint section without the pulses section's widths, or with them garbled, fails and writes nothing" {
     set d [benchtest::dir sections_widths]
-    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0 typ [file join $d cons_A_0.dat]]
-    cr::expect {[string match "*needs the pulses section's figures*" $out] && ![file exists [file join $d cons_A_0.dat]]} "no pulses.dat: $out"
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0_0 typ [file join $d cons_A_0_0.dat]]
+    cr::expect {[string match "*needs the pulses section's figures*" $out] && ![file exists [file join $d cons_A_0_0.dat]]} "no pulses.dat: $out"
     foreach garbled [list "high 0.24" "high 0.24 low x" "high -0.24 low 0.17" "" "low \{0.17"] {
         benchtest::writefile [file join $d pulses.dat] $garbled
-        set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0 typ [file join $d cons_A_0.dat]]
-        cr::expect {[string match "*holds no minimum pulse widths*" $out] && ![file exists [file join $d cons_A_0.dat]]} "garbled pulses.dat '$garbled': $out"
+        set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_A_0_0 typ [file join $d cons_A_0_0.dat]]
+        cr::expect {[string match "*holds no minimum pulse widths*" $out] && ![file exists [file join $d cons_A_0_0.dat]]} "garbled pulses.dat '$garbled': $out"
     }
 }
 case "characterizer, latch sections: an unknown section, -section without -part, and -section with -sections are refused" {
     set d [benchtest::dir sections_refused]
-    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_C_0 typ [file join $d x.dat]]
-    cr::expect {[string match "*no section 'cons_C_0'*" $out]} "unknown section: $out"
+    set out [cr::characterize_fails $d -cell swtspcn_1 -part -section cons_C_0_0 typ [file join $d x.dat]]
+    cr::expect {[string match "*no section 'cons_C_0_0'*" $out]} "unknown section: $out"
     cr::characterize_fails $d -cell swtspcn_1 -section clock typ [file join $d x.dat]
     cr::characterize_fails $d -cell swtspcn_1 -part -section clock -sections $d typ [file join $d x.dat]
     cr::expect {![file exists [file join $d x.dat]]} "a refused run wrote its file"

@@ -8,8 +8,9 @@
 # the clock's ramp), the opening edge's (setup_rising, hold_rising) also after midway (the low
 # phase between narrow's and the short history's); the pulses after short, and settled or, for the
 # low pulses, long; min_pulse_width_low the greatest over the low pulse's three cases (A, B, both
-# falling with the clock high). The two nominal runs (typ, slow) simulate; they keep their output
-# and run folder, and judging the committed Liberty against them is a case of its own (the item's
+# falling with the clock high). The nominal runs simulate, each corner in four parts run side by
+# side (each default point's constraints, and the pulses); a corner's joined case keeps their lines
+# and run folders, and judging the committed Liberty against them is a case of its own (the item's
 # evidence). Every line's form is checked: 2 lines a type for A and 1 for B, each constraint line
 # with its 3 or 4 histories and each narrow or midway history's phase, each pulse line with its 4
 # (high) or 6 (low) searches and the one that gave the greatest. Every case that judges a damaged
@@ -62,7 +63,7 @@ proc lstest::reuse {corners} {
     foreach c $corners {
         upvar #0 lstest::$c n
         if {![dict exists $n run]} { error "no nominal $c run" }
-        lappend dirs [dict get $n run]
+        lappend dirs {*}[dict get $n run]
     }
     return [list -reuse $dirs]
 }
@@ -250,19 +251,46 @@ proc lstest::inside {x side} {
     return [expr {$x + 0.9 * ($p - $x)}]
 }
 
-# The nominal runs: the gate on the committed Liberty; the run must end with a verdict (no ERROR),
-# with every line. Judging the committed Liberty is the next case's.
+# The nominal runs: the gate on the committed Liberty, one run a part of its default checks (each
+# constraint point, and the pulse widths) so that the parts share the cores; each part must end
+# with a verdict (no ERROR). A corner's nominal case joins its parts' lines (every line of the
+# default points must be there) and offers their run folders to -reuse. Judging the committed
+# Liberty is the next case's.
+namespace eval lstest {
+    # The parts: the gate's default points (the constraint template's first index_1 and index_2 on
+    # each data pin, its last index_1 with its middle index_2 on A) one a part, and the pulses.
+    variable parts {
+        p0A {-checks setup_hold -points {{A 0.0186 0.0186}}}
+        p0B {-checks setup_hold -points {{B 0.0186 0.0186}}}
+        p1A {-checks setup_hold -points {{A 1.263 0.3294}}}
+        pulse {-checks pulse}
+    }
+}
 foreach corner {typ slow} {
-    case [set lstest::${corner}_runs] [string map [list @C@ $corner] {
-        set run [file join $lstest::work nominal_@C@]
-        lassign [benchtest::run bench/latch_search.tcl -cell swtspcn_1 -corners @C@ -run $run] rc out
-        puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|NOTE)}] "\n"]
-        if {[regexp -line {^latch_search: ERROR.*$} $out e]} { error $e }
-        if {!($rc == 0 && [regexp -line {^latch_search: all checks passed$} $out])
-            && !($rc == 1 && [regexp -line {^latch_search: [0-9]+ check\(s\) failed$} $out])} { error "exit $rc without a verdict: $out" }
+    foreach {part args} $lstest::parts {
+        case "latch search bench: swtspcn_1's searches at $corner, part $part ($args)" [string map [list @C@ $corner @K@ $part @A@ $args] {
+            set run [file join $lstest::work nominal_@C@_@K@]
+            lassign [benchtest::run bench/latch_search.tcl -cell swtspcn_1 -corners @C@ -run $run @A@] rc out
+            puts [join [lsearch -all -inline -regexp [split $out "\n"] {^(PASS|FAIL|NOTE)}] "\n"]
+            if {[regexp -line {^latch_search: ERROR.*$} $out e]} { error $e }
+            if {!($rc == 0 && [regexp -line {^latch_search: all checks passed$} $out])
+                && !($rc == 1 && [regexp -line {^latch_search: [0-9]+ check\(s\) failed$} $out])} { error "exit $rc without a verdict: $out" }
+            if {![regexp -line {^NOTE @C@: [0-9]+ ngspice runs, 0 reused, of them ([0-9]+) history runs} $out -> nh] || $nh < 1} { error "no history runs on the NOTE line" }
+            set lstest::part_@C@_@K@ [dict create out $out run $run rc $rc]
+            keep lstest::part_@C@_@K@
+        }]
+    }
+    case [set lstest::${corner}_runs] -needs [lmap {part args} $lstest::parts { string cat "latch search bench: swtspcn_1's searches at $corner, part $part ($args)" }] [string map [list @C@ $corner] {
+        set out ""; set runs {}; set rc 0
+        foreach {part args} $lstest::parts {
+            if {![info exists lstest::part_@C@_$part]} { error "no part $part of the nominal @C@ runs" }
+            set p [set lstest::part_@C@_$part]
+            append out [dict get $p out] "\n"
+            lappend runs [dict get $p run]
+            set rc [expr {max($rc, [dict get $p rc])}]
+        }
         lstest::check_lines @C@ $out
-        if {![regexp -line {^NOTE @C@: [0-9]+ ngspice runs, 0 reused, of them ([0-9]+) history runs} $out -> nh] || $nh < 2} { error "no history runs on the NOTE line" }
-        set lstest::@C@ [dict create out $out run $run rc $rc]
+        set lstest::@C@ [dict create out $out run $runs rc $rc]
         keep lstest::@C@
     }]
     case [set lstest::${corner}_case] -items {cell.swtspcn_1.resim} -needs [list [set lstest::${corner}_runs]] [string map [list @C@ $corner] {
@@ -653,7 +681,8 @@ foreach {type lesser greater} {hold_rising short settled setup_rising settled sh
 # the gate stops with an ERROR, before any timed run. The nominal slow run's first history (close
 # runs of A) in a folder of its own, damaged, is what -reuse offers the gate.
 case "latch search bench: a history run's log garbled or short of a value stops the bench with an ERROR" -needs [list $lstest::slow_runs] {
-    set src [file join [dict get $lstest::slow run] slow]
+    # The part of A's first point holds the close runs' history of A.
+    set src [file join [lindex [dict get $lstest::slow run] 0] slow]
     foreach {name edit} {
         garbled {regsub -line {^(he5_0\s*=\s*)\S+} $t {\1garbled}}
         missing {regsub -line {^qe_0\s*=.*\n} $t {}}

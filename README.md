@@ -515,8 +515,9 @@ current read at one time point, as the power's leakage correction reads it, was 
 of swtspcn_1 takes some 27 minutes in one process (typ: 1613 s, 970 runs, in `make -j8` at 307ab2c
 beside the other cells' jobs; the constraint searches some 930 s of it). So the build runs a latch
 as one job a section of its characterization (`characterize.tcl -cell swtspcn_1 -part -section S`,
-the sections listed by `-list-sections`: clock, data_A, data_B, quiet, cons_<pin>_<k> for each data
-pin and data slew, pulses; figures and logs in $BUILD/char/parts/<corner>/swtspcn_1/), and one more
+the sections listed by `-list-sections`: clock, data_A, data_B, quiet, pulses, and
+cons_<pin>_<k>_<j> for each data pin, data slew k and clock slew j, which read the pulses section's
+widths and run after it; figures and logs in $BUILD/char/parts/<corner>/swtspcn_1/), and one more
 job joins them (`-sections DIR`) into the group a whole-cell run writes. Each section finds
 max_capacitance by the same runs, and the join refuses sections that disagree on it. `make -j8
 liberty` so took 10.5 min wall (70.7 min of CPU; sections 54 to 262 s at typ), on the tree of the
