@@ -291,7 +291,7 @@ case "README quotes: a figure added to an attributing sentence (the swapped inpu
     rq::passes -readme [rq::readme_plus plain "The clock of the block runs at 100 MHz with 0.05 ns edges."]
 }
 case "README quotes: a run figure whose sentence no longer names its commit fails" {
-    set p [rq::readme_with nocommit "-points {{A 0.0186 0.0186}}` on the copy at commit\n  a8d4dbb;" "-points {{A 0.0186 0.0186}}` on the copy;"]
+    set p [rq::readme_with nocommit "-points {{A 0.0186 0.0186}}` on the copy at commit\n  cb4a1c9;" "-points {{A 0.0186 0.0186}}` on the copy;"]
     set out [rq::fails [list {commit not named: row \d+: run '0.2339'} {commit not named: row \d+: run '0.0568'}] -readme $p]
     foreach l [rq::problems $out] { if {![string match "commit not named: *" $l]} { error "another problem: $l" } }
 }
